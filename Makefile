@@ -1,0 +1,39 @@
+CORNER ?= tt
+PYTHON ?= python3
+CONFIG := signoff/lane.toml
+REVIEW := fir_dc fir_wt fir_swing fir_boost slicer_trim slicer_thr pi_steps tx_ser_margin tx_sst_rout tx_path deser_timing
+
+.PHONY: setup lane test kit channel review signoff
+
+# SETUP
+build/.setup: requirements.txt
+	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
+
+setup: build/.setup
+
+# LANE AND BENCHES
+lane: build/.setup
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+channel: build/.setup
+	signoff sim $(CONFIG) channel --corner tt
+
+review: build/.setup
+	@for bench in $(REVIEW); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+signoff: build/.setup
+	signoff run $(CONFIG)
+
+# GENERATED VIEWS
+kit: build/.setup
+	$(PYTHON) tools/kit_tables.py
+
+channel-netlist: build/.setup
+	$(PYTHON) channel/ladder.py
+
+# TESTS
+test: build/.setup
+	$(PYTHON) -m pytest -q tests

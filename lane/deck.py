@@ -1,0 +1,228 @@
+"""ngspice decks of the lane and of its block benches."""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+UI = 500e-12
+CLOCK_PERIOD = 1e-9
+WORD_PERIOD = 4e-9
+
+# Bench edges and impedances
+CLOCK_EDGE = 50e-12
+FORWARDED_EDGE = 60e-12
+DATA_EDGE = 80e-12
+CLOCK_SOURCE_OHM = 50
+DATA_SOURCE_OHM = 1000
+FORWARD_SKEW = 137e-12          # receive die's clock lags the transmit die's by a fixed skew
+LAUNCH_AFTER_RISE = 300e-12     # the logic's clock-to-q plus tree, after clk250 rises
+CLOCK_START = 0.5e-9
+
+# Wire and logic loads
+LOGIC_LOAD_F = 10e-15
+
+# The .ic lines give the tx_ser dividers a known start state, so clk250 first
+# rises at a known clk1g edge and the bench can time d[7:0] without a reset pin.
+TX_SER_START = ""
+TX_SER_FIRST_RISE = 0.0
+RX_DESER_START = ""
+
+
+@dataclass
+class Codes:
+    dly: int = 8
+    wt: int = 8
+    thr: int = 20
+    trim: tuple = (16, 16, 16, 16)
+    code: int = 0
+    seg: int = 255
+
+    def describe(self):
+        return (f"dly={self.dly} wt={self.wt} thr={self.thr} code={self.code} "
+                f"trim={','.join(str(t) for t in self.trim)} seg={self.seg:#04x}")
+
+
+@dataclass
+class Lane:
+    corner: str
+    vdd: float
+    header: str
+    netlist: str
+    channel: str
+    words: int
+    codes: Codes
+    receiver_clocking: bool = True
+    aggressor_seeds: tuple = (0x55, 0x2B)
+    data_seed: int = 0x7F
+    saves: list = field(default_factory=list)
+
+
+def bus(prefix, width):
+    return " ".join(f"{prefix}{bit}" for bit in range(width - 1, -1, -1))
+
+
+def static_code(name, value, width, vdd_node):
+    """Code bits as logic outputs: a kit-free bench driver behind 1 kohm."""
+    lines = []
+    for bit in range(width):
+        level = vdd_node if (value >> bit) & 1 else "0"
+        lines.append(f"r{name}{bit} {name}{bit} {level} 1k")
+    return lines
+
+
+def pwl_bits(name, node, bits, start, period, edge, vdd, source_ohm):
+    """A bit stream as a PWL source with real edges behind its source resistance."""
+    points = [(0.0, bits[0])]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            t = start + index * period
+            points.append((t, bits[index - 1]))
+            points.append((t + edge, bits[index]))
+    text = " ".join(f"{t:.5e} {vdd * level:.4f}" for t, level in points)
+    return [f"v{name} {name}_src 0 pwl({text})", f"r{name} {name}_src {node} {source_ohm}"]
+
+
+def clock(name, node, delay, edge=CLOCK_EDGE, ohm=CLOCK_SOURCE_OHM):
+    width = CLOCK_PERIOD / 2 - edge
+    return [f"v{name} {name}_src 0 pulse(0 {{vdd}} {delay:.4e} {edge:.3e} {edge:.3e} "
+            f"{width:.4e} {CLOCK_PERIOD:.4e})",
+            f"r{name} {name}_src {node} {ohm}"]
+
+
+def supplies(names):
+    return [f"vdd_{name} vdd_{name} 0 {{vdd}}" for name in names]
+
+
+def build(lane, prbs, stop, step):
+    from lane.prbs import to_words
+
+    data = np.asarray(prbs[:lane.words * 8])
+    words = to_words(data)
+    lines = [f"* backtap-link lane at {lane.corner}",
+             f".include {lane.header}",
+             f".include {lane.netlist}",
+             f".include {lane.channel}",
+             ""]
+
+    # SUPPLIES
+    blocks = ["tx_ser", "tx_sst", "pad_tx", "pad_rx", "rx_term", "rx_fir", "rx_ref"]
+    if lane.receiver_clocking:
+        blocks += ["slicers", "rx_pi", "rx_clkbuf", "rx_deser"]
+    lines += supplies(blocks)
+    lines += ["vbench vbench 0 {vdd}", "vaggr vaggr 0 {vdd}", ""]
+
+    # TRANSMIT CLOCK AND DATA
+    lines += clock("clk1g", "clk1g", CLOCK_START)
+    lines += clock("clk1gb", "clk1gb", CLOCK_START + CLOCK_PERIOD / 2)
+    first_launch = CLOCK_START + TX_SER_FIRST_RISE + LAUNCH_AFTER_RISE
+    for bit in range(8):
+        lines += pwl_bits(f"d{bit}", f"d{bit}", words[:, bit], first_launch - WORD_PERIOD,
+                          WORD_PERIOD, DATA_EDGE, "vbench", DATA_SOURCE_OHM)
+    lines += [f"cl250 clk250 0 {LOGIC_LOAD_F}", f"cl125 clk125 0 {LOGIC_LOAD_F}"]
+    lines += static_code("seg", lane.codes.seg, 8, "vbench")
+    lines += ["ridle idle 0 1k", ""]
+    lines += [f"xtx_ser {bus('d', 8)} clk1g clk1gb dout clk250 clk125 vdd_tx_ser 0 tx_ser",
+              f"xtx_sst dout {bus('seg', 8)} idle pad_tx vdd_tx_sst 0 tx_sst",
+              "xpad_tx pad_tx vdd_pad_tx 0 pad_esd", ""]
+
+    # AGGRESSORS ON THEIR OWN SUPPLY
+    from lane.prbs import prbs7
+    for index, seed in enumerate(lane.aggressor_seeds, start=1):
+        stream = prbs7(len(data) + 64, seed)
+        lines += pwl_bits(f"agg{index}", f"agg{index}_din", stream,
+                          first_launch + 2e-9, UI, DATA_EDGE, lane.vdd, DATA_SOURCE_OHM)
+        lines += [f"xagg{index}_sst agg{index}_din {' '.join(['vaggr'] * 8)} 0 agg{index}_near "
+                  f"vaggr 0 tx_sst",
+                  f"xagg{index}_pad_near agg{index}_near vaggr 0 pad_esd",
+                  f"xagg{index}_pad_far agg{index}_far vaggr 0 pad_esd",
+                  f"xagg{index}_term agg{index}_far vaggr 0 rx_term"]
+    lines += ["xchannel agg1_near pad_tx agg2_near agg1_far pad_rx agg2_far 0 channel_40mm", ""]
+
+    # RECEIVE DATA PATH
+    lines += static_code("dly", lane.codes.dly, 4, "vbench")
+    lines += static_code("wt", lane.codes.wt, 4, "vbench")
+    lines += static_code("thr", lane.codes.thr, 6, "vbench")
+    lines += ["xpad_rx pad_rx vdd_pad_rx 0 pad_esd",
+              "xrx_term pad_rx vdd_rx_term 0 rx_term",
+              f"xrx_fir pad_rx {bus('dly', 4)} {bus('wt', 4)} vin vdd_rx_fir 0 rx_fir",
+              f"xrx_ref {bus('thr', 6)} vref vthr vdd_rx_ref 0 rx_ref", ""]
+
+    if lane.receiver_clocking:
+        lines += receiver_clocking(lane)
+    else:
+        # stand-in for the four slicers' input load while the clock path is absent
+        lines += ["cvin_load vin 0 20f", "cvref_load vref 0 20f", "cvthr_load vthr 0 20f", ""]
+
+    # RUN
+    saves = ["v(vin)", "v(vref)", "v(vthr)", "v(clk250)", "v(clk1g)", "v(pad_rx)", "v(pad_tx)"]
+    saves += [f"v(d{bit})" for bit in range(8)]
+    currents = [f"i(vdd_{name})" for name in blocks]
+    if lane.receiver_clocking:
+        saves += ["v(ck_i)", "v(clk_even)", "v(clk_odd)", "v(rclk250)"]
+        saves += [f"v(dq{bit})" for bit in range(8)] + [f"v(eqo{bit})" for bit in range(8)]
+    lines += [".options method=gear reltol=1e-3",
+              TX_SER_START, RX_DESER_START if lane.receiver_clocking else "",
+              ".control",
+              "set num_threads=1",
+              f"save {' '.join(saves + currents)}",
+              f"tran {step:.3e} {stop:.4e}",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option numdgt=7",
+              f"wrdata waves.txt {' '.join(saves + currents)}",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n", saves, currents
+
+
+def receiver_clocking(lane):
+    lines = []
+    skew = CLOCK_START + FORWARD_SKEW
+    lines += clock("ck_i", "ck_i", skew, FORWARDED_EDGE, 100)
+    lines += clock("ck_q", "ck_q", skew + CLOCK_PERIOD / 4, FORWARDED_EDGE, 100)
+    lines += clock("ck_ib", "ck_ib", skew + CLOCK_PERIOD / 2, FORWARDED_EDGE, 100)
+    lines += clock("ck_qb", "ck_qb", skew + 3 * CLOCK_PERIOD / 4, FORWARDED_EDGE, 100)
+    lines += static_code("code", lane.codes.code, 6, "vbench")
+    for name, trim in zip(("tde", "tee", "tdo", "teo"), lane.codes.trim):
+        lines += static_code(name, trim, 5, "vbench")
+    lines += [f"xrx_pi ck_i ck_q ck_ib ck_qb {bus('code', 6)} clk clkb vdd_rx_pi 0 rx_pi",
+              "xrx_clkbuf clk clkb clk_even clk_odd vdd_rx_clkbuf 0 rx_clkbuf",
+              f"xsl_de vref vin clk_even {bus('tde', 5)} d_even d_evenb vdd_slicers 0 rx_slicer",
+              f"xsl_ee vthr vin clk_even {bus('tee', 5)} e_even e_evenb vdd_slicers 0 rx_slicer",
+              f"xsl_do vref vin clk_odd {bus('tdo', 5)} d_odd d_oddb vdd_slicers 0 rx_slicer",
+              f"xsl_eo vthr vin clk_odd {bus('teo', 5)} e_odd e_oddb vdd_slicers 0 rx_slicer",
+              f"xrx_deser d_even e_even d_odd e_odd clk_even clk_odd {bus('dq', 8)} "
+              f"{bus('eqo', 8)} rclk250 rclk125 vdd_rx_deser 0 rx_deser"]
+    for bit in range(8):
+        lines += [f"cdq{bit} dq{bit} 0 {LOGIC_LOAD_F}", f"ceq{bit} eqo{bit} 0 {LOGIC_LOAD_F}"]
+    lines += [f"cr250 rclk250 0 {LOGIC_LOAD_F}", f"cr125 rclk125 0 {LOGIC_LOAD_F}", ""]
+    return lines
+
+
+def build_pi(corner_header, netlist, vdd, code, stop, step):
+    """rx_pi and rx_clkbuf at one code, loaded by the four slicers and the deserialiser."""
+    lane = Lane(corner="", vdd=vdd, header=corner_header, netlist=netlist, channel="",
+                words=0, codes=Codes(code=code))
+    lines = [f"* backtap-link interpolator at code {code}",
+             f".include {corner_header}",
+             f".include {netlist}",
+             ""]
+    lines += supplies(["slicers", "rx_pi", "rx_clkbuf", "rx_deser", "rx_ref"])
+    lines += ["vbench vbench 0 {vdd}"]
+    lines += static_code("thr", 20, 6, "vbench")
+    lines += [f"xrx_ref {bus('thr', 6)} vref vthr vdd_rx_ref 0 rx_ref",
+              "rvin vin vthr 10k", ""]
+    lines += receiver_clocking(lane)
+    saves = ["v(ck_i)", "v(clk_even)", "v(clk_odd)"]
+    lines += [".options method=gear reltol=1e-3",
+              ".control",
+              "set num_threads=1",
+              f"save {' '.join(saves)}",
+              f"tran {step:.3e} {stop:.4e}",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option numdgt=7",
+              f"wrdata waves.txt {' '.join(saves)}",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n", saves

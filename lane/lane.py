@@ -1,0 +1,229 @@
+"""Lane bench: picks the codes from short block runs, then runs the whole transistor lane."""
+
+import argparse
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lane import deck, measure  # noqa: E402
+from lane.prbs import prbs7  # noqa: E402
+
+THR_STEP = 0.004
+WORKERS = 4
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def ngspice(text, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "lane.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "lane.sp", "-o", "run.log"], cwd=folder,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
+    if result.returncode != 0 or not (folder / "waves.txt").exists():
+        tail = "\n".join(log.splitlines()[-15:])
+        raise BenchError(f"ngspice failed in {folder} (exit {result.returncode}):\n{tail}")
+    if "error" in log.lower() and "simulation interrupted" in log.lower():
+        raise BenchError(f"ngspice interrupted in {folder}")
+    return folder / "waves.txt"
+
+
+def parallel(jobs):
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(lambda job: job(), jobs))
+
+
+# DATA PATH
+
+def reference_time():
+    """Launch time of word 0 as the deck places it."""
+    return deck.CLOCK_START + deck.TX_SER_FIRST_RISE + deck.LAUNCH_AFTER_RISE - deck.WORD_PERIOD
+
+
+def vin_eye(table, sent, skip, last_time):
+    time = table["time"]
+    vin, vref = table["v(vin)"], table["v(vref)"]
+    first = reference_time()
+    count = int((last_time - first) / deck.UI) - 40
+    bits = sent[:count]
+    latency = measure.find_latency(time, vin, vref, bits, first, deck.UI, 24e-9, 10e-12)
+    start = first + latency - deck.UI / 2
+    kept = bits[skip:]
+    shape = measure.eye(time, vin, vref, kept, start + skip * deck.UI, deck.UI, 5e-12)
+    centre = start + skip * deck.UI + shape["centre"]
+    samples = centre + np.arange(len(kept)) * deck.UI
+    level = np.interp(samples, time, vref) - np.interp(samples, time, vin)
+    ones = level[np.asarray(kept) == 1]
+    return {**shape, "latency": latency, "centre_time": centre, "bits": len(kept),
+            "one_level": float(np.mean(ones))}
+
+
+def data_path_run(env, codes, folder, words):
+    lane = lane_of(env, codes, words, receiver_clocking=False)
+    sent = prbs7(words * 8, lane.data_seed)
+    stop = reference_time() + (words + 3) * deck.WORD_PERIOD
+    text, saves, _ = deck.build(lane, sent, stop, 2e-12)
+    table = measure.read_wrdata(ngspice(text, folder), saves)
+    return vin_eye(table, sent, 24, stop)
+
+
+def lane_of(env, codes, words, receiver_clocking=True):
+    return deck.Lane(corner=env["SIGNOFF_CORNER"], vdd=float(env["SIGNOFF_VDD"]),
+                     header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
+                     channel=str(ROOT / "channel" / "channel_40mm.spice"),
+                     words=words, codes=codes, receiver_clocking=receiver_clocking)
+
+
+# INTERPOLATOR
+
+def pi_phase(env, code, folder):
+    """Rising time of clk_even modulo the clock period, ck_i's source as the origin."""
+    vdd = float(env["SIGNOFF_VDD"])
+    text, saves = deck.build_pi(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, code,
+                                8e-9, 2e-12)
+    table = measure.read_wrdata(ngspice(text, folder), saves)
+    edges = measure.crossings(table["time"], table["v(clk_even)"], vdd / 2, rising=True)
+    edges = edges[edges > 4e-9]
+    if len(edges) < 2:
+        raise BenchError(f"clk_even does not toggle at code {code}")
+    origin = deck.CLOCK_START + deck.FORWARD_SKEW
+    return float(np.mod(edges[-1] - origin, deck.CLOCK_PERIOD))
+
+
+def pick_code(octant_phases, target):
+    """Nearest of 64 codes to target modulo one UI, by interpolating the octant codes."""
+    phases = np.unwrap(np.asarray(octant_phases) * 2 * np.pi / deck.CLOCK_PERIOD)
+    phases = phases * deck.CLOCK_PERIOD / (2 * np.pi)
+    points = np.append(phases, phases[0] + deck.CLOCK_PERIOD * np.sign(phases[-1] - phases[0]))
+    every = np.interp(np.arange(64) / 8.0, np.arange(9), points)
+    distance = np.abs(np.mod(every - target + deck.UI / 2, deck.UI) - deck.UI / 2)
+    code = int(np.argmin(distance))
+    return code, float(np.mod(every[code], deck.CLOCK_PERIOD)), float(distance[code])
+
+
+# CODE SEARCH
+
+def search(env, work):
+    base = deck.Codes(**NOMINAL)
+    weights = [0, 4, 8, 12, 15]
+    runs = parallel([lambda wt=wt: data_path_run(env, deck.Codes(**{**NOMINAL, "wt": wt}),
+                                                 work / f"path_wt{wt}", 12)
+                     for wt in weights])
+    for wt, run in zip(weights, runs):
+        print(f"search: wt {wt} eye {run['height'] * 1e3:.1f} mV {run['width'] / deck.UI:.3f} UI",
+              flush=True)
+    best = max(range(len(weights)), key=lambda index: (runs[index]["height"],
+                                                       runs[index]["width"]))
+    chosen = runs[best]
+    phases = parallel([lambda code=code: pi_phase(env, code, work / f"pi_{code}")
+                       for code in range(0, 64, 8)])
+    target = np.mod(chosen["centre_time"] - deck.CLOCK_START - deck.FORWARD_SKEW
+                    - SLICER_APERTURE, deck.CLOCK_PERIOD)
+    code, phase, miss = pick_code(phases, target)
+    thr = int(np.clip(round(chosen["one_level"] / THR_STEP), 0, 63))
+    codes = deck.Codes(**{**NOMINAL, "wt": weights[best], "code": code, "thr": thr})
+    print(f"search: eye centre {target * 1e12:.0f} ps, clk_even at {phase * 1e12:.0f} ps "
+          f"(off by {miss * 1e12:.0f} ps), octants "
+          + " ".join(f"{p * 1e12:.0f}" for p in phases), flush=True)
+    return codes, base
+
+
+NOMINAL = {"dly": 8, "wt": 8, "thr": 20, "trim": (16, 16, 16, 16), "code": 0, "seg": 255}
+SLICER_APERTURE = 0.0
+SETTLE_WORDS = 5
+
+
+# WHOLE LANE
+
+def lane_run(env, codes, work, words):
+    lane = lane_of(env, codes, words)
+    sent = prbs7(words * 8, lane.data_seed)
+    stop = reference_time() + (words + 3) * deck.WORD_PERIOD
+    text, saves, currents = deck.build(lane, sent, stop, 2e-12)
+    table = measure.read_wrdata(ngspice(text, work / "lane"), saves + currents)
+    vdd = lane.vdd
+    time = table["time"]
+
+    check_launch(table, vdd)
+
+    clocks = measure.crossings(time, table["v(clk1g)"], vdd / 2, rising=True)
+    rate = 2.0 / np.mean(np.diff(clocks)) / 1e9
+
+    edges = measure.crossings(time, table["v(rclk250)"], vdd / 2, rising=True)
+    edges = edges[edges > reference_time() + SETTLE_WORDS * deck.WORD_PERIOD]
+    words_received = np.array([measure.sample_bits(time, table[f"v(dq{bit})"], edges, vdd / 2)
+                               for bit in range(8)]).T
+    received = words_received.reshape(-1)
+    compared = measure.compare_bits(received, sent)
+
+    shape = vin_eye(table, sent, 8 * SETTLE_WORDS, stop)
+
+    start = reference_time() + SETTLE_WORDS * deck.WORD_PERIOD
+    finish = start + (words - SETTLE_WORDS - 1) * deck.WORD_PERIOD
+    shares = measure.energy_per_bit(time, {name: table[name] for name in currents}, vdd,
+                                    start, finish, deck.UI)
+    return {"rate": rate, "compared": compared, "eye": shape, "shares": shares}
+
+
+def check_launch(table, vdd):
+    """d[7:0] must change well away from the clk250 falling edge that captures it."""
+    time = table["time"]
+    falling = measure.crossings(time, table["v(clk250)"], vdd / 2, rising=False)
+    if len(falling) < 4:
+        raise BenchError("tx_ser's clk250 does not toggle")
+    changes = np.concatenate([measure.crossings(time, table[f"v(d{bit})"], vdd / 2, rising)
+                              for bit in range(8) for rising in (True, False)])
+    if len(changes) == 0:
+        raise BenchError("no data input changed")
+    gap = np.min(np.abs(changes[:, None] - falling[None, :]))
+    if gap < 1e-9:
+        raise BenchError(f"d[7:0] changes {gap * 1e12:.0f} ps from a capturing clk250 edge")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--words", type=int, default=26)
+    args = parser.parse_args(argv)
+    env = environment()
+    work = Path(env["SIGNOFF_DIR"])
+
+    codes, _ = search(env, work)
+    print(f"codes: {codes.describe()}", flush=True)
+
+    result = lane_run(env, codes, work, args.words)
+    compared, shape, shares = result["compared"], result["eye"], result["shares"]
+    total = sum(shares.values())
+    print(f"bits = {compared['bits']}")
+    print(f"errors = {compared['errors']}")
+    print(f"rate_gbps = {result['rate']:.4f}")
+    print(f"eye_height_mv = {shape['height'] * 1e3:.2f}")
+    print(f"eye_width_ui = {shape['width'] / deck.UI:.4f}")
+    print(f"energy_pj_per_bit = {total * 1e12:.3f}")
+    for name, share in shares.items():
+        print(f"share {name.removeprefix('i(vdd_').rstrip(')')} {share * 1e12:.3f} pJ/bit")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, measure.MeasureError) as error:
+        print(f"lane bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
