@@ -4,6 +4,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from lane.prbs import prbs7, to_words
+
 UI = 500e-12
 CLOCK_PERIOD = 1e-9
 WORD_PERIOD = 4e-9
@@ -17,15 +19,18 @@ DATA_SOURCE_OHM = 1000
 FORWARD_SKEW = 137e-12          # receive die's clock lags the transmit die's by a fixed skew
 LAUNCH_AFTER_RISE = 300e-12     # the logic's clock-to-q plus tree, after clk250 rises
 CLOCK_START = 0.5e-9
+IDLE_END = 2e-9
 
 # Wire and logic loads
 LOGIC_LOAD_F = 10e-15
 
 # The .ic lines give the tx_ser dividers a known start state, so clk250 first
-# rises at a known clk1g edge and the bench can time d[7:0] without a reset pin.
-TX_SER_START = ""
-TX_SER_FIRST_RISE = 0.0
-RX_DESER_START = ""
+# rises after the second clk1g edge and first falls, capturing word 0, after the
+# fourth. The bench can then time d[7:0] without a reset pin.
+TX_SER_START = ".ic v(xtx_ser.div0)=0 v(xtx_ser.div1)=0 v(xtx_ser.div2)=0"
+TX_SER_FIRST_RISE = 1.45e-9
+RX_DESER_START = (".ic v(xrx_deser.div0m)=0 v(xrx_deser.div0)=0 v(xrx_deser.div1m)=0 "
+                  "v(xrx_deser.div1)=0 v(xrx_deser.div2m)=0 v(xrx_deser.div2)=0")
 
 
 @dataclass
@@ -52,6 +57,7 @@ class Lane:
     words: int
     codes: Codes
     receiver_clocking: bool = True
+    aggressors: bool = True
     aggressor_seeds: tuple = (0x55, 0x2B)
     data_seed: int = 0x7F
     saves: list = field(default_factory=list)
@@ -82,9 +88,11 @@ def pwl_bits(name, node, bits, start, period, edge, vdd, source_ohm):
     return [f"v{name} {name}_src 0 pwl({text})", f"r{name} {name}_src {node} {source_ohm}"]
 
 
-def clock(name, node, delay, edge=CLOCK_EDGE, ohm=CLOCK_SOURCE_OHM):
+def clock(name, node, delay, edge=CLOCK_EDGE, ohm=CLOCK_SOURCE_OHM, inverted=False):
+    """A clock that rises at delay, or falls there when inverted, and runs from t = 0."""
     width = CLOCK_PERIOD / 2 - edge
-    return [f"v{name} {name}_src 0 pulse(0 {{vdd}} {delay:.4e} {edge:.3e} {edge:.3e} "
+    low, high = ("{vdd}", "0") if inverted else ("0", "{vdd}")
+    return [f"v{name} {name}_src 0 pulse({low} {high} {delay:.4e} {edge:.3e} {edge:.3e} "
             f"{width:.4e} {CLOCK_PERIOD:.4e})",
             f"r{name} {name}_src {node} {ohm}"]
 
@@ -94,8 +102,6 @@ def supplies(names):
 
 
 def build(lane, prbs, stop, step):
-    from lane.prbs import to_words
-
     data = np.asarray(prbs[:lane.words * 8])
     words = to_words(data)
     lines = [f"* backtap-link lane at {lane.corner}",
@@ -113,21 +119,23 @@ def build(lane, prbs, stop, step):
 
     # TRANSMIT CLOCK AND DATA
     lines += clock("clk1g", "clk1g", CLOCK_START)
-    lines += clock("clk1gb", "clk1gb", CLOCK_START + CLOCK_PERIOD / 2)
+    lines += clock("clk1gb", "clk1gb", CLOCK_START, inverted=True)
     first_launch = CLOCK_START + TX_SER_FIRST_RISE + LAUNCH_AFTER_RISE
     for bit in range(8):
-        lines += pwl_bits(f"d{bit}", f"d{bit}", words[:, bit], first_launch - WORD_PERIOD,
-                          WORD_PERIOD, DATA_EDGE, "vbench", DATA_SOURCE_OHM)
+        lines += pwl_bits(f"d{bit}", f"d{bit}", words[:, bit], first_launch,
+                          WORD_PERIOD, DATA_EDGE, lane.vdd, DATA_SOURCE_OHM)
     lines += [f"cl250 clk250 0 {LOGIC_LOAD_F}", f"cl125 clk125 0 {LOGIC_LOAD_F}"]
     lines += static_code("seg", lane.codes.seg, 8, "vbench")
-    lines += ["ridle idle 0 1k", ""]
+    # Reset holds the driver idle through the operating point, so the
+    # equaliser's DC copy starts at the line's mean and not at one rail.
+    lines += [f"vidle idle_src 0 pwl(0 {{vdd}} {IDLE_END:.4e} {{vdd}} {IDLE_END + DATA_EDGE:.4e} 0)",
+              "ridle idle_src idle 1k", ""]
     lines += [f"xtx_ser {bus('d', 8)} clk1g clk1gb dout clk250 clk125 vdd_tx_ser 0 tx_ser",
               f"xtx_sst dout {bus('seg', 8)} idle pad_tx vdd_tx_sst 0 tx_sst",
               "xpad_tx pad_tx vdd_pad_tx 0 pad_esd", ""]
 
     # AGGRESSORS ON THEIR OWN SUPPLY
-    from lane.prbs import prbs7
-    for index, seed in enumerate(lane.aggressor_seeds, start=1):
+    for index, seed in enumerate(lane.aggressor_seeds if lane.aggressors else (), start=1):
         stream = prbs7(len(data) + 64, seed)
         lines += pwl_bits(f"agg{index}", f"agg{index}_din", stream,
                           first_launch + 2e-9, UI, DATA_EDGE, lane.vdd, DATA_SOURCE_OHM)
@@ -136,6 +144,9 @@ def build(lane, prbs, stop, step):
                   f"xagg{index}_pad_near agg{index}_near vaggr 0 pad_esd",
                   f"xagg{index}_pad_far agg{index}_far vaggr 0 pad_esd",
                   f"xagg{index}_term agg{index}_far vaggr 0 rx_term"]
+    if not lane.aggressors:
+        lines += ["ragg1_near agg1_near 0 50", "ragg2_near agg2_near 0 50",
+                  "ragg1_far agg1_far 0 50", "ragg2_far agg2_far 0 50"]
     lines += ["xchannel agg1_near pad_tx agg2_near agg1_far pad_rx agg2_far 0 channel_40mm", ""]
 
     # RECEIVE DATA PATH
@@ -160,7 +171,7 @@ def build(lane, prbs, stop, step):
     if lane.receiver_clocking:
         saves += ["v(ck_i)", "v(clk_even)", "v(clk_odd)", "v(rclk250)"]
         saves += [f"v(dq{bit})" for bit in range(8)] + [f"v(eqo{bit})" for bit in range(8)]
-    lines += [".options method=gear reltol=1e-3",
+    lines += [".options method=trap reltol=1e-3 gmin=1e-11 rshunt=1e10",
               TX_SER_START, RX_DESER_START if lane.receiver_clocking else "",
               ".control",
               "set num_threads=1",
@@ -180,8 +191,9 @@ def receiver_clocking(lane):
     skew = CLOCK_START + FORWARD_SKEW
     lines += clock("ck_i", "ck_i", skew, FORWARDED_EDGE, 100)
     lines += clock("ck_q", "ck_q", skew + CLOCK_PERIOD / 4, FORWARDED_EDGE, 100)
-    lines += clock("ck_ib", "ck_ib", skew + CLOCK_PERIOD / 2, FORWARDED_EDGE, 100)
-    lines += clock("ck_qb", "ck_qb", skew + 3 * CLOCK_PERIOD / 4, FORWARDED_EDGE, 100)
+    lines += clock("ck_ib", "ck_ib", skew, FORWARDED_EDGE, 100, inverted=True)
+    lines += clock("ck_qb", "ck_qb", skew + CLOCK_PERIOD / 4, FORWARDED_EDGE, 100,
+                   inverted=True)
     lines += static_code("code", lane.codes.code, 6, "vbench")
     for name, trim in zip(("tde", "tee", "tdo", "teo"), lane.codes.trim):
         lines += static_code(name, trim, 5, "vbench")
@@ -214,7 +226,7 @@ def build_pi(corner_header, netlist, vdd, code, stop, step):
               "rvin vin vthr 10k", ""]
     lines += receiver_clocking(lane)
     saves = ["v(ck_i)", "v(clk_even)", "v(clk_odd)"]
-    lines += [".options method=gear reltol=1e-3",
+    lines += [".options method=trap reltol=1e-3 gmin=1e-11 rshunt=1e10",
               ".control",
               "set num_threads=1",
               f"save {' '.join(saves)}",

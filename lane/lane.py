@@ -16,7 +16,8 @@ from lane import deck, measure  # noqa: E402
 from lane.prbs import prbs7  # noqa: E402
 
 THR_STEP = 0.004
-WORKERS = 4
+STEP = 10e-12
+WORKERS = 8
 
 
 class BenchError(RuntimeError):
@@ -31,8 +32,12 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n"
+
+
 def ngspice(text, folder):
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "lane.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "lane.sp", "-o", "run.log"], cwd=folder,
                             stdin=subprocess.DEVNULL, capture_output=True, text=True)
@@ -40,9 +45,16 @@ def ngspice(text, folder):
     if result.returncode != 0 or not (folder / "waves.txt").exists():
         tail = "\n".join(log.splitlines()[-15:])
         raise BenchError(f"ngspice failed in {folder} (exit {result.returncode}):\n{tail}")
-    if "error" in log.lower() and "simulation interrupted" in log.lower():
-        raise BenchError(f"ngspice interrupted in {folder}")
+    for sign in ("timestep too small", "simulation(s) aborted", "simulation interrupted"):
+        if sign in log.lower():
+            raise BenchError(f"ngspice stopped early in {folder}: {sign}")
     return folder / "waves.txt"
+
+
+def complete(table, stop):
+    if table["time"][-1] < stop * 0.999:
+        raise BenchError(f"the waveform ends at {table['time'][-1]:.3e} s, before {stop:.3e} s")
+    return table
 
 
 def parallel(jobs):
@@ -53,8 +65,8 @@ def parallel(jobs):
 # DATA PATH
 
 def reference_time():
-    """Launch time of word 0 as the deck places it."""
-    return deck.CLOCK_START + deck.TX_SER_FIRST_RISE + deck.LAUNCH_AFTER_RISE - deck.WORD_PERIOD
+    """Launch time of word 0 as the deck places it (it is held from t = 0)."""
+    return deck.CLOCK_START + deck.TX_SER_FIRST_RISE + deck.LAUNCH_AFTER_RISE
 
 
 def vin_eye(table, sent, skip, last_time):
@@ -76,12 +88,15 @@ def vin_eye(table, sent, skip, last_time):
 
 
 def data_path_run(env, codes, folder, words):
+    """Transmitter, channel and equaliser alone, quiet neighbours terminated."""
     lane = lane_of(env, codes, words, receiver_clocking=False)
+    lane.aggressors = False
     sent = prbs7(words * 8, lane.data_seed)
     stop = reference_time() + (words + 3) * deck.WORD_PERIOD
-    text, saves, _ = deck.build(lane, sent, stop, 2e-12)
-    table = measure.read_wrdata(ngspice(text, folder), saves)
-    return vin_eye(table, sent, 24, stop)
+    text, saves, _ = deck.build(lane, sent, stop, STEP)
+    table = complete(measure.read_wrdata(ngspice(text, folder), saves), stop)
+    check_launch(table, lane.vdd)
+    return vin_eye(table, sent, 16, stop)
 
 
 def lane_of(env, codes, words, receiver_clocking=True):
@@ -97,8 +112,8 @@ def pi_phase(env, code, folder):
     """Rising time of clk_even modulo the clock period, ck_i's source as the origin."""
     vdd = float(env["SIGNOFF_VDD"])
     text, saves = deck.build_pi(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, code,
-                                8e-9, 2e-12)
-    table = measure.read_wrdata(ngspice(text, folder), saves)
+                                8e-9, STEP)
+    table = complete(measure.read_wrdata(ngspice(text, folder), saves), 8e-9)
     edges = measure.crossings(table["time"], table["v(clk_even)"], vdd / 2, rising=True)
     edges = edges[edges > 4e-9]
     if len(edges) < 2:
@@ -122,18 +137,19 @@ def pick_code(octant_phases, target):
 
 def search(env, work):
     base = deck.Codes(**NOMINAL)
-    weights = [0, 4, 8, 12, 15]
-    runs = parallel([lambda wt=wt: data_path_run(env, deck.Codes(**{**NOMINAL, "wt": wt}),
-                                                 work / f"path_wt{wt}", 12)
-                     for wt in weights])
+    weights = [2, 4, 7]
+    jobs = [lambda wt=wt: data_path_run(env, deck.Codes(**{**NOMINAL, "wt": wt}),
+                                        work / f"path_wt{wt}", 10)
+            for wt in weights]
+    jobs += [lambda code=code: pi_phase(env, code, work / f"pi_{code}") for code in range(0, 64, 8)]
+    results = parallel(jobs)
+    runs, phases = results[:len(weights)], results[len(weights):]
     for wt, run in zip(weights, runs):
         print(f"search: wt {wt} eye {run['height'] * 1e3:.1f} mV {run['width'] / deck.UI:.3f} UI",
               flush=True)
     best = max(range(len(weights)), key=lambda index: (runs[index]["height"],
                                                        runs[index]["width"]))
     chosen = runs[best]
-    phases = parallel([lambda code=code: pi_phase(env, code, work / f"pi_{code}")
-                       for code in range(0, 64, 8)])
     target = np.mod(chosen["centre_time"] - deck.CLOCK_START - deck.FORWARD_SKEW
                     - SLICER_APERTURE, deck.CLOCK_PERIOD)
     code, phase, miss = pick_code(phases, target)
@@ -156,8 +172,8 @@ def lane_run(env, codes, work, words):
     lane = lane_of(env, codes, words)
     sent = prbs7(words * 8, lane.data_seed)
     stop = reference_time() + (words + 3) * deck.WORD_PERIOD
-    text, saves, currents = deck.build(lane, sent, stop, 2e-12)
-    table = measure.read_wrdata(ngspice(text, work / "lane"), saves + currents)
+    text, saves, currents = deck.build(lane, sent, stop, STEP)
+    table = complete(measure.read_wrdata(ngspice(text, work / "lane"), saves + currents), stop)
     vdd = lane.vdd
     time = table["time"]
 
@@ -167,7 +183,10 @@ def lane_run(env, codes, work, words):
     rate = 2.0 / np.mean(np.diff(clocks)) / 1e9
 
     edges = measure.crossings(time, table["v(rclk250)"], vdd / 2, rising=True)
-    edges = edges[edges > reference_time() + SETTLE_WORDS * deck.WORD_PERIOD]
+    # Words after the last one sent repeat it, so only words received before the
+    # last launch are compared, all of whose bits were sent.
+    edges = edges[(edges > reference_time() + SETTLE_WORDS * deck.WORD_PERIOD)
+                  & (edges < reference_time() + words * deck.WORD_PERIOD)]
     words_received = np.array([measure.sample_bits(time, table[f"v(dq{bit})"], edges, vdd / 2)
                                for bit in range(8)]).T
     received = words_received.reshape(-1)
@@ -199,12 +218,17 @@ def check_launch(table, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--words", type=int, default=26)
+    parser.add_argument("--words", type=int, default=24)
+    parser.add_argument("--codes", help="skip the search: dly,wt,thr,code")
     args = parser.parse_args(argv)
     env = environment()
     work = Path(env["SIGNOFF_DIR"])
 
-    codes, _ = search(env, work)
+    if args.codes:
+        dly, wt, thr, code = (int(field) for field in args.codes.split(","))
+        codes = deck.Codes(**{**NOMINAL, "dly": dly, "wt": wt, "thr": thr, "code": code})
+    else:
+        codes, _ = search(env, work)
     print(f"codes: {codes.describe()}", flush=True)
 
     result = lane_run(env, codes, work, args.words)

@@ -99,7 +99,9 @@ def find_latency(time, vin, vref, bits, first, ui, latest, step):
     """
     delays, wrong = [], []
     for delay in np.arange(0.0, latest, step):
-        if first + delay + (len(bits) - 1) * ui > time[-1]:
+        if first + delay < time[0]:
+            continue
+        if first + delay + len(bits) * ui > time[-1]:
             break
         margins = eye_margins(time, vin, vref, bits, first, ui, delay)
         delays.append(delay)
