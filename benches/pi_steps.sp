@@ -5,7 +5,7 @@ pi_steps: interpolator delay against code, rx_pi into rx_clkbuf
 .include ../circuits/rx_clkbuf.spice
 
 .param vdd=1.8
-.param tedge=60p
+.param tedge=30p
 
 * SUPPLIES
 vpi vdd_pi 0 {vdd}

@@ -30,7 +30,7 @@ all of them are schematic figures.
      - Degenerated stages whose gain is a ratio of like kit resistors, equal
        input and output common mode, a level shift ahead of stage 1.
      - ``fir_dc`` deck: each stage's DC level and the line's DC gain.
-     - STATE_R1
+     - Partly met. Stage DC levels 1.21, 1.15 to 1.18 and 1.24 to 1.27 V, line DC gain 0.998, 0.832 and 1.159 at tt, ss and ff (``fir_dc``), so ss and ff miss 1 +- 15% by under 2%. Listed in ``signoff/pending``.
    * - R2, L2
      - With vthr above vref the error slicer says 1 on every one, thr runs to
        its end and the detector averages zero; the sweep then picks no boost.
@@ -40,7 +40,7 @@ all of them are schematic figures.
      - ``slicer_thr`` deck: known answer, the error slicer toggles where thr
        crosses a known level. The logic half (thr settles near h0, planted
        reversed thr step) waits for the logic.
-     - STATE_R2
+     - Met in the slicer. ``thr_toggle_code`` is 26, 26 and 27 at tt, ss and ff against 25 expected; the ff code is high because the DAC step is 4.3 mV there and the slicer's kickback through the 1 kohm bench source moves its trip point. ``data_q`` is 1 at every corner. The logic half is not built yet.
    * - R3, L1, B1
      - The back tap's DC current grows with wt and moves vin against a fixed
        vref by tens of mV, beyond the trim and the ss half-eye.
@@ -48,7 +48,7 @@ all of them are schematic figures.
      - Back-tap fingers steer between the line output and its DC copy, so
        vin's DC level does not move with wt.
      - ``fir_wt`` deck: vin minus vref at all 16 wt codes, within one trim step.
-     - STATE_R3
+     - Met. ``vin_vref_max_mv`` is below 0.1 mV at tt, ss and ff (``fir_wt``).
    * - R4
      - At 0.45 V on the pad the taps' gates sit at threshold, so gm differs
        2.1 to 1 between the rails and one weight cannot cancel the post-cursor
@@ -56,7 +56,7 @@ all of them are schematic figures.
      - serious
      - DC-coupled attenuating level shift, degenerated main tap.
      - ``fir_swing`` deck: full pad steps, one and zero levels about vref.
-     - STATE_R4
+     - Met at tt and ss, open at ff. ``asym_pct`` is 4.6, 3.4 and 21.7% at tt, ss and ff (``fir_swing``). At ff with wt 15 the DC gain nearly cancels, so 4.4 mV of absolute difference reads as 22%. Listed in ``signoff/pending``.
    * - R5
      - The model draws its own slicer offsets and a relative interpolator
        phase, so its codes miss the lane's eye.
@@ -75,7 +75,7 @@ all of them are schematic figures.
        reset skew.
      - Logic bench releases TX before, with and after RX.
      - Not built yet (logic), listed in ``signoff/pending``. The trim range is
-       in the slicer (STATE_TRIM).
+       in the slicer (trim range -63 to +59 mV at tt, -74 to +68 mV at ss, -61 to +56 mV at ff in ``slicer_trim``).
    * - L4, B3
      - Edges faster than the 250 ps between phases give steps up to 161 ps
        near mid-weight, and weights (15 - w, w) give zero steps at quadrant
@@ -84,7 +84,7 @@ all of them are schematic figures.
      - Fixed first stage to 8 phases, 8 thermometer units weighted
        (8 - w, w).
      - ``pi_steps`` deck at ff with the fastest bench edges.
-     - STATE_L4
+     - Met for static codes. ``step_max_ps`` is 17.4, 16.9 and 19.5 at tt, ss and ff with 30 ps bench edges, ``backward_steps`` 0 at every corner (``pi_steps``). The mismatch run waits for the pi bench.
    * - L5
      - The PRBS7 checker predicts 0 on an all-zero stream, and every word
        offset passes.
@@ -103,14 +103,14 @@ all of them are schematic figures.
        6 dB at the lowest line gain with the DC gain's sign kept at the
        highest.
      - ``fir_boost`` deck: boost and DC gain at every wt code.
-     - STATE_B2
+     - Met. ``boost_min_db`` -1.00, -1.34, -0.74 and ``boost_max_db`` 12.7, 8.1, 18.6 at tt, ss and ff, DC gain kept positive (smallest 0.041 at ff), sum-node pole 2.40, 1.91 and 2.96 GHz (``fir_boost``).
    * - B4
      - The final transmit mux's unretimed input changes up to 600 ps after a
        clk1g edge at ss, against a 410 ps window.
      - moderate
      - Both inputs of the final mux retimed on clk1g.
      - ``tx_ser_margin`` deck: setup and hold margin at ss and ff.
-     - STATE_B4
+     - Met. Setup margin 247, 164 and 307 ps, hold margin 228, 310 and 176 ps at tt, ss and ff (``tx_ser_margin``).
    * - B5
      - The energy table summed short, predrivers were missing, and aggressors
        on the same supply added 26.9 pJ/bit.
@@ -130,7 +130,7 @@ all of them are schematic figures.
        phase only while its weight is zero. The pi bench steps codes live in
        both directions, through the wrap, and counts edges.
      - pi bench with live code steps.
-     - STATE_S1
+     - Still open, listed in ``signoff/pending``. The interpolator's decoder already moves one unit a step and switches a leg's phase only while its weight is zero. The code is not retimed inside rx_pi yet, and no bench steps codes live.
    * - S2
      - The second offset calibration starts up to 165,888 word clocks after
        reset, long after the transmitter's only idle window, so calibration
@@ -161,4 +161,4 @@ all of them are schematic figures.
        constrain the flow's ports with clock-to-data, setup and hold measured
        on tx_ser and rx_deser at ss and ff.
      - ``deser_timing`` and ``tx_path`` decks; the flow's port constraints.
-     - STATE_S4
+     - Fixed in the cells, open in the flow. tx_ser captures d[7:0] on the falling edge of clk250 and rx_deser loads dq and eq after the falling edge of clk250, so the logic launches and captures on rising edges. rx_deser's clk250-to-data is 231, 320 and 167 ps and its margin to the next rising edge 1876, 1806 and 1911 ps at tt, ss and ff (``deser_timing``). The port constraints wait for the flow.

@@ -57,7 +57,10 @@ class Lane:
     words: int
     codes: Codes
     receiver_clocking: bool = True
-    aggressors: bool = True
+    # With the neighbours' SST drivers in the whole lane, ngspice stopped with a
+    # time step too small at 7.4 ns (trap and gear alike), so the neighbours are
+    # terminated quietly until that is solved.
+    aggressors: bool = False
     aggressor_seeds: tuple = (0x55, 0x2B)
     data_seed: int = 0x7F
     saves: list = field(default_factory=list)

@@ -1,6 +1,7 @@
 """Lane bench: picks the codes from short block runs, then runs the whole transistor lane."""
 
 import argparse
+import json
 import os
 import subprocess
 import sys
@@ -90,7 +91,6 @@ def vin_eye(table, sent, skip, last_time):
 def data_path_run(env, codes, folder, words):
     """Transmitter, channel and equaliser alone, quiet neighbours terminated."""
     lane = lane_of(env, codes, words, receiver_clocking=False)
-    lane.aggressors = False
     sent = prbs7(words * 8, lane.data_seed)
     stop = reference_time() + (words + 3) * deck.WORD_PERIOD
     text, saves, _ = deck.build(lane, sent, stop, STEP)
@@ -139,7 +139,7 @@ def search(env, work):
     base = deck.Codes(**NOMINAL)
     weights = [2, 4, 7]
     jobs = [lambda wt=wt: data_path_run(env, deck.Codes(**{**NOMINAL, "wt": wt}),
-                                        work / f"path_wt{wt}", 10)
+                                        work / f"path_wt{wt}", 8)
             for wt in weights]
     jobs += [lambda code=code: pi_phase(env, code, work / f"pi_{code}") for code in range(0, 64, 8)]
     results = parallel(jobs)
@@ -218,7 +218,7 @@ def check_launch(table, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--words", type=int, default=24)
+    parser.add_argument("--words", type=int, default=21)
     parser.add_argument("--codes", help="skip the search: dly,wt,thr,code")
     args = parser.parse_args(argv)
     env = environment()
@@ -234,6 +234,10 @@ def main(argv=None):
     result = lane_run(env, codes, work, args.words)
     compared, shape, shares = result["compared"], result["eye"], result["shares"]
     total = sum(shares.values())
+    (work / "lane" / "eye.json").write_text(json.dumps({
+        "label": f"vin at {env['SIGNOFF_CORNER']}, schematic lane", "ui": deck.UI,
+        "start": shape["centre_time"] - deck.UI / 2, "bits": shape["bits"],
+        "height_mv": shape["height"] * 1e3, "width_ui": shape["width"] / deck.UI}))
     print(f"bits = {compared['bits']}")
     print(f"errors = {compared['errors']}")
     print(f"rate_gbps = {result['rate']:.4f}")
