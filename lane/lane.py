@@ -18,7 +18,10 @@ from lane.prbs import prbs7  # noqa: E402
 
 THR_STEP = 0.004
 STEP = 10e-12
-WORKERS = 8
+# Each ngspice run of the lane's blocks holds about 1.3 GB, and sign-off runs
+# the three corners side by side, so three workers a corner keep the machine
+# inside its memory.
+WORKERS = 3
 
 
 class BenchError(RuntimeError):
@@ -122,12 +125,16 @@ def pi_phase(env, code, folder):
     return float(np.mod(edges[-1] - origin, deck.CLOCK_PERIOD))
 
 
-def pick_code(octant_phases, target):
-    """Nearest of 64 codes to target modulo one UI, by interpolating the octant codes."""
-    phases = np.unwrap(np.asarray(octant_phases) * 2 * np.pi / deck.CLOCK_PERIOD)
+PI_CODES = (0, 16, 32, 48)
+
+
+def pick_code(phases, target):
+    """Nearest of 64 codes to target modulo one UI, interpolating between the measured codes."""
+    phases = np.unwrap(np.asarray(phases) * 2 * np.pi / deck.CLOCK_PERIOD)
     phases = phases * deck.CLOCK_PERIOD / (2 * np.pi)
     points = np.append(phases, phases[0] + deck.CLOCK_PERIOD * np.sign(phases[-1] - phases[0]))
-    every = np.interp(np.arange(64) / 8.0, np.arange(9), points)
+    spacing = 64 // len(phases)
+    every = np.interp(np.arange(64) / spacing, np.arange(len(points)), points)
     distance = np.abs(np.mod(every - target + deck.UI / 2, deck.UI) - deck.UI / 2)
     code = int(np.argmin(distance))
     return code, float(np.mod(every[code], deck.CLOCK_PERIOD)), float(distance[code])
@@ -137,11 +144,11 @@ def pick_code(octant_phases, target):
 
 def search(env, work):
     base = deck.Codes(**NOMINAL)
-    weights = [2, 4, 7]
+    weights = [3, 6]
     jobs = [lambda wt=wt: data_path_run(env, deck.Codes(**{**NOMINAL, "wt": wt}),
                                         work / f"path_wt{wt}", 8)
             for wt in weights]
-    jobs += [lambda code=code: pi_phase(env, code, work / f"pi_{code}") for code in range(0, 64, 8)]
+    jobs += [lambda code=code: pi_phase(env, code, work / f"pi_{code}") for code in PI_CODES]
     results = parallel(jobs)
     runs, phases = results[:len(weights)], results[len(weights):]
     for wt, run in zip(weights, runs):
@@ -156,7 +163,7 @@ def search(env, work):
     thr = int(np.clip(round(chosen["one_level"] / THR_STEP), 0, 63))
     codes = deck.Codes(**{**NOMINAL, "wt": weights[best], "code": code, "thr": thr})
     print(f"search: eye centre {target * 1e12:.0f} ps, clk_even at {phase * 1e12:.0f} ps "
-          f"(off by {miss * 1e12:.0f} ps), octants "
+          f"(off by {miss * 1e12:.0f} ps), codes 0, 16, 32, 48 at "
           + " ".join(f"{p * 1e12:.0f}" for p in phases), flush=True)
     return codes, base
 
