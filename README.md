@@ -24,7 +24,34 @@ tabulated from the kit.
 
 ## Results
 
-RESULTS_TABLE
+The lane figures come from the CI run of `signoff run signoff/lane.toml` on this commit's tree, on the schematic netlists of every cell (no block is drawn yet). Block figures come from `signoff sim signoff/lane.toml DECK --corner CORNER` on the same netlists. The channel figures come from the channel model. Transient devices in ngspice are silent, so a short error-free run proves no error rate.
+
+| figure | tt | ss | ff | source | run |
+|---|---|---|---|---|---|
+| PRBS7 bits compared | {tt_bits} | {ss_bits} | {ff_bits} | schematic | lane bench |
+| bit errors | {tt_errors} | {ss_errors} | {ff_errors} | schematic | lane bench |
+| line rate (Gb/s) | {tt_rate_gbps} | {ss_rate_gbps} | {ff_rate_gbps} | schematic | lane bench |
+| eye at vin, height (mV) | {tt_eye_height_mv} | {ss_eye_height_mv} | {ff_eye_height_mv} | schematic | lane bench |
+| eye at vin, width (UI) | {tt_eye_width_ui} | {ss_eye_width_ui} | {ff_eye_width_ui} | schematic | lane bench |
+| energy (pJ/bit) | {tt_energy_pj_per_bit} | {ss_energy_pj_per_bit} | {ff_energy_pj_per_bit} | schematic | lane bench |
+| channel loss at 1 GHz (dB) | 7.21 | | | model | channel bench |
+| channel pulse against FFT of S21 (% of peak) | 0.01 | | | model | channel bench |
+| FIR boost at 1 GHz, lowest and highest code (dB) | -1.00, 12.7 | -1.34, 8.06 | -0.74, 18.6 | schematic | `fir_boost` |
+| inter-tap delay at the nearest code (ps) | 509 | 505 | 493 | schematic | `fir_boost` |
+| delay line DC gain | 0.998 | 0.832 | 1.159 | schematic | `fir_dc` |
+| interpolator largest step (ps), backward steps | 17.4, 0 | 16.9, 0 | 19.5, 0 | schematic | `pi_steps` (30 ps edges) |
+| slicer trim range (mV) | -63 to +59 | -74 to +68 | -61 to +56 | schematic | `slicer_trim` |
+| slicer clock to q, 5 mV input (ps) | 296 | 382 | 226 | schematic | `slicer_trim` |
+| final mux setup and hold margin (ps) | 247, 228 | 164, 310 | 307, 176 | schematic | `tx_ser_margin` |
+| SST output resistance (ohm) | 50.2 | 59.9 to 61.1 | 41.4 to 42.2 | schematic | `tx_sst_rout` |
+| deserialiser clk250 to data, margin to capture (ps) | 231, 1876 | 320, 1806 | 167, 1911 | schematic | `deser_timing` |
+
+The codes of the lane runs came from a short search on block runs at each corner (three data-path runs across the weight code and four interpolator runs), not from the training logic, which is not built yet. They were {tt_codes} at tt, {ss_codes} at ss and {ff_codes} at ff.
+
+Energy at tt by block (pJ/bit): {tt_shares}.
+
+What is not built or not met is listed in `signoff/pending`: the model and training, the logic and its flow, the fir, pi and slicer benches of the locked rows, the layout of rx_fir and the extracted lane, the four planted faults, the neighbours' drivers in the lane bench, and the figures above that miss their block budget. Sign-off ends `SIGNOFF OPEN` until they are done.
+
 
 ## What is needed
 
