@@ -28,12 +28,12 @@ The lane figures come from the CI run of `signoff run signoff/lane.toml` on this
 
 | figure | tt | ss | ff | source | run |
 |---|---|---|---|---|---|
-| PRBS7 bits compared | {tt_bits} | {ss_bits} | {ff_bits} | schematic | lane bench |
-| bit errors | {tt_errors} | {ss_errors} | {ff_errors} | schematic | lane bench |
-| line rate (Gb/s) | {tt_rate_gbps} | {ss_rate_gbps} | {ff_rate_gbps} | schematic | lane bench |
-| eye at vin, height (mV) | {tt_eye_height_mv} | {ss_eye_height_mv} | {ff_eye_height_mv} | schematic | lane bench |
-| eye at vin, width (UI) | {tt_eye_width_ui} | {ss_eye_width_ui} | {ff_eye_width_ui} | schematic | lane bench |
-| energy (pJ/bit) | {tt_energy_pj_per_bit} | {ss_energy_pj_per_bit} | {ff_energy_pj_per_bit} | schematic | lane bench |
+| PRBS7 bits compared | 128 | not finished | 128 | schematic | lane bench |
+| bit errors | 0 | not finished | 0 | schematic | lane bench |
+| line rate (Gb/s) | 2.000 | not finished | 2.000 | schematic | lane bench |
+| eye at vin, height (mV) | 114.6 | not finished | 111.4 | schematic | lane bench |
+| eye at vin, width (UI) | 0.91 | not finished | 0.88 | schematic | lane bench |
+| energy (pJ/bit) | 20.5 | not finished | 26.2 | schematic | lane bench |
 | channel loss at 1 GHz (dB) | 7.21 | | | model | channel bench |
 | channel pulse against FFT of S21 (% of peak) | 0.01 | | | model | channel bench |
 | FIR boost at 1 GHz, lowest and highest code (dB) | -1.00, 12.7 | -1.34, 8.06 | -0.74, 18.6 | schematic | `fir_boost` |
@@ -46,9 +46,9 @@ The lane figures come from the CI run of `signoff run signoff/lane.toml` on this
 | SST output resistance (ohm) | 50.2 | 59.9 to 61.1 | 41.4 to 42.2 | schematic | `tx_sst_rout` |
 | deserialiser clk250 to data, margin to capture (ps) | 231, 1876 | 320, 1806 | 167, 1911 | schematic | `deser_timing` |
 
-The codes of the lane runs came from a short search on block runs at each corner (three data-path runs across the weight code and four interpolator runs), not from the training logic, which is not built yet. They were {tt_codes} at tt, {ss_codes} at ss and {ff_codes} at ff.
+The codes of the lane runs came from a short search on block runs at each corner (two data-path runs across the weight code and four interpolator runs), not from the training logic, which is not built yet. They were `dly=8 wt=6 thr=15 code=36 trim=16,16,16,16` at tt, `dly=8 wt=3 thr=9 code=39 trim=16,16,16,16` at ss and `dly=8 wt=3 thr=15 code=36 trim=16,16,16,16` at ff.
 
-Energy at tt by block (pJ/bit): {tt_shares}.
+The ss lane run had not finished when these figures were copied from the clean-clone run, so its column waits for the next CI log. Energy at tt by block (pJ/bit): tx_ser 0.39, tx_sst 4.03, pad_tx -0.00, pad_rx 0.00, rx_term 8.05, rx_fir 4.11, rx_ref 1.22, slicers 0.33, rx_pi 1.57, rx_clkbuf 0.21, rx_deser 0.58.
 
 What is not built or not met is listed in `signoff/pending`: the model and training, the logic and its flow, the fir, pi and slicer benches of the locked rows, the layout of rx_fir and the extracted lane, the four planted faults, the neighbours' drivers in the lane bench, and the figures above that miss their block budget. Sign-off ends `SIGNOFF OPEN` until they are done.
 
@@ -92,3 +92,5 @@ cocotb is not installed yet, because the training bench it serves is not built.
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes, plots |
 | `tests/` | unit tests, with inputs in `tests/cases/` |
+
+The eye at vin at tt (`doc/eye_tt.png`) is drawn by `python3 lane/plot_eye.py RUN doc/eye_tt.png` from the lane run folder of the clean-clone CI run.
