@@ -143,7 +143,6 @@ def pick_code(phases, target):
 # CODE SEARCH
 
 def search(env, work):
-    base = deck.Codes(**NOMINAL)
     weights = [3, 6]
     jobs = [lambda wt=wt: data_path_run(env, deck.Codes(**{**NOMINAL, "wt": wt}),
                                         work / f"path_wt{wt}", 8)
@@ -165,7 +164,7 @@ def search(env, work):
     print(f"search: eye centre {target * 1e12:.0f} ps, clk_even at {phase * 1e12:.0f} ps "
           f"(off by {miss * 1e12:.0f} ps), codes 0, 16, 32, 48 at "
           + " ".join(f"{p * 1e12:.0f}" for p in phases), flush=True)
-    return codes, base
+    return codes
 
 
 NOMINAL = {"dly": 8, "wt": 8, "thr": 20, "trim": (16, 16, 16, 16), "code": 0, "seg": 255}
@@ -235,7 +234,7 @@ def main(argv=None):
         dly, wt, thr, code = (int(field) for field in args.codes.split(","))
         codes = deck.Codes(**{**NOMINAL, "dly": dly, "wt": wt, "thr": thr, "code": code})
     else:
-        codes, _ = search(env, work)
+        codes = search(env, work)
     print(f"codes: {codes.describe()}", flush=True)
 
     result = lane_run(env, codes, work, args.words)
