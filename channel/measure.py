@@ -2,6 +2,8 @@ from pathlib import Path
 
 import numpy as np
 
+from spicedata import wrdata
+
 
 class MeasureError(Exception):
     pass
@@ -10,40 +12,11 @@ class MeasureError(Exception):
 # NGSPICE OUTPUT
 
 def read_wrdata(path, names):
-    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, scale included.
-
-    A vector named twice in the header is complex (real, then imaginary column).
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise MeasureError(f"{path}: no data")
-
-    header = lines[0].split()
+    """Columns of an ngspice wrdata file; a vector named twice is complex."""
     try:
-        rows = [[float(word) for word in line.split()] for line in lines[1:]]
-    except ValueError as error:
-        raise MeasureError(f"{path}: garbled row ({error})") from None
-    if any(len(row) != len(header) for row in rows):
-        raise MeasureError(f"{path}: rows do not match the header's {len(header)} columns")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: value not finite")
-
-    result = {}
-    for name in [header[0]] + list(names):
-        columns = [index for index, word in enumerate(header) if word == name]
-        if not columns:
-            raise MeasureError(f"{path}: no vector {name}")
-        if len(columns) == 1:
-            result[name] = table[:, columns[0]]
-        elif len(columns) == 2:
-            result[name] = table[:, columns[0]] + 1j * table[:, columns[1]]
-        else:
-            raise MeasureError(f"{path}: vector {name} appears {len(columns)} times")
-    return result
+        return wrdata.read_wrdata(path, names)
+    except wrdata.WrdataError as error:
+        raise MeasureError(str(error)) from None
 
 
 # LOSS

@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from spicedata import wrdata
+
 
 class MeasureError(RuntimeError):
     pass
@@ -12,32 +14,11 @@ class MeasureError(RuntimeError):
 # WAVEFORM FILES
 
 def read_wrdata(path, names):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    """Columns of an ngspice wrdata file, the time as "time"."""
     try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    if not header or not rows:
-        raise MeasureError(f"{path} holds no data")
-    if any(len(row) != len(header) for row in rows):
-        raise MeasureError(f"{path} has rows of the wrong width")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise MeasureError(f"{path} has a line that is not numbers") from error
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path} holds values that are not finite")
-    lower = [name.lower() for name in header]
-    table = {"time": data[:, 0]}
-    for name in names:
-        if name.lower() not in lower:
-            raise MeasureError(f"{path} has no vector {name}")
-        table[name] = data[:, lower.index(name.lower())]
-    if np.any(np.diff(table["time"]) < 0):
-        raise MeasureError(f"{path} has time running backwards")
-    return table
+        return wrdata.read_wrdata(path, names)
+    except wrdata.WrdataError as error:
+        raise MeasureError(str(error)) from None
 
 
 # EDGES AND SAMPLES
