@@ -18,8 +18,23 @@ CLOCK_SOURCE_OHM = 50
 DATA_SOURCE_OHM = 1000
 FORWARD_SKEW = 137e-12          # receive die's clock lags the transmit die's by a fixed skew
 LAUNCH_AFTER_RISE = 300e-12     # the logic's clock-to-q plus tree, after clk250 rises
+# The neighbours' bits change this long after a clk1g edge, about tx_ser's clock
+# to dout, so that all three pads switch together as on a bus clocked by one clk1g.
+AGGRESSOR_AFTER_EDGE = 100e-12
 CLOCK_START = 0.5e-9
 IDLE_END = 2e-9
+
+# Trapezoidal integration with a small gmin and a high-value shunt on every
+# node runs the driven neighbours through (Gear stopped at 1.1 ns). The KLU
+# solver, though faster, stopped the data path with a time step too small in the
+# neighbours' pad diodes at every corner, so the default Sparse solver stays.
+OPTIONS = ".options method=trap reltol=1e-3 gmin=1e-11 rshunt=1e10"
+
+# The neighbours' pads are loaded by a kit MiM capacitor of about the 200 fF of
+# pad_esd. With pad_esd's diodes on the neighbours, Newton needed 27 iterations
+# a time point and ngspice stopped at 34.26 ns at tt with a time step too small,
+# at the same point with three sets of options; without them the same deck ran.
+NEIGHBOUR_PAD = "sky130_fd_pr__cap_mim_m3_1 w=10 l=10"
 
 # Wire and logic loads
 LOGIC_LOAD_F = 10e-15
@@ -57,10 +72,9 @@ class Lane:
     words: int
     codes: Codes
     receiver_clocking: bool = True
-    # With the neighbours' SST drivers in the whole lane, ngspice stopped with a
-    # time step too small at 7.4 ns (trap and gear alike), so the neighbours are
-    # terminated quietly until that is solved.
-    aggressors: bool = False
+    # Both neighbour lines are driven by their own tx_sst on their own supply,
+    # with PRBS7 streams of other seeds, and end in rx_term at the far pads.
+    aggressors: bool = True
     aggressor_seeds: tuple = (0x55, 0x2B)
     data_seed: int = 0x7F
     saves: list = field(default_factory=list)
@@ -141,11 +155,12 @@ def build(lane, prbs, stop, step):
     for index, seed in enumerate(lane.aggressor_seeds if lane.aggressors else (), start=1):
         stream = prbs7(len(data) + 64, seed)
         lines += pwl_bits(f"agg{index}", f"agg{index}_din", stream,
-                          first_launch + 2e-9, UI, DATA_EDGE, lane.vdd, DATA_SOURCE_OHM)
+                          CLOCK_START + 4e-9 + AGGRESSOR_AFTER_EDGE, UI, DATA_EDGE,
+                          lane.vdd, DATA_SOURCE_OHM)
         lines += [f"xagg{index}_sst agg{index}_din {' '.join(['vaggr'] * 8)} 0 agg{index}_near "
                   f"vaggr 0 tx_sst",
-                  f"xagg{index}_pad_near agg{index}_near vaggr 0 pad_esd",
-                  f"xagg{index}_pad_far agg{index}_far vaggr 0 pad_esd",
+                  f"xagg{index}_pad_near agg{index}_near 0 {NEIGHBOUR_PAD}",
+                  f"xagg{index}_pad_far agg{index}_far 0 {NEIGHBOUR_PAD}",
                   f"xagg{index}_term agg{index}_far vaggr 0 rx_term"]
     if not lane.aggressors:
         lines += ["ragg1_near agg1_near 0 50", "ragg2_near agg2_near 0 50",
@@ -170,11 +185,13 @@ def build(lane, prbs, stop, step):
     # RUN
     saves = ["v(vin)", "v(vref)", "v(vthr)", "v(clk250)", "v(clk1g)", "v(pad_rx)", "v(pad_tx)"]
     saves += [f"v(d{bit})" for bit in range(8)]
+    if lane.aggressors:
+        saves += ["v(agg1_near)", "v(agg2_near)"]
     currents = [f"i(vdd_{name})" for name in blocks]
     if lane.receiver_clocking:
         saves += ["v(ck_i)", "v(clk_even)", "v(clk_odd)", "v(rclk250)"]
         saves += [f"v(dq{bit})" for bit in range(8)] + [f"v(eqo{bit})" for bit in range(8)]
-    lines += [".options method=trap reltol=1e-3 gmin=1e-11 rshunt=1e10",
+    lines += [OPTIONS,
               TX_SER_START, RX_DESER_START if lane.receiver_clocking else "",
               ".control",
               "set num_threads=1",
@@ -229,7 +246,7 @@ def build_pi(corner_header, netlist, vdd, code, stop, step):
               "rvin vin vthr 10k", ""]
     lines += receiver_clocking(lane)
     saves = ["v(ck_i)", "v(clk_even)", "v(clk_odd)"]
-    lines += [".options method=trap reltol=1e-3 gmin=1e-11 rshunt=1e10",
+    lines += [OPTIONS,
               ".control",
               "set num_threads=1",
               f"save {' '.join(saves)}",

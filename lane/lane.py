@@ -92,8 +92,13 @@ def vin_eye(table, sent, skip, last_time):
 
 
 def data_path_run(env, codes, folder, words):
-    """Transmitter, channel and equaliser alone, quiet neighbours terminated."""
-    lane = lane_of(env, codes, words, receiver_clocking=False)
+    """Transmitter, channel and equaliser alone, quiet neighbours terminated.
+
+    The search runs without the neighbours' drivers, which cost about three
+    times the Newton work of the data path, and picks codes as the training
+    will on the model, which has no crosstalk either.
+    """
+    lane = lane_of(env, codes, words, receiver_clocking=False, aggressors=False)
     sent = prbs7(words * 8, lane.data_seed)
     stop = reference_time() + (words + 3) * deck.WORD_PERIOD
     text, saves, _ = deck.build(lane, sent, stop, STEP)
@@ -102,11 +107,12 @@ def data_path_run(env, codes, folder, words):
     return vin_eye(table, sent, 16, stop)
 
 
-def lane_of(env, codes, words, receiver_clocking=True):
+def lane_of(env, codes, words, receiver_clocking=True, aggressors=True):
     return deck.Lane(corner=env["SIGNOFF_CORNER"], vdd=float(env["SIGNOFF_VDD"]),
                      header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
                      channel=str(ROOT / "channel" / "channel_40mm.spice"),
-                     words=words, codes=codes, receiver_clocking=receiver_clocking)
+                     words=words, codes=codes, receiver_clocking=receiver_clocking,
+                     aggressors=aggressors)
 
 
 # INTERPOLATOR
@@ -170,16 +176,27 @@ def search(env, work):
 NOMINAL = {"dly": 8, "wt": 8, "thr": 20, "trim": (16, 16, 16, 16), "code": 0, "seg": 255}
 SLICER_APERTURE = 0.0
 SETTLE_WORDS = 5
+# The compared bits are split over two whole-lane runs side by side, each from
+# reset with its own settling words: 13 words a window leave 64 compared bits
+# each, and the second window's compared bits follow on from the first's, so
+# together they cover 128 successive bits, more than one PRBS7 period.
+WINDOWS = 2
+WINDOW_WORDS = 13
 
 
 # WHOLE LANE
 
-def lane_run(env, codes, work, words):
+def window_stream(window, words):
+    """PRBS7 bits a window sends: each starts where the last one's compared bits end."""
+    offset = window * 8 * (words - SETTLE_WORDS)
+    return prbs7(offset + words * 8, deck.Lane.data_seed)[offset:]
+
+
+def lane_run(env, codes, folder, words, sent):
     lane = lane_of(env, codes, words)
-    sent = prbs7(words * 8, lane.data_seed)
     stop = reference_time() + (words + 3) * deck.WORD_PERIOD
     text, saves, currents = deck.build(lane, sent, stop, STEP)
-    table = complete(measure.read_wrdata(ngspice(text, work / "lane"), saves + currents), stop)
+    table = complete(measure.read_wrdata(ngspice(text, folder), saves + currents), stop)
     vdd = lane.vdd
     time = table["time"]
 
@@ -207,6 +224,22 @@ def lane_run(env, codes, work, words):
     return {"rate": rate, "compared": compared, "eye": shape, "shares": shares}
 
 
+def combine(results):
+    """Bits and errors add up; the eye is the smallest; rate and energy are the windows' mean."""
+    if not results:
+        raise BenchError("no lane window ran")
+    names = list(results[0]["shares"])
+    return {
+        "bits": sum(result["compared"]["bits"] for result in results),
+        "errors": sum(result["compared"]["errors"] for result in results),
+        "rate": float(np.mean([result["rate"] for result in results])),
+        "height": min(result["eye"]["height"] for result in results),
+        "width": min(result["eye"]["width"] for result in results),
+        "shares": {name: float(np.mean([result["shares"][name] for result in results]))
+                   for name in names},
+    }
+
+
 def check_launch(table, vdd):
     """d[7:0] must change well away from the clk250 falling edge that captures it."""
     time = table["time"]
@@ -224,7 +257,8 @@ def check_launch(table, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--words", type=int, default=21)
+    parser.add_argument("--words", type=int, default=WINDOW_WORDS, help="words a window")
+    parser.add_argument("--windows", type=int, default=WINDOWS)
     parser.add_argument("--codes", help="skip the search: dly,wt,thr,code")
     args = parser.parse_args(argv)
     env = environment()
@@ -237,20 +271,28 @@ def main(argv=None):
         codes = search(env, work)
     print(f"codes: {codes.describe()}", flush=True)
 
-    result = lane_run(env, codes, work, args.words)
-    compared, shape, shares = result["compared"], result["eye"], result["shares"]
-    total = sum(shares.values())
-    (work / "lane" / "eye.json").write_text(json.dumps({
+    with ThreadPoolExecutor(max_workers=args.windows) as pool:
+        results = list(pool.map(
+            lambda window: lane_run(env, codes, work / f"lane{window}", args.words,
+                                    window_stream(window, args.words)),
+            range(args.windows)))
+    for window, result in enumerate(results):
+        print(f"window {window}: {result['compared']['bits']} bits, "
+              f"{result['compared']['errors']} errors, eye {result['eye']['height'] * 1e3:.2f} mV "
+              f"{result['eye']['width'] / deck.UI:.4f} UI", flush=True)
+    total = combine(results)
+    shape = results[0]["eye"]
+    (work / "lane0" / "eye.json").write_text(json.dumps({
         "label": f"vin at {env['SIGNOFF_CORNER']}, schematic lane", "ui": deck.UI,
         "start": shape["centre_time"] - deck.UI / 2, "bits": shape["bits"],
         "height_mv": shape["height"] * 1e3, "width_ui": shape["width"] / deck.UI}))
-    print(f"bits = {compared['bits']}")
-    print(f"errors = {compared['errors']}")
-    print(f"rate_gbps = {result['rate']:.4f}")
-    print(f"eye_height_mv = {shape['height'] * 1e3:.2f}")
-    print(f"eye_width_ui = {shape['width'] / deck.UI:.4f}")
-    print(f"energy_pj_per_bit = {total * 1e12:.3f}")
-    for name, share in shares.items():
+    print(f"bits = {total['bits']}")
+    print(f"errors = {total['errors']}")
+    print(f"rate_gbps = {total['rate']:.4f}")
+    print(f"eye_height_mv = {total['height'] * 1e3:.2f}")
+    print(f"eye_width_ui = {total['width'] / deck.UI:.4f}")
+    print(f"energy_pj_per_bit = {sum(total['shares'].values()) * 1e12:.3f}")
+    for name, share in total["shares"].items():
         print(f"share {name.removeprefix('i(vdd_').rstrip(')')} {share * 1e12:.3f} pJ/bit")
     return 0
 
