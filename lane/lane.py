@@ -80,6 +80,9 @@ def vin_eye(table, sent, skip, last_time):
     count = int((last_time - first) / deck.UI) - 40
     bits = sent[:count]
     latency = measure.find_latency(time, vin, vref, bits, first, deck.UI, 24e-9, 10e-12)
+    # then every sent bit whose sample lies inside the run
+    count = min(len(sent), int((last_time - first - latency) / deck.UI) - 1)
+    bits = sent[:count]
     start = first + latency - deck.UI / 2
     kept = bits[skip:]
     shape = measure.eye(time, vin, vref, kept, start + skip * deck.UI, deck.UI, 5e-12)

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from lane import lane
@@ -51,3 +52,30 @@ def test_combine_adds_bits_and_keeps_the_smaller_eye(order):
 def test_combine_without_windows_fails():
     with pytest.raises(lane.BenchError):
         lane.combine([])
+
+
+# EYE OVER A WINDOW
+
+def synthetic_run(sent, latency, last_time, swing=0.05):
+    """vin a swing below vref for a one, above for a zero, with 100 ps linear edges."""
+    first = lane.reference_time()
+    time = np.arange(0.0, last_time, 5e-12)
+    levels = np.where(np.asarray(sent) == 1, -swing, swing)
+    index = np.clip(((time - first - latency + lane.deck.UI / 2) // lane.deck.UI).astype(int),
+                    0, len(sent) - 1)
+    shifted = np.clip(((time - first - latency + lane.deck.UI / 2 - 100e-12) // lane.deck.UI)
+                      .astype(int), 0, len(sent) - 1)
+    fraction = np.clip(((time - first - latency + lane.deck.UI / 2) % lane.deck.UI) / 100e-12, 0, 1)
+    vin = 1.0 + levels[shifted] + (levels[index] - levels[shifted]) * fraction
+    return {"time": time, "v(vin)": vin, "v(vref)": np.full_like(time, 1.0)}
+
+
+def test_vin_eye_takes_every_sent_bit_inside_the_run():
+    sent = lane.window_stream(0, 13)
+    last_time = lane.reference_time() + 16 * lane.deck.WORD_PERIOD
+    shape = lane.vin_eye(synthetic_run(sent, 3e-9, last_time), sent, 40, last_time)
+    assert shape["bits"] == len(sent) - 40
+    assert shape["latency"] == pytest.approx(3e-9, abs=60e-12)
+    assert shape["height"] == pytest.approx(0.1, abs=0.005)
+    # linear edges cross vref at one instant, so the eye is open all but one step
+    assert shape["width"] == pytest.approx(lane.deck.UI, abs=10e-12)
