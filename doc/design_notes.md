@@ -34,7 +34,9 @@ Each failure met while the blocks and the lane were built, with its cause and it
 - With the main tap at 24 units the back tap's 15 units gave only 6.0 dB of boost at ss, with no margin. The main tap is now 20 units (weight range 15/20), which gives 8.1 dB at ss and keeps the DC gain positive at ff (0.04 of the pad at weight 15).
 - The line's DC gain is 0.83 at ss and 1.16 at ff against 1 +- 15%, not yet met. The spread is the 1/gm part of each stage's gain, which moves with temperature at the 24 uA/um needed for the delay. A 30 um device narrows it to 0.85 to 1.14 but is 6% slower even with 10% more line current, which the replica's power budget cannot take.
 - The threshold DAC's step grew from 4 mV to 4.9 mV when the sum resistor was raised from 665 to 820 ohm to bring vin near 1.1 V, because the threshold branch copies the sum resistor and the DAC current was set for the old value. The DAC bias resistor was lengthened to match, giving 3.8 to 4.3 mV a code over the corners.
-- Our own corner runs first disagreed with the sign-off tool by 5 ps of delay and 0.2 dB of boost. The tool runs ngspice in HSPICE compatibility mode (ngbehavior=hsa), in which the low-frequency figures agreed and the high-frequency ones did not, so every figure is now taken in that mode.
+- Our own corner runs first disagreed with the sign-off tool by 5 ps of delay and 0.2 dB of boost. The tool runs ngspice in HSPICE compatibility mode (ngbehavior=hsa), in which the low-frequency figures agreed and the high-frequency ones did not, so every block-deck figure is now taken in that mode. The lane bench is not yet: it writes its own .spiceinit into each run folder, which ngspice reads before the tool's, and in HSPICE compatibility mode a 20 ns ss lane with driven neighbours stopped at 11 ps with a time step too small. With a 10 aF shunt capacitor on every node the same 20 ns ran through, at about twice the time on a loaded machine; no whole corner has been run that way yet. Listed in signoff/pending as lane_spice_mode.
+
+- Open: with PRBS7 at the pad, the mean of vin sits above vref by about 9 mV at tt and ff and by 30 mV (wt 3) and 91 mV (wt 6) at ss, in the lane bench's search runs with quiet neighbours, although the fir_wt deck with an idle pad holds them within 0.1 mV. The pad's mean was 0.818 V at ss against 0.861 V at tt. At ss wt 6 the eye at vin is closed, so the search picks wt 3. The cause is not found yet; the line's DC gain of 0.83 at ss and the stages' large-signal behaviour are the first suspects. Listed in signoff/pending as fir_data_offset.
 
 ## Slicer
 
@@ -69,7 +71,7 @@ Each failure met while the blocks and the lane were built, with its cause and it
 - The first lane deck started clk1gb as a pulse delayed by half a period, so both transmit clocks sat low for the first half nanosecond. tx_ser's dividers then started one clk1g period late, d[7:0] changed 170 ps before its capturing clk250 edge, and 16 of 52 bits were already wrong at the transmit pad. Complementary clocks (clk1gb, ck_ib, ck_qb) now start from the opposite level at t = 0, and the bench fails when any d[7:0] edge lies within 1 ns of a capturing clk250 edge.
 - ngspice ended a run with "timestep too small" and still exited 0 with a partial waveform, which the first bench would have measured. The bench now fails on that message and on a waveform that stops before the requested time.
 - With Gear integration the data path with both neighbours driven stopped at 1.1 ns with a time step too small. Trapezoidal integration with gmin of 1e-11 and a 1e10 ohm shunt on every node ran the same deck through, with 20% fewer time points than plain trapezoidal.
-- With the neighbours' SST drivers added to the whole lane (receiver clocking included), ngspice stopped at 7.4 ns with a time step too small, with trapezoidal and with Gear integration, after crawling for more than half an hour. In a later try the data path alone with driven neighbours stopped with a time step too small at tt at 14.28 ns with the bench's options, and at ss at 8 ps. With a 10 aF shunt capacitor on every node it stopped at tt at 34.26 ns, at the same time point again with 100 Newton iterations allowed a time point, and again with a second reltol option added (the run was unchanged by it). Newton took 27 iterations a time point against 4 without the neighbours. With the neighbours' pad_esd cells taken out the same deck ran through at 7 iterations a point. The neighbours' pads are now kit MiM capacitors of about the pad's 200 fF, and the whole lane with driven neighbours runs 20 ns at tt, ss and ff at 6 to 8 iterations a time point and about 27% more time than with quiet neighbours at tt. Crosstalk moved pad_rx by up to 13 mV and vin by up to 3 mV in that tt run. The substitution is listed in signoff/pending as neighbour_pads.
+- With the neighbours' SST drivers added to the whole lane (receiver clocking included), ngspice stopped at 7.4 ns with a time step too small, with trapezoidal and with Gear integration, after crawling for more than half an hour. In a later try the data path alone with driven neighbours stopped with a time step too small at tt at 14.28 ns with the bench's options, and at ss at 8 ps. With a 10 aF shunt capacitor on every node it stopped at tt at 34.26 ns, at the same time point again with 100 Newton iterations allowed a time point, and again with a second reltol option added (the run was unchanged by it). Newton took 27 iterations a time point against 4 without the neighbours. With the neighbours' pad_esd cells taken out the same deck ran through at 7 iterations a point. The neighbours' pads are now kit MiM capacitors of about the pad's 200 fF, and the whole lane with driven neighbours runs 20 ns at tt, ss and ff at 6 to 8 iterations a time point and about 27% more time than with quiet neighbours at tt. Crosstalk moved pad_rx by up to 13 mV and vin by up to 3 mV in that tt run. In the clean-clone CI run that followed, the tt and ff lanes with driven neighbours ran their 128 bits without error (eye 114.5 and 111.8 mV), but one ss window stopped at 44.55 ns with a time step too small, the trouble at the first neighbour's data source, which drives its tx_sst through 1 kohm. The lane bench terminates the neighbours quietly again, and the item stays open in signoff/pending as aggressors.
 - The latency search first returned the first delay without errors, which is the edge of the eye, not its middle. A unit test with a known delay caught it, and the search now returns the middle of the longest run of best delays.
 - A whole-lane corner costs about 20 CPU seconds a simulated nanosecond (148 time points a nanosecond at 0.13 s each) and 130 s of netlist expansion, against the 2 s a nanosecond planned. The data path alone (transmitter, channel, equaliser and replica) ran at about 5 s a nanosecond on a loaded machine, so the receiver's clocked blocks (interpolator, slicers and deserialiser) take most of the rest. With ngspice's resource report a 10 ns tt run of the whole lane held 12,732 equations and spent 167 s of its 282 s in device evaluation, 62 s in factoring and 38 s in solving.
 - The first clean-clone CI run was killed part way: eight code-search runs a corner, three corners side by side, held about 24 ngspice processes of 1.3 GB each and exhausted the machine's memory. The bench now runs three workers a corner.
