@@ -101,9 +101,8 @@ def vin_eye(table, sent, skip, last_time):
 def data_path_run(env, codes, folder, words):
     """Transmitter, channel and equaliser alone, quiet neighbours terminated.
 
-    The search runs without the neighbours' drivers, which cost about three
-    times the Newton work of the data path, and picks codes as the training
-    will on the model, which has no crosstalk either.
+    The search runs without the neighbours' drivers, which made a tt data-path
+    run about three times slower (14 against 4 CPU seconds a nanosecond).
     """
     lane = lane_of(env, codes, words, receiver_clocking=False, aggressors=False)
     sent = prbs7(words * 8, lane.data_seed)

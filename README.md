@@ -24,16 +24,16 @@ tabulated from the kit.
 
 ## Results
 
-The lane figures come from the CI run of `signoff run signoff/lane.toml` on this commit's tree, on the schematic netlists of every cell (no block is drawn yet). Block figures come from `signoff sim signoff/lane.toml DECK --corner CORNER` on the same netlists. The channel figures come from the channel model. Transient devices in ngspice are silent, so a short error-free run proves no error rate.
+The lane figures come from the clean-clone CI run of `signoff run signoff/lane.toml` on commit 7fc57f5 (later commits change only comments, README, doc/, the pending list and the lane bench's time limit), on the schematic netlists of every cell (no block is drawn yet). The lane bench terminates both neighbour lines quietly (`aggressors` in `signoff/pending`). Each corner's 128 compared bits come from two whole-lane runs side by side, each from reset with five settling words and 64 compared bits, the second following on from the first in the PRBS7 stream; the eye is the smaller of the two, energy their mean. Block figures come from `signoff sim signoff/lane.toml DECK --corner CORNER` on the same netlists. The channel figures come from the channel model. Transient devices in ngspice are silent, so a short error-free run proves no error rate.
 
 | figure | tt | ss | ff | source | run |
 |---|---|---|---|---|---|
-| PRBS7 bits compared | 128 | not finished | 128 | schematic | lane bench |
-| bit errors | 0 | not finished | 0 | schematic | lane bench |
-| line rate (Gb/s) | 2.000 | not finished | 2.000 | schematic | lane bench |
-| eye at vin, height (mV) | 114.6 | not finished | 111.4 | schematic | lane bench |
-| eye at vin, width (UI) | 0.91 | not finished | 0.88 | schematic | lane bench |
-| energy (pJ/bit) | 20.5 | not finished | 26.2 | schematic | lane bench |
+| PRBS7 bits compared | 128 | 128 | 128 | schematic | lane bench |
+| bit errors | 0 | 0 | 0 | schematic | lane bench |
+| line rate (Gb/s) | 2.000 | 2.000 | 2.000 | schematic | lane bench |
+| eye at vin, height (mV) | 115.2 | 97.4 | 111.5 | schematic | lane bench |
+| eye at vin, width (UI) | 0.91 | 0.94 | 0.88 | schematic | lane bench |
+| energy (pJ/bit) | 20.5 | 16.1 | 26.2 | schematic | lane bench |
 | channel loss at 1 GHz (dB) | 7.21 | | | model | channel bench |
 | channel pulse against FFT of S21 (% of peak) | 0.01 | | | model | channel bench |
 | FIR boost at 1 GHz, lowest and highest code (dB) | -1.00, 12.7 | -1.34, 8.06 | -0.74, 18.6 | schematic | `fir_boost` |
@@ -46,9 +46,11 @@ The lane figures come from the CI run of `signoff run signoff/lane.toml` on this
 | SST output resistance (ohm) | 50.2 | 59.9 to 61.1 | 41.4 to 42.2 | schematic | `tx_sst_rout` |
 | deserialiser clk250 to data, margin to capture (ps) | 231, 1876 | 320, 1806 | 167, 1911 | schematic | `deser_timing` |
 
-The codes of the lane runs came from a short search on block runs at each corner (two data-path runs across the weight code and four interpolator runs), not from the training logic, which is not built yet. They were `dly=8 wt=6 thr=15 code=36 trim=16,16,16,16` at tt, `dly=8 wt=3 thr=9 code=39 trim=16,16,16,16` at ss and `dly=8 wt=3 thr=15 code=36 trim=16,16,16,16` at ff.
+The codes of the lane runs came from a short search on block runs at each corner (two data-path runs across the weight code with quiet neighbours and four interpolator runs), not from the training logic, which is not built yet. They were `dly=8 wt=6 thr=15 code=36 trim=16,16,16,16` at tt, `dly=8 wt=3 thr=10 code=39 trim=16,16,16,16` at ss and `dly=8 wt=3 thr=15 code=36 trim=16,16,16,16` at ff. At ss the search's wt 6 run had a closed eye at vin, with the mean of vin 91 mV above vref with data (`fir_data_offset` in `signoff/pending`).
 
-The ss lane run had not finished when these figures were copied from the clean-clone run, so its column waits for the next CI log. Energy at tt by block (pJ/bit): tx_ser 0.39, tx_sst 4.03, pad_tx -0.00, pad_rx 0.00, rx_term 8.05, rx_fir 4.11, rx_ref 1.22, slicers 0.33, rx_pi 1.57, rx_clkbuf 0.21, rx_deser 0.58.
+Energy at tt by block (pJ/bit): tx_ser 0.39, tx_sst 4.03, pad_tx 0.00, pad_rx 0.00, rx_term 8.09, rx_fir 4.11, rx_ref 1.22, slicers 0.33, rx_pi 1.57, rx_clkbuf 0.21, rx_deser 0.58.
+
+An earlier clean-clone CI run (commit faeb0d0) drove both neighbours with their own tx_sst on their own supply, with kit MiM capacitors as their pads. Its tt and ff lanes compared 128 bits without error (eye 114.5 mV and 0.90 UI at tt, 111.8 mV and 0.87 UI at ff; 20.5 and 26.1 pJ/bit), and one ss window stopped at 44.55 ns with a time step too small (design notes, Lane bench).
 
 What is not built or not met is listed in `signoff/pending`: the model and training, the logic and its flow, the fir, pi and slicer benches of the locked rows, the layout of rx_fir and the extracted lane, the four planted faults, the neighbours' drivers in the lane bench, and the figures above that miss their block budget. Sign-off ends `SIGNOFF OPEN` until they are done.
 
@@ -93,4 +95,4 @@ cocotb is not installed yet, because the training bench it serves is not built.
 | `doc/` | design review, design notes, plots |
 | `tests/` | unit tests, with inputs in `tests/cases/` |
 
-The eye at vin at tt (`doc/eye_tt.png`) is drawn by `python3 lane/plot_eye.py RUN doc/eye_tt.png` from the lane run folder of the clean-clone CI run.
+The eye at vin at tt (`doc/eye_tt.png`, the first window's 64 bits) is drawn by `python3 lane/plot_eye.py RUN doc/eye_tt.png` from the `lane0` run folder of the tt lane in the clean-clone CI run.

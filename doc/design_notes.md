@@ -71,9 +71,9 @@ Each failure met while the blocks and the lane were built, with its cause and it
 - The first lane deck started clk1gb as a pulse delayed by half a period, so both transmit clocks sat low for the first half nanosecond. tx_ser's dividers then started one clk1g period late, d[7:0] changed 170 ps before its capturing clk250 edge, and 16 of 52 bits were already wrong at the transmit pad. Complementary clocks (clk1gb, ck_ib, ck_qb) now start from the opposite level at t = 0, and the bench fails when any d[7:0] edge lies within 1 ns of a capturing clk250 edge.
 - ngspice ended a run with "timestep too small" and still exited 0 with a partial waveform, which the first bench would have measured. The bench now fails on that message and on a waveform that stops before the requested time.
 - With Gear integration the data path with both neighbours driven stopped at 1.1 ns with a time step too small. Trapezoidal integration with gmin of 1e-11 and a 1e10 ohm shunt on every node ran the same deck through, with 20% fewer time points than plain trapezoidal.
-- With the neighbours' SST drivers added to the whole lane (receiver clocking included), ngspice stopped at 7.4 ns with a time step too small, with trapezoidal and with Gear integration, after crawling for more than half an hour. In a later try the data path alone with driven neighbours stopped with a time step too small at tt at 14.28 ns with the bench's options, and at ss at 8 ps. With a 10 aF shunt capacitor on every node it stopped at tt at 34.26 ns, at the same time point again with 100 Newton iterations allowed a time point, and again with a second reltol option added (the run was unchanged by it). Newton took 27 iterations a time point against 4 without the neighbours. With the neighbours' pad_esd cells taken out the same deck ran through at 7 iterations a point. The neighbours' pads are now kit MiM capacitors of about the pad's 200 fF, and the whole lane with driven neighbours runs 20 ns at tt, ss and ff at 6 to 8 iterations a time point and about 27% more time than with quiet neighbours at tt. Crosstalk moved pad_rx by up to 13 mV and vin by up to 3 mV in that tt run. In the clean-clone CI run that followed, the tt and ff lanes with driven neighbours ran their 128 bits without error (eye 114.5 and 111.8 mV), but one ss window stopped at 44.55 ns with a time step too small, the trouble at the first neighbour's data source, which drives its tx_sst through 1 kohm. The lane bench terminates the neighbours quietly again, and the item stays open in signoff/pending as aggressors.
+- With the neighbours' SST drivers added to the whole lane (receiver clocking included), ngspice stopped at 7.4 ns with a time step too small, with trapezoidal and with Gear integration, after crawling for more than half an hour. In a later try the data path alone with driven neighbours stopped with a time step too small at tt at 14.28 ns with the bench's options, and at ss at 8 ps. With a 10 aF shunt capacitor on every node it stopped at tt at 34.26 ns, at the same time point again with 100 Newton iterations allowed a time point, and again with a second reltol option added (the run was unchanged by it). Newton took 27 iterations a time point against 4 without the neighbours. With the neighbours' pad_esd cells taken out the same deck ran through at 7 iterations a point. The neighbours' pads are now kit MiM capacitors of about the pad's 200 fF, and the whole lane with driven neighbours runs 20 ns at tt, ss and ff at 6 to 8 iterations a time point and about 27% more time than with quiet neighbours at tt. Crosstalk moved pad_rx by up to 13 mV and vin by up to 3 mV in that tt run. In the clean-clone CI run that followed, the tt and ff lanes with driven neighbours ran their 128 bits without error (eye 114.5 and 111.8 mV), but one ss window stopped at 44.55 ns with a time step too small, the trouble at the first neighbour's data source, which drives its tx_sst through 1 kohm. The lane bench terminates the neighbours quietly again, and the item stays open in signoff/pending as aggressors. In a scratch run with a kit inverter (2 um nfet, 4 um pfet) between each neighbour's data source and its tx_sst, the same ss window ran its whole 66 ns (64 bits, 0 errors, eye at vin 95.7 mV and 0.93 UI); it has not yet run at every corner in a CI run, so the bench does not use it yet.
 - The latency search first returned the first delay without errors, which is the edge of the eye, not its middle. A unit test with a known delay caught it, and the search now returns the middle of the longest run of best delays.
 - A whole-lane corner costs about 20 CPU seconds a simulated nanosecond (148 time points a nanosecond at 0.13 s each) and 130 s of netlist expansion, against the 2 s a nanosecond planned. The data path alone (transmitter, channel, equaliser and replica) ran at about 5 s a nanosecond on a loaded machine, so the receiver's clocked blocks (interpolator, slicers and deserialiser) take most of the rest. With ngspice's resource report a 10 ns tt run of the whole lane held 12,732 equations and spent 167 s of its 282 s in device evaluation, 62 s in factoring and 38 s in solving.
 - The first clean-clone CI run was killed part way: eight code-search runs a corner, three corners side by side, held about 24 ngspice processes of 1.3 GB each and exhausted the machine's memory. The bench now runs three workers a corner.
-- In the next CI run the sign-off's spec group took 3,284 s with the three lanes side by side, close to the lane bench's 60-minute limit. The 128 compared bits are now split over two whole-lane runs side by side, each starting from reset with its own five settling words and 64 compared bits, the second window's compared bits following on from the first's in the PRBS7 stream. Each window simulates 66 ns instead of 98 ns.
+- In the next CI run the sign-off's spec group took 3,284 s with the three lanes side by side, close to the lane bench's 60-minute limit. The 128 compared bits are now split over two whole-lane runs side by side, each starting from reset with its own five settling words and 64 compared bits, the second window's compared bits following on from the first's in the PRBS7 stream. Each window simulates 66 ns instead of 98 ns. The first clean-clone CI run with windows and quiet neighbours (commit 7fc57f5) took 4,253 s in the spec group, the ss lane about 69 minutes, while two 66 ns scratch runs shared the eight cores; the lane bench's limit is now 100 minutes.
 - The KLU solver cut a 10 ns lane run's factor and solve time from 100 s to 28 s, with vin within 1.5 mV of the Sparse run, but with the neighbours driven it stopped every corner's data-path run with a time step too small in a neighbour's pad diodes, so the Sparse solver stays. A 20 ps or 50 ps largest time step saved a third of the time points but moved the sampling clock's edges by 1.6 ps and 7 ps and vin by 5 mV and 13 mV, so the step stays at 10 ps.
