@@ -18,9 +18,11 @@ CLOCK_SOURCE_OHM = 50
 DATA_SOURCE_OHM = 1000
 FORWARD_SKEW = 137e-12          # receive die's clock lags the transmit die's by a fixed skew
 LAUNCH_AFTER_RISE = 300e-12     # the logic's clock-to-q plus tree, after clk250 rises
-# The neighbours' bits change this long after a clk1g edge, about tx_ser's clock
-# to dout, so that all three pads switch together as on a bus clocked by one clk1g.
-AGGRESSOR_AFTER_EDGE = 100e-12
+# The neighbours' bits change this long after a clk1g edge, so that all three
+# pads switch together as on a bus clocked by one clk1g. At 100 ps the neighbours'
+# pads crossed mid-swing about 100 ps before the victim's (84 against 186 ps after
+# a clk1g edge, tt lane of CI commit faeb0d0); 200 ps aligns them, not yet rerun.
+AGGRESSOR_AFTER_EDGE = 200e-12
 CLOCK_START = 0.5e-9
 IDLE_END = 2e-9
 
@@ -72,9 +74,11 @@ class Lane:
     words: int
     codes: Codes
     receiver_clocking: bool = True
-    # Both neighbour lines are driven by their own tx_sst on their own supply,
-    # with PRBS7 streams of other seeds, and end in rx_term at the far pads.
-    aggressors: bool = True
+    # True: both neighbour lines are driven by their own tx_sst on their own
+    # supply, with PRBS7 streams of other seeds, and end in rx_term at the far
+    # pads. False: both are terminated in 50 ohm at each end. The lane bench
+    # chooses (lane.NEIGHBOURS_DRIVEN).
+    aggressors: bool = False
     aggressor_seeds: tuple = (0x55, 0x2B)
     data_seed: int = 0x7F
     saves: list = field(default_factory=list)

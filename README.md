@@ -24,7 +24,7 @@ tabulated from the kit.
 
 ## Results
 
-The lane figures come from the clean-clone CI run of `signoff run signoff/lane.toml` on commit 7fc57f5 (later commits change only comments, README, doc/, the pending list and the lane bench's time limit), on the schematic netlists of every cell (no block is drawn yet). The lane bench terminates both neighbour lines quietly (`aggressors` in `signoff/pending`). Each corner's 128 compared bits come from two whole-lane runs side by side, each from reset with five settling words and 64 compared bits, the second following on from the first in the PRBS7 stream; the eye is the smaller of the two, energy their mean. Block figures come from `signoff sim signoff/lane.toml DECK --corner CORNER` on the same netlists. The channel figures come from the channel model. Transient devices in ngspice are silent, so a short error-free run proves no error rate.
+The lane figures come from the clean-clone CI run of `signoff run signoff/lane.toml` on commit 7fc57f5 (later commits change only comments, README, doc/, the pending list, the lane bench's time limit, an unused import and deck settings that the quiet-neighbour bench does not use; the generated lane decks are byte for byte the same), on the schematic netlists of every cell (no block is drawn yet). The lane bench terminates both neighbour lines quietly (`aggressors` in `signoff/pending`). Each corner's 128 compared bits come from two whole-lane runs side by side, each from reset with five settling words and 64 compared bits, the second following on from the first in the PRBS7 stream; the eye is the smaller of the two, energy their mean. Block figures come from `signoff sim signoff/lane.toml DECK --corner CORNER` on the same netlists. The channel figures come from the channel model. Transient devices in ngspice are silent, so a short error-free run proves no error rate.
 
 | figure | tt | ss | ff | source | run |
 |---|---|---|---|---|---|

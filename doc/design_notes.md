@@ -68,6 +68,9 @@ Each failure met while the blocks and the lane were built, with its cause and it
 - A stress run at ss with the samples arriving 550 ps after their clock showed the odd first flop sampling within about 30 ps of the data edge at its clock's midpoint, while the even one still had 120 ps. The odd clock had one buffer stage against the even clock's three, so the odd samples were taken earlier in their half period. The odd clock now has three stages as well.
 ## Lane bench
 
+Figures in this section are schematic, from the lane bench in a clean-clone CI run (commit named) or from scratch runs of the same generated deck at the corner and length named.
+
+
 - The first lane deck started clk1gb as a pulse delayed by half a period, so both transmit clocks sat low for the first half nanosecond. tx_ser's dividers then started one clk1g period late, d[7:0] changed 170 ps before its capturing clk250 edge, and 16 of 52 bits were already wrong at the transmit pad. Complementary clocks (clk1gb, ck_ib, ck_qb) now start from the opposite level at t = 0, and the bench fails when any d[7:0] edge lies within 1 ns of a capturing clk250 edge.
 - ngspice ended a run with "timestep too small" and still exited 0 with a partial waveform, which the first bench would have measured. The bench now fails on that message and on a waveform that stops before the requested time.
 - With Gear integration the data path with both neighbours driven stopped at 1.1 ns with a time step too small. Trapezoidal integration with gmin of 1e-11 and a 1e10 ohm shunt on every node ran the same deck through, with 20% fewer time points than plain trapezoidal.
@@ -77,3 +80,6 @@ Each failure met while the blocks and the lane were built, with its cause and it
 - The first clean-clone CI run was killed part way: eight code-search runs a corner, three corners side by side, held about 24 ngspice processes of 1.3 GB each and exhausted the machine's memory. The bench now runs three workers a corner.
 - In the next CI run the sign-off's spec group took 3,284 s with the three lanes side by side, close to the lane bench's 60-minute limit. The 128 compared bits are now split over two whole-lane runs side by side, each starting from reset with its own five settling words and 64 compared bits, the second window's compared bits following on from the first's in the PRBS7 stream. Each window simulates 66 ns instead of 98 ns. The first clean-clone CI run with windows and quiet neighbours (commit 7fc57f5) took 4,253 s in the spec group, the ss lane about 69 minutes, while two 66 ns scratch runs shared the eight cores; the lane bench's limit is now 100 minutes.
 - The KLU solver cut a 10 ns lane run's factor and solve time from 100 s to 28 s, with vin within 1.5 mV of the Sparse run, but with the neighbours driven it stopped every corner's data-path run with a time step too small in a neighbour's pad diodes, so the Sparse solver stays. A 20 ps or 50 ps largest time step saved a third of the time points but moved the sampling clock's edges by 1.6 ps and 7 ps and vin by 5 mV and 13 mV, so the step stays at 10 ps.
+- The CI run after the first whole-corner run failed although every lane row was met: five rows of signoff/pending (prbs_bits, prbs_errors, lane_rate, eye_height, eye_width) had been written for corners not yet run, and the sign-off fails a pending row under which nothing fails. The rows went as soon as the run showed them met.
+- With the run split into 13-word windows, the eye at vin covered only 48 of each window's 64 compared bits, because the bit count was cut by a fixed 40-bit allowance for the latency search before the latency was known. The count is now taken again from the found latency, and a unit test on a synthetic waveform (48 against 64 bits on the old code) holds it.
+- The neighbours' data was first launched 100 ps after a clk1g edge, meant to switch their pads with the victim's, but their pads crossed mid-swing about 100 ps earlier than the victim's (84 against 186 ps after a clk1g edge modulo a UI, tt lane of CI commit faeb0d0); the delays of the two paths were not measured apart. The launch is now 200 ps after the edge; no run with driven neighbours has used it yet.
