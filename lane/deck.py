@@ -19,17 +19,19 @@ DATA_SOURCE_OHM = 1000
 FORWARD_SKEW = 137e-12          # receive die's clock lags the transmit die's by a fixed skew
 LAUNCH_AFTER_RISE = 300e-12     # the logic's clock-to-q plus tree, after clk250 rises
 # The neighbours' bits change this long after a clk1g edge, so that all three
-# pads switch together as on a bus clocked by one clk1g. At 100 ps the neighbours'
-# pads crossed mid-swing about 100 ps before the victim's (84 against 186 ps after
-# a clk1g edge, tt lane of CI commit faeb0d0); 200 ps aligns them, not yet rerun.
+# pads switch together as on a bus clocked by one clk1g. With their buffers, the
+# neighbours' pads cross mid-swing 185 to 190 ps after a clk1g edge and the
+# victim's at 168 ps (tt scratch window); at 100 ps they crossed at 85 ps.
 AGGRESSOR_AFTER_EDGE = 200e-12
 CLOCK_START = 0.5e-9
 IDLE_END = 2e-9
 
 # Trapezoidal integration with a small gmin and a high-value shunt on every
 # node runs the driven neighbours through (Gear stopped at 1.1 ns). The KLU
-# solver, though faster, stopped the data path with a time step too small in the
-# neighbours' pad diodes at every corner, so the default Sparse solver stays.
+# solver, though about a quarter faster, stopped whole-lane and data-path runs
+# at every corner with a time step too small in a pad diode or at a far
+# neighbour pad, with the neighbours' pads as capacitors too, so the default
+# Sparse solver stays.
 OPTIONS = ".options method=trap reltol=1e-3 gmin=1e-11 rshunt=1e10"
 
 # The neighbours' pads are loaded by a kit MiM capacitor of about the 200 fF of
@@ -118,6 +120,20 @@ def clock(name, node, delay, edge=CLOCK_EDGE, ohm=CLOCK_SOURCE_OHM, inverted=Fal
             f"r{name} {name}_src {node} {ohm}"]
 
 
+def neighbour_buffer(data, din):
+    """A kit inverter between a neighbour's data source and its tx_sst.
+
+    Driven straight through its 1 kohm source, the neighbour's tx_sst input
+    stopped an ss lane at 44.55 ns with a time step too small; the victim's
+    tx_sst is driven by a gate too, by tx_ser's final mux.
+    """
+    name = din.removesuffix("_din")
+    return [f"x{name}_bp {din} {data} vaggr vaggr sky130_fd_pr__pfet_01v8 w=4 l=0.15 "
+            "ad=1.16 as=1.16 pd=8.58 ps=8.58",
+            f"x{name}_bn {din} {data} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 "
+            "ad=0.58 as=0.58 pd=4.58 ps=4.58"]
+
+
 def supplies(names):
     return [f"vdd_{name} vdd_{name} 0 {{vdd}}" for name in names]
 
@@ -158,9 +174,10 @@ def build(lane, prbs, stop, step):
     # AGGRESSORS ON THEIR OWN SUPPLY
     for index, seed in enumerate(lane.aggressor_seeds if lane.aggressors else (), start=1):
         stream = prbs7(len(data) + 64, seed)
-        lines += pwl_bits(f"agg{index}", f"agg{index}_din", stream,
+        lines += pwl_bits(f"agg{index}", f"agg{index}_data", stream,
                           CLOCK_START + 4e-9 + AGGRESSOR_AFTER_EDGE, UI, DATA_EDGE,
                           lane.vdd, DATA_SOURCE_OHM)
+        lines += neighbour_buffer(f"agg{index}_data", f"agg{index}_din")
         lines += [f"xagg{index}_sst agg{index}_din {' '.join(['vaggr'] * 8)} 0 agg{index}_near "
                   f"vaggr 0 tx_sst",
                   f"xagg{index}_pad_near agg{index}_near 0 {NEIGHBOUR_PAD}",
@@ -201,6 +218,7 @@ def build(lane, prbs, stop, step):
               "set num_threads=1",
               f"save {' '.join(saves + currents)}",
               f"tran {step:.3e} {stop:.4e}",
+              "rusage trantime",
               "set wr_singlescale",
               "set wr_vecnames",
               "option numdgt=7",
@@ -255,6 +273,7 @@ def build_pi(corner_header, netlist, vdd, code, stop, step):
               "set num_threads=1",
               f"save {' '.join(saves)}",
               f"tran {step:.3e} {stop:.4e}",
+              "rusage trantime",
               "set wr_singlescale",
               "set wr_vecnames",
               "option numdgt=7",

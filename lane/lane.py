@@ -5,7 +5,9 @@ import json
 import os
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -43,20 +45,45 @@ def environment():
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n"
 
 
+@dataclass
+class Run:
+    waves: Path
+    cpu_s: float            # the whole ngspice process, netlist expansion included
+    transient_cpu_s: float  # the transient analysis alone, as ngspice reports it
+
+
 def ngspice(text, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "lane.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "lane.sp", "-o", "run.log"], cwd=folder,
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    with open(folder / "ngspice.out", "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", "lane.sp", "-o", "run.log"], cwd=folder,
+                                   stdin=subprocess.DEVNULL, stdout=output,
+                                   stderr=subprocess.STDOUT)
+        # wait4 gives this child's own CPU time, which stays exact with the
+        # other runs of the bench going on in parallel threads
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
-    if result.returncode != 0 or not (folder / "waves.txt").exists():
+    if process.returncode != 0 or not (folder / "waves.txt").exists():
         tail = "\n".join(log.splitlines()[-15:])
-        raise BenchError(f"ngspice failed in {folder} (exit {result.returncode}):\n{tail}")
+        raise BenchError(f"ngspice failed in {folder} (exit {process.returncode}):\n{tail}")
     for sign in ("timestep too small", "simulation(s) aborted", "simulation interrupted"):
         if sign in log.lower():
             raise BenchError(f"ngspice stopped early in {folder}: {sign}")
-    return folder / "waves.txt"
+    try:
+        transient = measure.transient_cpu_seconds(log)
+    except measure.MeasureError as error:
+        raise BenchError(f"{folder}: {error}") from None
+    run = Run(folder / "waves.txt", usage.ru_utime + usage.ru_stime, transient)
+    with CPU_LOCK:
+        CPU_SPENT.append(run.cpu_s)
+    return run
+
+
+# CPU seconds of every ngspice run of this bench, search included
+CPU_SPENT = []
+CPU_LOCK = threading.Lock()
 
 
 def complete(table, stop):
@@ -98,6 +125,13 @@ def vin_eye(table, sent, skip, last_time):
             "one_level": float(np.mean(ones))}
 
 
+def check_eye_bits(shape, expected):
+    """Every bit sent after the settling words must lie inside the eye."""
+    if shape["bits"] < expected:
+        raise BenchError(f"the eye at vin covers {shape['bits']} of {expected} bits, "
+                         "because the run ends before the last bit reaches vin")
+
+
 def data_path_run(env, codes, folder, words):
     """Transmitter, channel and equaliser alone, quiet neighbours terminated.
 
@@ -108,15 +142,16 @@ def data_path_run(env, codes, folder, words):
     sent = prbs7(words * 8, lane.data_seed)
     stop = reference_time() + (words + 3) * deck.WORD_PERIOD
     text, saves, _ = deck.build(lane, sent, stop, STEP)
-    table = complete(measure.read_wrdata(ngspice(text, folder), saves), stop)
+    table = complete(measure.read_wrdata(ngspice(text, folder).waves, saves), stop)
     check_launch(table, lane.vdd)
     return vin_eye(table, sent, 16, stop)
 
 
-# With both neighbours driven by their own tx_sst, the ss lane stopped at 44.55 ns
-# with a time step too small at a neighbour's data source, after tt and ff had
-# run through (design notes, Lane bench). The neighbours are terminated quietly
-# until that is solved, and the item is open in signoff/pending as aggressors.
+# With both neighbours driven by their own tx_sst, one of the two ss windows
+# stopped with a time step too small, at 55.14 ns with the neighbours launched
+# 200 ps after a clk1g edge and at 27.65 ns with 100 ps, after tt and ff had run
+# through (design notes, Lane bench). The neighbours are terminated quietly until
+# that is solved, and the item is open in signoff/pending as aggressors.
 NEIGHBOURS_DRIVEN = False
 
 
@@ -135,7 +170,7 @@ def pi_phase(env, code, folder):
     vdd = float(env["SIGNOFF_VDD"])
     text, saves = deck.build_pi(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, code,
                                 8e-9, STEP)
-    table = complete(measure.read_wrdata(ngspice(text, folder), saves), 8e-9)
+    table = complete(measure.read_wrdata(ngspice(text, folder).waves, saves), 8e-9)
     edges = measure.crossings(table["time"], table["v(clk_even)"], vdd / 2, rising=True)
     edges = edges[edges > 4e-9]
     if len(edges) < 2:
@@ -195,6 +230,11 @@ SETTLE_WORDS = 5
 # together they cover 128 successive bits, more than one PRBS7 period.
 WINDOWS = 2
 WINDOW_WORDS = 13
+# A window stops this long after its last word is launched. The compared words
+# are loaded before that launch, and 8 ns cover the launch-to-vin latency of the
+# last bit (6.0, 6.1 and 6.4 ns at ff, tt and ss), so the eye still sees every
+# bit sent after the settling words.
+TAIL = 8e-9
 
 
 # WHOLE LANE
@@ -207,9 +247,10 @@ def window_stream(window, words):
 
 def lane_run(env, codes, folder, words, sent):
     lane = lane_of(env, codes, words)
-    stop = reference_time() + (words + 3) * deck.WORD_PERIOD
+    stop = reference_time() + words * deck.WORD_PERIOD + TAIL
     text, saves, currents = deck.build(lane, sent, stop, STEP)
-    table = complete(measure.read_wrdata(ngspice(text, folder), saves + currents), stop)
+    run = ngspice(text, folder)
+    table = complete(measure.read_wrdata(run.waves, saves + currents), stop)
     vdd = lane.vdd
     time = table["time"]
 
@@ -229,16 +270,18 @@ def lane_run(env, codes, folder, words, sent):
     compared = measure.compare_bits(received, sent)
 
     shape = vin_eye(table, sent, 8 * SETTLE_WORDS, stop)
+    check_eye_bits(shape, 8 * (words - SETTLE_WORDS))
 
     start = reference_time() + SETTLE_WORDS * deck.WORD_PERIOD
     finish = start + (words - SETTLE_WORDS - 1) * deck.WORD_PERIOD
     shares = measure.energy_per_bit(time, {name: table[name] for name in currents}, vdd,
                                     start, finish, deck.UI)
-    return {"rate": rate, "compared": compared, "eye": shape, "shares": shares}
+    return {"rate": rate, "compared": compared, "eye": shape, "shares": shares,
+            "cpu_s_per_ns": run.transient_cpu_s / (stop * 1e9)}
 
 
 def combine(results):
-    """Bits and errors add up; the eye is the smallest; rate and energy are the windows' mean."""
+    """Bits and errors add up; the eye is the smallest; rate, energy and cost are the windows' mean."""
     if not results:
         raise BenchError("no lane window ran")
     names = list(results[0]["shares"])
@@ -250,6 +293,7 @@ def combine(results):
         "width": min(result["eye"]["width"] for result in results),
         "shares": {name: float(np.mean([result["shares"][name] for result in results]))
                    for name in names},
+        "cpu_s_per_ns": float(np.mean([result["cpu_s_per_ns"] for result in results])),
     }
 
 
@@ -292,7 +336,9 @@ def main(argv=None):
     for window, result in enumerate(results):
         print(f"window {window}: {result['compared']['bits']} bits, "
               f"{result['compared']['errors']} errors, eye {result['eye']['height'] * 1e3:.2f} mV "
-              f"{result['eye']['width'] / deck.UI:.4f} UI", flush=True)
+              f"{result['eye']['width'] / deck.UI:.4f} UI over {result['eye']['bits']} bits, "
+              f"latency {result['eye']['latency'] * 1e12:.0f} ps, "
+              f"{result['cpu_s_per_ns']:.2f} CPU s/ns", flush=True)
     total = combine(results)
     shape = results[0]["eye"]
     (work / "lane0" / "eye.json").write_text(json.dumps({
@@ -305,6 +351,8 @@ def main(argv=None):
     print(f"eye_height_mv = {total['height'] * 1e3:.2f}")
     print(f"eye_width_ui = {total['width'] / deck.UI:.4f}")
     print(f"energy_pj_per_bit = {sum(total['shares'].values()) * 1e12:.3f}")
+    print(f"cpu_s_per_ns = {total['cpu_s_per_ns']:.2f}")
+    print(f"cpu_s = {sum(CPU_SPENT):.0f}")
     for name, share in total["shares"].items():
         print(f"share {name.removeprefix('i(vdd_').rstrip(')')} {share * 1e12:.3f} pJ/bit")
     return 0

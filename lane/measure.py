@@ -1,6 +1,7 @@
 """Eye, error count and energy from the lane's transient waveforms."""
 
 import math
+import re
 
 import numpy as np
 
@@ -19,6 +20,20 @@ def read_wrdata(path, names):
         return wrdata.read_wrdata(path, names)
     except wrdata.WrdataError as error:
         raise MeasureError(str(error)) from None
+
+
+def transient_cpu_seconds(log):
+    """CPU seconds of the transient analysis from ngspice's rusage report."""
+    found = re.findall(r"^Transient analysis time\s*=\s*(\S+)\s*$", log, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"the log holds {len(found)} transient analysis times, not one")
+    try:
+        seconds = float(found[0])
+    except ValueError:
+        raise MeasureError(f"unreadable transient analysis time {found[0]!r}") from None
+    if not seconds > 0:
+        raise MeasureError(f"transient analysis time {seconds} is not positive")
+    return seconds
 
 
 # EDGES AND SAMPLES

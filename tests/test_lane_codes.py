@@ -33,20 +33,23 @@ def test_windows_cover_successive_bits():
     assert (second == full[compared:compared + 104]).all()
 
 
-def result(bits, errors, height, width, rate, share):
+def result(bits, errors, height, width, rate, share, cost=20.0):
     return {"compared": {"bits": bits, "errors": errors}, "rate": rate,
-            "eye": {"height": height, "width": width}, "shares": {"i(vdd_a)": share}}
+            "eye": {"height": height, "width": width}, "shares": {"i(vdd_a)": share},
+            "cpu_s_per_ns": cost}
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_combine_adds_bits_and_keeps_the_smaller_eye(order):
-    pair = [result(64, 0, 0.120, 450e-12, 2.0, 10e-12), result(64, 2, 0.080, 470e-12, 2.0, 20e-12)]
+    pair = [result(64, 0, 0.120, 450e-12, 2.0, 10e-12, 18.0),
+            result(64, 2, 0.080, 470e-12, 2.0, 20e-12, 24.0)]
     total = lane.combine(pair[::order])
     assert total["bits"] == 128
     assert total["errors"] == 2
     assert total["height"] == pytest.approx(0.080)
     assert total["width"] == pytest.approx(450e-12)
     assert total["shares"]["i(vdd_a)"] == pytest.approx(15e-12)
+    assert total["cpu_s_per_ns"] == pytest.approx(21.0)
 
 
 def test_combine_without_windows_fails():
@@ -79,3 +82,20 @@ def test_vin_eye_takes_every_sent_bit_inside_the_run():
     assert shape["height"] == pytest.approx(0.1, abs=0.005)
     # linear edges cross vref at one instant, so the eye is open all but one step
     assert shape["width"] == pytest.approx(lane.deck.UI, abs=10e-12)
+
+
+def test_eye_of_a_run_that_stops_early_fails():
+    sent = lane.window_stream(0, 13)
+    last_time = lane.reference_time() + 13 * lane.deck.WORD_PERIOD + 4e-9
+    shape = lane.vin_eye(synthetic_run(sent, 6e-9, last_time), sent, 40, last_time)
+    assert shape["bits"] < len(sent) - 40
+    with pytest.raises(lane.BenchError):
+        lane.check_eye_bits(shape, len(sent) - 40)
+
+
+def test_eye_of_a_run_with_its_tail_passes():
+    sent = lane.window_stream(0, 13)
+    last_time = lane.reference_time() + 13 * lane.deck.WORD_PERIOD + lane.TAIL
+    shape = lane.vin_eye(synthetic_run(sent, 6e-9, last_time), sent, 40, last_time)
+    lane.check_eye_bits(shape, len(sent) - 40)
+    assert shape["bits"] == len(sent) - 40

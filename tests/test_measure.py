@@ -156,3 +156,25 @@ def test_read_wrdata_missing_vector_or_file(tmp_path):
         measure.read_wrdata(path, ["v(vref)"])
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(tmp_path / "absent.txt", ["v(vin)"])
+
+
+# RUN COST
+
+RUSAGE_LOG = """No. of Data Rows : 10125
+Transient analysis time = 812.5
+
+Total analysis time (seconds) = 815.25
+"""
+
+
+def test_transient_cpu_seconds_known_answer():
+    assert measure.transient_cpu_seconds(RUSAGE_LOG) == pytest.approx(812.5)
+
+
+@pytest.mark.parametrize("log", ["", "Total analysis time (seconds) = 815.25\n",
+                                 "Transient analysis time = fast\n",
+                                 "Transient analysis time = 0\n",
+                                 RUSAGE_LOG + RUSAGE_LOG])
+def test_transient_cpu_seconds_missing_or_garbled_fails(log):
+    with pytest.raises(measure.MeasureError):
+        measure.transient_cpu_seconds(log)
