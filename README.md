@@ -24,7 +24,7 @@ tabulated from the kit.
 
 ## Results
 
-The lane figures come from the clean-clone CI run of `signoff run signoff/lane.toml` on commit 7fc57f5 (later commits change only comments, README, doc/, the pending list, the lane bench's time limit, an unused import and deck settings that the quiet-neighbour bench does not use; the generated lane decks are byte for byte the same), on the schematic netlists of every cell (no block is drawn yet). The lane bench terminates both neighbour lines quietly (`aggressors` in `signoff/pending`). Each corner's 128 compared bits come from two whole-lane runs side by side, each from reset with five settling words and 64 compared bits, the second following on from the first in the PRBS7 stream; the eye is the smaller of the two, energy their mean. Block figures come from `signoff sim signoff/lane.toml DECK --corner CORNER` on the same netlists. The channel figures come from the channel model. Transient devices in ngspice are silent, so a short error-free run proves no error rate.
+The lane figures come from the clean-clone CI run of `signoff run signoff/lane.toml` on commit 34897e4, on the schematic netlists of every cell (no block is drawn yet). The lane bench terminates both neighbour lines quietly (`aggressors` in `signoff/pending`). Each corner's 128 compared bits come from two whole-lane runs side by side, each from reset with five settling words and 64 compared bits, the second following on from the first in the PRBS7 stream; the eye is the smaller of the two, energy and CPU time their mean. CPU time is ngspice's own count for the transient analysis of a window, divided by the simulated time. Block figures come from `signoff sim signoff/lane.toml DECK --corner CORNER` on the same netlists. The channel figures come from the channel model. Transient devices in ngspice are silent, so a short error-free run proves no error rate.
 
 | figure | tt | ss | ff | source | run |
 |---|---|---|---|---|---|
@@ -34,6 +34,7 @@ The lane figures come from the clean-clone CI run of `signoff run signoff/lane.t
 | eye at vin, height (mV) | 115.2 | 97.4 | 111.5 | schematic | lane bench |
 | eye at vin, width (UI) | 0.91 | 0.94 | 0.88 | schematic | lane bench |
 | energy (pJ/bit) | 20.5 | 16.1 | 26.2 | schematic | lane bench |
+| CPU s a simulated ns, whole-lane window | 18.2 | 29.0 | 17.0 | schematic | lane bench |
 | channel loss at 1 GHz (dB) | 7.21 | | | model | channel bench |
 | channel pulse against FFT of S21 (% of peak) | 0.01 | | | model | channel bench |
 | FIR boost at 1 GHz, lowest and highest code (dB) | -1.00, 12.7 | -1.34, 8.06 | -0.74, 18.6 | schematic | `fir_boost` |
@@ -50,7 +51,7 @@ The codes of the lane runs came from a short search on block runs at each corner
 
 Energy at tt by block (pJ/bit): tx_ser 0.39, tx_sst 4.03, pad_tx 0.00, pad_rx 0.00, rx_term 8.09, rx_fir 4.11, rx_ref 1.22, slicers 0.33, rx_pi 1.57, rx_clkbuf 0.21, rx_deser 0.58.
 
-An earlier clean-clone CI run (commit faeb0d0) drove both neighbours with their own tx_sst on their own supply, with kit MiM capacitors as their pads. Its tt and ff lanes compared 128 bits without error (eye 114.5 mV and 0.90 UI at tt, 111.8 mV and 0.87 UI at ff; 20.5 and 26.1 pJ/bit), and one ss window stopped at 44.55 ns with a time step too small (design notes, Lane bench).
+With both neighbours driven by their own tx_sst on their own supply (each through a kit inverter from its data source, kit MiM capacitors as their pads), scratch runs of the generated windows at the same codes ran both tt and ff windows without error (tt eye 113.8 mV and 0.91 UI, ff 109.5 mV and 0.87 UI, 26 and 25 CPU s a simulated ns), but one of the two ss windows stopped with a time step too small (design notes, Lane bench).
 
 What is not built or not met is listed in `signoff/pending`: the model and training, the logic and its flow, the fir, pi and slicer benches of the locked rows, the layout of rx_fir and the extracted lane, the four planted faults, the neighbours' drivers in the lane bench, and the figures above that miss their block budget. Sign-off ends `SIGNOFF OPEN` until they are done.
 
