@@ -87,3 +87,4 @@ Figures in this section are schematic, from the lane bench in a clean-clone CI r
 - With a kit inverter (2 um nfet, 4 um pfet) between each neighbour's data source and its tx_sst, whole-lane windows with driven neighbours were run at every corner, Sparse solver, from the generated deck with the codes of the last CI run. With the neighbours launched 200 ps after a clk1g edge, both tt and ff windows and the second ss window ran through, and the first ss window stopped at 55.14 ns with a time step too small. With a 100 ps launch, both tt and ff windows and the first ss window ran through (ss eye 95.8 mV and 0.93 UI over 64 bits, 0 errors), and the second ss window stopped at 27.65 ns. The stopping runs crawl first: 3,287 and 6,211 CPU s of transient analysis to reach 27.65 and 55.14 ns, against about 35 CPU s a simulated ns in the ss windows that ran through. The node named at the stop is the first unknown that fails Newton's test (a source's branch current, vclk1g or vagg2), not the device at fault, and the cause is not found yet. Trapezoidal damping (xmu 0.49) stopped both ss windows earlier, at 38.6 and 18.9 ns, and cost about four times the CPU.
 - A 10 aF capacitor from every node to ground (ngspice's cshunt option) ran both stopping ss windows through at the usual cost: the second window with the 100 ps launch (0 errors, eye 94.9 mV and 0.93 UI over 64 bits, 33.4 CPU s a simulated ns) and the first with the 200 ps launch (0 errors, 95.6 mV and 0.92 UI, 33.7 CPU s a simulated ns). On a 12 ns tt window it moved clock edges by at most 0.9 ps and vin by 2.8 mV and cost 15% more transient time. The node at fault was not found. cshunt helps where a node holds no capacitance of its own, and the channel ladder's series nodes are such nodes.
 - The clean-clone CI run on commit 34897e4 (quiet neighbours, window tail 8 ns) took 43 minutes, with one scratch ss window sharing the machine for its first 35 minutes. Its lane figures equal those of the run on commit 7fc57f5, because the shorter tail leaves every time point before it unchanged.
+- With the 10 aF shunt capacitors in every run of the bench, the ss search's wt 6 data-path run (quiet neighbours, the run whose DC copy node sits at a false operating point) stopped at 38.5 ns with a time step too small in a dummy device of rx_fir, where without them it runs through and prints a closed eye. The shunt capacitors belong only to the windows with driven neighbours.
