@@ -31,8 +31,11 @@ IDLE_END = 2e-9
 # solver, though about a quarter faster, stopped whole-lane and data-path runs
 # at every corner with a time step too small in a pad diode or at a far
 # neighbour pad, with the neighbours' pads as capacitors too, so the default
-# Sparse solver stays.
-OPTIONS = ".options method=trap reltol=1e-3 gmin=1e-11 rshunt=1e10"
+# Sparse solver stays. With the neighbours driven, ss windows crawled and then
+# stopped with a time step too small at a source's branch current; a 10 aF
+# capacitor on every node (cshunt) ran the same window through at the usual
+# cost, and moved clock edges by at most 0.9 ps and vin by 2.8 mV at tt.
+OPTIONS = ".options method=trap reltol=1e-3 gmin=1e-11 rshunt=1e10 cshunt=1e-17"
 
 # The neighbours' pads are loaded by a kit MiM capacitor of about the 200 fF of
 # pad_esd. With pad_esd's diodes on the neighbours, Newton needed 27 iterations

@@ -147,12 +147,9 @@ def data_path_run(env, codes, folder, words):
     return vin_eye(table, sent, 16, stop)
 
 
-# With both neighbours driven by their own tx_sst, one of the two ss windows
-# stopped with a time step too small, at 55.14 ns with the neighbours launched
-# 200 ps after a clk1g edge and at 27.65 ns with 100 ps, after tt and ff had run
-# through (design notes, Lane bench). The neighbours are terminated quietly until
-# that is solved, and the item is open in signoff/pending as aggressors.
-NEIGHBOURS_DRIVEN = False
+# The neighbours are driven by their own tx_sst on their own supply in every
+# whole-lane window; the search's data-path runs leave them terminated quietly.
+NEIGHBOURS_DRIVEN = True
 
 
 def lane_of(env, codes, words, receiver_clocking=True, aggressors=NEIGHBOURS_DRIVEN):
