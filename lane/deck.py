@@ -31,11 +31,16 @@ IDLE_END = 2e-9
 # solver, though about a quarter faster, stopped whole-lane and data-path runs
 # at every corner with a time step too small in a pad diode or at a far
 # neighbour pad, with the neighbours' pads as capacitors too, so the default
-# Sparse solver stays. With the neighbours driven, ss windows crawled and then
-# stopped with a time step too small at a source's branch current; a 10 aF
-# capacitor on every node (cshunt) ran the same window through at the usual
-# cost, and moved clock edges by at most 0.9 ps and vin by 2.8 mV at tt.
-OPTIONS = ".options method=trap reltol=1e-3 gmin=1e-11 rshunt=1e10 cshunt=1e-17"
+# Sparse solver stays.
+OPTIONS = ".options method=trap reltol=1e-3 gmin=1e-11 rshunt=1e10"
+
+# With the neighbours driven, ss windows crawled and then stopped with a time
+# step too small at a source's branch current. A 10 aF capacitor on every node
+# ran the same windows through at the usual cost, and moved clock edges by at
+# most 0.9 ps and vin by 2.8 mV at tt. The search's data-path runs keep quiet
+# neighbours and go without it: their ss wt 6 run, whose operating point is
+# false, stopped under it instead of printing a closed eye.
+DRIVEN_OPTIONS = " cshunt=1e-17"
 
 # The neighbours' pads are loaded by a kit MiM capacitor of about the 200 fF of
 # pad_esd. With pad_esd's diodes on the neighbours, Newton needed 27 iterations
@@ -215,7 +220,7 @@ def build(lane, prbs, stop, step):
     if lane.receiver_clocking:
         saves += ["v(ck_i)", "v(clk_even)", "v(clk_odd)", "v(rclk250)"]
         saves += [f"v(dq{bit})" for bit in range(8)] + [f"v(eqo{bit})" for bit in range(8)]
-    lines += [OPTIONS,
+    lines += [OPTIONS + (DRIVEN_OPTIONS if lane.aggressors else ""),
               TX_SER_START, RX_DESER_START if lane.receiver_clocking else "",
               ".control",
               "set num_threads=1",
