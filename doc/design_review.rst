@@ -119,7 +119,7 @@ all of them are schematic figures.
        on their own supply.
      - Lane bench integrates only the IP's supply pins and prints each
        block's share.
-     - Met in the bench. Each block has its own supply source in the lane deck, and the lane bench prints the energy a bit of each; the neighbours, their terminations and the bench sources sit on supplies it does not count. Figures in the README.
+     - Met in the bench. Each block has its own supply source in the lane deck, and the lane bench prints the energy a bit of each; the neighbours, each driven by its own tx_sst, their terminations and the bench sources sit on supplies it does not count (clean-clone CI on commit 95bf6d4). Figures in the README.
    * - S1
      - A live interpolator step from code 31 to 32 changes all six bits with
        skew between them, so rx_pi can pass through 000000 or 111111, gain or

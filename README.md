@@ -24,17 +24,17 @@ tabulated from the kit.
 
 ## Results
 
-The lane figures come from the clean-clone CI run of `signoff run signoff/lane.toml` on commit 34897e4, on the schematic netlists of every cell (no block is drawn yet). The lane bench terminates both neighbour lines quietly (`aggressors` in `signoff/pending`). Each corner's 128 compared bits come from two whole-lane runs side by side, each from reset with five settling words and 64 compared bits, the second following on from the first in the PRBS7 stream; the eye is the smaller of the two, energy and CPU time their mean. CPU time is ngspice's own count for the transient analysis of a window, divided by the simulated time. Block figures come from `signoff sim signoff/lane.toml DECK --corner CORNER` on the same netlists. The channel figures come from the channel model. Transient devices in ngspice are silent, so a short error-free run proves no error rate.
+The lane figures come from the clean-clone CI run of `signoff run signoff/lane.toml` on commit 95bf6d4 (later commits change only README, doc/ and rows of `signoff/pending` that the sign-off does not read), on the schematic netlists of every cell (no block is drawn yet). Both neighbour lines are driven by their own tx_sst on their own supply, each from a PRBS7 source of its own seed through a kit inverter, with kit MiM capacitors of 200 fF as their pads and rx_term at their far ends. Each corner's 128 compared bits come from two whole-lane runs side by side, each from reset with five settling words and 64 compared bits, the second following on from the first in the PRBS7 stream; the eye is the smaller of the two, energy and CPU time their mean. CPU time is ngspice's own count for the transient analysis of a window, divided by the simulated time. Block figures come from `signoff sim signoff/lane.toml DECK --corner CORNER` on the same netlists. The channel figures come from the channel model. Transient devices in ngspice are silent, so a short error-free run proves no error rate.
 
 | figure | tt | ss | ff | source | run |
 |---|---|---|---|---|---|
 | PRBS7 bits compared | 128 | 128 | 128 | schematic | lane bench |
 | bit errors | 0 | 0 | 0 | schematic | lane bench |
 | line rate (Gb/s) | 2.000 | 2.000 | 2.000 | schematic | lane bench |
-| eye at vin, height (mV) | 115.2 | 97.4 | 111.5 | schematic | lane bench |
-| eye at vin, width (UI) | 0.91 | 0.94 | 0.88 | schematic | lane bench |
-| energy (pJ/bit) | 20.5 | 16.1 | 26.2 | schematic | lane bench |
-| CPU s a simulated ns, whole-lane window | 18.2 | 29.0 | 17.0 | schematic | lane bench |
+| eye at vin, height (mV) | 112.5 | 95.4 | 109.4 | schematic | lane bench |
+| eye at vin, width (UI) | 0.91 | 0.92 | 0.87 | schematic | lane bench |
+| energy (pJ/bit) | 20.6 | 16.1 | 26.2 | schematic | lane bench |
+| CPU s a simulated ns, whole-lane window | 24.3 | 30.4 | 21.9 | schematic | lane bench |
 | channel loss at 1 GHz (dB) | 7.21 | | | model | channel bench |
 | channel pulse against FFT of S21 (% of peak) | 0.01 | | | model | channel bench |
 | FIR boost at 1 GHz, lowest and highest code (dB) | -1.00, 12.7 | -1.34, 8.06 | -0.74, 18.6 | schematic | `fir_boost` |
@@ -49,11 +49,11 @@ The lane figures come from the clean-clone CI run of `signoff run signoff/lane.t
 
 The codes of the lane runs came from a short search on block runs at each corner (two data-path runs across the weight code with quiet neighbours and four interpolator runs), not from the training logic, which is not built yet. They were `dly=8 wt=6 thr=15 code=36 trim=16,16,16,16` at tt, `dly=8 wt=3 thr=10 code=39 trim=16,16,16,16` at ss and `dly=8 wt=3 thr=15 code=36 trim=16,16,16,16` at ff. At ss the search's wt 6 run had a closed eye at vin, with the mean of vin 91 mV above vref with data (`fir_data_offset` in `signoff/pending`).
 
-Energy at tt by block (pJ/bit): tx_ser 0.39, tx_sst 4.03, pad_tx 0.00, pad_rx 0.00, rx_term 8.09, rx_fir 4.11, rx_ref 1.22, slicers 0.33, rx_pi 1.57, rx_clkbuf 0.21, rx_deser 0.58.
+Energy at tt by block (pJ/bit): tx_ser 0.39, tx_sst 4.05, pad_tx 0.00, pad_rx 0.00, rx_term 8.10, rx_fir 4.11, rx_ref 1.22, slicers 0.33, rx_pi 1.57, rx_clkbuf 0.21, rx_deser 0.58.
 
-With both neighbours driven by their own tx_sst on their own supply (each through a kit inverter from its data source, kit MiM capacitors as their pads), scratch runs of the generated windows at the same codes ran both tt and ff windows without error (tt eye 113.8 mV and 0.91 UI, ff 109.5 mV and 0.87 UI, 26 and 25 CPU s a simulated ns), but one of the two ss windows stopped with a time step too small (design notes, Lane bench).
+The windows with driven neighbours run with a 10 aF capacitor from every node to ground (ngspice's cshunt), without which one ss window stopped with a time step too small; on a 12 ns tt window it moved clock edges by at most 0.9 ps and vin by 2.8 mV. With quiet neighbours (the clean-clone CI run on commit 34897e4) the eyes were 115.2, 97.4 and 111.5 mV and 0.91, 0.94 and 0.88 UI at tt, ss and ff, at 18.2, 29.0 and 17.0 CPU s a simulated ns.
 
-What is not built or not met is listed in `signoff/pending`: the model and training, the logic and its flow, the fir, pi and slicer benches of the locked rows, the layout of rx_fir and the extracted lane, the four planted faults, the neighbours' drivers in the lane bench, and the figures above that miss their block budget. Sign-off ends `SIGNOFF OPEN` until they are done.
+What is not built or not met is listed in `signoff/pending`: the model and training, the logic and its flow, the fir, pi and slicer benches of the locked rows, the layout of rx_fir and the extracted lane, the four planted faults, and the figures above that miss their block budget. Sign-off ends `SIGNOFF OPEN` until they are done.
 
 
 ## What is needed

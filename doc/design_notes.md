@@ -88,3 +88,4 @@ Figures in this section are schematic, from the lane bench in a clean-clone CI r
 - A 10 aF capacitor from every node to ground (ngspice's cshunt option) ran both stopping ss windows through at the usual cost: the second window with the 100 ps launch (0 errors, eye 94.9 mV and 0.93 UI over 64 bits, 33.4 CPU s a simulated ns) and the first with the 200 ps launch (0 errors, 95.6 mV and 0.92 UI, 33.7 CPU s a simulated ns). On a 12 ns tt window it moved clock edges by at most 0.9 ps and vin by 2.8 mV and cost 15% more transient time. The node at fault was not found. cshunt helps where a node holds no capacitance of its own, and the channel ladder's series nodes are such nodes.
 - The clean-clone CI run on commit 34897e4 (quiet neighbours, window tail 8 ns) took 43 minutes, with one scratch ss window sharing the machine for its first 35 minutes. Its lane figures equal those of the run on commit 7fc57f5, because the shorter tail leaves every time point before it unchanged.
 - With the 10 aF shunt capacitors in every run of the bench, the ss search's wt 6 data-path run (quiet neighbours, the run whose DC copy node sits at a false operating point) stopped at 38.5 ns with a time step too small in a dummy device of rx_fir, where without them it runs through and prints a closed eye. The shunt capacitors belong only to the windows with driven neighbours.
+- The clean-clone CI run on commit 95bf6d4 drove both neighbours in every window, with the shunt capacitors in the windows alone, and every corner compared its 128 bits without error: eye 112.5, 95.4 and 109.4 mV and 0.91, 0.92 and 0.87 UI at tt, ss and ff, against 115.2, 97.4 and 111.5 mV with quiet neighbours. The run took 41 minutes, the ss lane bench 4,693 CPU s.
