@@ -61,6 +61,7 @@ def run_ngspice(folder):
         raise measure.MeasureError(f"ngspice exited with {result.returncode}, see {folder / 'channel.log'}")
     ac = measure.read_wrdata(folder / "ac.txt", ["v(f2)", "v(src)"])
     tran = measure.read_wrdata(folder / "tran.txt", ["v(f2)"])
+    measure.check_run((folder / "channel.log").read_text(errors="replace"), tran["time"], STOP)
     return ac, tran
 
 

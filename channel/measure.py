@@ -1,6 +1,6 @@
 import numpy as np
 
-from spicedata import wrdata
+from spicedata import runlog, wrdata
 
 
 class MeasureError(Exception):
@@ -15,6 +15,20 @@ def read_wrdata(path, names):
         return wrdata.read_wrdata(path, names)
     except wrdata.WrdataError as error:
         raise MeasureError(str(error)) from None
+
+
+def check_run(log, time, stop):
+    """A transient counts only if its log holds no failure and it reached its stop time.
+
+    ngspice exits 0 after a time step too small, with the waveform cut short.
+    """
+    found = runlog.failures(log)
+    if found:
+        raise MeasureError("ngspice failed: " + "; ".join(found))
+    time = np.asarray(time, dtype=float)
+    if time.size == 0 or not time[-1] >= stop * (1 - 1e-9):
+        end = time[-1] if time.size else float("nan")
+        raise MeasureError(f"the transient ends at {end:.4e} s, before its stop at {stop:.4e} s")
 
 
 # LOSS

@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from lane import deck, measure  # noqa: E402
 from lane.prbs import prbs7  # noqa: E402
+from spicedata import runlog  # noqa: E402
 
 THR_STEP = 0.004
 STEP = 10e-12
@@ -52,7 +53,7 @@ class Run:
     transient_cpu_s: float  # the transient analysis alone, as ngspice reports it
 
 
-def ngspice(text, folder):
+def ngspice(text, folder, vdd):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "lane.sp").write_text(text)
@@ -68,12 +69,17 @@ def ngspice(text, folder):
     if process.returncode != 0 or not (folder / "waves.txt").exists():
         tail = "\n".join(log.splitlines()[-15:])
         raise BenchError(f"ngspice failed in {folder} (exit {process.returncode}):\n{tail}")
-    for sign in ("timestep too small", "simulation(s) aborted", "simulation interrupted"):
-        if sign in log.lower():
-            raise BenchError(f"ngspice stopped early in {folder}: {sign}")
+    # Both logs for failures, then every node of the operating point against
+    # the rails: a false operating point (a node at megavolts) still runs and
+    # prints a closed or shifted eye.
+    stdout = (folder / "ngspice.out").read_text(errors="replace")
     try:
+        found = runlog.failures(stdout)
+        if found:
+            raise runlog.RunLogError("ngspice failed: " + "; ".join(found))
+        runlog.check(log, vdd)
         transient = measure.transient_cpu_seconds(log)
-    except measure.MeasureError as error:
+    except (runlog.RunLogError, measure.MeasureError) as error:
         raise BenchError(f"{folder}: {error}") from None
     run = Run(folder / "waves.txt", usage.ru_utime + usage.ru_stime, transient)
     with CPU_LOCK:
@@ -125,13 +131,6 @@ def vin_eye(table, sent, skip, last_time):
             "one_level": float(np.mean(ones))}
 
 
-def check_eye_bits(shape, expected):
-    """Every bit sent after the settling words must lie inside the eye."""
-    if shape["bits"] < expected:
-        raise BenchError(f"the eye at vin covers {shape['bits']} of {expected} bits, "
-                         "because the run ends before the last bit reaches vin")
-
-
 def data_path_run(env, codes, folder, words):
     """Transmitter, channel and equaliser alone, quiet neighbours terminated.
 
@@ -142,7 +141,8 @@ def data_path_run(env, codes, folder, words):
     sent = prbs7(words * 8, lane.data_seed)
     stop = reference_time() + (words + 3) * deck.WORD_PERIOD
     text, saves, _ = deck.build(lane, sent, stop, STEP)
-    table = complete(measure.read_wrdata(ngspice(text, folder).waves, saves), stop)
+    table = complete(measure.read_wrdata(ngspice(text, folder, lane.vdd).waves, saves),
+                     stop)
     check_launch(table, lane.vdd)
     return vin_eye(table, sent, 16, stop)
 
@@ -167,7 +167,7 @@ def pi_phase(env, code, folder):
     vdd = float(env["SIGNOFF_VDD"])
     text, saves = deck.build_pi(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, code,
                                 8e-9, STEP)
-    table = complete(measure.read_wrdata(ngspice(text, folder).waves, saves), 8e-9)
+    table = complete(measure.read_wrdata(ngspice(text, folder, vdd).waves, saves), 8e-9)
     edges = measure.crossings(table["time"], table["v(clk_even)"], vdd / 2, rising=True)
     edges = edges[edges > 4e-9]
     if len(edges) < 2:
@@ -243,54 +243,119 @@ def window_stream(window, words):
 
 
 def lane_run(env, codes, folder, words, sent):
+    """One whole-lane window from reset, checked and reduced to what the figures need."""
     lane = lane_of(env, codes, words)
     stop = reference_time() + words * deck.WORD_PERIOD + TAIL
     text, saves, currents = deck.build(lane, sent, stop, STEP)
-    run = ngspice(text, folder)
+    run = ngspice(text, folder, lane.vdd)
     table = complete(measure.read_wrdata(run.waves, saves + currents), stop)
-    vdd = lane.vdd
-    time = table["time"]
+    window = reduce_window(table, lane.vdd, words, sent, currents)
+    window["cpu_s_per_ns"] = run.transient_cpu_s / (stop * 1e9)
+    return window
 
+
+def reduce_window(table, vdd, words, sent, currents):
+    time = table["time"]
     check_launch(table, vdd)
 
     clocks = measure.crossings(time, table["v(clk1g)"], vdd / 2, rising=True)
     rate = 2.0 / np.mean(np.diff(clocks)) / 1e9
 
-    edges = measure.crossings(time, table["v(rclk250)"], vdd / 2, rising=True)
     # Words after the last one sent repeat it, so only words received before the
     # last launch are compared, all of whose bits were sent.
+    edges = measure.crossings(time, table["v(rclk250)"], vdd / 2, rising=True)
     edges = edges[(edges > reference_time() + SETTLE_WORDS * deck.WORD_PERIOD)
                   & (edges < reference_time() + words * deck.WORD_PERIOD)]
-    words_received = np.array([measure.sample_bits(time, table[f"v(dq{bit})"], edges, vdd / 2)
-                               for bit in range(8)]).T
-    received = words_received.reshape(-1)
-    compared = measure.compare_bits(received, sent)
-
-    shape = vin_eye(table, sent, 8 * SETTLE_WORDS, stop)
-    check_eye_bits(shape, 8 * (words - SETTLE_WORDS))
+    data = np.array([measure.sample_bits(time, table[f"v(dq{bit})"], edges, vdd / 2)
+                     for bit in range(8)]).T.reshape(-1)
+    errors = np.array([measure.sample_bits(time, table[f"v(eqo{bit})"], edges, vdd / 2)
+                       for bit in range(8)]).T.reshape(-1)
 
     start = reference_time() + SETTLE_WORDS * deck.WORD_PERIOD
     finish = start + (words - SETTLE_WORDS - 1) * deck.WORD_PERIOD
     shares = measure.energy_per_bit(time, {name: table[name] for name in currents}, vdd,
                                     start, finish, deck.UI)
-    return {"rate": rate, "compared": compared, "eye": shape, "shares": shares,
-            "cpu_s_per_ns": run.transient_cpu_s / (stop * 1e9)}
+
+    sampling = np.concatenate([measure.crossings(time, table[f"v({name})"], vdd / 2, rising=True)
+                               for name in ("clk_even", "clk_odd")])
+    return {"rate": rate, "received": data, "error_decisions": errors, "sent": np.asarray(sent),
+            "latest": latest_offset(edges, reference_time(), deck.WORD_PERIOD),
+            "sampling": np.sort(sampling), "shares": shares,
+            "waves": {name: table[name] for name in ("time", "v(vin)", "v(vref)", "v(vthr)")}}
 
 
-def combine(results):
-    """Bits and errors add up; the eye is the smallest; rate, energy and cost are the windows' mean."""
-    if not results:
+def latest_offset(captures, first, word_period):
+    """Largest bit offset at which every received word was launched before its capture.
+
+    Received bit 8 w + b is compared with sent bit offset + 8 w + b, whose word is
+    launched at first + ((offset + 8 w + b) // 8) word periods.
+    """
+    captures = np.asarray(captures, dtype=float)
+    if len(captures) == 0:
+        raise BenchError("no received word to compare")
+    launched = np.floor((captures - first) / word_period).astype(int)
+    return int(np.min(8 * (launched - np.arange(len(captures)))))
+
+
+# The error slicer's trip point is taken as vthr only to within this guard: its
+# residual offset after trim (1.7 mV) plus the shift that its own tail kicks
+# onto the inputs at the clock edge (25 to 36 mV measured with a 1 kohm source),
+# rounded up. A sample closer to vthr may fall either way, so it is counted and
+# not compared.
+ERROR_GUARD = 38e-3
+EYE_STEP = 5e-12
+
+
+def combine(windows):
+    """Figures over every window: one bit offset, one eye grid, one error-slicer count."""
+    if not windows:
         raise BenchError("no lane window ran")
-    names = list(results[0]["shares"])
+    first = reference_time()
+    ui = deck.UI
+
+    compared = measure.compare_windows([window["received"] for window in windows],
+                                       [window["sent"] for window in windows],
+                                       [window["latest"] for window in windows])
+    offset = compared["offset"]
+
+    # The grid is placed about the first window's latency and shared by all, so
+    # a window whose bits arrive later closes the eye instead of being re-centred.
+    waves = windows[0]["waves"]
+    count = int((waves["time"][-1] - first) / ui) - 40
+    latency = measure.find_latency(waves["time"], waves["v(vin)"], waves["v(vref)"],
+                                   windows[0]["sent"][:count], first, ui, 24e-9, 10e-12)
+    delays = np.round(latency / EYE_STEP) * EYE_STEP + np.arange(-ui, ui, EYE_STEP)
+    pieces = []
+    for window, count in zip(windows, compared["bits"]):
+        waves = window["waves"]
+        pieces.append((waves["time"], waves["v(vin)"], waves["v(vref)"],
+                       window["sent"][offset:offset + count], first + offset * ui))
+    shape = measure.eye_of_windows(pieces, ui, delays)
+
+    vin, vthr, decisions = [], [], []
+    for window, count in zip(windows, compared["bits"]):
+        waves = window["waves"]
+        centres = first + (offset + np.arange(count)) * ui + shape["centre"]
+        instants = measure.sampling_instants(window["sampling"], centres, ui)
+        vin.append(np.interp(instants, waves["time"], waves["v(vin)"]))
+        vthr.append(np.interp(instants, waves["time"], waves["v(vthr)"]))
+        decisions.append(window["error_decisions"])
+    slicer = measure.check_error_slicer(np.concatenate(vin), np.concatenate(vthr),
+                                        np.concatenate(decisions), ERROR_GUARD)
+
+    names = list(windows[0]["shares"])
     return {
-        "bits": sum(result["compared"]["bits"] for result in results),
-        "errors": sum(result["compared"]["errors"] for result in results),
-        "rate": float(np.mean([result["rate"] for result in results])),
-        "height": min(result["eye"]["height"] for result in results),
-        "width": min(result["eye"]["width"] for result in results),
-        "shares": {name: float(np.mean([result["shares"][name] for result in results]))
+        "bits": sum(compared["bits"]),
+        "errors": sum(compared["errors"]),
+        "offset": offset,
+        "window_errors": compared["errors"],
+        "eye": shape,
+        "latency": latency,
+        "error_slicer": slicer,
+        "rate": float(np.mean([window["rate"] for window in windows])),
+        "shares": {name: float(np.mean([window["shares"][name] for window in windows]))
                    for name in names},
-        "cpu_s_per_ns": float(np.mean([result["cpu_s_per_ns"] for result in results])),
+        "cpu_s_per_ns": float(np.mean([window["cpu_s_per_ns"] for window in windows])),
     }
 
 
@@ -309,16 +374,44 @@ def check_launch(table, vdd):
         raise BenchError(f"d[7:0] changes {gap * 1e12:.0f} ps from a capturing clk250 edge")
 
 
+def read_codes(path):
+    """Codes from a JSON file: dly, wt, thr, code, trim (four) and seg, all present."""
+    try:
+        fields = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError(f"codes file {path}: {error}") from None
+    ranges = {"dly": 16, "wt": 16, "thr": 64, "code": 64, "seg": SEG_CODES}
+    if not isinstance(fields, dict) or set(fields) != set(ranges) | {"trim"}:
+        raise BenchError(f"codes file {path} must hold exactly dly, wt, thr, code, trim and seg")
+    for name, top in ranges.items():
+        value = fields[name]
+        if type(value) is not int or not 0 <= value < top:
+            raise BenchError(f"codes file {path}: {name} = {value!r} is not a code below {top}")
+    trim = fields["trim"]
+    if (not isinstance(trim, list) or len(trim) != 4
+            or any(type(value) is not int or not 0 <= value < 32 for value in trim)):
+        raise BenchError(f"codes file {path}: trim must be four codes below 32")
+    return deck.Codes(**{**fields, "trim": tuple(trim)})
+
+
+SEG_CODES = 256  # seg[7:0] as the deck drives it
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--words", type=int, default=WINDOW_WORDS, help="words a window")
     parser.add_argument("--windows", type=int, default=WINDOWS)
-    parser.add_argument("--codes", help="skip the search: dly,wt,thr,code")
+    codes_from = parser.add_mutually_exclusive_group()
+    codes_from.add_argument("--codes", help="skip the search: dly,wt,thr,code")
+    codes_from.add_argument("--codes-file", type=Path,
+                            help="skip the search: JSON with dly, wt, thr, code, trim and seg")
     args = parser.parse_args(argv)
     env = environment()
     work = Path(env["SIGNOFF_DIR"])
 
-    if args.codes:
+    if args.codes_file:
+        codes = read_codes(args.codes_file)
+    elif args.codes:
         dly, wt, thr, code = (int(field) for field in args.codes.split(","))
         codes = deck.Codes(**{**NOMINAL, "dly": dly, "wt": wt, "thr": thr, "code": code})
     else:
@@ -326,32 +419,46 @@ def main(argv=None):
     print(f"codes: {codes.describe()}", flush=True)
 
     with ThreadPoolExecutor(max_workers=args.windows) as pool:
-        results = list(pool.map(
+        windows = list(pool.map(
             lambda window: lane_run(env, codes, work / f"lane{window}", args.words,
                                     window_stream(window, args.words)),
             range(args.windows)))
-    for window, result in enumerate(results):
-        print(f"window {window}: {result['compared']['bits']} bits, "
-              f"{result['compared']['errors']} errors, eye {result['eye']['height'] * 1e3:.2f} mV "
-              f"{result['eye']['width'] / deck.UI:.4f} UI over {result['eye']['bits']} bits, "
-              f"latency {result['eye']['latency'] * 1e12:.0f} ps, "
-              f"{result['cpu_s_per_ns']:.2f} CPU s/ns", flush=True)
-    total = combine(results)
-    shape = results[0]["eye"]
+    total = combine(windows)
+    shape = total["eye"]
+    slicer = total["error_slicer"]
+    for index, window in enumerate(windows):
+        print(f"window {index}: {len(window['received'])} bits, "
+              f"{total['window_errors'][index]} errors, {window['cpu_s_per_ns']:.2f} CPU s/ns",
+              flush=True)
+    print(f"eye: centre {shape['centre'] * 1e12:.0f} ps and best height at "
+          f"{shape['best'] * 1e12:.0f} ps after launch, ones' margin "
+          f"{shape['one_margin'] * 1e3:.2f} mV, zeros' margin {shape['zero_margin'] * 1e3:.2f} mV")
     (work / "lane0" / "eye.json").write_text(json.dumps({
         "label": f"vin at {env['SIGNOFF_CORNER']}, schematic lane", "ui": deck.UI,
-        "start": shape["centre_time"] - deck.UI / 2, "bits": shape["bits"],
+        "start": reference_time() + total["offset"] * deck.UI + shape["centre"] - deck.UI / 2,
+        "bits": len(windows[0]["received"]),
         "height_mv": shape["height"] * 1e3, "width_ui": shape["width"] / deck.UI}))
     print(f"bits = {total['bits']}")
     print(f"errors = {total['errors']}")
+    print(f"bit_offset = {total['offset']}")
+    print(f"error_slicer_mismatches = {slicer['mismatches']}")
+    print(f"error_guard_mv = {ERROR_GUARD * 1e3:.1f}")
+    print(f"error_guard_inside = {slicer['inside']}")
+    print(f"error_guard_below = {slicer['below']}")
+    print(f"error_guard_above = {slicer['above']}")
     print(f"rate_gbps = {total['rate']:.4f}")
-    print(f"eye_height_mv = {total['height'] * 1e3:.2f}")
-    print(f"eye_width_ui = {total['width'] / deck.UI:.4f}")
+    print(f"eye_height_mv = {shape['height'] * 1e3:.2f}")
+    print(f"eye_opening_mv = {shape['opening'] * 1e3:.2f}")
+    print(f"eye_offset_mv = {shape['offset'] * 1e3:.2f}")
+    print(f"eye_width_ui = {shape['width'] / deck.UI:.4f}")
     print(f"energy_pj_per_bit = {sum(total['shares'].values()) * 1e12:.3f}")
     print(f"cpu_s_per_ns = {total['cpu_s_per_ns']:.2f}")
     print(f"cpu_s = {sum(CPU_SPENT):.0f}")
     for name, share in total["shares"].items():
         print(f"share {name.removeprefix('i(vdd_').rstrip(')')} {share * 1e12:.3f} pJ/bit")
+
+    # after the figures, so that a failing run still shows them
+    measure.require_both_sides(slicer, ERROR_GUARD)
     return 0
 
 

@@ -60,20 +60,82 @@ def sample_bits(time, value, instants, level):
 
 # BIT COMPARISON
 
-def compare_bits(received, sent):
-    """Best alignment of the received stream inside the sent one, and its errors."""
-    received = np.asarray(received, dtype=np.int8)
-    sent = np.asarray(sent, dtype=np.int8)
-    if len(received) == 0:
-        raise MeasureError("no bits were received")
-    if len(sent) < len(received):
-        raise MeasureError("fewer bits sent than received")
+def compare_windows(received, sent, latest):
+    """One alignment shared by every window, and each window's errors there.
+
+    received[w][i] is compared with sent[w][offset + i]. latest[w] is the
+    largest offset at which every bit of window w was launched before it was
+    received; a later one would match bits not yet sent, so it is not tried.
+    Among offsets with the fewest errors in all windows the earliest wins.
+    """
+    if not received or len(received) != len(sent) or len(sent) != len(latest):
+        raise MeasureError("received, sent and causal limits must cover the same windows")
+    received = [np.asarray(bits, dtype=np.int8) for bits in received]
+    sent = [np.asarray(bits, dtype=np.int8) for bits in sent]
+    if any(len(bits) == 0 for bits in received):
+        raise MeasureError("a window received no bits")
+    last = min(min(int(limit), len(whole) - len(part))
+               for part, whole, limit in zip(received, sent, latest))
+    if last < 0:
+        raise MeasureError("no causal alignment of the received bits inside the sent ones")
     best = None
-    for offset in range(len(sent) - len(received) + 1):
-        errors = int(np.count_nonzero(received != sent[offset:offset + len(received)]))
-        if best is None or errors < best[1]:
+    for offset in range(last + 1):
+        errors = [int(np.count_nonzero(part != whole[offset:offset + len(part)]))
+                  for part, whole in zip(received, sent)]
+        if best is None or sum(errors) < sum(best[1]):
             best = (offset, errors)
-    return {"bits": len(received), "errors": best[1], "offset": best[0]}
+    return {"offset": best[0], "bits": [len(part) for part in received], "errors": best[1]}
+
+
+# ERROR SLICERS
+
+def sampling_instants(edges, centres, ui):
+    """The one clock edge within half a UI of each bit's eye centre."""
+    edges = np.sort(np.asarray(edges, dtype=float))
+    instants = []
+    for centre in np.asarray(centres, dtype=float):
+        near = edges[(edges >= centre - ui / 2) & (edges < centre + ui / 2)]
+        if len(near) != 1:
+            raise MeasureError(f"{len(near)} sampling edges within half a UI of "
+                               f"the bit centred at {centre:.4e} s")
+        instants.append(near[0])
+    return np.array(instants)
+
+
+def check_error_slicer(vin, vthr, decisions, guard):
+    """Error-slicer decisions against vin and vthr at the sampling instants.
+
+    The slicer says 1 when vin lies below vthr. Samples within guard of vthr
+    are counted and left out.
+    """
+    vin = np.asarray(vin, dtype=float)
+    vthr = np.asarray(vthr, dtype=float)
+    decisions = np.asarray(decisions)
+    if not len(vin) == len(vthr) == len(decisions) or len(vin) == 0:
+        raise MeasureError("samples of vin, vthr and the error decisions must be equal in number")
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise MeasureError("an error decision is neither 0 nor 1")
+    if not guard >= 0:
+        raise MeasureError("the guard must not be negative")
+    below = vin < vthr - guard
+    above = vin > vthr + guard
+    result = {
+        "inside": int(np.count_nonzero(~below & ~above)),
+        "below": int(np.count_nonzero(below)),
+        "above": int(np.count_nonzero(above)),
+        "mismatches": int(np.count_nonzero(below & (decisions != 1))
+                          + np.count_nonzero(above & (decisions != 0))),
+    }
+    return result
+
+
+def require_both_sides(counts, guard):
+    """A side of vthr with no sample beyond the guard leaves that output unchecked."""
+    for side in ("below", "above"):
+        if counts[side] == 0:
+            raise MeasureError(f"no error-slicer sample lies {side} vthr beyond the "
+                               f"{guard * 1e3:.1f} mV guard ({counts['inside']} inside, "
+                               f"{counts['below']} below, {counts['above']} above)")
 
 
 # EYE AT THE SLICER INPUT
@@ -116,38 +178,87 @@ def find_latency(time, vin, vref, bits, first, ui, latest, step):
     return float(delays[centre])
 
 
-def eye(time, vin, vref, bits, start, ui, step):
-    """Inner eye height and width over all bits.
-
-    Phases run over two UIs about start so an eye that straddles a UI boundary
-    is still found whole. Width is the longest run of phases at which every bit
-    lies on its own side of vref; height is the largest inner opening.
-    """
-    if len(bits) < 2 or np.all(np.asarray(bits) == bits[0]):
-        raise MeasureError("an eye needs both ones and zeros")
+def margin_table(time, vin, vref, bits, first, ui, delays):
+    """Signed margins with one row a delay: bit n sampled at first + n ui + delay."""
+    time = np.asarray(time, dtype=float)
     bits = np.asarray(bits)
+    instants = first + np.arange(len(bits))[None, :] * ui + np.asarray(delays)[:, None]
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasureError("the eye window runs outside the waveform")
+    level = np.interp(instants, time, vin) - np.interp(instants, time, vref)
+    return np.where(bits[None, :] == 1, -level, level)
+
+
+def eye_shape(margins, bits, delays, ui):
+    """Eye from a margin table over the delays of one absolute grid.
+
+    The height is twice the smaller of the ones' and zeros' margins at the best
+    delay, because the slicer decides against vref and an eye off vref loses
+    the difference on one side. The opening (both margins added) and the offset
+    of its centre from vref are given at the same delay, and the width is the
+    longest run of delays at which every bit lies on its own side of vref.
+    """
+    bits = np.asarray(bits)
+    if len(bits) < 2 or np.all(bits == bits[0]):
+        raise MeasureError("an eye needs both ones and zeros")
+    delays = np.asarray(delays, dtype=float)
+    if len(delays) < 2:
+        raise MeasureError("an eye needs at least two delays")
+    if margins.shape != (len(delays), len(bits)):
+        raise MeasureError("the margin table does not match the bits and delays")
+    step = delays[1] - delays[0]
     ones = bits == 1
-    phases = np.arange(-ui, ui, step)
-    heights = np.empty(len(phases))
-    opened = np.empty(len(phases), dtype=bool)
-    for index, phase in enumerate(phases):
-        margins = eye_margins(time, vin, vref, bits, start, ui, phase)
-        heights[index] = np.min(margins[ones]) + np.min(margins[~ones])
-        opened[index] = np.min(margins) > 0
+    one_margin = margins[:, ones].min(axis=1)
+    zero_margin = margins[:, ~ones].min(axis=1)
+    heights = 2 * np.minimum(one_margin, zero_margin)
+    openings = one_margin + zero_margin
+    # among delays of equal height the widest opening wins
+    tied = np.nonzero(heights >= heights.max() - 1e-9)[0]
+    best = int(tied[np.argmax(openings[tied])])
+
     run = longest = 0
     centre = None
-    for index, is_open in enumerate(opened):
+    for index, is_open in enumerate(heights > 0):
         run = run + 1 if is_open else 0
         if run > longest:
             longest = run
             centre = index - run // 2
-    width = min(longest * step, ui)
-    height = float(np.max(heights)) if longest else min(float(np.max(heights)), 0.0)
     return {
-        "height": height,
-        "width": width,
-        "centre": float(phases[centre]) if centre is not None else math.nan,
+        "height": float(heights[best]),
+        "opening": float(openings[best]),
+        "offset": float(zero_margin[best] - one_margin[best]) / 2,
+        "one_margin": float(one_margin[best]),
+        "zero_margin": float(zero_margin[best]),
+        "best": float(delays[best]),
+        "width": min(longest * step, ui),
+        "centre": float(delays[centre]) if centre is not None else math.nan,
     }
+
+
+def eye(time, vin, vref, bits, start, ui, step):
+    """Eye over all bits of one waveform, at delays from -ui to ui about start.
+
+    Two UIs are searched so that an eye straddling a UI boundary is found whole.
+    """
+    delays = np.arange(-ui, ui, step)
+    return eye_shape(margin_table(time, vin, vref, bits, start, ui, delays), bits, delays, ui)
+
+
+def eye_of_windows(windows, ui, delays):
+    """One eye over the bits of every window, all on the same grid of delays.
+
+    Each window is (time, vin, vref, bits, first), bit n being launched at
+    first + n ui in that window's own time.
+    """
+    if not windows:
+        raise MeasureError("no window to take an eye from")
+    tables, every = [], []
+    for time, vin, vref, bits, first in windows:
+        tables.append(margin_table(time, vin, vref, bits, first, ui, delays))
+        every.append(np.asarray(bits))
+    bits = np.concatenate(every)
+    shape = eye_shape(np.concatenate(tables, axis=1), bits, delays, ui)
+    return {**shape, "bits": len(bits)}
 
 
 # ENERGY

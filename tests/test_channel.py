@@ -116,6 +116,30 @@ def test_read_wrdata_missing_fails(tmp_path):
         measure.read_wrdata(tmp_path / "absent.txt", ["v(f2)"])
 
 
+# RUN CHECKS
+
+CLEAN_LOG = "Initial Transient Solution\n\nNo. of Data Rows : 8001\n"
+
+
+def test_run_that_reached_its_stop_passes():
+    measure.check_run(CLEAN_LOG, np.arange(0, 8e-9 + 0.5e-12, 1e-12), 8e-9)
+
+
+def test_truncated_run_fails():
+    with pytest.raises(measure.MeasureError, match="2.0000e-09"):
+        measure.check_run(CLEAN_LOG, np.arange(0, 2e-9 + 0.5e-12, 1e-12), 8e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.check_run(CLEAN_LOG, np.array([]), 8e-9)
+
+
+@pytest.mark.parametrize("line", ["doAnalyses: TRAN:  Timestep too small; time = 2e-09",
+                                  "tran simulation(s) aborted", "Error on line 3",
+                                  "Unable to open input file channel.sp"])
+def test_failed_log_fails_even_with_a_whole_waveform(line):
+    with pytest.raises(measure.MeasureError):
+        measure.check_run(CLEAN_LOG + line + "\n", np.arange(0, 8e-9 + 0.5e-12, 1e-12), 8e-9)
+
+
 # LADDER
 
 def test_ladder_dc_is_the_series_resistance():

@@ -63,7 +63,51 @@ def test_eye_height_finds_worst_bit_early_or_late(weak):
     vin[window] = VREF + 0.3 * (vin[window] - VREF)
     vref = np.full_like(time, VREF)
     result = measure.eye(time, vin, vref, bits, 1e-9, UI, 2e-12)
-    assert result["height"] == pytest.approx(0.130, abs=0.003)
+    # the weak bit keeps 30 mV on its own side, so the slicer sees twice that
+    assert result["height"] == pytest.approx(0.060, abs=0.003)
+    assert result["opening"] == pytest.approx(0.130, abs=0.003)
+
+
+@pytest.mark.parametrize("ones_mv, zeros_mv", [(20.3, 58.3), (58.3, 20.3)])
+def test_eye_height_of_an_eye_off_vref(ones_mv, zeros_mv):
+    bits = prbs7(127)
+    swing = (ones_mv + zeros_mv) / 2e3
+    time, vin = nrz(bits, swing, edge=20e-12)
+    vin = vin + (zeros_mv - ones_mv) / 2e3
+    vref = np.full_like(time, VREF)
+    result = measure.eye(time, vin, vref, bits, 1e-9, UI, 2e-12)
+    assert result["height"] == pytest.approx(0.0406, abs=1e-4)
+    assert result["opening"] == pytest.approx(0.0786, abs=1e-4)
+    assert result["offset"] == pytest.approx((zeros_mv - ones_mv) / 2e3, abs=1e-4)
+    assert result["one_margin"] == pytest.approx(ones_mv / 1e3, abs=1e-4)
+
+
+def jittered(start, late_ps):
+    """Transitions alternately on time and late_ps late, crossing vref at one instant."""
+    bits = prbs7(127)
+    late = {n: late_ps * 1e-12 for n in range(1, 127, 2)}
+    return bits, nrz(bits, 0.1, edge=20e-12, late=late, start=start)
+
+
+def test_eye_of_two_windows_on_one_grid():
+    bits, (time_a, vin_a) = jittered(1e-9, 100)
+    _, (time_b, vin_b) = jittered(1.1e-9, 100)
+    vref_a, vref_b = np.full_like(time_a, VREF), np.full_like(time_b, VREF)
+    delays = np.arange(-UI / 2, 1.5 * UI, 1e-12)
+    alone = [measure.eye_of_windows([(time, vin, vref, bits[1:], 1e-9 + UI)], UI, delays)
+             for time, vin, vref in ((time_a, vin_a, vref_a), (time_b, vin_b, vref_b))]
+    assert [shape["width"] / UI for shape in alone] == pytest.approx([0.798, 0.798], abs=0.003)
+    for order in (1, -1):
+        pair = [(time_a, vin_a, vref_a, bits[1:], 1e-9 + UI),
+                (time_b, vin_b, vref_b, bits[1:], 1e-9 + UI)]
+        together = measure.eye_of_windows(pair[::order], UI, delays)
+        assert together["width"] / UI == pytest.approx(0.598, abs=0.003)
+        assert together["bits"] == 2 * (len(bits) - 1)
+
+
+def test_eye_of_no_window_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.eye_of_windows([], UI, np.arange(-UI, UI, 1e-12))
 
 
 def test_eye_needs_both_symbols():
@@ -83,23 +127,113 @@ def test_latency_found():
 
 # BITS
 
-def test_compare_bits_offset_and_errors():
-    sent = prbs7(400)
-    received = sent[37:37 + 150].copy()
-    received[[3, 80, 149]] ^= 1
-    result = measure.compare_bits(received, sent)
-    assert result == {"bits": 150, "errors": 3, "offset": 37}
+def test_compare_windows_dead_lane_fails():
+    sent = [prbs7(104), prbs7(168)[64:]]
+    result = measure.compare_windows([np.zeros(64, dtype=np.int8)] * 2, sent, [40, 40])
+    assert sum(result["errors"]) > 40
 
 
-def test_compare_bits_dead_lane_fails():
-    sent = prbs7(400)
-    result = measure.compare_bits(np.zeros(150, dtype=np.int8), sent)
-    assert result["errors"] > 40
+@pytest.mark.parametrize("slipped", [0, 1])
+def test_one_offset_shared_by_both_windows(slipped):
+    sent = [prbs7(104), prbs7(168)[64:]]
+    received = [sent[0][19:83].copy(), sent[1][19:83].copy()]
+    received[slipped] = sent[slipped][20:84].copy()
+    result = measure.compare_windows(received, sent, [40, 40])
+    assert result["bits"] == [64, 64]
+    assert result["offset"] in (19, 20)
+    assert sum(result["errors"]) > 20
+    assert result["errors"][slipped if result["offset"] == 19 else 1 - slipped] > 20
 
 
-def test_compare_bits_empty_fails():
+def test_shared_offset_known_answer():
+    sent = [prbs7(104), prbs7(168)[64:]]
+    received = [sent[0][19:83].copy(), sent[1][19:83].copy()]
+    received[1][[5, 60]] ^= 1
+    assert measure.compare_windows(received, sent, [40, 40]) == {
+        "offset": 19, "bits": [64, 64], "errors": [0, 2]}
+
+
+def test_shared_offset_is_never_acausal():
+    sent = [prbs7(104), prbs7(168)[64:]]
+    received = [sent[0][30:94].copy(), sent[1][30:94].copy()]
+    result = measure.compare_windows(received, sent, [24, 40])
+    assert result["offset"] <= 24
+    assert sum(result["errors"]) > 40
+
+
+@pytest.mark.parametrize("received, sent, latest", [
+    ([], [], []), ([np.zeros(0)], [prbs7(10)], [5]), ([prbs7(20)], [prbs7(10)], [5]),
+    ([prbs7(8)], [prbs7(16)], [-1]), ([prbs7(8)], [prbs7(16), prbs7(16)], [4])])
+def test_compare_windows_bad_input_fails(received, sent, latest):
     with pytest.raises(measure.MeasureError):
-        measure.compare_bits([], prbs7(10))
+        measure.compare_windows(received, sent, latest)
+
+
+# ERROR SLICERS
+
+GUARD = 0.038
+
+
+def error_samples():
+    """vin about vthr = 1.05 V: two beyond the guard below, one above, three inside."""
+    vin = np.array([0.99, 1.06, 1.10, 1.03, 1.07, 1.00])
+    vthr = np.full(6, 1.05)
+    expected = np.array([1, 0, 0, 1, 0, 1])
+    return vin, vthr, expected
+
+
+def test_error_slicer_counts_inside_and_beyond_the_guard():
+    vin, vthr, decisions = error_samples()
+    decisions[[1, 3]] ^= 1           # both inside the guard, so not compared
+    result = measure.check_error_slicer(vin, vthr, decisions, GUARD)
+    assert result == {"inside": 3, "below": 2, "above": 1, "mismatches": 0}
+
+
+def test_error_slicer_mismatch_beyond_the_guard_counts():
+    vin, vthr, decisions = error_samples()
+    decisions[[0, 2]] ^= 1
+    assert measure.check_error_slicer(vin, vthr, decisions, GUARD)["mismatches"] == 2
+
+
+def test_error_slicer_swapped_even_and_odd_caught():
+    levels = np.array([0.99, 1.10, 1.00, 1.11, 1.12, 0.98, 1.09, 1.12])
+    vthr = np.full(len(levels), 1.05)
+    decisions = (levels < vthr).astype(int)
+    assert measure.check_error_slicer(levels, vthr, decisions, GUARD)["mismatches"] == 0
+    swapped = decisions.reshape(-1, 2)[:, ::-1].reshape(-1)
+    assert measure.check_error_slicer(levels, vthr, swapped, GUARD)["mismatches"] == 6
+
+
+@pytest.mark.parametrize("vin, side", [([1.06, 1.10, 1.12], "below"),
+                                       ([0.99, 1.00, 1.04], "above")])
+def test_error_slicer_side_without_samples_fails(vin, side):
+    vin = np.array(vin)
+    counts = measure.check_error_slicer(vin, np.full(3, 1.05), (vin < 1.05).astype(int), GUARD)
+    with pytest.raises(measure.MeasureError, match=f"{side} vthr"):
+        measure.require_both_sides(counts, GUARD)
+
+
+def test_error_slicer_both_sides_pass():
+    vin, vthr, decisions = error_samples()
+    measure.require_both_sides(measure.check_error_slicer(vin, vthr, decisions, GUARD), GUARD)
+
+
+@pytest.mark.parametrize("vin, vthr, decisions", [
+    ([0.9, 1.2], [1.05, 1.05], [1]), ([0.9, 1.2], [1.05, 1.05], [1, 2]), ([], [], [])])
+def test_error_slicer_garbled_input_fails(vin, vthr, decisions):
+    with pytest.raises(measure.MeasureError):
+        measure.check_error_slicer(np.array(vin), np.array(vthr), np.array(decisions), GUARD)
+
+
+def test_sampling_instants_one_edge_a_bit():
+    edges = 3e-9 + np.arange(10) * UI + 40e-12
+    centres = 3e-9 + np.arange(2, 8) * UI
+    assert measure.sampling_instants(edges[::-1], centres, UI) == pytest.approx(
+        centres + 40e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.sampling_instants(np.delete(edges, 4), centres, UI)
+    with pytest.raises(measure.MeasureError):
+        measure.sampling_instants(np.append(edges, 4e-9), centres, UI)
 
 
 # EDGES
