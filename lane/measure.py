@@ -119,14 +119,13 @@ def check_error_slicer(vin, vthr, decisions, guard):
         raise MeasureError("the guard must not be negative")
     below = vin < vthr - guard
     above = vin > vthr + guard
-    result = {
+    return {
         "inside": int(np.count_nonzero(~below & ~above)),
         "below": int(np.count_nonzero(below)),
         "above": int(np.count_nonzero(above)),
         "mismatches": int(np.count_nonzero(below & (decisions != 1))
                           + np.count_nonzero(above & (decisions != 0))),
     }
-    return result
 
 
 def require_both_sides(counts, guard):
