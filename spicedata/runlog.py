@@ -1,13 +1,9 @@
-"""Failures and the initial operating point from an ngspice batch log.
-
-ngspice exits 0 after several failures (a time step too small among them), so
-a run counts only when its log is free of every sign below and its operating
-point sits between the rails.
-"""
+"""Failures and the initial operating point from an ngspice batch log."""
 
 import re
 
-# Matched in any case except "Error", which is matched as ngspice writes it.
+# ngspice exits 0 after most of these, a time step too small among them. Each
+# is matched in any case except "Error", which is matched as ngspice writes it.
 FAILURE_SIGNS = ("timestep too small", "simulation(s) aborted", "simulation interrupted",
                  "Error", "Undefined parameter", "is not a valid", "Unable to open input file",
                  "no such command")
