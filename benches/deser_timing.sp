@@ -81,14 +81,32 @@ ceq0 eq0 0 15f
 cclk250 clk250 0 30f
 cclk125 clk125 0 30f
 
-* DIVIDER START STATE
-.ic v(xrx_deser.div0m)=0 v(xrx_deser.div0)=0
-.ic v(xrx_deser.div1m)=0 v(xrx_deser.div1)=0
-.ic v(xrx_deser.div2m)=0 v(xrx_deser.div2)=0
+* START STATE OF EVERY FLIP-FLOP AND LATCH
+.ic v(xrx_deser.div0m)={vdd} v(xrx_deser.xdiv0m.x)=0 v(xrx_deser.div0)=0 v(xrx_deser.xdiv0s.x)={vdd}
+.ic v(xrx_deser.div1m)=0 v(xrx_deser.xdiv1m.x)={vdd} v(xrx_deser.div1)=0 v(xrx_deser.xdiv1s.x)={vdd}
+.ic v(xrx_deser.div2m)=0 v(xrx_deser.xdiv2m.x)={vdd} v(xrx_deser.div2)=0 v(xrx_deser.xdiv2s.x)={vdd}
+.ic v(xrx_deser.dor)=0 v(xrx_deser.xdor.m)={vdd} v(xrx_deser.eor)=0 v(xrx_deser.xeor.m)={vdd}
+.ic v(xrx_deser.de0)=0 v(xrx_deser.xde0.m)={vdd} v(xrx_deser.de1)=0 v(xrx_deser.xde1.m)={vdd}
+.ic v(xrx_deser.de2)=0 v(xrx_deser.xde2.m)={vdd} v(xrx_deser.de3)=0 v(xrx_deser.xde3.m)={vdd}
+.ic v(xrx_deser.de4)=0 v(xrx_deser.xde4.m)={vdd} v(xrx_deser.do0)=0 v(xrx_deser.xdo0.m)={vdd}
+.ic v(xrx_deser.do1)=0 v(xrx_deser.xdo1.m)={vdd} v(xrx_deser.do2)=0 v(xrx_deser.xdo2.m)={vdd}
+.ic v(xrx_deser.do3)=0 v(xrx_deser.xdo3.m)={vdd} v(xrx_deser.ee0)=0 v(xrx_deser.xee0.m)={vdd}
+.ic v(xrx_deser.ee1)=0 v(xrx_deser.xee1.m)={vdd} v(xrx_deser.ee2)=0 v(xrx_deser.xee2.m)={vdd}
+.ic v(xrx_deser.ee3)=0 v(xrx_deser.xee3.m)={vdd} v(xrx_deser.ee4)=0 v(xrx_deser.xee4.m)={vdd}
+.ic v(xrx_deser.eo0)=0 v(xrx_deser.xeo0.m)={vdd} v(xrx_deser.eo1)=0 v(xrx_deser.xeo1.m)={vdd}
+.ic v(xrx_deser.eo2)=0 v(xrx_deser.xeo2.m)={vdd} v(xrx_deser.eo3)=0 v(xrx_deser.xeo3.m)={vdd}
+.ic v(dq0)=0 v(eq0)=0 v(xrx_deser.xdq0.m)={vdd} v(xrx_deser.xeq0.m)={vdd} v(dq1)=0
+.ic v(eq1)=0 v(xrx_deser.xdq1.m)={vdd} v(xrx_deser.xeq1.m)={vdd} v(dq2)=0 v(eq2)=0
+.ic v(xrx_deser.xdq2.m)={vdd} v(xrx_deser.xeq2.m)={vdd} v(dq3)=0 v(eq3)=0 v(xrx_deser.xdq3.m)={vdd}
+.ic v(xrx_deser.xeq3.m)={vdd} v(dq4)=0 v(eq4)=0 v(xrx_deser.xdq4.m)={vdd} v(xrx_deser.xeq4.m)={vdd}
+.ic v(dq5)=0 v(eq5)=0 v(xrx_deser.xdq5.m)={vdd} v(xrx_deser.xeq5.m)={vdd} v(dq6)=0
+.ic v(eq6)=0 v(xrx_deser.xdq6.m)={vdd} v(xrx_deser.xeq6.m)={vdd} v(dq7)=0 v(eq7)=0
+.ic v(xrx_deser.xdq7.m)={vdd} v(xrx_deser.xeq7.m)={vdd}
 
 .control
 set num_threads=1
 tran 5p 42n
+rusage trantime
 
 meas tran vsup avg v(vdd_deser) from=1n to=2n > /dev/null
 let vmid = vsup/2

@@ -3,12 +3,13 @@ tx_ser and tx_sst from word to pad
 .include ../circuits/tx_ser.spice
 .include ../circuits/tx_sst.spice
 .include ../circuits/pad_esd.spice
+.include ../circuits/rx_term.spice
 
 * SUPPLIES
 vser vser 0 {vdd}
 vsst vsst 0 {vdd}
 vpad vpad 0 {vdd}
-vmid mid 0 {vdd/2}
+vterm vterm 0 {vdd}
 
 * CLOCKS, 1 GHZ BEHIND 50 OHM
 vclk clks 0 PULSE(0 {vdd} 0.5n 50p 50p 450p 1n)
@@ -35,24 +36,39 @@ vd7 ds7 0 PWL(0 0 10.400n 0 10.480n {vdd})
 rd7 ds7 d7 1k
 
 * CODES
-vseg seg 0 {vdd}
+* The seg code of the corner, as in the lane deck's table: 10 segments at ss,
+* 8 at tt and 6 at ff. The deck knows its corner only by the supply, so the
+* pairs are switched on the supply.
+vseg_on seg_on 0 {vdd}
+vseg_mid seg_mid 0 {vdd < 1.85 ? vdd : 0}      $ pair 3 and 8, off at ff
+vseg_top seg_top 0 {vdd < 1.75 ? vdd : 0}      $ pair 4 and 9, on at ss only
 vidle idle 0 0
 
 xtx_ser d7 d6 d5 d4 d3 d2 d1 d0 clk1g clk1gb dout clk250 clk125 vser 0 tx_ser
-xtx_sst dout seg seg seg seg seg seg seg seg idle pad vsst 0 tx_sst
+xtx_sst dout seg_top seg_mid seg_on seg_on seg_on seg_top seg_mid seg_on seg_on seg_on idle pad vsst 0 tx_sst
 xpad_tx pad vpad 0 pad_esd
 
 * LOADS
 cl250 clk250 0 20f     $ logic clock pin and route, estimated
 cl125 clk125 0 20f     $ logic clock pin and route, estimated
-rline pad mid 50       $ stands in for the channel and termination
+xrx_term pad vterm 0 rx_term    $ stands in for the channel and the far termination
 
-* DIVIDER START STATE
-.ic v(xtx_ser.div0)=0 v(xtx_ser.div1)=0 v(xtx_ser.div2)=0
+* START STATE OF EVERY FLIP-FLOP AND LATCH
+.ic v(xtx_ser.div0)=0 v(xtx_ser.div1)=0 v(xtx_ser.div2)=0 v(xtx_ser.xdiv0.m)=0
+.ic v(xtx_ser.xdiv1.m)={vdd} v(xtx_ser.xdiv2.m)={vdd} v(xtx_ser.la1qb)=0 v(xtx_ser.lb1qb)=0
+.ic v(xtx_ser.lfbqb)=0 v(xtx_ser.cq0)=0 v(xtx_ser.xcap0.m)={vdd} v(xtx_ser.cq1)=0
+.ic v(xtx_ser.xcap1.m)={vdd} v(xtx_ser.cq2)=0 v(xtx_ser.xcap2.m)={vdd} v(xtx_ser.cq3)=0
+.ic v(xtx_ser.xcap3.m)={vdd} v(xtx_ser.cq4)=0 v(xtx_ser.xcap4.m)={vdd} v(xtx_ser.cq5)=0
+.ic v(xtx_ser.xcap5.m)={vdd} v(xtx_ser.cq6)=0 v(xtx_ser.xcap6.m)={vdd} v(xtx_ser.cq7)=0
+.ic v(xtx_ser.xcap7.m)={vdd} v(xtx_ser.ra0q)=0 v(xtx_ser.xra0.m)={vdd} v(xtx_ser.ra1q)=0
+.ic v(xtx_ser.xra1.m)={vdd} v(xtx_ser.rb0q)=0 v(xtx_ser.xrb0.m)={vdd} v(xtx_ser.rb1q)=0
+.ic v(xtx_ser.xrb1.m)={vdd} v(xtx_ser.faq)=0 v(xtx_ser.xfa.m)={vdd} v(xtx_ser.fbq)=0
+.ic v(xtx_ser.xfb.m)={vdd}
 
 .control
 set num_threads=1
 tran 5p 25n
+rusage trantime
 meas tran vsup find v(vser) at=1n
 let vh = vsup/2
 
@@ -102,14 +118,17 @@ let ptx = -(i(vser) + i(vsst))*vsup
 meas tran ptx_avg avg ptx from=$&tstart to=$&tend
 meas tran iser avg i(vser) from=$&tstart to=$&tend
 meas tran isst avg i(vsst) from=$&tstart to=$&tend
+meas tran iterm avg i(vterm) from=$&tstart to=$&tend
 let pser = -iser*vsup*1000
 let psst = -isst*vsup*1000
+let sst_term_mw = -(isst + iterm)*vsup*1000
 let power_mw = ptx_avg*1000
 let delay_ps = pad_delay*1e12
 echo "tx_ser $&pser mW, tx_sst $&psst mW"
 echo "pad_delay_ps = $&delay_ps"
 echo "pad_swing_mv = $&swing_mv"
 echo "tx_power_mw = $&power_mw"
+echo "sst_term_power_mw = $&sst_term_mw"
 echo "pattern_errors = $&errors"
 .endc
 .end

@@ -36,12 +36,22 @@ cl250 clk250 0 20f     $ logic clock pin and route, estimated
 cl125 clk125 0 20f     $ logic clock pin and route, estimated
 cdin dout 0 15f        $ tx_sst din input and route, estimated
 
-* DIVIDER START STATE
-.ic v(xtx_ser.div0)=0 v(xtx_ser.div1)=0 v(xtx_ser.div2)=0
+* START STATE OF EVERY FLIP-FLOP AND LATCH
+.ic v(xtx_ser.div0)=0 v(xtx_ser.div1)=0 v(xtx_ser.div2)=0 v(xtx_ser.xdiv0.m)=0
+.ic v(xtx_ser.xdiv1.m)={vdd} v(xtx_ser.xdiv2.m)={vdd} v(xtx_ser.la1qb)=0 v(xtx_ser.lb1qb)=0
+.ic v(xtx_ser.lfbqb)=0 v(xtx_ser.cq0)=0 v(xtx_ser.xcap0.m)={vdd} v(xtx_ser.cq1)=0
+.ic v(xtx_ser.xcap1.m)={vdd} v(xtx_ser.cq2)=0 v(xtx_ser.xcap2.m)={vdd} v(xtx_ser.cq3)=0
+.ic v(xtx_ser.xcap3.m)={vdd} v(xtx_ser.cq4)=0 v(xtx_ser.xcap4.m)={vdd} v(xtx_ser.cq5)=0
+.ic v(xtx_ser.xcap5.m)={vdd} v(xtx_ser.cq6)=0 v(xtx_ser.xcap6.m)={vdd} v(xtx_ser.cq7)=0
+.ic v(xtx_ser.xcap7.m)={vdd} v(xtx_ser.ra0q)=0 v(xtx_ser.xra0.m)={vdd} v(xtx_ser.ra1q)=0
+.ic v(xtx_ser.xra1.m)={vdd} v(xtx_ser.rb0q)=0 v(xtx_ser.xrb0.m)={vdd} v(xtx_ser.rb1q)=0
+.ic v(xtx_ser.xrb1.m)={vdd} v(xtx_ser.faq)=0 v(xtx_ser.xfa.m)={vdd} v(xtx_ser.fbq)=0
+.ic v(xtx_ser.xfb.m)={vdd}
 
 .control
 set num_threads=1
 tran 5p 27n
+rusage trantime
 meas tran vsup find v(vdd) at=1n
 let vh = vsup/2
 

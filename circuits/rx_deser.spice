@@ -56,7 +56,8 @@ xeo3 eo2 eo3 ckeb cke vdd vss rx_deser_dff
 
 * DIVIDE BY 4
 * Johnson pair on the rising edge of clk_even, half a period away from the chains.
-* It has no reset, so every deck sets div0m, div0, div1m and div1 with .ic.
+* It has no reset, so every deck sets the divider's nodes with .ic, and the
+* chains' and the word register's as well.
 xdiv0m div1b div0m ckeb cke vdd vss rx_deser_latch
 xdiv0s div0m div0 cke ckeb vdd vss rx_deser_latch
 xdiv1m div0 div1m ckeb cke vdd vss rx_deser_latch
@@ -71,7 +72,7 @@ cwire_ldclk ldclk vss 20f $ estimated wire load
 cwire_clk250 clk250 vss 20f $ estimated wire load
 
 * DIVIDE BY 8
-* Toggles on the rising edge of clk250. Its state nodes div2m and div2 also take .ic.
+* Toggles on the rising edge of clk250.
 xdiv2m div2b div2m ldclk clk250 vdd vss rx_deser_latch
 xdiv2s div2m div2 clk250 ldclk vdd vss rx_deser_latch
 xbuf_t1_n div2b div2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -80,23 +81,24 @@ xbuf_t2_n clk125 div2b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 xbuf_t2_p clk125 div2b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * WORD REGISTER
-* Loaded on the falling edge of clk250.
-xdq7 do0 dq7 ldclk clk250 vdd vss rx_deser_dff
-xdq6 de1 dq6 ldclk clk250 vdd vss rx_deser_dff
-xdq5 do1 dq5 ldclk clk250 vdd vss rx_deser_dff
-xdq4 de2 dq4 ldclk clk250 vdd vss rx_deser_dff
-xdq3 do2 dq3 ldclk clk250 vdd vss rx_deser_dff
-xdq2 de3 dq2 ldclk clk250 vdd vss rx_deser_dff
-xdq1 do3 dq1 ldclk clk250 vdd vss rx_deser_dff
-xdq0 de4 dq0 ldclk clk250 vdd vss rx_deser_dff
+* Loaded on the falling edge of clk250. The output stage is a 0.84/1.68 um stack,
+* as strong as the old 0.42/0.84 output inverter, for 15 fF of logic load.
+xdq7 do0 dq7 ldclk clk250 vdd vss rx_deser_dff wn=0.84 wp=1.68
+xdq6 de1 dq6 ldclk clk250 vdd vss rx_deser_dff wn=0.84 wp=1.68
+xdq5 do1 dq5 ldclk clk250 vdd vss rx_deser_dff wn=0.84 wp=1.68
+xdq4 de2 dq4 ldclk clk250 vdd vss rx_deser_dff wn=0.84 wp=1.68
+xdq3 do2 dq3 ldclk clk250 vdd vss rx_deser_dff wn=0.84 wp=1.68
+xdq2 de3 dq2 ldclk clk250 vdd vss rx_deser_dff wn=0.84 wp=1.68
+xdq1 do3 dq1 ldclk clk250 vdd vss rx_deser_dff wn=0.84 wp=1.68
+xdq0 de4 dq0 ldclk clk250 vdd vss rx_deser_dff wn=0.84 wp=1.68
 
-xeq7 eo0 eq7 ldclk clk250 vdd vss rx_deser_dff
-xeq6 ee1 eq6 ldclk clk250 vdd vss rx_deser_dff
-xeq5 eo1 eq5 ldclk clk250 vdd vss rx_deser_dff
-xeq4 ee2 eq4 ldclk clk250 vdd vss rx_deser_dff
-xeq3 eo2 eq3 ldclk clk250 vdd vss rx_deser_dff
-xeq2 ee3 eq2 ldclk clk250 vdd vss rx_deser_dff
-xeq1 eo3 eq1 ldclk clk250 vdd vss rx_deser_dff
-xeq0 ee4 eq0 ldclk clk250 vdd vss rx_deser_dff
+xeq7 eo0 eq7 ldclk clk250 vdd vss rx_deser_dff wn=0.84 wp=1.68
+xeq6 ee1 eq6 ldclk clk250 vdd vss rx_deser_dff wn=0.84 wp=1.68
+xeq5 eo1 eq5 ldclk clk250 vdd vss rx_deser_dff wn=0.84 wp=1.68
+xeq4 ee2 eq4 ldclk clk250 vdd vss rx_deser_dff wn=0.84 wp=1.68
+xeq3 eo2 eq3 ldclk clk250 vdd vss rx_deser_dff wn=0.84 wp=1.68
+xeq2 ee3 eq2 ldclk clk250 vdd vss rx_deser_dff wn=0.84 wp=1.68
+xeq1 eo3 eq1 ldclk clk250 vdd vss rx_deser_dff wn=0.84 wp=1.68
+xeq0 ee4 eq0 ldclk clk250 vdd vss rx_deser_dff wn=0.84 wp=1.68
 
 .ends rx_deser

@@ -15,17 +15,20 @@ cck ck vss 15f         $ estimated wire load
 cckb ckb vss 15f       $ estimated wire load
 
 * DIVIDER
-* The counter has no reset. A deck starts it with clk1g low at t = 0 and
-*   .ic v(xtx_ser.div0)=0 v(xtx_ser.div1)=0 v(xtx_ser.div2)=0
-* so that clk250 and clk125 first rise after the 2nd clk1g rising edge and
-* clk250 first falls after the 4th, where the first word is captured.
+* The counter has no reset. A deck starts it with clk1g low at t = 0 and div0,
+* div1 and div2 low, with every flip-flop and latch node set by .ic, so that
+* clk250 and clk125 first rise after the 2nd clk1g rising edge and clk250 first
+* falls after the 4th, where the first word is captured. The flip-flop outputs
+* q float while their clock is low, so the toggle muxes take static copies.
 xdiv0 div0b ck ckb div0 div0b vdd vss tx_ser_dff
-xnext1 div1b div1 div0 div0b next1 vdd vss tx_ser_mux     $ div1 toggles when div0 is high
+xnext1 div1b div1s div0 div0b next1 vdd vss tx_ser_mux    $ div1 toggles when div0 is high
 xdiv1 next1 ck ckb div1 div1b vdd vss tx_ser_dff
+xdiv1s div1b div1s vdd vss tx_ser_inv                     $ static copy for the mux input
 xcarry div0b div1 carry vdd vss tx_ser_nor                $ div2 toggles as div1 rises
 xcarryb carry carryb vdd vss tx_ser_inv
-xnext2 div2b div2 carry carryb next2 vdd vss tx_ser_mux
+xnext2 div2b div2s carry carryb next2 vdd vss tx_ser_mux
 xdiv2 next2 ck ckb div2 div2b vdd vss tx_ser_dff
+xdiv2s div2b div2s vdd vss tx_ser_inv
 
 * DIVIDED CLOCKS
 xk500a div0 k500b vdd vss tx_ser_inv wn=1 wp=2             $ 15 um of TG gate a phase
@@ -59,17 +62,17 @@ xm43 c3 c7 k250 k250b b1 vdd vss tx_ser_mux
 * 4:2 MUX
 xra0 a0 k500 k500b ra0q ra0 vdd vss tx_ser_dff
 xra1 a1 k500 k500b ra1q ra1h vdd vss tx_ser_dff
-xla1 ra1q k500b k500 la1q ra1 vdd vss tx_ser_latch
+xla1 ra1h k500b k500 ra1 la1qb vdd vss tx_ser_latch
 xm2a ra0 ra1 k500 k500b sa vdd vss tx_ser_mux
 xrb0 b0 k500 k500b rb0q rb0 vdd vss tx_ser_dff
 xrb1 b1 k500 k500b rb1q rb1h vdd vss tx_ser_dff
-xlb1 rb1q k500b k500 lb1q rb1 vdd vss tx_ser_latch
+xlb1 rb1h k500b k500 rb1 lb1qb vdd vss tx_ser_latch
 xm2b rb0 rb1 k500 k500b sb vdd vss tx_ser_mux
 
 * RETIMING AND 2:1 MUX
 xfa sa ck ckb faq fa0 vdd vss tx_ser_dff
 xfb sb ck ckb fbq fbh vdd vss tx_ser_dff
-xlfb fbq ckb ck lfbq fb0 vdd vss tx_ser_latch
+xlfb fbh ckb ck fb0 lfbqb vdd vss tx_ser_latch
 
 * Each retimed input is delayed by a long-channel inverter, so it changes well
 * inside the clk1g phase that deselects it and hold survives ff. The second

@@ -51,13 +51,37 @@ NEIGHBOUR_PAD = "sky130_fd_pr__cap_mim_m3_1 w=10 l=10"
 # Wire and logic loads
 LOGIC_LOAD_F = 10e-15
 
-# The .ic lines give the tx_ser dividers a known start state, so clk250 first
-# rises after the second clk1g edge and first falls, capturing word 0, after the
-# fourth. The bench can then time d[7:0] without a reset pin.
-TX_SER_START = ".ic v(xtx_ser.div0)=0 v(xtx_ser.div1)=0 v(xtx_ser.div2)=0"
+# Every flip-flop and latch of tx_ser and rx_deser starts from a known state, so
+# the first words of a run do not depend on the solver. The tx_ser dividers start
+# low, so clk250 first rises after the second clk1g edge and first falls,
+# capturing word 0, after the fourth. The bench can then time d[7:0] without a
+# reset pin. The values match the clock levels at t = 0 (clk1g, clk_even and
+# clk_odd low): a flip-flop's master node m holds the inverse of its output.
+TX_SER_FLOPS = ({f"cap{bit}": f"cq{bit}" for bit in range(8)}
+                | {flop: f"{flop}q" for flop in ("ra0", "ra1", "rb0", "rb1", "fa", "fb")})
+TX_SER_START = " ".join(
+    [".ic v(xtx_ser.div0)=0 v(xtx_ser.div1)=0 v(xtx_ser.div2)=0",
+     "v(xtx_ser.xdiv0.m)=0 v(xtx_ser.xdiv1.m)={vdd} v(xtx_ser.xdiv2.m)={vdd}",
+     "v(xtx_ser.la1qb)=0 v(xtx_ser.lb1qb)=0 v(xtx_ser.lfbqb)=0"]
+    + [f"v(xtx_ser.{q})=0 v(xtx_ser.x{flop}.m)={{vdd}}" for flop, q in TX_SER_FLOPS.items()])
 TX_SER_FIRST_RISE = 1.45e-9
-RX_DESER_START = (".ic v(xrx_deser.div0m)=0 v(xrx_deser.div0)=0 v(xrx_deser.div1m)=0 "
-                  "v(xrx_deser.div1)=0 v(xrx_deser.div2m)=0 v(xrx_deser.div2)=0")
+RX_DESER_FLOPS = (["dor", "eor"] + [f"de{stage}" for stage in range(5)]
+                  + [f"do{stage}" for stage in range(4)] + [f"ee{stage}" for stage in range(5)]
+                  + [f"eo{stage}" for stage in range(4)])
+RX_DESER_START = " ".join(
+    [".ic v(xrx_deser.div0m)={vdd} v(xrx_deser.xdiv0m.x)=0 v(xrx_deser.div0)=0",
+     "v(xrx_deser.xdiv0s.x)={vdd} v(xrx_deser.div1m)=0 v(xrx_deser.xdiv1m.x)={vdd}",
+     "v(xrx_deser.div1)=0 v(xrx_deser.xdiv1s.x)={vdd} v(xrx_deser.div2m)=0",
+     "v(xrx_deser.xdiv2m.x)={vdd} v(xrx_deser.div2)=0 v(xrx_deser.xdiv2s.x)={vdd}"]
+    + [f"v(xrx_deser.{flop})=0 v(xrx_deser.x{flop}.m)={{vdd}}" for flop in RX_DESER_FLOPS]
+    + [f"v(dq{bit})=0 v(eqo{bit})=0 v(xrx_deser.xdq{bit}.m)={{vdd}} v(xrx_deser.xeq{bit}.m)={{vdd}}"
+       for bit in range(8)])
+
+# Seg code of the victim's and the neighbours' drivers by corner, from the
+# tx_sst_rout deck at that corner. Segments n and n + 5 are switched together,
+# one up and one down in idle, so idle stays balanced at every code.
+SEG_BITS = 10
+SEG_CODE = {"tt": 0x1EF, "ss": 0x3FF, "ff": 0x0E7}
 
 
 @dataclass
@@ -170,13 +194,13 @@ def build(lane, prbs, stop, step):
         lines += pwl_bits(f"d{bit}", f"d{bit}", words[:, bit], first_launch,
                           WORD_PERIOD, DATA_EDGE, lane.vdd, DATA_SOURCE_OHM)
     lines += [f"cl250 clk250 0 {LOGIC_LOAD_F}", f"cl125 clk125 0 {LOGIC_LOAD_F}"]
-    lines += static_code("seg", lane.codes.seg, 8, "vbench")
+    lines += static_code("seg", SEG_CODE[lane.corner], SEG_BITS, "vbench")
     # Reset holds the driver idle through the operating point, so the
     # equaliser's DC copy starts at the line's mean and not at one rail.
     lines += [f"vidle idle_src 0 pwl(0 {{vdd}} {IDLE_END:.4e} {{vdd}} {IDLE_END + DATA_EDGE:.4e} 0)",
               "ridle idle_src idle 1k", ""]
     lines += [f"xtx_ser {bus('d', 8)} clk1g clk1gb dout clk250 clk125 vdd_tx_ser 0 tx_ser",
-              f"xtx_sst dout {bus('seg', 8)} idle pad_tx vdd_tx_sst 0 tx_sst",
+              f"xtx_sst dout {bus('seg', SEG_BITS)} idle pad_tx vdd_tx_sst 0 tx_sst",
               "xpad_tx pad_tx vdd_pad_tx 0 pad_esd", ""]
 
     # AGGRESSORS ON THEIR OWN SUPPLY
@@ -186,7 +210,9 @@ def build(lane, prbs, stop, step):
                           CLOCK_START + 4e-9 + AGGRESSOR_AFTER_EDGE, UI, DATA_EDGE,
                           lane.vdd, DATA_SOURCE_OHM)
         lines += neighbour_buffer(f"agg{index}_data", f"agg{index}_din")
-        lines += [f"xagg{index}_sst agg{index}_din {' '.join(['vaggr'] * 8)} 0 agg{index}_near "
+        seg = " ".join("vaggr" if (SEG_CODE[lane.corner] >> bit) & 1 else "0"
+                       for bit in range(SEG_BITS - 1, -1, -1))
+        lines += [f"xagg{index}_sst agg{index}_din {seg} 0 agg{index}_near "
                   f"vaggr 0 tx_sst",
                   f"xagg{index}_pad_near agg{index}_near 0 {NEIGHBOUR_PAD}",
                   f"xagg{index}_pad_far agg{index}_far 0 {NEIGHBOUR_PAD}",
