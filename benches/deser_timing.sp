@@ -133,8 +133,9 @@ while r <= nfall
 end
 
 * WORDS AT RISING EDGES
-* The chains fill in five periods, so words before 12 ns are skipped.
-let tstart = 12n
+* The word at 3.7 ns holds the start state, and the one at 7.7 ns carries the
+* first bits of the streams, so words before 6 ns are skipped.
+let tstart = 6n
 let nwords = 0
 let r = 0
 while r < nrise
@@ -192,9 +193,9 @@ while s <= nbits - 8
 end
 
 * WORD COMPARISON
-* Seven rising edges of clk250 come after 12 ns. A missing word, a word with no alignment
+* Nine rising edges of clk250 come after 6 ns. A missing word, a word with no alignment
 * found or one running past the sent stream counts as an error in both dq and eq.
-let words_expected = 7
+let words_expected = 9
 let word_errors = 0
 if nwords < words_expected
   let word_errors = 2*(words_expected - nwords)

@@ -39,8 +39,8 @@ vinj inj pad 0
 .control
 set num_threads=1
 op
-let vsup = v(vtx)
-let vmid = vsup/2
+let supply = v(vtx)
+set vsup = "$&supply"
 
 * Pairs of segments go off from the top, 4 and 9 first, then 3 and 8. At each
 * code the output resistance is taken driving high and low, and the idle level
@@ -56,25 +56,25 @@ foreach segments 10 8 6
   end
 
   alter vidle dc = 0
-  alter vdin dc = $&vsup
+  alter vdin dc = $vsup
   dc iinj -0.5m 0.5m 1m
   let idrv = i(vinj) - i(vsense)
-  let rout_high = (v(pad)[1] - v(pad)[0])/(idrv[1] - idrv[0])
+  let rout = (v(pad)[1] - v(pad)[0])/(idrv[1] - idrv[0])
+  echo "rout_high_ohm_$segments = $&rout"
+
   alter vdin dc = 0
   dc iinj -0.5m 0.5m 1m
   let idrv = i(vinj) - i(vsense)
-  let rout_low = (v(pad)[1] - v(pad)[0])/(idrv[1] - idrv[0])
+  let rout = (v(pad)[1] - v(pad)[0])/(idrv[1] - idrv[0])
+  echo "rout_low_ohm_$segments = $&rout"
 
-  alter vidle dc = $&vsup
+  alter vidle dc = $vsup
   dc iinj -0.5m 0.5m 1m
   let idrv = i(vinj) - i(vsense)
-  let rout_idle = (v(pad)[1] - v(pad)[0])/(idrv[1] - idrv[0])
-  let idle_offset_mv = 1000*((v(pad)[0] + v(pad)[1])/2 - vmid)
-
-  echo "rout_high_ohm_$segments = $&rout_high"
-  echo "rout_low_ohm_$segments = $&rout_low"
-  echo "rout_idle_ohm_$segments = $&rout_idle"
-  echo "idle_offset_mv_$segments = $&idle_offset_mv"
+  let rout = (v(pad)[1] - v(pad)[0])/(idrv[1] - idrv[0])
+  let offset = 1000*((v(pad)[0] + v(pad)[1])/2 - $vsup/2)
+  echo "rout_idle_ohm_$segments = $&rout"
+  echo "idle_offset_mv_$segments = $&offset"
 end
 .endc
 .end
