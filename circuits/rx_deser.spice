@@ -81,8 +81,8 @@ xbuf_t2_n clk125 div2b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 xbuf_t2_p clk125 div2b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * WORD REGISTER
-* Loaded on the falling edge of clk250. The output stage is a 0.84/1.68 um stack,
-* as strong as the old 0.42/0.84 output inverter, for 15 fF of logic load.
+* Loaded on the falling edge of clk250. A 0.84/1.68 um output stack drives the
+* 15 fF of logic load about as a 0.42/0.84 inverter would.
 xdq7 do0 dq7 ldclk clk250 vdd vss rx_deser_dff wn=0.84 wp=1.68
 xdq6 de1 dq6 ldclk clk250 vdd vss rx_deser_dff wn=0.84 wp=1.68
 xdq5 do1 dq5 ldclk clk250 vdd vss rx_deser_dff wn=0.84 wp=1.68
