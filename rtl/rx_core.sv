@@ -1,0 +1,574 @@
+// Receive logic of the lane: word merge, PRBS7 checker, training sequencer and registers.
+module rx_core #(
+    parameter int unsigned CAL_SETTLE     = 8,
+    parameter int unsigned CAL_READ       = 64,
+    parameter int unsigned CAL_TIMEOUT    = 8192,
+    parameter int unsigned DETECT_LEVEL   = 8,
+    parameter int unsigned DETECT_WORDS   = 16,
+    parameter int unsigned DETECT_HITS    = 8,
+    parameter int unsigned DETECT_TIMEOUT = 20480,
+    parameter int unsigned LOCK_CLOCKS    = 4096,
+    parameter int unsigned CLEAN_WORDS    = 256,
+    parameter int unsigned SWEEP_SETTLE   = 384,
+    parameter int unsigned THR_SETTLE     = 4,
+    parameter int unsigned SEARCH_WORDS   = 32,
+    parameter int unsigned ALIGN_TIMEOUT  = 8192,
+    parameter logic [15:0] ALIGN_WORD     = 16'hFF00,
+    parameter logic [3:0]  DLY_RESET      = 4'd8,
+    parameter logic [3:0]  WT_RESET       = 4'd6,
+    parameter int unsigned KP_SHIFT       = 3,
+    parameter int unsigned KI_SHIFT       = 6,
+    parameter int unsigned PHASE_STEP     = 128
+) (
+    input  logic        clk250,
+    input  logic        clk125,     // word phase is counted on clk250
+    input  logic        rst_n,
+
+    input  logic [7:0]  dq,         // dq[0] received first, even indices are even samples
+    input  logic [7:0]  eq,
+
+    input  logic [2:0]  reg_addr,
+    output logic [31:0] reg_rdata,
+
+    output logic [3:0]  dly,
+    output logic [3:0]  wt,
+    output logic [5:0]  thr,
+    output logic [4:0]  trim_de,
+    output logic [4:0]  trim_ee,
+    output logic [4:0]  trim_do,
+    output logic [4:0]  trim_eo,
+    output logic [5:0]  code,       // Gray coded
+
+    output logic [15:0] word,
+    output logic        word_valid,
+    output logic        train_done,
+    output logic        train_pass,
+    output logic        train_fail
+);
+
+    typedef enum logic [3:0] {
+        S_CAL, S_DETECT, S_LOCK, S_SETTLE, S_SEARCH, S_MOVE, S_ALIGN, S_PASS, S_FAIL
+    } state_t;
+
+    typedef enum logic [2:0] {
+        CAUSE_NONE, CAUSE_OFFSET, CAUSE_CAL_TIMEOUT, CAUSE_NO_DATA,
+        CAUSE_THR_RANGE, CAUSE_LOCK, CAUSE_ALIGN
+    } cause_t;
+
+    state_t      state;
+    cause_t      cause;
+    logic        second;            // second calibration and final lock
+    logic        half;
+    logic [17:0] timer;             // word clocks in the current step
+    logic [17:0] elapsed;           // word clocks in the current step with its time-out
+
+    // HISTORIES
+    // Bit 0 is the oldest. The loops judge the middle chunk, which has both neighbours.
+    logic [23:0] data_hist;
+    logic [23:0] error_hist;
+    logic [31:0] word_hist;
+
+    always_ff @(posedge clk250 or negedge rst_n) begin
+        if (!rst_n) begin
+            data_hist  <= '0;
+            error_hist <= '0;
+            word_hist  <= '0;
+            half       <= 1'b0;
+        end else begin
+            data_hist  <= {dq, data_hist[23:8]};
+            error_hist <= {eq, error_hist[23:8]};
+            word_hist  <= {dq, word_hist[31:8]};
+            half       <= ~half;
+        end
+    end
+
+    // CHUNK FIGURES
+    logic signed [4:0] chunk_phase;      // Mueller-Muller votes, positive means sample later
+    logic signed [4:0] chunk_level;      // ones beyond thr less ones inside it
+    logic              chunk_inside;     // a one lies between vref and vthr
+    logic              chunk_beyond;     // an error slicer reports beyond thr
+    logic [2:0]        chunk_ones [4];   // de, ee, do, eo ones among four samples
+
+    logic [7:0] phase_up, phase_down, level_up, level_down;
+
+    for (genvar i = 0; i < 8; i++) begin : g_bit
+        localparam int K = 8 + i;
+        wire pattern_a = data_hist[K] & data_hist[K-1] & ~data_hist[K+1];
+        wire pattern_b = data_hist[K] & ~data_hist[K-1] & data_hist[K+1];
+        assign phase_up[i]   = (pattern_a & error_hist[K]) | (pattern_b & ~error_hist[K]);
+        assign phase_down[i] = (pattern_a & ~error_hist[K]) | (pattern_b & error_hist[K]);
+        assign level_up[i]   = data_hist[K] & error_hist[K];
+        assign level_down[i] = data_hist[K] & ~error_hist[K];
+    end
+
+    assign chunk_phase   = 5'((4'(phase_up[0]) + 4'(phase_up[1]) + 4'(phase_up[2]) + 4'(phase_up[3]) + 4'(phase_up[4]) + 4'(phase_up[5]) + 4'(phase_up[6]) + 4'(phase_up[7]))) - 5'((4'(phase_down[0]) + 4'(phase_down[1]) + 4'(phase_down[2]) + 4'(phase_down[3]) + 4'(phase_down[4]) + 4'(phase_down[5]) + 4'(phase_down[6]) + 4'(phase_down[7])));
+    assign chunk_level   = 5'((4'(level_up[0]) + 4'(level_up[1]) + 4'(level_up[2]) + 4'(level_up[3]) + 4'(level_up[4]) + 4'(level_up[5]) + 4'(level_up[6]) + 4'(level_up[7]))) - 5'((4'(level_down[0]) + 4'(level_down[1]) + 4'(level_down[2]) + 4'(level_down[3]) + 4'(level_down[4]) + 4'(level_down[5]) + 4'(level_down[6]) + 4'(level_down[7])));
+    assign chunk_inside  = |level_down;
+    assign chunk_beyond  = |error_hist[23:16];
+    assign chunk_ones[0] = (3'(data_hist[22]) + 3'(data_hist[20]) + 3'(data_hist[18]) + 3'(data_hist[16]));
+    assign chunk_ones[1] = (3'(error_hist[22]) + 3'(error_hist[20]) + 3'(error_hist[18]) + 3'(error_hist[16]));
+    assign chunk_ones[2] = (3'(data_hist[23]) + 3'(data_hist[21]) + 3'(data_hist[19]) + 3'(data_hist[17]));
+    assign chunk_ones[3] = (3'(error_hist[23]) + 3'(error_hist[21]) + 3'(error_hist[19]) + 3'(error_hist[17]));
+
+    // WORD FIGURES
+    // The first chunk of a word is kept and added to the second at the word tick.
+    logic signed [4:0] first_phase, first_level;
+    logic              first_inside, first_beyond;
+    logic [2:0]        first_ones [4];
+
+    logic signed [5:0] word_phase, word_level;
+    logic              word_inside, word_beyond;
+    logic [3:0]        word_ones [4];
+    logic              tick;
+
+    always_ff @(posedge clk250 or negedge rst_n) begin
+        if (!rst_n) begin
+            first_phase  <= '0;
+            first_level  <= '0;
+            first_inside <= 1'b0;
+            first_beyond <= 1'b0;
+            for (int s = 0; s < 4; s++) first_ones[s] <= '0;
+        end else if (!half) begin
+            first_phase  <= chunk_phase;
+            first_level  <= chunk_level;
+            first_inside <= chunk_inside;
+            first_beyond <= chunk_beyond;
+            for (int s = 0; s < 4; s++) first_ones[s] <= chunk_ones[s];
+        end
+    end
+
+    assign tick        = half;
+    assign word_phase  = 6'(first_phase) + 6'(chunk_phase);
+    assign word_level  = 6'(first_level) + 6'(chunk_level);
+    assign word_inside = first_inside | chunk_inside;
+    assign word_beyond = first_beyond | chunk_beyond;
+    for (genvar s = 0; s < 4; s++) begin : g_word_ones
+        assign word_ones[s] = 4'(first_ones[s]) + 4'(chunk_ones[s]);
+    end
+
+    // PRBS7 CHECKER
+    logic        checker_valid;
+    logic [31:0] checker_bits, checker_errors;
+    logic [3:0]  checker_chunk_errors;
+    logic [6:0]  checker_ones;
+    logic [8:0]  clean_words;
+
+    prbs7_checker prbs_check (
+        .clk250(clk250), .rst_n(rst_n), .bits(dq), .clear(state != S_PASS),
+        .valid(checker_valid), .checked(checker_bits), .errors(checker_errors),
+        .chunk_errors(checker_chunk_errors), .ones(checker_ones)
+    );
+
+    // Consecutive words with a valid window and no error, for the final lock.
+    logic chunk_clean, first_clean;
+    assign chunk_clean = checker_valid && checker_chunk_errors == 4'd0;
+
+    always_ff @(posedge clk250 or negedge rst_n) begin
+        if (!rst_n) begin
+            first_clean <= 1'b0;
+            clean_words <= '0;
+        end else if (!half) begin
+            first_clean <= chunk_clean;
+        end else if (first_clean && chunk_clean) begin
+            if (clean_words != 9'h1FF) clean_words <= clean_words + 9'd1;
+        end else begin
+            clean_words <= '0;
+        end
+    end
+
+    // SEQUENCER REGISTERS
+    logic [5:0]  thr_loop;          // adapted threshold
+    logic [5:0]  thr_held;          // adapted threshold kept through the second calibration
+    logic [5:0]  code_bin;
+    logic signed [11:0] integral;
+    logic signed [12:0] phase_acc;
+    logic        loops_on;
+
+    logic [2:0]  cal_step;          // 0 reads trim 0, 1 reads trim 31, 2 to 6 the search bits
+    logic        cal_reading;
+    logic [11:0] cal_count [4];
+    logic [4:0]  cal_code [4];
+    logic [3:0]  cal_high_first;    // output at trim 0
+    logic [3:0]  cal_live_first;    // read at trim 0 toggled
+    logic [3:0]  cal_high_seen;
+    logic [3:0]  cal_low_seen;
+
+    logic [4:0]  detect_words;
+    logic [4:0]  detect_hits;
+
+    logic [7:0]  point;             // sweep point, dly in the high nibble
+    logic [2:0]  search_bit;
+    logic        search_inside;
+    logic [5:0]  margin;
+    logic [5:0]  margin_last;
+    logic [5:0]  best_margin;
+    logic        best_valid;
+    logic [3:0]  best_dly, best_wt;
+    logic [5:0]  best_code, best_thr;
+
+    logic [3:0]  offset;            // word boundary
+    logic [3:0]  align_offset;
+    logic        align_seen;
+
+    // Phase filter: proportional and integral paths into an accumulator that
+    // steps the code by one when it crosses a step.
+    localparam logic signed [12:0] STEP = 13'(PHASE_STEP);
+
+    logic signed [12:0] phase_sum;
+    logic signed [11:0] integral_next;
+
+    always_comb begin
+        integral_next = integral + 12'(word_phase);
+        if (integral_next > 12'sd1023) integral_next = 12'sd1023;
+        if (integral_next < -12'sd1023) integral_next = -12'sd1023;
+        phase_sum = phase_acc + (13'(word_phase) <<< KP_SHIFT) + 13'(integral_next >>> KI_SHIFT);
+    end
+
+    // Alignment word at every boundary of the last 32 bits.
+    logic [15:0] align_hit;
+    for (genvar p = 0; p < 16; p++) begin : g_align
+        assign align_hit[p] = word_hist[p +: 16] == ALIGN_WORD;
+    end
+
+    logic [3:0] align_first;
+    always_comb begin
+        align_first = '0;
+        if (align_hit != 16'd0)
+            for (int p = 15; p >= 0; p--) if (align_hit[p]) align_first = 4'(p);
+    end
+
+    // CALIBRATION AND SEARCH STEPS
+    logic [11:0] read_count [4];
+    logic [3:0]  read_high, read_low;
+    logic [4:0]  sar_bit;
+    logic [4:0]  sar_kept [4];
+    logic [5:0]  search_found;
+
+    for (genvar s = 0; s < 4; s++) begin : g_read
+        assign read_count[s] = cal_count[s] + 12'(word_ones[s]);
+        assign read_high[s]  = cal_high_seen[s] | (word_ones[s] != 4'd0);
+        assign read_low[s]   = cal_low_seen[s] | (word_ones[s] != 4'd8);
+        assign sar_kept[s]   = ((read_count[s] > 12'(CAL_READ * 4)) == cal_high_first[s])
+                             ? cal_code[s] | sar_bit : cal_code[s];
+    end
+    assign sar_bit      = 5'd1 << (3'd6 - cal_step);
+    assign search_found = (search_inside | word_inside) ? margin : thr;
+
+    logic [19:0] trims;             // eo, do, ee, de
+    assign {trim_eo, trim_do, trim_ee, trim_de} = trims;
+
+    // SEQUENCER
+    always_ff @(posedge clk250 or negedge rst_n) begin
+        if (!rst_n) begin
+            state          <= S_CAL;
+            cause          <= CAUSE_NONE;
+            second         <= 1'b0;
+            timer          <= '0;
+            elapsed        <= '0;
+            dly            <= DLY_RESET;
+            wt             <= WT_RESET;
+            thr            <= '0;
+            thr_loop       <= 6'(DETECT_LEVEL);
+            thr_held       <= '0;
+            code_bin       <= '0;
+            integral       <= '0;
+            phase_acc      <= '0;
+            loops_on       <= 1'b0;
+            cal_step       <= '0;
+            cal_reading    <= 1'b0;
+            cal_high_first <= '0;
+            cal_live_first <= '0;
+            cal_high_seen  <= '0;
+            cal_low_seen   <= '0;
+            trims          <= '0;
+            for (int s = 0; s < 4; s++) begin
+                cal_count[s] <= '0;
+                cal_code[s]  <= '0;
+            end
+            detect_words   <= '0;
+            detect_hits    <= '0;
+            point          <= '0;
+            search_bit     <= '0;
+            search_inside  <= 1'b0;
+            margin         <= '0;
+            margin_last    <= '0;
+            best_margin    <= '0;
+            best_valid     <= 1'b0;
+            best_dly       <= DLY_RESET;
+            best_wt        <= WT_RESET;
+            best_code      <= '0;
+            best_thr       <= '0;
+            offset         <= '0;
+            align_offset   <= '0;
+            align_seen     <= 1'b0;
+        end else if (tick) begin
+            timer   <= timer + 18'd1;
+            elapsed <= elapsed + 18'd1;
+
+            // LOOPS
+            if (loops_on) begin
+                integral <= integral_next;
+                if (phase_sum >= STEP) begin
+                    code_bin  <= code_bin + 6'd1;
+                    phase_acc <= (phase_sum >= 2 * STEP) ? STEP : phase_sum - STEP;
+                end else if (phase_sum <= -STEP) begin
+                    code_bin  <= code_bin - 6'd1;
+                    phase_acc <= (phase_sum <= -2 * STEP) ? -STEP : phase_sum + STEP;
+                end else begin
+                    phase_acc <= phase_sum;
+                end
+
+                if (word_level > 0 && thr_loop != 6'd63) begin
+                    thr_loop <= thr_loop + 6'd1;
+                    thr      <= thr_loop + 6'd1;
+                end else if (word_level < 0 && thr_loop != 6'd0) begin
+                    thr_loop <= thr_loop - 6'd1;
+                    thr      <= thr_loop - 6'd1;
+                end
+
+                if (thr_loop == 6'd0 || thr_loop == 6'd63) begin
+                    state    <= S_FAIL;
+                    cause    <= CAUSE_THR_RANGE;
+                    loops_on <= 1'b0;
+                end
+            end
+
+            case (state)
+                // OFFSET CALIBRATION
+                // Each read lets the trims settle, then counts every slicer's ones.
+                S_CAL: begin
+                    thr <= '0;
+                    if (!cal_reading) begin
+                        if (timer >= 18'(CAL_SETTLE) - 18'd1) begin
+                            cal_reading   <= 1'b1;
+                            timer         <= '0;
+                            cal_high_seen <= '0;
+                            cal_low_seen  <= '0;
+                            for (int s = 0; s < 4; s++) cal_count[s] <= '0;
+                        end
+                    end else if (timer != 18'(CAL_READ) - 18'd1) begin
+                        for (int s = 0; s < 4; s++) cal_count[s] <= read_count[s];
+                        cal_high_seen <= read_high;
+                        cal_low_seen  <= read_low;
+                    end else begin
+                        cal_reading <= 1'b0;
+                        timer       <= '0;
+                        case (cal_step)
+                            3'd0: begin
+                                cal_high_first <= read_high & ~read_low;
+                                cal_live_first <= read_high & read_low;
+                                cal_step       <= 3'd1;
+                                trims <= {4{5'd31}};
+                            end
+                            3'd1: begin
+                                if ((cal_live_first | (read_high & read_low)) != 4'h0) begin
+                                    cal_step <= 3'd0;
+                                    trims <= '0;
+                                end else if ((cal_high_first ^ read_high) != 4'hF) begin
+                                    state <= S_FAIL;
+                                    cause <= CAUSE_OFFSET;
+                                end else begin
+                                    cal_step <= 3'd2;
+                                    for (int s = 0; s < 4; s++) cal_code[s] <= '0;
+                                    trims <= {4{5'd16}};
+                                end
+                            end
+                            default: begin
+                                for (int s = 0; s < 4; s++) cal_code[s] <= sar_kept[s];
+                                if (cal_step != 3'd6) begin
+                                    cal_step <= cal_step + 3'd1;
+                                    trims <= {sar_kept[3] | (sar_bit >> 1), sar_kept[2] | (sar_bit >> 1),
+                                              sar_kept[1] | (sar_bit >> 1), sar_kept[0] | (sar_bit >> 1)};
+                                end else begin
+                                    trims        <= {sar_kept[3], sar_kept[2], sar_kept[1], sar_kept[0]};
+                                    state        <= S_DETECT;
+                                    elapsed      <= '0;
+                                    detect_words <= '0;
+                                    detect_hits  <= '0;
+                                    thr          <= 6'(DETECT_LEVEL);
+                                end
+                            end
+                        endcase
+                    end
+
+                    if (elapsed >= 18'(CAL_TIMEOUT)) begin
+                        state <= S_FAIL;
+                        cause <= CAUSE_CAL_TIMEOUT;
+                    end
+                end
+
+                // WAIT FOR DATA
+                S_DETECT: begin
+                    thr <= 6'(DETECT_LEVEL);
+                    detect_words <= detect_words + 5'd1;
+                    detect_hits  <= detect_hits + 5'(word_beyond);
+                    if (detect_words == 5'(DETECT_WORDS) - 5'd1) begin
+                        detect_words <= '0;
+                        detect_hits  <= '0;
+                        if (detect_hits + 5'(word_beyond) >= 5'(DETECT_HITS)) begin
+                            state    <= S_LOCK;
+                            timer    <= '0;
+                            elapsed  <= '0;
+                            loops_on <= 1'b1;
+                            thr      <= thr_loop;
+                        end
+                    end
+                    if (elapsed >= 18'(DETECT_TIMEOUT)) begin
+                        state <= S_FAIL;
+                        cause <= CAUSE_NO_DATA;
+                    end
+                end
+
+                // CLOCK RECOVERY
+                S_LOCK: begin
+                    if (timer == 18'(LOCK_CLOCKS) - 18'd1) begin
+                        timer <= '0;
+                        if (!second) begin
+                            state <= S_SETTLE;
+                            point <= '0;
+                            dly   <= 4'd0;
+                            wt    <= 4'd0;
+                        end else if (clean_words >= 9'(CLEAN_WORDS)) begin
+                            state   <= S_ALIGN;
+                            elapsed <= '0;
+                        end else begin
+                            state    <= S_FAIL;
+                            cause    <= CAUSE_LOCK;
+                            loops_on <= 1'b0;
+                        end
+                    end
+                end
+
+                // SWEEP OF DLY AND WT
+                S_SETTLE: begin
+                    if (timer == 18'(SWEEP_SETTLE) - 18'd1) begin
+                        state         <= S_SEARCH;
+                        timer         <= '0;
+                        loops_on      <= 1'b0;
+                        search_bit    <= 3'd5;
+                        search_inside <= 1'b0;
+                        margin        <= '0;
+                        thr           <= 6'd32;
+                    end
+                end
+
+                // Largest thr with no one inside it, one bit at a time with the loops held.
+                S_SEARCH: begin
+                    if (timer >= 18'(THR_SETTLE)) search_inside <= search_inside | word_inside;
+                    if (timer == 18'(THR_SETTLE + SEARCH_WORDS) - 18'd1) begin
+                        margin        <= search_found;
+                        search_inside <= 1'b0;
+                        timer         <= '0;
+                        if (search_bit != 3'd0) begin
+                            search_bit <= search_bit - 3'd1;
+                            thr        <= search_found | (6'd1 << (search_bit - 3'd1));
+                        end else begin
+                            margin_last <= search_found;
+                            if (!best_valid || search_found > best_margin) begin
+                                best_valid  <= 1'b1;
+                                best_margin <= search_found;
+                                best_dly    <= dly;
+                                best_wt     <= wt;
+                                best_code   <= code_bin;
+                                best_thr    <= thr_loop;
+                            end
+                            thr      <= thr_loop;
+                            loops_on <= 1'b1;
+                            if (point == 8'd255) begin
+                                state    <= S_MOVE;
+                                loops_on <= 1'b0;
+                            end else begin
+                                state <= S_SETTLE;
+                                point <= point + 8'd1;
+                                dly   <= (point + 8'd1) >> 4;
+                                wt    <= 4'(point + 8'd1);
+                            end
+                        end
+                    end
+                end
+
+                // Walk the code to the chosen one, a step a word clock.
+                S_MOVE: begin
+                    dly <= best_dly;
+                    wt  <= best_wt;
+                    if (code_bin == best_code) begin
+                        state       <= S_CAL;
+                        second      <= 1'b1;
+                        thr_held    <= best_thr;
+                        thr_loop    <= best_thr;
+                        thr         <= '0;
+                        timer       <= '0;
+                        elapsed     <= '0;
+                        cal_step    <= '0;
+                        cal_reading <= 1'b0;
+                        integral    <= '0;
+                        phase_acc   <= '0;
+                    end else if (6'(best_code - code_bin) < 6'd32) begin
+                        code_bin <= code_bin + 6'd1;
+                    end else begin
+                        code_bin <= code_bin - 6'd1;
+                    end
+                end
+
+                // WORD BOUNDARY
+                S_ALIGN: begin
+                    if (align_hit != 16'd0) begin
+                        align_seen   <= 1'b1;
+                        align_offset <= align_first;
+                        if (align_seen && align_hit[align_offset]) begin
+                            offset <= align_offset;
+                            state  <= S_PASS;
+                        end
+                    end else begin
+                        align_seen <= 1'b0;
+                    end
+                    if (elapsed >= 18'(ALIGN_TIMEOUT)) begin
+                        state    <= S_FAIL;
+                        cause    <= CAUSE_ALIGN;
+                        loops_on <= 1'b0;
+                    end
+                end
+
+                S_FAIL: loops_on <= 1'b0;
+
+                default: ;
+            endcase
+        end
+    end
+
+    // OUTPUTS
+    always_ff @(posedge clk250 or negedge rst_n) begin
+        if (!rst_n) begin
+            code       <= '0;
+            word       <= '0;
+            word_valid <= 1'b0;
+            train_done <= 1'b0;
+            train_pass <= 1'b0;
+            train_fail <= 1'b0;
+        end else begin
+            code       <= code_bin ^ (code_bin >> 1);
+            train_done <= state == S_PASS || state == S_FAIL;
+            train_pass <= state == S_PASS;
+            train_fail <= state == S_FAIL;
+            if (tick) begin
+                word       <= word_hist[offset +: 16];
+                word_valid <= state == S_PASS;
+            end
+        end
+    end
+
+    // REGISTERS
+    always_comb begin
+        case (reg_addr)
+            3'd0:    reg_rdata = {16'd0, 2'd0, offset, 3'(cause), train_fail, train_pass, train_done, state};
+            3'd1:    reg_rdata = {12'd0, dly, wt, thr, code_bin};
+            3'd2:    reg_rdata = {12'd0, trims};
+            3'd3:    reg_rdata = checker_bits;
+            3'd4:    reg_rdata = checker_errors;
+            3'd5:    reg_rdata = {23'd0, checker_ones, checker_valid, thr_held};
+            3'd6:    reg_rdata = {2'd0, best_margin, best_code, best_dly, best_wt, margin_last, 6'(point >> 2)};
+            default: reg_rdata = '0;
+        endcase
+    end
+
+endmodule

@@ -1,0 +1,128 @@
+// Transmit logic of the lane: training schedule, PRBS7 words and the driver segment register.
+module tx_core #(
+    parameter int unsigned IDLE_FIRST  = 12288,
+    parameter int unsigned PRBS_FIRST  = 161792,
+    parameter int unsigned IDLE_SECOND = 12288,
+    parameter int unsigned PRBS_SECOND = 8192,
+    parameter int unsigned ALIGN_WORDS = 4,
+    parameter logic [15:0] ALIGN_WORD  = 16'hFF00,
+    parameter logic [6:0]  SEED        = 7'h7F,
+    parameter logic [9:0]  SEG_RESET   = 10'h0FF
+) (
+    input  logic        clk250,
+    input  logic        clk125,     // word phase is counted on clk250
+    input  logic        rst_n,
+
+    input  logic        reg_write,
+    input  logic [1:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    output logic [15:0] reg_rdata,
+
+    output logic [7:0]  d,
+    output logic        idle,
+    output logic [9:0]  seg
+);
+
+    typedef enum logic [2:0] {
+        PHASE_IDLE_FIRST, PHASE_PRBS_FIRST, PHASE_IDLE_SECOND,
+        PHASE_PRBS_SECOND, PHASE_ALIGN, PHASE_DATA
+    } phase_t;
+
+    phase_t      phase;
+    logic [17:0] count;
+    logic        half;
+    logic [6:0]  lfsr;
+    logic [15:0] word;
+    logic        word_idle;
+
+    // PRBS7
+    // b[n] = b[n-6] ^ b[n-7], history[0] is the latest bit and word[0] leaves first.
+    function automatic logic [22:0] prbs_word(input logic [6:0] history);
+        logic [6:0]  state;
+        logic [15:0] bits;
+        state = history;
+        for (int i = 0; i < 16; i++) begin
+            bits[i] = state[5] ^ state[6];
+            state   = {state[5:0], bits[i]};
+        end
+        return {state, bits};
+    endfunction
+
+    function automatic logic [17:0] phase_length(input phase_t which);
+        case (which)
+            PHASE_IDLE_FIRST:  return 18'(IDLE_FIRST);
+            PHASE_PRBS_FIRST:  return 18'(PRBS_FIRST);
+            PHASE_IDLE_SECOND: return 18'(IDLE_SECOND);
+            PHASE_PRBS_SECOND: return 18'(PRBS_SECOND);
+            PHASE_ALIGN:       return 18'(ALIGN_WORDS);
+            default:           return 18'h3FFFF;
+        endcase
+    endfunction
+
+    logic [22:0] prbs_next;
+    assign prbs_next = prbs_word(lfsr);
+
+    // SCHEDULE AND WORD SPLIT
+    // Reset sets idle asynchronously, so the driver idles before the tx_ser dividers run.
+    always_ff @(posedge clk250 or negedge rst_n) begin
+        if (!rst_n) begin
+            phase     <= PHASE_IDLE_FIRST;
+            count     <= '0;
+            half      <= 1'b0;
+            lfsr      <= SEED;
+            word      <= '0;
+            word_idle <= 1'b1;
+            d         <= '0;
+            idle      <= 1'b1;
+        end else begin
+            half <= ~half;
+            if (!half) begin
+                d    <= word[7:0];
+                idle <= word_idle;
+            end else begin
+                d <= word[15:8];
+
+                case (phase)
+                    PHASE_IDLE_FIRST, PHASE_IDLE_SECOND: begin
+                        word      <= '0;
+                        word_idle <= 1'b1;
+                    end
+                    PHASE_ALIGN: begin
+                        word      <= ALIGN_WORD;
+                        word_idle <= 1'b0;
+                    end
+                    default: begin
+                        word      <= prbs_next[15:0];
+                        lfsr      <= prbs_next[22:16];
+                        word_idle <= 1'b0;
+                    end
+                endcase
+
+                if (phase != PHASE_DATA && count == phase_length(phase) - 18'd1) begin
+                    count <= '0;
+                    phase <= phase_t'(phase + 3'd1);
+                end else if (phase != PHASE_DATA) begin
+                    count <= count + 18'd1;
+                end
+            end
+        end
+    end
+
+    // REGISTERS
+    always_ff @(posedge clk250 or negedge rst_n) begin
+        if (!rst_n) begin
+            seg <= SEG_RESET;
+        end else if (reg_write && reg_addr == 2'd0) begin
+            seg <= reg_wdata[9:0];
+        end
+    end
+
+    always_comb begin
+        case (reg_addr)
+            2'd0:    reg_rdata = {6'd0, seg};
+            2'd1:    reg_rdata = {13'd0, phase};
+            default: reg_rdata = '0;
+        endcase
+    end
+
+endmodule
