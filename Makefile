@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/lane.toml
 REVIEW := fir_dc fir_wt fir_swing fir_boost slicer_trim slicer_thr pi_steps tx_ser_margin tx_sst_rout tx_path deser_timing
 
-.PHONY: setup lane test kit channel review signoff
+.PHONY: setup lane test kit channel review signoff logic
 
 # SETUP
 build/.setup: requirements.txt
@@ -20,6 +20,9 @@ lane: build/.setup
 
 channel: build/.setup
 	signoff sim $(CONFIG) channel --corner tt
+
+logic: build/.setup
+	signoff sim $(CONFIG) logic --corner tt
 
 review: build/.setup
 	@for bench in $(REVIEW); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done

@@ -15,11 +15,12 @@ ROOT = harness.ROOT
 WORK = ROOT / "build" / "logic"
 WORKERS = 4
 
-# Shortest calibration the sequencer allows: one settling word and two read words.
-FAST_CALIBRATION = {"CAL_SETTLE": 1, "CAL_READ": 2}
-# Word-offset cases shorten the sweep's dwell and the calibration time-out, and so
-# every phase of the transmit schedule with them.
-SHORT_SCHEDULE = {"CAL_TIMEOUT": 2048, "SWEEP_SETTLE": 16, "THR_SETTLE": 1, "SEARCH_WORDS": 4}
+# Shortest calibration that still sees its own trims: the slicer bytes reach the
+# sequencer up to five word clocks after a trim changes (two in the harness's batch).
+FAST_CALIBRATION = {"CAL_SETTLE": 6, "CAL_READ": 1}
+# Word-offset cases shorten the sweep's dwell a point, and the transmit schedule's
+# first PRBS phase with it, to keep sixteen trainings within the bench's time.
+SHORT_SWEEP = {"SWEEP_SETTLE": 16, "THR_SETTLE": 1, "SEARCH_WORDS": 4}
 
 
 def cases():
@@ -37,7 +38,7 @@ def cases():
                    "max_word_clocks": 40_000, "dead_checker": True})
     for offset in range(16):
         listed.append({"name": f"word_offset_{offset:02d}", "latency": 29 + offset,
-                       "module": dict(SHORT_SCHEDULE), "expect": "pass"})
+                       "module": dict(SHORT_SWEEP), "expect": "pass"})
     return listed
 
 
@@ -107,15 +108,15 @@ def run_case(case):
 
 # RESET TEST
 
-def reset_test():
-    build = WORK / "reset"
+def reset_test(sources=harness.SOURCES, build=WORK / "reset"):
+    build = Path(build)
     build.mkdir(parents=True, exist_ok=True)
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise RuntimeError(f"{tool} is missing")
     image = build / "reset.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "tb_reset",
-                    *map(str, harness.SOURCES), str(ROOT / "logic" / "tb_reset.sv")],
+                    *map(str, sources), str(ROOT / "logic" / "tb_reset.sv")],
                    check=True, capture_output=True, text=True)
     output = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True,
                             text=True).stdout
@@ -146,12 +147,17 @@ def main():
                 failures += 1
                 print(f"case {case['name']}: miss: simulation failed: {error}")
                 continue
-            misses = judge(case, result)
+            try:
+                misses = judge(case, result)
+            except (KeyError, TypeError, ValueError) as error:
+                crashed += 1
+                misses = [f"garbled result: {type(error).__name__} {error}"]
             failures += len(misses)
             summary = (f"{result['state']} cause={result['cause']} "
                        f"clocks={result['train_word_clocks']} thr={result['codes']['thr']} "
                        f"code={result['codes']['code']} dly={result['codes']['dly']} "
-                       f"wt={result['codes']['wt']} margin={result['best_margin']}")
+                       f"wt={result['codes']['wt']} margin={result['best_margin']} "
+                       f"cpu_s={result['cpu_s_python']:.0f}")
             if misses:
                 for miss in misses:
                     print(f"case {case['name']}: miss: {miss} [{summary}]")

@@ -18,7 +18,8 @@ module rx_core #(
     parameter logic [3:0]  WT_RESET       = 4'd6,
     parameter int unsigned KP_SHIFT       = 3,
     parameter int unsigned KI_SHIFT       = 6,
-    parameter int unsigned PHASE_STEP     = 128
+    parameter int unsigned PHASE_STEP     = 128,
+    parameter int unsigned THR_VOTES      = 32
 ) (
     input  logic        clk250,
     input  logic        clk125,     // word phase is counted on clk250
@@ -58,6 +59,7 @@ module rx_core #(
     state_t      state;
     cause_t      cause;
     logic        second;            // second calibration and final lock
+    logic [3:0]  pass_words;        // word clocks since pass, up to 15
     logic        half;
     logic [17:0] timer;             // word clocks in the current step
     logic [17:0] elapsed;           // word clocks in the current step with its time-out
@@ -101,14 +103,24 @@ module rx_core #(
         assign level_down[i] = data_hist[K] & ~error_hist[K];
     end
 
-    assign chunk_phase   = 5'((4'(phase_up[0]) + 4'(phase_up[1]) + 4'(phase_up[2]) + 4'(phase_up[3]) + 4'(phase_up[4]) + 4'(phase_up[5]) + 4'(phase_up[6]) + 4'(phase_up[7]))) - 5'((4'(phase_down[0]) + 4'(phase_down[1]) + 4'(phase_down[2]) + 4'(phase_down[3]) + 4'(phase_down[4]) + 4'(phase_down[5]) + 4'(phase_down[6]) + 4'(phase_down[7])));
-    assign chunk_level   = 5'((4'(level_up[0]) + 4'(level_up[1]) + 4'(level_up[2]) + 4'(level_up[3]) + 4'(level_up[4]) + 4'(level_up[5]) + 4'(level_up[6]) + 4'(level_up[7]))) - 5'((4'(level_down[0]) + 4'(level_down[1]) + 4'(level_down[2]) + 4'(level_down[3]) + 4'(level_down[4]) + 4'(level_down[5]) + 4'(level_down[6]) + 4'(level_down[7])));
+    logic [3:0] up_count, down_count, beyond_count, inside_count;
+    assign up_count     = 4'(phase_up[0]) + 4'(phase_up[1]) + 4'(phase_up[2]) + 4'(phase_up[3])
+                        + 4'(phase_up[4]) + 4'(phase_up[5]) + 4'(phase_up[6]) + 4'(phase_up[7]);
+    assign down_count   = 4'(phase_down[0]) + 4'(phase_down[1]) + 4'(phase_down[2]) + 4'(phase_down[3])
+                        + 4'(phase_down[4]) + 4'(phase_down[5]) + 4'(phase_down[6]) + 4'(phase_down[7]);
+    assign beyond_count = 4'(level_up[0]) + 4'(level_up[1]) + 4'(level_up[2]) + 4'(level_up[3])
+                        + 4'(level_up[4]) + 4'(level_up[5]) + 4'(level_up[6]) + 4'(level_up[7]);
+    assign inside_count = 4'(level_down[0]) + 4'(level_down[1]) + 4'(level_down[2]) + 4'(level_down[3])
+                        + 4'(level_down[4]) + 4'(level_down[5]) + 4'(level_down[6]) + 4'(level_down[7]);
+
+    assign chunk_phase   = 5'(up_count) - 5'(down_count);
+    assign chunk_level   = 5'(beyond_count) - 5'(inside_count);
     assign chunk_inside  = |level_down;
     assign chunk_beyond  = |error_hist[23:16];
-    assign chunk_ones[0] = (3'(data_hist[22]) + 3'(data_hist[20]) + 3'(data_hist[18]) + 3'(data_hist[16]));
-    assign chunk_ones[1] = (3'(error_hist[22]) + 3'(error_hist[20]) + 3'(error_hist[18]) + 3'(error_hist[16]));
-    assign chunk_ones[2] = (3'(data_hist[23]) + 3'(data_hist[21]) + 3'(data_hist[19]) + 3'(data_hist[17]));
-    assign chunk_ones[3] = (3'(error_hist[23]) + 3'(error_hist[21]) + 3'(error_hist[19]) + 3'(error_hist[17]));
+    assign chunk_ones[0] = 3'(data_hist[16]) + 3'(data_hist[18]) + 3'(data_hist[20]) + 3'(data_hist[22]);
+    assign chunk_ones[1] = 3'(error_hist[16]) + 3'(error_hist[18]) + 3'(error_hist[20]) + 3'(error_hist[22]);
+    assign chunk_ones[2] = 3'(data_hist[17]) + 3'(data_hist[19]) + 3'(data_hist[21]) + 3'(data_hist[23]);
+    assign chunk_ones[3] = 3'(error_hist[17]) + 3'(error_hist[19]) + 3'(error_hist[21]) + 3'(error_hist[23]);
 
     // WORD FIGURES
     // The first chunk of a word is kept and added to the second at the word tick.
@@ -154,7 +166,7 @@ module rx_core #(
     logic [8:0]  clean_words;
 
     prbs7_checker prbs_check (
-        .clk250(clk250), .rst_n(rst_n), .bits(dq), .clear(state != S_PASS),
+        .clk250(clk250), .rst_n(rst_n), .bits(dq), .clear(pass_words != 4'd15),
         .valid(checker_valid), .checked(checker_bits), .errors(checker_errors),
         .chunk_errors(checker_chunk_errors), .ones(checker_ones)
     );
@@ -183,6 +195,7 @@ module rx_core #(
     logic signed [11:0] integral;
     logic signed [12:0] phase_acc;
     logic        loops_on;
+    logic signed [7:0] thr_votes;
 
     logic [2:0]  cal_step;          // 0 reads trim 0, 1 reads trim 31, 2 to 6 the search bits
     logic        cal_reading;
@@ -216,6 +229,10 @@ module rx_core #(
 
     logic signed [12:0] phase_sum;
     logic signed [11:0] integral_next;
+
+    localparam logic signed [7:0] THR_LIMIT = 8'(THR_VOTES);
+    logic signed [7:0] thr_sum;
+    assign thr_sum = thr_votes + 8'(word_level);
 
     always_comb begin
         integral_next = integral + 12'(word_phase);
@@ -274,6 +291,8 @@ module rx_core #(
             integral       <= '0;
             phase_acc      <= '0;
             loops_on       <= 1'b0;
+            thr_votes      <= '0;
+            pass_words     <= '0;
             cal_step       <= '0;
             cal_reading    <= 1'b0;
             cal_high_first <= '0;
@@ -318,12 +337,17 @@ module rx_core #(
                     phase_acc <= phase_sum;
                 end
 
-                if (word_level > 0 && thr_loop != 6'd63) begin
-                    thr_loop <= thr_loop + 6'd1;
-                    thr      <= thr_loop + 6'd1;
-                end else if (word_level < 0 && thr_loop != 6'd0) begin
-                    thr_loop <= thr_loop - 6'd1;
-                    thr      <= thr_loop - 6'd1;
+                // Sign-sign votes of the ones are summed, so thr settles within a code of their median.
+                if (thr_sum >= THR_LIMIT && thr_loop != 6'd63) begin
+                    thr_loop  <= thr_loop + 6'd1;
+                    thr       <= thr_loop + 6'd1;
+                    thr_votes <= '0;
+                end else if (thr_sum <= -THR_LIMIT && thr_loop != 6'd0) begin
+                    thr_loop  <= thr_loop - 6'd1;
+                    thr       <= thr_loop - 6'd1;
+                    thr_votes <= '0;
+                end else begin
+                    thr_votes <= thr_sum;
                 end
 
                 if (thr_loop == 6'd0 || thr_loop == 6'd63) begin
@@ -528,6 +552,9 @@ module rx_core #(
                         loops_on <= 1'b0;
                     end
                 end
+
+                // The checker counts once the alignment words have left its history.
+                S_PASS: if (pass_words != 4'd15) pass_words <= pass_words + 4'd1;
 
                 S_FAIL: loops_on <= 1'b0;
 

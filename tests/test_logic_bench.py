@@ -1,0 +1,106 @@
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "logic"))
+
+import bench  # noqa: E402
+import harness  # noqa: E402
+
+WORDS = [0x1234 + 977 * index & 0xFFFF for index in range(80)]
+
+
+def passing_result(**changes):
+    result = {
+        "error": None, "done": True, "pass": True, "fail": False, "cause": "none",
+        "state": "pass", "train_word_clocks": 194_568,
+        "codes": {"dly": 8, "wt": 6, "thr": 40, "code": 20, "trim": [15, 15, 15, 15], "seg": 255},
+        "calibration_reads": 100, "calibration_thr_misses": 0, "code_steps": 50, "code_jumps": 0,
+        "checker_valid": True, "checker_bits": 1024, "checker_errors": 0, "best_margin": 30,
+        "offset": 3, "tx_words": WORDS[10:74], "rx_words": WORDS[2:66],
+        "h0_volts": 0.160, "thr_levels": [0.004 * code for code in range(64)], "trip_ee": 0.0,
+    }
+    result.update(changes)
+    return result
+
+
+PASS_CASE = {"name": "nominal", "expect": "pass"}
+
+
+def test_gray_decode():
+    assert [harness.gray_to_binary(gray) for gray in (0, 1, 3, 2, 6, 32)] == [0, 1, 2, 3, 4, 63]
+
+
+def test_passing_result_has_no_miss():
+    assert bench.judge(PASS_CASE, passing_result()) == []
+
+
+@pytest.mark.parametrize("thr, misses", [(40, 0), (42, 0), (38, 0), (43, 1), (37, 1)])
+def test_thr_against_h0_both_sides(thr, misses):
+    codes = dict(passing_result()["codes"], thr=thr)
+    assert len(bench.judge(PASS_CASE, passing_result(codes=codes))) == misses
+
+
+def test_thr_target_counts_the_error_slicer_trip():
+    assert bench.thr_target(passing_result()) == 40
+    assert bench.thr_target(passing_result(trip_ee=-0.008)) == 42
+    assert bench.thr_target(passing_result(trip_ee=0.008)) == 38
+
+
+def test_slipped_words_miss():
+    slipped = [(word >> 1) | ((following & 1) << 15)
+               for word, following in zip(WORDS[2:66], WORDS[3:67])]
+    misses = bench.judge(PASS_CASE, passing_result(rx_words=slipped))
+    assert any("words" in miss for miss in misses)
+
+
+def test_too_few_words_miss():
+    assert bench.judge(PASS_CASE, passing_result(rx_words=WORDS[2:20]))
+
+
+@pytest.mark.parametrize("changes", [
+    {"pass": False, "fail": True, "cause": "lock"},
+    {"done": False},
+    {"train_word_clocks": 200_001},
+    {"calibration_thr_misses": 1},
+    {"calibration_reads": 0},
+    {"code_jumps": 1},
+    {"checker_errors": 3},
+    {"checker_valid": False},
+    {"error": "model stopped"},
+])
+def test_each_failed_check_misses(changes):
+    assert bench.judge(PASS_CASE, passing_result(**changes))
+
+
+def test_fail_cases():
+    case = {"name": "offset", "expect": "fail:offset"}
+    failed = passing_result(**{"pass": False, "fail": True, "cause": "offset"})
+    assert bench.judge(case, failed) == []
+    assert bench.judge(case, dict(failed, cause="no_data"))
+    assert bench.judge(case, passing_result())
+
+
+def test_garbled_result_raises():
+    result = passing_result()
+    del result["codes"]
+    with pytest.raises(KeyError):
+        bench.judge(PASS_CASE, result)
+
+
+def test_reset_test_counts_an_unreset_output(tmp_path):
+    assert shutil.which("iverilog"), "iverilog is missing"
+    assert bench.reset_test(build=tmp_path / "clean") == 0
+    broken = []
+    for source in harness.SOURCES:
+        copy = tmp_path / source.name
+        text = source.read_text()
+        if source.name == "rx_core.sv":
+            assert "            code       <= '0;\n" in text
+            text = text.replace("            code       <= '0;\n", "", 1)
+        copy.write_text(text)
+        broken.append(copy)
+    assert bench.reset_test(sources=broken, build=tmp_path / "broken") == 6
