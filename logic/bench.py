@@ -18,9 +18,16 @@ WORKERS = 4
 # Shortest calibration that still sees its own trims: the slicer bytes reach the
 # sequencer up to five word clocks after a trim changes (two in the harness's batch).
 FAST_CALIBRATION = {"CAL_SETTLE": 6, "CAL_READ": 1}
-# Word-offset cases shorten the sweep's dwell a point, and the transmit schedule's
-# first PRBS phase with it, to keep sixteen trainings within the bench's time.
-SHORT_SWEEP = {"SWEEP_SETTLE": 16, "THR_SETTLE": 1, "SEARCH_WORDS": 4}
+# Word-offset cases release both sides together and shorten the sweep's dwell a
+# point, the calibration time-out and the schedule's skew padding, and so every
+# transmit phase with them, to keep sixteen trainings within the bench's time.
+SHORT_SCHEDULE = {"SWEEP_SETTLE": 16, "THR_SETTLE": 1, "SEARCH_WORDS": 4,
+                  "CAL_TIMEOUT": 2048, "SKEW": 1024}
+FIRST_LATENCY = 29
+# The final code's unit interval moves the stream by a bit either way, so the
+# boundary follows the latency to within one. A boundary left untrained after the
+# sixteen cases is aimed at again from the latencies seen, up to this many more cases.
+EXTRA_OFFSET_CASES = 8
 
 
 def cases():
@@ -36,10 +43,31 @@ def cases():
                    "max_word_clocks": 60_000, "dead_checker": True})
     listed.append({"name": "stuck_low", "stuck_low": True, "expect": "fail",
                    "max_word_clocks": 40_000, "dead_checker": True})
-    for offset in range(16):
-        listed.append({"name": f"word_offset_{offset:02d}", "latency": 29 + offset,
-                       "module": dict(SHORT_SWEEP), "expect": "pass"})
+    listed.extend(offset_case(index) for index in range(16))
     return listed
+
+
+def offset_case(index, latency=None):
+    return {"name": f"word_offset_{index:02d}",
+            "latency": FIRST_LATENCY + index if latency is None else latency,
+            "module": dict(SHORT_SCHEDULE), "expect": "pass", "unslip_after_sweep": True}
+
+
+def aimed_cases(trained, missing, first_index, count):
+    """Cases whose latency should set each missing boundary, from the pairs seen so far."""
+    if not trained:
+        return []
+    shifts = sorted((boundary - latency) % 16 for latency, boundary in trained)
+    shift = shifts[len(shifts) // 2]
+    used = {latency for latency, _ in trained}
+    aimed = []
+    for step in (0, 1, -1):
+        for boundary in missing:
+            latency = FIRST_LATENCY + 16 + (boundary - shift - FIRST_LATENCY + step) % 16
+            if latency not in used and len(aimed) < count:
+                used.add(latency)
+                aimed.append(offset_case(first_index + len(aimed), latency))
+    return aimed
 
 
 # CHECKS
@@ -126,6 +154,37 @@ def reset_test(sources=harness.SOURCES, build=WORK / "reset"):
     raise RuntimeError("the reset test printed no count")
 
 
+def run_all(chosen, tally):
+    """Run cases four at a time and add their misses to the tally."""
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        for case, result, error in pool.map(run_case, chosen):
+            if error:
+                tally["crashed"] += 1
+                tally["failures"] += 1
+                print(f"case {case['name']}: miss: simulation failed: {error}")
+                continue
+            try:
+                misses = judge(case, result)
+            except (KeyError, TypeError, ValueError) as error:
+                tally["crashed"] += 1
+                misses = [f"garbled result: {type(error).__name__} {error}"]
+            tally["failures"] += len(misses)
+            summary = (f"{result.get('state')} cause={result.get('cause')} "
+                       f"clocks={result.get('train_word_clocks')} "
+                       f"codes={result.get('codes')} margin={result.get('best_margin')} "
+                       f"boundary={result.get('offset')} cpu_s={result.get('cpu_s_python', 0):.0f}")
+            if misses:
+                for miss in misses:
+                    print(f"case {case['name']}: miss: {miss} [{summary}]")
+            else:
+                print(f"case {case['name']}: passed [{summary}]")
+            if case["name"] == "offset_beyond_trim" and not misses:
+                tally["calfail_flagged"] = 1
+            if case["name"].startswith("word_offset_") and not misses:
+                tally["boundaries"].add(result["offset"])
+                tally["trained"].append((case["latency"], result["offset"]))
+
+
 def main():
     parser = argparse.ArgumentParser(description="Self-checking bench of lane_logic around the model.")
     parser.add_argument("--only", nargs="*", help="case names to run")
@@ -137,34 +196,30 @@ def main():
         return 2
     WORK.mkdir(parents=True, exist_ok=True)
 
-    failures = 0
-    crashed = 0
-    calfail_flagged = 0
-    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        for case, result, error in pool.map(run_case, chosen):
-            if error:
-                crashed += 1
-                failures += 1
-                print(f"case {case['name']}: miss: simulation failed: {error}")
-                continue
-            try:
-                misses = judge(case, result)
-            except (KeyError, TypeError, ValueError) as error:
-                crashed += 1
-                misses = [f"garbled result: {type(error).__name__} {error}"]
-            failures += len(misses)
-            summary = (f"{result['state']} cause={result['cause']} "
-                       f"clocks={result['train_word_clocks']} thr={result['codes']['thr']} "
-                       f"code={result['codes']['code']} dly={result['codes']['dly']} "
-                       f"wt={result['codes']['wt']} margin={result['best_margin']} "
-                       f"cpu_s={result['cpu_s_python']:.0f}")
-            if misses:
-                for miss in misses:
-                    print(f"case {case['name']}: miss: {miss} [{summary}]")
-            else:
-                print(f"case {case['name']}: passed [{summary}]")
-            if case["name"] == "offset_beyond_trim" and not misses:
-                calfail_flagged = 1
+    tally = {"failures": 0, "crashed": 0, "calfail_flagged": 0, "boundaries": set(),
+             "trained": []}
+    run_all(chosen, tally)
+
+    offset_cases = [case for case in chosen if case["name"].startswith("word_offset_")]
+    if len(offset_cases) == 16:
+        extra = EXTRA_OFFSET_CASES
+        while extra and len(tally["boundaries"]) < 16:
+            missing = sorted(set(range(16)) - tally["boundaries"])
+            index = sum(case["name"].startswith("word_offset_") for case in chosen)
+            batch = aimed_cases(tally["trained"], missing, index, min(WORKERS, extra))
+            if not batch:
+                break
+            extra -= len(batch)
+            run_all(batch, tally)
+            chosen.extend(batch)
+        if len(tally["boundaries"]) != 16:
+            tally["failures"] += 1
+            missing = sorted(set(range(16)) - tally["boundaries"])
+            print(f"word offsets: miss: boundaries {missing} were never trained")
+        else:
+            print("word offsets: all sixteen boundaries trained")
+    failures, crashed = tally["failures"], tally["crashed"]
+    calfail_flagged = tally["calfail_flagged"]
 
     try:
         unknown = reset_test()

@@ -56,6 +56,7 @@ def load_params(case):
 async def _train(dut):
     import cocotb
     model_path()
+    import numpy as np
     from model.lane_model import LaneModel, Codes
 
     case = json.loads(os.environ["LANE_CASE"])
@@ -64,6 +65,7 @@ async def _train(dut):
     stuck_low = bool(case.get("stuck_low", False))
     limit = 2 * int(case.get("max_word_clocks", 230_000))
     trace_path = case.get("trace")
+    unslip = bool(case.get("unslip_after_sweep", False))
     trace_rows = []
 
     batch = int(dut.BATCH.value)
@@ -80,6 +82,7 @@ async def _train(dut):
     done_at = None
     period = 0
     error = None
+    slipped_turns = None
     while period < limit:
         await edge
         sent = int(tx_batch.value)
@@ -108,9 +111,23 @@ async def _train(dut):
         rx_batch.value = 0 if stuck_low else packed
         period += batch
 
+        # Every whole turn of the code during the sweep slips the stream by two bits,
+        # and the unit interval the chosen code samples in moves it by one. Once the
+        # sweep is over, the model's unwrapped phase is cleared and its latency set
+        # against the main cursor, so the case's latency alone sets the boundary.
+        if unslip and int(rx.second.value):
+            turns = round((lane.phase - params.delays[lane.code][0]) / (2 * params.ui))
+            lane.phase = None
+            lane.code = None
+            positions, cursors = lane.cursors(codes)
+            params.latency = int(case["latency"]) - int(positions[int(np.argmax(cursors))])
+            unslip = False
+            slipped_turns = turns
+
         if trace_path and period % 64 == 0:
-            trace_rows.append((period // 2, codes.code, codes.thr, int(rx.margin_last.value),
-                               codes.dly, codes.wt, STATES[int(rx.state.value)]))
+            trace_rows.append((period // 2, codes.code, codes.thr, int(rx.thr_loop.value),
+                               int(rx.margin_last.value), codes.dly, codes.wt,
+                               STATES[int(rx.state.value)]))
         if done_at is not None:
             if not (value >> 51) & 1 or int(dut.rx_count.value) >= 64 or period - done_at > 400:
                 break
@@ -140,6 +157,8 @@ async def _train(dut):
         "checker_errors": int(rx.checker_errors.value),
         "best_margin": int(rx.best_margin.value),
         "offset": int(rx.offset.value),
+        "slipped_turns": slipped_turns,
+        "latency_after_sweep": params.latency,
         "tx_words": tx_words,
         "rx_words": rx_words,
         "h0_volts": lane.h0(codes),
@@ -150,7 +169,8 @@ async def _train(dut):
     if trace_path:
         with open(trace_path, "w", newline="") as handle:
             writer = csv.writer(handle)
-            writer.writerow(("word_clock", "code", "thr", "margin", "dly", "wt", "state"))
+            writer.writerow(("word_clock", "code", "thr", "thr_adapted", "margin", "dly", "wt",
+                             "state"))
             writer.writerows(trace_rows)
     Path(os.environ["LANE_RESULT"]).write_text(json.dumps(result))
 

@@ -13,7 +13,7 @@ def read_trace(path):
         rows = list(csv.DictReader(handle))
     if not rows:
         raise ValueError(f"{path} holds no trace rows")
-    columns = {name: [] for name in ("word_clock", "code", "thr", "margin")}
+    columns = {name: [] for name in ("word_clock", "code", "thr_adapted", "margin")}
     for row in rows:
         for name in columns:
             columns[name].append(int(row[name]))
@@ -34,8 +34,9 @@ def main():
 
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(8, 6))
     clocks = [value / 1000 for value in trace["word_clock"]]
-    for axis, name, label in zip(axes, ("code", "thr", "margin"),
-                                 ("interpolator code", "thr (codes)", "sweep margin (thr codes)")):
+    for axis, name, label in zip(axes, ("code", "thr_adapted", "margin"),
+                                 ("interpolator code", "adapted thr (codes)",
+                                  "sweep margin (thr codes)")):
         axis.plot(clocks, trace[name], linewidth=0.8, drawstyle="steps-post")
         axis.set_ylabel(label)
         axis.grid(True, alpha=0.3)

@@ -104,3 +104,24 @@ def test_reset_test_counts_an_unreset_output(tmp_path):
         copy.write_text(text)
         broken.append(copy)
     assert bench.reset_test(sources=broken, build=tmp_path / "broken") == 6
+
+
+def test_aimed_cases_target_the_missing_boundaries():
+    boundaries = [12, 13, 15, 15, 1, 2, 3, 3, 5, 6, 7, 8, 9, 10, 11, 12]
+    trained = [(29 + index, boundary) for index, boundary in enumerate(boundaries)]
+    aimed = bench.aimed_cases(trained, [0, 4, 14], 16, 3)
+    assert [case["latency"] % 16 for case in aimed] == [0, 4, 14]
+    assert [case["name"] for case in aimed] == ["word_offset_16", "word_offset_17",
+                                                 "word_offset_18"]
+    assert all(case["latency"] not in range(29, 45) for case in aimed)
+
+
+def test_aimed_cases_follow_the_shift_both_ways():
+    late = [(29 + index, (29 + index + 3) % 16) for index in range(16)]
+    early = [(29 + index, (29 + index - 3) % 16) for index in range(16)]
+    assert (bench.aimed_cases(late, [5], 16, 1)[0]["latency"] + 3) % 16 == 5
+    assert (bench.aimed_cases(early, [5], 16, 1)[0]["latency"] - 3) % 16 == 5
+
+
+def test_no_aim_without_trained_cases():
+    assert bench.aimed_cases([], [0], 16, 4) == []
