@@ -1,6 +1,4 @@
 import argparse
-import json
-import os
 import resource
 import shutil
 import subprocess

@@ -13,7 +13,6 @@ TESTBENCH = ROOT / "logic" / "tb_lane.sv"
 STATES = ("cal", "detect", "lock", "settle", "search", "move", "align", "pass", "fail")
 CAUSES = ("none", "offset", "cal_timeout", "no_data", "thr_range", "lock", "align")
 BUDGET = 200_000
-WORD_CHECKS = 48
 
 
 class HarnessError(RuntimeError):
@@ -54,7 +53,6 @@ def load_params(case):
 # COCOTB TEST
 
 async def _train(dut):
-    import cocotb
     model_path()
     import numpy as np
     from model.lane_model import LaneModel, Codes
@@ -128,6 +126,7 @@ async def _train(dut):
             trace_rows.append((period // 2, codes.code, codes.thr, int(rx.thr_loop.value),
                                int(rx.margin_last.value), codes.dly, codes.wt,
                                STATES[int(rx.state.value)]))
+        # After a pass, run on until 64 received words are kept for the boundary check.
         if done_at is not None:
             if not (value >> 51) & 1 or int(dut.rx_count.value) >= 64 or period - done_at > 400:
                 break

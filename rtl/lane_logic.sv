@@ -48,7 +48,7 @@ module lane_logic #(
     // Each transmit phase covers the receiver's longest step for it and the reset skew.
     localparam int unsigned SEARCH_CLOCKS = 6 * (THR_SETTLE + SEARCH_WORDS);
     localparam int unsigned SWEEP_CLOCKS  = 256 * (SWEEP_SETTLE + SEARCH_CLOCKS);
-    localparam int unsigned ALIGN_WORD    = 16'hFF00;
+    localparam logic [15:0] ALIGN_WORD    = 16'hFF00;
 
     tx_core #(
         .IDLE_FIRST(CAL_TIMEOUT + SKEW),
