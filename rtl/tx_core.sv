@@ -109,11 +109,12 @@ module tx_core #(
     end
 
     // REGISTERS
+    // A write sets both segments of a pair from the pair's even bit, so idle stays balanced.
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin
             seg <= SEG_RESET;
         end else if (reg_write && reg_addr == 2'd0) begin
-            seg <= reg_wdata[9:0];
+            for (int pair = 0; pair < 5; pair++) seg[2 * pair +: 2] <= {2{reg_wdata[2 * pair]}};
         end
     end
 
