@@ -1,4 +1,4 @@
-"""Lane bench: picks the codes from short block runs, then runs the whole transistor lane."""
+"""Lane bench: trains the logic on the model at its corner, then runs the whole transistor lane."""
 
 import argparse
 import json
@@ -90,6 +90,15 @@ def ngspice(text, folder, vdd):
 # CPU seconds of every ngspice run of this bench, search included
 CPU_SPENT = []
 CPU_LOCK = threading.Lock()
+
+
+def cpu_seconds():
+    """Every ngspice run of the bench: its own, and the model's characterisation."""
+    from model import spice as model_spice
+
+    # the script runs as __main__, so the runs that the characterisation makes
+    # through this module's import land in the model's ledger, not in CPU_SPENT
+    return sum(CPU_SPENT) + model_spice.LEDGER.total()
 
 
 def complete(table, stop):
@@ -332,11 +341,12 @@ def combine(windows):
                        window["sent"][offset:offset + count], first + offset * ui))
     shape = measure.eye_of_windows(pieces, ui, delays)
 
-    vin, vthr, decisions = [], [], []
+    vin, vthr, decisions, late = [], [], [], []
     for window, count in zip(windows, compared["bits"]):
         waves = window["waves"]
         centres = first + (offset + np.arange(count)) * ui + shape["centre"]
         instants = measure.sampling_instants(window["sampling"], centres, ui)
+        late.append(instants - (centres - shape["centre"] + shape["best"]))
         vin.append(np.interp(instants, waves["time"], waves["v(vin)"]))
         vthr.append(np.interp(instants, waves["time"], waves["v(vthr)"]))
         decisions.append(window["error_decisions"])
@@ -352,6 +362,9 @@ def combine(windows):
         "eye": shape,
         "latency": latency,
         "error_slicer": slicer,
+        "sampling_from_best": float(np.mean(np.concatenate(late))),
+        "compared_bits": np.concatenate([window["sent"][offset:offset + count]
+                                         for window, count in zip(windows, compared["bits"])]),
         "rate": float(np.mean([window["rate"] for window in windows])),
         "shares": {name: float(np.mean([window["shares"][name] for window in windows]))
                    for name in names},
@@ -394,7 +407,42 @@ def read_codes(path):
     return deck.Codes(**{**fields, "trim": tuple(trim)})
 
 
-SEG_CODES = 256  # seg[7:0] as the deck drives it
+SEG_CODES = 1 << deck.SEG_BITS
+
+
+# TRAINING ON THE MODEL
+
+def trained(env, work):
+    """Block runs at the corner build the model, and the logic trains on it."""
+    from model import bench as model_bench, characterise
+    from model.lane_model import ParamsError
+
+    try:
+        params = characterise.characterise(env, work / "model")
+        path = work / "params.json"
+        params.save(path)
+        done, clocks, codes, returncode = model_bench.train(path, work)
+    except (characterise.CharacteriseError, model_bench.BenchError, ParamsError) as error:
+        raise BenchError(f"training on the model: {error}") from None
+    if returncode != 0 or done != 1:
+        raise BenchError(f"training on the model ended with train_done = {done} "
+                         f"(exit {returncode})")
+    print(f"trained on the model in {clocks} word clocks", flush=True)
+    return params, codes
+
+
+def model_agreement(params, codes, bits, lane_eye):
+    """The model's eye for the trained codes and the compared bits, against the lane's."""
+    from model import eye as model_eye
+
+    if not (lane_eye["height"] > 0 and lane_eye["width"] > 0):
+        raise BenchError("the lane's eye is closed, so the model has nothing to agree with")
+    shape = model_eye.eye(params, codes, bits)
+    return {
+        "model": shape,
+        "height_err_pct": 100 * abs(shape["height"] - lane_eye["height"]) / lane_eye["height"],
+        "width_err_pct": 100 * abs(shape["width"] - lane_eye["width"]) / lane_eye["width"],
+    }
 
 
 def main(argv=None):
@@ -402,20 +450,30 @@ def main(argv=None):
     parser.add_argument("--words", type=int, default=WINDOW_WORDS, help="words a window")
     parser.add_argument("--windows", type=int, default=WINDOWS)
     codes_from = parser.add_mutually_exclusive_group()
-    codes_from.add_argument("--codes", help="skip the search: dly,wt,thr,code")
+    codes_from.add_argument("--codes", help="skip the training: dly,wt,thr,code")
     codes_from.add_argument("--codes-file", type=Path,
-                            help="skip the search: JSON with dly, wt, thr, code, trim and seg")
+                            help="skip the training: JSON with dly, wt, thr, code, trim and seg")
+    codes_from.add_argument("--search", action="store_true",
+                            help="codes from the short search on block runs, not from training")
     args = parser.parse_args(argv)
     env = environment()
     work = Path(env["SIGNOFF_DIR"])
 
     if args.codes_file:
         codes = read_codes(args.codes_file)
+        params = None
     elif args.codes:
         dly, wt, thr, code = (int(field) for field in args.codes.split(","))
         codes = deck.Codes(**{**NOMINAL, "dly": dly, "wt": wt, "thr": thr, "code": code})
-    else:
+        params = None
+    elif args.search:
         codes = search(env, work)
+        params = None
+    else:
+        params, model_codes = trained(env, work)
+        codes = deck.Codes(dly=model_codes.dly, wt=model_codes.wt, thr=model_codes.thr,
+                           trim=tuple(model_codes.trim), code=model_codes.code)
+    codes = deck.Codes(**{**codes.__dict__, "seg": deck.SEG_CODE[env["SIGNOFF_CORNER"]]})
     print(f"codes: {codes.describe()}", flush=True)
 
     with ThreadPoolExecutor(max_workers=args.windows) as pool:
@@ -452,8 +510,20 @@ def main(argv=None):
     print(f"eye_offset_mv = {shape['offset'] * 1e3:.2f}")
     print(f"eye_width_ui = {shape['width'] / deck.UI:.4f}")
     print(f"energy_pj_per_bit = {sum(total['shares'].values()) * 1e12:.3f}")
+    if params is not None:
+        agreement = model_agreement(params, model_codes, total["compared_bits"], shape)
+        model = agreement["model"]
+        print(f"model eye: {model['height'] * 1e3:.2f} mV high, {model['opening'] * 1e3:.2f} mV "
+              f"opening, {model['offset'] * 1e3:+.2f} mV off vref, "
+              f"{model['width'] / deck.UI:.4f} UI wide")
+        print(f"sampling phase from the best: model {model['sampling_from_best'] * 1e12:+.0f} ps, "
+              f"lane {total['sampling_from_best'] * 1e12:+.0f} ps")
+        print("trip points against vref with the trained trims, block deck (mV): "
+              + ", ".join(f"{name} {value * 1e3:+.1f}" for name, value in model["trips"].items()))
+        print(f"eye_height_err_pct = {agreement['height_err_pct']:.2f}")
+        print(f"eye_width_err_pct = {agreement['width_err_pct']:.2f}")
     print(f"cpu_s_per_ns = {total['cpu_s_per_ns']:.2f}")
-    print(f"cpu_s = {sum(CPU_SPENT):.0f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
     for name, share in total["shares"].items():
         print(f"share {name.removeprefix('i(vdd_').rstrip(')')} {share * 1e12:.3f} pJ/bit")
 

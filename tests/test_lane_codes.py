@@ -165,7 +165,7 @@ def test_codes_file_known_answer(tmp_path):
 
 @pytest.mark.parametrize("change", [
     {"wt": 16}, {"thr": -1}, {"code": 64}, {"code": 3.0}, {"trim": [16, 16, 16]},
-    {"trim": [16, 16, 16, 32]}, {"seg": 256}, {"extra": 1}])
+    {"trim": [16, 16, 16, 32]}, {"seg": 1024}, {"extra": 1}])
 def test_codes_file_out_of_range_fails(tmp_path, change):
     path = tmp_path / "codes.json"
     path.write_text(json.dumps({**GOOD_CODES, **change}))
