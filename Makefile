@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/lane.toml
 REVIEW := fir_dc fir_wt fir_swing fir_boost slicer_trim slicer_thr pi_steps tx_ser_margin tx_sst_rout tx_path deser_timing
 
-.PHONY: setup lane test kit channel review signoff
+.PHONY: setup lane fir test kit channel review signoff
 
 # SETUP
 build/.setup: requirements.txt
@@ -17,6 +17,10 @@ setup: build/.setup
 # LANE AND BENCHES
 lane: build/.setup
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+fir: build/.setup
+	signoff sim $(CONFIG) fir --corner $(CORNER)
+	@grep -E '^(wt|dly) ' build/signoff/lane.sim.fir/spec/fir/$(CORNER)/command.log
 
 channel: build/.setup
 	signoff sim $(CONFIG) channel --corner tt

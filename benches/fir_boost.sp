@@ -2,6 +2,7 @@ fir_boost: boost against weight code, inter-tap delay against delay code
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/rx_fir.spice
+.include ../circuits/rx_ref.spice
 .include ../circuits/rx_term.spice
 .include ../circuits/pad_esd.spice
 .include ../circuits/rx_slicer.spice
@@ -12,6 +13,7 @@ fir_boost: boost against weight code, inter-tap delay against delay code
 
 * SUPPLIES
 vfir vdd_fir 0 {vdd}
+vref_sup vdd_ref 0 {vdd}
 vpad vdd_pad 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
@@ -30,18 +32,24 @@ vw3 wt3 0 {vdd*floor(wcode/8)}
 vw2 wt2 0 {vdd*(floor(wcode/4)-2*floor(wcode/8))}
 vw1 wt1 0 {vdd*(floor(wcode/2)-2*floor(wcode/4))}
 vw0 wt0 0 {vdd*(wcode-2*floor(wcode/2))}
+vt5 thr5 0 0
+vt4 thr4 0 0
+vt3 thr3 0 0
+vt2 thr2 0 0
+vt1 thr1 0 0
+vt0 thr0 0 0
 
 * DEVICES UNDER TEST
 xpad_rx pad vdd_pad 0 pad_esd
 xrx_term pad vdd_pad 0 rx_term
-xrx_fir pad dly3 dly2 dly1 dly0 wt3 wt2 wt1 wt0 vin vdd_fir 0 rx_fir
+xrx_fir pad dly3 dly2 dly1 dly0 wt3 wt2 wt1 wt0 line_dc vin vdd_fir 0 rx_fir
+xrx_ref thr5 thr4 thr3 thr2 thr1 thr0 vref vthr line_dc vdd_ref 0 rx_ref
 
 * SLICER LOADS
-xsl_de vcm vin 0 0 0 0 0 0 q_de qb_de vdd_bench 0 rx_slicer
-xsl_ee vcm vin 0 0 0 0 0 0 q_ee qb_ee vdd_bench 0 rx_slicer
-xsl_do vcm vin 0 0 0 0 0 0 q_do qb_do vdd_bench 0 rx_slicer
-xsl_eo vcm vin 0 0 0 0 0 0 q_eo qb_eo vdd_bench 0 rx_slicer
-vcm vcm 0 1.2
+xsl_de vref vin 0 0 0 0 0 0 q_de qb_de vdd_bench 0 rx_slicer
+xsl_ee vthr vin 0 0 0 0 0 0 q_ee qb_ee vdd_bench 0 rx_slicer
+xsl_do vref vin 0 0 0 0 0 0 q_do qb_do vdd_bench 0 rx_slicer
+xsl_eo vthr vin 0 0 0 0 0 0 q_eo qb_eo vdd_bench 0 rx_slicer
 
 .control
 set num_threads=1
@@ -50,8 +58,7 @@ let rail = v(vdd_fir)
 set rail = "$&rail"
 
 * BOOST AGAINST WEIGHT
-* The idle fingers follow the line below about 0.1 MHz through the DC copy,
-* so the low-frequency gain is read at 10 MHz, under the 15.7 MHz PRBS7 line spacing.
+* The low-frequency gain is read at 1 kHz, where the FIR is flat to DC
 set boost_min = 1000
 set boost_max = -1000
 set dcgain_min = 1000
@@ -64,7 +71,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vw2 dc = $&b2
   alter vw1 dc = $&b1
   alter vw0 dc = $&b0
-  ac lin 3 10meg 1g
+  ac lin 3 1k 1g
   let h = v(vin) / v(pad)
   let low = -real(h[0])
   let boost = db(mag(h[2])) - db(mag(h[0]))
@@ -109,11 +116,11 @@ alter vw3 dc = 0
 alter vw2 dc = 0
 alter vw1 dc = 0
 alter vw0 dc = 0
-tran 2p 6n
+tran 2p 6n 0 10p
 linearize v(vin)
 let main = v(vin)[0] - v(vin)
 let half = vecmax(main) / 2
-let above = main > half
+let above = main gt half
 let main_center = mean(time * above) / mean(above)
 set main_center = "$&main_center"
 set main_name = "$curplot"
@@ -136,11 +143,11 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vd2 dc = $&b2
   alter vd1 dc = $&b1
   alter vd0 dc = $&b0
-  tran 2p 6n
+  tran 2p 6n 0 10p
   linearize v(vin)
   let back = v(vin) - {$main_name}.v(vin)
   let half = vecmax(back) / 2
-  let above = back > half
+  let above = back gt half
   let delay = (mean(time * above) / mean(above) - $main_center) * 1e12
   echo "dly $code: inter-tap delay $&delay ps"
   if $code = 0

@@ -41,8 +41,8 @@ vt0 thr0 0 0
 * DEVICES UNDER TEST
 xpad_rx pad vdd_pad 0 pad_esd
 xrx_term pad vdd_pad 0 rx_term
-xrx_fir pad dly3 dly2 dly1 dly0 wt3 wt2 wt1 wt0 vin vdd_fir 0 rx_fir
-xrx_ref thr5 thr4 thr3 thr2 thr1 thr0 vref vthr vdd_ref 0 rx_ref
+xrx_fir pad dly3 dly2 dly1 dly0 wt3 wt2 wt1 wt0 line_dc vin vdd_fir 0 rx_fir
+xrx_ref thr5 thr4 thr3 thr2 thr1 thr0 vref vthr line_dc vdd_ref 0 rx_ref
 
 * SLICER LOADS
 xsl_de vref vin 0 0 0 0 0 0 q_de qb_de vdd_bench 0 rx_slicer
@@ -65,7 +65,7 @@ foreach code 0 15
   alter vw2 dc = $&b2
   alter vw1 dc = $&b1
   alter vw0 dc = $&b0
-  tran 5p 12n
+  tran 5p 12n 0 25p
   * Settled levels 100 ps before each edge, on a 5 ps grid
   linearize v(vin) v(vref)
   let one = (v(vref)[1380] - v(vin)[1380]) * 1000

@@ -40,8 +40,8 @@ vt0 thr0 0 0
 * DEVICES UNDER TEST
 xpad_rx pad vdd_pad 0 pad_esd
 xrx_term pad vdd_pad 0 rx_term
-xrx_fir pad dly3 dly2 dly1 dly0 wt3 wt2 wt1 wt0 vin vdd_fir 0 rx_fir
-xrx_ref thr5 thr4 thr3 thr2 thr1 thr0 vref vthr vdd_ref 0 rx_ref
+xrx_fir pad dly3 dly2 dly1 dly0 wt3 wt2 wt1 wt0 line_dc vin vdd_fir 0 rx_fir
+xrx_ref thr5 thr4 thr3 thr2 thr1 thr0 vref vthr line_dc vdd_ref 0 rx_ref
 
 * SLICER LOADS
 * Clocks held low, so every slicer sits in precharge

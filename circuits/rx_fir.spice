@@ -3,7 +3,7 @@
 .include rx_fir_tap.spice
 .include rx_fir_finger.spice
 
-.subckt rx_fir in dly3 dly2 dly1 dly0 wt3 wt2 wt1 wt0 out vdd vss
+.subckt rx_fir in dly3 dly2 dly1 dly0 wt3 wt2 wt1 wt0 line_dc out vdd vss
 
 * LEVEL SHIFT
 * Attenuates the pad by 0.4 and lifts it to the 1.2 V line bias from 600 ohm
@@ -22,18 +22,15 @@ xst3 line2 line3 dly3 dly2 dly1 dly0 vdd vss rx_fir_stage
 xst4 line3 line4 dly3 dly2 dly1 dly0 vdd vss rx_fir_stage
 xst5 line4 line5 dly3 dly2 dly1 dly0 vdd vss rx_fir_stage
 
-* DC COPY OF THE LINE OUTPUT
-* Corner near 0.1 MHz, far below the 15.7 MHz PRBS7 line spacing
-xcopy_r line5 copy vss sky130_fd_pr__res_xhigh_po w=0.35 l=29.5  ; 220 k
-xcopy_c vss copy vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=8 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}  ; 6.7 pF MOS cap
-
 * BACK TAP
-* Binary fingers steer between a unit on the line and a unit on the copy
-xwt3 line5 copy wt3 out vdd vss rx_fir_finger units=8
-xwt2 line5 copy wt2 out vdd vss rx_fir_finger units=4
-xwt1 line5 copy wt1 out vdd vss rx_fir_finger units=2
-xwt0 line5 copy wt0 out vdd vss rx_fir_finger units=1
-xdummy ddummy copy vss rx_fir_tap units=1  ; rounds the back tap's DC to 16 units, a multiple of four for the replica
+* Binary fingers steer between a unit on the line and a unit on line_dc, the
+* replica's own line output. line_dc carries no signal at any frequency, so the
+* back tap's DC current is fixed and the FIR stays flat to DC.
+xwt3 line5 line_dc wt3 out vdd vss rx_fir_finger units=8
+xwt2 line5 line_dc wt2 out vdd vss rx_fir_finger units=4
+xwt1 line5 line_dc wt1 out vdd vss rx_fir_finger units=2
+xwt0 line5 line_dc wt0 out vdd vss rx_fir_finger units=1
+xdummy ddummy line_dc vss rx_fir_tap units=1  ; rounds the back tap's DC to 16 units, a multiple of four for the replica
 xdummy_casc out vdd ddummy vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  ; same drop as a steering switch
 
 * SUM

@@ -202,8 +202,8 @@ def build(lane, prbs, stop, step):
     lines += static_code("thr", lane.codes.thr, 6, "vbench")
     lines += ["xpad_rx pad_rx vdd_pad_rx 0 pad_esd",
               "xrx_term pad_rx vdd_rx_term 0 rx_term",
-              f"xrx_fir pad_rx {bus('dly', 4)} {bus('wt', 4)} vin vdd_rx_fir 0 rx_fir",
-              f"xrx_ref {bus('thr', 6)} vref vthr vdd_rx_ref 0 rx_ref", ""]
+              f"xrx_fir pad_rx {bus('dly', 4)} {bus('wt', 4)} line_dc vin vdd_rx_fir 0 rx_fir",
+              f"xrx_ref {bus('thr', 6)} vref vthr line_dc vdd_rx_ref 0 rx_ref", ""]
 
     if lane.receiver_clocking:
         lines += receiver_clocking(lane)
@@ -272,7 +272,7 @@ def build_pi(corner_header, netlist, vdd, code, stop, step):
     lines += supplies(["slicers", "rx_pi", "rx_clkbuf", "rx_deser", "rx_ref"])
     lines += ["vbench vbench 0 {vdd}"]
     lines += static_code("thr", 20, 6, "vbench")
-    lines += [f"xrx_ref {bus('thr', 6)} vref vthr vdd_rx_ref 0 rx_ref",
+    lines += [f"xrx_ref {bus('thr', 6)} vref vthr line_dc vdd_rx_ref 0 rx_ref",
               "rvin vin vthr 10k", ""]
     lines += receiver_clocking(lane)
     saves = ["v(ck_i)", "v(clk_even)", "v(clk_odd)"]
