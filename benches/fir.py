@@ -187,8 +187,8 @@ def ngspice(text, folder, name):
     return log, usage.ru_utime + usage.ru_stime
 
 
-def check_rails(raw_path, vdd):
-    """Every node voltage of the operating point within the rails, or the run fails."""
+def operating_point(raw_path):
+    """Every vector of an ASCII operating point, as name: (kind, value)."""
     text = Path(raw_path).read_text()
     names, values, section = [], [], None
     for line in text.splitlines():
@@ -205,12 +205,18 @@ def check_rails(raw_path, vdd):
             values.append(float(fields[-1]))
     if not names or len(names) != len(values):
         raise BenchError(f"{raw_path}: operating point not readable")
-    bad = [(name, value) for (name, kind), value in zip(names, values)
+    return {name: (kind, value) for (name, kind), value in zip(names, values)}
+
+
+def check_rails(raw_path, vdd):
+    """Every node voltage of the operating point within the rails, or the run fails."""
+    point = operating_point(raw_path)
+    bad = [(name, value) for name, (kind, value) in point.items()
            if kind == "voltage" and not -0.3 <= value <= vdd + 0.3]
     if bad:
         listed = ", ".join(f"{name} {value:.4g} V" for name, value in bad[:5])
         raise BenchError(f"false operating point: {listed}")
-    return len(values)
+    return len(point)
 
 
 def parse_taps(log):
@@ -263,8 +269,12 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
 
     # TAPS
-    log, cpu = ngspice(taps_deck(env), work / "taps", "taps")
+    cpu = {}
+    log, cpu["taps"] = ngspice(taps_deck(env), work / "taps", "taps")
     check_rails(work / "taps" / "op.raw", vdd)
+    point = operating_point(work / "taps" / "op.raw")
+    power = {name: -point[f"i({source})"][1] * vdd * 1e3
+             for name, source in (("fir", "vfir"), ("ref", "vref_sup"))}
     boost, low, delay = parse_taps(log)
     for code in CODES:
         print(f"wt {code:2d}: boost {boost[code]:7.2f} dB, low-frequency gain {low[code]:.4f}")
@@ -283,8 +293,7 @@ def main():
             jobs[name] = (pool.submit(ngspice, text, work / name, name), stop)
         tables = {}
         for name, (job, stop) in jobs.items():
-            _, spent = job.result()
-            cpu += spent
+            _, cpu[name] = job.result()
             check_rails(work / name / "op.raw", vdd)
             tables[name] = read_waves(work / name / "waves.txt", stop)
     centre, _ = eyes(tables["data"], CODES, False)
@@ -308,7 +317,11 @@ def main():
     print(f"eye_centre_worst_mv = {abs(centre_worst):.4g}")
     print(f"eye_centre_worst_code = {centre_code}")
     print(f"drift_worst_pct = {abs(drift_worst):.4g}")
-    print(f"cpu_s = {cpu:.4g}")
+    print(f"power_fir_mw = {power['fir']:.4g}")
+    print(f"power_ref_mw = {power['ref']:.4g}")
+    for name, spent in cpu.items():
+        print(f"cpu_{name}_s = {spent:.4g}")
+    print(f"cpu_s = {sum(cpu.values()):.4g}")
 
 
 if __name__ == "__main__":

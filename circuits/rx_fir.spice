@@ -6,9 +6,11 @@
 .subckt rx_fir in dly3 dly2 dly1 dly0 wt3 wt2 wt1 wt0 line_dc out vdd vss
 
 * LEVEL SHIFT
-* Attenuates the pad by 0.4 and lifts it to the 1.2 V line bias from 600 ohm
+* Attenuates the pad by 0.4 and lifts it to about 1.18 V from 600 ohm. The line's own
+* bias moves with the supply less than this divider does, so the level is set a little
+* under the line's tt bias, which balances the eye-centre error between ss and ff.
 xls_pad in ls vss sky130_fd_pr__res_high_po w=2.85 l=11.89  ; 1.5 k, pad load
-xls_up vdd ls vss sky130_fd_pr__res_high_po w=2.85 l=9.94  ; 1.28 k
+xls_up vdd ls vss sky130_fd_pr__res_high_po w=2.85 l=11.3  ; 1.46 k
 xls_dn ls vss vss sky130_fd_pr__res_high_po w=1.41 l=18.80  ; 4.62 k
 cls ls vss 10f  ; estimated wire load, level shift to both taps
 

@@ -11,10 +11,10 @@ xmid_dn mid vss vss sky130_fd_pr__res_high_po w=1.41 l=42.15  ; 10 k
 * LEVEL SHIFT
 * The pad arm is four times the equaliser's less the divider's 5 k, plus four times the pad's 25 ohm
 xls_pad mid ls vss sky130_fd_pr__res_high_po w=2.85 l=8.39  ; 1.1 k
-xls_up1 vdd up1 vss sky130_fd_pr__res_high_po w=2.85 l=9.94
-xls_up2 up1 up2 vss sky130_fd_pr__res_high_po w=2.85 l=9.94
-xls_up3 up2 up3 vss sky130_fd_pr__res_high_po w=2.85 l=9.94
-xls_up4 up3 ls vss sky130_fd_pr__res_high_po w=2.85 l=9.94
+xls_up1 vdd up1 vss sky130_fd_pr__res_high_po w=2.85 l=11.3
+xls_up2 up1 up2 vss sky130_fd_pr__res_high_po w=2.85 l=11.3
+xls_up3 up2 up3 vss sky130_fd_pr__res_high_po w=2.85 l=11.3
+xls_up4 up3 ls vss sky130_fd_pr__res_high_po w=2.85 l=11.3
 xls_dn1 ls dn1 vss sky130_fd_pr__res_high_po w=1.41 l=18.80
 xls_dn2 dn1 dn2 vss sky130_fd_pr__res_high_po w=1.41 l=18.80
 xls_dn3 dn2 dn3 vss sky130_fd_pr__res_high_po w=1.41 l=18.80

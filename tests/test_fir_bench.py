@@ -14,7 +14,7 @@ No. Points: 1
 Variables:
 \t0\tv(copy)\tvoltage
 \t1\tv(vin)\tvoltage
-\t2\tvfir#branch\tcurrent
+\t2\ti(vfir)\tcurrent
 Values:
  0\t{copy}
 \t1.12
@@ -26,6 +26,12 @@ def test_rails_pass_a_sound_operating_point(tmp_path):
     path = tmp_path / "op.raw"
     path.write_text(RAW.format(copy=1.21))
     assert fir.check_rails(path, 1.8) == 3
+
+
+def test_supply_current_is_read(tmp_path):
+    path = tmp_path / "op.raw"
+    path.write_text(RAW.format(copy=1.21))
+    assert fir.operating_point(path)["i(vfir)"] == ("current", pytest.approx(-4.6e-3))
 
 
 def test_rails_catch_a_false_operating_point(tmp_path):
