@@ -285,7 +285,8 @@ def main():
     # PRBS7 AT EVERY WEIGHT, AND THE RUN OF ONES
     # The drift run holds 1 us of ones, so it gets a long largest step of its own;
     # the edges of its PRBS7 part are still placed by the source's breakpoints.
-    runs = {"data": (list(CODES), 3 * UI, "25p"), "drift": (list(DRIFT_CODES), EQUAL_RUN, "200p")}
+    # At 200 ps the ss run crawled for over ten CPU minutes without finishing.
+    runs = {"data": (list(CODES), 3 * UI, "25p"), "drift": (list(DRIFT_CODES), EQUAL_RUN, "100p")}
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {}
         for name, (codes, tail, step) in runs.items():

@@ -1,5 +1,3 @@
-"""Eye centre and baseline drift at vin, from the fir bench's waveforms."""
-
 import numpy as np
 
 
