@@ -29,11 +29,11 @@ vthr0 thr0 0 0
 * REFERENCE
 xrx_ref thr5 thr4 thr3 thr2 thr1 thr0 vref vthr vdd_ref 0 rx_ref
 
-* EQUALISER OUTPUT STAND-IN
-* Set from the operating point of vref before the sweep.
+* EQUALISER OUTPUT
+* Thevenin model of rx_fir's output, as in the slicer bench, set from the operating point of vref.
 vvin vin_src 0 1.0
-rvin vin_src vin 1k
-cvin vin 0 20f
+xrvin vin_src vin 0 sky130_fd_pr__res_high_po w=2.85 l=5.91
+cvin vin 0 70f
 
 * SLICERS AT THE NOMINAL TRIM CODE
 vtrim_hi trim_hi 0 {vdd}

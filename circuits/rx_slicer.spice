@@ -4,8 +4,8 @@
 .subckt rx_slicer inp inn clk trim4 trim3 trim2 trim1 trim0 q qb vdd vss
 
 * INPUT PAIR AND TAIL
-xin_p xp inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/ID 8.2 at vgs 0.9, kit table gmid_nfet_01v8 tt L=0.18, L above minimum for matching
-xin_n xn inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xin_p
+xin_p xp inp tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.18 ad=1.89 as=1.89 pd=13.58 ps=13.58  $ gm/ID 8.2 at vgs 0.9, kit table gmid_nfet_01v8 tt L=0.18; 6.5 um puts the trim step under 3.4 mV at every corner with vin's own source
+xin_n xn inn tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.18 ad=1.89 as=1.89 pd=13.58 ps=13.58  $ as xin_p
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ 450 uA/um at vgs 1.8, kit table gmid_nfet_01v8 tt L=0.15, holds the tail low under the pair's 300 uA peak
 
 * CROSS-COUPLED PAIR
@@ -30,20 +30,23 @@ xbit0 trim0 varn0 varp0 vdd vss rx_slicer_trimbit units=1
 
 * TRIM VARACTORS
 * Offset binary: xp carries code units and xn carries 32 - code, so the trip point v(inp) - v(inn) rises
-* linearly with the code (about 4 mV a code at tt) and is zero at code 16.
+* linearly with the code, about 2.9 mV a code at tt.
+* Six always-on units on xp lift the whole law by about 20 mV. In the lane the stiff reference sits on inp
+* and the equaliser's 800 ohm output on inn, and the clock edge kicks inn down by 15 to 40 mV over the
+* corners, so without them code 16 trips well below zero and the top of the range is lost.
 * A pfet varactor inverts only while its source and drain are high and its x node is below vdd - |vtp|.
 xvar_p4 varp4 xp varp4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum unit, the finest step the kit allows
 xvar_p3 varp3 xp varp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xvar_p2 varp2 xp varp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xvar_p1 varp1 xp varp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xvar_p0 varp0 xp varp0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xvar_pd vss xp vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ always off, pairs with xvar_nc
+xvar_pc vdd xp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=6 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ always on, offsets the kickback of vin's source
 xvar_n4 varn4 xn varn4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xvar_n3 varn3 xn varn3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xvar_n2 varn2 xn varn2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xvar_n1 varn1 xn varn1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xvar_n0 varn0 xn varn0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xvar_nc vdd xn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ always on, centres the law on code 16
+xvar_nc vdd xn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ always on, completes the 32 units of xn
 
 * SR LATCH
 * The StrongARM outputs drive the bottom of each NAND stack, whose channel sits at vss in either state.
