@@ -130,10 +130,6 @@ alter vthr0 dc = 0
 * PER-SLICER STATE
 * Kept in the const plot, because every tran starts a new plot.
 setplot const
-let ipde = 0
-let ipdo = 0
-let ipee = $vthr0 - $vref0
-let ipeo = $vthr0 - $vref0
 foreach s de ee do eo
   let code$s = 0
   let qzero$s = 0
@@ -214,7 +210,8 @@ end
 
 * TRIP POINTS
 * Bisection on vin for each slicer in turn, at codes 0, 31 and 16, at 16 with the stiff drive (run 48),
-* and at the searched codes (run 99). The trip point is v(inp) - v(inn) where the output changes.
+* and at the searched codes (run 99). The trip point is vref less vin where the output changes. The error
+* slicers are referred to vref too, because calibration at thr 0 trims out vthr's own offset.
 foreach run 0 31 16 48 99
   if $run < 99
     let code = $run - 32*floor($run/32)
@@ -302,7 +299,7 @@ foreach run 0 31 16 48 99
         set hi = "$mid"
       end
     end
-    let trip = 1000*(ip$s - ($lo + $hi)/2)
+    let trip = -500*($lo + $hi)
     let const.trip$run$s = trip
   end
 end
