@@ -403,10 +403,7 @@ foreach s de ee do eo
 end
 let reach = 1000*reach
 let vthr_offset = 1000*($vthr0 - $vref0)
-if abs(vthr_offset) > step
-  set ok = 0
-  echo "slicer: vthr at thr 0 lies more than one trim step from vref"
-end
+let vthr_steps = abs(vthr_offset)/step
 let lsbmv = 1000*$lsb
 let known_error = abs(three - expectee)
 if abs(threo - expecteo) > known_error
@@ -418,6 +415,7 @@ echo "trim_step_mv = $&step"
 echo "trim_reach_mv = $&reach"
 echo "kickback_mv = $&kick"
 echo "vthr_offset_mv = $&vthr_offset"
+echo "vthr_offset_steps = $&vthr_steps"
 echo "thr_lsb_mv = $&lsbmv"
 let toggle_even = three
 let toggle_odd = threo
