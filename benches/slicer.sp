@@ -27,7 +27,7 @@ vthr1 thr1 0 0
 vthr0 thr0 0 0
 
 * REFERENCE
-xrx_ref thr5 thr4 thr3 thr2 thr1 thr0 vref vthr vdd_ref 0 rx_ref
+xrx_ref thr5 thr4 thr3 thr2 thr1 thr0 vref vthr line_dc vdd_ref 0 rx_ref
 
 * EQUALISER OUTPUT
 * Thevenin model of rx_fir's output with an idle pad: the sum resistor's own geometry, so it follows the
@@ -89,7 +89,7 @@ set num_threads=1
 set ok = 1
 
 * OPERATING POINT
-* rx_ref's DAC bias hangs on res_xhigh_po, so its node is checked against the rails.
+* Every node that a false operating point would show is checked against the rails.
 op
 let vs = v(vdd_sl)
 let hv = vs/2
@@ -99,7 +99,7 @@ set vsup = "$&vs"
 set half = "$&hv"
 set vref0 = "$&vr"
 set vthr0 = "$&vt"
-foreach node vref vthr vin xrx_ref.nbias xrx_ref.line5
+foreach node vref vthr vin line_dc xrx_ref.nbias
   if v($node) < -0.3
     set ok = 0
     echo "slicer: $node below vss at the operating point"

@@ -27,7 +27,7 @@ vthr1 thr1 0 0
 vthr0 thr0 0 0
 
 * REFERENCE
-xrx_ref thr5 thr4 thr3 thr2 thr1 thr0 vref vthr vdd_ref 0 rx_ref
+xrx_ref thr5 thr4 thr3 thr2 thr1 thr0 vref vthr line_dc vdd_ref 0 rx_ref
 
 * EQUALISER OUTPUT
 * Thevenin model of rx_fir's output, as in the slicer bench, set from the operating point of vref.

@@ -307,10 +307,10 @@ def latest_offset(captures, first, word_period):
 
 
 # The error slicer's trip point is taken as vthr only to within this guard: its
-# residual offset after trim (1.7 mV) plus the shift that its own tail kicks
-# onto the inputs at the clock edge (25 to 36 mV measured with a 1 kohm source),
-# rounded up. A sample closer to vthr may fall either way, so it is counted and
-# not compared.
+# residual offset after trim plus the shift that its own kickback puts on vin
+# through rx_fir's output resistance (24.8 mV at tt in the slicer bench, 25 to
+# 36 mV with a 1 kohm source), rounded up. A sample closer to vthr may fall
+# either way, so it is counted and not compared.
 ERROR_GUARD = 38e-3
 EYE_STEP = 5e-12
 
@@ -528,7 +528,9 @@ def main(argv=None):
         print(f"share {name.removeprefix('i(vdd_').rstrip(')')} {share * 1e12:.3f} pJ/bit")
 
     # after the figures, so that a failing run still shows them
-    measure.require_both_sides(slicer, ERROR_GUARD)
+    if not measure.require_error_slicer(slicer, ERROR_GUARD):
+        print(f"error slicers: no one lies below vthr beyond the {ERROR_GUARD * 1e3:.0f} mV guard, "
+              "so their ones are unchecked (listed in signoff/pending as lane_error_slicer_ones)")
     return 0
 
 

@@ -128,13 +128,22 @@ def check_error_slicer(vin, vthr, decisions, guard):
     }
 
 
-def require_both_sides(counts, guard):
-    """A side of vthr with no sample beyond the guard leaves that output unchecked."""
-    for side in ("below", "above"):
-        if counts[side] == 0:
-            raise MeasureError(f"no error-slicer sample lies {side} vthr beyond the "
-                               f"{guard * 1e3:.1f} mV guard ({counts['inside']} inside, "
-                               f"{counts['below']} below, {counts['above']} above)")
+def require_error_slicer(counts, guard):
+    """Fails on a mismatch beyond the guard, or on a zeros' side with no sample.
+
+    The zeros lie about twice the ones' level from vthr, so an empty side above
+    vthr means a broken threshold. The ones' side may be empty: sign-sign
+    adaptation puts vthr among the ones, and a well-equalised eye keeps every
+    one within the guard. The caller reports that side as unchecked.
+    """
+    if counts["mismatches"]:
+        raise MeasureError(f"{counts['mismatches']} error-slicer decisions disagree with vin "
+                           f"beyond the {guard * 1e3:.1f} mV guard")
+    if counts["above"] == 0:
+        raise MeasureError(f"no error-slicer sample lies above vthr beyond the "
+                           f"{guard * 1e3:.1f} mV guard ({counts['inside']} inside, "
+                           f"{counts['below']} below, {counts['above']} above)")
+    return counts["below"] > 0
 
 
 # EYE AT THE SLICER INPUT

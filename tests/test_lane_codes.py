@@ -128,7 +128,7 @@ def test_combine_vthr_beyond_the_zeros_fails():
     counts = lane.combine(windows)["error_slicer"]
     assert counts["above"] == 0
     with pytest.raises(lane.measure.MeasureError, match="above vthr"):
-        lane.measure.require_both_sides(counts, lane.ERROR_GUARD)
+        lane.measure.require_error_slicer(counts, lane.ERROR_GUARD)
 
 
 def test_combine_run_cut_short_fails():

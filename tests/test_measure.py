@@ -204,18 +204,31 @@ def test_error_slicer_swapped_even_and_odd_caught():
     assert measure.check_error_slicer(levels, vthr, swapped, GUARD)["mismatches"] == 6
 
 
-@pytest.mark.parametrize("vin, side", [([1.06, 1.10, 1.12], "below"),
-                                       ([0.99, 1.00, 1.04], "above")])
-def test_error_slicer_side_without_samples_fails(vin, side):
-    vin = np.array(vin)
+def test_error_slicer_without_zeros_beyond_the_guard_fails():
+    vin = np.array([0.99, 1.00, 1.04])
     counts = measure.check_error_slicer(vin, np.full(3, 1.05), (vin < 1.05).astype(int), GUARD)
-    with pytest.raises(measure.MeasureError, match=f"{side} vthr"):
-        measure.require_both_sides(counts, GUARD)
+    with pytest.raises(measure.MeasureError, match="above vthr"):
+        measure.require_error_slicer(counts, GUARD)
+
+
+def test_error_slicer_ones_inside_the_guard_are_reported_unchecked():
+    vin = np.array([1.06, 1.10, 1.12])
+    counts = measure.check_error_slicer(vin, np.full(3, 1.05), (vin < 1.05).astype(int), GUARD)
+    assert counts["below"] == 0
+    assert measure.require_error_slicer(counts, GUARD) is False
+
+
+def test_error_slicer_mismatch_fails():
+    vin, vthr, decisions = error_samples()
+    swapped = np.asarray(decisions).reshape(-1, 2)[:, ::-1].reshape(-1)
+    with pytest.raises(measure.MeasureError, match="disagree"):
+        measure.require_error_slicer(measure.check_error_slicer(vin, vthr, swapped, GUARD), GUARD)
 
 
 def test_error_slicer_both_sides_pass():
     vin, vthr, decisions = error_samples()
-    measure.require_both_sides(measure.check_error_slicer(vin, vthr, decisions, GUARD), GUARD)
+    assert measure.require_error_slicer(measure.check_error_slicer(vin, vthr, decisions, GUARD),
+                                        GUARD) is True
 
 
 @pytest.mark.parametrize("vin, vthr, decisions", [
