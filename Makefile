@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/lane.toml
 REVIEW := fir_dc fir_wt fir_swing fir_boost slicer_trim slicer_thr pi_steps tx_ser_margin tx_sst_rout tx_path deser_timing
 
-.PHONY: setup lane test kit channel review signoff
+.PHONY: setup lane test kit channel review signoff model model-case
 
 # SETUP
 build/.setup: requirements.txt
@@ -26,6 +26,14 @@ review: build/.setup
 
 signoff: build/.setup
 	signoff run $(CONFIG)
+
+# MODEL
+model: build/.setup
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+model-case: build/.setup
+	signoff sim $(CONFIG) model_params --corner tt
+	cp build/signoff/lane.sim.model_params/spec/model_params/tt/params.json tests/cases/model_tt.json
 
 # GENERATED VIEWS
 kit: build/.setup
