@@ -30,7 +30,7 @@ SLICER_LOAD = "20f"             # the four slicers' inputs while they are absent
 # Pulse grid of the parameters and of the FFT that carries the far-pad pulse to vin
 PULSE_STEP = 10e-12
 PULSE_BEFORE = 300e-12          # kept ahead of the far-pad pulse's arrival
-PULSE_SPAN = 8e-9
+PULSE_SPAN = 6e-9
 FFT_STEP = 5e-12
 FFT_POINTS = 4096
 AC_TOP = 20e9
@@ -163,6 +163,10 @@ def thr_deck(env):
 def run_fir_ac(env, folder, codes):
     vdd = float(env["SIGNOFF_VDD"])
     spice.run(fir_ac_deck(env, codes), folder, vdd, expect_points=len(codes), name=folder.name)
+    return read_fir_ac(folder, codes)
+
+
+def read_fir_ac(folder, codes):
     spacing, count = ac_frequencies()
     response, levels = {}, {}
     for dly, wt in codes:
@@ -183,6 +187,10 @@ def run_fir_ac(env, folder, codes):
 def run_thr(env, folder):
     vdd = float(env["SIGNOFF_VDD"])
     spice.run(thr_deck(env), folder, vdd, expect_points=THR_CODES, name=folder.name)
+    return read_thr(folder)
+
+
+def read_thr(folder):
     levels = []
     for thr in range(THR_CODES):
         point = spice.read_raw_ascii(folder / f"op_thr_{thr:02d}.raw")
@@ -250,6 +258,10 @@ def run_pulse(env, folder):
     vdd = float(env["SIGNOFF_VDD"])
     text, saves = pulse_deck(env)
     spice.run(text, folder, vdd, expect_points=1, name=folder.name)
+    return read_pulse(folder, saves)
+
+
+def read_pulse(folder, saves):
     table = spice.complete(wrdata.read_wrdata(folder / "pulse.txt", saves), PULSE_STOP)
     return far_pad_pulse(table)
 
@@ -335,13 +347,19 @@ def vin_pulse(far_pad, response):
 # The pad ramps vref - vin up through both ends of every slicer's trim range,
 # with trim 0 on the lower half and trim 31 on the upper, then down through
 # the middle at trim 16. Four millivolts a clock period resolve a trip point
-# to within 2 mV at a fraction of the cost of a slower ramp.
+# to within 2 mV at a fraction of the cost of a slower ramp. The ramp starts
+# from the idle level, which holds through the operating point, so rx_fir's
+# DC copy starts where the lane's does.
 TRIP_WT = 0                     # the largest DC gain from pad to vin
 TRIP_RATE = 4e-3 / 1e-9         # volts of vref - vin a second
-TRIP_WIDE = 0.11                # reach of the up ramp each side of the idle level
-TRIP_NARROW = 0.06              # reach of the down ramp
+TRIP_WIDE = 0.13                # reach of the up ramp each side of the idle level
+TRIP_NARROW = 0.08              # reach of the down ramp
 TRIP_SETTLE = 3e-9
 TRIM_SETTLE = 2e-9
+# A 50 ps largest step: with 10 ps the ramp cost about 600 CPU s, because
+# every decision near a trip point regenerates slowly, and the trip points
+# moved by LARGEST_STEP_SHIFT between the two.
+TRIP_STEP = 50e-12
 SWEEP_OHM = 15
 CLOCK_FIRST = 1e-9              # first rising clk_even; clk_odd rises half a period later
 SLICER_CLOCK_EDGE = 50e-12
@@ -384,7 +402,8 @@ def trip_deck(env, volts_per_level, idle_level):
                                     "outside the rails")
         return value
 
-    points = [(0.0, source(-TRIP_WIDE)),
+    points = [(0.0, source(0.0)), (TRIP_SETTLE / 3, source(0.0)),
+              (2 * TRIP_SETTLE / 3, source(-TRIP_WIDE)),
               (plan["up_start"], source(-TRIP_WIDE)),
               (plan["up_start"] + plan["up"], source(TRIP_WIDE)),
               (plan["down_start"] - TRIP_SETTLE / 2, source(TRIP_NARROW)),
@@ -421,7 +440,7 @@ def trip_deck(env, volts_per_level, idle_level):
     saves = ["v(vin)", "v(vref)", "v(vthr)", "v(pad_rx)", "v(clk_even)", "v(clk_odd)"]
     saves += [f"v(q_{slicer})" for slicer in SLICERS]
     steps = spice.op_write("op_trip")
-    steps += [f"save {' '.join(saves)}", f"tran {STEP:.3e} {plan['stop']:.4e}",
+    steps += [f"save {' '.join(saves)}", f"tran {TRIP_STEP:.3e} {plan['stop']:.4e}",
               f"wrdata trip.txt {' '.join(saves)}"]
     return "\n".join(lines + control(steps)) + "\n", saves, plan["stop"]
 
@@ -478,6 +497,10 @@ def run_trips(env, folder, volts_per_level, idle_level):
     vdd = float(env["SIGNOFF_VDD"])
     text, saves, stop = trip_deck(env, volts_per_level, idle_level)
     spice.run(text, folder, vdd, expect_points=1, name=folder.name)
+    return read_trips(folder, saves, stop, vdd)
+
+
+def read_trips(folder, saves, stop, vdd):
     table = spice.complete(wrdata.read_wrdata(folder / "trip.txt", saves), stop)
     plan = trip_plan()
     windows = {0: (plan["up_start"], plan["switch"]),
@@ -592,6 +615,10 @@ def run_pi(env, folder):
     vdd = float(env["SIGNOFF_VDD"])
     text, saves, stop = pi_deck(env)
     spice.run(text, folder, vdd, expect_points=1, name=folder.name)
+    return read_pi(folder, saves, stop, vdd)
+
+
+def read_pi(folder, saves, stop, vdd):
     table = spice.complete(wrdata.read_wrdata(folder / "pi.txt", saves), stop)
     time = table["time"]
     reference = crossings(time, table["v(ck_i)"], vdd / 2)
@@ -715,7 +742,8 @@ def build_params(env, far, response, levels, trips, delays, delay_source, thr_le
         point = levels[dly, wt]
         idle[dly, wt] = point["vref"] - point["vin"]
         share = (point["pad"] - far["zero"]) / pad_area
-        base[dly, wt] = idle[dly, wt] - share * np.sum(fine) * FFT_STEP / UI
+        # the zeros' level from the kept samples, so the model's levels agree with it
+        base[dly, wt] = idle[dly, wt] - share * np.sum(pulses[dly, wt]) * PULSE_STEP / UI
 
     # TRANSIENT CROSS-CHECK
     built = vin_pulse(far["values"], response[NOMINAL_DLY, NOMINAL_WT])

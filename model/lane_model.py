@@ -140,7 +140,7 @@ class Params:
         }
 
     def save(self, path):
-        Path(path).write_text(json.dumps(self.to_json(), indent=1) + "\n")
+        Path(path).write_text(json.dumps(self.to_json(), separators=(",", ":")) + "\n")
 
     @classmethod
     def from_json(cls, data):
