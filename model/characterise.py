@@ -356,10 +356,9 @@ TRIP_WIDE = 0.13                # reach of the up ramp each side of the idle lev
 TRIP_NARROW = 0.08              # reach of the down ramp
 TRIP_SETTLE = 3e-9
 TRIM_SETTLE = 2e-9
-# A 50 ps largest step: with 10 ps the ramp cost about 600 CPU s, because
-# every decision near a trip point regenerates slowly, and the trip points
-# moved by LARGEST_STEP_SHIFT between the two.
-TRIP_STEP = 50e-12
+# The lane's 10 ps largest step: at 50 ps the run cost 77 CPU s against 173,
+# but the trip points moved by up to 8 mV, more than two trim steps.
+TRIP_STEP = STEP
 SWEEP_OHM = 15
 CLOCK_FIRST = 1e-9              # first rising clk_even; clk_odd rises half a period later
 SLICER_CLOCK_EDGE = 50e-12
