@@ -359,7 +359,7 @@ TRIM_SETTLE = 2e-9
 # The lane's 10 ps largest step: at 50 ps the run cost 77 CPU s against 173,
 # but the trip points moved by up to 8 mV, more than two trim steps.
 TRIP_STEP = STEP
-SWEEP_OHM = 15
+SWEEP_OHM = 10
 CLOCK_FIRST = 1e-9              # first rising clk_even; clk_odd rises half a period later
 SLICER_CLOCK_EDGE = 50e-12
 

@@ -52,7 +52,8 @@ class Params:
     Levels are vref - vin in volts, so a one sent is positive. Times are
     seconds. A pulse is the change of vref - vin that one bit sent as a one
     makes over a run of zeros, sampled every pulse_step from pulse_start after
-    the bit's launch at the transmitter; base is vref - vin for a run of
+    the bit's nominal launch (the lane deck's launch time of its word at
+    tx_ser's inputs plus its index in UI); base is vref - vin for a run of
     zeros and idle the same with the driver idle.
     """
 
@@ -412,7 +413,7 @@ class LaneModel:
 
     def _trips(self, codes, base):
         """Trip points less the zeros' level, so a sample compares without the base."""
-        key = (codes.trim, codes.thr, base)
+        key = (tuple(codes.trim), codes.thr, base)
         if self.state is not None and self.state[0] == key:
             return self.state[1]
         params = self.params

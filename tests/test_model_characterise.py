@@ -182,3 +182,41 @@ def test_log_failures_are_found():
 def test_waveform_ending_early_fails():
     with pytest.raises(spice.SpiceError):
         spice.complete({"time": np.array([0.0, 1e-9])}, 2e-9)
+
+
+# DECKS
+
+ENV = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "/nonexistent/cells.spice",
+       "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt", "SIGNOFF_DIR": "/tmp", "SIGNOFF_SEED": "1"}
+
+
+def test_interpolator_code_pins_are_binary_msb_first():
+    from model import cells
+
+    assert cells.pi_code_pins(0) == [0, 0, 0, 0, 0, 0]
+    assert cells.pi_code_pins(37) == [1, 0, 0, 1, 0, 1]
+    with pytest.raises(ValueError):
+        cells.pi_code_pins(64)
+
+
+def test_trip_ramp_beyond_the_rails_fails(monkeypatch):
+    monkeypatch.setattr(characterise, "fir_nodesets", lambda env: [])
+    text, _, _ = characterise.trip_deck(ENV, 6.0, 0.0)
+    assert "vsweep" in text and "rx_slicer" in text
+    with pytest.raises(characterise.CharacteriseError, match="rails"):
+        characterise.trip_deck(ENV, 20.0, 0.0)
+
+
+def test_slicer_decisions_are_read_before_the_next_edge():
+    time = np.arange(0, 10e-9, 5e-12)
+    clock = np.where(np.mod(time - 1e-9, 1e-9) < 0.5e-9, 1.8, 0.0) * (time >= 1e-9)
+    level = 0.01 * (time - 5e-9) / 1e-9                # vref - vin rises 10 mV a period
+    q = np.zeros(len(time))
+    for edge in np.arange(1e-9, 10e-9, 1e-9):
+        after = (time >= edge + 0.3e-9) & (time < edge + 1.3e-9)
+        q[after] = 1.8 if np.interp(edge, time, level) > 0.012 else 0.0
+    table = {"time": time, "v(clk_even)": clock, "v(vref)": level, "v(vin)": np.zeros(len(time)),
+             "v(q_de)": q}
+    edges, sampled, decided = characterise.sample_decisions(table, "v(clk_even)", "v(q_de)", 1.8)
+    assert np.allclose(edges[:3], [1e-9, 2e-9, 3e-9], atol=6e-12)
+    assert np.array_equal(decided, sampled > 0.012)
