@@ -1,7 +1,6 @@
 """Model parameters at one corner from fresh block runs."""
 
 import argparse
-import json
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor

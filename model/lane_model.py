@@ -379,7 +379,7 @@ class LaneModel:
         self.history[start + WORD_BITS:start + WORD_BITS + 64] = idle_value
         self.sent += WORD_BITS
 
-    def levels(self, tx_bits, tx_idle, codes):
+    def _window(self, tx_bits, tx_idle, codes):
         """Bit values around this word clock's eight samples, and their taps."""
         if codes is not self.checked:
             codes.check()
@@ -404,7 +404,7 @@ class LaneModel:
         return segment, taps
 
     def clock(self, tx_bits, tx_idle, codes):
-        segment, taps = self.levels(tx_bits, tx_idle, codes)
+        segment, taps = self._window(tx_bits, tx_idle, codes)
         level = taps["matrix"] @ segment
         noise, jitter = self._normals()
         sample = level[:WORD_BITS] + jitter * level[WORD_BITS:] + noise
