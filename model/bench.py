@@ -29,10 +29,14 @@ def figure(text, name):
     return found[0]
 
 
-def train(params_path, work):
+def require_training():
     if not TRAIN.is_file():
         raise BenchError(f"the training run {TRAIN.relative_to(ROOT)} is missing, so nothing "
                          "was trained")
+
+
+def train(params_path, work):
+    require_training()
     result = subprocess.run([sys.executable, str(TRAIN), "--params", str(params_path)], cwd=ROOT,
                             capture_output=True, text=True)
     (work / "train.log").write_text(result.stdout + result.stderr)
@@ -54,6 +58,7 @@ def train(params_path, work):
 
 def main():
     env = characterise.environment()
+    require_training()                    # before spending the characterisation's CPU time
     work = Path(env["SIGNOFF_DIR"])
     params = characterise.characterise(env, work)
     params_path = work / "params.json"
