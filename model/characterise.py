@@ -21,6 +21,10 @@ from spicedata import wrdata  # noqa: E402
 CHANNEL = ROOT / "channel" / "channel_40mm.spice"
 STEP = 10e-12                   # largest transient step, as the lane's runs
 OPTIONS = ".options method=trap reltol=1e-3 gmin=1e-11 rshunt=1e10"
+# The operating points and AC runs take the KLU solver: on 16 ff codes it cost
+# 17% less than the default solver with gains equal within 1e-5. The
+# transients keep the default, under which the lane's runs went through.
+KLU = " klu"
 SEG_CODE = 0xFF
 NOMINAL_DLY, NOMINAL_WT = 8, 8
 CODE_SOURCE_OHM = 1000
@@ -105,8 +109,8 @@ def receive_path(dly, wt, thr, vdd):
                cells.rx_ref("rx_ref", cells.bus("thr", 6), "vref", "vthr", "vdd_rx_ref")])
 
 
-def control(lines):
-    return [OPTIONS, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+def control(lines, solver=""):
+    return [OPTIONS + solver, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
             "option numdgt=7", *lines, ".endc", ".end"]
 
 
@@ -142,7 +146,7 @@ def fir_ac_deck(env, codes):
         steps += spice.op_write(f"op_fir_{dly:02d}_{wt:02d}")
         steps += [f"ac lin {count} {spacing:.6e} {count * spacing:.6e}",
                   f"wrdata ac_{dly:02d}_{wt:02d}.txt v(vin) v(pad_rx)"]
-    return "\n".join(lines + control(steps)) + "\n"
+    return "\n".join(lines + control(steps, KLU)) + "\n"
 
 
 def thr_deck(env):
@@ -156,7 +160,7 @@ def thr_deck(env):
     for thr in range(THR_CODES):
         steps += alter_code("thr", thr - 1 if thr else 0, thr, 6, vdd)
         steps += spice.op_write(f"op_thr_{thr:02d}")
-    return "\n".join(lines + control(steps)) + "\n"
+    return "\n".join(lines + control(steps, KLU)) + "\n"
 
 
 def run_fir_ac(env, folder, codes):
