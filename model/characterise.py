@@ -348,15 +348,18 @@ def vin_pulse(far_pad, response):
 # SLICER TRIP POINTS
 
 # The pad ramps vref - vin up through both ends of every slicer's trim range,
-# with trim 0 on the lower half and trim 31 on the upper, then down through
+# with trim 0 below the idle level and trim 31 above it, then down through
 # the middle at trim 16. Four millivolts a clock period resolve a trip point
 # to within 2 mV at a fraction of the cost of a slower ramp. The ramp starts
 # from the idle level, which holds through the operating point, so rx_fir's
 # DC copy starts where the lane's does.
 TRIP_WT = 0                     # the largest DC gain from pad to vin
 TRIP_RATE = 4e-3 / 1e-9         # volts of vref - vin a second
-TRIP_WIDE = 0.13                # reach of the up ramp each side of the idle level
-TRIP_NARROW = 0.08              # reach of the down ramp
+# Ramp ends in vref - vin from the idle level. The slicers' kickback puts
+# every trip point below the input's zero by 10 to 22 mV at trim 16 (tt, ss,
+# ff), so the ramps reach further down than up; trim 31 takes over at zero.
+TRIP_UP = (-0.13, 0.09)
+TRIP_DOWN = (0.03, -0.07)
 TRIP_SETTLE = 3e-9
 TRIM_SETTLE = 2e-9
 # The lane's 10 ps largest step: at 50 ps the run cost 77 CPU s against 173,
@@ -368,11 +371,11 @@ SLICER_CLOCK_EDGE = 50e-12
 
 
 def trip_plan():
-    up = 2 * TRIP_WIDE / TRIP_RATE
-    down = 2 * TRIP_NARROW / TRIP_RATE
+    up = (TRIP_UP[1] - TRIP_UP[0]) / TRIP_RATE
+    down = (TRIP_DOWN[0] - TRIP_DOWN[1]) / TRIP_RATE
     up_start = TRIP_SETTLE
     down_start = up_start + up + TRIP_SETTLE
-    return {"up_start": up_start, "up": up, "switch": up_start + up / 2,
+    return {"up_start": up_start, "up": up, "switch": up_start - TRIP_UP[0] / TRIP_RATE,
             "down_start": down_start, "down": down, "stop": down_start + down + 1e-9}
 
 
@@ -405,12 +408,12 @@ def trip_deck(env, volts_per_level, idle_level):
         return value
 
     points = [(0.0, source(0.0)), (TRIP_SETTLE / 3, source(0.0)),
-              (2 * TRIP_SETTLE / 3, source(-TRIP_WIDE)),
-              (plan["up_start"], source(-TRIP_WIDE)),
-              (plan["up_start"] + plan["up"], source(TRIP_WIDE)),
-              (plan["down_start"] - TRIP_SETTLE / 2, source(TRIP_NARROW)),
-              (plan["down_start"], source(TRIP_NARROW)),
-              (plan["down_start"] + plan["down"], source(-TRIP_NARROW))]
+              (2 * TRIP_SETTLE / 3, source(TRIP_UP[0])),
+              (plan["up_start"], source(TRIP_UP[0])),
+              (plan["up_start"] + plan["up"], source(TRIP_UP[1])),
+              (plan["down_start"] - TRIP_SETTLE / 2, source(TRIP_DOWN[0])),
+              (plan["down_start"], source(TRIP_DOWN[0])),
+              (plan["down_start"] + plan["down"], source(TRIP_DOWN[1]))]
     lines += ["vsweep sweep_src 0 pwl(" + " ".join(f"{t:.5e} {v:.4f}" for t, v in points) + ")",
               f"rsweep sweep_src pad_rx {SWEEP_OHM}"]
 

@@ -26,7 +26,7 @@ Idle bits enter the sum as the fraction of a one that puts the line at its idle 
 |---|---|---|
 | far-pad pulse | tx_ser, tx_sst, pad_esd, channel with quiet neighbours, pad_esd, rx_term, rx_fir and rx_ref as load | one bit after the idle release, 17 ns transient |
 | FIR response | tx_sst held idle and rx_term at the pad, pad_esd, rx_fir, rx_ref | operating point and AC to 20 GHz at each of the 256 codes, in two processes |
-| trip points | as the FIR response with the four slicers on bench clocks and a bench source ramping the pad through 10 Ω | 121 ns transient |
+| trip points | as the FIR response with the four slicers on bench clocks and a bench source ramping the pad through 10 Ω | 87 ns transient |
 | interpolator delays | rx_pi, rx_clkbuf, the four slicers and the deserialiser's clock inputs | every code held two periods, 137 ns transient |
 | threshold ladder | rx_ref | 64 operating points |
 
