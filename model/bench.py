@@ -77,6 +77,9 @@ def main():
           f"{shape['sampling_from_best'] * 1e12:+.0f} ps from the best phase")
     print("model trip points (mV): " + ", ".join(f"{name} {value * 1e3:+.1f}"
                                                  for name, value in shape["trips"].items()))
+    print(f"model: the horizontal margin is an estimate from the model's bathtub with "
+          f"{eye.JITTER_RMS * 1e12:.0f} ps rms random jitter and {eye.NOISE_RMS * 1e3:.0f} mV rms "
+          f"noise over a PRBS7 period")
     print(f"train_done = {done}")
     print(f"train_word_clocks = {clocks}")
     print(f"hmargin_1e12_ui = {margin:.4f}")
