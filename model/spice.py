@@ -1,4 +1,4 @@
-"""ngspice runs of the characterisation: each in its own folder, checked before any figure is read."""
+"""ngspice runs of the characterisation, each in its own folder and checked before any figure is read."""
 
 import os
 import re
@@ -125,7 +125,7 @@ def run(text, folder, vdd, expect_points=1, name=None):
     """Run one deck; every op*.raw it writes is checked against the rails.
 
     The deck writes each operating point as an ASCII rawfile named op*.raw
-    (the op_write helper gives the lines), expect_points of them.
+    (op_write gives the lines), expect_points of them.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
