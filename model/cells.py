@@ -1,6 +1,6 @@
 """Instance lines of the lane's cells in the characterisation decks, one function a cell."""
 
-SEG_BITS = 8
+SEG_BITS = 10
 SLICERS = ("de", "ee", "do", "eo")
 
 
@@ -32,11 +32,11 @@ def rx_term(name, pad, supply):
 
 
 def rx_fir(name, pad, dly, wt, vin, supply):
-    return f"x{name} {pad} {dly} {wt} {vin} {supply} 0 rx_fir"
+    return f"x{name} {pad} {dly} {wt} line_dc {vin} {supply} 0 rx_fir"
 
 
 def rx_ref(name, thr, vref, vthr, supply):
-    return f"x{name} {thr} {vref} {vthr} {supply} 0 rx_ref"
+    return f"x{name} {thr} {vref} {vthr} line_dc {supply} 0 rx_ref"
 
 
 def rx_slicer(name, inp, inn, clk, trim, q, qb, supply):

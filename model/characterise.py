@@ -25,7 +25,6 @@ OPTIONS = ".options method=trap reltol=1e-3 gmin=1e-11 rshunt=1e10"
 # 17% less than the default solver with gains equal within 1e-5. The
 # transients keep the default, under which the lane's runs went through.
 KLU = " klu"
-SEG_CODE = 0xFF
 NOMINAL_DLY, NOMINAL_WT = 8, 8
 CODE_SOURCE_OHM = 1000
 SLICER_LOAD = "20f"             # the four slicers' inputs while they are absent
@@ -87,13 +86,13 @@ def supplies(names):
     return [f"vdd_{name} vdd_{name} 0 {{vdd}}" for name in names]
 
 
-def idle_driver(vdd):
+def idle_driver(vdd, corner):
     """tx_sst held idle by its own idle input straight at the receive pad, with rx_term.
 
     The channel is left out: its DC resistance is a small part of the driver's,
     and its 2,600 nodes would triple the cost of every operating point.
     """
-    return (code_sources("seg", SEG_CODE, cells.SEG_BITS, vdd)
+    return (code_sources("seg", lane_deck.SEG_CODE[corner], cells.SEG_BITS, vdd)
             + code_sources("idle", 1, 1, vdd) + code_sources("din", 0, 1, vdd)
             + [cells.tx_sst("tx_sst", "din0", cells.bus("seg", cells.SEG_BITS), "idle0", "pad_rx",
                             "vdd_tx_sst"),
@@ -131,7 +130,7 @@ def fir_ac_deck(env, codes):
     first = codes[0]
     lines = title(env, "FIR response")
     lines += supplies(RECEIVE_SUPPLIES) + ["vbench vbench 0 {vdd}", ""]
-    lines += idle_driver(vdd)
+    lines += idle_driver(vdd, env["SIGNOFF_CORNER"])
     lines += receive_path(first[0], first[1], 0, vdd) + fir_nodesets(env)
     lines += ["iprobe 0 pad_rx dc 0 ac 1",
               f"cvin_load vin 0 {SLICER_LOAD}", f"cvref_load vref 0 {SLICER_LOAD}",
@@ -231,7 +230,7 @@ def pulse_deck(env):
                                     lane_deck.WORD_PERIOD, lane_deck.DATA_EDGE, vdd,
                                     lane_deck.DATA_SOURCE_OHM)
     lines += [f"cl250 clk250 0 {lane_deck.LOGIC_LOAD_F}", f"cl125 clk125 0 {lane_deck.LOGIC_LOAD_F}"]
-    lines += code_sources("seg", SEG_CODE, cells.SEG_BITS, vdd)
+    lines += code_sources("seg", lane_deck.SEG_CODE[env["SIGNOFF_CORNER"]], cells.SEG_BITS, vdd)
     lines += [f"vidle0 idle0_src 0 pwl(0 {vdd:.4f} {lane_deck.IDLE_END:.4e} {vdd:.4f} "
               f"{lane_deck.IDLE_END + lane_deck.DATA_EDGE:.4e} 0)",
               f"ridle0 idle0_src idle0 {CODE_SOURCE_OHM}"]
@@ -396,7 +395,7 @@ def trip_deck(env, volts_per_level, idle_level):
     plan = trip_plan()
     lines = title(env, "slicer trip points")
     lines += supplies(RECEIVE_SUPPLIES + ["slicers"]) + ["vbench vbench 0 {vdd}", ""]
-    lines += idle_driver(vdd)
+    lines += idle_driver(vdd, env["SIGNOFF_CORNER"])
     lines += receive_path(NOMINAL_DLY, TRIP_WT, 0, vdd) + fir_nodesets(env)
 
     # RAMPS
