@@ -229,13 +229,15 @@ def search(env, work):
 
 NOMINAL = {"dly": 8, "wt": 8, "thr": 20, "trim": (16, 16, 16, 16), "code": 0, "seg": 255}
 SLICER_APERTURE = 0.0
-SETTLE_WORDS = 5
+# Every latch and divider starts from a set state, so the receiver's first
+# words are valid from about 8 ns and three settling words leave a margin.
+SETTLE_WORDS = 3
 # The compared bits are split over two whole-lane runs side by side, each from
-# reset with its own settling words: 13 words a window leave 64 compared bits
+# reset with its own settling words: 11 words a window leave 64 compared bits
 # each, and the second window's compared bits follow on from the first's, so
 # together they cover 128 successive bits, more than one PRBS7 period.
 WINDOWS = 2
-WINDOW_WORDS = 13
+WINDOW_WORDS = 11
 # A window stops this long after its last word is launched. The compared words
 # are loaded before that launch, and 8 ns cover the launch-to-vin latency of the
 # last bit (6.0, 6.1 and 6.4 ns at ff, tt and ss), so the eye still sees every
