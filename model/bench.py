@@ -15,7 +15,7 @@ from spicedata import wrdata  # noqa: E402
 
 TRAIN = ROOT / "logic" / "train.py"
 CODES_LINE = re.compile(r"^codes: dly=(\d+) wt=(\d+) thr=(\d+) code=(\d+) "
-                        r"trim=(\d+),(\d+),(\d+),(\d+) seg=(0x[0-9a-fA-F]+)\s*$", re.MULTILINE)
+                        r"trim=(\d+),(\d+),(\d+),(\d+) seg=(0x[0-9a-fA-F]+|[0-9]+)\s*$", re.MULTILINE)
 
 
 class BenchError(RuntimeError):

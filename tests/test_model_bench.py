@@ -40,3 +40,15 @@ def test_garbled_training_output_fails(monkeypatch, tmp_path):
         script.write_text(f"import sys\nprint({text!r}, end='')\nsys.exit(1)\n")
         with pytest.raises(bench.BenchError):
             bench.train(tmp_path / "params.json", tmp_path)
+
+
+def test_codes_line_of_the_training_run_is_read(monkeypatch, tmp_path):
+    # logic/train.py prints seg in decimal
+    script = tmp_path / "logic" / "train.py"
+    script.parent.mkdir()
+    text = TRAINED.replace("seg=0x0ff", "seg=495")
+    script.write_text(f"print({text!r}, end='')\n")
+    monkeypatch.setattr(bench, "TRAIN", script)
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    _, _, codes, _ = bench.train(tmp_path / "params.json", tmp_path)
+    assert codes.seg == 0x1EF and codes.code == 41
