@@ -38,6 +38,10 @@ signoff: build/.setup
 model: build/.setup
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
+train: build/.setup
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	@grep -E '^train: (codes|train_word_clocks|train_done)' build/signoff/lane.sim.model/spec/model/$(CORNER)/command.log
+
 model-case: build/.setup
 	signoff sim $(CONFIG) model_params --corner tt
 	cp build/signoff/lane.sim.model_params/spec/model_params/tt/params.json tests/cases/model_tt.json
