@@ -7,7 +7,7 @@ module tx_core #(
     parameter int unsigned ALIGN_WORDS = 4,
     parameter logic [15:0] ALIGN_WORD  = 16'hFF00,
     parameter logic [6:0]  SEED        = 7'h7F,
-    parameter logic [9:0]  SEG_RESET   = 10'h0FF
+    parameter logic [9:0]  SEG_RESET   = 10'h1EF
 ) (
     input  logic        clk250,
     input  logic        clk125,     // word phase is counted on clk250
@@ -109,12 +109,15 @@ module tx_core #(
     end
 
     // REGISTERS
-    // A write sets both segments of a pair from the pair's even bit, so idle stays balanced.
+    // Segment n idles high and n + 5 low, so a write sets both from bit n and idle stays balanced.
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin
             seg <= SEG_RESET;
         end else if (reg_write && reg_addr == 2'd0) begin
-            for (int pair = 0; pair < 5; pair++) seg[2 * pair +: 2] <= {2{reg_wdata[2 * pair]}};
+            for (int pair = 0; pair < 5; pair++) begin
+                seg[pair]     <= reg_wdata[pair];
+                seg[pair + 5] <= reg_wdata[pair];
+            end
         end
     end
 
