@@ -5,13 +5,17 @@ The plan was reviewed before design work by reviewers who had only the
 specification, the plan and the locked limits. Each finding below came with a
 failing case worked by hand. The fixes are in the architecture, and every
 serious finding has a deck or a run that covers it. A second review of the plan
-gave the cases S1 to S4, which were worked through the same way.
+gave the cases S1 to S4, which were worked through the same way. Later the
+first lane was reviewed (V1 to V14), and then the revised plan (P1 to P5).
 
 State describes the project as it is now. "Deck" means a plain ngspice deck in
-``benches/`` that prints the named quantity, run with
-``signoff sim signoff/lane.toml DECK --corner CORNER`` (``make review``). The
-figures in the last column name the corner and the deck that gave them, and
-all of them are schematic figures.
+``benches/`` that prints the named quantity, and "bench" a command bench. Both
+run with ``signoff sim signoff/lane.toml NAME --corner CORNER`` (``make review``
+for the decks). A "scratch" run is the committed deck run by hand outside the
+sign-off tool. The figures in the last column name the corner and the deck,
+bench or run that gave them, and say whether they come from the schematic
+netlists or from the bit-by-bit model. No block is drawn, so no figure comes
+from an extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -29,26 +33,47 @@ all of them are schematic figures.
      - serious
      - Degenerated stages whose gain is a ratio of like kit resistors, equal
        input and output common mode, a level shift ahead of stage 1.
-     - ``fir_dc`` deck: each stage's DC level and the line's DC gain.
-     - Partly met. Stage DC levels 1.21, 1.15 to 1.18 and 1.24 to 1.27 V, line DC gain 0.998, 0.832 and 1.159 at tt, ss and ff (``fir_dc``), so ss and ff miss 1 +- 15% by under 2%. Listed in ``signoff/pending``.
+     - ``fir_dc`` deck: each stage's DC level and the line's DC gain. The fir
+       bench checks every operating point against the rails.
+     - Met. Line DC gain 1.040, 0.966 and 1.031 at tt, ss and ff, stage
+       outputs alternating between 1.200 and 1.178 V, 1.182 and 1.119 V,
+       1.205 and 1.238 V (``fir_dc``, schematic).
    * - R2, L2
      - With vthr above vref the error slicer says 1 on every one, thr runs to
        its end and the detector averages zero; the sweep then picks no boost.
      - serious
      - vthr = vref - thr, with the polarity table of the architecture; a thr
        at either end of its range ends training with fail status.
-     - ``slicer_thr`` deck: known answer, the error slicer toggles where thr
-       crosses a known level. The logic half (thr settles near h0, planted
-       reversed thr step) waits for the logic.
-     - Met in the slicer. ``thr_toggle_code`` is 26, 26 and 27 at tt, ss and ff against 25 expected; the ff code is high because the DAC step is 4.3 mV there and the slicer's kickback through the 1 kohm bench source moves its trip point. ``data_q`` is 1 at every corner. The logic half is not built yet.
+     - Slicer bench: known answer, vin 100 mV below vref, the error slicers'
+       toggle code against the expected one. Logic bench: thr within two
+       codes of the model's h0 in every passing case, and a planted reversed
+       thr step.
+     - Met in the logic, partly met in the slicer. Logic bench: 0 failures in
+       23 cases with thr checked against h0, and 20 failures with
+       ``tests/faults/thr_step_reversed.patch`` applied, each ending with fail
+       status, cause thr_range (``logic`` bench on a copy of the tree, model
+       with synthetic tt parameters). Slicer bench at tt, nominal: the error
+       slicers change at thr 24 against 26 expected, and the data slicers read
+       1 (schematic). In scratch mismatch samples (seeds 1 to 4 at tt, ss and
+       ff) they change 0 to 2 codes below the expected code, from the data
+       slicers' kickback on vin at the ones' level (``slicer_thr_known``).
+       The ``slicer_thr`` deck has not been rerun on the new slicer; with the
+       old cell and a 1 kohm source it gave 26, 26 and 27.
    * - R3, L1, B1
      - The back tap's DC current grows with wt and moves vin against a fixed
        vref by tens of mV, beyond the trim and the ss half-eye.
      - serious
-     - Back-tap fingers steer between the line output and its DC copy, so
-       vin's DC level does not move with wt.
-     - ``fir_wt`` deck: vin minus vref at all 16 wt codes, within one trim step.
-     - Met. ``vin_vref_max_mv`` is below 0.1 mV at tt, ss and ff (``fir_wt``).
+     - Back-tap fingers steer between the line output and a DC level, so
+       vin's DC level does not move with wt. The DC level is now line_dc from
+       the replica (V9).
+     - ``fir_wt`` deck: vin minus vref at all 16 wt codes with the pad idle,
+       within one trim step. Fir bench: eye centre against vref with PRBS7 at
+       all 16 wt codes (V12).
+     - Met with an idle pad, partly met with data. ``fir_wt``: 0.002, 0.21
+       and 0.08 mV at tt, ss and ff. Fir bench with PRBS7, worst of 16 codes:
+       1.88 mV at tt (wt 1), +3.404 mV at ss and -3.33 mV at ff (both wt 15),
+       against one trim step of 3.4 mV, so ss is over by 0.004 mV
+       (schematic, ``fir_data_offset``).
    * - R4
      - At 0.45 V on the pad the taps' gates sit at threshold, so gm differs
        2.1 to 1 between the rails and one weight cannot cancel the post-cursor
@@ -56,16 +81,28 @@ all of them are schematic figures.
      - serious
      - DC-coupled attenuating level shift, degenerated main tap.
      - ``fir_swing`` deck: full pad steps, one and zero levels about vref.
-     - Met at tt and ss, open at ff. ``asym_pct`` is 4.6, 3.4 and 21.7% at tt, ss and ff (``fir_swing``). At ff with wt 15 the DC gain nearly cancels, so 4.4 mV of absolute difference reads as 22%. Listed in ``signoff/pending``.
+     - Met at tt, open at ss and ff. One and zero levels at wt 15 are 34.0 and
+       31.6 mV at tt (7.1%), 39.9 and 46.8 mV at ss (15.9%), 34.9 and 28.4 mV
+       at ff (20.8%), 6.9 and 6.6 mV apart at ss and ff (``fir_swing``,
+       schematic). The taps cancel at DC at high weight while their
+       second-order terms add. Listed as ``fir_swing_ff``.
    * - R5
      - The model draws its own slicer offsets and a relative interpolator
        phase, so its codes miss the lane's eye.
      - moderate
-     - The model takes trip points from the lane deck and the absolute
-       interpolator delay with real loads.
-     - Lane bench prints model and transistor sampling phase.
-     - Not built yet: the model is the next step, listed in
-       ``signoff/pending``.
+     - The model takes trip points from a block deck with the pad held idle
+       (P4) and the interpolator's absolute delay with real loads.
+     - Lane bench prints model and transistor eye, sampling phase from the
+       best phase, and the trip points with the trained trims.
+     - Partly met. The model's characterisation runs at tt, ss and ff
+       (``model_params``, schematic blocks): trip points from the trip deck
+       and the interpolator delay from a live-stepped run of rx_pi with four
+       slicers and rx_deser's clock inputs as load. At the old lane's tt codes
+       (dly 8, wt 6, code 36) the model eye is 114.9 mV and 0.956 UI against
+       115.2 mV and 0.91 UI for the transistor lane with quiet neighbours
+       (model on ``tests/cases/model_tt.json``, and the clean-clone CI run on
+       commit 34897e4). The lane bench now trains on the model and prints the
+       comparison. Lane figures: see README.
    * - L3
      - The receiver leaves reset after the transmitter's idle window, so
        calibration follows live data and fails a good slicer.
@@ -73,9 +110,15 @@ all of them are schematic figures.
      - Each slicer read at codes 0 and 31 (quiet, live, beyond range), trim of
        at least 52 mV, idle asserted by reset and longer than calibration plus
        reset skew.
-     - Logic bench releases TX before, with and after RX.
-     - Not built yet (logic), listed in ``signoff/pending``. The trim range is
-       in the slicer (trim range -63 to +59 mV at tt, -74 to +68 mV at ss, -61 to +56 mV at ff in ``slicer_trim``).
+     - Logic bench releases TX before, with and after RX, and plants an
+       offset beyond the trim.
+     - Met in the logic, open in the trim range. Logic bench: TX released
+       4,096 word clocks before, with and after RX, each passed (190,472,
+       194,568 and 198,664 word clocks), and an error slicer offset of 80 mV
+       ends with fail status, cause offset (model, synthetic tt). The trim
+       reaches 37.0 to 45.4 mV from a slicer's code-16 trip at the nearer end
+       against 52 mV (slicer bench, scratch mismatch samples, seeds 1 to 4 at
+       tt, ss and ff, schematic), listed as ``slicer_trim_range``.
    * - L4, B3
      - Edges faster than the 250 ps between phases give steps up to 161 ps
        near mid-weight, and weights (15 - w, w) give zero steps at quadrant
@@ -84,16 +127,22 @@ all of them are schematic figures.
      - Fixed first stage to 8 phases, 8 thermometer units weighted
        (8 - w, w).
      - ``pi_steps`` deck at ff with the fastest bench edges.
-     - Met for static codes. ``step_max_ps`` is 17.4, 16.9 and 19.5 at tt, ss and ff with 30 ps bench edges, ``backward_steps`` 0 at every corner (``pi_steps``). The mismatch run waits for the pi bench.
+     - Met for static codes. ``step_max_ps`` is 17.4, 16.9 and 19.5 at tt, ss
+       and ff with 30 ps bench edges, ``backward_steps`` 0 at every corner
+       (``pi_steps``, schematic). The mismatch run and the live pi bench are
+       not in the project (S1).
    * - L5
      - The PRBS7 checker predicts 0 on an all-zero stream, and every word
        offset passes.
      - moderate
      - Non-zero seed, a ones count per 127-bit window, an alignment word.
-     - Logic bench.
-     - Not built yet (logic), listed in ``signoff/pending``. The lane bench
-       compares against the bits sent, so a dead lane counts as errors there
-       (unit test ``test_compare_bits_dead_lane_fails``).
+     - Logic bench: all 16 word offsets, a zero seed, a stuck-low input.
+     - Met (logic bench, model with synthetic tt parameters). A zero seed
+       ends with fail status, cause no_data, and the checker invalid. dq and
+       eq held at 0 end with fail status and the checker invalid. All sixteen
+       word boundaries are trained, and the words received after pass equal
+       the words sent. The word-offset cases run a shortened sweep dwell and
+       skew padding to fit the bench's CPU time (``logic_offset_cases``).
    * - B2
      - A stage gain spread of 10% moves the line gain from 0.59 to 1.61, so a
        weight range sized at tt gives 2.7 dB at ss or a DC gain through zero
@@ -102,15 +151,21 @@ all of them are schematic figures.
      - Line DC gain within 1 +- 15% by resistor ratios, weights sized for
        6 dB at the lowest line gain with the DC gain's sign kept at the
        highest.
-     - ``fir_boost`` deck: boost and DC gain at every wt code.
-     - Met. ``boost_min_db`` -1.00, -1.34, -0.74 and ``boost_max_db`` 12.7, 8.1, 18.6 at tt, ss and ff, DC gain kept positive (smallest 0.041 at ff), sum-node pole 2.40, 1.91 and 2.96 GHz (``fir_boost``).
+     - Fir bench: boost and DC gain at every wt code.
+     - Met. Boost -0.97 to 13.79 dB at tt, -1.31 to 10.52 dB at ss and -0.71
+       to 14.19 dB at ff, DC gain at wt 15 0.066, 0.081 and 0.069 (sign kept)
+       (fir bench, schematic), sum-node pole 2.40, 1.91 and 2.96 GHz
+       (``fir_boost``), line DC gain as in R1.
    * - B4
      - The final transmit mux's unretimed input changes up to 600 ps after a
        clk1g edge at ss, against a 410 ps window.
      - moderate
      - Both inputs of the final mux retimed on clk1g.
      - ``tx_ser_margin`` deck: setup and hold margin at ss and ff.
-     - Met. Setup margin 247, 164 and 307 ps, hold margin 228, 310 and 176 ps at tt, ss and ff (``tx_ser_margin``).
+     - Met. Setup margin 268.9, 201.7 and 320.5 ps, hold margin 199.1, 285.3
+       and 146.2 ps at tt, ss and ff (``tx_ser_margin``, schematic, lean
+       flip-flops). Scratch runs at ff, 1.71 V, 125 C and ss, 1.71 V, -40 C
+       gave 281.5 and 190.0 ps, 194.1 and 254.7 ps.
    * - B5
      - The energy table summed short, predrivers were missing, and aggressors
        on the same supply added 26.9 pJ/bit.
@@ -119,7 +174,11 @@ all of them are schematic figures.
        on their own supply.
      - Lane bench integrates only the IP's supply pins and prints each
        block's share.
-     - Met in the bench. Each block has its own supply source in the lane deck, and the lane bench prints the energy a bit of each; the neighbours, each driven by its own tx_sst, their terminations and the bench sources sit on supplies it does not count (clean-clone CI on commit 95bf6d4). Figures in the README.
+     - Met in the bench. Each block has its own supply source in the lane
+       deck, and the neighbours, their terminations and the bench sources sit
+       on supplies the bench does not count. tx_sst with rx_term draws
+       26.27 mW at tt with 8 segments against 27 mW (``tx_path``, schematic).
+       Lane figures: see README.
    * - S1
      - A live interpolator step from code 31 to 32 changes all six bits with
        skew between them, so rx_pi can pass through 000000 or 111111, gain or
@@ -130,7 +189,13 @@ all of them are schematic figures.
        phase only while its weight is zero. The pi bench steps codes live in
        both directions, through the wrap, and counts edges.
      - pi bench with live code steps.
-     - Still open, listed in ``signoff/pending``. The interpolator's decoder already moves one unit a step and switches a leg's phase only while its weight is zero. The code is not retimed inside rx_pi yet, and no bench steps codes live.
+     - Open. rx_pi in the project takes a binary code and does not retime it,
+       and no bench in the project steps codes live. A retimed design (Gray
+       code, two register ranks) was tried with a live pi bench: both sweeps
+       took exactly the codes sent and no edge was added or dropped, but
+       clk_even fell back 1 to 3 ps in the cycle after a step, 16 backward
+       steps at tt and 25 at ff, and the bench cost 1,181 and 1,464 CPU s a
+       corner (pi bench, schematic). It is not in the project.
    * - S2
      - The second offset calibration starts up to 165,888 word clocks after
        reset, long after the transmitter's only idle window, so calibration
@@ -139,19 +204,24 @@ all of them are schematic figures.
      - tx_core runs a fixed schedule of idle, PRBS, second idle, PRBS and
        alignment word, each phase longer than the receiver's worst case plus
        reset skew; the training bench runs the real tx_core.
-     - Training bench with tx_core.
-     - Not built yet (logic). The schedule is written into the logic's
-       description in ``signoff/pending``.
+     - Logic bench with tx_core.
+     - Met (logic bench, model with synthetic tt parameters). tx_core sends
+       idle 12,288, PRBS7 161,792, idle 12,288 and PRBS7 8,192 word clocks,
+       then four alignment words, the lengths derived from the receiver's step
+       lengths plus a skew of 4,096. The three skew cases pass within 200,000
+       word clocks.
    * - S3
      - A calibration that ends early starts clock recovery while the
        transmitter still idles, so a slicer offset walks thr to 0 and ends
        training with fail status, or lock times out.
      - serious
-     - After calibration, hold the loops and the lock time-out until the data
-       slicers toggle, under a separate time-out longer than the idle window
+     - After calibration, hold the loops and the lock time-out until data is
+       detected (P1), under a separate time-out longer than the idle window
        plus skew; test both extremes of reset skew.
-     - Training bench at both reset-skew extremes.
-     - Not built yet (logic), listed in ``signoff/pending``.
+     - Logic bench at both reset-skew extremes.
+     - Met (logic bench, model with synthetic tt parameters). Wait for data
+       has a time-out of 20,480 word clocks, and TX released 4,096 word clocks
+       before and after RX both pass with the fastest calibration.
    * - S4
      - rx_deser changes dq just after a rising clk250 that reaches the logic's
        flops half a nanosecond later, so they take the new byte or a mix; tx_ser
@@ -161,4 +231,242 @@ all of them are schematic figures.
        constrain the flow's ports with clock-to-data, setup and hold measured
        on tx_ser and rx_deser at ss and ff.
      - ``deser_timing`` and ``tx_path`` decks; the flow's port constraints.
-     - Fixed in the cells, open in the flow. tx_ser captures d[7:0] on the falling edge of clk250 and rx_deser loads dq and eq after the falling edge of clk250, so the logic launches and captures on rising edges. rx_deser's clk250-to-data is 231, 320 and 167 ps and its margin to the next rising edge 1876, 1806 and 1911 ps at tt, ss and ff (``deser_timing``). The port constraints wait for the flow.
+     - Fixed in the cells, open in the flow. tx_ser captures d[7:0] on the
+       falling edge of clk250 and rx_deser loads dq and eq after it, so the
+       logic launches and captures on rising edges. With the lean flip-flops
+       rx_deser's clk250-to-data is 139.0, 161.1 and 117.9 ps and its margin to
+       the next rising edge 1939, 1929 and 1940 ps at tt, ss and ff, with no
+       error in 9 words (``deser_timing``, schematic). The flow is not built.
+   * - V1
+     - In both ss search runs the DC copy node sat at 5.98e6 V (res_xhigh_po),
+       so the back tap was dead, wt 6 read as a closed eye and the search chose
+       wt 3 and a phase 20 to 25 ps off.
+     - serious
+     - Every run's operating point checked against the rails, failing the
+       bench; no res_xhigh_po where a run does not check its node.
+     - Lane bench operating-point check, ``tests/test_runlog.py``; fir bench
+       operating-point check.
+     - Met in the benches and in the equaliser. A node at 5.98e6 V, 2.11 V or
+       -0.31 V fails at vdd 1.8 V, and a missing, repeated or garbled table
+       fails (unit tests). A tt lane window on the old cells held 2,760
+       operating-point rows inside the rails (scratch, schematic). rx_fir and
+       rx_ref hold no res_xhigh_po, and the DC copy is gone (V9). The ss
+       training rerun: lane figures: see README.
+   * - V2
+     - At ss wt 3 the margins at the eye centre were 20.3 and 58.3 mV, and the
+       bench printed their sum, 80.8 mV, where the slicer sees 40.6 mV.
+     - serious
+     - Height is twice the smaller margin against vref at the best phase,
+       with opening and offset printed beside it.
+     - Unit test with a known offset eye.
+     - Met. The test's margins of 20.3 and 58.3 mV give 40.6 mV high, 78.6 mV
+       opening and 19.0 mV offset in both orders. On one tt window of the old
+       cells the bench prints 111.49 mV where the old code printed 115.30 mV
+       (scratch, schematic).
+   * - V3
+     - Two windows each 0.798 UI wide whose bits together open only 0.598 UI
+       were reported as 0.798 UI.
+     - serious
+     - Margins of all compared bits on one absolute time grid.
+     - Unit test with two offset windows.
+     - Met. The test gives 0.598 UI in both orders. Two tt windows of the old
+       cells give 0.900 UI together, each 0.920 UI alone (scratch,
+       schematic).
+   * - V4
+     - eqo was saved and never read, so a dead error pair, a broken vthr or
+       swapped e_even and e_odd passed.
+     - serious
+     - eq compared with vin beyond vthr at the sampling instants, mismatches
+       printed.
+     - Lane bench ``error_slicer_mismatches``; unit test with a swapped pair.
+     - Partly met. A swapped pair gives 6 mismatches of 8 samples (unit
+       test). Two tt windows of the old cells gave 0 mismatches, with 64 zeros
+       beyond the guard and none of the ones (scratch, schematic), so the
+       ones' side is reported unchecked (P5). No locked row reads the count
+       (``lane_error_slicer_row``). Lane figures: see README.
+   * - V5
+     - Offsets of 20 and 21 bits in the two windows both gave 0 errors, 40 was
+       accepted, and the 128 bits need not be successive.
+     - moderate
+     - One causal offset shared by both windows, printed.
+     - Unit test with a one-bit slip.
+     - Met. A one-bit slip in either window gives over 20 errors (unit test).
+       Two tt windows of the old cells give ``bit_offset`` 19 against a causal
+       limit of 40 (scratch, schematic).
+   * - V6
+     - A transient stopped at 2 ns of 8 would read 4.28% against the 5% row,
+       because ngspice exits 0 after a time step too small.
+     - moderate
+     - End time and log checked as in the lane bench.
+     - Unit test on a truncated waveform.
+     - Met. A run ending at 2 ns of 8 fails (unit test). The channel bench at
+       tt still gives 7.207 dB at 1 GHz and 0.01% pulse error (channel
+       model).
+   * - V7
+     - Eight 400 ohm segments give 59.9 to 61.1 ohm at ss with every segment
+       on, against 57.5 ohm, and the code can only raise it.
+     - serious
+     - Ten segments switched in pairs, seg code per corner from the
+       output-resistance deck.
+     - ``tx_sst_rout`` at every corner with the chosen code.
+     - Met. 50.27 and 50.25 ohm at tt with 8 segments, 47.65 and 48.86 ohm at
+       ss with 10, 56.87 and 55.30 ohm at ff with 6, driving high and low
+       (``tx_sst_rout``, schematic). At ff only 0.6 ohm is left driving high.
+       Scratch runs at ff, 1.71 V, 125 C (8 segments) and ss, 1.71 V, -40 C
+       (10 segments) also fall within 15%.
+   * - V8
+     - At ss a live step from code 31 to 32 with code5 300 ps late held 000000
+       for 300 ps and moved clk_even 98.7 ps late for one cycle.
+     - serious
+     - Gray code from the logic, one step an update, registered inside rx_pi
+       on its own clock.
+     - pi bench stepping live through the wrap in both directions with a
+       skewed bit, counting edges.
+     - Open. The logic drives a Gray code one step at a time (logic bench
+       check in every case, model), but rx_pi in the project takes a binary
+       code and does not register it. The retimed design tried for S1 took
+       every code in order with the changing bit 300 ps late and lost no edge,
+       and still left 16 backward steps at tt and 25 at ff (pi bench,
+       schematic, not in the project).
+   * - V9
+     - The DC copy was a 220 kohm and 6.7 pF low-pass of the line, so a run of
+       equal bits would move vin's baseline by about 51 mV at ss wt 3 (hand
+       estimate).
+     - serious
+     - Deselected units held at line_dc from the replica.
+     - Fir bench drift run: 1.05 us of ones after PRBS7 at wt 0 and 15, vin
+       drift under 5% of the eye after 20 ns.
+     - Met. The DC copy is removed. Drift from 20 ns to 1 us into the ones is
+       0.0005, 0.0008 and 0.0003% of the eye at tt, ss and ff, worst of wt 0
+       and 15 (fir bench, schematic).
+   * - V10
+     - 1/gm was a quarter of the stage's source impedance, so the line gain was
+       0.832 at ss and 1.159 at ff.
+     - moderate
+     - 1/gm a small part of the source impedance.
+     - ``fir_dc`` and ``fir_swing`` at every corner.
+     - Met for the gain. Stages of nfet_01v8_lvt at L = 0.15 um give 1.040,
+       0.966 and 1.031 at tt, ss and ff (``fir_dc``, schematic). The swing
+       asymmetry is R4.
+   * - V11
+     - 19 CPU s a simulated ns at tt, about 3,600 CPU s a corner with the
+       search, and about 60 minutes of CI before the model, logic, flow and
+       faults; rx_deser held 802 of 1,901 transistors.
+     - serious
+     - Simulation cost budget in the plan, KLU, lean flip-flops,
+       characterisation by AC and short runs.
+     - Lane bench prints CPU seconds a simulated ns; CI time in the closing
+       note.
+     - Open. The lean flip-flops take rx_deser to 346 and tx_ser to 282
+       transistors, the lane to 1,357. A 12 ns tt window with driven
+       neighbours cost 18.9 CPU s a simulated ns against 24.4 with the old
+       cells, against 8 in the budget (scratch, schematic,
+       ``lane_runtime``). The model's characterisation uses KLU and AC runs.
+       Lane figures: see README.
+   * - V12
+     - fir_wt ran operating points with an idle pad, where the copy equals
+       line5 by construction, so it reported under 0.1 mV while the lane
+       showed an offset.
+     - moderate
+     - A transient with PRBS7 at the pad, eye centre against vref per wt
+       code.
+     - Fir bench.
+     - Met. The fir bench's data run feeds 16 receivers PRBS7 and measures
+       each eye centre against vref. Figures in R3.
+   * - V13
+     - rx_pi's 21 poly resistors are 1 um wide, which the kit's Magic
+       generator does not draw.
+     - minor
+     - Generator widths in every block that may be drawn.
+     - Layout of any such block.
+     - Partly met. rx_fir and rx_ref hold only res_high_po at generator
+       widths (0.35, 0.69, 1.41 and 2.85 um). rx_pi in the project still has
+       1 um resistors. No block is drawn.
+   * - V14
+     - The trim step was 3.9, 4.6 and 3.8 mV a code at tt, ss and ff against
+       3.4 mV, and kickback was measured with a 1 kohm source.
+     - minor
+     - Step at or under 3.4 mV at ss, kickback measured with vin's real
+       source.
+     - Slicer bench with four seeds.
+     - Met in scratch runs. A 6.5 um pair with six lifting varactors gives
+       2.93, 2.78 and 3.27 mV a code at tt, ss and ff with the rx_fir output
+       model as vin's source (scratch, one slicer). The slicer bench gives
+       2.94 mV and -24.8 mV of kickback at tt, nominal, and 2.70 to 3.39 mV
+       with -17.3 to -36.6 mV of kickback over the scratch samples (seeds 1
+       to 4, schematic). The sign-off tool's own four samples have not been
+       run.
+   * - P1
+     - On an idle line noise makes the data slicers call ones, thr steps to 0
+       in about 15 updates and training fails; toggling as a data test passes
+       on noise.
+     - serious
+     - Data detected by amplitude (thr at 8 codes, error slicers beyond it on
+       k of N words) before every step that runs the loops; lock time-out and
+       thr end check start after detection.
+     - Logic bench at both reset-skew extremes with the fastest calibration,
+       and an idle case with noise.
+     - Met (logic bench, model with synthetic tt parameters). Detection needs
+       8 of 16 words beyond thr 8. The three skew cases pass, and with TX held
+       in reset and 6 mV rms of noise training ends with fail status, cause
+       no_data, with the code never moved and thr at 8.
+   * - P2
+     - With thr near 57 mV at tt against a trim reach of +59 mV, an error
+       slicer reads 0 at codes 0 and 31 and training fails; where it fits, the
+       trim cancels thr.
+     - serious
+     - thr forced to 0 at both calibrations, the adapted thr held aside and
+       restored.
+     - Logic bench asserts thr 0 at every calibration read; slicer bench
+       prints vthr at thr 0 against vref.
+     - Met in the logic, partly met in the reference. thr is 0 in every
+       calibration read of every case (logic bench, model). vthr at thr 0 is
+       0.00 mV from vref at tt nominal, and 2.4 to 24.7 mV in the scratch
+       mismatch samples against one trim step (slicer bench, schematic). The
+       figure is printed, not a row, and calibration trims it out of the error
+       slicers at the cost of their range.
+   * - P3
+     - The decode after a single register rank takes 620 to 1,010 ps at ss,
+       more than the 500 ps between crossings, so at the wrap the decoder
+       passes through code 31 and moves an edge by about 480 ps.
+     - serious
+     - A second register rank on every steering line, clocked midway between
+       the crossings it steers; octants ordered so that only the empty leg's
+       select changes.
+     - pi bench live through the wrap in both directions at ss and ff.
+     - Not built. In the retimed design tried for S1 the second rank was
+       clocked about 206 ps after a rising crossing at tt. Every code arrived
+       in order, and a step still left clk_even 1 to 3 ps back in the next
+       cycle (pi bench at tt and ff, schematic, not in the project). ss was
+       not run with the clock settled.
+   * - P4
+     - Trip points from a lane deck cost about 400 CPU s, two 66 ns windows and
+       repeated characterisation exceed the lane budget, and a circuit fault on
+       a lane row adds about 11,000 CPU s.
+     - serious
+     - Trip points from a block deck with the pad held idle; lane bench 2,000
+       and model bench 600 CPU s a corner; faults aimed at block or model
+       benches.
+     - Lane and model benches print CPU seconds; CI time in every closing
+       note.
+     - Partly met. Trip points come from the model's trip deck. The model's
+       characterisation takes 518 to 616 CPU s at tt, 728 at ss and 711 at ff
+       against 600 (``model_params`` and model bench, ``model_cpu_budget``).
+       The fir bench takes 243, 269 and 275 CPU s at tt, ss and ff, the logic
+       bench 428 CPU s, and the slicer bench 266 to 332 CPU s a corner and
+       sample (scratch). Lane figures: see README.
+   * - P5
+     - Sign-sign puts vthr among the ones, so kickback and residual offset
+       leave ones where the slicer and the waveform disagree and the check
+       cannot pass.
+     - serious
+     - eq compared only outside a stated guard, counts printed. A mismatch
+       or an empty zeros' side fails; an empty ones' side is reported
+       unchecked.
+     - Unit tests with samples inside and beyond the guard.
+     - Partly met. The guard is 38 mV (1.7 mV residual offset and up to
+       36 mV of kickback). On two tt windows of the old cells every one lay
+       within -2.9 to +4.4 mV of vthr, so the ones' side is empty and is
+       listed in ``signoff/pending`` as ``lane_error_slicer_ones``; the zeros
+       gave 0 mismatches (scratch, schematic). With no guard the same samples
+       gave 46 mismatches.

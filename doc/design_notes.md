@@ -1,6 +1,6 @@
 # Design notes
 
-Each failure met while the blocks and the lane were built, with its cause and its fix. The figures quoted are schematic figures from the block's own deck at the corner named.
+Each failure met while the blocks, the logic, the model and the lane were built, with its cause and its fix. Each figure names the deck, bench or run that gave it and the corner, and it is a schematic figure unless it is marked as coming from the model. A "scratch" run is a committed deck run by hand outside the sign-off tool.
 
 ## Kit tables
 
@@ -13,30 +13,41 @@ Each failure met while the blocks and the lane were built, with its cause and it
 
 - The first ladder (0.72 ohm/mm at DC, skin onset at 0.66 GHz) lost only 2.7 dB at 1 GHz, because 7 dB over 40 mm needs about 2 ohm/mm of series resistance at 1 GHz. The DC resistance was raised to 1.0 ohm/mm and the skin onset moved down to 69 MHz, which gives 7.2 dB at 1 GHz with 2.9 dB at DC.
 - With that much series loss the victim's impedance at 1 GHz is about 79 ohm and its phase delay about 9.8 ps/mm, although the lossless values stay at 50 ohm and 6.5 ps/mm. Lowering the lossless impedance to 40 ohm only brought the 1 GHz value down to 65 ohm, so the lossless 50 ohm was kept.
+- The channel bench read whatever waveform ngspice left, and ngspice exits 0 after a time step too small, so a transient stopped at 2 ns of 8 would have read 4.28% against the 5% row. The bench now fails when its log holds a failure message or its transient ends before the 8 ns stop (unit test on a waveform ending at 2 ns). At tt it still gives 7.207 dB at 1 GHz and 0.01% pulse error.
 
 ## Transmitter and pads
 
 - tx_sst with res_xhigh_po series resistors converged to a false operating point (pad near -42 V, resistor nodes above 100 V) under ngspice's default Newton start. The kit's xhigh_po body is a behavioural resistor whose voltage-coefficient factor turns negative at a few volts across it, and the first Newton steps reach that region. The segments and rx_term now use res_high_po, a plain resistor, at the cost of a wider corner spread.
-- The first final-mux retimers changed 105 to 125 ps after the clk1g edge, so the hold margin at ff sat near 100 ps. A long-channel inverter and a driving inverter were added behind each retimed input, which gives 176 ps of hold at ff and 164 ps of setup at ss.
+- The first final-mux retimers changed 105 to 125 ps after the clk1g edge, so the hold margin at ff sat near 100 ps. A long-channel inverter and a driving inverter were added behind each retimed input, which gave 176 ps of hold at ff and 164 ps of setup at ss. With the lean flip-flops the retimed input follows the clk1g edge by two stages instead of three, and the margins are 146.2 ps of hold at ff and 201.7 ps of setup at ss (tx_ser_margin).
 - With the long-channel inverters driving the final TG mux directly, their weak pull-up made the mux node rise 58 ps later than it fell, and dout carried the same duty-cycle error to the pad. The delay pair now ends in a normal-length inverter (1 um / 2.6 um), and dout rising and falling edges agree within 3 ps at tt.
 - The SST predrivers first switched the pull-up and pull-down gates together, and with a 48 um pull-up the predriver and crowbar share was about 3.9 mW at tt. The last two stages are now skewed so that each output device turns off before the other turns on, and the pull-up is 32 um, which brings the share to 2.4 mW.
-- The 50 ohm within 15% target for all 8 segments is not met. res_high_po alone moves +17% at ss and -15% at ff against tt, and the output devices add a few percent. The first cut gives 59.9 and 61.1 ohm at ss and 42.2 and 41.5 ohm at ff (driving high and low). The termination uses the same resistor and moves the same way, so the pad swing ratio holds.
+- Eight 400 ohm segments could not reach 50 ohm within 15% at ss: with every segment on they gave 59.9 and 61.1 ohm driving high and low, and the code could only raise it. res_high_po alone moves +17% at ss and -15% at ff against tt. The driver now has ten segments, switched in pairs n and n + 5 so that idle stays balanced at every code, and the seg code is chosen per corner. tx_sst_rout gives 50.27 and 50.25 ohm at tt with 8 segments, 47.65 and 48.86 ohm at ss with 10 and 56.87 and 55.30 ohm at ff with 6. At ff only 0.6 ohm is left driving high, and 8 segments there give 41.4 ohm driving low, so no ff code has margin on both sides.
+- The first ten-segment tx_sst_rout deck printed empty figures at every corner, with "no such variable" in the log, because a vector made by `let` in one analysis's plot is not seen once the next analysis has made its own plot. The supply now reaches the loop as a string variable (`set vsup`), and each figure is printed in the plot that made it.
+- The tx_path deck at ss with the old flip-flops and eight segments never finished. Its time step stuck at 12.5247 to 12.5248 ns, once after 677 CPU s and once after 1,150 CPU s. The cause was not looked for. With the lean flip-flops and ten segments the deck runs through in 239 CPU s.
+- tx_ser's new C2MOS flip-flops and latches leave one output floating for half a clock period. A floating node must not feed a transmission gate, because it would share charge with the mux node, so the divider's toggle muxes take static copies of div1 and div2 and each latch takes its flip-flop's static output. Leakage at ss and 125 C moves a floating node by about 0.4 mV in the longest hold of 2 ns (hand estimate from the kit's gm/ID tables).
 - An ngspice control line `let got = vs > vh` was read as output redirection into a file named vh, so every sampled bit compared as wrong. The comparison now uses `gt`.
 
 ## Equaliser and replica
 
 - The switched delay caps had no effect on delay. The MOS caps were instanced with the line on the drain instead of the gate (SPICE order is d g s b); swapping the pins restored the steps.
 - With the cap plates switched to ground by a lone nfet, the off plate leaked down to ground, the channel stayed inverted and the off caps added about 90 ps to code 0. Each unit now has an inverter that lifts its plate to vdd when deselected, so only the overlaps remain.
-- Steering the back-tap gates with transmission gates at the 1.2 V line bias delayed the back tap by about 180 ps and lost 20% of its amplitude, because neither device of the gate is well on at that level. The back tap now steers drain currents instead, one unit on the line and one on the DC copy per finger, with the gates wired permanently.
+- Steering the back-tap gates with transmission gates at the 1.2 V line bias delayed the back tap by about 180 ps and lost 20% of its amplitude, because neither device of the gate is well on at that level. The back tap now steers drain currents instead, one unit on the line and one on a DC level per finger, with the gates wired permanently.
 - A multiplier `m=` on an instance of our own sub-cell did not scale the kit devices inside it in every case, so a 24-unit main tap drew the current of one unit. Every sub-cell now takes a `units` parameter passed to the kit devices' own `m`.
 - vref sat 3.5 mV below vin at every weight code. The back-tap units in the equaliser drain through a steering switch and the replica's did not, so their drain voltages and currents differed. The replica now has an always-on copy of the switch above each back-tap unit, and so has the equaliser's dummy unit.
 - The first full line ran 507 ps at ss code 0, outside the trim range it was meant to cover, because the off-state MOS caps (about 22% of their on value, from the depleted gate) and the stage's own drain junctions made most of the code 0 delay. Sharing drain strips between fingers, shortening the cap units and a 4% lower load resistor brought ss code 0 to 465 ps while ff code 15 still reaches 542 ps.
-- With the main tap at 24 units the back tap's 15 units gave only 6.0 dB of boost at ss, with no margin. The main tap is now 20 units (weight range 15/20), which gives 8.1 dB at ss and keeps the DC gain positive at ff (0.04 of the pad at weight 15).
-- The line's DC gain is 0.83 at ss and 1.16 at ff against 1 +- 15%, not yet met. The spread is the 1/gm part of each stage's gain, which moves with temperature at the 24 uA/um needed for the delay. A 30 um device narrows it to 0.85 to 1.14 but is 6% slower even with 10% more line current, which the replica's power budget cannot take.
-- The threshold DAC's step grew from 4 mV to 4.9 mV when the sum resistor was raised from 665 to 820 ohm to bring vin near 1.1 V, because the threshold branch copies the sum resistor and the DAC current was set for the old value. The DAC bias resistor was lengthened to match, giving 3.8 to 4.3 mV a code over the corners.
+- With the main tap at 24 units the back tap's 15 units gave only 6.0 dB of boost at ss, with no margin. The main tap is now 20 units (weight range 15/20). With the present line this gives 10.52 dB at ss and keeps the DC gain positive at every corner (0.066, 0.081 and 0.069 of the pad at weight 15 at tt, ss and ff, fir bench).
+- The line's DC gain was 0.832 at ss and 1.159 at ff against 1 +- 15% (fir_dc). The spread was the 1/gm part of each stage's gain, about a quarter of the source impedance. A 30 um device narrowed it only to 0.85 to 1.14. With ideal resistors the L = 0.35 um stage alone spread 0.70 to 1.33, doubling its width gave 0.87 to 1.12 at twice the gate load, and tying body to source gave 0.89 to 1.09. At L = 0.15 um the lvt device's drain feedback offsets its loss of gm at ss, and stages of 4 x 4.5 um nfet_01v8_lvt give 1.040, 0.966 and 1.031 at tt, ss and ff (fir_dc). In a single-stage sweep, fingers of 4 and 5 um gave 0.98 to 1.04 and 0.96 to 1.06, so the result does not rest on one model bin. The replica stage uses one finger of the same width.
+- The shorter device made the line too fast, 289 to 519 ps at tt with the old load. The load was raised to 1.33 kohm at 0.46 mA a stage and two always-on cap units were added, which gives 449 ps at ss code 0 and 551 ps at ff code 15, in steps of 16 to 23 ps (fir bench).
+- The back tap's deselected units first drained into a DC copy of the line, a 220 kohm res_xhigh_po and 6.7 pF low-pass. Below its corner of about 0.11 MHz every unit followed the line, so a long run of equal bits would have moved vin's baseline by about 51 mV at ss wt 3 (hand estimate). The copy node could also settle at a false operating point (last entry of this section). The copy is removed. The deselected units and the dummy unit now sit on line_dc, the replica's fifth stage output, decoupled by 1.7 pF in rx_ref. The fir bench's drift run, 1.05 us of ones after PRBS7, moves vin by 0.0005, 0.0008 and 0.0003% of the eye from 20 ns to 1 us at tt, ss and ff. With the pad on rx_term alone, line5 sits 2.07, 1.42 and 2.11 mV below line_dc (fir_dc).
+- With PRBS7 at the pad the eye centre at vin moved away from vref as wt rose, by about 0.14 mV a code, -2.80 mV at tt and +0.62 mV at ss at wt 15 with the level shift at 1.206 V, and -3.65 mV at ff with it at 1.19 V (fir bench). Most of it is the line's own even-order response to data, which moves line5's mean away from line_dc. The line's bias follows the supply by about 0.4 V/V and the level shift by 0.68 V/V, so the stages alternate about their bias by +-25 mV at ss and ff and the error changes sign between them. Level-shift pull-ups of l 11.2 and 11.3 um gave 3.19 and 3.404 mV at ss and 3.42 and 3.33 mV at ff, and 11.3 um is kept. The fir bench now gives a worst eye centre of 1.88 mV at tt (wt 1), +3.404 mV at ss and -3.33 mV at ff (wt 15), against one trim step of 3.4 mV, so ss is 0.004 mV over. A bias taken from a self-biased replica stage was considered and not tried.
+- With a full pad step at wt 15 the one and zero levels differ by 7.1%, 15.9% and 20.8% at tt, ss and ff (fir_swing), 6.9 and 6.6 mV apart at ss and ff. The taps cancel at DC at high weight, while their second-order terms add. This is open (fir_swing_ff).
+- The threshold DAC's step grew from 4 mV to 4.9 mV when the sum resistor was raised from 665 to 820 ohm to bring vin near 1.1 V, because the threshold branch copies the sum resistor and the DAC current was set for the old value. The DAC bias resistor was lengthened to match, giving 3.8 to 4.3 mV a code over the corners. It is now a res_high_po (w 0.35, l 91.5, 92 kohm) in place of the res_xhigh_po, so rx_fir and rx_ref hold only res_high_po at generator widths.
 - Our own corner runs first disagreed with the sign-off tool by 5 ps of delay and 0.2 dB of boost. The tool runs ngspice in HSPICE compatibility mode (ngbehavior=hsa), in which the low-frequency figures agreed and the high-frequency ones did not, so every block-deck figure is now taken in that mode. The lane bench is not yet: it writes its own .spiceinit into each run folder, which ngspice reads before the tool's, and in HSPICE compatibility mode a 20 ns ss lane with driven neighbours stopped at 11 ps with a time step too small. With a 10 aF shunt capacitor on every node the same 20 ns ran through, at about twice the time on a loaded machine; no whole corner has been run that way yet. Listed in signoff/pending as lane_spice_mode.
 
-- Open: with PRBS7 at the pad, the mean of vin sits above vref by about 9 mV at tt and ff and by 30 mV (wt 3) and 91 mV (wt 6) at ss, in the lane bench's search runs with quiet neighbours, although the fir_wt deck with an idle pad holds them within 0.1 mV. The pad's mean was 0.818 V at ss against 0.861 V at tt. At ss wt 6 the eye at vin is closed, so the search picks wt 3. The cause is not found yet; the line's DC gain of 0.83 at ss and the stages' large-signal behaviour are the first suspects. Listed in signoff/pending as fir_data_offset.
+- The fir_boost review deck timed its pulses with `let above = main > half`, which ngspice reads as output redirection into a file named half, so it took the centroid of the whole response. It now uses `gt`, as does the fir bench.
+- fir_boost and fir_swing ran their transients at ngspice's default largest step, which is the 2 ps or 5 ps print step, and took 255 and 356 CPU s at tt. They now have largest steps of 10 ps and 25 ps (fir_swing 15 CPU s).
+- The fir bench's data run at tt did not finish in 13 CPU minutes at a 25 ps largest step or in 10 minutes at 20 ps, and its ss drift run crawled at a 200 ps step. With the trapezoidal rule the tt run rang at 20 Newton iterations a time point, with vin moving by 0.06 mV on average and 2.5 mV at its edges, and 20 ns of four receivers took 191 CPU s against 7 with Gear integration. The PRBS7 and drift runs now use Gear, and the drift run a 100 ps largest step. The tt fir bench then took 243 CPU s, and ss and ff 269 and 275 CPU s on a loaded machine.
+- With PRBS7 at the pad the lane bench's search runs showed vin's mean above vref by about 9 mV at tt and ff and by 30 mV (wt 3) and 91 mV (wt 6) at ss, although the idle-pad fir_wt deck held it within 0.1 mV. At ss the DC copy node sat at 5.98e6 V, a false operating point of its res_xhigh_po, so the back tap was dead and wt 6 read as a closed eye. With a nodeset the same decks gave 104.7 mV and 0.95 UI at wt 6. The copy is gone, every operating point is checked against the rails, and the fir bench measures the eye centre with data, as above.
 
 ## Slicer
 
@@ -45,10 +56,17 @@ Each failure met while the blocks and the lane were built, with its cause and it
 - Sign-magnitude trim on the x nodes compressed strongly at the ends of the range (steps from 8 mV near code 16 down to 3 mV at the ends) and gave only about 35 mV of range with pfet units. Offset-binary weighting keeps the total varactor load on each node constant, so the law is linear.
 - The trim was non-monotonic between codes 15 and 16 while one side's varactors were driven straight from the bench and the other's through a minimum inverter, which let the source and drain bounce with the channel charge. Both sides now have drivers of equal strength, scaled with the bit weight.
 - A multiplier `m=` on an instance of our own trim driver sub-cell did not scale the kit devices inside it, so every driver was minimum size. The driver now takes a `units` parameter that is passed to the kit devices' own `m`.
-- Code 16 sat 4 mV off zero because one x node carried one more off-state varactor than the other. An always-off dummy unit balances them.
+- Code 16 sat 4 mV off zero because one x node carried one more off-state varactor than the other. An always-off dummy unit balanced them, and it has since been replaced by the lifting units below.
 - Transient runs stopped with "timestep too small" on the trim nets once the pfet varactors (source tied to drain) were in. The benches use Gear integration.
 - The first cut met the trim range but took 470 ps from clock to q at tt for a 5 mV input, because the output path had two buffer inverters and a lightly sized latch, and each gate of the kit costs 40 to 60 ps. Removing the buffers, a wider input pair and tail, and a NAND with a strong pull-up on the StrongARM input bring it to about 300 ps at tt and 380 ps at ss.
-- With a stiff reference on one input and 1 kohm on the other, the tail node falling at the clock edge kicks the soft input down through the pair's gate capacitance and moves the trip point by -25 to -36 mV. Even and odd slicers on the same vin partly cancel this, because one tail falls while the other rises, but the error slicer against rx_ref's vthr still toggles 4 codes late at ff. Clock-driven nfet capacitors of 3 um on each input cancel it to within 5 mV at every corner. They are not in the cell, because they would add about 4 fF to each input on vin, and the calibration trims the static part out.
+- With a stiff reference on one input and 1 kohm on the other, the tail node falling at the clock edge kicks the soft input down through the pair's gate capacitance and moves the trip point by -25 to -36 mV. Clock-driven nfet capacitors of 3 um on each input cancelled it to within 5 mV with that source, but with vin from a model of rx_fir's output (820 ohm and 70 fF) they moved the trip by under 1 mV at tt, because their charge arrives early in the clock edge and decays through vin's 56 ps time constant before the pair's own kick. They are not in the cell.
+- With a 4 um input pair the trim step was 3.9, 4.6 and 3.8 mV a code at tt, ss and ff against 3.4 mV. The step is the x-node capacitance imbalance of two varactor units a code times the pair's I/gm. A 6 um pair gave 3.07, 3.31 and 3.07 mV with symmetric 1 kohm sources (slicer_trim, scratch), and wider varactor units lowered the step instead of raising it, because the varactors are most of the x-node capacitance.
+- With vin from the rx_fir model the clock edge kicks vin down by about 32 mV at tt, while vref on rx_ref's 1.7 pF moves by under 5 mV. Code 16 then tripped at -21 mV at tt and -36 mV at ff with 6.5 to 7 um pairs, and code 31 reached only +29 mV at tt and +14.5 mV at ff, so a slicer with a larger offset would fail calibration. Six always-on varactor units on xp lift the law by about 20 mV (code 16 at -1.2 mV at tt, slicer bench). Twelve units lifted it by 38 mV, too far.
+- The kickback also stretches the law, because a higher vin discharges its own x node faster and kicks itself harder. The step with the rx_fir model was 14% above the symmetric-source step (3.51 against 3.07 mV at tt, 6 um pair). A 6.5 um pair with the six lifting units gives 2.93, 2.78 and 3.27 mV at tt, ss and ff (one slicer, scratch), and was kept. The trim then reaches 37.0 to 45.4 mV from a slicer's code-16 trip at the nearer end over the corners and mismatch samples (slicer bench, scratch seeds 1 to 4), against 52 mV. This is open (slicer_trim_range).
+- With mismatch the binary-weighted law has its largest step at the major carry. At tt seed 3 one slicer trips at -5.39 mV at code 15 and +0.23 mV at code 16, a 5.6 mV step against a 2.94 mV mean, and the search, which keeps the highest code that still reads as code 0, leaves it at -5.39 mV. The residual lies between minus one local step and zero, so the worst single step sets it. A segmented MSB or a last comparison of the found code and the next would bound it by the mean step, and neither is built.
+- rx_ref's vthr at thr 0 sits 2.4 to 24.7 mV from vref in the mismatch samples (slicer bench, scratch), from the threshold branch's own mismatch. Calibration trims it out of the error slicers with their own offset, at the cost of their range.
+- The first slicer bench numbered the stiff-vin run 116, which fell into the branch for the searched codes, so that trip was taken at code 22 and the kickback read -44 mV. The runs are now numbered below 99 except the searched one, and the kickback reads -24.8 mV at tt.
+- The first reads averaged q from 2.0 ns, which still held the first odd decision, whose state came from the operating point, and read 0.30 to 0.36 V for a 0. Reads now start at 2.5 ns.
 
 ## Interpolator and clock buffers
 
@@ -66,6 +84,9 @@ Each failure met while the blocks and the lane were built, with its cause and it
 - The first cut shifted the chains on the rising edge of clk_even and ran the divider on the falling edge, expecting the word load half a period after the chains. The divider and clk250 buffers took about 630 ps, so the load landed 60 ps after the chains' rising-data change and 95 ps before their falling-data change, and it passed only by luck. The chains now shift on the falling edge and the divider runs on the rising edge, with the load clock two stages after the divider, so the load sits 580 ps after the last chain change and 380 ps before the next at tt (610 and 340 ps at ss).
 - Sampling the slicer outputs on the rising edge of their own clock left only the slicer's clock-to-q minus the deserialiser's clock insertion delay as hold margin, which a fast slicer at ff would eat. The first flop of each chain now samples on the falling edge of its own clock, half a period after the slicer decides.
 - A stress run at ss with the samples arriving 550 ps after their clock showed the odd first flop sampling within about 30 ps of the data edge at its clock's midpoint, while the even one still had 120 ps. The odd clock had one buffer stage against the even clock's three, so the odd samples were taken earlier in their half period. The odd clock now has three stages as well.
+- rx_deser held 802 of the lane's 1,901 transistors, and the lane cost about 19 CPU s a simulated ns at tt. Its flip-flops are now C2MOS master-slave cells of 8 transistors (20 before) and its divider latches a clocked inverter with an output inverter (6 against 10), which takes rx_deser to 346 transistors and, with the same change in tx_ser (426 to 282) and ten driver segments, the lane to 1,357. The word register keeps an output stack of 0.84/1.68 um for the 15 fF of logic load. Its slave now drives dq directly, so clk250 to data fell from 230.9 to 139.0 ps at tt, with 1939 ps of margin to the next rising edge (deser_timing). A 12 ns tt window with driven neighbours cost 18.9 CPU s a simulated ns against 24.4 with the old cells (scratch), 23% less for 29% fewer transistors, and still above the 8 of the budget (lane_runtime).
+- rx_deser's outputs now float between clock edges and move from 57 mV below ground to 136 mV above vdd at the slave's clock edges by clock feedthrough (12 ns tt lane window, scratch), inside the 0.3 V rail check.
+- With only the dividers given a start state, the first word out of rx_deser came from the solver (dq and eq all ones at 3.7 ns). Every flip-flop's output and master node, every latch's floating node and the dividers are now set by `.ic` to values that agree with the clock levels at t = 0, in the lane deck and the block decks. The first word is then all zeros, the samples taken before the streams start, and the first word carrying stream bits is still the one at 7.7 ns. deser_timing now compares 9 words from 6 ns instead of 7 words from 12 ns.
 ## Lane bench
 
 Figures in this section are schematic, from the lane bench in a clean-clone CI run (commit named) or from scratch runs of the same generated deck at the corner and length named.
@@ -87,5 +108,35 @@ Figures in this section are schematic, from the lane bench in a clean-clone CI r
 - With a kit inverter (2 um nfet, 4 um pfet) between each neighbour's data source and its tx_sst, whole-lane windows with driven neighbours were run at every corner, Sparse solver, from the generated deck with the codes of the last CI run. With the neighbours launched 200 ps after a clk1g edge, both tt and ff windows and the second ss window ran through, and the first ss window stopped at 55.14 ns with a time step too small. With a 100 ps launch, both tt and ff windows and the first ss window ran through (ss eye 95.8 mV and 0.93 UI over 64 bits, 0 errors), and the second ss window stopped at 27.65 ns. The stopping runs crawl first: 3,287 and 6,211 CPU s of transient analysis to reach 27.65 and 55.14 ns, against about 35 CPU s a simulated ns in the ss windows that ran through. The node named at the stop is the first unknown that fails Newton's test (a source's branch current, vclk1g or vagg2), not the device at fault, and the cause is not found yet. Trapezoidal damping (xmu 0.49) stopped both ss windows earlier, at 38.6 and 18.9 ns, and cost about four times the CPU.
 - A 10 aF capacitor from every node to ground (ngspice's cshunt option) ran both stopping ss windows through at the usual cost: the second window with the 100 ps launch (0 errors, eye 94.9 mV and 0.93 UI over 64 bits, 33.4 CPU s a simulated ns) and the first with the 200 ps launch (0 errors, 95.6 mV and 0.92 UI, 33.7 CPU s a simulated ns). On a 12 ns tt window it moved clock edges by at most 0.9 ps and vin by 2.8 mV and cost 15% more transient time. The node at fault was not found. cshunt helps where a node holds no capacitance of its own, and the channel ladder's series nodes are such nodes.
 - The clean-clone CI run on commit 34897e4 (quiet neighbours, window tail 8 ns) took 43 minutes, with one scratch ss window sharing the machine for its first 35 minutes. Its lane figures equal those of the run on commit 7fc57f5, because the shorter tail leaves every time point before it unchanged.
-- With the 10 aF shunt capacitors in every run of the bench, the ss search's wt 6 data-path run (quiet neighbours, the run whose DC copy node sits at a false operating point) stopped at 38.5 ns with a time step too small in a dummy device of rx_fir, where without them it runs through and prints a closed eye. The shunt capacitors belong only to the windows with driven neighbours.
+- With the 10 aF shunt capacitors in every run of the bench, the ss search's wt 6 data-path run (quiet neighbours, the run whose DC copy node sat at a false operating point) stopped at 38.5 ns with a time step too small in a dummy device of rx_fir, where without them it runs through and prints a closed eye. The shunt capacitors belong only to the windows with driven neighbours.
 - The clean-clone CI run on commit 95bf6d4 drove both neighbours in every window, with the shunt capacitors in the windows alone, and every corner compared its 128 bits without error: eye 112.5, 95.4 and 109.4 mV and 0.91, 0.92 and 0.87 UI at tt, ss and ff, against 115.2, 97.4 and 111.5 mV with quiet neighbours. The run took 41 minutes, the ss lane bench 4,693 CPU s.
+- The search runs at ss whose DC copy node sat at 5.98e6 V passed the bench, which never looked at the operating point. Every ngspice run of the lane bench now has its log searched for failure messages, and every node of the initial transient solution that ngspice writes into the batch log, the neighbours' supply and inner nodes included, must lie within -0.3 V and vdd + 0.3 V. A missing, repeated or garbled table fails the run (tests/test_runlog.py). Both tt windows of the old cells held their 2,760 rows inside the rails (scratch).
+- The eye height was the sum of the ones' and zeros' margins, so an eye 19 mV off vref read as 80.8 mV at ss wt 3 where the slicer saw 40.6 mV. The height is now twice the smaller margin at the best delay, and the opening and the offset from vref are printed beside it. One tt window of the old cells reads 111.49 mV where the old code printed 115.30 mV (scratch).
+- Two windows were combined by the smaller of their figures, so two windows each 0.798 UI wide whose bits together open 0.598 UI read 0.798 UI, and a unit test asserted that rule. The margins of every compared bit of both windows are now taken on one grid of delays after each bit's launch. Two tt windows of the old cells give 0.900 UI together against 0.920 UI each (scratch).
+- Each window was aligned with the bits sent on its own, so offsets of 20 and 21 bits both passed and 40 was accepted. One causal offset is now shared by both windows, the earliest with the fewest errors, and printed. A one-bit slip in either window gives over 20 errors in the unit test, and the tt windows of the old cells give offset 19 against a causal limit of 40 (scratch).
+- eqo was saved and never read, so a dead or swapped error pair passed. eq is now compared with vin against vthr at each bit's sampling edge of clk_even or clk_odd, outside a guard of 38 mV (1.7 mV of residual offset after trim and up to 36 mV of kickback, rounded up). On the two tt windows of the old cells every one lay within -2.9 to +4.4 mV of vthr, because sign-sign adaptation puts vthr among the ones, so no one lay beyond the guard. The 64 zeros beyond it gave no mismatch. With no guard the same samples gave 46 mismatches, ones just above vthr called 1, which agrees with the slicer's trip being moved by its own kickback. A mismatch beyond the guard or an empty zeros' side fails the bench, and an empty ones' side is reported as unchecked (lane_error_slicer_ones in signoff/pending).
+- The codes came from a short search on block runs at each corner, not from the training logic. The lane bench now characterises the model at its corner, trains the logic on it with logic/train.py and runs the transistor lane on the trained codes, with three settling words and eleven words a window, and prints the model's eye, sampling phase and trip points beside the lane's. The lane figures of this bench are in the README.
+
+## Logic
+
+Figures in this section come from the logic bench or logic/train.py on the bit-by-bit model with its synthetic tt parameters, unless marked otherwise.
+
+- The PI filter ran away. The signed accumulator was compared with a step cast from an unsigned parameter, so the comparison was unsigned and every negative sum stepped the code up, nearly every word clock. The step is now a signed localparam, and the accumulator is clamped to one step after a step.
+- With one sign-sign step a word clock, thr wandered from 37 to 44 codes about a target of 40, because the ones' levels spread by about 6 codes either way, and the skew cases ended at 37, outside the two-code check against h0. The votes of the ones are now summed and thr steps when the sum reaches 32 either way, and the skew cases end at 40 against 40.
+- The checker counted the alignment words. With its counts cleared only until pass, the last two FF00 words reached it and every passing case read 11 to 19 errors. The counts are now held clear for 15 word clocks after pass.
+- With one settling word in a calibration read, every read saw the previous trim, because the slicer bytes reach the sequencer up to five word clocks after a trim changes. Every skew case timed out in calibration. The fastest calibration in the bench is now 6 settling words, and the product value 8.
+- The model keeps its sampling phase unwrapped, so each turn of the code in the sweep slips the received stream by two bits, and sixteen latencies trained only 11, then 13, of the 16 word boundaries. The harness now clears the model's phase once the sweep is over and sets its latency against the main cursor of the chosen code, and the bench aims further runs at any boundary still untrained. All sixteen are trained. The word-offset cases run a shortened sweep dwell and skew padding to fit the bench's CPU time (logic_offset_cases), because sixteen trainings at product values would cost about 1,100 CPU s against 600.
+- Icarus 13 returned wrong values for an automatic function with a loop called twice in one expression. The monitor's Gray decode then flagged steps between codes 2 and 3 as jumps, 192 in one training. The decode is now an XOR of shifts, and the difference is assigned first.
+- yosys-slang turns an incomplete `always_comb` into a combinational loop, not a latch cell, so the synthesis test runs `check -assert` after `proc` and after `synth` as well as looking for latch cells.
+- Icarus spent about 225 us a clk250 period in rx_core while its per-bit figures were `always_comb` loops. As continuous assignments with constant indices it takes about 86 us. The logic bench now takes 428 CPU s for its 23 cases against 600, and a training run 68 CPU s.
+
+## Model
+
+Figures in this section come from the model's characterisation (`signoff sim signoff/lane.toml model_params`) on the schematic blocks, or from the model itself where marked.
+
+- The pulse deck first released the driver at t = 0. The tx_ser state set by `.ic` reached the channel, and ngspice stopped at 48 ps with a time step too small after 277 CPU s. The driver is now held idle through the operating point and the first 2 ns, as in the lane's runs.
+- While rx_fir held its DC copy, the tt pulse deck's operating point put the copy at 6.88e6 V, a false operating point of its res_xhigh_po, and the rail check stopped the run. A `.nodeset` of 1.1 V on the copy fixed it, and the AC decks of the same cells did not show it. The copy is now gone (Equaliser and replica).
+- In the trip deck the ramp first started at its low end through the operating point, so rx_fir's DC copy settled at that level and moved vin by 84 mV against vref, and no trip point lay inside the ramp. The ramp now starts at the idle level.
+- A 50 ps largest step in the trip deck cost 77 CPU s against 173 at 10 ps, but moved trip points by 3 to 8 mV, so the lane's 10 ps step is kept.
+- The characterisation cost 728 CPU s at ss and 711 at ff against 600 a corner, and 518 to 616 at tt. KLU for the operating points and AC runs saved 17% of the AC runs, with gains equal within 1e-5, and trip ramps cut from 121 to 87 ns moved ss trip points by under 1.1 mV. A 10 aF shunt on the ss pulse deck gained nothing. What remains is the ss pulse run (256 to 286 CPU s, against 56 with rx_fir replaced by resistors, from rx_fir's own transient with the DC copy), the 256 explicit operating points of the AC runs, which are the rail check of every code, and the interpolator run (150 to 190 CPU s). The pulse run has not been repeated since the copy was removed (model_cpu_budget).
+- At the old lane's tt codes (dly 8, wt 6, code 36) the model's eye is 114.9 mV and 0.956 UI (model on tests/cases/model_tt.json) against 115.2 mV and 0.91 UI for the transistor lane with quiet neighbours (clean-clone CI on commit 34897e4). The model's transient-against-AC pulse check at dly 8 wt 8 agrees within 0.8% of the 120.5 mV peak at tt.
