@@ -230,14 +230,16 @@ def search(env, work):
 NOMINAL = {"dly": 8, "wt": 8, "thr": 20, "trim": (16, 16, 16, 16), "code": 0, "seg": 255}
 SLICER_APERTURE = 0.0
 # Every latch and divider starts from a set state, so the receiver's first
-# words are valid from about 8 ns and three settling words leave a margin.
-SETTLE_WORDS = 3
+# words are valid early. With three settling words the first word compared at
+# ss carried bits from before the stream (the causal offset would be -4), so
+# four are needed; the offset is then 4 at ss and about 10 at tt and ff.
+SETTLE_WORDS = 4
 # The compared bits are split over two whole-lane runs side by side, each from
-# reset with its own settling words: 11 words a window leave 64 compared bits
+# reset with its own settling words: 12 words a window leave 64 compared bits
 # each, and the second window's compared bits follow on from the first's, so
 # together they cover 128 successive bits, more than one PRBS7 period.
 WINDOWS = 2
-WINDOW_WORDS = 11
+WINDOW_WORDS = 12
 # A window stops this long after its last word is launched. The compared words
 # are loaded before that launch, and 8 ns cover the launch-to-vin latency of the
 # last bit (6.0, 6.1 and 6.4 ns at ff, tt and ss), so the eye still sees every
@@ -308,11 +310,12 @@ def latest_offset(captures, first, word_period):
     return int(np.min(8 * (launched - np.arange(len(captures)))))
 
 
-# The error slicer's trip point is taken as vthr only to within this guard: its
-# residual offset after trim plus the shift that its own kickback puts on vin
-# through rx_fir's output resistance (24.8 mV at tt in the slicer bench, 25 to
-# 36 mV with a 1 kohm source), rounded up. A sample closer to vthr may fall
-# either way, so it is counted and not compared.
+# The error slicer's trip point is taken as vthr only to within this guard, about
+# the shift that the slicers' kickback puts on vin through rx_fir's output
+# resistance (18 to 42 mV over the corners in the slicer bench), most of which
+# calibration trims out because it sees the same source, plus the residual
+# offset after trim (at most 3.5 mV). A sample closer to vthr may fall either
+# way, so it is counted and not compared.
 ERROR_GUARD = 38e-3
 EYE_STEP = 5e-12
 

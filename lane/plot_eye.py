@@ -35,8 +35,8 @@ def main(argv=None):
     axes.axhline(0, color="black", linewidth=0.8)
     axes.set_xlabel("time within two UI (ps)")
     axes.set_ylabel("vin - vref (mV)")
-    axes.set_title(f"{window['label']}: {window['height_mv']:.0f} mV, "
-                   f"{window['width_ui']:.2f} UI over {window['bits']} bits")
+    axes.set_title(f"{window['label']}: {window['bits']} bits drawn, eye of all windows "
+                   f"{window['height_mv']:.0f} mV, {window['width_ui']:.2f} UI")
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(args.png)

@@ -24,36 +24,50 @@ tabulated from the kit.
 
 ## Results
 
-The lane figures come from the clean-clone CI run of `signoff run signoff/lane.toml` on commit 95bf6d4 (later commits change only README, doc/ and rows of `signoff/pending` that the sign-off does not read), on the schematic netlists of every cell (no block is drawn yet). Both neighbour lines are driven by their own tx_sst on their own supply, each from a PRBS7 source of its own seed through a kit inverter, with kit MiM capacitors of 200 fF as their pads and rx_term at their far ends. Each corner's 128 compared bits come from two whole-lane runs side by side, each from reset with five settling words and 64 compared bits, the second following on from the first in the PRBS7 stream; the eye is the smaller of the two, energy and CPU time their mean. CPU time is ngspice's own count for the transient analysis of a window, divided by the simulated time. Block figures come from `signoff sim signoff/lane.toml DECK --corner CORNER` on the same netlists. The channel figures come from the channel model. Transient devices in ngspice are silent, so a short error-free run proves no error rate.
+The lane trains itself. At each corner the lane bench characterises the blocks (far-pad pulse, the equaliser's response at all 256 delay and weight codes, the interpolator's delay at every code, the slicers' trip points and trim law, the threshold ladder), builds the bit-by-bit model from them, runs the training logic (`rtl/`) in cocotb around the model from reset, and then runs the whole transistor lane with the codes that the logic chose. Both neighbour lines are driven by their own tx_sst on their own supply, with kit MiM capacitors of 200 fF as their pads and rx_term at their far ends. Each corner's 128 compared bits come from two whole-lane runs side by side, each from reset with three settling words and 64 compared bits, the second following on from the first in the PRBS7 stream. The eye is taken over all 128 bits on one time grid, its height as twice the smaller of the ones' and zeros' margins against vref at the best phase. CPU time a simulated ns is ngspice's own count for the transient analysis of a window. Transient devices in ngspice are silent, so a short error-free run proves no error rate.
+
+The lane figures below come from `signoff sim signoff/lane.toml lane --corner CORNER` on commit f14d938, whose windows had three settling words and eleven words. At tt and ff they compared 128 bits. At ss the first compared word carried bits from before the stream and 60 bits were wrong, so the bench now has four settling words and twelve words a window; the ss column gives that run's waveforms read with four settling words (112 bits) and the same run's model eye. The block figures come from `signoff sim` runs of the fir, slicer (four mismatch samples a corner), model and logic benches on the same cells, and from the review decks as named. Every figure is from the schematic netlists (no block is drawn yet) or from the model built from them.
 
 | figure | tt | ss | ff | source | run |
 |---|---|---|---|---|---|
-| PRBS7 bits compared | 128 | 128 | 128 | schematic | lane bench |
+| trained codes (dly, wt, thr, code, trims) | 3, 5, 15, 8, 18 | 0, 5, 17, 9, 17 | 6, 5, 14, 40, 19 | model and logic | lane bench |
+| PRBS7 bits compared | 128 | 112 | 128 | schematic | lane bench |
 | bit errors | 0 | 0 | 0 | schematic | lane bench |
 | line rate (Gb/s) | 2.000 | 2.000 | 2.000 | schematic | lane bench |
-| eye at vin, height (mV) | 112.5 | 95.4 | 109.4 | schematic | lane bench |
-| eye at vin, width (UI) | 0.91 | 0.92 | 0.87 | schematic | lane bench |
-| energy (pJ/bit) | 20.6 | 16.1 | 26.2 | schematic | lane bench |
-| CPU s a simulated ns, whole-lane window | 24.3 | 30.4 | 21.9 | schematic | lane bench |
+| eye at vin about vref, height (mV) | 111.9 | 111.9 | 101.3 | schematic | lane bench |
+| eye opening, offset from vref (mV) | 113.3, -0.7 | not read | 105.2, +2.0 | schematic | lane bench |
+| eye at vin, width (UI) | 0.91 | 0.95 | 0.83 | schematic | lane bench |
+| model eye, height (mV) and width (UI) | 120.3, 0.976 | 122.5, 0.958 | 109.7, 0.952 | model | lane bench |
+| model against lane, height and width (%) | 7.6, 7.3 | 0PCT | 8.3, 14.7 | model, schematic | lane bench |
+| sampling phase from the eye's best, model and lane (ps) | +3, -2 | +32, -4 | -4, +27 | model, schematic | lane bench |
+| error slicers: samples beyond the 38 mV guard, mismatches | 64 zeros, 0 | 55 zeros, 0 | 64 zeros, 0 | schematic | lane bench |
+| energy (pJ/bit) | 19.59 | 15.77 | 24.45 | schematic | lane bench |
+| CPU s a simulated ns, whole-lane window | 36.9 | 38.4 | 29.9 | schematic | lane bench |
+| lane bench CPU s (characterisation and windows) | 4,520 | 4,702 | 4,358 | schematic | lane bench |
+| training done, word clocks from reset | 1, 194,568 | 1, 194,568 | 1, 194,568 | model and logic | model bench |
+| horizontal margin at an estimated 1e-12 (UI) | 0.84 | 0.82 | 0.81 | model (estimate) | model bench |
+| model bench CPU s | 588 | 618 | 1,024 | schematic | model bench |
+| logic bench: failures, fail status flagged, unknown outputs after reset | 0, 1, 0 | | | logic | logic bench (23 cases) |
+| FIR boost at 1 GHz, lowest and highest code (dB) | -0.97, 13.79 | -1.31, 10.52 | -0.71, 14.19 | schematic | fir bench |
+| inter-tap delay at the trimmed code (ps) | 507 (code 7) | 495 (code 2) | 503 (code 12) | schematic | fir bench |
+| eye centre against vref with PRBS7, worst of 16 wt codes (mV) | 1.88 | 3.39 | 3.35 | schematic | fir bench |
+| vin drift from 20 ns to 1 us of equal bits (% of the eye) | 0.0005 | 0.0008 | 0.0003 | schematic | fir bench |
+| delay line DC gain | 1.040 | 0.966 | 1.031 | schematic | `fir_dc` |
+| slicer offset after trim, worst of four slicers and four samples (mV) | 2.58 | 2.58 | 3.52 | schematic | slicer bench |
+| SST output resistance at the corner's code, high and low (ohm) | 50.3, 50.3 (8 segments) | 47.7, 48.9 (10) | 56.9, 55.3 (6) | schematic | `tx_sst_rout` |
+| final mux setup and hold margin (ps) | 269, 199 | 202, 285 | 320, 146 | schematic | `tx_ser_margin` |
+| deserialiser clk250 to data, margin to capture (ps) | 139, 1939 | 161, 1929 | 118, 1940 | schematic | `deser_timing` |
+| interpolator largest step (ps), backward steps, static codes | 17.4, 0 | 16.9, 0 | 19.5, 0 | schematic | `pi_steps` (30 ps edges) |
 | channel loss at 1 GHz (dB) | 7.21 | | | model | channel bench |
 | channel pulse against FFT of S21 (% of peak) | 0.01 | | | model | channel bench |
-| FIR boost at 1 GHz, lowest and highest code (dB) | -1.00, 12.7 | -1.34, 8.06 | -0.74, 18.6 | schematic | `fir_boost` |
-| inter-tap delay at the nearest code (ps) | 509 | 505 | 493 | schematic | `fir_boost` |
-| delay line DC gain | 0.998 | 0.832 | 1.159 | schematic | `fir_dc` |
-| interpolator largest step (ps), backward steps | 17.4, 0 | 16.9, 0 | 19.5, 0 | schematic | `pi_steps` (30 ps edges) |
-| slicer trim range (mV) | -63 to +59 | -74 to +68 | -61 to +56 | schematic | `slicer_trim` |
-| slicer clock to q, 5 mV input (ps) | 296 | 382 | 226 | schematic | `slicer_trim` |
-| final mux setup and hold margin (ps) | 247, 228 | 164, 310 | 307, 176 | schematic | `tx_ser_margin` |
-| SST output resistance (ohm) | 50.2 | 59.9 to 61.1 | 41.4 to 42.2 | schematic | `tx_sst_rout` |
-| deserialiser clk250 to data, margin to capture (ps) | 231, 1876 | 320, 1806 | 167, 1911 | schematic | `deser_timing` |
 
-The codes of the lane runs came from a short search on block runs at each corner (two data-path runs across the weight code with quiet neighbours and four interpolator runs), not from the training logic, which is not built yet. They were `dly=8 wt=6 thr=15 code=36 trim=16,16,16,16` at tt, `dly=8 wt=3 thr=10 code=39 trim=16,16,16,16` at ss and `dly=8 wt=3 thr=15 code=36 trim=16,16,16,16` at ff. At ss the search's wt 6 run had a closed eye at vin, with the mean of vin 91 mV above vref with data (`fir_data_offset` in `signoff/pending`).
+Energy at tt by block (pJ/bit): tx_ser 0.33, tx_sst 4.19, pads 0.00, rx_term 7.93, rx_fir 3.53, rx_ref 1.08, slicers 0.38, rx_pi 1.56, rx_clkbuf 0.21, rx_deser 0.37.
 
-Energy at tt by block (pJ/bit): tx_ser 0.39, tx_sst 4.05, pad_tx 0.00, pad_rx 0.00, rx_term 8.10, rx_fir 4.11, rx_ref 1.22, slicers 0.33, rx_pi 1.57, rx_clkbuf 0.21, rx_deser 0.58.
+The error slicers are checked against vin and vthr at the sampling instants, outside a 38 mV guard (the residual offset after trim and the kickback through rx_fir's output resistance). Sign-sign adaptation puts vthr among the ones, and every one lay within the guard at every corner, so their ones' side is unchecked and listed (`lane_error_slicer_ones`).
 
-The windows with driven neighbours run with a 10 aF capacitor from every node to ground (ngspice's cshunt), without which one ss window stopped with a time step too small; on a 12 ns tt window it moved clock edges by at most 0.9 ps and vin by 2.8 mV. With quiet neighbours (the clean-clone CI run on commit 34897e4) the eyes were 115.2, 97.4 and 111.5 mV and 0.91, 0.94 and 0.88 UI at tt, ss and ff, at 18.2, 29.0 and 17.0 CPU s a simulated ns.
+The lane's rx_pi still takes a binary code, and the pi rows wait for the retimed interpolator, which was tried and still steps backwards (`pi_bench` in `signoff/pending`). The equaliser's and the interpolator's delay tables in the model come from block runs of the same cells. The windows with driven neighbours run with a 10 aF capacitor from every node to ground (ngspice's cshunt), without which one ss window stopped with a time step too small; on a 12 ns tt window it moved clock edges by at most 0.9 ps and vin by 2.8 mV. The fir bench's PRBS7 and drift runs use Gear integration, because the trapezoidal rule rang at tt (20 Newton iterations a point); vin moved by 0.06 mV on average.
 
-What is not built or not met is listed in `signoff/pending`: the model and training, the logic and its flow, the fir, pi and slicer benches of the locked rows, the layout of rx_fir and the extracted lane, the four planted faults, and the figures above that miss their block budget. Sign-off ends `SIGNOFF OPEN` until they are done.
+What is not built or not met is listed in `signoff/pending`: the interpolator's retimed code and its live-step bench, the logic's flow, the layout of rx_fir and the extracted lane, three of the four planted faults, the crossed corners, and the figures that miss their budget (among them the lane's and the model bench's CPU time). Sign-off ends `SIGNOFF OPEN` until they are done.
 
 
 ## What is needed
@@ -63,17 +77,22 @@ What is not built or not met is listed in `signoff/pending`: the model and train
 | ngspice 45 | every simulation (one thread a run) |
 | SKY130 under `$PDK_ROOT` | models from `libs.tech/combined` |
 | `signoff` | the project's sign-off command; `signoff run signoff/lane.toml` judges every locked row |
-| Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest | lane and channel benches, kit tables, tests (`requirements.txt`) |
+| Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest, cocotb 2.x | lane, model, fir and channel benches, the logic's benches, kit tables, tests (`requirements.txt`) |
+| Icarus Verilog 13 | the logic bench, the training run and the reset test |
+| Yosys with `read_slang` | the logic's synthesis test (no latch inferred) |
 
 Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means every failing item is listed in `signoff/pending`, which CI prints.
-cocotb is not installed yet, because the training bench it serves is not built.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make lane` | the lane bench at `CORNER=tt` (or `ss`, `ff`): finds the codes, runs the whole transistor lane, prints bits compared, errors, the slicer-input eye and energy per bit |
+| `make lane` | the lane bench at `CORNER=tt` (or `ss`, `ff`): characterises the blocks, trains the logic on the model, runs the whole transistor lane on the trained codes, prints bits compared, errors, the slicer-input eye, energy per bit and the model's eye beside the lane's |
+| `make train` | the model bench at `CORNER`: characterises the blocks, builds the model, trains the logic on it in cocotb, prints the chosen codes, the word clocks taken and the estimated horizontal margin |
+| `make fir` | the fir bench at `CORNER`, then boost per weight code and delay per trim code |
+| `make logic` | the self-checking logic bench (23 cases around the model) and the Icarus reset test |
+| `make model-case` | regenerates `tests/cases/model_tt.json`, the tt parameters for the model's tests |
 | `make test` | unit tests of the measurement, channel and kit-table code |
 | `make channel` | the channel bench (loss at 1 GHz, ngspice pulse against the FFT of S21) |
 | `make review` | the design-review decks at `CORNER` |
@@ -88,12 +107,15 @@ cocotb is not installed yet, because the training bench it serves is not built.
 | folder | contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a cell, private sub-cells beside it |
-| `benches/` | plain ngspice decks of single blocks |
-| `lane/` | the lane bench (deck generator, code search, eye, error and energy measurement) |
+| `benches/` | plain ngspice decks of single blocks, the fir bench and the slicer bench |
+| `lane/` | the lane bench (deck generator, training on the model, eye, error and energy measurement) |
+| `model/` | the bit-by-bit model, its characterisation from block runs, eye and bathtub (`doc/model.md`) |
+| `rtl/` | tx_core, rx_core, the PRBS7 checker and lane_logic in SystemVerilog |
+| `logic/` | the cocotb harness around the model, the training run, the logic bench and the reset test |
 | `channel/` | the channel generator, its netlist and its bench |
 | `kit/`, `tools/` | kit tables and their generator |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes, plots |
-| `tests/` | unit tests, with inputs in `tests/cases/` |
+| `tests/` | unit tests, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 
-The eye at vin at tt (`doc/eye_tt.png`, the first window's 64 bits) is drawn by `python3 lane/plot_eye.py RUN doc/eye_tt.png` from the `lane0` run folder of the tt lane in the clean-clone CI run.
+Plots in `doc/`: the eye at vin at tt (`eye_tt.png`, the first window's 64 bits, drawn by `python3 lane/plot_eye.py RUN doc/eye_tt.png` from the `lane0` folder of the tt lane bench on commit f14d938; its title gives the eye over both windows), the training trace at tt (`training_trace.png`, code, thr and sweep margin against word clocks, drawn by `logic/plot_trace.py` from `logic/train.py --trace` on the parameters that the same tt lane bench characterised), the model's bathtub at tt (`bathtub_tt.png`, from `tests/cases/model_tt.json`, characterised before the equaliser's line_dc revision) and the channel's loss (`channel_loss.png`).

@@ -115,7 +115,10 @@ Figures in this section are schematic, from the lane bench in a clean-clone CI r
 - Two windows were combined by the smaller of their figures, so two windows each 0.798 UI wide whose bits together open 0.598 UI read 0.798 UI, and a unit test asserted that rule. The margins of every compared bit of both windows are now taken on one grid of delays after each bit's launch. Two tt windows of the old cells give 0.900 UI together against 0.920 UI each (scratch).
 - Each window was aligned with the bits sent on its own, so offsets of 20 and 21 bits both passed and 40 was accepted. One causal offset is now shared by both windows, the earliest with the fewest errors, and printed. A one-bit slip in either window gives over 20 errors in the unit test, and the tt windows of the old cells give offset 19 against a causal limit of 40 (scratch).
 - eqo was saved and never read, so a dead or swapped error pair passed. eq is now compared with vin against vthr at each bit's sampling edge of clk_even or clk_odd, outside a guard of 38 mV (1.7 mV of residual offset after trim and up to 36 mV of kickback, rounded up). On the two tt windows of the old cells every one lay within -2.9 to +4.4 mV of vthr, because sign-sign adaptation puts vthr among the ones, so no one lay beyond the guard. The 64 zeros beyond it gave no mismatch. With no guard the same samples gave 46 mismatches, ones just above vthr called 1, which agrees with the slicer's trip being moved by its own kickback. A mismatch beyond the guard or an empty zeros' side fails the bench, and an empty ones' side is reported as unchecked (lane_error_slicer_ones in signoff/pending).
-- The codes came from a short search on block runs at each corner, not from the training logic. The lane bench now characterises the model at its corner, trains the logic on it with logic/train.py and runs the transistor lane on the trained codes, with three settling words and eleven words a window, and prints the model's eye, sampling phase and trip points beside the lane's. The lane figures of this bench are in the README.
+- The codes came from a short search on block runs at each corner, not from the training logic. The lane bench now characterises the model at its corner, trains the logic on it with logic/train.py and runs the transistor lane on the trained codes, and prints the model's eye, sampling phase and trip points beside the lane's.
+- The first lane runs on trained codes stopped after training at every corner, because the training run prints seg in decimal and the model bench read it only in hex. The reader takes both now, with a unit test on the training run's own format.
+- With start states on every latch and divider, the windows were cut to three settling words and eleven words. tt and ff ran without error (bit offsets 2 and 3), but at ss the first compared word carried bits from before the stream, so no causal offset fitted and 60 of 128 bits were wrong (signoff sim, trained codes). Read again with four settling words, the same ss waveforms gave 0 errors at offset 4, 0 error-slicer mismatches and an eye of 111.9 mV and 0.95 UI over 112 bits. The windows now have four settling words and twelve words, so each still compares 64 bits.
+- The tt windows on trained codes cost 36.9 CPU s a simulated ns, against 24.3 with the old equaliser and 18.9 in a 12 ns tt lane with the lean flip-flops and the old equaliser. The revised equaliser's own PRBS7 run at tt takes 20 Newton iterations a time point under the trapezoidal rule, which is the likely cause; Gear integration, which cures it in the fir bench, moves the lane's clock edges by 2 to 4 ps and stays out of the lane.
 
 ## Logic
 
