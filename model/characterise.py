@@ -143,8 +143,10 @@ def fir_ac_deck(env, codes):
         steps += alter_code("wt", previous[1], wt, 4, vdd)
         previous = (dly, wt)
         steps += spice.op_write(f"op_fir_{dly:02d}_{wt:02d}")
+        # every analysis keeps all node vectors, so 128 codes reached 3.2 GB in one
+        # process; each code's plots are dropped once written
         steps += [f"ac lin {count} {spacing:.6e} {count * spacing:.6e}",
-                  f"wrdata ac_{dly:02d}_{wt:02d}.txt v(vin) v(pad_rx)"]
+                  f"wrdata ac_{dly:02d}_{wt:02d}.txt v(vin) v(pad_rx)", "destroy all"]
     return "\n".join(lines + control(steps, KLU)) + "\n"
 
 
