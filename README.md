@@ -26,27 +26,27 @@ tabulated from the kit.
 
 The lane trains itself. At each corner the lane bench characterises the blocks (far-pad pulse, the equaliser's response at all 256 delay and weight codes, the interpolator's delay at every code, the slicers' trip points and trim law, the threshold ladder), builds the bit-by-bit model from them, runs the training logic (`rtl/`) in cocotb around the model from reset, and then runs the whole transistor lane with the codes that the logic chose. Both neighbour lines are driven by their own tx_sst on their own supply, with kit MiM capacitors of 200 fF as their pads and rx_term at their far ends. Each corner's 128 compared bits come from two whole-lane runs side by side, each from reset with three settling words and 64 compared bits, the second following on from the first in the PRBS7 stream. The eye is taken over all 128 bits on one time grid, its height as twice the smaller of the ones' and zeros' margins against vref at the best phase. CPU time a simulated ns is ngspice's own count for the transient analysis of a window. Transient devices in ngspice are silent, so a short error-free run proves no error rate.
 
-The lane figures below come from `signoff sim signoff/lane.toml lane --corner CORNER` on commit f14d938, whose windows had three settling words and eleven words. At tt and ff they compared 128 bits. At ss the first compared word carried bits from before the stream and 60 bits were wrong, so the bench now has four settling words and twelve words a window; the ss column gives that run's waveforms read with four settling words (112 bits) and the same run's model eye. The block figures come from `signoff sim` runs of the fir, slicer (four mismatch samples a corner), model and logic benches on the same cells, and from the review decks as named. Every figure is from the schematic netlists (no block is drawn yet) or from the model built from them.
+The lane, model, fir, slicer and logic figures below come from the clean-clone CI run of `signoff run signoff/lane.toml` on commit 3ffa77c, on the schematic netlists of every cell (no block is drawn yet), or from the model built from them. The slicer figures are the worst of four mismatch samples a corner, the sign-off tool's own. The review-deck figures come from `signoff sim signoff/lane.toml DECK --corner CORNER` on the same cells, and the channel figures from the channel model.
 
 | figure | tt | ss | ff | source | run |
 |---|---|---|---|---|---|
 | trained codes (dly, wt, thr, code, trims) | 3, 5, 15, 8, 18 | 0, 5, 17, 9, 17 | 6, 5, 14, 40, 19 | model and logic | lane bench |
-| PRBS7 bits compared | 128 | 112 | 128 | schematic | lane bench |
+| PRBS7 bits compared, bit offset | 128, 10 | 128, 4 | 128, 11 | schematic | lane bench |
 | bit errors | 0 | 0 | 0 | schematic | lane bench |
 | line rate (Gb/s) | 2.000 | 2.000 | 2.000 | schematic | lane bench |
-| eye at vin about vref, height (mV) | 111.9 | 111.9 | 101.3 | schematic | lane bench |
-| eye opening, offset from vref (mV) | 113.3, -0.7 | not read | 105.2, +2.0 | schematic | lane bench |
-| eye at vin, width (UI) | 0.91 | 0.95 | 0.83 | schematic | lane bench |
-| model eye, height (mV) and width (UI) | 120.3, 0.976 | 122.5, 0.958 | 109.7, 0.952 | model | lane bench |
-| model against lane, height and width (%) | 7.6, 7.3 | 0PCT | 8.3, 14.7 | model, schematic | lane bench |
-| sampling phase from the eye's best, model and lane (ps) | +3, -2 | +32, -4 | -4, +27 | model, schematic | lane bench |
-| error slicers: samples beyond the 38 mV guard, mismatches | 64 zeros, 0 | 55 zeros, 0 | 64 zeros, 0 | schematic | lane bench |
-| energy (pJ/bit) | 19.59 | 15.77 | 24.45 | schematic | lane bench |
-| CPU s a simulated ns, whole-lane window | 36.9 | 38.4 | 29.9 | schematic | lane bench |
-| lane bench CPU s (characterisation and windows) | 4,520 | 4,702 | 4,358 | schematic | lane bench |
+| eye at vin about vref, height (mV) | 111.9 | 111.9 | 102.2 | schematic | lane bench |
+| eye opening, offset from vref (mV) | 114.6, -1.4 | 112.4, +0.2 | 105.7, +1.7 | schematic | lane bench |
+| eye at vin, width (UI) | 0.92 | 0.95 | 0.84 | schematic | lane bench |
+| model eye, height (mV) and width (UI) | 120.3, 0.974 | 122.5, 0.958 | 109.7, 0.950 | model | lane bench |
+| model against lane, height and width (%) | 7.6, 5.9 | 9.5, 0.8 | 7.3, 13.1 | model, schematic | lane bench |
+| sampling phase from the eye's best, model and lane (ps) | +3, -2 | +32, -4 | -3, +27 | model, schematic | lane bench |
+| error slicers: samples beyond the 38 mV guard, mismatches | 64 zeros, 0 | 64 zeros, 0 | 64 zeros, 0 | schematic | lane bench |
+| energy (pJ/bit) | 19.56 | 15.80 | 24.38 | schematic | lane bench |
+| CPU s a simulated ns, whole-lane window | 27.4 | 28.2 | 20.8 | schematic | lane bench |
+| lane bench CPU s (characterisation and windows) | 3,165 | 3,285 | 3,000 | schematic | lane bench |
 | training done, word clocks from reset | 1, 194,568 | 1, 194,568 | 1, 194,568 | model and logic | model bench |
 | horizontal margin at an estimated 1e-12 (UI) | 0.84 | 0.82 | 0.81 | model (estimate) | model bench |
-| model bench CPU s | 588 | 618 | 1,024 | schematic | model bench |
+| model bench CPU s | 500 | 498 | 699 | schematic | model bench |
 | logic bench: failures, fail status flagged, unknown outputs after reset | 0, 1, 0 | | | logic | logic bench (23 cases) |
 | FIR boost at 1 GHz, lowest and highest code (dB) | -0.97, 13.79 | -1.31, 10.52 | -0.71, 14.19 | schematic | fir bench |
 | inter-tap delay at the trimmed code (ps) | 507 (code 7) | 495 (code 2) | 503 (code 12) | schematic | fir bench |
@@ -54,6 +54,7 @@ The lane figures below come from `signoff sim signoff/lane.toml lane --corner CO
 | vin drift from 20 ns to 1 us of equal bits (% of the eye) | 0.0005 | 0.0008 | 0.0003 | schematic | fir bench |
 | delay line DC gain | 1.040 | 0.966 | 1.031 | schematic | `fir_dc` |
 | slicer offset after trim, worst of four slicers and four samples (mV) | 2.58 | 2.58 | 3.52 | schematic | slicer bench |
+| slicer trim step (mV) | 3.06 to 3.19 | 2.82 to 2.98 | 3.47 to 3.63 | schematic | slicer bench |
 | SST output resistance at the corner's code, high and low (ohm) | 50.3, 50.3 (8 segments) | 47.7, 48.9 (10) | 56.9, 55.3 (6) | schematic | `tx_sst_rout` |
 | final mux setup and hold margin (ps) | 269, 199 | 202, 285 | 320, 146 | schematic | `tx_ser_margin` |
 | deserialiser clk250 to data, margin to capture (ps) | 139, 1939 | 161, 1929 | 118, 1940 | schematic | `deser_timing` |
@@ -61,7 +62,7 @@ The lane figures below come from `signoff sim signoff/lane.toml lane --corner CO
 | channel loss at 1 GHz (dB) | 7.21 | | | model | channel bench |
 | channel pulse against FFT of S21 (% of peak) | 0.01 | | | model | channel bench |
 
-Energy at tt by block (pJ/bit): tx_ser 0.33, tx_sst 4.19, pads 0.00, rx_term 7.93, rx_fir 3.53, rx_ref 1.08, slicers 0.38, rx_pi 1.56, rx_clkbuf 0.21, rx_deser 0.37.
+Energy at tt by block (pJ/bit): tx_ser 0.33, tx_sst 4.08, pads 0.00, rx_term 8.02, rx_fir 3.53, rx_ref 1.08, slicers 0.38, rx_pi 1.56, rx_clkbuf 0.21, rx_deser 0.38.
 
 The error slicers are checked against vin and vthr at the sampling instants, outside a 38 mV guard (the residual offset after trim and the kickback through rx_fir's output resistance). Sign-sign adaptation puts vthr among the ones, and every one lay within the guard at every corner, so their ones' side is unchecked and listed (`lane_error_slicer_ones`).
 
@@ -118,4 +119,4 @@ means every failing item is listed in `signoff/pending`, which CI prints.
 | `doc/` | design review, design notes, plots |
 | `tests/` | unit tests, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 
-Plots in `doc/`: the eye at vin at tt (`eye_tt.png`, the first window's 64 bits, drawn by `python3 lane/plot_eye.py RUN doc/eye_tt.png` from the `lane0` folder of the tt lane bench on commit f14d938; its title gives the eye over both windows), the training trace at tt (`training_trace.png`, code, thr and sweep margin against word clocks, drawn by `logic/plot_trace.py` from `logic/train.py --trace` on the parameters that the same tt lane bench characterised), the model's bathtub at tt (`bathtub_tt.png`, from `tests/cases/model_tt.json`, characterised before the equaliser's line_dc revision) and the channel's loss (`channel_loss.png`).
+Plots in `doc/`: the eye at vin at tt (`eye_tt.png`, the first window's 64 bits, drawn by `python3 lane/plot_eye.py RUN doc/eye_tt.png` from the `lane0` folder of the tt lane bench of a `signoff sim` run on commit f14d938, whose windows had three settling words; its title gives the eye over both windows of that run), the training trace at tt (`training_trace.png`, code, thr and sweep margin against word clocks, drawn by `logic/plot_trace.py` from `logic/train.py --trace` on the parameters that the same tt lane bench characterised), the model's bathtub at tt (`bathtub_tt.png`, from `tests/cases/model_tt.json`, characterised before the equaliser's line_dc revision) and the channel's loss (`channel_loss.png`).
