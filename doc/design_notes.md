@@ -133,6 +133,8 @@ Figures in this section come from the logic bench or logic/train.py on the bit-b
 - yosys-slang turns an incomplete `always_comb` into a combinational loop, not a latch cell, so the synthesis test runs `check -assert` after `proc` and after `synth` as well as looking for latch cells.
 - Icarus spent about 225 us a clk250 period in rx_core while its per-bit figures were `always_comb` loops. As continuous assignments with constant indices it takes about 86 us. The logic bench now takes 428 CPU s for its 23 cases against 600, and a training run 68 CPU s.
 
+- tx_core's seg register first set segments 2k and 2k + 1 together, while tx_sst pairs segment n (idle high) with n + 5 (idle low), so a write could unbalance idle. A write now sets n and n + 5 from bit n, the reset value is the tt code 0x1EF, and an Icarus unit test reads back two writes.
+
 ## Model
 
 Figures in this section come from the model's characterisation (`signoff sim signoff/lane.toml model_params`) on the schematic blocks, or from the model itself where marked.
@@ -143,3 +145,4 @@ Figures in this section come from the model's characterisation (`signoff sim sig
 - A 50 ps largest step in the trip deck cost 77 CPU s against 173 at 10 ps, but moved trip points by 3 to 8 mV, so the lane's 10 ps step is kept.
 - The characterisation cost 728 CPU s at ss and 711 at ff against 600 a corner, and 518 to 616 at tt. KLU for the operating points and AC runs saved 17% of the AC runs, with gains equal within 1e-5, and trip ramps cut from 121 to 87 ns moved ss trip points by under 1.1 mV. A 10 aF shunt on the ss pulse deck gained nothing. What remains is the ss pulse run (256 to 286 CPU s, against 56 with rx_fir replaced by resistors, from rx_fir's own transient with the DC copy), the 256 explicit operating points of the AC runs, which are the rail check of every code, and the interpolator run (150 to 190 CPU s). The pulse run has not been repeated since the copy was removed (model_cpu_budget).
 - At the old lane's tt codes (dly 8, wt 6, code 36) the model's eye is 114.9 mV and 0.956 UI (model on tests/cases/model_tt.json) against 115.2 mV and 0.91 UI for the transistor lane with quiet neighbours (clean-clone CI on commit 34897e4). The model's transient-against-AC pulse check at dly 8 wt 8 agrees within 0.8% of the 120.5 mV peak at tt.
+- In the first clean-clone CI run with the model (commit 239dfb3) the tt model bench was killed (exit -9) in an AC run of the characterisation, whose ngspice process had grown to 3.25 GB, because every `ac` analysis keeps all node vectors and one process runs 128 codes, while three lanes ran beside it. Each code's plots are now dropped once written (`destroy all`), and the next clean-clone CI run (commit 3ffa77c) took 500, 498 and 699 CPU s for the model bench at tt, ss and ff.
