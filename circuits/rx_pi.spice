@@ -7,6 +7,9 @@
 .include rx_pi_gain.spice
 .include rx_pi_trip.spice
 .include rx_pi_convert.spice
+.include rx_pi_dff.spice
+.include rx_pi_capture.spice
+.include rx_pi_steer.spice
 
 .subckt rx_pi ck_i ck_q ck_ib ck_qb code5 code4 code3 code2 code1 code0 clk clkb vdd vss
 
@@ -31,18 +34,64 @@ xp45 ck_i ck_ib ck_q ck_qb p45p p45n vdd vss rx_pi_phase45
 xp90 ck_q ck_qb p90p p90n vdd vss rx_pi_phase0
 xp135 ck_q ck_qb ck_ib ck_i p135p p135n vdd vss rx_pi_phase45
 
-* CODE DECODE
-xdecode code5 code4 code3 code2 code1 code0
-+ sa0b sa1b sa2b sa3b sb0b sb1b sb2b sb3b
-+ toa1 toa2 toa3 toa4 toa5 toa6 toa7 toa8 tob1 tob2 tob3 tob4 tob5 tob6 tob7 tob8 vdd vss rx_pi_decode
+* CODE RANKS
+* The first rank takes the Gray code from the logic, whose bits change one at a time, so it holds
+* either neighbour of a step. The second rank is clocked one period later on the same edge, so the
+* decode has a whole period, and every steering line then changes within one clock-to-q and one
+* driver of the others.
+xcap5 code5 rck g5 gb5 vdd vss rx_pi_capture
+xcap4 code4 rck g4 gb4 vdd vss rx_pi_capture
+xcap3 code3 rck g3 gb3 vdd vss rx_pi_capture
+xcap2 code2 rck g2 gb2 vdd vss rx_pi_capture
+xcap1 code1 rck g1 gb1 vdd vss rx_pi_capture
+xcap0 code0 rck g0 gb0 vdd vss rx_pi_capture
+xdecode g5 g4 g3 g2 g1 g0 gb5 gb4 gb3 gb2 gb1 gb0
++ dsa0b dsa1b dsa2b dsa3b dsb0b dsb1b dsb2b dsb3b
++ dtoa1 dtoa2 dtoa3 dtoa4 dtoa5 dtoa6 dtoa7 dtoa8 dtob1 dtob2 dtob3 dtob4 dtob5 dtob6 dtob7 dtob8 vdd vss rx_pi_decode
+xs_sa0b dsa0b rck sa0b vdd vss rx_pi_steer
+xs_sa1b dsa1b rck sa1b vdd vss rx_pi_steer
+xs_sa2b dsa2b rck sa2b vdd vss rx_pi_steer
+xs_sa3b dsa3b rck sa3b vdd vss rx_pi_steer
+xs_sb0b dsb0b rck sb0b vdd vss rx_pi_steer
+xs_sb1b dsb1b rck sb1b vdd vss rx_pi_steer
+xs_sb2b dsb2b rck sb2b vdd vss rx_pi_steer
+xs_sb3b dsb3b rck sb3b vdd vss rx_pi_steer
+xs_toa1 dtoa1 rck toa1 vdd vss rx_pi_steer
+xs_toa2 dtoa2 rck toa2 vdd vss rx_pi_steer
+xs_toa3 dtoa3 rck toa3 vdd vss rx_pi_steer
+xs_toa4 dtoa4 rck toa4 vdd vss rx_pi_steer
+xs_toa5 dtoa5 rck toa5 vdd vss rx_pi_steer
+xs_toa6 dtoa6 rck toa6 vdd vss rx_pi_steer
+xs_toa7 dtoa7 rck toa7 vdd vss rx_pi_steer
+xs_toa8 dtoa8 rck toa8 vdd vss rx_pi_steer
+xs_tob1 dtob1 rck tob1 vdd vss rx_pi_steer
+xs_tob2 dtob2 rck tob2 vdd vss rx_pi_steer
+xs_tob3 dtob3 rck tob3 vdd vss rx_pi_steer
+xs_tob4 dtob4 rck tob4 vdd vss rx_pi_steer
+xs_tob5 dtob5 rck tob5 vdd vss rx_pi_steer
+xs_tob6 dtob6 rck tob6 vdd vss rx_pi_steer
+xs_tob7 dtob7 rck tob7 vdd vss rx_pi_steer
+xs_tob8 dtob8 rck tob8 vdd vss rx_pi_steer
+
+* REGISTER CLOCK
+* Both converter outputs carry one tap each, so clk and clkb stay equally loaded.
+xtap_n tap clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; 2 fF on clk
+xtap_p tap clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdummy_n dummy clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdummy_p dummy clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrck1_n rckb tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; fanout 3
+xrck1_p rckb tap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrck2_n rck rckb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; 30 flops of 4 clock gates, about 130 fF with the route
+xrck2_p rck rckb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+cwire_rck rck vss 20f  ; estimated route along the two ranks
 
 * PHASE SELECT
 xmuxa p0p p0n p90p p90n sa0b sa1b sa2b sa3b ap an vdd vss rx_pi_mux
 xmuxb p45p p45n p135p p135n sb0b sb1b sb2b sb3b bp bn vdd vss rx_pi_mux
 
 * INTERPOLATOR
-xrp vdd mixp vss sky130_fd_pr__res_high_po w=1 l=5  ; 2k, 0.8 V swing at 400 uA
-xrn vdd mixn vss sky130_fd_pr__res_high_po w=1 l=5
+xrp vdd mixp vss sky130_fd_pr__res_high_po w=1.41 l=7.5  ; 2k, 0.8 V swing at 400 uA
+xrn vdd mixn vss sky130_fd_pr__res_high_po w=1.41 l=7.5
 xcp mixp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=7.6  ; 125 fF, 300 ps with the load
 xcn mixn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=7.6
 xu1 ap an bp bn mixp mixn toa1 tob1 vbn vdd vss rx_pi_unit
@@ -58,12 +107,12 @@ xu8 ap an bp bn mixp mixn toa8 tob8 vbn vdd vss rx_pi_unit
 * The unit pairs' offsets see the full DC gain of the mixing load but the signal sees its pole,
 * so a unit moving between legs would shift the crossing by several ps. The gain stages are
 * AC coupled to remove that, and biased at the mixing node's own common mode.
-xsensep mixp mixcm vss sky130_fd_pr__res_xhigh_po w=1 l=19  ; 40k, 5% of the mixing load
-xsensen mixn mixcm vss sky130_fd_pr__res_xhigh_po w=1 l=19
+xsensep mixp mixcm vss sky130_fd_pr__res_high_po w=0.35 l=39.5  ; 40k, 5% of the mixing load
+xsensen mixn mixcm vss sky130_fd_pr__res_high_po w=0.35 l=39.5
 xcouplep mixp ginp sky130_fd_pr__cap_mim_m3_1 w=7 l=7  ; 100 fF, twelve times the gain stage's gate
 xcouplen mixn ginn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xbiasp mixcm ginp vss sky130_fd_pr__res_xhigh_po w=1 l=2.3  ; 5k, corner near 300 MHz
-xbiasn mixcm ginn vss sky130_fd_pr__res_xhigh_po w=1 l=2.3
+xbiasp mixcm ginp vss sky130_fd_pr__res_high_po w=0.35 l=4  ; 5k, corner near 300 MHz
+xbiasn mixcm ginn vss sky130_fd_pr__res_high_po w=0.35 l=4
 
 * CML TO CMOS
 xgain1 ginp ginn amp1p amp1n vbn vdd vss rx_pi_gain

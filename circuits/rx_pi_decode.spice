@@ -1,70 +1,57 @@
 .include rx_pi_inv.spice
 .include rx_pi_nand2.spice
+.include rx_pi_nand3.spice
 .include rx_pi_nor2.spice
+.include rx_pi_nor3.spice
+.include rx_pi_aoi21.spice
+.include rx_pi_oai21.spice
 .include rx_pi_aoi22.spice
 
-.subckt rx_pi_decode code5 code4 code3 code2 code1 code0
+.subckt rx_pi_decode g5 g4 g3 g2 g1 g0 gb5 gb4 gb3 gb2 gb1 gb0
 + sa0b sa1b sa2b sa3b sb0b sb1b sb2b sb3b
 + toa1 toa2 toa3 toa4 toa5 toa6 toa7 toa8 tob1 tob2 tob3 tob4 tob5 tob6 tob7 tob8 vdd vss
 
-* CODE COMPLEMENTS
-xi5 code5 code5b vdd vss rx_pi_inv
-xi4 code4 code4b vdd vss rx_pi_inv
-xi3 code3 code3b vdd vss rx_pi_inv
-xi2 code2 code2b vdd vss rx_pi_inv
-xi1 code1 code1b vdd vss rx_pi_inv
-xi0 code0 code0b vdd vss rx_pi_inv
+* Every output is one or two gates from the registered Gray code, so it settles well inside the
+* period that the second rank gives it.
 
 * LEG B SELECT
-* Leg B carries the odd phase of the octant, 45 degrees plus 90 times code[5:4]
-xnb0 code5b code4b sb0b vdd vss rx_pi_nand2
-xnb1 code5b code4 sb1b vdd vss rx_pi_nand2
-xnb2 code5 code4b sb2b vdd vss rx_pi_nand2
-xnb3 code5 code4 sb3b vdd vss rx_pi_nand2
+* Leg B carries 45 degrees plus 90 times the quadrant, whose Gray code is g5 g4.
+xsb0 gb5 gb4 sb0b vdd vss rx_pi_nand2
+xsb1 gb5 g4 sb1b vdd vss rx_pi_nand2
+xsb2 g5 g4 sb2b vdd vss rx_pi_nand2
+xsb3 g5 gb4 sb3b vdd vss rx_pi_nand2
 
 * LEG A SELECT
-* Leg A carries the even phase, 90 degrees times (code[5:4] + code3), so it moves on only while its weight is zero
-xand43 code4 code3 nand43 vdd vss rx_pi_nand2
-xi43 nand43 and43 vdd vss rx_pi_inv
-xm0 code4 code3 code4b code3b m0 vdd vss rx_pi_aoi22
-xm1 code5 and43 code5b nand43 m1 vdd vss rx_pi_aoi22
-xim0 m0 m0b vdd vss rx_pi_inv
-xim1 m1 m1b vdd vss rx_pi_inv
-xna0 m1b m0b sa0b vdd vss rx_pi_nand2
-xna1 m1b m0 sa1b vdd vss rx_pi_nand2
-xna2 m1 m0b sa2b vdd vss rx_pi_nand2
-xna3 m1 m0 sa3b vdd vss rx_pi_nand2
-
-* FOLDED WEIGHT
-* Odd octants count code[2:0] down, so one unit moves per code step and none at an octant change
-xw2 code2 code3 code2b code3b fold2 vdd vss rx_pi_aoi22
-xw1 code1 code3 code1b code3b fold1 vdd vss rx_pi_aoi22
-xw0 code0 code3 code0b code3b fold0 vdd vss rx_pi_aoi22
+* Leg A carries 90 times (quadrant plus octant parity) degrees. Octants run 000 001 011 010 110 111 101 100
+* in g5 g4 g3, and A changes only where it holds no unit.
+xsa0 gb4 gb3 sa0b vdd vss rx_pi_nand2
+xsa1 gb5 g3 sa1b vdd vss rx_pi_nand2
+xsa2 g4 gb3 sa2b vdd vss rx_pi_nand2
+xsa3 g5 g3 sa3b vdd vss rx_pi_nand2
 
 * THERMOMETER
-* therm_bN is low when fold[2:0] >= N
-xn10 fold1 fold0 nand10 vdd vss rx_pi_nand2
-xa10 nand10 and10 vdd vss rx_pi_inv
-xr10 fold1 fold0 nor10 vdd vss rx_pi_nor2
-xo10 nor10 or10 vdd vss rx_pi_inv
-xt1 fold2 or10 toa1 vdd vss rx_pi_nor2
-xt2 fold2 fold1 toa2 vdd vss rx_pi_nor2
-xt3 fold2 and10 toa3 vdd vss rx_pi_nor2
-xt4 fold2 toa4 vdd vss rx_pi_inv
-xt5 fold2 or10 toa5 vdd vss rx_pi_nand2
-xt6 fold2 fold1 toa6 vdd vss rx_pi_nand2
-xt7 fold2 and10 toa7 vdd vss rx_pi_nand2
+* The reflected Gray code g2 g1 g0 is already the weight folded by octant parity, so unit N sits on
+* leg B when its binary value is N or more.
+xt1 gb2 gb1 gb0 tob1 vdd vss rx_pi_nand3
+xt1b g2 g1 g0 toa1 vdd vss rx_pi_nor3
+xt2 gb2 gb1 tob2 vdd vss rx_pi_nand2
+xt2b g2 g1 toa2 vdd vss rx_pi_nor2
+xt3 gb1 g0 gb2 tob3 vdd vss rx_pi_oai21
+xt3b g1 gb0 g2 toa3 vdd vss rx_pi_aoi21
+xt4 gb2 tob4 vdd vss rx_pi_inv
+xt4b g2 toa4 vdd vss rx_pi_inv
+xt5 g1 gb0 gb2 tob5 vdd vss rx_pi_aoi21
+xt5b gb1 g0 g2 toa5 vdd vss rx_pi_oai21
+xt6 gb2 g1 tob6 vdd vss rx_pi_nor2
+xt6b g2 gb1 toa6 vdd vss rx_pi_nand2
+xt7 gb2 g1 g0 tob7 vdd vss rx_pi_nor3
+xt7b g2 gb1 gb0 toa7 vdd vss rx_pi_nand3
 
-* UNIT STEERING
-* Units 1 to 7 go to leg B when their thermometer bit is set. Unit 8 follows code3 alone.
-xs8 code3 toa8 vdd vss rx_pi_inv
-xb1 toa1 tob1 vdd vss rx_pi_inv
-xb2 toa2 tob2 vdd vss rx_pi_inv
-xb3 toa3 tob3 vdd vss rx_pi_inv
-xb4 toa4 tob4 vdd vss rx_pi_inv
-xb5 toa5 tob5 vdd vss rx_pi_inv
-xb6 toa6 tob6 vdd vss rx_pi_inv
-xb7 toa7 tob7 vdd vss rx_pi_inv
-xb8 toa8 tob8 vdd vss rx_pi_inv
+* UNIT 8
+* Unit 8 sits on leg B in odd octants, whose parity is g5 ^ g4 ^ g3.
+xp54 g5 g4 gb5 gb4 odd54 vdd vss rx_pi_aoi22
+xp54b odd54 odd54b vdd vss rx_pi_inv
+xt8 odd54 g3 odd54b gb3 tob8 vdd vss rx_pi_aoi22
+xt8b odd54 gb3 odd54b g3 toa8 vdd vss rx_pi_aoi22
 
 .ends rx_pi_decode

@@ -128,6 +128,42 @@ def clock(name, node, delay, edge=CLOCK_EDGE, ohm=CLOCK_SOURCE_OHM, inverted=Fal
             f"r{name} {name}_src {node} {ohm}"]
 
 
+def gray(code):
+    """The interpolator code as the logic sends it: binary to reflected Gray."""
+    if not 0 <= code < 64:
+        raise ValueError(f"interpolator code {code} is outside 0 to 63")
+    return code ^ (code >> 1)
+
+
+def rx_pi_steering(code):
+    """Levels of rx_pi's second-rank steering lines at a code, 1 for high."""
+    octant, position = code >> 3, code & 7
+    odd = octant & 1
+    weight = 7 - position if odd else position
+    quadrant = octant >> 1
+    leg_a = (quadrant + odd) % 4
+    lines = {}
+    for unit in range(1, 8):
+        lines[f"tob{unit}"] = int(weight >= unit)
+    lines["tob8"] = odd
+    for unit in range(1, 9):
+        lines[f"toa{unit}"] = 1 - lines[f"tob{unit}"]
+    for index in range(4):
+        lines[f"sa{index}b"] = int(index != leg_a)
+        lines[f"sb{index}b"] = int(index != quadrant)
+    return lines
+
+
+def rx_pi_start(code, vdd):
+    """Start state of rx_pi's two register ranks holding one code."""
+    value = gray(code)
+    high = f"{vdd:.4g}"
+    levels = [f"v(xrx_pi.gb{bit})={'0' if (value >> bit) & 1 else high}" for bit in range(6)]
+    levels += [f"v(xrx_pi.xs_{name}.held)={'0' if level else high}"
+               for name, level in rx_pi_steering(code).items()]
+    return ".ic " + " ".join(levels)
+
+
 def neighbour_buffer(data, din):
     """A kit inverter between a neighbour's data source and its tx_sst.
 
@@ -244,7 +280,8 @@ def receiver_clocking(lane):
     lines += clock("ck_ib", "ck_ib", skew, FORWARDED_EDGE, 100, inverted=True)
     lines += clock("ck_qb", "ck_qb", skew + CLOCK_PERIOD / 4, FORWARDED_EDGE, 100,
                    inverted=True)
-    lines += static_code("code", lane.codes.code, 6, "vbench")
+    lines += static_code("code", gray(lane.codes.code), 6, "vbench")
+    lines += [rx_pi_start(lane.codes.code, lane.vdd)]
     for name, trim in zip(("tde", "tee", "tdo", "teo"), lane.codes.trim):
         lines += static_code(name, trim, 5, "vbench")
     lines += [f"xrx_pi ck_i ck_q ck_ib ck_qb {bus('code', 6)} clk clkb vdd_rx_pi 0 rx_pi",

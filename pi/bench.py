@@ -1,0 +1,66 @@
+"""pi bench: rx_pi stepped live through every code and the wrap, in both directions."""
+
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lane import deck  # noqa: E402
+from lane import lane as lanebench  # noqa: E402
+from pi import live, steps  # noqa: E402
+
+# A cycle that moves against the code by less than this is solver noise, not a step.
+TOLERANCE = 1e-12
+DIRECTIONS = {"up": 1, "down": -1}
+
+
+def sweep(env, name, direction):
+    vdd = float(env["SIGNOFF_VDD"])
+    codes = live.schedule(0, direction)
+    folder = Path(env["SIGNOFF_DIR"]) / name
+    table, found, result = live.run(env, codes, folder)
+    first = found[1][0] - deck.CLOCK_PERIOD
+    figures = {}
+    for clock in ("clk_even", "clk_odd"):
+        edges = live.edges(table, f"v({clock})", vdd)
+        edges = edges[edges > first]
+        moves = steps.edge_moves(edges, deck.CLOCK_PERIOD)
+        largest, backward = steps.step_figures(moves, direction, TOLERANCE)
+        total = float(np.sum(moves))
+        figures[clock] = (largest, backward, total)
+    window = table["time"] > first
+    power = -float(np.mean(table["i(vdd_rx_pi)"][window])) * vdd
+    return figures, power, result.cpu_s
+
+
+def main():
+    try:
+        env = lanebench.environment()
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            results = dict(zip(DIRECTIONS, pool.map(lambda item: sweep(env, *item),
+                                                    DIRECTIONS.items())))
+    except (lanebench.BenchError, steps.StepError, OSError) as error:
+        print(f"pi bench failed: {error}", file=sys.stderr)
+        return 1
+
+    step_max, backward = 0.0, 0
+    for name, (figures, power, cpu) in results.items():
+        for clock, (largest, back, total) in figures.items():
+            print(f"{name} {clock}: largest move {largest * 1e12:.1f} ps, {back} backward, "
+                  f"net {total * 1e12:.1f} ps")
+            step_max = max(step_max, largest)
+            backward += back
+        print(f"{name}: rx_pi {power * 1e3:.2f} mW, {cpu:.0f} CPU s")
+    print(f"pi.backward_steps = {backward}")
+    print(f"pi.step_max_ps = {step_max * 1e12:.2f}")
+    print(f"pi.power_mw = {np.mean([r[1] for r in results.values()]) * 1e3:.3f}")
+    print(f"pi.cpu_s = {sum(r[2] for r in results.values()):.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
