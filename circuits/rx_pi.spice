@@ -8,7 +8,7 @@
 .include rx_pi_trip.spice
 .include rx_pi_convert.spice
 .include rx_pi_dff.spice
-.include rx_pi_capture.spice
+.include rx_pi_sync.spice
 .include rx_pi_steer.spice
 
 .subckt rx_pi ck_i ck_q ck_ib ck_qb code5 code4 code3 code2 code1 code0 clk clkb vdd vss
@@ -39,12 +39,12 @@ xp135 ck_q ck_qb ck_ib ck_i p135p p135n vdd vss rx_pi_phase45
 * either neighbour of a step. The second rank is clocked one period later on the same edge, so the
 * decode has a whole period, and every steering line then changes within one clock-to-q and one
 * driver of the others.
-xcap5 code5 rck g5 gb5 vdd vss rx_pi_capture
-xcap4 code4 rck g4 gb4 vdd vss rx_pi_capture
-xcap3 code3 rck g3 gb3 vdd vss rx_pi_capture
-xcap2 code2 rck g2 gb2 vdd vss rx_pi_capture
-xcap1 code1 rck g1 gb1 vdd vss rx_pi_capture
-xcap0 code0 rck g0 gb0 vdd vss rx_pi_capture
+xcap5 code5 rck g5 gb5 vdd vss rx_pi_sync
+xcap4 code4 rck g4 gb4 vdd vss rx_pi_sync
+xcap3 code3 rck g3 gb3 vdd vss rx_pi_sync
+xcap2 code2 rck g2 gb2 vdd vss rx_pi_sync
+xcap1 code1 rck g1 gb1 vdd vss rx_pi_sync
+xcap0 code0 rck g0 gb0 vdd vss rx_pi_sync
 xdecode g5 g4 g3 g2 g1 g0 gb5 gb4 gb3 gb2 gb1 gb0
 + dsa0b dsa1b dsa2b dsa3b dsb0b dsb1b dsb2b dsb3b
 + dtoa1 dtoa2 dtoa3 dtoa4 dtoa5 dtoa6 dtoa7 dtoa8 dtob1 dtob2 dtob3 dtob4 dtob5 dtob6 dtob7 dtob8 vdd vss rx_pi_decode
@@ -74,14 +74,25 @@ xs_tob7 dtob7 rck tob7 vdd vss rx_pi_steer
 xs_tob8 dtob8 rck tob8 vdd vss rx_pi_steer
 
 * REGISTER CLOCK
-* Both converter outputs carry one tap each, so clk and clkb stay equally loaded.
+* Both converter outputs carry one tap each, so clk and clkb stay equally loaded. Eight inverters
+* place the second rank's update about 200 ps after a rising crossing of the mixing node (tt), so
+* it falls midway between the crossings of the unit currents, which lead the mixing node by its
+* RC lag.
 xtap_n tap clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; 2 fF on clk
 xtap_p tap clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xdummy_n dummy clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdummy_p dummy clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xrck1_n rckb tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; fanout 3
-xrck1_p rckb tap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrck2_n rck rckb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; 30 flops of 4 clock gates, about 130 fF with the route
+xdelay1 tap delay1 vdd vss rx_pi_inv  ; about 27 ps each at tt
+xdelay2 delay1 delay2 vdd vss rx_pi_inv
+xdelay3 delay2 delay3 vdd vss rx_pi_inv
+xdelay4 delay3 delay4 vdd vss rx_pi_inv
+xdelay5 delay4 delay5 vdd vss rx_pi_inv
+xdelay6 delay5 delay6 vdd vss rx_pi_inv
+xdelay7 delay6 delay7 vdd vss rx_pi_inv
+xdelay8 delay7 delay8 vdd vss rx_pi_inv
+xrck1_n rckb delay8 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; fanout 3
+xrck1_p rckb delay8 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrck2_n rck rckb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; 30 flops, about 130 fF with the route
 xrck2_p rck rckb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 cwire_rck rck vss 20f  ; estimated route along the two ranks
 
@@ -111,8 +122,8 @@ xsensep mixp mixcm vss sky130_fd_pr__res_high_po w=0.35 l=39.5  ; 40k, 5% of the
 xsensen mixn mixcm vss sky130_fd_pr__res_high_po w=0.35 l=39.5
 xcouplep mixp ginp sky130_fd_pr__cap_mim_m3_1 w=7 l=7  ; 100 fF, twelve times the gain stage's gate
 xcouplen mixn ginn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xbiasp mixcm ginp vss sky130_fd_pr__res_high_po w=0.35 l=4  ; 5k, corner near 300 MHz
-xbiasn mixcm ginn vss sky130_fd_pr__res_high_po w=0.35 l=4
+xbiasp mixcm ginp vss sky130_fd_pr__res_high_po w=0.35 l=19.1  ; 20k at 995 ohm/um and a 963 ohm head (kit table res_sheet tt), corner near 80 MHz
+xbiasn mixcm ginn vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 
 * CML TO CMOS
 xgain1 ginp ginn amp1p amp1n vbn vdd vss rx_pi_gain

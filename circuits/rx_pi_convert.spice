@@ -3,7 +3,9 @@
 * AC COUPLING
 * The gate is held at the replica's trip point, so a symmetric input crosses it at 50% duty over corners.
 xcouple in gate sky130_fd_pr__cap_mim_m3_1 w=5 l=5  ; 51 fF, ten times the inverter gate
-xbias vtrip gate vss sky130_fd_pr__res_high_po w=0.35 l=4  ; 5k, the gate settles in 0.3 ns from power-up
+* A 1 ns coupling time constant keeps the gate's mean in place when the clock phase steps. With
+* 0.26 ns the gate drooped within each half period, and a live step moved clk and clkb unequally.
+xbias vtrip gate vss sky130_fd_pr__res_high_po w=0.35 l=19.1  ; 20k, kit table res_sheet tt
 
 * INVERTERS
 xn1 first gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; same devices as rx_pi_trip

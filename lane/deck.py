@@ -158,7 +158,12 @@ def rx_pi_start(code, vdd):
     """Start state of rx_pi's two register ranks holding one code."""
     value = gray(code)
     high = f"{vdd:.4g}"
-    levels = [f"v(xrx_pi.gb{bit})={'0' if (value >> bit) & 1 else high}" for bit in range(6)]
+    levels = []
+    for bit in range(6):
+        one = (value >> bit) & 1
+        levels += [f"v(xrx_pi.g{bit})={high if one else '0'}",
+                   f"v(xrx_pi.gb{bit})={'0' if one else high}",
+                   f"v(xrx_pi.xcap{bit}.s)={'0' if one else high}"]
     levels += [f"v(xrx_pi.xs_{name}.held)={'0' if level else high}"
                for name, level in rx_pi_steering(code).items()]
     return ".ic " + " ".join(levels)

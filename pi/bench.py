@@ -31,6 +31,10 @@ def sweep(env, name, direction):
         moves = steps.edge_moves(edges, deck.CLOCK_PERIOD)
         largest, backward = steps.step_figures(moves, direction, TOLERANCE)
         total = float(np.sum(moves))
+        # Sixty-four steps through the wrap move the edge by exactly one period.
+        if abs(abs(total) - deck.CLOCK_PERIOD) > 0.05 * deck.CLOCK_PERIOD:
+            raise steps.StepError(f"{name} {clock}: the sweep moved the edge by "
+                                  f"{total * 1e12:.1f} ps, not one period")
         figures[clock] = (largest, backward, total)
     window = table["time"] > first
     power = -float(np.mean(table["i(vdd_rx_pi)"][window])) * vdd

@@ -13,15 +13,16 @@ from lane import lane as lanebench  # noqa: E402
 from pi import steps  # noqa: E402
 
 STEP = 10e-12
-# The logic updates the code once a word clock. The bench updates it a little slower than once
-# a period, so no period of the interpolator's own clock ever holds two updates, and the update
-# instant still sweeps across the register clock.
-UPDATE_PERIOD = 1.1e-9
-# The delay table holds each code for two periods, so every code has one edge a whole period
-# after its register update and before the next.
-TABLE_UPDATE_PERIOD = 2.1e-9
-# The converters start from their trip point and clk runs from about 3.3 ns at tt.
-FIRST_UPDATE = 5e-9
+# The logic updates the code once a word clock. The bench updates it every 1.2 periods to keep the
+# runs short. No period of the register clock then holds two updates, and the update instant
+# sweeps across the register clock by 0.2 periods a step.
+UPDATE_PERIOD = 1.2e-9
+# An edge leaves rx_clkbuf about 0.4 ns after the current crossing it comes from (0.23 ns from
+# the mixing node at tt), and an update lands midway between crossings, so an edge half a
+# period after an update is the first that the new code governs whole.
+EDGE_LAG = 0.5e-9
+# The converters start from their trip point, and clk runs from about 5.3 ns at tt.
+FIRST_UPDATE = 7e-9
 TAIL = 3e-9
 LATE_BIT = 300e-12
 CODE_SOURCE_OHM = 1000
@@ -105,13 +106,12 @@ def delay_table(env, folder):
     """Delay from the ck_i crossing to the rising clk_even and clk_odd at every code, in seconds."""
     vdd = float(env["SIGNOFF_VDD"])
     codes = schedule(63, 1)
-    table, found, _ = run(env, codes, folder, TABLE_UPDATE_PERIOD)
+    table, found, _ = run(env, codes, folder)
     reference = edges(table, "v(ck_i)", vdd)
-    even = steps.delays(steps.settled_edges(edges(table, "v(clk_even)", vdd), found,
-                                            deck.CLOCK_PERIOD), reference, deck.CLOCK_PERIOD)
-    odd = steps.delays(steps.settled_edges(edges(table, "v(clk_odd)", vdd), found,
-                                           deck.CLOCK_PERIOD), reference, deck.CLOCK_PERIOD,
-                       floor=even[0])
+    even = steps.delays(steps.governed_edges(edges(table, "v(clk_even)", vdd), found, EDGE_LAG),
+                        reference, deck.CLOCK_PERIOD)
+    odd = steps.delays(steps.governed_edges(edges(table, "v(clk_odd)", vdd), found, EDGE_LAG),
+                       reference, deck.CLOCK_PERIOD, floor=even[0])
     if sorted(even) != list(range(64)):
         raise steps.StepError(f"the run covered codes {sorted(even)}, not all 64")
     return {code: {"even": even[code], "odd": odd[code]} for code in range(64)}

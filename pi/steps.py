@@ -98,16 +98,20 @@ def step_figures(moves, direction, tolerance):
     return largest, backward
 
 
-def settled_edges(edges, found, period):
-    """For each code, the last edge before the next update that follows its own update by a period."""
+def governed_edges(edges, found, lag):
+    """For each code, the last edge in the span that its update governs.
+
+    An update steers the crossings that follow it, and an edge leaves the clock path lag after
+    its crossing, so code c governs the edges from its update plus lag to the next update plus lag.
+    """
     edges = np.asarray(edges, dtype=float)
     result = {}
     for index, (start, code) in enumerate(found[1:], start=1):
         end = found[index + 1][0] if index + 1 < len(found) else np.inf
-        inside = edges[(edges >= start + period) & (edges < end)]
+        inside = edges[(edges >= start + lag) & (edges < end + lag)]
         if len(inside) == 0:
-            raise StepError(f"code {code} holds no settled edge between "
-                            f"{start:.4e} and {end:.4e} s")
+            raise StepError(f"code {code} governs no edge between {start + lag:.4e} and "
+                            f"{end + lag:.4e} s")
         result[code] = float(inside[-1])
     return result
 
