@@ -92,8 +92,9 @@ def run(env, codes, folder, update_period=UPDATE_PERIOD):
     result = lanebench.ngspice(text, Path(folder))
     table = lanebench.complete(measure.read_wrdata(result.waves, saves), stop_time(codes, update_period))
     lines = {name: table[f"v(xrx_pi.{name})"] for name in steps.LINES}
-    # The registers are read once the clocks have run for two periods from the operating point.
-    found = steps.updates(table["time"], lines, vdd, FIRST_UPDATE - 0.5e-9)
+    # The second rank is read from the first code change on. By then the clock has run for about
+    # two periods and both ranks hold the first code.
+    found = steps.updates(table["time"], lines, vdd, FIRST_UPDATE + LATE_BIT)
     steps.check_sequence(found, codes)
     return table, found, result
 
