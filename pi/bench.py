@@ -59,10 +59,10 @@ def main():
             step_max = max(step_max, largest)
             backward += back
         print(f"{name}: rx_pi {power * 1e3:.2f} mW, {cpu:.0f} CPU s")
-    print(f"pi.backward_steps = {backward}")
-    print(f"pi.step_max_ps = {step_max * 1e12:.2f}")
-    print(f"pi.power_mw = {np.mean([r[1] for r in results.values()]) * 1e3:.3f}")
-    print(f"pi.cpu_s = {sum(r[2] for r in results.values()):.0f}")
+    print(f"backward_steps = {backward}")
+    print(f"step_max_ps = {step_max * 1e12:.2f}")
+    print(f"power_mw = {np.mean([r[1] for r in results.values()]) * 1e3:.3f}")
+    print(f"cpu_s = {sum(r[2] for r in results.values()):.0f}")
     return 0
 
 
