@@ -165,11 +165,13 @@ def lane_of(env, codes, words, receiver_clocking=True, aggressors=NEIGHBOURS_DRI
 def pi_phase(env, code, folder):
     """Rising time of clk_even modulo the clock period, ck_i's source as the origin."""
     vdd = float(env["SIGNOFF_VDD"])
+    # rx_pi's clock runs from about 6.7 ns at ss and its phase settles to 2 ps by 10.7 ns.
+    stop = 12e-9
     text, saves = deck.build_pi(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, code,
-                                8e-9, STEP)
-    table = complete(measure.read_wrdata(ngspice(text, folder).waves, saves), 8e-9)
+                                stop, STEP)
+    table = complete(measure.read_wrdata(ngspice(text, folder).waves, saves), stop)
     edges = measure.crossings(table["time"], table["v(clk_even)"], vdd / 2, rising=True)
-    edges = edges[edges > 4e-9]
+    edges = edges[edges > stop - 3e-9]
     if len(edges) < 2:
         raise BenchError(f"clk_even does not toggle at code {code}")
     origin = deck.CLOCK_START + deck.FORWARD_SKEW
