@@ -8,13 +8,6 @@ def bus(prefix, width):
     return " ".join(f"{prefix}{bit}" for bit in range(width - 1, -1, -1))
 
 
-def pi_code_pins(code):
-    """Pin levels of rx_pi's code[5:0], bit 5 first, for a binary interpolator code."""
-    if not 0 <= code < 64:
-        raise ValueError(f"interpolator code {code} is outside 0..63")
-    return [(code >> bit) & 1 for bit in range(5, -1, -1)]
-
-
 def tx_ser(name, d, dout, supply):
     return f"x{name} {d} clk1g clk1gb {dout} clk250 clk125 {supply} 0 tx_ser"
 

@@ -548,104 +548,6 @@ def trim_laws(trips):
 
 # INTERPOLATOR DELAYS
 
-PI_WARMUP = 5e-9                # the converters start from their trip point
-PI_HOLD = 2 * CLOCK_PERIOD      # each code holds two periods; the second edge is read
-
-
-def pi_deck(env):
-    """rx_pi and rx_clkbuf stepped live through every code, loaded by the four slicers.
-
-    The deserialiser's clock inputs are its first buffer stages, kit
-    inverters of its own sizes, so its 800 transistors stay out of the run.
-    """
-    vdd = float(env["SIGNOFF_VDD"])
-    lines = title(env, "interpolator delays")
-    lines += supplies(["rx_pi", "rx_clkbuf", "slicers", "rx_ref"]) + ["vbench vbench 0 {vdd}", ""]
-    skew = lane_deck.CLOCK_START + lane_deck.FORWARD_SKEW
-    lines += lane_deck.clock("ck_i", "ck_i", skew, lane_deck.FORWARDED_EDGE, 100)
-    lines += lane_deck.clock("ck_q", "ck_q", skew + CLOCK_PERIOD / 4, lane_deck.FORWARDED_EDGE, 100)
-    lines += lane_deck.clock("ck_ib", "ck_ib", skew, lane_deck.FORWARDED_EDGE, 100, inverted=True)
-    lines += lane_deck.clock("ck_qb", "ck_qb", skew + CLOCK_PERIOD / 4, lane_deck.FORWARDED_EDGE,
-                             100, inverted=True)
-
-    # CODE STEPS
-    pins = [cells.pi_code_pins(code) for code in range(PI_CODES)]
-    for index in range(6):
-        bit = 5 - index
-        points = [(0.0, pins[0][index])]
-        for code in range(1, PI_CODES):
-            if pins[code][index] != pins[code - 1][index]:
-                moment = pi_update(code)
-                points += [(moment, pins[code - 1][index]),
-                           (moment + lane_deck.DATA_EDGE, pins[code][index])]
-        lines += [f"vcode{bit} code{bit}_src 0 pwl("
-                  + " ".join(f"{t:.5e} {vdd * level:.4f}" for t, level in points) + ")",
-                  f"rcode{bit} code{bit}_src code{bit} {CODE_SOURCE_OHM}"]
-
-    lines += code_sources("thr", 20, 6, vdd)
-    lines += [cells.rx_ref("rx_ref", cells.bus("thr", 6), "vref", "vthr", "vdd_rx_ref"),
-              "rvin vin vthr 10k"]
-    lines += [cells.rx_pi("rx_pi", cells.bus("code", 6), "clk", "clkb", "vdd_rx_pi"),
-              cells.rx_clkbuf("rx_clkbuf", "clk", "clkb", "clk_even", "clk_odd", "vdd_rx_clkbuf")]
-    for slicer in SLICERS:
-        lines += code_sources(f"t{slicer}", 16, 5, vdd)
-        inp = "vref" if slicer[0] == "d" else "vthr"
-        clock = "clk_even" if slicer[1] == "e" else "clk_odd"
-        lines.append(cells.rx_slicer(f"sl_{slicer}", inp, "vin", clock, cells.bus(f"t{slicer}", 5),
-                                     f"q_{slicer}", f"qb_{slicer}", "vdd_slicers"))
-        lines += deser_input_load(f"q_{slicer}") + deser_input_load(f"qb_{slicer}")
-    lines += [
-        "xdeser_even_n deser_even clk_even 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 "
-        "as=0.348 pd=2.98 ps=2.98",
-        "xdeser_even_p deser_even clk_even vbench vbench sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 "
-        "ad=0.696 as=0.696 pd=5.38 ps=5.38",
-        "xdeser_odd_n deser_odd clk_odd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 "
-        "as=0.1218 pd=1.42 ps=1.42",
-        "xdeser_odd_p deser_odd clk_odd vbench vbench sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 "
-        "ad=0.2436 as=0.2436 pd=2.26 ps=2.26", ""]
-    stop = pi_update(PI_CODES - 1) + PI_HOLD + 0.5e-9
-    saves = ["v(ck_i)", "v(clk_even)", "v(clk_odd)"]
-    steps = spice.op_write("op_pi")
-    steps += [f"save {' '.join(saves)}", f"tran {STEP:.3e} {stop:.4e}",
-              f"wrdata pi.txt {' '.join(saves)}"]
-    return "\n".join(lines + control(steps)) + "\n", saves, stop
-
-
-def pi_update(code):
-    """Time the code steps to this one, just after a ck_i crossing."""
-    start = lane_deck.CLOCK_START + lane_deck.FORWARD_SKEW + PI_WARMUP + 0.1e-9
-    return start + (code - 1) * PI_HOLD if code else 0.0
-
-
-def run_pi(env, folder):
-    vdd = float(env["SIGNOFF_VDD"])
-    text, saves, stop = pi_deck(env)
-    spice.run(text, folder, vdd, expect_points=1, name=folder.name)
-    return read_pi(folder, saves, stop, vdd)
-
-
-def read_pi(folder, saves, stop, vdd):
-    table = spice.complete(wrdata.read_wrdata(folder / "pi.txt", saves), stop)
-    time = table["time"]
-    reference = crossings(time, table["v(ck_i)"], vdd / 2)
-    even_edges = crossings(time, table["v(clk_even)"], vdd / 2)
-    odd_edges = crossings(time, table["v(clk_odd)"], vdd / 2)
-    delays = np.empty((PI_CODES, 2))
-    for code in range(PI_CODES):
-        start = pi_update(code) if code else pi_update(1) - PI_HOLD
-        window = (even_edges > start + CLOCK_PERIOD) & (even_edges <= start + PI_HOLD)
-        if window.sum() != 1:
-            raise CharacteriseError(f"clk_even has {window.sum()} rising edges in the second "
-                                    f"period of code {code}")
-        even = even_edges[window][0]
-        later = odd_edges[odd_edges > even]
-        before = reference[reference <= even]
-        if not len(later) or not len(before):
-            raise CharacteriseError(f"no clk_odd edge or ck_i crossing around code {code}")
-        delays[code] = (even - before[-1], later[0] - before[-1])
-    return unwrap_delays(delays)
-
-
 def unwrap_delays(delays):
     """Continuous delays over the codes, code 0's even delay within one period."""
     delays = np.array(delays, dtype=float)
@@ -661,19 +563,17 @@ def unwrap_delays(delays):
 
 
 def interpolator_delays(env, folder):
-    """The pi block's live delay table when the project holds it, else this module's own run."""
+    """Delays from the pi block's live-stepped run, as the pi bench steps the code."""
+    from lane import lane as lane_bench
+    from pi import live
+
+    spent = len(lane_bench.CPU_SPENT)
     try:
-        from pi import live
-    except ImportError:
-        live = None
-    if live is not None and hasattr(live, "delay_table"):
-        from lane import lane as lane_bench
-        spent = len(lane_bench.CPU_SPENT)
         table = live.delay_table(env, folder)
+    finally:
         spice.LEDGER.add(folder.name, sum(lane_bench.CPU_SPENT[spent:]))
-        delays = np.array([[table[code]["even"], table[code]["odd"]] for code in range(PI_CODES)])
-        return unwrap_delays(delays), "pi/live.py delay_table"
-    return run_pi(env, folder), "model/characterise.py live-stepped run of rx_pi with binary code pins"
+    delays = np.array([[table[code]["even"], table[code]["odd"]] for code in range(PI_CODES)])
+    return unwrap_delays(delays), "pi/live.py delay_table"
 
 
 # ASSEMBLY

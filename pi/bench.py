@@ -24,18 +24,25 @@ def sweep(env, name, direction):
     folder = Path(env["SIGNOFF_DIR"]) / name
     table, found, result = live.run(env, codes, folder)
     first = found[1][0] - deck.CLOCK_PERIOD
+    reference = live.edges(table, "v(ck_i)", vdd)
     figures = {}
     for clock in ("clk_even", "clk_odd"):
         edges = live.edges(table, f"v({clock})", vdd)
         edges = edges[edges > first]
         moves = steps.edge_moves(edges, deck.CLOCK_PERIOD)
-        largest, backward = steps.step_figures(moves, direction, TOLERANCE)
         total = float(np.sum(moves))
         # Sixty-four steps through the wrap move the edge by exactly one period.
         if abs(abs(total) - deck.CLOCK_PERIOD) > 0.05 * deck.CLOCK_PERIOD:
             raise steps.StepError(f"{name} {clock}: the sweep moved the edge by "
                                   f"{total * 1e12:.1f} ps, not one period")
-        figures[clock] = (largest, backward, total)
+        largest, backward, judged = steps.code_steps(edges, found, reference, deck.CLOCK_PERIOD,
+                                                     live.EDGE_LAG, direction, TOLERANCE)
+        if judged != len(codes) - 1:
+            raise steps.StepError(f"{name} {clock}: {judged} code steps judged of "
+                                  f"{len(codes) - 1} sent")
+        cycle_largest, cycles_back = steps.step_figures(moves, direction, TOLERANCE)
+        against = float(np.max(-moves * direction))
+        figures[clock] = (largest, backward, total, cycle_largest, cycles_back, against)
     window = table["time"] > first
     power = -float(np.mean(table["i(vdd_rx_pi)"][window])) * vdd
     return figures, power, result.cpu_s
@@ -51,15 +58,18 @@ def main():
         print(f"pi bench failed: {error}", file=sys.stderr)
         return 1
 
-    step_max, backward = 0.0, 0
+    step_max, backward, rebound = 0.0, 0, 0.0
     for name, (figures, power, cpu) in results.items():
-        for clock, (largest, back, total) in figures.items():
-            print(f"{name} {clock}: largest move {largest * 1e12:.1f} ps, {back} backward, "
-                  f"net {total * 1e12:.1f} ps")
+        for clock, (largest, back, total, cycle_largest, cycles_back, against) in figures.items():
+            print(f"{name} {clock}: largest step {largest * 1e12:.1f} ps, {back} steps backward, "
+                  f"net {total * 1e12:.1f} ps; cycle to cycle largest {cycle_largest * 1e12:.1f} "
+                  f"ps, {cycles_back} cycles against the code, by up to {against * 1e12:.1f} ps")
             step_max = max(step_max, largest)
             backward += back
+            rebound = max(rebound, against)
         print(f"{name}: rx_pi {power * 1e3:.2f} mW, {cpu:.0f} CPU s")
     print(f"backward_steps = {backward}")
+    print(f"cycle_rebound_ps = {rebound * 1e12:.2f}")
     print(f"step_max_ps = {step_max * 1e12:.2f}")
     print(f"power_mw = {np.mean([r[1] for r in results.values()]) * 1e3:.3f}")
     print(f"cpu_s = {sum(r[2] for r in results.values()):.0f}")

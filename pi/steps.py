@@ -98,6 +98,58 @@ def step_figures(moves, direction, tolerance):
     return largest, backward
 
 
+def phases(edges, reference, period):
+    """Each edge's delay after the latest reference edge, unwrapped from edge to edge."""
+    edges = np.asarray(edges, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if len(edges) == 0:
+        raise StepError("no edges to place")
+    result = np.empty(len(edges))
+    for index, moment in enumerate(edges):
+        before = reference[reference <= moment]
+        if len(before) == 0:
+            raise StepError(f"no reference edge before the edge at {moment:.4e} s")
+        delay = moment - before[-1]
+        if index:
+            delay += period * np.round((result[index - 1] - delay) / period)
+        result[index] = delay
+    return result
+
+
+def code_steps(edges, found, reference, period, lag, direction, tolerance):
+    """Each code step judged by the edges it moves: largest move, steps that go backwards.
+
+    A code's settled edge is the last one its update governs. A step from one code to the next
+    covers every edge after the old code's settled edge up to the new code's, and each of them
+    is measured from the old settled edge, so a glitch in the cycle after an update counts as
+    well as the settled step. A step goes backwards when any of its edges lies behind the old
+    settled edge, against the direction of the code.
+    """
+    if direction not in (1, -1):
+        raise ValueError(f"direction {direction} is neither +1 nor -1")
+    edges = np.asarray(edges, dtype=float)
+    places = phases(edges, reference, period)
+    if len(found) < 2:
+        raise StepError("no code update to judge")
+    bounds = [update for update, _ in found[1:]] + [np.inf]
+    settled = []
+    for position, (start, code) in enumerate(found):
+        begin = -np.inf if position == 0 else start + lag
+        inside = np.flatnonzero((edges >= begin) & (edges < bounds[position] + lag))
+        if len(inside) == 0:
+            raise StepError(f"code {code} governs no edge before {bounds[position] + lag:.4e} s")
+        settled.append(int(inside[-1]))
+    largest, backward, judged = 0.0, 0, 0
+    for first, last in zip(settled, settled[1:]):
+        moves = places[first + 1:last + 1] - places[first]
+        largest = max(largest, float(np.max(np.abs(moves))))
+        backward += int(np.any(moves * direction < -tolerance))
+        judged += 1
+    if judged == 0:
+        raise StepError("no code step to judge")
+    return largest, backward, judged
+
+
 def governed_edges(edges, found, lag):
     """For each code, the last edge in the span that its update governs.
 

@@ -190,15 +190,6 @@ ENV = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "/nonexistent/cells.
        "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt", "SIGNOFF_DIR": "/tmp", "SIGNOFF_SEED": "1"}
 
 
-def test_interpolator_code_pins_are_binary_msb_first():
-    from model import cells
-
-    assert cells.pi_code_pins(0) == [0, 0, 0, 0, 0, 0]
-    assert cells.pi_code_pins(37) == [1, 0, 0, 1, 0, 1]
-    with pytest.raises(ValueError):
-        cells.pi_code_pins(64)
-
-
 def test_trip_ramp_beyond_the_rails_fails(monkeypatch):
     monkeypatch.setattr(characterise, "fir_nodesets", lambda env: [])
     text, _, _ = characterise.trip_deck(ENV, 6.0, 0.0)

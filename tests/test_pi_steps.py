@@ -147,3 +147,63 @@ def test_code_sources_change_one_late_bit_a_step():
     assert f"{first:.5e}" in " ".join(sources)
     with pytest.raises(ValueError):
         live.code_sources([0, 2], 1.8, 1.1e-9)
+
+
+# CODE STEPS
+
+# An edge every period 700 ps after the reference, moved by the code; updates 200 ps after an
+# edge, so each edge lies clear of the span boundaries half a period after the updates.
+REFERENCE = np.arange(0, 12) * PERIOD
+UPDATES = [(0.0, 10), (2.0e-9, 11), (3.3e-9, 12), (4.4e-9, 13)]
+
+
+def edges_at(offsets, base=700e-12):
+    return np.arange(len(offsets)) * PERIOD + base + np.asarray(offsets)
+
+
+def judge(offsets, direction=1, reference=REFERENCE, updates=UPDATES):
+    return steps.code_steps(edges_at(offsets), updates, reference, PERIOD, 0.5e-9, direction,
+                            1e-12)
+
+
+def test_code_steps_known_answer_with_a_rebound():
+    offsets = [0, 0, 16e-12, 14e-12, 30e-12, 45e-12, 45e-12]
+    largest, backward, judged = judge(offsets)
+    assert (largest, backward, judged) == (pytest.approx(16e-12, abs=1e-15), 0, 3)
+    moves = steps.edge_moves(edges_at(offsets), PERIOD)
+    assert steps.step_figures(moves, 1, 1e-12) == (pytest.approx(16e-12, abs=1e-15), 1)
+
+
+def test_code_steps_count_a_glitch_behind_the_old_edge():
+    assert judge([0, 0, -5e-12, 14e-12, 30e-12, 45e-12, 45e-12])[1] == 1
+    assert judge([0, 0, 98e-12, 14e-12, 30e-12, 45e-12, 45e-12])[0] == pytest.approx(98e-12,
+                                                                                     abs=1e-15)
+
+
+def test_code_steps_down_and_both_orders():
+    falling = [0, 0, -16e-12, -14e-12, -30e-12, -55e-12, -55e-12]
+    assert judge(falling, -1) == (pytest.approx(25e-12, abs=1e-15), 0, 3)
+    assert judge(falling, 1)[1] == 3
+    early = [0, 0, 25e-12, 25e-12, 35e-12, 45e-12, 45e-12]
+    late = [0, 0, 10e-12, 10e-12, 20e-12, 45e-12, 45e-12]
+    for offsets in (early, late):
+        assert judge(offsets)[0] == pytest.approx(25e-12, abs=1e-15)
+
+
+def test_code_steps_through_the_period():
+    offsets = [0, 0, 15e-12, 15e-12, 30e-12, 45e-12, 45e-12]
+    reference = np.arange(-1, 12) * PERIOD - 290e-12
+    assert steps.phases(edges_at(offsets), reference, PERIOD)[0] == pytest.approx(990e-12)
+    assert judge(offsets, reference=reference) == (pytest.approx(15e-12, abs=1e-15), 0, 3)
+
+
+def test_code_steps_reject_garbled_inputs():
+    offsets = [0, 0, 16e-12, 14e-12, 30e-12, 45e-12, 45e-12]
+    with pytest.raises(steps.StepError):
+        judge(offsets, updates=[(0.0, 10), (2.0e-9, 11), (2.1e-9, 12)])
+    with pytest.raises(steps.StepError):
+        judge(offsets, reference=REFERENCE + 2e-9)
+    with pytest.raises(steps.StepError):
+        judge(offsets, updates=UPDATES[:1])
+    with pytest.raises(ValueError):
+        judge(offsets, 0)
