@@ -152,6 +152,27 @@ def clock(name, node, delay, edge=CLOCK_EDGE, ohm=CLOCK_SOURCE_OHM, inverted=Fal
             f"r{name} {name}_src {node} {ohm}"]
 
 
+def forwarded_clocks(edge=FORWARDED_EDGE):
+    """ck_i, ck_q and their inverses through 100 ohm, idling balanced until the first edge.
+
+    Each clock sits at mid-supply until it starts, so rx_pi's operating point holds its mixing
+    node balanced and its coupling capacitors start at the charge they hold while the clock
+    runs. From a static clock they start with the full mixing swing across them and the duty
+    cycle then settles for tens of ns at ss.
+    """
+    skew = CLOCK_START + FORWARD_SKEW
+    lines = []
+    for name, delay, inverted in (("ck_i", skew, False), ("ck_q", skew + CLOCK_PERIOD / 4, False),
+                                  ("ck_ib", skew, True), ("ck_qb", skew + CLOCK_PERIOD / 4, True)):
+        sign = "-" if inverted else ""
+        source = clock(name, name, delay, edge, 100, inverted)
+        lines += [source[0].replace(f"{name}_src 0 ", f"{name}_pulse 0 ", 1),
+                  f"v{name}_idle {name}_src {name}_pulse pwl(0 {{{sign}vdd/2}} {delay:.4e} "
+                  f"{{{sign}vdd/2}} {delay + edge:.4e} 0)",
+                  source[1]]
+    return lines
+
+
 def gray(code):
     """The interpolator code as the logic sends it: binary to reflected Gray."""
     if not 0 <= code < 64:
@@ -304,13 +325,7 @@ def build(lane, prbs, stop, step):
 
 
 def receiver_clocking(lane):
-    lines = []
-    skew = CLOCK_START + FORWARD_SKEW
-    lines += clock("ck_i", "ck_i", skew, FORWARDED_EDGE, 100)
-    lines += clock("ck_q", "ck_q", skew + CLOCK_PERIOD / 4, FORWARDED_EDGE, 100)
-    lines += clock("ck_ib", "ck_ib", skew, FORWARDED_EDGE, 100, inverted=True)
-    lines += clock("ck_qb", "ck_qb", skew + CLOCK_PERIOD / 4, FORWARDED_EDGE, 100,
-                   inverted=True)
+    lines = forwarded_clocks()
     lines += static_code("code", gray(lane.codes.code), 6, "vbench")
     lines += [rx_pi_start(lane.codes.code, lane.vdd)]
     for name, trim in zip(("tde", "tee", "tdo", "teo"), lane.codes.trim):

@@ -68,14 +68,9 @@ def build(env, codes, update_period):
                             stop_time(codes, update_period), STEP)
     lines = [line for line in text.splitlines() if not line.startswith("rcode")]
     if env["SIGNOFF_CORNER"] == "ff":
-        clocks = []
-        skew = deck.CLOCK_START + deck.FORWARD_SKEW
-        for name, delay, inverted in (("ck_i", skew, False), ("ck_q", skew + 0.25e-9, False),
-                                      ("ck_ib", skew, True), ("ck_qb", skew + 0.25e-9, True)):
-            clocks += deck.clock(name, name, delay, FAST_EDGE, 100, inverted=inverted)
         lines = [line for line in lines if not line.startswith(("vck_", "rck_"))]
         anchor = lines.index(next(line for line in lines if line.startswith("xrx_pi ")))
-        lines[anchor:anchor] = clocks
+        lines[anchor:anchor] = deck.forwarded_clocks(FAST_EDGE)
     anchor = lines.index(next(line for line in lines if line.startswith("xrx_pi ")))
     lines[anchor:anchor] = code_sources(codes, vdd, update_period)
     saves = ["v(ck_i)", "v(clk_even)", "v(clk_odd)", "i(vdd_rx_pi)"]
