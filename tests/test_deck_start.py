@@ -1,5 +1,6 @@
 import re
 
+import numpy as np
 import pytest
 
 from lane import deck
@@ -79,3 +80,33 @@ def test_lane_deck_carries_both_start_lines():
     text = lane_deck("tt")
     assert deck.TX_SER_START in text.splitlines()
     assert deck.RX_DESER_START in text.splitlines()
+
+
+# FORWARDED CLOCKS
+
+def source_levels(lines, name, vdd, moment):
+    """Level of one forwarded clock's source pair up to the end of its first edge."""
+    pulse = next(line for line in lines if line.startswith(f"v{name} "))
+    idle = next(line for line in lines if line.startswith(f"v{name}_idle "))
+    low, high, delay, edge = pulse.split("pulse(")[1].split()[:4]
+    low, high = (vdd if value == "{vdd}" else float(value) for value in (low, high))
+    delay, edge = float(delay), float(edge)
+    level = low if moment < delay else high if moment >= delay + edge else \
+        low + (high - low) * (moment - delay) / edge
+    points = idle.split("pwl(")[1].rstrip(")").split()
+    times = [float(value) for value in points[0::2]]
+    named = {"{vdd/2}": vdd / 2, "{-vdd/2}": -vdd / 2}
+    values = [named[value] if value in named else float(value) for value in points[1::2]]
+    return level + float(np.interp(moment, times, values))
+
+
+def test_forwarded_clocks_idle_balanced_then_swing_rail_to_rail():
+    vdd = 1.8
+    lines = deck.forwarded_clocks()
+    start = deck.CLOCK_START + deck.FORWARD_SKEW
+    for name in ("ck_i", "ck_ib", "ck_q", "ck_qb"):
+        assert source_levels(lines, name, vdd, 0.0) == pytest.approx(vdd / 2)
+    assert source_levels(lines, "ck_i", vdd, start + 0.3e-9) == pytest.approx(vdd)
+    assert source_levels(lines, "ck_ib", vdd, start + 0.3e-9) == pytest.approx(0.0)
+    assert source_levels(lines, "ck_q", vdd, start + 0.2e-9) == pytest.approx(vdd / 2)
+    assert any(line.startswith("rck_qb ck_qb_src ck_qb 100") for line in lines)
