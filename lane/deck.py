@@ -200,17 +200,31 @@ def rx_pi_steering(code):
 
 
 def rx_pi_start(code, vdd):
-    """Start state of rx_pi's two register ranks holding one code."""
+    """Start state of rx_pi's two register ranks holding one code.
+
+    Every node of each flop is set, so the state holds whichever level the register clock
+    takes in the operating point. With the forwarded clocks idling balanced, clk sits at the
+    converters' trip point and the register clock is high, which opens the first rank's slave
+    and the second rank's output stage.
+    """
     value = gray(code)
     high = f"{vdd:.4g}"
+
+    def level(one):
+        return high if one else "0"
+
     levels = []
     for bit in range(6):
         one = (value >> bit) & 1
-        levels += [f"v(xrx_pi.g{bit})={high if one else '0'}",
-                   f"v(xrx_pi.gb{bit})={'0' if one else high}",
-                   f"v(xrx_pi.xcap{bit}.s)={'0' if one else high}"]
-    levels += [f"v(xrx_pi.xs_{name}.held)={'0' if level else high}"
-               for name, level in rx_pi_steering(code).items()]
+        sync = f"xrx_pi.xcap{bit}"
+        levels += [f"v(xrx_pi.g{bit})={level(one)}", f"v(xrx_pi.gb{bit})={level(not one)}",
+                   f"v({sync}.m)={level(one)}", f"v({sync}.mf)={level(one)}",
+                   f"v({sync}.mb)={level(not one)}", f"v({sync}.s)={level(not one)}",
+                   f"v({sync}.sf)={level(not one)}"]
+    for name, line in rx_pi_steering(code).items():
+        flop = f"xrx_pi.xs_{name}"
+        levels += [f"v({flop}.held)={level(not line)}", f"v({flop}.xdff.x)={level(not line)}",
+                   f"v({flop}.xdff.y)={level(line)}"]
     return ".ic " + " ".join(levels)
 
 

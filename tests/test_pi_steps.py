@@ -34,6 +34,9 @@ def test_start_state_names_the_registers():
     assert text.startswith(".ic ")
     assert "v(xrx_pi.gb3)=0" in text and "v(xrx_pi.gb5)=1.8" in text
     assert "v(xrx_pi.xs_tob8.held)=0" in text and "v(xrx_pi.xs_toa8.held)=1.8" in text
+    assert "v(xrx_pi.xs_tob8.xdff.x)=0" in text and "v(xrx_pi.xs_tob8.xdff.y)=1.8" in text
+    assert "v(xrx_pi.xcap3.m)=1.8" in text and "v(xrx_pi.xcap3.mb)=0" in text
+    assert "v(xrx_pi.xcap1.m)=0" in text and "v(xrx_pi.xcap1.s)=1.8" in text
 
 
 def test_decode_inverts_the_steering_map():
