@@ -1,9 +1,9 @@
 CORNER ?= tt
 PYTHON ?= python3
 CONFIG := signoff/lane.toml
-REVIEW := fir_dc fir_wt fir_swing fir_boost slicer_trim slicer_thr pi_steps tx_ser_margin tx_sst_rout tx_path deser_timing
+REVIEW := fir_dc fir_wt fir_swing fir_boost slicer_trim slicer_thr tx_ser_margin tx_sst_rout tx_path deser_timing
 
-.PHONY: setup lane fir train test kit channel review signoff logic model model-case
+.PHONY: setup lane fir pi train test kit channel review signoff logic model model-case
 
 # SETUP
 build/.setup: requirements.txt
@@ -21,6 +21,9 @@ lane: build/.setup
 fir: build/.setup
 	signoff sim $(CONFIG) fir --corner $(CORNER)
 	@grep -E '^(wt|dly) ' build/signoff/lane.sim.fir/spec/fir/$(CORNER)/command.log
+
+pi: build/.setup
+	signoff sim $(CONFIG) pi --corner $(CORNER)
 
 channel: build/.setup
 	signoff sim $(CONFIG) channel --corner tt
