@@ -126,11 +126,12 @@ from an extracted layout.
      - serious
      - Fixed first stage to 8 phases, 8 thermometer units weighted
        (8 - w, w).
-     - ``pi_steps`` deck at ff with the fastest bench edges.
-     - Met for static codes. ``step_max_ps`` is 17.4, 16.9 and 19.5 at tt, ss
-       and ff with 30 ps bench edges, ``backward_steps`` 0 at every corner
-       (``pi_steps``, schematic). The mismatch run and the live pi bench are
-       not in the project (S1).
+     - pi bench at ff with the fastest bench edges (30 ps), stepping live.
+     - Met live. ``step_max_ps`` is 28.99, 21.14 and 20.21 at tt, ss and ff
+       and ``backward_steps`` 0 at every corner, with 30 ps forwarded-clock
+       edges at ff (pi bench, schematic, ``signoff sim`` on commit fb1f374).
+       The mismatch run has not been made on the retimed rx_pi
+       (``pi_mismatch``).
    * - L5
      - The PRBS7 checker predicts 0 on an all-zero stream, and every word
        offset passes.
@@ -189,13 +190,13 @@ from an extracted layout.
        phase only while its weight is zero. The pi bench steps codes live in
        both directions, through the wrap, and counts edges.
      - pi bench with live code steps.
-     - Open. rx_pi in the project takes a binary code and does not retime it,
-       and no bench in the project steps codes live. A retimed design (Gray
-       code, two register ranks) was tried with a live pi bench: both sweeps
-       took exactly the codes sent and no edge was added or dropped, but
-       clk_even fell back 1 to 3 ps in the cycle after a step, 16 backward
-       steps at tt and 25 at ff, and the bench cost 1,181 and 1,464 CPU s a
-       corner (pi bench, schematic). It is not in the project.
+     - Met. rx_pi registers a Gray code in two ranks and moves one unit a
+       step, and a leg's phase select changes only while the leg is empty.
+       The pi bench steps the code live through all 64 codes and the wrap in
+       both directions and counts edges: none added or dropped and no code
+       step backwards at tt, ss and ff (pi bench, schematic, ``signoff sim``
+       on commit fb1f374). The bench costs 801, 1,181 and 1,246 CPU s a
+       corner on a loaded machine.
    * - S2
      - The second offset calibration starts up to 165,888 word clocks after
        reset, long after the transmitter's only idle window, so calibration
@@ -322,12 +323,15 @@ from an extracted layout.
        on its own clock.
      - pi bench stepping live through the wrap in both directions with a
        skewed bit, counting edges.
-     - Open. The logic drives a Gray code one step at a time (logic bench
-       check in every case, model), but rx_pi in the project takes a binary
-       code and does not register it. The retimed design tried for S1 took
-       every code in order with the changing bit 300 ps late and lost no edge,
-       and still left 16 backward steps at tt and 25 at ff (pi bench,
-       schematic, not in the project).
+     - Met. rx_pi registers the Gray code in a static first rank and every
+       steering line in a second rank clocked midway between the crossings.
+       Stepped live through all 64 codes and the wrap in both directions with
+       the changing bit 300 ps late, the steering lines took every code in
+       order, no edge was added or dropped, no code step moved an edge
+       backwards, and the largest step was 28.99, 21.14 and 20.21 ps at tt, ss
+       and ff (pi bench, schematic, ``signoff sim`` on commit fb1f374). A
+       cycle after a step falls back by up to 3.19, 5.02 and 2.01 ps, printed
+       as ``cycle_rebound_ps``.
    * - V9
      - The DC copy was a 220 kohm and 6.7 pF low-pass of the line, so a run of
        equal bits would move vin's baseline by about 51 mV at ss wt 3 (hand
@@ -434,11 +438,11 @@ from an extracted layout.
        the crossings it steers; octants ordered so that only the empty leg's
        select changes.
      - pi bench live through the wrap in both directions at ss and ff.
-     - Not built. In the retimed design tried for S1 the second rank was
-       clocked about 206 ps after a rising crossing at tt. Every code arrived
-       in order, and a step still left clk_even 1 to 3 ps back in the next
-       cycle (pi bench at tt and ff, schematic, not in the project). ss was
-       not run with the clock settled.
+     - Met. The second rank is clocked about 200 ps after a rising crossing
+       of the mixing node at tt. Stepped live through the wrap in both
+       directions, the steering lines took every code in order at tt, ss and
+       ff, with no edge added or dropped and no code step backwards (pi bench,
+       schematic, ``signoff sim`` on commit fb1f374).
    * - P4
      - Trip points from a lane deck cost about 400 CPU s, two 66 ns windows and
        repeated characterisation exceed the lane budget, and a circuit fault on

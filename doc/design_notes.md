@@ -77,6 +77,10 @@ Each failure met while the blocks, the logic, the model and the lane were built,
 - The first bench took the first clk_even edge after 5 ns of a 6 ns run. At ss one code's edge fell just after 5 ns, a period less settled than its neighbours, and a false 5.9 ps step appeared. The bench now runs 7.1 ns and takes the clk_even edge in the last nanosecond, where every code at ss is within about 1 ps of its steady state.
 - A tt mismatch sample (seed 1) gave a 35 ps step and 4 backward steps with a pattern that repeated in every octant. The unit pairs' offsets reached the gain stages with the full DC gain of the mixing load while the 1 GHz signal sees its pole, so each unit moving between legs shifted the crossing by up to 13 ps. The gain stages are now AC coupled from the mixing node and biased at its own common mode, and the same sample gives an 18 ps largest step with none backward.
 - In a second tt mismatch sample (seed 2) the transient of several codes stopped at its first time step. The converters sit at their trip point in the operating point, and the weak cross-coupled keeper between clk and clkb made that a metastable latch, whose first step into regeneration did not converge. The failed measure kept the previous code's value and showed as a 0 ps step. The keeper was removed (clk and clkb stay 500 ps apart without it), and ngspice's device bypass, which made the failures more frequent, was dropped from the bench.
+- The retimed rx_pi registers the Gray code in a static first rank and every steering line again in a dynamic second rank, both clocked from its own output. The first live-step bench counted every clock cycle whose edge moved against the code, and found 15 at tt and 25 at ff. Each was the cycle after a step with no update of its own, falling back 1 to 3 ps, because the mixing node (2 kohm, 125 fF) carries part of the previous crossing into the first crossing after a step. No code step left the edge behind the previous code's. The bench now judges each code step by every edge from the old code's settled edge up to the new code's, measured from the old settled edge, and prints the cycle-to-cycle fall-back beside it (cycle_rebound_ps: 3.19, 5.02 and 2.01 ps at tt, ss and ff). The row counts code steps, and 0 of 256 went backwards at any corner (pi bench, schematic, `signoff sim` on commit fb1f374).
+- Judged a code step at a time, the largest step at tt is 28.99 ps, on clk_odd in the down sweep at an octant boundary: code 8k - 1 takes only 4 to 7 ps in its single governed cycle and the next step 22 to 29 ps. The up sweep gives 14 to 16 ps across the same boundaries, so the octant change going down settles more slowly, in the cycle where the empty leg's phase select changes together with the unit moving onto it. The row is met with 1 ps to spare at tt (21.14 ps at ss, 20.21 ps at ff).
+- At ss the interpolator's clock started at 6.7 ns and its phase was still moving 19 ps a ns at 10.7 ns, so a sweep of 64 steps moved clk_even by 946 ps instead of a period, and the bench stopped. The bench clocks were static through the operating point, which charged the coupling capacitors ahead of the gain stages to the full mixing swing, and they discharge through 20 kohm. The forwarded clocks now idle at mid-supply until their first edge, so the mixing node is balanced in the operating point. At ss clk then starts at 2.6 ns and its phase is within 2 ps of its final value by 8.6 ns (scratch run of the pi deck at code 0).
+- With the clocks idling balanced the converters sit at their trip point in the operating point, the register clock is high, and the second rank's output stage is open. The start state set only the flops' outputs, which the open stage overrode, so every steering line came out low, no unit carried current, the clock never started and the registers were never clocked again (pi bench at tt stopped on an undecodable steering state). The start state now sets every node of both ranks. The same lock-up could follow power-up on silicon, because the second rank is clocked only by the interpolator's own output and nothing resets it (pi_power_up in signoff/pending).
 
 ## Deserialiser
 
