@@ -90,3 +90,41 @@ def check(log, vdd):
         listed = ", ".join(f"{name} at {value:.4g} V" for name, value in outside[:5])
         raise RunLogError(f"{len(outside)} nodes of the operating point lie outside "
                           f"{-RAIL_MARGIN} to {vdd + RAIL_MARGIN:.2f} V: {listed}")
+
+
+# NEWTON STATISTICS
+
+# Rows of ngspice's "rusage all" report, as they are printed
+STATISTICS = {"iterations": "Transient iterations",
+              "points": "Transient timepoints",
+              "accepted": "Accepted timepoints",
+              "rejected": "Rejected timepoints",
+              "cpu_s": "Transient analysis time"}
+
+
+def newton_statistics(log):
+    """Transient iterations, time points and CPU seconds from one "rusage all" report.
+
+    The counts cover every transient of the run, so a log with two reports is
+    refused rather than read at one of them.
+    """
+    found = {}
+    for key, label in STATISTICS.items():
+        values = re.findall(rf"^{label}\s*=\s*(\S*)\s*$", log, flags=re.MULTILINE)
+        if len(values) != 1:
+            raise RunLogError(f"the log holds {len(values)} {label!r} rows, not one")
+        try:
+            found[key] = float(values[0])
+        except ValueError:
+            raise RunLogError(f"unparsed {label!r} value {values[0]!r}") from None
+    counts = ("iterations", "points", "accepted", "rejected")
+    if any(found[key] < 0 or found[key] != int(found[key]) for key in counts):
+        raise RunLogError(f"the counts are not whole numbers: {found}")
+    if found["points"] <= 0 or found["accepted"] + found["rejected"] != found["points"]:
+        raise RunLogError(f"accepted and rejected points do not add up to the points: {found}")
+    if found["iterations"] < found["points"]:
+        raise RunLogError(f"fewer iterations than time points: {found}")
+    statistics = {key: int(found[key]) for key in counts}
+    statistics["cpu_s"] = found["cpu_s"]
+    statistics["iterations_per_point"] = found["iterations"] / found["points"]
+    return statistics

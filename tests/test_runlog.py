@@ -107,3 +107,51 @@ def test_failure_sign_fails(line):
 
 def test_clean_log_has_no_failure():
     assert runlog.failures(log_of(ROWS)) == []
+
+
+# NEWTON STATISTICS
+
+REPORT = """Total iterations = 58530
+Transient iterations = 58520
+Circuit Equations = 969
+Transient timepoints = 4724
+Accepted timepoints = 4266
+Rejected timepoints = 458
+Total analysis time (seconds) = 23.3424
+Transient analysis time = 23.3356
+Transient iterations for the last time point = 0
+"""
+
+
+def test_statistics_known_answer():
+    statistics = runlog.newton_statistics(log_of(ROWS).replace(TAIL, "\n") + REPORT)
+    assert statistics["iterations"] == 58520
+    assert statistics["points"] == 4724
+    assert statistics["rejected"] == 458
+    assert statistics["cpu_s"] == pytest.approx(23.3356)
+    assert statistics["iterations_per_point"] == pytest.approx(12.388, abs=1e-3)
+
+
+def test_statistics_do_not_read_the_total_or_the_last_point():
+    swapped = REPORT.replace("Transient iterations = 58520", "Transient iterations = 8660")
+    assert runlog.newton_statistics(swapped)["iterations_per_point"] == pytest.approx(1.833,
+                                                                                   abs=1e-3)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Transient iterations = 58520\n", ""),
+    ("Rejected timepoints = 458", "Rejected timepoints = "),
+    ("Accepted timepoints = 4266", "Accepted timepoints = 42.66e2x"),
+    ("Rejected timepoints = 458", "Rejected timepoints = 459"),
+    ("Transient timepoints = 4724", "Transient timepoints = 0"),
+    ("Transient iterations = 58520", "Transient iterations = 4000"),
+    ("Transient analysis time = 23.3356", "Transient analysis time = n/a"),
+])
+def test_garbled_statistics_fail(old, new):
+    with pytest.raises(runlog.RunLogError):
+        runlog.newton_statistics(REPORT.replace(old, new))
+
+
+def test_two_reports_fail():
+    with pytest.raises(runlog.RunLogError, match="not one"):
+        runlog.newton_statistics(REPORT + REPORT)
