@@ -146,10 +146,7 @@ def data_deck(env, dly, codes, equal_run, max_step):
     """One receiver a weight code, fed PRBS7 and then, for the drift, a run of ones."""
     vdd = float(env["SIGNOFF_VDD"])
     wave = pwl(data_bits(), vdd)
-    # Gear integration: with the trapezoidal rule the tt run rang on the line's
-    # nodes at 20 Newton iterations a point (191 against 7 CPU s for 20 ns of
-    # four receivers); vin moved by 0.06 mV on average, 2.5 mV at its edges.
-    lines = common(env) + [".options method=gear"]
+    lines = common(env)
     for code in codes:
         lines += receiver(f"_{code}", f"vtx_{code} tx_{code} 0 pwl({wave})", dly, code)
     stop = run_start_time() + equal_run
