@@ -19,57 +19,90 @@ tabulated from the kit.
    rx_ref: quarter-scale replica --> vref, and vref - thr[5:0] x 4 mV --> vthr
    rx_slicer x4: data and error, even and odd, 5-bit trim each
    rx_pi: ck_i ck_q ck_ib ck_qb --> 8 phases --> octant select, 8-unit interpolator --> rx_clkbuf --> clk_even, clk_odd
+          Gray code[5:0] --> two register ranks on its own clock --> steering lines
    rx_deser: four 1:4 chains --> dq[7:0], eq[7:0] @250 MHz, clk250, clk125 --> rx_core (logic)
 ```
 
 ## Results
 
-The lane trains itself. At each corner the lane bench characterises the blocks (far-pad pulse, the equaliser's response at all 256 delay and weight codes, the interpolator's delay at every code, the slicers' trip points and trim law, the threshold ladder), builds the bit-by-bit model from them, runs the training logic (`rtl/`) in cocotb around the model from reset, and then runs the whole transistor lane with the codes that the logic chose. Both neighbour lines are driven by their own tx_sst on their own supply, with kit MiM capacitors of 200 fF as their pads and rx_term at their far ends. Each corner's 128 compared bits come from two whole-lane runs side by side, each from reset with three settling words and 64 compared bits, the second following on from the first in the PRBS7 stream. The eye is taken over all 128 bits on one time grid, its height as twice the smaller of the ones' and zeros' margins against vref at the best phase. CPU time a simulated ns is ngspice's own count for the transient analysis of a window. Transient devices in ngspice are silent, so a short error-free run proves no error rate.
+The lane trains itself. At each corner the lane bench characterises the blocks (far-pad pulse, the equaliser's response at all 256 delay and weight codes, the interpolator's delay at every code, the slicers' trip points and trim law, the threshold ladder), builds the bit-by-bit model from them, runs the training logic (`rtl/`) in cocotb around the model from reset, and then runs the whole transistor lane with the codes that the logic chose. Both neighbour lines are driven by their own tx_sst on their own supply, with kit MiM capacitors of 200 fF as their pads and rx_term at their far ends. Each corner's 128 compared bits come from two whole-lane runs side by side, each from reset with four settling words and 64 compared bits, the second following on from the first in the PRBS7 stream. The eye is taken over all 128 bits on one time grid, its height as twice the smaller of the ones' and zeros' margins against vref at the best phase. CPU time a simulated ns is ngspice's own count for the transient analysis of a window. Transient devices in ngspice are silent, so a short error-free run proves no error rate.
 
-The lane, model, fir, slicer and logic figures below come from the clean-clone CI run of `signoff run signoff/lane.toml` on commit 3ffa77c, on the schematic netlists of every cell (no block is drawn yet), or from the model built from them. The slicer figures are the worst of four mismatch samples a corner, the sign-off tool's own. The review-deck figures come from `signoff sim signoff/lane.toml DECK --corner CORNER` on the same cells, and the channel figures from the channel model.
+The lane figures below come from `signoff sim signoff/lane.toml lane --corner CORNER` on commit b6a715a, the pi figures from `signoff sim signoff/lane.toml pi` on commit fb1f374 (the same interpolator cells and bench), and the fir figures from `signoff sim signoff/lane.toml fir` on the pad and equaliser cells of b6a715a. The model, slicer and logic figures come from the clean-clone CI run on commit 3ffa77c, whose cells differ from b6a715a in pad_esd and rx_pi; the model bench's characterisation now takes the retimed interpolator's live-stepped delays. Every figure is from the schematic netlists of every cell (no block is drawn yet), or from the model built from them. The slicer figures are the worst of four mismatch samples a corner, the sign-off tool's own. The review-deck figures come from `signoff sim signoff/lane.toml DECK --corner CORNER`, and the channel figures from the channel model. CPU figures come from a machine shared with other runs.
 
 | figure | tt | ss | ff | source | run |
 |---|---|---|---|---|---|
-| trained codes (dly, wt, thr, code, trims) | 3, 5, 15, 8, 18 | 0, 5, 17, 9, 17 | 6, 5, 14, 40, 19 | model and logic | lane bench |
-| PRBS7 bits compared, bit offset | 128, 10 | 128, 4 | 128, 11 | schematic | lane bench |
+| trained codes (dly, wt, thr, code, trims) | 3, 5, 16, 3, 18/18/17/17 | 0, 6, 18, 2, 17/17/16/16 | 8, 5, 13, 2, 19 | model and logic | lane bench |
+| PRBS7 bits compared, bit offset | 128, 10 | 128, 10 | 128, 10 | schematic | lane bench |
 | bit errors | 0 | 0 | 0 | schematic | lane bench |
 | line rate (Gb/s) | 2.000 | 2.000 | 2.000 | schematic | lane bench |
-| eye at vin about vref, height (mV) | 111.9 | 111.9 | 102.2 | schematic | lane bench |
-| eye opening, offset from vref (mV) | 114.6, -1.4 | 112.4, +0.2 | 105.7, +1.7 | schematic | lane bench |
-| eye at vin, width (UI) | 0.92 | 0.95 | 0.84 | schematic | lane bench |
-| model eye, height (mV) and width (UI) | 120.3, 0.974 | 122.5, 0.958 | 109.7, 0.950 | model | lane bench |
-| model against lane, height and width (%) | 7.6, 5.9 | 9.5, 0.8 | 7.3, 13.1 | model, schematic | lane bench |
-| sampling phase from the eye's best, model and lane (ps) | +3, -2 | +32, -4 | -3, +27 | model, schematic | lane bench |
+| eye at vin about vref, height (mV) | 112.8 | 116.0 | 103.0 | schematic | lane bench |
+| eye opening, offset from vref (mV) | 115.1, +1.2 | 118.8, -1.4 | 107.8, +2.4 | schematic | lane bench |
+| eye at vin, width (UI) | 0.90 | 0.96 | 0.81 | schematic | lane bench |
+| model eye, height (mV) and width (UI) | 120.4, 0.972 | 126.5, 0.954 | 111.8, 0.944 | model | lane bench |
+| model against lane, height and width (%) | 6.8, 8.0 | 9.1, 0.6 | 8.5, 16.5 | model, schematic | lane bench |
+| sampling phase from the eye's best, model and lane (ps) | +7, +1 | -5, -5 | +9, +7 | model, schematic | lane bench |
 | error slicers: samples beyond the 38 mV guard, mismatches | 64 zeros, 0 | 64 zeros, 0 | 64 zeros, 0 | schematic | lane bench |
-| energy (pJ/bit) | 19.56 | 15.80 | 24.38 | schematic | lane bench |
-| CPU s a simulated ns, whole-lane window | 27.4 | 28.2 | 20.8 | schematic | lane bench |
-| lane bench CPU s (characterisation and windows) | 3,165 | 3,285 | 3,000 | schematic | lane bench |
-| training done, word clocks from reset | 1, 194,568 | 1, 194,568 | 1, 194,568 | model and logic | model bench |
-| horizontal margin at an estimated 1e-12 (UI) | 0.84 | 0.82 | 0.81 | model (estimate) | model bench |
-| model bench CPU s | 500 | 498 | 699 | schematic | model bench |
+| energy (pJ/bit) | 20.04 | 16.24 | 24.95 | schematic | lane bench |
+| CPU s a simulated ns, whole-lane window | 9.8 | 10.3 | 9.6 | schematic | lane bench |
+| lane bench CPU s (characterisation and windows) | 2,186 | 2,386 | 3,380 | schematic | lane bench |
+| training done, word clocks from reset | 1, 194,568 | 1, 194,568 | 1, 194,568 | model and logic | lane bench |
+| interpolator largest code step (ps), backward code steps, live through the wrap | 28.99, 0 | 21.14, 0 | 20.21, 0 | schematic | pi bench (30 ps clock edges at ff) |
+| interpolator fall-back in the cycle after a step (ps), rx_pi power (mW) | 3.19, 4.12 | 5.02, 3.29 | 2.01, 5.31 | schematic | pi bench |
+| pi bench CPU s | 801 | 1,181 | 1,246 | schematic | pi bench |
+| horizontal margin at an estimated 1e-12 (UI) | 0.84 | 0.82 | 0.81 | model (estimate) | model bench, CI on 3ffa77c |
+| model bench CPU s | 500 | 498 | 699 | schematic | model bench, CI on 3ffa77c |
 | logic bench: failures, fail status flagged, unknown outputs after reset | 0, 1, 0 | | | logic | logic bench (23 cases) |
 | FIR boost at 1 GHz, lowest and highest code (dB) | -0.97, 13.79 | -1.31, 10.52 | -0.71, 14.19 | schematic | fir bench |
 | inter-tap delay at the trimmed code (ps) | 507 (code 7) | 495 (code 2) | 503 (code 12) | schematic | fir bench |
-| eye centre against vref with PRBS7, worst of 16 wt codes (mV) | 1.88 | 3.39 | 3.35 | schematic | fir bench |
+| eye centre against vref with PRBS7, worst of 16 wt codes (mV) | 1.76 | 3.36 | 3.32 | schematic | fir bench |
 | vin drift from 20 ns to 1 us of equal bits (% of the eye) | 0.0005 | 0.0008 | 0.0003 | schematic | fir bench |
 | delay line DC gain | 1.040 | 0.966 | 1.031 | schematic | `fir_dc` |
-| slicer offset after trim, worst of four slicers and four samples (mV) | 2.58 | 2.58 | 3.52 | schematic | slicer bench |
-| slicer trim step (mV) | 3.06 to 3.19 | 2.82 to 2.98 | 3.47 to 3.63 | schematic | slicer bench |
+| slicer offset after trim, worst of four slicers and four samples (mV) | 2.58 | 2.58 | 3.52 | schematic | slicer bench, CI on 3ffa77c |
+| slicer trim step (mV) | 3.06 to 3.19 | 2.82 to 2.98 | 3.47 to 3.63 | schematic | slicer bench, CI on 3ffa77c |
 | SST output resistance at the corner's code, high and low (ohm) | 50.3, 50.3 (8 segments) | 47.7, 48.9 (10) | 56.9, 55.3 (6) | schematic | `tx_sst_rout` |
 | final mux setup and hold margin (ps) | 269, 199 | 202, 285 | 320, 146 | schematic | `tx_ser_margin` |
 | deserialiser clk250 to data, margin to capture (ps) | 139, 1939 | 161, 1929 | 118, 1940 | schematic | `deser_timing` |
-| interpolator largest step (ps), backward steps, static codes | 17.4, 0 | 16.9, 0 | 19.5, 0 | schematic | `pi_steps` (30 ps edges) |
 | channel loss at 1 GHz (dB) | 7.21 | | | model | channel bench |
 | channel pulse against FFT of S21 (% of peak) | 0.01 | | | model | channel bench |
 
-Energy at tt by block (pJ/bit): tx_ser 0.33, tx_sst 4.08, pads 0.00, rx_term 8.02, rx_fir 3.53, rx_ref 1.08, slicers 0.38, rx_pi 1.56, rx_clkbuf 0.21, rx_deser 0.38.
+Energy at tt by block (pJ/bit): tx_ser 0.33, tx_sst 4.10, pads 0.00, rx_term 8.03, rx_fir 3.53, rx_ref 1.08, slicers 0.38, rx_pi 2.02, rx_clkbuf 0.21, rx_deser 0.37. The retimed interpolator's two register ranks and their clock added 0.46 pJ/bit to rx_pi, so the 20 pJ/bit stretch at tt is missed by 0.04 pJ/bit (`energy_stretch_tt`).
 
-The error slicers are checked against vin and vthr at the sampling instants, outside a 38 mV guard (the residual offset after trim and the kickback through rx_fir's output resistance). Sign-sign adaptation puts vthr among the ones, and every one lay within the guard at every corner, so their ones' side is unchecked and listed (`lane_error_slicer_ones`).
+The error slicers are checked against vin and vthr at the sampling instants, outside a 38 mV guard (the residual offset after trim and the kickback through rx_fir's output resistance). Sign-sign adaptation puts vthr among the ones, and every one lay within the guard at every corner, so their ones' side is unchecked and listed (`lane_error_slicer_ones`). The slicers' kickback pulls vin down by about 50 mV some 40 ps after each decision. It moves no decision, but at ff it comes within a few mV of vref on the ones, and in a run on the earlier pads it crossed vref and split the eye at vin to 0.48 UI (`lane_kickback_ff`).
 
-The lane's rx_pi still takes a binary code, and the pi rows wait for the retimed interpolator, which was tried and still steps backwards (`pi_bench` in `signoff/pending`). The equaliser's and the interpolator's delay tables in the model come from block runs of the same cells. The windows with driven neighbours run with a 10 aF capacitor from every node to ground (ngspice's cshunt), without which one ss window stopped with a time step too small; on a 12 ns tt window it moved clock edges by at most 0.9 ps and vin by 2.8 mV. The fir bench's PRBS7 and drift runs use Gear integration, because the trapezoidal rule rang at tt (20 Newton iterations a point); vin moved by 0.06 mV on average.
+rx_pi takes the logic's Gray code and registers it twice on its own clock, and the pi bench steps the code live through all 64 codes and the wrap in both directions, with the changing bit 300 ps late, on rx_pi and rx_clkbuf loaded by the four slicers and the deserialiser's clock inputs. Each code step is judged by every clock edge from the old code's settled edge to the new code's, so a glitch in the cycle after an update counts. The forwarded clocks idle at mid-supply until they start, so that the interpolator's coupling capacitors start settled, and the start state sets every node of both register ranks. The windows with driven neighbours run with a 10 aF capacitor from every node to ground (ngspice's cshunt), without which one ss window stopped with a time step too small; on a 12 ns tt window it moved clock edges by at most 0.9 ps and vin by 2.8 mV. pad_esd uses the kit's ESD diode devices, because the plain junction diodes' nano-ohm series resistance tripled the Newton iterations of every deck with a pad.
 
-What is not built or not met is listed in `signoff/pending`: the interpolator's retimed code and its live-step bench, the logic's flow, the layout of rx_fir and the extracted lane, three of the four planted faults, the crossed corners, and the figures that miss their budget (among them the lane's and the model bench's CPU time). Sign-off ends `SIGNOFF OPEN` until they are done.
+What is not built or not met is listed in `signoff/pending`: the logic's flow, the layout of rx_fir and the extracted lane, three of the four planted faults, the failures at the crossed corners, and the figures that miss their budget (among them the lane's and the model bench's CPU time). Sign-off ends `SIGNOFF OPEN` until they are done.
 
+### Crossed corners
+
+The blocks' shortest decks were also run once, outside CI, at the four crossings that the specification's ranges allow and the locked corners do not cover, from a scratch configuration with those corners (the kit's res_high__cap_high and res_low__cap_low passive files). They ran on the cells of commit ebdb161 (pads with plain junction diodes), except the interpolator's live-step bench, which ran on commit b6a715a.
+
+| crossing | transistors | passives | supply | temperature |
+|---|---|---|---|---|
+| slow and cold | ss | high | 1.71 V | -40 °C |
+| fast and hot at low supply | ff | low | 1.71 V | 125 °C |
+| slow transistors, low passives | ss | low | 1.71 V | 125 °C |
+| fast transistors, high passives | ff | high | 1.89 V | -40 °C |
+
+| figure | slow and cold | fast and hot, low supply | ss, low passives | ff, high passives | source | run |
+|---|---|---|---|---|---|---|
+| SST output resistance, high and low (ohm) | 45.3, 44.0 (10 segments) | 46.5, 47.0 (8) | 50.1, 46.7 (8) | 51.1, 54.3 (8) | schematic | `tx_sst_rout` |
+| transmit path errors in 32 bits, pad delay (ps) | 0, 816.5 | 0, 603.6 | 0, 812.1 | 0, 494.4 | schematic | `tx_path` (10 segments at slow and cold, 8 elsewhere) |
+| delay line DC gain | 1.125 | 0.819 | 0.833 | 1.157 | schematic | `fir_dc` |
+| one and zero levels at wt 15, asymmetry (%) | 51.3 | 8.0 | 12.9 | 46.1 | schematic | `fir_swing` |
+| FIR boost, lowest and highest code (dB) | -1.13, 16.27 | -0.86, 8.94 | -0.86, 8.64 | -1.14, 17.54 | schematic | `fir_boost` (Gear) |
+| inter-tap delay at the code nearest 500 ps (ps) | 496 | 494 | 504 | 489 | schematic | `fir_boost` (Gear) |
+| slicer trim step (mV), trip at codes 0 and 31 (mV) | 1.09, -9.2 and 24.7 | 3.79, -39.6 and 78.0 | 2.66, -27.7 and 54.8 | 2.73, -25.1 and 59.6 | schematic | `slicer_trim` |
+| slicer offset after trim, four samples | 3 of 4 fail calibration | | | | schematic | slicer bench |
+| final mux setup and hold margin (ps) | 194, 255 | 282, 190 | 202, 285 | 320, 146 | schematic | `tx_ser_margin` |
+| deserialiser clk250 to data, margin to capture (ps) | 198, 1924 | 121, 1943 | 161, 1929 | 118, 1940 | schematic | `deser_timing` |
+| interpolator largest step (ps), backward code steps, live through the wrap | 20.77, 0 | | | | schematic | pi bench |
+
+The transmit path and the deserialiser make no error at any crossing, the final mux keeps over 100 ps of setup and hold, a seg code within 50 ohm ± 15% exists at each, and the equaliser's boost span and inter-tap delay are met. Three results miss, each listed in `signoff/pending`:
+
+- The delay line's DC gain leaves 1 ± 15% at three crossings, because 1/gm is still about a third of each stage's source impedance and temperature and the resistor corner move that share (`fir_line_gain_crossed`, `fir_swing_crossed`).
+- The slicer trim collapses at slow and cold, where the pfet varactors have the least headroom, and three of four mismatch samples then fail calibration (`slicer_offset_cold`).
+- From the lane decks' earlier start state rx_pi's clock did not start at codes from 24 up, even at tt. The start state now sets every node of both register ranks, and the clock starts at code 42 at tt and at slow and cold (scratch runs); the silicon hazard stays listed (`pi_power_up`).
 
 ## What is needed
 
@@ -92,6 +125,7 @@ means every failing item is listed in `signoff/pending`, which CI prints.
 | `make lane` | the lane bench at `CORNER=tt` (or `ss`, `ff`): characterises the blocks, trains the logic on the model, runs the whole transistor lane on the trained codes, prints bits compared, errors, the slicer-input eye, energy per bit and the model's eye beside the lane's |
 | `make train` | the model bench at `CORNER`: characterises the blocks, builds the model, trains the logic on it in cocotb, prints the chosen codes, the word clocks taken and the estimated horizontal margin |
 | `make fir` | the fir bench at `CORNER`, then boost per weight code and delay per trim code |
+| `make pi` | the pi bench at `CORNER`: the interpolator stepped live through every code and the wrap in both directions |
 | `make logic` | the self-checking logic bench (23 cases around the model) and the Icarus reset test |
 | `make model-case` | regenerates `tests/cases/model_tt.json`, the tt parameters for the model's tests |
 | `make test` | unit tests of the measurement, channel and kit-table code |
@@ -119,4 +153,4 @@ means every failing item is listed in `signoff/pending`, which CI prints.
 | `doc/` | design review, design notes, plots |
 | `tests/` | unit tests, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 
-Plots in `doc/`: the eye at vin at tt (`eye_tt.png`, the first window's 64 bits, drawn by `python3 lane/plot_eye.py RUN doc/eye_tt.png` from the `lane0` folder of the tt lane bench of a `signoff sim` run on commit f14d938, whose windows had three settling words; its title gives the eye over both windows of that run), the training trace at tt (`training_trace.png`, code, thr and sweep margin against word clocks, drawn by `logic/plot_trace.py` from `logic/train.py --trace` on the parameters that the same tt lane bench characterised), the model's bathtub at tt (`bathtub_tt.png`, from `tests/cases/model_tt.json`, characterised before the equaliser's line_dc revision) and the channel's loss (`channel_loss.png`).
+Plots in `doc/`: the eye at vin at tt (`eye_tt.png`, the first window's 64 bits, drawn by `python3 lane/plot_eye.py RUN doc/eye_tt.png` from the `lane0` folder of the tt lane bench of a `signoff sim` run on commit b6a715a; its title gives the eye over both windows of that run), the training trace at tt (`training_trace.png`, code, thr and sweep margin against word clocks, drawn by `logic/plot_trace.py` from `logic/train.py --trace` on the parameters that the same tt lane bench characterised), the model's bathtub at tt (`bathtub_tt.png`, from `tests/cases/model_tt.json`, characterised before the equaliser's line_dc revision) and the channel's loss (`channel_loss.png`).

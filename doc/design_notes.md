@@ -26,6 +26,7 @@ Each failure met while the blocks, the logic, the model and the lane were built,
 - The tx_path deck at ss with the old flip-flops and eight segments never finished. Its time step stuck at 12.5247 to 12.5248 ns, once after 677 CPU s and once after 1,150 CPU s. The cause was not looked for. With the lean flip-flops and ten segments the deck runs through in 239 CPU s.
 - tx_ser's new C2MOS flip-flops and latches leave one output floating for half a clock period. A floating node must not feed a transmission gate, because it would share charge with the mux node, so the divider's toggle muxes take static copies of div1 and div2 and each latch takes its flip-flop's static output. Leakage at ss and 125 C moves a floating node by about 0.4 mV in the longest hold of 2 ns (hand estimate from the kit's gm/ID tables).
 - An ngspice control line `let got = vs > vh` was read as output redirection into a file named vh, so every sampled bit compared as wrong. The comparison now uses `gt`.
+- The fir bench's PRBS7 run at tt took about 20 Newton iterations a time point under the trapezoidal rule, and a 20 ns lane window 9.6. The cause was pad_esd's kit junction diodes, whose model puts a series resistance near 1e-9 ohm behind an internal node. With a diode on each side of the pad, the solver's error across them drew 3.5 uA from the pad in the operating point (0.35 mV at the pad), and Newton needed many iterations a point. pad_esd now uses the kit's ESD diode devices, which carry their 1.11 ohm stripe resistance instead, at 1.3 x 35 um so that the pad stays at 200 fF. A one-receiver fir deck at tt went from 12.4 to 2.75 iterations a point, and a 20 ns tt lane window from 30.9 to 10.4 CPU s a simulated ns (ss 20.0 to 10.2) with clock edges within 0.51 ps (scratch runs of the generated decks with fixed codes, on a shared machine). The fir bench runs the trapezoidal rule again, with its figures equal to the Gear runs within 0.03 mV. The same diodes are the likely reason the driven neighbours' pads needed 27 iterations a point and became MiM capacitors; one tt window with pad_esd on the neighbours ran through at 3.75 iterations a point, but the ss windows that stopped were not rerun, so the neighbours keep their capacitors.
 
 ## Equaliser and replica
 
@@ -49,6 +50,9 @@ Each failure met while the blocks, the logic, the model and the lane were built,
 - The fir bench's data run at tt did not finish in 13 CPU minutes at a 25 ps largest step or in 10 minutes at 20 ps, and its ss drift run crawled at a 200 ps step. With the trapezoidal rule the tt run rang at 20 Newton iterations a time point, with vin moving by 0.06 mV on average and 2.5 mV at its edges, and 20 ns of four receivers took 191 CPU s against 7 with Gear integration. The PRBS7 and drift runs now use Gear, and the drift run a 100 ps largest step. The tt fir bench then took 243 CPU s, and ss and ff 269 and 275 CPU s on a loaded machine.
 - With PRBS7 at the pad the lane bench's search runs showed vin's mean above vref by about 9 mV at tt and ff and by 30 mV (wt 3) and 91 mV (wt 6) at ss, although the idle-pad fir_wt deck held it within 0.1 mV. At ss the DC copy node sat at 5.98e6 V, a false operating point of its res_xhigh_po, so the back tap was dead and wt 6 read as a closed eye. With a nodeset the same decks gave 104.7 mV and 0.95 UI at wt 6. The copy is gone, every operating point is checked against the rails, and the fir bench measures the eye centre with data, as above.
 
+- At the crossed corners the line's DC gain left 1 +- 15% on the side of the passives: 0.819 (ff, 1.71 V, 125 C, low passives), 0.833 (ss, 1.71 V, 125 C, low passives) and 1.157 (ff, 1.89 V, -40 C, high passives), with 1.125 at ss, 1.71 V, -40 C (`fir_dc` from a scratch configuration with those corners). The load-to-degeneration ratio held within 0.5% at every corner, and the spread is the 1/gm share of each stage's source impedance, 0.30 to 0.35 (stage 1's source gain printed, scratch). Hot silicon and low resistors each raise the share by about 3% a stage, and the locked corners pair hot with high resistors and cold with low ones, so the two cancel only there. Not mended, because the share falls only with a faster device or a bias that holds gm Rs, which moves the line's current, delay and trim (fir_line_gain_crossed).
+- Where the line gain is above 1.12 (ss and ff at -40 C with high passives) the DC gain at wt 15 falls to 0.044 to 0.048 of the pad, and the one and zero levels for a full pad step differ by 51% and 46% (`fir_swing`, scratch crossings), the same cause (fir_swing_crossed).
+- `fir_boost` at ss, 1.71 V, -40 C with high passives sat in its first 6 ns transient for 16 CPU minutes under the trapezoidal rule and was stopped; a Gear copy ran through. That run had the plain junction diodes in pad_esd (see Transmitter and pads) and was not repeated with the ESD devices.
 ## Slicer
 
 - Trim by binary-weighted long-channel nfets from the x nodes to the tail (gate on the trim bit) failed. Their channel charge added about 100 fF to each x node, so the precharge did not finish in half a period and the step was far too coarse. The trim is now capacitive, on minimum-size varactors.
@@ -68,6 +72,7 @@ Each failure met while the blocks, the logic, the model and the lane were built,
 - The first slicer bench numbered the stiff-vin run 116, which fell into the branch for the searched codes, so that trip was taken at code 22 and the kickback read -44 mV. The runs are now numbered below 99 except the searched one, and the kickback reads -24.8 mV at tt.
 - The first reads averaged q from 2.0 ns, which still held the first odd decision, whose state came from the operating point, and read 0.30 to 0.36 V for a 0. Reads now start at 2.5 ns.
 
+- At ss, 1.71 V, -40 C the trim step fell to 1.09 mV (`slicer_trim`) and three of four mismatch samples failed calibration, with a reach of 14.5 to 16.6 mV against untrimmed offsets of 18.5 to 38.7 mV (slicer bench, scratch crossing). A pfet varactor inverts only while the x node is below vdd - |vtp|, and cold ss devices at the low supply leave the least headroom, so the varactors switch in late in the evaluation. At ff, 1.71 V, 125 C the step is 3.79 mV. Not mended, because a trim device that acts early at cold ss (an nfet varactor or lvt pfets) moves the step that is already near its budget at ff (slicer_offset_cold).
 ## Interpolator and clock buffers
 
 - The first phase cells had a single RC pole, and the 45 degree phases came out 27 ps late at tt (152 ps after the 0 degree phase, 95 ps before the 90 degree one), because a sum of two filtered square waves is not a delayed copy of one. Interpolator steps rose towards the 45 degree phases and reached 19.6 ps at tt. A second RC pole was added to every phase cell, and the 0 and 90 degree cells were run at 0.7 of the current of the 45 degree cells so that all eight phases have one amplitude, which brought the tt steps to 13 to 17 ps.
@@ -82,6 +87,7 @@ Each failure met while the blocks, the logic, the model and the lane were built,
 - At ss the interpolator's clock started at 6.7 ns and its phase was still moving 19 ps a ns at 10.7 ns, so a sweep of 64 steps moved clk_even by 946 ps instead of a period, and the bench stopped. The bench clocks were static through the operating point, which charged the coupling capacitors ahead of the gain stages to the full mixing swing, and they discharge through 20 kohm. The forwarded clocks now idle at mid-supply until their first edge, so the mixing node is balanced in the operating point. At ss clk then starts at 2.6 ns and its phase is within 2 ps of its final value by 8.6 ns (scratch run of the pi deck at code 0).
 - With the clocks idling balanced the converters sit at their trip point in the operating point, the register clock is high, and the second rank's output stage is open. The start state set only the flops' outputs, which the open stage overrode, so every steering line came out low, no unit carried current, the clock never started and the registers were never clocked again (pi bench at tt stopped on an undecodable steering state). The start state now sets every node of both ranks. The same lock-up could follow power-up on silicon, because the second rank is clocked only by the interpolator's own output and nothing resets it (pi_power_up in signoff/pending).
 
+- A run from the lane decks' static start state at the crossed corners (before the start state set every node) started rx_pi's clock at tt at codes 0, 8, 16 and 21, but not at 24, 32, 40, 42, 48 or 56, by the lock-up described above.
 ## Deserialiser
 
 - The first clock buffers were sized from an estimate of 50 fF of latch clock gates a phase. The real load was near 100 fF, so cke and ckeb had 280 ps edges and every flop slowed down. The even clock now goes through a small input inverter and two 4 to 4.5 um drivers, giving 100 ps edges at tt.
@@ -123,6 +129,8 @@ Figures in this section are schematic, from the lane bench in a clean-clone CI r
 - The first lane runs on trained codes stopped after training at every corner, because the training run prints seg in decimal and the model bench read it only in hex. The reader takes both now, with a unit test on the training run's own format.
 - With start states on every latch and divider, the windows were cut to three settling words and eleven words. tt and ff ran without error (bit offsets 2 and 3), but at ss the first compared word carried bits from before the stream, so no causal offset fitted and 60 of 128 bits were wrong (signoff sim, trained codes). Read again with four settling words, the same ss waveforms gave 0 errors at offset 4, 0 error-slicer mismatches and an eye of 111.9 mV and 0.95 UI over 112 bits. The windows now have four settling words and twelve words, so each still compares 64 bits.
 - The tt windows on trained codes cost 36.9 CPU s a simulated ns, against 24.3 with the old equaliser and 18.9 in a 12 ns tt lane with the lean flip-flops and the old equaliser. The revised equaliser's own PRBS7 run at tt takes 20 Newton iterations a time point under the trapezoidal rule, which is the likely cause; Gear integration, which cures it in the fir bench, moves the lane's clock edges by 2 to 4 ps and stays out of the lane.
+- The likely cause named above was wrong. The extra Newton iterations came from pad_esd's junction diodes (Transmitter and pads), not from rx_fir. With the ESD diode devices the lane bench's windows cost 9.8, 10.3 and 9.6 CPU s a simulated ns at tt, ss and ff, against 27.4, 28.2 and 20.8 in the clean-clone CI run on commit 3ffa77c, and a corner's lane bench 2,186, 2,386 and 3,380 CPU s (signoff sim on commit b6a715a, retimed rx_pi, shared machine). The ff runs spend about 600 CPU s each in gmin stepping for the operating point, which was not looked into.
+- With the retimed rx_pi and the earlier pads (commit a2f2f1f) the ff lane trained to code 33 and carried its 128 bits without error, but its eye at vin was 0.48 UI wide against the model's 0.948 (97.5% apart, model_eye_width_agree missed at ff). The slicers' kickback pulls vin down by about 50 mV some 40 ps after each decision, and at ff it took a one below vref, which splits the eye measured on vin into two runs. The kick follows the decision, so it moves no decision, and the model does not carry it. At the old codes the same dip had stopped about 3 mV above vref. With the ESD diode devices the ff lane trained to code 2 and its eye is 0.81 UI (16.5% from the model), so the row is met with the dip still within a few mV of vref (lane_kickback_ff).
 
 ## Logic
 
