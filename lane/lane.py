@@ -174,7 +174,7 @@ def lane_of(env, codes, words, receiver_clocking=True, aggressors=NEIGHBOURS_DRI
 def pi_phase(env, code, folder):
     """Rising time of clk_even modulo the clock period, ck_i's source as the origin."""
     vdd = float(env["SIGNOFF_VDD"])
-    # rx_pi's clock runs from about 6.7 ns at ss and its phase settles to 2 ps by 10.7 ns.
+    # rx_pi's clock phase settles to within 2 ps by about 9 ns at ss.
     stop = 12e-9
     text, saves = deck.build_pi(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, code,
                                 stop, STEP)

@@ -21,8 +21,8 @@ UPDATE_PERIOD = 1.2e-9
 # the mixing node at tt), and an update lands midway between crossings, so an edge half a
 # period after an update is the first that the new code governs whole.
 EDGE_LAG = 0.5e-9
-# The converters start from their trip point. clk runs from about 5.3 ns at tt and 6.7 ns at ss,
-# and its phase settles to 2 ps by about 10.7 ns at ss.
+# With the forwarded clocks idling balanced, clk runs from about 2 ns, and its phase is within
+# 2 ps of its final value by about 8.6 ns at ss and 9.3 ns at ss, 1.71 V, -40 C.
 FIRST_UPDATE = 11e-9
 TAIL = 3e-9
 LATE_BIT = 300e-12
