@@ -361,12 +361,13 @@ from an extracted layout.
        characterisation by AC and short runs.
      - Lane bench prints CPU seconds a simulated ns; CI time in the closing
        note.
-     - Open. The lean flip-flops take rx_deser to 346 and tx_ser to 282
-       transistors, the lane to 1,357. A 12 ns tt window with driven
-       neighbours cost 18.9 CPU s a simulated ns against 24.4 with the old
-       cells, against 8 in the budget (scratch, schematic,
-       ``lane_runtime``). The model's characterisation uses KLU and AC runs.
-       Lane figures: see README.
+     - Open, closer. The lean flip-flops take rx_deser to 346 and tx_ser to
+       282 transistors, and pad_esd's ESD diode devices cut Newton's
+       iterations a point from 9.6 to 3.75. The lane bench's windows cost
+       9.8, 10.3 and 9.6 CPU s a simulated ns at tt, ss and ff against 8, and
+       a corner's lane bench 2,186, 2,386 and 3,380 CPU s against 2,000
+       (``signoff sim`` on commit b6a715a, schematic, ``lane_runtime``). CI
+       time is in the closing note.
    * - V12
      - fir_wt ran operating points with an idle pad, where the copy equals
        line5 by construction, so it reported under 0.1 mV while the lane
