@@ -27,7 +27,7 @@ tabulated from the kit.
 
 The lane trains itself. At each corner the lane bench characterises the blocks (far-pad pulse, the equaliser's response at all 256 delay and weight codes, the interpolator's delay at every code, the slicers' trip points and trim law, the threshold ladder), builds the bit-by-bit model from them, runs the training logic (`rtl/`) in cocotb around the model from reset, and then runs the whole transistor lane with the codes that the logic chose. Both neighbour lines are driven by their own tx_sst on their own supply, with kit MiM capacitors of 200 fF as their pads and rx_term at their far ends. Each corner's 128 compared bits come from two whole-lane runs side by side, each from reset with four settling words and 64 compared bits, the second following on from the first in the PRBS7 stream. The eye is taken over all 128 bits on one time grid, its height as twice the smaller of the ones' and zeros' margins against vref at the best phase. CPU time a simulated ns is ngspice's own count for the transient analysis of a window. Transient devices in ngspice are silent, so a short error-free run proves no error rate.
 
-The lane figures below come from `signoff sim signoff/lane.toml lane --corner CORNER` on commit b6a715a, the pi figures from `signoff sim signoff/lane.toml pi` on commit fb1f374 (the same interpolator cells and bench), and the fir figures from `signoff sim signoff/lane.toml fir` on the pad and equaliser cells of b6a715a. The model, slicer and logic figures come from the clean-clone CI run on commit 3ffa77c, whose cells differ from b6a715a in pad_esd and rx_pi; the model bench's characterisation now takes the retimed interpolator's live-stepped delays. Every figure is from the schematic netlists of every cell (no block is drawn yet), or from the model built from them. The slicer figures are the worst of four mismatch samples a corner, the sign-off tool's own. The review-deck figures come from `signoff sim signoff/lane.toml DECK --corner CORNER`, and the channel figures from the channel model. CPU figures come from a machine shared with other runs.
+The lane figures below come from `signoff sim signoff/lane.toml lane --corner CORNER` on commit b6a715a, the pi figures from `signoff sim signoff/lane.toml pi` on commit fb1f374 (the same interpolator cells and bench), and the fir figures from `signoff sim signoff/lane.toml fir` on the pad and equaliser cells of b6a715a. The model bench figures come from `signoff sim signoff/lane.toml model` on commit b6a715a, whose characterisation takes the retimed interpolator's live-stepped delays. The slicer and logic figures come from the clean-clone CI run on commit 3ffa77c, on the same slicer cells and logic. Every figure is from the schematic netlists of every cell (no block is drawn yet), or from the model built from them. The slicer figures are the worst of four mismatch samples a corner, the sign-off tool's own. The review-deck figures come from `signoff sim signoff/lane.toml DECK --corner CORNER`, and the channel figures from the channel model. CPU figures come from a machine shared with other runs.
 
 | figure | tt | ss | ff | source | run |
 |---|---|---|---|---|---|
@@ -45,12 +45,12 @@ The lane figures below come from `signoff sim signoff/lane.toml lane --corner CO
 | energy (pJ/bit) | 20.04 | 16.24 | 24.95 | schematic | lane bench |
 | CPU s a simulated ns, whole-lane window | 9.8 | 10.3 | 9.6 | schematic | lane bench |
 | lane bench CPU s (characterisation and windows) | 2,186 | 2,386 | 3,380 | schematic | lane bench |
-| training done, word clocks from reset | 1, 194,568 | 1, 194,568 | 1, 194,568 | model and logic | lane bench |
+| training done, word clocks from reset | 1, 194,568 | 1, 194,568 | 1, 194,569 | model and logic | model bench |
 | interpolator largest code step (ps), backward code steps, live through the wrap | 28.99, 0 | 21.14, 0 | 20.21, 0 | schematic | pi bench (30 ps clock edges at ff) |
 | interpolator fall-back in the cycle after a step (ps), rx_pi power (mW) | 3.19, 4.12 | 5.02, 3.29 | 2.01, 5.31 | schematic | pi bench |
 | pi bench CPU s | 801 | 1,181 | 1,246 | schematic | pi bench |
-| horizontal margin at an estimated 1e-12 (UI) | 0.84 | 0.82 | 0.81 | model (estimate) | model bench, CI on 3ffa77c |
-| model bench CPU s | 500 | 498 | 699 | schematic | model bench, CI on 3ffa77c |
+| horizontal margin at an estimated 1e-12 (UI) | 0.838 | 0.818 | 0.808 | model (estimate) | model bench |
+| model bench CPU s | 483 | 602 | 803 | schematic | model bench |
 | logic bench: failures, fail status flagged, unknown outputs after reset | 0, 1, 0 | | | logic | logic bench (23 cases) |
 | FIR boost at 1 GHz, lowest and highest code (dB) | -0.97, 13.79 | -1.31, 10.52 | -0.71, 14.19 | schematic | fir bench |
 | inter-tap delay at the trimmed code (ps) | 507 (code 7) | 495 (code 2) | 503 (code 12) | schematic | fir bench |
