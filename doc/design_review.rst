@@ -454,12 +454,12 @@ from an extracted layout.
        benches.
      - Lane and model benches print CPU seconds; CI time in every closing
        note.
-     - Partly met. Trip points come from the model's trip deck. The model's
-       characterisation takes 518 to 616 CPU s at tt, 728 at ss and 711 at ff
-       against 600 (``model_params`` and model bench, ``model_cpu_budget``).
-       The fir bench takes 243, 269 and 275 CPU s at tt, ss and ff, the logic
-       bench 428 CPU s, and the slicer bench 266 to 332 CPU s a corner and
-       sample (scratch). Lane figures: see README.
+     - Partly met. Trip points come from the model's trip deck. The model
+       bench takes 483, 602 and 803 CPU s at tt, ss and ff against 600
+       (``signoff sim`` on commit b6a715a, ``model_cpu_budget``). The fir
+       bench takes 195, 154 and 203 CPU s at tt, ss and ff under the
+       trapezoidal rule, the logic bench 428 CPU s, and the slicer bench 266
+       to 332 CPU s a corner and sample (scratch). Lane figures: see README.
    * - P5
      - Sign-sign puts vthr among the ones, so kickback and residual offset
        leave ones where the slicer and the waveform disagree and the check
