@@ -384,9 +384,10 @@ from an extracted layout.
      - minor
      - Generator widths in every block that may be drawn.
      - Layout of any such block.
-     - Partly met. rx_fir and rx_ref hold only res_high_po at generator
-       widths (0.35, 0.69, 1.41 and 2.85 um). rx_pi in the project still has
-       1 um resistors. No block is drawn.
+     - Met in the schematics. rx_fir and rx_ref hold only res_high_po at
+       generator widths (0.35, 0.69, 1.41 and 2.85 um), and the retimed
+       rx_pi's 21 res_high_po resistors are 0.35 or 1.41 um wide. No block is
+       drawn yet.
    * - V14
      - The trim step was 3.9, 4.6 and 3.8 mV a code at tt, ss and ff against
        3.4 mV, and kickback was measured with a 1 kohm source.
