@@ -283,8 +283,9 @@ from an extracted layout.
      - Partly met. A swapped pair gives 6 mismatches of 8 samples (unit
        test). Two tt windows of the old cells gave 0 mismatches, with 64 zeros
        beyond the guard and none of the ones (scratch, schematic), so the
-       ones' side is reported unchecked (P5). No locked row reads the count
-       (``lane_error_slicer_row``). Lane figures: see README.
+       ones' side is reported unchecked (P5). No locked row reads the count,
+       and the lane bench fails on a mismatch beyond the guard. Lane figures:
+       see README.
    * - V5
      - Offsets of 20 and 21 bits in the two windows both gave 0 errors, 40 was
        accepted, and the 128 bits need not be successive.
@@ -400,8 +401,10 @@ from an extracted layout.
        model as vin's source (scratch, one slicer). The slicer bench gives
        2.94 mV and -24.8 mV of kickback at tt, nominal, and 2.70 to 3.39 mV
        with -17.3 to -36.6 mV of kickback over the scratch samples (seeds 1
-       to 4, schematic). The sign-off tool's own four samples have not been
-       run.
+       to 4, schematic). The sign-off tool's own four samples in the
+       clean-clone CI run on commit 3ffa77c give 3.06 to 3.19, 2.82 to 2.98
+       and 3.47 to 3.63 mV a code at tt, ss and ff, so ff is still over
+       (``slicer_trim_range``).
    * - P1
      - On an idle line noise makes the data slicers call ones, thr steps to 0
        in about 15 updates and training fails; toggling as a data test passes
