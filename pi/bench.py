@@ -51,7 +51,8 @@ def sweep(env, name, direction):
 def main():
     try:
         env = lanebench.environment()
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        # one sweep at a time, to keep memory beside the lane benches' windows
+        with ThreadPoolExecutor(max_workers=1) as pool:
             results = dict(zip(DIRECTIONS, pool.map(lambda item: sweep(env, *item),
                                                     DIRECTIONS.items())))
     except (lanebench.BenchError, steps.StepError, OSError) as error:
