@@ -367,8 +367,9 @@ from an extracted layout.
        iterations a point from 9.6 to 3.75. The lane bench's windows cost
        9.8, 10.3 and 9.6 CPU s a simulated ns at tt, ss and ff against 8, and
        a corner's lane bench 2,186, 2,386 and 3,380 CPU s against 2,000
-       (``signoff sim`` on commit b6a715a, schematic, ``lane_runtime``). CI
-       time is in the closing note.
+       (``signoff sim`` on commit b6a715a, schematic, ``lane_runtime``). The
+       clean-clone CI run on commit 0f5153e took 49.5 minutes against 40
+       (``ci_time``).
    * - V12
      - fir_wt ran operating points with an idle pad, where the copy equals
        line5 by construction, so it reported under 0.1 mV while the lane

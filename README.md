@@ -29,6 +29,8 @@ The lane trains itself. At each corner the lane bench characterises the blocks (
 
 The lane figures below come from `signoff sim signoff/lane.toml lane --corner CORNER` on commit b6a715a, the pi figures from `signoff sim signoff/lane.toml pi` on commit fb1f374 (the same interpolator cells and bench), and the fir figures from `signoff sim signoff/lane.toml fir` on the pad and equaliser cells of b6a715a. The model bench figures come from `signoff sim signoff/lane.toml model` on commit b6a715a, whose characterisation takes the retimed interpolator's live-stepped delays. The slicer and logic figures come from the clean-clone CI run on commit 3ffa77c, on the same slicer cells and logic. Every figure is from the schematic netlists of every cell (no block is drawn yet), or from the model built from them. The slicer figures are the worst of four mismatch samples a corner, the sign-off tool's own. The review-deck figures come from `signoff sim signoff/lane.toml DECK --corner CORNER`, and the channel figures from the channel model. CPU figures come from a machine shared with other runs.
 
+The clean-clone CI run on commit 0f5153e (`signoff run signoff/lane.toml` through `.ci/run`) repeated every lane, pi, model, fir, slicer and logic figure of the table below exactly, CPU time aside: lane bench 2,212, 2,458 and 3,873 CPU s, model bench 704, 875 and 1,150 CPU s with one block run at a time, pi bench 766, 1,209 and 1,287 CPU s with one sweep at a time, at tt, ss and ff. It met 23 of the 28 rows, the five flow rows open, caught the planted logic fault, ended `SIGNOFF OPEN` and took 49.5 minutes against the 40 of the budget (`ci_time`).
+
 | figure | tt | ss | ff | source | run |
 |---|---|---|---|---|---|
 | trained codes (dly, wt, thr, code, trims) | 3, 5, 16, 3, 18/18/17/17 | 0, 6, 18, 2, 17/17/16/16 | 8, 5, 13, 2, 19 | model and logic | lane bench |
