@@ -132,6 +132,7 @@ Figures in this section are schematic, from the lane bench in a clean-clone CI r
 - The likely cause named above was wrong. The extra Newton iterations came from pad_esd's junction diodes (Transmitter and pads), not from rx_fir. With the ESD diode devices the lane bench's windows cost 9.8, 10.3 and 9.6 CPU s a simulated ns at tt, ss and ff, against 27.4, 28.2 and 20.8 in the clean-clone CI run on commit 3ffa77c, and a corner's lane bench 2,186, 2,386 and 3,380 CPU s (signoff sim on commit b6a715a, retimed rx_pi, shared machine). The ff runs spend about 600 CPU s each in gmin stepping for the operating point, which was not looked into.
 - With the retimed rx_pi and the earlier pads (commit a2f2f1f) the ff lane trained to code 33 and carried its 128 bits without error, but its eye at vin was 0.48 UI wide against the model's 0.948 (97.5% apart, model_eye_width_agree missed at ff). The slicers' kickback pulls vin down by about 50 mV some 40 ps after each decision, and at ff it took a one below vref, which splits the eye measured on vin into two runs. The kick follows the decision, so it moves no decision, and the model does not carry it. At the old codes the same dip had stopped about 3 mV above vref. With the ESD diode devices the ff lane trained to code 2 and its eye is 0.81 UI (16.5% from the model), so the row is met with the dip still within a few mV of vref (lane_kickback_ff).
 - The first clean-clone CI run with the pi bench (commit 80233b5) lost the tt and ss lane benches: the kernel killed two windows' ngspice processes for memory. At that moment four lane windows held 2.5 GB each, the pi bench's six sweeps 1.2 GB each and the model bench's block runs up to 1.9 GB each, 23.4 GB in all on a 23 GB machine. The ff lane ran through and gave the figures of its `signoff sim` run. The model bench now makes one block run at a time and the pi bench one sweep at a time, and both are listed right after the lane, so that they run beside the lanes' block runs rather than beside their windows. The run took 44 minutes (2,628 s), over the 40 of the budget, with the ff lane as its longest chain (its windows spend about 600 CPU s each in gmin stepping for the operating point).
+- The lane bench runs ngspice in its own mode because a 20 ns ss lane once stopped at 11 ps in the HSPICE compatibility mode (ngbehavior=hsa) that the sign-off tool sets for the block decks. With the ESD pads the 20 ns tt window of the CI deck (commit 0f5153e) runs through in both modes. They differ by up to 8.9 ps on clk_even and clk_odd, 13.9 ps at pad_rx's rising crossings and 1.8 mV on average (22.3 mV at most, at edges) in vin - vref after 5 ns, and give the same dq words; hsa took 278 against 197 CPU s of transient analysis (scratch runs side by side). The difference is larger than the 1 ps the lane's step and tolerance are held to, so one mode for every run is still to be chosen (lane_spice_mode).
 
 ## Logic
 
