@@ -143,12 +143,22 @@ def pwl_bits(name, node, bits, start, period, edge, vdd, source_ohm):
     return [f"v{name} {name}_src 0 pwl({text})", f"r{name} {name}_src {node} {source_ohm}"]
 
 
-def clock(name, node, delay, edge=CLOCK_EDGE, ohm=CLOCK_SOURCE_OHM, inverted=False):
-    """A clock that rises at delay, or falls there when inverted, and runs from t = 0."""
+def clock(name, node, delay, edge=CLOCK_EDGE, ohm=CLOCK_SOURCE_OHM, inverted=False, idle=False):
+    """A clock that rises at delay, or falls there when inverted, and runs from t = 0.
+
+    An idle clock sits at mid-supply until delay, from a second source in series that steps
+    back to zero over the first edge.
+    """
     width = CLOCK_PERIOD / 2 - edge
     low, high = ("{vdd}", "0") if inverted else ("0", "{vdd}")
-    return [f"v{name} {name}_src 0 pulse({low} {high} {delay:.4e} {edge:.3e} {edge:.3e} "
-            f"{width:.4e} {CLOCK_PERIOD:.4e})",
+    pulse = (f"pulse({low} {high} {delay:.4e} {edge:.3e} {edge:.3e} {width:.4e} "
+             f"{CLOCK_PERIOD:.4e})")
+    if not idle:
+        return [f"v{name} {name}_src 0 {pulse}", f"r{name} {name}_src {node} {ohm}"]
+    half = "{-vdd/2}" if inverted else "{vdd/2}"
+    return [f"v{name} {name}_pulse 0 {pulse}",
+            f"v{name}_idle {name}_src {name}_pulse pwl(0 {half} {delay:.4e} {half} "
+            f"{delay + edge:.4e} 0)",
             f"r{name} {name}_src {node} {ohm}"]
 
 
@@ -164,12 +174,7 @@ def forwarded_clocks(edge=FORWARDED_EDGE):
     lines = []
     for name, delay, inverted in (("ck_i", skew, False), ("ck_q", skew + CLOCK_PERIOD / 4, False),
                                   ("ck_ib", skew, True), ("ck_qb", skew + CLOCK_PERIOD / 4, True)):
-        sign = "-" if inverted else ""
-        source = clock(name, name, delay, edge, 100, inverted)
-        lines += [source[0].replace(f"{name}_src 0 ", f"{name}_pulse 0 ", 1),
-                  f"v{name}_idle {name}_src {name}_pulse pwl(0 {{{sign}vdd/2}} {delay:.4e} "
-                  f"{{{sign}vdd/2}} {delay + edge:.4e} 0)",
-                  source[1]]
+        lines += clock(name, name, delay, edge, 100, inverted, idle=True)
     return lines
 
 
@@ -338,8 +343,8 @@ def build(lane, prbs, stop, step):
     return "\n".join(lines) + "\n", saves, currents
 
 
-def receiver_clocking(lane):
-    lines = forwarded_clocks()
+def receiver_clocking(lane, edge=FORWARDED_EDGE):
+    lines = forwarded_clocks(edge)
     lines += static_code("code", gray(lane.codes.code), 6, "vbench")
     lines += [rx_pi_start(lane.codes.code, lane.vdd)]
     for name, trim in zip(("tde", "tee", "tdo", "teo"), lane.codes.trim):
@@ -358,7 +363,7 @@ def receiver_clocking(lane):
     return lines
 
 
-def build_pi(corner_header, netlist, vdd, code, stop, step):
+def build_pi(corner_header, netlist, vdd, code, stop, step, edge=FORWARDED_EDGE):
     """rx_pi and rx_clkbuf at one code, loaded by the four slicers and the deserialiser."""
     lane = Lane(corner="", vdd=vdd, header=corner_header, netlist=netlist, channel="",
                 words=0, codes=Codes(code=code))
@@ -371,7 +376,7 @@ def build_pi(corner_header, netlist, vdd, code, stop, step):
     lines += static_code("thr", 20, 6, "vbench")
     lines += [f"xrx_ref {bus('thr', 6)} vref vthr line_dc vdd_rx_ref 0 rx_ref",
               "rvin vin vthr 10k", ""]
-    lines += receiver_clocking(lane)
+    lines += receiver_clocking(lane, edge)
     saves = ["v(ck_i)", "v(clk_even)", "v(clk_odd)"]
     lines += [OPTIONS,
               ".control",

@@ -60,9 +60,6 @@ def main():
     env = characterise.environment()
     require_training()                    # before spending the characterisation's CPU time
     work = Path(env["SIGNOFF_DIR"])
-    # One block run at a time: the sign-off runs this bench beside the three lane benches, whose
-    # windows hold about 2.5 GB each, and two runs a corner here took the machine out of memory.
-    characterise.WORKERS = 1
     params = characterise.characterise(env, work)
     params_path = work / "params.json"
     params.save(params_path)

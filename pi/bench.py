@@ -1,7 +1,6 @@
 """pi bench: rx_pi stepped live through every code and the wrap, in both directions."""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -52,9 +51,7 @@ def main():
     try:
         env = lanebench.environment()
         # one sweep at a time, to keep memory beside the lane benches' windows
-        with ThreadPoolExecutor(max_workers=1) as pool:
-            results = dict(zip(DIRECTIONS, pool.map(lambda item: sweep(env, *item),
-                                                    DIRECTIONS.items())))
+        results = {name: sweep(env, name, direction) for name, direction in DIRECTIONS.items()}
     except (lanebench.BenchError, steps.StepError, OSError) as error:
         print(f"pi bench failed: {error}", file=sys.stderr)
         return 1

@@ -64,13 +64,10 @@ def stop_time(codes, update_period):
 
 def build(env, codes, update_period):
     vdd = float(env["SIGNOFF_VDD"])
+    edge = FAST_EDGE if env["SIGNOFF_CORNER"] == "ff" else deck.FORWARDED_EDGE
     text, _ = deck.build_pi(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, codes[0],
-                            stop_time(codes, update_period), STEP)
+                            stop_time(codes, update_period), STEP, edge)
     lines = [line for line in text.splitlines() if not line.startswith("rcode")]
-    if env["SIGNOFF_CORNER"] == "ff":
-        lines = [line for line in lines if not line.startswith(("vck_", "rck_"))]
-        anchor = lines.index(next(line for line in lines if line.startswith("xrx_pi ")))
-        lines[anchor:anchor] = deck.forwarded_clocks(FAST_EDGE)
     anchor = lines.index(next(line for line in lines if line.startswith("xrx_pi ")))
     lines[anchor:anchor] = code_sources(codes, vdd, update_period)
     saves = ["v(ck_i)", "v(clk_even)", "v(clk_odd)", "i(vdd_rx_pi)"]
