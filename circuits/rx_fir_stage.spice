@@ -11,7 +11,7 @@ xdegen src vss vss sky130_fd_pr__res_high_po w=2.85 l=6.55  ; line gain 1.04 at 
 * to 1.16. Fingers of 4 to 5 um keep it within 0.96 to 1.06. The replica uses one
 * finger of the same width, so both sit in the same model bin.
 * Four 4.5 um fingers, each drain strip shared by two, so junctions are per finger
-xm out in src vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 m=4 ad={4.5*0.29/2} as={4.5*0.29*3/4} pd={0.29} ps={(2*4.5+4.5*0.29)/4}
+xm out in src vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 m=4 mult=4 ad={4.5*0.29/2} as={4.5*0.29*3/4} pd={0.29} ps={(2*4.5+4.5*0.29)/4}
 
 * SWITCHED LOAD
 * A code bit of one pulls the plates low and switches its caps in

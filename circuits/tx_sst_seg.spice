@@ -34,8 +34,8 @@ xng nb ng vdd vss tx_sst_inv wn=3 wp=3                    $ strong fall turns th
 * Separate resistors let the pull-up and pull-down be sized apart. Most of the
 * 400 ohm sits in res_high_po, because the resistor spreads less over corners
 * than the nfet.
-xup dup pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ 32 um, about 120 ohm in circuit (pfet 3.4 kohm um tt, own sweep)
-xdn ddn ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 40 um, about 20 ohm (nfet 0.79 kohm um tt, own sweep)
-xrup dup pad vss sky130_fd_pr__res_high_po w=5.73 l=8.58 m=2      $ 2 x 560 ohm (325 ohm/sq, kit table res_sheet), trimmed for 50 ohm at tt
-xrdn ddn pad vss sky130_fd_pr__res_high_po w=5.73 l=12.18 m=2     $ 2 x 764 ohm, trimmed the same way
+xup dup pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ 32 um, about 120 ohm in circuit (pfet 3.4 kohm um tt, own sweep)
+xdn ddn ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 40 um, about 20 ohm (nfet 0.79 kohm um tt, own sweep)
+xrup dup pad vss sky130_fd_pr__res_high_po w=5.73 l=8.58 m=2 mult=2      $ 2 x 560 ohm (325 ohm/sq, kit table res_sheet), trimmed for 50 ohm at tt
+xrdn ddn pad vss sky130_fd_pr__res_high_po w=5.73 l=12.18 m=2 mult=2     $ 2 x 764 ohm, trimmed the same way
 .ends tx_sst_seg
