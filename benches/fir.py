@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from lane.prbs import prbs7  # noqa: E402
+from sim.prbs import prbs7  # noqa: E402
 import fir_eye  # noqa: E402
 
 UI = 500e-12

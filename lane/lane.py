@@ -2,12 +2,8 @@
 
 import argparse
 import json
-import os
-import subprocess
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -15,149 +11,33 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lane import deck, measure  # noqa: E402
-from lane.prbs import prbs7  # noqa: E402
-from spicedata import runlog  # noqa: E402
+from sim import deck, measure, run  # noqa: E402
+from sim.prbs import prbs7  # noqa: E402
 
-THR_STEP = 0.004
 STEP = 10e-12
-# Each ngspice run of the lane's blocks holds about 1.3 GB, and sign-off runs
-# the three corners side by side, so three workers a corner keep the machine
-# inside its memory.
-WORKERS = 3
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
-    return {name: os.environ[name] for name in names}
-
-
-# ngspice reads this file from the run folder before the sign-off tool's, so the
-# lane runs in ngspice's own mode, not the tool's HSPICE compatibility mode: in
-# that mode a 20 ns ss lane with driven neighbours stopped at 11 ps with a time
-# step too small (listed in signoff/pending as lane_spice_mode).
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n"
-
-
-@dataclass
-class Run:
-    waves: Path
-    cpu_s: float            # the whole ngspice process, netlist expansion included
-    transient_cpu_s: float  # the transient analysis alone, as ngspice reports it
-
-
-def ngspice(text, folder, vdd):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "lane.sp").write_text(text)
-    with open(folder / "ngspice.out", "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", "lane.sp", "-o", "run.log"], cwd=folder,
-                                   stdin=subprocess.DEVNULL, stdout=output,
-                                   stderr=subprocess.STDOUT)
-        # wait4 gives this child's own CPU time, which stays exact with the
-        # other runs of the bench going on in parallel threads
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
-    if process.returncode != 0 or not (folder / "waves.txt").exists():
-        tail = "\n".join(log.splitlines()[-15:])
-        raise BenchError(f"ngspice failed in {folder} (exit {process.returncode}):\n{tail}")
-    # Both logs for failures, then every node of the operating point against
-    # the rails: a false operating point (a node at megavolts) still runs and
-    # prints a closed or shifted eye.
-    stdout = (folder / "ngspice.out").read_text(errors="replace")
-    try:
-        found = runlog.failures(stdout)
-        if found:
-            raise runlog.RunLogError("ngspice failed: " + "; ".join(found))
-        runlog.check(log, vdd)
-        transient = measure.transient_cpu_seconds(log)
-    except (runlog.RunLogError, measure.MeasureError) as error:
-        raise BenchError(f"{folder}: {error}") from None
-    run = Run(folder / "waves.txt", usage.ru_utime + usage.ru_stime, transient)
-    with CPU_LOCK:
-        CPU_SPENT.append(run.cpu_s)
-    return run
-
-
-# CPU seconds of every ngspice run of this bench, search included
-CPU_SPENT = []
-CPU_LOCK = threading.Lock()
+environment, ngspice, complete = run.environment, run.ngspice, run.complete
 
 
 def cpu_seconds():
-    """Every ngspice run of the bench: its own, and the model's characterisation."""
+    """Every ngspice run of the bench: its own windows and the model's characterisation."""
     from model import spice as model_spice
 
-    # the script runs as __main__, so the runs that the characterisation makes
-    # through this module's import land in the model's ledger, not in CPU_SPENT
-    return sum(CPU_SPENT) + model_spice.LEDGER.total()
+    return sum(run.CPU_SPENT) + model_spice.LEDGER.total()
 
-
-def complete(table, stop):
-    if table["time"][-1] < stop * 0.999:
-        raise BenchError(f"the waveform ends at {table['time'][-1]:.3e} s, before {stop:.3e} s")
-    return table
-
-
-def parallel(jobs):
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        return list(pool.map(lambda job: job(), jobs))
-
-
-# DATA PATH
 
 def reference_time():
     """Launch time of word 0 as the deck places it (it is held from t = 0)."""
     return deck.CLOCK_START + deck.TX_SER_FIRST_RISE + deck.LAUNCH_AFTER_RISE
 
 
-def vin_eye(table, sent, skip, last_time):
-    time = table["time"]
-    vin, vref = table["v(vin)"], table["v(vref)"]
-    first = reference_time()
-    count = int((last_time - first) / deck.UI) - 40
-    bits = sent[:count]
-    latency = measure.find_latency(time, vin, vref, bits, first, deck.UI, 24e-9, 10e-12)
-    # then every sent bit whose sample lies inside the run
-    count = min(len(sent), int((last_time - first - latency) / deck.UI) - 1)
-    bits = sent[:count]
-    start = first + latency - deck.UI / 2
-    kept = bits[skip:]
-    shape = measure.eye(time, vin, vref, kept, start + skip * deck.UI, deck.UI, 5e-12)
-    centre = start + skip * deck.UI + shape["centre"]
-    samples = centre + np.arange(len(kept)) * deck.UI
-    level = np.interp(samples, time, vref) - np.interp(samples, time, vin)
-    ones = level[np.asarray(kept) == 1]
-    return {**shape, "latency": latency, "centre_time": centre, "bits": len(kept),
-            "one_level": float(np.mean(ones))}
-
-
-def data_path_run(env, codes, folder, words):
-    """Transmitter, channel and equaliser alone, quiet neighbours terminated.
-
-    The search runs without the neighbours' drivers, which made a tt data-path
-    run about three times slower (14 against 4 CPU seconds a nanosecond).
-    """
-    lane = lane_of(env, codes, words, receiver_clocking=False, aggressors=False)
-    sent = prbs7(words * 8, lane.data_seed)
-    stop = reference_time() + (words + 3) * deck.WORD_PERIOD
-    text, saves, _ = deck.build(lane, sent, stop, STEP)
-    table = complete(measure.read_wrdata(ngspice(text, folder, lane.vdd).waves, saves),
-                     stop)
-    check_launch(table, lane.vdd)
-    return vin_eye(table, sent, 16, stop)
-
-
 # The neighbours are driven by their own tx_sst on their own supply in every
-# whole-lane window; the search's data-path runs leave them terminated quietly.
+# whole-lane window.
 NEIGHBOURS_DRIVEN = True
 
 
@@ -169,68 +49,6 @@ def lane_of(env, codes, words, receiver_clocking=True, aggressors=NEIGHBOURS_DRI
                      aggressors=aggressors)
 
 
-# INTERPOLATOR
-
-def pi_phase(env, code, folder):
-    """Rising time of clk_even modulo the clock period, ck_i's source as the origin."""
-    vdd = float(env["SIGNOFF_VDD"])
-    # rx_pi's clock phase settles to within 2 ps by about 9 ns at ss.
-    stop = 12e-9
-    text, saves = deck.build_pi(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, code,
-                                stop, STEP)
-    table = complete(measure.read_wrdata(ngspice(text, folder, vdd).waves, saves), stop)
-    edges = measure.crossings(table["time"], table["v(clk_even)"], vdd / 2, rising=True)
-    edges = edges[edges > stop - 3e-9]
-    if len(edges) < 2:
-        raise BenchError(f"clk_even does not toggle at code {code}")
-    origin = deck.CLOCK_START + deck.FORWARD_SKEW
-    return float(np.mod(edges[-1] - origin, deck.CLOCK_PERIOD))
-
-
-PI_CODES = (0, 16, 32, 48)
-
-
-def pick_code(phases, target):
-    """Nearest of 64 codes to target modulo one UI, interpolating between the measured codes."""
-    phases = np.unwrap(np.asarray(phases) * 2 * np.pi / deck.CLOCK_PERIOD)
-    phases = phases * deck.CLOCK_PERIOD / (2 * np.pi)
-    points = np.append(phases, phases[0] + deck.CLOCK_PERIOD * np.sign(phases[-1] - phases[0]))
-    spacing = 64 // len(phases)
-    every = np.interp(np.arange(64) / spacing, np.arange(len(points)), points)
-    distance = np.abs(np.mod(every - target + deck.UI / 2, deck.UI) - deck.UI / 2)
-    code = int(np.argmin(distance))
-    return code, float(np.mod(every[code], deck.CLOCK_PERIOD)), float(distance[code])
-
-
-# CODE SEARCH
-
-def search(env, work):
-    weights = [3, 6]
-    jobs = [lambda wt=wt: data_path_run(env, deck.Codes(**{**NOMINAL, "wt": wt}),
-                                        work / f"path_wt{wt}", 8)
-            for wt in weights]
-    jobs += [lambda code=code: pi_phase(env, code, work / f"pi_{code}") for code in PI_CODES]
-    results = parallel(jobs)
-    runs, phases = results[:len(weights)], results[len(weights):]
-    for wt, run in zip(weights, runs):
-        print(f"search: wt {wt} eye {run['height'] * 1e3:.1f} mV {run['width'] / deck.UI:.3f} UI",
-              flush=True)
-    best = max(range(len(weights)), key=lambda index: (runs[index]["height"],
-                                                       runs[index]["width"]))
-    chosen = runs[best]
-    target = np.mod(chosen["centre_time"] - deck.CLOCK_START - deck.FORWARD_SKEW
-                    - SLICER_APERTURE, deck.CLOCK_PERIOD)
-    code, phase, miss = pick_code(phases, target)
-    thr = int(np.clip(round(chosen["one_level"] / THR_STEP), 0, 63))
-    codes = deck.Codes(**{**NOMINAL, "wt": weights[best], "code": code, "thr": thr})
-    print(f"search: eye centre {target * 1e12:.0f} ps, clk_even at {phase * 1e12:.0f} ps "
-          f"(off by {miss * 1e12:.0f} ps), codes 0, 16, 32, 48 at "
-          + " ".join(f"{p * 1e12:.0f}" for p in phases), flush=True)
-    return codes
-
-
-NOMINAL = {"dly": 8, "wt": 8, "thr": 20, "trim": (16, 16, 16, 16), "code": 0, "seg": 255}
-SLICER_APERTURE = 0.0
 # Every latch and divider starts from a set state, so the receiver's first
 # words are valid early. With three settling words the first word compared at
 # ss carried bits from before the stream (the causal offset would be -4), so
@@ -421,15 +239,15 @@ SEG_CODES = 1 << deck.SEG_BITS
 
 def trained(env, work):
     """Block runs at the corner build the model, and the logic trains on it."""
-    from model import bench as model_bench, characterise
+    from model import characterise, training
     from model.lane_model import ParamsError
 
     try:
         params = characterise.characterise(env, work / "model")
         path = work / "params.json"
         params.save(path)
-        done, clocks, codes, returncode = model_bench.train(path, work)
-    except (characterise.CharacteriseError, model_bench.BenchError, ParamsError) as error:
+        done, clocks, codes, returncode = training.train(path, work)
+    except (characterise.CharacteriseError, training.TrainingError, ParamsError) as error:
         raise BenchError(f"training on the model: {error}") from None
     if returncode != 0 or done != 1:
         raise BenchError(f"training on the model ended with train_done = {done} "
@@ -457,24 +275,14 @@ def main(argv=None):
     parser.add_argument("--words", type=int, default=WINDOW_WORDS, help="words a window")
     parser.add_argument("--windows", type=int, default=WINDOWS)
     codes_from = parser.add_mutually_exclusive_group()
-    codes_from.add_argument("--codes", help="skip the training: dly,wt,thr,code")
     codes_from.add_argument("--codes-file", type=Path,
                             help="skip the training: JSON with dly, wt, thr, code, trim and seg")
-    codes_from.add_argument("--search", action="store_true",
-                            help="codes from the short search on block runs, not from training")
     args = parser.parse_args(argv)
     env = environment()
     work = Path(env["SIGNOFF_DIR"])
 
     if args.codes_file:
         codes = read_codes(args.codes_file)
-        params = None
-    elif args.codes:
-        dly, wt, thr, code = (int(field) for field in args.codes.split(","))
-        codes = deck.Codes(**{**NOMINAL, "dly": dly, "wt": wt, "thr": thr, "code": code})
-        params = None
-    elif args.search:
-        codes = search(env, work)
         params = None
     else:
         params, model_codes = trained(env, work)
@@ -544,6 +352,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, measure.MeasureError) as error:
+    except (BenchError, run.SimError, measure.MeasureError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from lane import measure  # noqa: E402
+from sim import measure  # noqa: E402
 
 
 def main(argv=None):

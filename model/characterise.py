@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from lane import deck as lane_deck  # noqa: E402
+from sim import deck as lane_deck, pi_live  # noqa: E402
 from model import cells, spice  # noqa: E402
 from model.lane_model import (CLOCK_PERIOD, DLY_CODES, PI_CODES, SLICERS, THR_CODES,  # noqa: E402
                               TRIM_CODES, UI, WT_CODES, Params)
@@ -564,16 +564,9 @@ def unwrap_delays(delays):
 
 def interpolator_delays(env, folder):
     """Delays from the pi block's live-stepped run, as the pi bench steps the code."""
-    from lane import lane as lane_bench
-    from pi import live
-
-    spent = len(lane_bench.CPU_SPENT)
-    try:
-        table = live.delay_table(env, folder)
-    finally:
-        spice.LEDGER.add(folder.name, sum(lane_bench.CPU_SPENT[spent:]))
+    table = pi_live.delay_table(env, folder)
     delays = np.array([[table[code]["even"], table[code]["odd"]] for code in range(PI_CODES)])
-    return unwrap_delays(delays), "pi/live.py delay_table"
+    return unwrap_delays(delays), "sim/pi_live.py delay_table"
 
 
 # ASSEMBLY

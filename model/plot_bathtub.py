@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lane.prbs import prbs7  # noqa: E402
+from sim.prbs import prbs7  # noqa: E402
 from model import eye  # noqa: E402
 from model.lane_model import Codes, Params  # noqa: E402
 

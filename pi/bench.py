@@ -8,9 +8,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lane import deck  # noqa: E402
-from lane import lane as lanebench  # noqa: E402
-from pi import live, steps  # noqa: E402
+from sim import deck, run  # noqa: E402
+from sim import pi_live as live, pi_steps as steps  # noqa: E402
 
 # A cycle that moves against the code by less than this is solver noise, not a step.
 TOLERANCE = 1e-12
@@ -49,10 +48,10 @@ def sweep(env, name, direction):
 
 def main():
     try:
-        env = lanebench.environment()
+        env = run.environment()
         # one sweep at a time, to keep memory beside the lane benches' windows
         results = {name: sweep(env, name, direction) for name, direction in DIRECTIONS.items()}
-    except (lanebench.BenchError, steps.StepError, OSError) as error:
+    except (run.SimError, steps.StepError, OSError) as error:
         print(f"pi bench failed: {error}", file=sys.stderr)
         return 1
 

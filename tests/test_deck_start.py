@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from lane import deck
+from sim import deck
 
 
 def lane_deck(corner, aggressors=True):

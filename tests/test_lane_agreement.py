@@ -1,7 +1,7 @@
 import pytest
 
 from lane import lane
-from lane.prbs import prbs7
+from sim.prbs import prbs7
 from model import eye as model_eye
 from model.lane_model import Codes, Params
 

@@ -4,7 +4,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from lane.prbs import prbs7
+from sim.prbs import prbs7
 from model.lane_model import Codes, LaneModel, Params, ParamsError
 
 QUIET = Codes(dly=8, wt=8, code=0, thr=0, trim=(16, 16, 16, 16))

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from lane import measure
-from lane.prbs import prbs7
+from sim import measure
+from sim.prbs import prbs7
 
 UI = 500e-12
 VREF = 1.1

@@ -3,7 +3,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from lane.prbs import prbs7
+from sim.prbs import prbs7
 from model import eye
 from model.lane_model import Codes, Params, UI
 

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from lane import deck
-from pi import live, steps
+from sim import deck
+from sim import pi_live as live, pi_steps as steps
 
 PERIOD = 1e-9
 VDD = 1.8

@@ -2,8 +2,8 @@
 
 import numpy as np
 
-from lane.deck import rx_pi_steering
-from lane.measure import crossings
+from sim.deck import rx_pi_steering
+from sim.measure import crossings
 
 LINES = ([f"tob{unit}" for unit in range(1, 9)] + [f"toa{unit}" for unit in range(1, 9)]
          + [f"sa{index}b" for index in range(4)] + [f"sb{index}b" for index in range(4)])

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from lane.prbs import prbs7, to_words
+from sim.prbs import prbs7, to_words
 
 UI = 500e-12
 CLOCK_PERIOD = 1e-9

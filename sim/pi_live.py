@@ -8,9 +8,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lane import deck, measure  # noqa: E402
-from lane import lane as lanebench  # noqa: E402
-from pi import steps  # noqa: E402
+from sim import deck, measure, run as runner  # noqa: E402
+from sim import pi_steps as steps  # noqa: E402
 
 STEP = 10e-12
 # The logic updates the code once a word clock. The bench updates it every 1.2 periods to keep the
@@ -82,8 +81,8 @@ def run(env, codes, folder, update_period=UPDATE_PERIOD):
     """One live-stepped run: the waveforms and the register updates found in them."""
     vdd = float(env["SIGNOFF_VDD"])
     text, saves = build(env, codes, update_period)
-    result = lanebench.ngspice(text, Path(folder), vdd)
-    table = lanebench.complete(measure.read_wrdata(result.waves, saves), stop_time(codes, update_period))
+    result = runner.ngspice(text, Path(folder), vdd)
+    table = runner.complete(measure.read_wrdata(result.waves, saves), stop_time(codes, update_period))
     lines = {name: table[f"v(xrx_pi.{name})"] for name in steps.LINES}
     # The second rank is read from the first code change on. By then the clock has run for about
     # two periods and both ranks hold the first code.
