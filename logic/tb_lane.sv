@@ -114,7 +114,7 @@ module tb_lane #(
     integer code_steps             = 0;
     integer rx_periods             = 0;
     logic [5:0] code_last = '0;
-    logic [5:0] code_step;
+    logic [5:0] code_step, code_flip;
 
     function automatic logic [5:0] gray_to_binary(input logic [5:0] gray);
         return gray ^ (gray >> 1) ^ (gray >> 2) ^ (gray >> 3) ^ (gray >> 4) ^ (gray >> 5);
@@ -129,8 +129,10 @@ module tb_lane #(
             end
             if (code != code_last) begin
                 code_steps <= code_steps + 1;
+                // Icarus 13 miscounts $countones of an expression, so one flipped bit is checked as a power of two.
                 code_step = gray_to_binary(code) - gray_to_binary(code_last);
-                if ($countones(code ^ code_last) != 1 || (code_step != 6'd1 && code_step != 6'd63))
+                code_flip = code ^ code_last;
+                if ((code_flip & (code_flip - 6'd1)) != 6'd0 || (code_step != 6'd1 && code_step != 6'd63))
                     code_jumps <= code_jumps + 1;
             end
             code_last <= code;
