@@ -12,6 +12,7 @@ import harness  # noqa: E402
 ROOT = harness.ROOT
 WORK = ROOT / "build" / "logic"
 WORKERS = 4
+SLICERS = ("de", "ee", "do", "eo")
 
 # Shortest calibration that still sees its own trims: the slicer bytes reach the
 # sequencer up to five word clocks after a trim changes (two in the harness's batch).
@@ -21,6 +22,13 @@ FAST_CALIBRATION = {"CAL_SETTLE": 6, "CAL_READ": 1}
 # transmit phase with them, to keep sixteen trainings within the bench's time.
 SHORT_SCHEDULE = {"SWEEP_SETTLE": 16, "THR_SETTLE": 1, "SEARCH_WORDS": 4,
                   "CAL_TIMEOUT": 2048, "SKEW": 1024}
+# Cases that train past calibration at product calibration values, with the short
+# sweep of the word-offset cases and its skew padding.
+SHORT_SWEEP = {"SWEEP_SETTLE": 16, "THR_SETTLE": 1, "SEARCH_WORDS": 4, "SKEW": 1024}
+# Trip points 2 mV (one sigma of the model's noise) from idle at an end code: ee and do
+# just inside the trim's reach, de and eo just beyond it.
+EDGE_INSIDE = {"ee": -0.0507, "do": 0.0507}
+EDGE_BEYOND = {"de": 0.0547, "eo": -0.0547}
 FIRST_LATENCY = 29
 # The final code's unit interval moves the stream by a bit either way, so the
 # boundary follows the latency to within one. A boundary left untrained after the
@@ -36,6 +44,11 @@ def cases():
     listed.append({"name": "idle_line_noise", "tx_held": True, "noise_rms": 6e-3,
                    "expect": "fail:no_data", "max_word_clocks": 40_000, "loops_quiet": True})
     listed.append({"name": "offset_beyond_trim", "offsets": {"ee": 0.08},
+                   "expect": "fail:offset", "max_word_clocks": 40_000})
+    listed.append({"name": "offset_edge_inside", "offsets": EDGE_INSIDE,
+                   "module": dict(SHORT_SWEEP), "expect": "pass",
+                   "trims": {"ee": (29, 31), "do": (0, 2)}})
+    listed.append({"name": "offset_edge_beyond", "offsets": EDGE_BEYOND,
                    "expect": "fail:offset", "max_word_clocks": 40_000})
     listed.append({"name": "zero_seed", "module": {"SEED": 0}, "expect": "fail:no_data",
                    "max_word_clocks": 60_000, "dead_checker": True})
@@ -114,6 +127,10 @@ def judge(case, result):
         if len(rx_words) < 32 or not found:
             misses.append(f"received words do not match the words sent "
                           f"({len(rx_words)} compared, boundary {result['offset']})")
+        for slicer, (low, high) in case.get("trims", {}).items():
+            trim = result["codes"]["trim"][SLICERS.index(slicer)]
+            if not low <= trim <= high:
+                misses.append(f"trim_{slicer} {trim} outside {low} to {high}")
     if case.get("loops_quiet") and (result["code_steps"] or result["codes"]["thr"] != 8):
         misses.append(f"loops ran on an idle line: {result['code_steps']} code steps, "
                       f"thr {result['codes']['thr']}")

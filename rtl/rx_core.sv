@@ -3,6 +3,7 @@ module rx_core #(
     parameter int unsigned CAL_SETTLE     = 8,
     parameter int unsigned CAL_READ       = 64,
     parameter int unsigned CAL_TIMEOUT    = 8192,
+    parameter int unsigned CAL_CHECK_TRIM = 10,     // near DETECT_LEVEL's 32 mV in trim steps
     parameter int unsigned DETECT_LEVEL   = 8,
     parameter int unsigned DETECT_WORDS   = 16,
     parameter int unsigned DETECT_HITS    = 8,
@@ -197,12 +198,14 @@ module rx_core #(
     logic        loops_on;
     logic signed [7:0] thr_votes;
 
-    logic [2:0]  cal_step;          // 0 reads trim 0, 1 reads trim 31, 2 to 6 the search bits
+    logic [2:0]  cal_step;          // 0 reads trim 0, 1 trim 31, 2 to 6 the search bits, 7 the data check
     logic        cal_reading;
     logic [11:0] cal_count [4];
     logic [4:0]  cal_code [4];
-    logic [3:0]  cal_high_first;    // output at trim 0
+    logic [3:0]  cal_high_first;    // mostly ones at trim 0
     logic [3:0]  cal_live_first;    // read at trim 0 toggled
+    logic [3:0]  cal_edge;          // toggled at one end code only
+    logic        cal_quiet;         // the data check found the line idle
     logic [3:0]  cal_high_seen;
     logic [3:0]  cal_low_seen;
 
@@ -256,7 +259,9 @@ module rx_core #(
 
     // CALIBRATION AND SEARCH STEPS
     logic [11:0] read_count [4];
-    logic [3:0]  read_high, read_low;
+    logic [3:0]  read_high, read_low, read_major, read_live;
+    logic [3:0]  both_ends, one_end;
+    logic [4:0]  check_trim [4];
     logic [4:0]  sar_bit;
     logic [4:0]  sar_kept [4];
     logic [5:0]  search_found;
@@ -265,9 +270,14 @@ module rx_core #(
         assign read_count[s] = cal_count[s] + 12'(word_ones[s]);
         assign read_high[s]  = cal_high_seen[s] | (word_ones[s] != 4'd0);
         assign read_low[s]   = cal_low_seen[s] | (word_ones[s] != 4'd8);
-        assign sar_kept[s]   = ((read_count[s] > 12'(CAL_READ * 4)) == cal_high_first[s])
-                             ? cal_code[s] | sar_bit : cal_code[s];
+        assign read_major[s] = read_count[s] > 12'(CAL_READ * 4);
+        assign sar_kept[s]   = (read_major[s] == cal_high_first[s]) ? cal_code[s] | sar_bit : cal_code[s];
+        assign check_trim[s] = read_live[s] ? 5'(31 - CAL_CHECK_TRIM)
+                             : cal_live_first[s] ? 5'(CAL_CHECK_TRIM) : 5'd16;
     end
+    assign read_live = read_high & read_low;
+    assign both_ends = cal_live_first & read_live;
+    assign one_end   = cal_live_first | read_live;
     assign sar_bit      = 5'd1 << (3'd6 - cal_step);
     assign search_found = (search_inside | word_inside) ? margin : thr;
 
@@ -297,6 +307,8 @@ module rx_core #(
             cal_reading    <= 1'b0;
             cal_high_first <= '0;
             cal_live_first <= '0;
+            cal_edge       <= '0;
+            cal_quiet      <= 1'b0;
             cal_high_seen  <= '0;
             cal_low_seen   <= '0;
             trims          <= '0;
@@ -360,6 +372,9 @@ module rx_core #(
             case (state)
                 // OFFSET CALIBRATION
                 // Each read lets the trims settle, then counts every slicer's ones.
+                // A slicer whose trip lies within noise of idle at an end code toggles there,
+                // so a toggle at one end only is taken as live input only if the data check
+                // confirms it. A quiet line then gets fresh end reads, judged by majority.
                 S_CAL: begin
                     thr <= '0;
                     if (!cal_reading) begin
@@ -379,16 +394,21 @@ module rx_core #(
                         timer       <= '0;
                         case (cal_step)
                             3'd0: begin
-                                cal_high_first <= read_high & ~read_low;
-                                cal_live_first <= read_high & read_low;
+                                cal_high_first <= read_major;
+                                cal_live_first <= read_live;
                                 cal_step       <= 3'd1;
                                 trims <= {4{5'd31}};
                             end
                             3'd1: begin
-                                if ((cal_live_first | (read_high & read_low)) != 4'h0) begin
-                                    cal_step <= 3'd0;
+                                if (both_ends != 4'h0) begin
+                                    cal_step  <= 3'd0;
+                                    cal_quiet <= 1'b0;
                                     trims <= '0;
-                                end else if ((cal_high_first ^ read_high) != 4'hF) begin
+                                end else if (one_end != 4'h0 && !cal_quiet) begin
+                                    cal_step <= 3'd7;
+                                    cal_edge <= one_end;
+                                    trims <= {check_trim[3], check_trim[2], check_trim[1], check_trim[0]};
+                                end else if ((cal_high_first ^ read_major) != 4'hF) begin
                                     state <= S_FAIL;
                                     cause <= CAUSE_OFFSET;
                                 end else begin
@@ -396,6 +416,13 @@ module rx_core #(
                                     for (int s = 0; s < 4; s++) cal_code[s] <= '0;
                                     trims <= {4{5'd16}};
                                 end
+                            end
+                            // Data check: the toggling slicers read CAL_CHECK_TRIM codes inward,
+                            // where an idle line reads constant.
+                            3'd7: begin
+                                cal_step  <= 3'd0;
+                                cal_quiet <= (read_live & cal_edge) == 4'h0;
+                                trims <= '0;
                             end
                             default: begin
                                 for (int s = 0; s < 4; s++) cal_code[s] <= sar_kept[s];
@@ -521,10 +548,12 @@ module rx_core #(
                         thr_held    <= best_thr;
                         thr_loop    <= best_thr;
                         thr         <= '0;
+                        trims       <= '0;
                         timer       <= '0;
                         elapsed     <= '0;
                         cal_step    <= '0;
                         cal_reading <= 1'b0;
+                        cal_quiet   <= 1'b0;
                         integral    <= '0;
                         phase_acc   <= '0;
                     end else if (6'(best_code - code_bin) < 6'd32) begin

@@ -125,3 +125,23 @@ def test_aimed_cases_follow_the_shift_both_ways():
 
 def test_no_aim_without_trained_cases():
     assert bench.aimed_cases([], [0], 16, 4) == []
+
+
+# EDGE OF THE TRIM
+
+def test_edge_offsets_sit_within_noise_of_idle_at_an_end_code():
+    params = harness.load_params({"offsets": {**bench.EDGE_INSIDE, **bench.EDGE_BEYOND}})
+    sigma = params.noise_rms
+    assert 0 < params.trip("ee", 31) < 3 * sigma
+    assert -3 * sigma < params.trip("do", 0) < 0
+    assert 0 < params.trip("de", 0) < 3 * sigma
+    assert -3 * sigma < params.trip("eo", 31) < 0
+
+
+def test_trim_outside_its_range_misses():
+    case = dict(PASS_CASE, trims={"ee": (29, 31), "do": (0, 2)})
+    codes = passing_result()["codes"]
+    assert bench.judge(case, passing_result(codes=dict(codes, trim=[15, 30, 1, 15]))) == []
+    assert bench.judge(case, passing_result(codes=dict(codes, trim=[15, 28, 1, 15])))
+    assert bench.judge(case, passing_result(codes=dict(codes, trim=[15, 30, 3, 15])))
+
