@@ -29,6 +29,14 @@ SHORT_SWEEP = {"SWEEP_SETTLE": 16, "THR_SETTLE": 1, "SEARCH_WORDS": 4, "SKEW": 1
 # just inside the trim's reach, de and eo just beyond it.
 EDGE_INSIDE = {"ee": -0.0507, "do": 0.0507}
 EDGE_BEYOND = {"de": 0.0547, "eo": -0.0547}
+# A sweep whose every search sees a whole PRBS7 period and the trims' latency.
+PLATEAU_SWEEP = {"SWEEP_SETTLE": 16, "THR_SETTLE": 4, "SEARCH_WORDS": 8, "SKEW": 1024}
+# Noise-free pulses with a plateau of 8 dly rows by 7 wt columns. Calibration trims
+# every slicer to code 15, 1.7 mV below idle, and at the locked phase a lone one
+# then sits 50.1 mV above the error slicers' trip on the plateau (thr codes 12 and
+# 13 lie at 48 and 52 mV) and 38.0 mV outside it (codes 9 and 10). Two codes of
+# phase either way lower both by 0.9 mV at most.
+PLATEAU = {"dly": (3, 10), "wt": (4, 10), "swing": 0.1429, "outside": 0.75}
 FIRST_LATENCY = 29
 # The final code's unit interval moves the stream by a bit either way, so the
 # boundary follows the latency to within one. A boundary left untrained after the
@@ -50,6 +58,8 @@ def cases():
                    "trims": {"ee": (29, 31), "do": (0, 2)}})
     listed.append({"name": "offset_edge_beyond", "offsets": EDGE_BEYOND,
                    "expect": "fail:offset", "max_word_clocks": 40_000})
+    listed.append({"name": "sweep_plateau", "plateau": PLATEAU, "noise_rms": 0.0,
+                   "jitter_rms": 0.0, "module": dict(PLATEAU_SWEEP), "expect": "pass"})
     listed.append({"name": "zero_seed", "module": {"SEED": 0}, "expect": "fail:no_data",
                    "max_word_clocks": 60_000, "dead_checker": True})
     listed.append({"name": "stuck_low", "stuck_low": True, "expect": "fail",
@@ -82,6 +92,42 @@ def aimed_cases(trained, missing, first_index, count):
 
 
 # CHECKS
+
+def plateau_middle(points):
+    """Middle of the sweep points at the best margin, as (dly, wt).
+
+    The row is the dly row that holds the middle point in sweep order (wt fastest),
+    and the point is the middle of that row's own points; each middle is the lower
+    one of an even count.
+    """
+    ordered = sorted(points)
+    if not ordered:
+        raise ValueError("no sweep point on the plateau")
+    row = ordered[(len(ordered) - 1) // 2] // 16
+    in_row = [point for point in ordered if point // 16 == row]
+    return divmod(in_row[(len(in_row) - 1) // 2], 16)
+
+
+def plateau_misses(case, result):
+    margins = result["sweep_margins"]
+    if margins is None or len(margins) != 256 or None in margins:
+        return ["sweep margins not recorded at every point"]
+    best = max(margins)
+    points = [point for point, margin in enumerate(margins) if margin == best]
+    (dly_low, dly_high), (wt_low, wt_high) = case["plateau"]["dly"], case["plateau"]["wt"]
+    designed = [16 * dly + wt for dly in range(dly_low, dly_high + 1)
+                for wt in range(wt_low, wt_high + 1)]
+    misses = []
+    if points != designed:
+        misses.append(f"{len(points)} points at the best margin {best}, against the "
+                      f"{len(designed)} of the plateau")
+    middle = plateau_middle(points)
+    chosen = (result["codes"]["dly"], result["codes"]["wt"])
+    if chosen != middle:
+        misses.append(f"chose dly {chosen[0]} wt {chosen[1]}, middle of the plateau "
+                      f"dly {middle[0]} wt {middle[1]}")
+    return misses
+
 
 def thr_target(result):
     levels = result["thr_levels"]
@@ -131,6 +177,8 @@ def judge(case, result):
             trim = result["codes"]["trim"][SLICERS.index(slicer)]
             if not low <= trim <= high:
                 misses.append(f"trim_{slicer} {trim} outside {low} to {high}")
+    if case.get("plateau"):
+        misses.extend(plateau_misses(case, result))
     if case.get("loops_quiet") and (result["code_steps"] or result["codes"]["thr"] != 8):
         misses.append(f"loops ran on an idle line: {result['code_steps']} code steps, "
                       f"thr {result['codes']['thr']}")

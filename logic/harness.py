@@ -10,7 +10,7 @@ SOURCES = [ROOT / "rtl" / name for name in
            ("prbs7_checker.sv", "tx_core.sv", "rx_core.sv", "lane_logic.sv")]
 TESTBENCH = ROOT / "logic" / "tb_lane.sv"
 
-STATES = ("cal", "detect", "lock", "settle", "search", "move", "align", "pass", "fail")
+STATES = ("cal", "detect", "lock", "settle", "search", "move", "align", "pass", "fail", "pick")
 CAUSES = ("none", "offset", "cal_timeout", "no_data", "thr_range", "lock", "align")
 BUDGET = 200_000
 
@@ -47,7 +47,37 @@ def load_params(case):
         params.offsets[slicer] = float(offset)
     if "noise_rms" in case:
         params.noise_rms = float(case["noise_rms"])
+    if "jitter_rms" in case:
+        params.jitter_rms = float(case["jitter_rms"])
+    if "plateau" in case:
+        plateau_pulses(params, case["plateau"])
     return params
+
+
+def plateau_pulses(params, plateau):
+    """One UI of swing through a Gaussian edge at every dly and wt, full swing on the plateau.
+
+    An edge of sigma UI/2.8 makes the first pre- and post-cursor a tenth of the
+    peak, so the phase detector locks on the peak, and the cursors of any phase
+    sum to the swing, so idle sits at vref whatever the code. Outside the
+    plateau's rectangle the swing is scaled by plateau["outside"].
+    """
+    import numpy as np
+    from scipy.special import ndtr
+
+    times = params.times()
+    centre = times[int(np.argmax(params.pulses[8, 6]))]
+    sigma = params.ui / 2.8
+    shape = float(plateau["swing"]) * (ndtr((times - centre + params.ui / 2) / sigma)
+                                       - ndtr((times - centre - params.ui / 2) / sigma))
+    gains = np.full(params.pulses.shape[:2], float(plateau["outside"]))
+    (dly_low, dly_high), (wt_low, wt_high) = plateau["dly"], plateau["wt"]
+    gains[dly_low:dly_high + 1, wt_low:wt_high + 1] = 1.0
+    params.pulses = gains[:, :, None] * shape
+    totals = params.pulses.sum(axis=2) * params.pulse_step / params.ui
+    params.base = -totals / 2
+    params.idle = params.base + totals / 2
+    params.validate()
 
 
 # COCOTB TEST
@@ -64,6 +94,9 @@ async def _train(dut):
     limit = 2 * int(case.get("max_word_clocks", 230_000))
     trace_path = case.get("trace")
     unslip = bool(case.get("unslip_after_sweep", False))
+    record_sweep = bool(case.get("plateau"))
+    sweep_margins = {}
+    sweep_point = 0
     trace_rows = []
 
     batch = int(dut.BATCH.value)
@@ -122,6 +155,15 @@ async def _train(dut):
             unslip = False
             slipped_turns = turns
 
+        # A point's margin is in margin_last once the point has moved on, or the sweep has ended.
+        if record_sweep and 255 not in sweep_margins:
+            point = int(rx.point.value)
+            if point != sweep_point:
+                sweep_margins[sweep_point] = int(rx.margin_last.value)
+                sweep_point = point
+            elif point == 255 and STATES[int(rx.state.value)] not in ("settle", "search"):
+                sweep_margins[255] = int(rx.margin_last.value)
+
         if trace_path and period % 64 == 0:
             trace_rows.append((period // 2, codes.code, codes.thr, int(rx.thr_loop.value),
                                int(rx.margin_last.value), codes.dly, codes.wt,
@@ -157,6 +199,7 @@ async def _train(dut):
         "best_margin": int(rx.best_margin.value),
         "offset": int(rx.offset.value),
         "slipped_turns": slipped_turns,
+        "sweep_margins": [sweep_margins.get(point) for point in range(256)] if record_sweep else None,
         "latency_after_sweep": params.latency,
         "tx_words": tx_words,
         "rx_words": rx_words,

@@ -49,7 +49,7 @@ module rx_core #(
 );
 
     typedef enum logic [3:0] {
-        S_CAL, S_DETECT, S_LOCK, S_SETTLE, S_SEARCH, S_MOVE, S_ALIGN, S_PASS, S_FAIL
+        S_CAL, S_DETECT, S_LOCK, S_SETTLE, S_SEARCH, S_MOVE, S_ALIGN, S_PASS, S_FAIL, S_PICK
     } state_t;
 
     typedef enum logic [2:0] {
@@ -219,8 +219,12 @@ module rx_core #(
     logic [5:0]  margin_last;
     logic [5:0]  best_margin;
     logic        best_valid;
+    logic [255:0] best_map;         // sweep points at the best margin
+    logic [8:0]  best_count;
     logic [3:0]  best_dly, best_wt;
     logic [5:0]  best_code, best_thr;
+    logic [3:0]  pick_row;          // dly row under scan
+    logic [8:0]  pick_before;       // best points in the rows before it
 
     logic [3:0]  offset;            // word boundary
     logic [3:0]  align_offset;
@@ -256,6 +260,35 @@ module rx_core #(
         if (align_hit != 16'd0)
             for (int p = 15; p >= 0; p--) if (align_hit[p]) align_first = 4'(p);
     end
+
+    // PLATEAU MIDDLE
+    // The row holding the middle best point in sweep order, then the middle best point of that row.
+    function automatic logic [4:0] row_ones(input logic [15:0] bits);
+        row_ones = '0;
+        for (int i = 0; i < 16; i++) row_ones = row_ones + 5'(bits[i]);
+    endfunction
+
+    function automatic logic [3:0] row_index(input logic [15:0] bits, input logic [3:0] rank);
+        logic [4:0] seen;
+        seen      = '0;
+        row_index = '0;
+        for (int i = 0; i < 16; i++) begin
+            if (bits[i]) begin
+                if (seen == 5'(rank)) row_index = 4'(i);
+                seen = seen + 5'd1;
+            end
+        end
+    endfunction
+
+    logic [15:0] pick_bits;
+    logic [4:0]  pick_ones;
+    logic [3:0]  pick_rank, pick_wt;
+    logic [8:0]  pick_middle;
+    assign pick_bits   = best_map[{pick_row, 4'd0} +: 16];
+    assign pick_ones   = row_ones(pick_bits);
+    assign pick_rank   = 4'((pick_ones - 5'd1) >> 1);
+    assign pick_wt     = row_index(pick_bits, pick_rank);
+    assign pick_middle = (best_count - 9'd1) >> 1;
 
     // CALIBRATION AND SEARCH STEPS
     logic [11:0] read_count [4];
@@ -325,6 +358,10 @@ module rx_core #(
             margin_last    <= '0;
             best_margin    <= '0;
             best_valid     <= 1'b0;
+            best_map       <= '0;
+            best_count     <= '0;
+            pick_row       <= '0;
+            pick_before    <= '0;
             best_dly       <= DLY_RESET;
             best_wt        <= WT_RESET;
             best_code      <= '0;
@@ -518,16 +555,19 @@ module rx_core #(
                             if (!best_valid || search_found > best_margin) begin
                                 best_valid  <= 1'b1;
                                 best_margin <= search_found;
-                                best_dly    <= dly;
-                                best_wt     <= wt;
-                                best_code   <= code_bin;
-                                best_thr    <= thr_loop;
+                                best_map    <= 256'd1 << point;
+                                best_count  <= 9'd1;
+                            end else if (search_found == best_margin) begin
+                                best_map[point] <= 1'b1;
+                                best_count      <= best_count + 9'd1;
                             end
                             thr      <= thr_loop;
                             loops_on <= 1'b1;
                             if (point == 8'd255) begin
-                                state    <= S_MOVE;
-                                loops_on <= 1'b0;
+                                state       <= S_PICK;
+                                loops_on    <= 1'b0;
+                                pick_row    <= '0;
+                                pick_before <= '0;
                             end else begin
                                 state <= S_SETTLE;
                                 point <= point + 8'd1;
@@ -538,15 +578,31 @@ module rx_core #(
                     end
                 end
 
-                // Walk the code to the chosen one, a step a word clock.
+                // Equal margins go to the middle of their plateau, one dly row a word clock.
+                S_PICK: begin
+                    if (pick_before + 9'(pick_ones) > pick_middle) begin
+                        state    <= S_MOVE;
+                        timer    <= '0;
+                        loops_on <= 1'b1;
+                        best_dly <= pick_row;
+                        best_wt  <= pick_wt;
+                        dly      <= pick_row;
+                        wt       <= pick_wt;
+                    end else begin
+                        pick_row    <= pick_row + 4'd1;
+                        pick_before <= pick_before + 9'(pick_ones);
+                    end
+                end
+
+                // The loops settle at the chosen point, whose code and thr were not kept in the sweep.
                 S_MOVE: begin
-                    dly <= best_dly;
-                    wt  <= best_wt;
-                    if (code_bin == best_code) begin
+                    if (timer == 18'(SWEEP_SETTLE) - 18'd1) begin
                         state       <= S_CAL;
                         second      <= 1'b1;
-                        thr_held    <= best_thr;
-                        thr_loop    <= best_thr;
+                        loops_on    <= 1'b0;
+                        best_code   <= code_bin;
+                        best_thr    <= thr_loop;
+                        thr_held    <= thr_loop;
                         thr         <= '0;
                         trims       <= '0;
                         timer       <= '0;
@@ -556,10 +612,6 @@ module rx_core #(
                         cal_quiet   <= 1'b0;
                         integral    <= '0;
                         phase_acc   <= '0;
-                    end else if (6'(best_code - code_bin) < 6'd32) begin
-                        code_bin <= code_bin + 6'd1;
-                    end else begin
-                        code_bin <= code_bin - 6'd1;
                     end
                 end
 

@@ -145,3 +145,79 @@ def test_trim_outside_its_range_misses():
     assert bench.judge(case, passing_result(codes=dict(codes, trim=[15, 28, 1, 15])))
     assert bench.judge(case, passing_result(codes=dict(codes, trim=[15, 30, 3, 15])))
 
+
+# PLATEAU
+
+def rectangle(dlys, wts):
+    return [16 * dly + wt for dly in dlys for wt in wts]
+
+
+@pytest.mark.parametrize("points, middle", [
+    (rectangle(range(3, 11), range(4, 11)), (6, 7)),
+    (rectangle(range(2, 11), range(4, 11)), (6, 7)),
+    (rectangle(range(0, 5), [6]), (2, 6)),
+    (rectangle([9], range(1, 13)), (9, 6)),
+    (rectangle([4], range(0, 3)) + rectangle([5], range(0, 9)), (5, 4)),
+    ([200], (12, 8)),
+])
+def test_plateau_middle(points, middle):
+    assert bench.plateau_middle(points) == middle
+    assert bench.plateau_middle(points[::-1]) == middle
+
+
+def test_plateau_middle_of_nothing_raises():
+    with pytest.raises(ValueError):
+        bench.plateau_middle([])
+
+
+PLATEAU_CASE = {"name": "plateau", "expect": "pass",
+                "plateau": {"dly": (3, 10), "wt": (4, 10), "height": 0.12, "outside": 0.75}}
+
+
+def plateau_result(chosen=(6, 7), extra=()):
+    margins = [9] * 256
+    for point in rectangle(range(3, 11), range(4, 11)) + list(extra):
+        margins[point] = 12
+    codes = dict(passing_result()["codes"], dly=chosen[0], wt=chosen[1])
+    return passing_result(codes=codes, sweep_margins=margins)
+
+
+def test_plateau_middle_chosen_passes():
+    assert bench.judge(PLATEAU_CASE, plateau_result()) == []
+
+
+@pytest.mark.parametrize("chosen", [(3, 4), (6, 10), (7, 6), (7, 7)])
+def test_plateau_other_point_misses(chosen):
+    assert bench.judge(PLATEAU_CASE, plateau_result(chosen))
+
+
+def test_plateau_not_as_designed_misses():
+    misses = bench.judge(PLATEAU_CASE, plateau_result(extra=[0]))
+    assert any("points at the best margin" in miss for miss in misses)
+
+
+def test_plateau_without_margins_misses():
+    result = plateau_result()
+    result["sweep_margins"][17] = None
+    assert any("not recorded" in miss for miss in bench.judge(PLATEAU_CASE, result))
+    assert bench.judge(PLATEAU_CASE, dict(result, sweep_margins=None))
+
+
+def test_plateau_pulses_known_answer():
+    params = harness.load_params({"plateau": bench.PLATEAU})
+    from model.lane_model import Codes, LaneModel
+    swing, outside = bench.PLATEAU["swing"], bench.PLATEAU["outside"]
+    peaks = params.pulses.max(axis=2)
+    assert peaks[3, 4] == pytest.approx(0.8385 * swing, rel=1e-3)
+    assert peaks[10, 10] == pytest.approx(peaks[3, 4], rel=1e-9)
+    for dly, wt in ((2, 4), (11, 10), (3, 3), (10, 11), (0, 0)):
+        assert peaks[dly, wt] == pytest.approx(outside * peaks[3, 4], rel=1e-9)
+    lane = LaneModel(params)
+    for code in (0, 7, 20):
+        _, cursors = lane.cursors(Codes(dly=6, wt=7, code=code))
+        assert cursors.sum() == pytest.approx(swing, rel=1e-3)
+    _, cursors = lane.cursors(Codes(dly=6, wt=7, code=20))
+    main = int(cursors.argmax())
+    assert cursors[main] == pytest.approx(0.8385 * swing, rel=1e-3)
+    assert cursors[main - 1] == pytest.approx(0.0808 * swing, rel=0.01)
+    assert cursors[main + 1] == pytest.approx(0.0808 * swing, rel=0.01)
