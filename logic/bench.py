@@ -12,6 +12,7 @@ import harness  # noqa: E402
 ROOT = harness.ROOT
 WORK = ROOT / "build" / "logic"
 WORKERS = 4
+SLICERS = ("de", "ee", "do", "eo")
 
 # Shortest calibration that still sees its own trims: the slicer bytes reach the
 # sequencer up to five word clocks after a trim changes (two in the harness's batch).
@@ -21,6 +22,21 @@ FAST_CALIBRATION = {"CAL_SETTLE": 6, "CAL_READ": 1}
 # transmit phase with them, to keep sixteen trainings within the bench's time.
 SHORT_SCHEDULE = {"SWEEP_SETTLE": 16, "THR_SETTLE": 1, "SEARCH_WORDS": 4,
                   "CAL_TIMEOUT": 2048, "SKEW": 1024}
+# Cases that train past calibration at product calibration values, with the short
+# sweep of the word-offset cases and its skew padding.
+SHORT_SWEEP = {"SWEEP_SETTLE": 16, "THR_SETTLE": 1, "SEARCH_WORDS": 4, "SKEW": 1024}
+# Trip points 2 mV (one sigma of the model's noise) from idle at an end code: ee and do
+# just inside the trim's reach, de and eo just beyond it.
+EDGE_INSIDE = {"ee": -0.0507, "do": 0.0507}
+EDGE_BEYOND = {"de": 0.0547, "eo": -0.0547}
+# A sweep whose every search sees a whole PRBS7 period and the trims' latency.
+PLATEAU_SWEEP = {"SWEEP_SETTLE": 16, "THR_SETTLE": 4, "SEARCH_WORDS": 8, "SKEW": 1024}
+# Noise-free pulses with a plateau of 8 dly rows by 7 wt columns. Calibration trims
+# every slicer to code 15, 1.7 mV below idle, and at the locked phase a lone one
+# then sits 50.1 mV above the error slicers' trip on the plateau (thr codes 12 and
+# 13 lie at 48 and 52 mV) and 38.0 mV outside it (codes 9 and 10). Two codes of
+# phase either way lower both by 0.9 mV at most.
+PLATEAU = {"dly": (3, 10), "wt": (4, 10), "swing": 0.1429, "outside": 0.75}
 FIRST_LATENCY = 29
 # The final code's unit interval moves the stream by a bit either way, so the
 # boundary follows the latency to within one. A boundary left untrained after the
@@ -37,6 +53,13 @@ def cases():
                    "expect": "fail:no_data", "max_word_clocks": 40_000, "loops_quiet": True})
     listed.append({"name": "offset_beyond_trim", "offsets": {"ee": 0.08},
                    "expect": "fail:offset", "max_word_clocks": 40_000})
+    listed.append({"name": "offset_edge_inside", "offsets": EDGE_INSIDE,
+                   "module": dict(SHORT_SWEEP), "expect": "pass",
+                   "trims": {"ee": (29, 31), "do": (0, 2)}})
+    listed.append({"name": "offset_edge_beyond", "offsets": EDGE_BEYOND,
+                   "expect": "fail:offset", "max_word_clocks": 40_000})
+    listed.append({"name": "sweep_plateau", "plateau": PLATEAU, "noise_rms": 0.0,
+                   "jitter_rms": 0.0, "module": dict(PLATEAU_SWEEP), "expect": "pass"})
     listed.append({"name": "zero_seed", "module": {"SEED": 0}, "expect": "fail:no_data",
                    "max_word_clocks": 60_000, "dead_checker": True})
     listed.append({"name": "stuck_low", "stuck_low": True, "expect": "fail",
@@ -69,6 +92,42 @@ def aimed_cases(trained, missing, first_index, count):
 
 
 # CHECKS
+
+def plateau_middle(points):
+    """Middle of the sweep points at the best margin, as (dly, wt).
+
+    The row is the dly row that holds the middle point in sweep order (wt fastest),
+    and the point is the middle of that row's own points; each middle is the lower
+    one of an even count.
+    """
+    ordered = sorted(points)
+    if not ordered:
+        raise ValueError("no sweep point on the plateau")
+    row = ordered[(len(ordered) - 1) // 2] // 16
+    in_row = [point for point in ordered if point // 16 == row]
+    return divmod(in_row[(len(in_row) - 1) // 2], 16)
+
+
+def plateau_misses(case, result):
+    margins = result["sweep_margins"]
+    if margins is None or len(margins) != 256 or None in margins:
+        return ["sweep margins not recorded at every point"]
+    best = max(margins)
+    points = [point for point, margin in enumerate(margins) if margin == best]
+    (dly_low, dly_high), (wt_low, wt_high) = case["plateau"]["dly"], case["plateau"]["wt"]
+    designed = [16 * dly + wt for dly in range(dly_low, dly_high + 1)
+                for wt in range(wt_low, wt_high + 1)]
+    misses = []
+    if points != designed:
+        misses.append(f"{len(points)} points at the best margin {best}, against the "
+                      f"{len(designed)} of the plateau")
+    middle = plateau_middle(points)
+    chosen = (result["codes"]["dly"], result["codes"]["wt"])
+    if chosen != middle:
+        misses.append(f"chose dly {chosen[0]} wt {chosen[1]}, middle of the plateau "
+                      f"dly {middle[0]} wt {middle[1]}")
+    return misses
+
 
 def thr_target(result):
     levels = result["thr_levels"]
@@ -114,6 +173,12 @@ def judge(case, result):
         if len(rx_words) < 32 or not found:
             misses.append(f"received words do not match the words sent "
                           f"({len(rx_words)} compared, boundary {result['offset']})")
+        for slicer, (low, high) in case.get("trims", {}).items():
+            trim = result["codes"]["trim"][SLICERS.index(slicer)]
+            if not low <= trim <= high:
+                misses.append(f"trim_{slicer} {trim} outside {low} to {high}")
+    if case.get("plateau"):
+        misses.extend(plateau_misses(case, result))
     if case.get("loops_quiet") and (result["code_steps"] or result["codes"]["thr"] != 8):
         misses.append(f"loops ran on an idle line: {result['code_steps']} code steps, "
                       f"thr {result['codes']['thr']}")

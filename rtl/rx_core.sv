@@ -3,6 +3,7 @@ module rx_core #(
     parameter int unsigned CAL_SETTLE     = 8,
     parameter int unsigned CAL_READ       = 64,
     parameter int unsigned CAL_TIMEOUT    = 8192,
+    parameter int unsigned CAL_CHECK_TRIM = 10,     // near DETECT_LEVEL's 32 mV in trim steps
     parameter int unsigned DETECT_LEVEL   = 8,
     parameter int unsigned DETECT_WORDS   = 16,
     parameter int unsigned DETECT_HITS    = 8,
@@ -48,7 +49,7 @@ module rx_core #(
 );
 
     typedef enum logic [3:0] {
-        S_CAL, S_DETECT, S_LOCK, S_SETTLE, S_SEARCH, S_MOVE, S_ALIGN, S_PASS, S_FAIL
+        S_CAL, S_DETECT, S_LOCK, S_SETTLE, S_SEARCH, S_MOVE, S_ALIGN, S_PASS, S_FAIL, S_PICK
     } state_t;
 
     typedef enum logic [2:0] {
@@ -197,12 +198,14 @@ module rx_core #(
     logic        loops_on;
     logic signed [7:0] thr_votes;
 
-    logic [2:0]  cal_step;          // 0 reads trim 0, 1 reads trim 31, 2 to 6 the search bits
+    logic [2:0]  cal_step;          // 0 reads trim 0, 1 trim 31, 2 to 6 the search bits, 7 the data check
     logic        cal_reading;
     logic [11:0] cal_count [4];
     logic [4:0]  cal_code [4];
-    logic [3:0]  cal_high_first;    // output at trim 0
+    logic [3:0]  cal_high_first;    // mostly ones at trim 0
     logic [3:0]  cal_live_first;    // read at trim 0 toggled
+    logic [3:0]  cal_edge;          // toggled at one end code only
+    logic        cal_quiet;         // the data check found the line idle
     logic [3:0]  cal_high_seen;
     logic [3:0]  cal_low_seen;
 
@@ -216,8 +219,12 @@ module rx_core #(
     logic [5:0]  margin_last;
     logic [5:0]  best_margin;
     logic        best_valid;
+    logic [255:0] best_map;         // sweep points at the best margin
+    logic [8:0]  best_count;
     logic [3:0]  best_dly, best_wt;
     logic [5:0]  best_code, best_thr;
+    logic [3:0]  pick_row;          // dly row under scan
+    logic [8:0]  pick_before;       // best points in the rows before it
 
     logic [3:0]  offset;            // word boundary
     logic [3:0]  align_offset;
@@ -254,9 +261,40 @@ module rx_core #(
             for (int p = 15; p >= 0; p--) if (align_hit[p]) align_first = 4'(p);
     end
 
+    // PLATEAU MIDDLE
+    // The row holding the middle best point in sweep order, then the middle best point of that row.
+    function automatic logic [4:0] row_ones(input logic [15:0] bits);
+        row_ones = '0;
+        for (int i = 0; i < 16; i++) row_ones = row_ones + 5'(bits[i]);
+    endfunction
+
+    function automatic logic [3:0] row_index(input logic [15:0] bits, input logic [3:0] rank);
+        logic [4:0] seen;
+        seen      = '0;
+        row_index = '0;
+        for (int i = 0; i < 16; i++) begin
+            if (bits[i]) begin
+                if (seen == 5'(rank)) row_index = 4'(i);
+                seen = seen + 5'd1;
+            end
+        end
+    endfunction
+
+    logic [15:0] pick_bits;
+    logic [4:0]  pick_ones;
+    logic [3:0]  pick_rank, pick_wt;
+    logic [8:0]  pick_middle;
+    assign pick_bits   = best_map[{pick_row, 4'd0} +: 16];
+    assign pick_ones   = row_ones(pick_bits);
+    assign pick_rank   = 4'((pick_ones - 5'd1) >> 1);
+    assign pick_wt     = row_index(pick_bits, pick_rank);
+    assign pick_middle = (best_count - 9'd1) >> 1;
+
     // CALIBRATION AND SEARCH STEPS
     logic [11:0] read_count [4];
-    logic [3:0]  read_high, read_low;
+    logic [3:0]  read_high, read_low, read_major, read_live;
+    logic [3:0]  both_ends, one_end;
+    logic [4:0]  check_trim [4];
     logic [4:0]  sar_bit;
     logic [4:0]  sar_kept [4];
     logic [5:0]  search_found;
@@ -265,9 +303,14 @@ module rx_core #(
         assign read_count[s] = cal_count[s] + 12'(word_ones[s]);
         assign read_high[s]  = cal_high_seen[s] | (word_ones[s] != 4'd0);
         assign read_low[s]   = cal_low_seen[s] | (word_ones[s] != 4'd8);
-        assign sar_kept[s]   = ((read_count[s] > 12'(CAL_READ * 4)) == cal_high_first[s])
-                             ? cal_code[s] | sar_bit : cal_code[s];
+        assign read_major[s] = read_count[s] > 12'(CAL_READ * 4);
+        assign sar_kept[s]   = (read_major[s] == cal_high_first[s]) ? cal_code[s] | sar_bit : cal_code[s];
+        assign check_trim[s] = read_live[s] ? 5'(31 - CAL_CHECK_TRIM)
+                             : cal_live_first[s] ? 5'(CAL_CHECK_TRIM) : 5'd16;
     end
+    assign read_live = read_high & read_low;
+    assign both_ends = cal_live_first & read_live;
+    assign one_end   = cal_live_first | read_live;
     assign sar_bit      = 5'd1 << (3'd6 - cal_step);
     assign search_found = (search_inside | word_inside) ? margin : thr;
 
@@ -297,6 +340,8 @@ module rx_core #(
             cal_reading    <= 1'b0;
             cal_high_first <= '0;
             cal_live_first <= '0;
+            cal_edge       <= '0;
+            cal_quiet      <= 1'b0;
             cal_high_seen  <= '0;
             cal_low_seen   <= '0;
             trims          <= '0;
@@ -313,6 +358,10 @@ module rx_core #(
             margin_last    <= '0;
             best_margin    <= '0;
             best_valid     <= 1'b0;
+            best_map       <= '0;
+            best_count     <= '0;
+            pick_row       <= '0;
+            pick_before    <= '0;
             best_dly       <= DLY_RESET;
             best_wt        <= WT_RESET;
             best_code      <= '0;
@@ -360,6 +409,9 @@ module rx_core #(
             case (state)
                 // OFFSET CALIBRATION
                 // Each read lets the trims settle, then counts every slicer's ones.
+                // A slicer whose trip lies within noise of idle at an end code toggles there,
+                // so a toggle at one end only is taken as live input only if the data check
+                // confirms it. A quiet line then gets fresh end reads, judged by majority.
                 S_CAL: begin
                     thr <= '0;
                     if (!cal_reading) begin
@@ -379,16 +431,21 @@ module rx_core #(
                         timer       <= '0;
                         case (cal_step)
                             3'd0: begin
-                                cal_high_first <= read_high & ~read_low;
-                                cal_live_first <= read_high & read_low;
+                                cal_high_first <= read_major;
+                                cal_live_first <= read_live;
                                 cal_step       <= 3'd1;
                                 trims <= {4{5'd31}};
                             end
                             3'd1: begin
-                                if ((cal_live_first | (read_high & read_low)) != 4'h0) begin
-                                    cal_step <= 3'd0;
+                                if (both_ends != 4'h0) begin
+                                    cal_step  <= 3'd0;
+                                    cal_quiet <= 1'b0;
                                     trims <= '0;
-                                end else if ((cal_high_first ^ read_high) != 4'hF) begin
+                                end else if (one_end != 4'h0 && !cal_quiet) begin
+                                    cal_step <= 3'd7;
+                                    cal_edge <= one_end;
+                                    trims <= {check_trim[3], check_trim[2], check_trim[1], check_trim[0]};
+                                end else if ((cal_high_first ^ read_major) != 4'hF) begin
                                     state <= S_FAIL;
                                     cause <= CAUSE_OFFSET;
                                 end else begin
@@ -396,6 +453,13 @@ module rx_core #(
                                     for (int s = 0; s < 4; s++) cal_code[s] <= '0;
                                     trims <= {4{5'd16}};
                                 end
+                            end
+                            // Data check: the toggling slicers read CAL_CHECK_TRIM codes inward,
+                            // where an idle line reads constant.
+                            3'd7: begin
+                                cal_step  <= 3'd0;
+                                cal_quiet <= (read_live & cal_edge) == 4'h0;
+                                trims <= '0;
                             end
                             default: begin
                                 for (int s = 0; s < 4; s++) cal_code[s] <= sar_kept[s];
@@ -491,16 +555,19 @@ module rx_core #(
                             if (!best_valid || search_found > best_margin) begin
                                 best_valid  <= 1'b1;
                                 best_margin <= search_found;
-                                best_dly    <= dly;
-                                best_wt     <= wt;
-                                best_code   <= code_bin;
-                                best_thr    <= thr_loop;
+                                best_map    <= 256'd1 << point;
+                                best_count  <= 9'd1;
+                            end else if (search_found == best_margin) begin
+                                best_map[point] <= 1'b1;
+                                best_count      <= best_count + 9'd1;
                             end
                             thr      <= thr_loop;
                             loops_on <= 1'b1;
                             if (point == 8'd255) begin
-                                state    <= S_MOVE;
-                                loops_on <= 1'b0;
+                                state       <= S_PICK;
+                                loops_on    <= 1'b0;
+                                pick_row    <= '0;
+                                pick_before <= '0;
                             end else begin
                                 state <= S_SETTLE;
                                 point <= point + 8'd1;
@@ -511,26 +578,40 @@ module rx_core #(
                     end
                 end
 
-                // Walk the code to the chosen one, a step a word clock.
+                // Equal margins go to the middle of their plateau, one dly row a word clock.
+                S_PICK: begin
+                    if (pick_before + 9'(pick_ones) > pick_middle) begin
+                        state    <= S_MOVE;
+                        timer    <= '0;
+                        loops_on <= 1'b1;
+                        best_dly <= pick_row;
+                        best_wt  <= pick_wt;
+                        dly      <= pick_row;
+                        wt       <= pick_wt;
+                    end else begin
+                        pick_row    <= pick_row + 4'd1;
+                        pick_before <= pick_before + 9'(pick_ones);
+                    end
+                end
+
+                // The loops settle at the chosen point, whose code and thr were not kept in the sweep.
                 S_MOVE: begin
-                    dly <= best_dly;
-                    wt  <= best_wt;
-                    if (code_bin == best_code) begin
+                    if (timer == 18'(SWEEP_SETTLE) - 18'd1) begin
                         state       <= S_CAL;
                         second      <= 1'b1;
-                        thr_held    <= best_thr;
-                        thr_loop    <= best_thr;
+                        loops_on    <= 1'b0;
+                        best_code   <= code_bin;
+                        best_thr    <= thr_loop;
+                        thr_held    <= thr_loop;
                         thr         <= '0;
+                        trims       <= '0;
                         timer       <= '0;
                         elapsed     <= '0;
                         cal_step    <= '0;
                         cal_reading <= 1'b0;
+                        cal_quiet   <= 1'b0;
                         integral    <= '0;
                         phase_acc   <= '0;
-                    end else if (6'(best_code - code_bin) < 6'd32) begin
-                        code_bin <= code_bin + 6'd1;
-                    end else begin
-                        code_bin <= code_bin - 6'd1;
                     end
                 end
 
