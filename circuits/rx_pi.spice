@@ -9,9 +9,10 @@
 .include rx_pi_convert.spice
 .include rx_pi_dff.spice
 .include rx_pi_sync.spice
-.include rx_pi_steer.spice
+.include rx_pi_steer_high.spice
+.include rx_pi_steer_low.spice
 
-.subckt rx_pi ck_i ck_q ck_ib ck_qb code5 code4 code3 code2 code1 code0 clk clkb vdd vss
+.subckt rx_pi ck_i ck_q ck_ib ck_qb code5 code4 code3 code2 code1 code0 rst clk clkb vdd vss
 
 * BIAS
 xbias vbn vdd vss rx_pi_bias
@@ -34,44 +35,50 @@ xp45 ck_i ck_ib ck_q ck_qb p45p p45n vdd vss rx_pi_phase45
 xp90 ck_q ck_qb p90p p90n vdd vss rx_pi_phase0
 xp135 ck_q ck_qb ck_ib ck_i p135p p135n vdd vss rx_pi_phase45
 
+* RESET
+* While rst is high the register clock is held low and both ranks preset to code 0, whose one
+* phase a leg and eight units on leg A make a clock from the first forwarded edges. rx_core drives
+* code 0 out of reset too, so the first update after release changes nothing.
+xrstb rst rstb vdd vss rx_pi_inv  ; 17 inputs, about 20 fF, well inside the reset time
+
 * CODE RANKS
 * The first rank takes the Gray code from the logic, whose bits change one at a time, so it holds
 * either neighbour of a step. The second rank is clocked one period later on the same edge, so the
 * decode has a whole period, and every steering line then changes within one clock-to-q and one
 * driver of the others.
-xcap5 code5 rck g5 gb5 vdd vss rx_pi_sync
-xcap4 code4 rck g4 gb4 vdd vss rx_pi_sync
-xcap3 code3 rck g3 gb3 vdd vss rx_pi_sync
-xcap2 code2 rck g2 gb2 vdd vss rx_pi_sync
-xcap1 code1 rck g1 gb1 vdd vss rx_pi_sync
-xcap0 code0 rck g0 gb0 vdd vss rx_pi_sync
+xcap5 code5 rck rstb g5 gb5 vdd vss rx_pi_sync
+xcap4 code4 rck rstb g4 gb4 vdd vss rx_pi_sync
+xcap3 code3 rck rstb g3 gb3 vdd vss rx_pi_sync
+xcap2 code2 rck rstb g2 gb2 vdd vss rx_pi_sync
+xcap1 code1 rck rstb g1 gb1 vdd vss rx_pi_sync
+xcap0 code0 rck rstb g0 gb0 vdd vss rx_pi_sync
 xdecode g5 g4 g3 g2 g1 g0 gb5 gb4 gb3 gb2 gb1 gb0
 + dsa0b dsa1b dsa2b dsa3b dsb0b dsb1b dsb2b dsb3b
 + dtoa1 dtoa2 dtoa3 dtoa4 dtoa5 dtoa6 dtoa7 dtoa8 dtob1 dtob2 dtob3 dtob4 dtob5 dtob6 dtob7 dtob8 vdd vss rx_pi_decode
-xs_sa0b dsa0b rck sa0b vdd vss rx_pi_steer
-xs_sa1b dsa1b rck sa1b vdd vss rx_pi_steer
-xs_sa2b dsa2b rck sa2b vdd vss rx_pi_steer
-xs_sa3b dsa3b rck sa3b vdd vss rx_pi_steer
-xs_sb0b dsb0b rck sb0b vdd vss rx_pi_steer
-xs_sb1b dsb1b rck sb1b vdd vss rx_pi_steer
-xs_sb2b dsb2b rck sb2b vdd vss rx_pi_steer
-xs_sb3b dsb3b rck sb3b vdd vss rx_pi_steer
-xs_toa1 dtoa1 rck toa1 vdd vss rx_pi_steer
-xs_toa2 dtoa2 rck toa2 vdd vss rx_pi_steer
-xs_toa3 dtoa3 rck toa3 vdd vss rx_pi_steer
-xs_toa4 dtoa4 rck toa4 vdd vss rx_pi_steer
-xs_toa5 dtoa5 rck toa5 vdd vss rx_pi_steer
-xs_toa6 dtoa6 rck toa6 vdd vss rx_pi_steer
-xs_toa7 dtoa7 rck toa7 vdd vss rx_pi_steer
-xs_toa8 dtoa8 rck toa8 vdd vss rx_pi_steer
-xs_tob1 dtob1 rck tob1 vdd vss rx_pi_steer
-xs_tob2 dtob2 rck tob2 vdd vss rx_pi_steer
-xs_tob3 dtob3 rck tob3 vdd vss rx_pi_steer
-xs_tob4 dtob4 rck tob4 vdd vss rx_pi_steer
-xs_tob5 dtob5 rck tob5 vdd vss rx_pi_steer
-xs_tob6 dtob6 rck tob6 vdd vss rx_pi_steer
-xs_tob7 dtob7 rck tob7 vdd vss rx_pi_steer
-xs_tob8 dtob8 rck tob8 vdd vss rx_pi_steer
+xs_sa0b dsa0b rck rstb sa0b vdd vss rx_pi_steer_low
+xs_sa1b dsa1b rck rst sa1b vdd vss rx_pi_steer_high
+xs_sa2b dsa2b rck rst sa2b vdd vss rx_pi_steer_high
+xs_sa3b dsa3b rck rst sa3b vdd vss rx_pi_steer_high
+xs_sb0b dsb0b rck rstb sb0b vdd vss rx_pi_steer_low
+xs_sb1b dsb1b rck rst sb1b vdd vss rx_pi_steer_high
+xs_sb2b dsb2b rck rst sb2b vdd vss rx_pi_steer_high
+xs_sb3b dsb3b rck rst sb3b vdd vss rx_pi_steer_high
+xs_toa1 dtoa1 rck rst toa1 vdd vss rx_pi_steer_high
+xs_toa2 dtoa2 rck rst toa2 vdd vss rx_pi_steer_high
+xs_toa3 dtoa3 rck rst toa3 vdd vss rx_pi_steer_high
+xs_toa4 dtoa4 rck rst toa4 vdd vss rx_pi_steer_high
+xs_toa5 dtoa5 rck rst toa5 vdd vss rx_pi_steer_high
+xs_toa6 dtoa6 rck rst toa6 vdd vss rx_pi_steer_high
+xs_toa7 dtoa7 rck rst toa7 vdd vss rx_pi_steer_high
+xs_toa8 dtoa8 rck rst toa8 vdd vss rx_pi_steer_high
+xs_tob1 dtob1 rck rstb tob1 vdd vss rx_pi_steer_low
+xs_tob2 dtob2 rck rstb tob2 vdd vss rx_pi_steer_low
+xs_tob3 dtob3 rck rstb tob3 vdd vss rx_pi_steer_low
+xs_tob4 dtob4 rck rstb tob4 vdd vss rx_pi_steer_low
+xs_tob5 dtob5 rck rstb tob5 vdd vss rx_pi_steer_low
+xs_tob6 dtob6 rck rstb tob6 vdd vss rx_pi_steer_low
+xs_tob7 dtob7 rck rstb tob7 vdd vss rx_pi_steer_low
+xs_tob8 dtob8 rck rstb tob8 vdd vss rx_pi_steer_low
 
 * REGISTER CLOCK
 * Both converter outputs carry one tap each, so clk and clkb stay equally loaded. Eight inverters
@@ -82,8 +89,14 @@ xtap_n tap clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xtap_p tap clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xdummy_n dummy clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdummy_p dummy clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xdelay1 tap delay1 vdd vss rx_pi_inv  ; about 27 ps each at tt
-xdelay2 delay1 delay2 vdd vss rx_pi_inv
+* The first stage is a NAND that reset holds high. It is sized so that the steering lines still
+* change within 2 ps of the plain chain's timing at every corner, its preset devices' load included.
+* rck falls 5 to 12 ps later, which only lengthens its high phase.
+xgate_na delay1 tap gate vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98  ; with the wide foot a little stronger than the inverters' 0.42 um, for the preset devices' load on the second rank
+xgate_nb gate rstb vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98
+xgate_pa delay1 tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  ; the inverters' pull-up
+xgate_pb delay1 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; holds delay1 only, so minimum
+xdelay2 delay1 delay2 vdd vss rx_pi_inv  ; about 27 ps each at tt
 xdelay3 delay2 delay3 vdd vss rx_pi_inv
 xdelay4 delay3 delay4 vdd vss rx_pi_inv
 xdelay5 delay4 delay5 vdd vss rx_pi_inv

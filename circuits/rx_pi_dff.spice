@@ -1,7 +1,8 @@
 .subckt rx_pi_dff d ck qb vdd vss
 
 * Single-phase dynamic flop: qb takes the inverse of d at the rising ck. Every node is refreshed each
-* period because the interpolator's own clock never stops.
+* period because the interpolator's own clock never stops once reset has set a legal code. While
+* reset holds ck low, qb floats and the steering cell's preset device sets it.
 
 * INPUT, OPEN WHILE CK LOW
 xp1a n1 d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  ; two in series, so twice the nfet

@@ -1,4 +1,4 @@
-.subckt rx_pi_sync d ck q qb vdd vss
+.subckt rx_pi_sync d ck rstb q qb vdd vss
 
 * Static flop with regenerating latches for the code from the logic, which is asynchronous to ck.
 * A bit caught mid-change resolves to one level, where a dynamic flop would hold it half-way.
@@ -16,7 +16,8 @@ xtmf_p mf ckb m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 xtsl_n mb ck s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtsl_p mb ckb s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsi s q vdd vss rx_pi_inv
-xsf q sf vdd vss rx_pi_inv
+* Reset holds ck low, so the feedback gate drives s high through its open switch and q presets low.
+xsf q rstb sf vdd vss rx_pi_nand2  ; same input load on q as the inverter it replaces
 xtsf_n sf ckb s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtsf_p sf ck s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 

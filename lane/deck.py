@@ -25,6 +25,9 @@ LAUNCH_AFTER_RISE = 300e-12     # the logic's clock-to-q plus tree, after clk250
 AGGRESSOR_AFTER_EDGE = 200e-12
 CLOCK_START = 0.5e-9
 IDLE_END = 2e-9
+# rx_pi's reset is released this long after the forwarded clocks' first edge.
+RESET_AFTER_CLOCKS = 2e-9
+RESET_RELEASE = CLOCK_START + FORWARD_SKEW + RESET_AFTER_CLOCKS
 
 # Trapezoidal integration with a small gmin and a high-value shunt on every
 # node runs the driven neighbours through (Gear stopped at 1.1 ns). The KLU
@@ -204,33 +207,10 @@ def rx_pi_steering(code):
     return lines
 
 
-def rx_pi_start(code, vdd):
-    """Start state of rx_pi's two register ranks holding one code.
-
-    Every node of each flop is set, so the state holds whichever level the register clock
-    takes in the operating point. With the forwarded clocks idling balanced, clk sits at the
-    converters' trip point and the register clock is high, which opens the first rank's slave
-    and the second rank's output stage.
-    """
-    value = gray(code)
-    high = f"{vdd:.4g}"
-
-    def level(one):
-        return high if one else "0"
-
-    levels = []
-    for bit in range(6):
-        one = (value >> bit) & 1
-        sync = f"xrx_pi.xcap{bit}"
-        levels += [f"v(xrx_pi.g{bit})={level(one)}", f"v(xrx_pi.gb{bit})={level(not one)}",
-                   f"v({sync}.m)={level(one)}", f"v({sync}.mf)={level(one)}",
-                   f"v({sync}.mb)={level(not one)}", f"v({sync}.s)={level(not one)}",
-                   f"v({sync}.sf)={level(not one)}"]
-    for name, line in rx_pi_steering(code).items():
-        flop = f"xrx_pi.xs_{name}"
-        levels += [f"v({flop}.held)={level(not line)}", f"v({flop}.xdff.x)={level(not line)}",
-                   f"v({flop}.xdff.y)={level(line)}"]
-    return ".ic " + " ".join(levels)
+def reset(release=RESET_RELEASE):
+    """rx_core's reset to rx_pi, high from t = 0 and released at a fixed time after the clocks start."""
+    return [f"vrst rst_src 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + DATA_EDGE:.4e} 0)",
+            f"rrst rst_src rst {DATA_SOURCE_OHM}"]
 
 
 def neighbour_buffer(data, din):
@@ -346,10 +326,10 @@ def build(lane, prbs, stop, step):
 def receiver_clocking(lane, edge=FORWARDED_EDGE):
     lines = forwarded_clocks(edge)
     lines += static_code("code", gray(lane.codes.code), 6, "vbench")
-    lines += [rx_pi_start(lane.codes.code, lane.vdd)]
+    lines += reset()
     for name, trim in zip(("tde", "tee", "tdo", "teo"), lane.codes.trim):
         lines += static_code(name, trim, 5, "vbench")
-    lines += [f"xrx_pi ck_i ck_q ck_ib ck_qb {bus('code', 6)} clk clkb vdd_rx_pi 0 rx_pi",
+    lines += [f"xrx_pi ck_i ck_q ck_ib ck_qb {bus('code', 6)} rst clk clkb vdd_rx_pi 0 rx_pi",
               "xrx_clkbuf clk clkb clk_even clk_odd vdd_rx_clkbuf 0 rx_clkbuf",
               f"xsl_de vref vin clk_even {bus('tde', 5)} d_even d_evenb vdd_slicers 0 rx_slicer",
               f"xsl_ee vthr vin clk_even {bus('tee', 5)} e_even e_evenb vdd_slicers 0 rx_slicer",

@@ -36,8 +36,8 @@ def rx_slicer(name, inp, inn, clk, trim, q, qb, supply):
     return f"x{name} {inp} {inn} {clk} {trim} {q} {qb} {supply} 0 rx_slicer"
 
 
-def rx_pi(name, code, clk, clkb, supply):
-    return f"x{name} ck_i ck_q ck_ib ck_qb {code} {clk} {clkb} {supply} 0 rx_pi"
+def rx_pi(name, code, rst, clk, clkb, supply):
+    return f"x{name} ck_i ck_q ck_ib ck_qb {code} {rst} {clk} {clkb} {supply} 0 rx_pi"
 
 
 def rx_clkbuf(name, clk, clkb, even, odd, supply):

@@ -21,8 +21,9 @@ UPDATE_PERIOD = 1.2e-9
 # the mixing node at tt), and an update lands midway between crossings, so an edge half a
 # period after an update is the first that the new code governs whole.
 EDGE_LAG = 0.5e-9
-# With the forwarded clocks idling balanced, clk runs from about 2 ns, and its phase is within
-# 2 ps of its final value by about 8.6 ns at ss and 9.3 ns at ss, 1.71 V, -40 C.
+# rx_pi's reset holds code 0 and the clock runs from about 1 ns. Reset is released at 2.6 ns, and
+# the ranks take the first code two register clocks later. At code 0 the phase is within 2 ps of
+# its final value by about 8.6 ns at ss.
 FIRST_UPDATE = 11e-9
 TAIL = 3e-9
 LATE_BIT = 300e-12
@@ -85,8 +86,8 @@ def run(env, codes, folder, update_period=UPDATE_PERIOD):
     result = lanebench.ngspice(text, Path(folder), vdd)
     table = lanebench.complete(measure.read_wrdata(result.waves, saves), stop_time(codes, update_period))
     lines = {name: table[f"v(xrx_pi.{name})"] for name in steps.LINES}
-    # The second rank is read from the first code change on. By then the clock has run for about
-    # two periods and both ranks hold the first code.
+    # The second rank is read from the first code change on. By then reset has been released for
+    # over 8 ns and both ranks hold the first code.
     found = steps.updates(table["time"], lines, vdd, FIRST_UPDATE + LATE_BIT)
     steps.check_sequence(found, codes)
     return table, found, result

@@ -29,16 +29,6 @@ def test_every_step_moves_one_unit_and_only_an_empty_leg_select():
                 assert len(held) == 1, f"leg {leg} holds units on both sides of step {code}"
 
 
-def test_start_state_names_the_registers():
-    text = deck.rx_pi_start(8, 1.8)
-    assert text.startswith(".ic ")
-    assert "v(xrx_pi.gb3)=0" in text and "v(xrx_pi.gb5)=1.8" in text
-    assert "v(xrx_pi.xs_tob8.held)=0" in text and "v(xrx_pi.xs_toa8.held)=1.8" in text
-    assert "v(xrx_pi.xs_tob8.xdff.x)=0" in text and "v(xrx_pi.xs_tob8.xdff.y)=1.8" in text
-    assert "v(xrx_pi.xcap3.m)=1.8" in text and "v(xrx_pi.xcap3.mb)=0" in text
-    assert "v(xrx_pi.xcap1.m)=0" in text and "v(xrx_pi.xcap1.s)=1.8" in text
-
-
 def test_decode_inverts_the_steering_map():
     for code in range(64):
         assert steps.decode(deck.rx_pi_steering(code)) == code
