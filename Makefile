@@ -1,7 +1,7 @@
 CORNER ?= tt
 PYTHON ?= python3
 CONFIG := signoff/lane.toml
-REVIEW := fir_dc fir_wt fir_swing fir_boost slicer_trim slicer_thr tx_ser_margin tx_sst_rout tx_path deser_timing
+REVIEW := fir_dc fir_wt fir_swing fir_boost slicer_trim slicer_thr tx_ser_margin tx_sst_rout tx_path deser_timing pi_power_up
 
 .PHONY: setup lane fir pi train test kit channel review signoff logic model model-case
 

@@ -1,4 +1,6 @@
 import re
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -110,3 +112,142 @@ def test_forwarded_clocks_idle_balanced_then_swing_rail_to_rail():
     assert source_levels(lines, "ck_ib", vdd, start + 0.3e-9) == pytest.approx(0.0)
     assert source_levels(lines, "ck_q", vdd, start + 0.2e-9) == pytest.approx(vdd / 2)
     assert any(line.startswith("rck_qb ck_qb_src ck_qb 100") for line in lines)
+
+
+# RX_PI RESET
+
+RX_PI_PORTS = ["ck_i", "ck_q", "ck_ib", "ck_qb", "code5", "code4", "code3", "code2", "code1",
+               "code0", "rst", "clk", "clkb", "vdd", "vss"]
+
+
+def pi_deck():
+    text, _ = deck.build_pi("h.spice", "n.spice", 1.8, 42, 12e-9, 10e-12)
+    return text
+
+
+def rx_pi_pins(text):
+    line = next(line for line in text.splitlines() if line.startswith("xrx_pi "))
+    return dict(zip(RX_PI_PORTS, line.split()[1:-1]))
+
+
+def test_rx_pi_subcircuit_takes_rst_after_the_code():
+    cell = (Path(__file__).resolve().parent.parent / "circuits" / "rx_pi.spice").read_text()
+    ports = next(line for line in cell.splitlines() if line.startswith(".subckt rx_pi ")).split()[2:]
+    assert ports == RX_PI_PORTS
+
+
+@pytest.mark.parametrize("build", [lambda: lane_deck("tt"), pi_deck])
+def test_rx_pi_has_reset_and_no_start_state(build):
+    text = build()
+    pins = rx_pi_pins(text)
+    assert pins["rst"] == "rst"
+    assert [pins[f"code{bit}"] for bit in range(6)] == [f"code{bit}" for bit in range(6)]
+    assert pins["clk"] == "clk" and pins["clkb"] == "clkb"
+    assert not any("xrx_pi." in line for line in text.splitlines() if line.startswith(".ic"))
+    assert "rrst rst_src rst 1000" in text.splitlines()
+    assert not hasattr(deck, "rx_pi_start")
+
+
+def reset_level(line, moment):
+    points = line.split("pwl(")[1].rstrip(")").split()
+    times = [float(value) for value in points[0::2]]
+    values = [1.0 if value == "{vdd}" else float(value) for value in points[1::2]]
+    return float(np.interp(moment, times, values))
+
+
+def test_reset_is_released_after_the_forwarded_clocks_start():
+    line = next(line for line in deck.reset() if line.startswith("vrst "))
+    first_edge = deck.CLOCK_START + deck.FORWARD_SKEW
+    assert deck.RESET_RELEASE == pytest.approx(first_edge + 2e-9)
+    assert reset_level(line, 0.0) == 1.0
+    assert reset_level(line, first_edge + 1.9e-9) == 1.0
+    assert reset_level(line, deck.RESET_RELEASE + deck.DATA_EDGE / 2) == pytest.approx(0.5)
+    assert reset_level(line, deck.RESET_RELEASE + deck.DATA_EDGE) == 0.0
+
+
+def test_reset_release_follows_its_argument():
+    early, late = (next(line for line in deck.reset(moment) if line.startswith("vrst "))
+                   for moment in (3e-9, 5e-9))
+    assert reset_level(early, 4e-9) == 0.0 and reset_level(late, 4e-9) == 1.0
+
+
+# POWER-UP DECK MEASUREMENT
+# The measurement block of benches/pi_power_up.sp runs in ngspice on sources with known edges.
+
+POWER_UP_DECK = Path(__file__).resolve().parent.parent / "benches" / "pi_power_up.sp"
+
+
+def measurement_block():
+    lines = POWER_UP_DECK.read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.strip().startswith("let vmid"))
+    end = next(index for index, line in enumerate(lines) if line.strip() == "destroy all")
+    return [line.strip() for line in lines[start:end]]
+
+
+def run_measurement(tmp_path, clock_edges, steering, stop=24e-9):
+    """clock_edges: pwl points of clk_even; steering: level of each second-rank line, 1 for high."""
+    points = " ".join(f"{moment:.5e} {level:.3f}" for moment, level in clock_edges)
+    lines = ["power-up measurement on known sources",
+             "vsup vdd_rx 0 1.8",
+             "vrst rst 0 pwl(0 1.8 2.1n 1.8 2.18n 0)",
+             "vck ck_i 0 pulse(0 1.8 0.1n 20p 20p 480p 1n)",
+             f"vclk clk_even 0 pwl({points})",
+             "rclk clk_even 0 1k"]
+    for name, level in steering.items():
+        lines += [f"v{name} xrx_pi.{name} 0 {1.8 * level}", f"r{name} xrx_pi.{name} 0 1k"]
+    lines += [".control", "set code = 42", "set start = early", "let tclock = 0.1n",
+              f"tran 5p {stop:.3e}"] + measurement_block() + [".endc", ".end"]
+    (tmp_path / "run.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=120)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.MULTILINE))
+    return {name.removesuffix("_code42_early"): float(value) for name, value in figures.items()
+            if value and name.endswith("_code42_early")}, done.stdout
+
+
+def square_wave(first_rise, stop, high=0.3e-9, edge=20e-12):
+    """Rising edges at first_rise + k ns crossing mid-rail 10 ps after they start."""
+    points, moment = [(0.0, 0.0)], first_rise
+    while moment + high + edge < stop:
+        points += [(moment, 0.0), (moment + edge, 1.8), (moment + high, 1.8),
+                   (moment + high + edge, 0.0)]
+        moment += 1e-9
+    return points
+
+
+@pytest.mark.parametrize("code", [0, 13, 42, 63])
+def test_power_up_figures_known_clock_and_code(tmp_path, code):
+    figures, log = run_measurement(tmp_path, square_wave(3.0e-9, 24e-9), deck.rx_pi_steering(code))
+    # reset falls through mid-rail at 2.14 ns, clk_even rises through it at 3.01 ns
+    assert figures["clk_from_release_ns"] == pytest.approx(0.87, abs=0.005), log
+    assert figures["clk_from_clocks_ns"] == pytest.approx(2.91, abs=0.005)
+    assert figures["clk_edges_last_10ns"] == 10
+    # ck_i crosses at 0.11 ns, so each clk_even edge lags it by 900 ps
+    assert figures["clk_phase_ps"] == pytest.approx(900, abs=2)
+    assert figures["steering_code"] == code
+    assert figures["steering_legal"] == 1
+
+
+def test_power_up_counts_a_clock_that_stops(tmp_path):
+    # the last edges rise at 14.01 to 17.01 ns, inside the last 10 ns of the run
+    stopped = [point for point in square_wave(3.0e-9, 24e-9) if point[0] < 17.5e-9]
+    figures, _ = run_measurement(tmp_path, stopped, deck.rx_pi_steering(42))
+    assert figures["clk_edges_last_10ns"] == 4
+
+
+def test_power_up_flags_an_illegal_steering_state(tmp_path):
+    levels = deck.rx_pi_steering(42)
+    levels["sb0b"] = 0
+    figures, _ = run_measurement(tmp_path, square_wave(3.0e-9, 24e-9), levels)
+    assert figures["steering_legal"] == 0
+    levels = deck.rx_pi_steering(42)
+    levels["toa3"] = levels["tob3"]
+    figures, _ = run_measurement(tmp_path, square_wave(3.0e-9, 24e-9), levels)
+    assert figures["steering_legal"] == 0
+
+
+def test_power_up_without_a_clock_after_release_prints_no_start_figure(tmp_path):
+    before_release = square_wave(0.5e-9, 2.0e-9)
+    figures, log = run_measurement(tmp_path, before_release, deck.rx_pi_steering(0))
+    assert "clk_from_release_ns" not in figures
+    assert "failed" in log
