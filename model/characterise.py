@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from sim import deck as lane_deck, pi_live  # noqa: E402
+from sim import deck as lane_deck, pi_live, pi_steps, run as runner  # noqa: E402
 from model import cells, spice  # noqa: E402
 from model.lane_model import (CLOCK_PERIOD, DLY_CODES, PI_CODES, SLICERS, THR_CODES,  # noqa: E402
                               TRIM_CODES, UI, WT_CODES, Params)
@@ -563,10 +563,13 @@ def unwrap_delays(delays):
 
 
 def interpolator_delays(env, folder):
-    """Delays from the pi block's live-stepped run, as the pi bench steps the code."""
-    table = pi_live.delay_table(env, folder)
+    """Settled delays from the pi block's settling sweep, the pi bench's own."""
+    try:
+        table = pi_live.delay_table(env, folder, log=lambda line: print(line, flush=True))
+    except (pi_steps.StepError, runner.SimError) as error:
+        raise CharacteriseError(f"interpolator delays: {error}") from None
     delays = np.array([[table[code]["even"], table[code]["odd"]] for code in range(PI_CODES)])
-    return unwrap_delays(delays), "sim/pi_live.py delay_table"
+    return unwrap_delays(delays), "sim/pi_live.py delay_table, settled edges"
 
 
 # ASSEMBLY

@@ -1,6 +1,7 @@
 """Live-stepped runs of rx_pi and rx_clkbuf with the slicers and the deserialiser as load."""
 
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -12,10 +13,20 @@ from sim import deck, measure, run as runner  # noqa: E402
 from sim import pi_steps as steps  # noqa: E402
 
 STEP = 10e-12
-# The logic updates the code once a word clock. The bench updates it every 1.2 periods to keep the
-# runs short. No period of the register clock then holds two updates, and the update instant
+# The logic updates the code once a word clock. The live sweeps update it every 1.2 periods to keep
+# the runs short. No period of the register clock then holds two updates, and the update instant
 # sweeps across the register clock by 0.2 periods a step.
 UPDATE_PERIOD = 1.2e-9
+# The settling sweep holds each code at least three periods, so that each clock has two edges or
+# more from SETTLE_SKIP on to extrapolate. The second rank takes a code on the first register clock
+# edge after it, and where a late bit lands close to that edge one code can be taken a period late
+# and the next on time; the extra 0.3 periods keep such a hold at three. A code entered from
+# another octant is held a period longer, because going down it settles in two stages at tt (the
+# leg select switches as well as a unit).
+HOLD = 3.3e-9
+OCTANT_HOLD = 4.3e-9
+# The second rank takes a code 1.3 to 2 ns after its late bit at tt.
+REGISTER_LATENCY = 2e-9
 # An edge leaves rx_clkbuf about 0.4 ns after the current crossing it comes from (0.23 ns from
 # the mixing node at tt), and an update lands midway between crossings, so an edge half a
 # period after an update is the first that the new code governs whole.
@@ -29,6 +40,7 @@ CODE_SOURCE_OHM = 1000
 CODE_EDGE = deck.DATA_EDGE
 # At ff the forwarded clocks take the fastest edges of any bench.
 FAST_EDGE = 30e-12
+CLOCKS = ("clk_even", "clk_odd")
 
 
 def schedule(start, direction, count=64):
@@ -36,8 +48,26 @@ def schedule(start, direction, count=64):
     return [(start + direction * index) % 64 for index in range(count + 1)]
 
 
-def code_sources(codes, vdd, update_period):
-    """Gray-coded bits behind their source resistance; at each step the changing bit is late."""
+def hold_schedule(start, direction):
+    """Codes of a settling sweep through the wrap, and how long each is held once sent."""
+    codes = schedule(start, direction)
+    holds = [OCTANT_HOLD if (new >> 3) != (old >> 3) else HOLD
+             for old, new in zip(codes, codes[1:])]
+    return codes, holds
+
+
+def send_times(holds):
+    """When each code after the first is sent: the first at FIRST_UPDATE, then after each hold."""
+    return [FIRST_UPDATE + float(np.sum(holds[:index])) for index in range(len(holds))]
+
+
+def code_sources(codes, vdd, moments):
+    """Gray-coded bits behind their source resistance; at each step the changing bit is late.
+
+    moments[i] is when codes[i + 1] is sent.
+    """
+    if len(moments) != len(codes) - 1:
+        raise ValueError(f"{len(moments)} send times for {len(codes) - 1} code steps")
     values = [deck.gray(code) for code in codes]
     lines = []
     for bit in range(6):
@@ -48,7 +78,7 @@ def code_sources(codes, vdd, update_period):
             if bin(changed).count("1") != 1:
                 raise ValueError(f"codes {codes[index - 1]} and {codes[index]} are not one step apart")
             if (changed >> bit) & 1:
-                moment = FIRST_UPDATE + (index - 1) * update_period + LATE_BIT
+                moment = moments[index - 1] + LATE_BIT
                 points += [(moment, level), (moment + CODE_EDGE, 1 - level)]
                 level = 1 - level
         text = " ".join(f"{t:.5e} {vdd * value:.4f}" for t, value in points)
@@ -57,32 +87,42 @@ def code_sources(codes, vdd, update_period):
     return lines
 
 
-def stop_time(codes, update_period):
-    return FIRST_UPDATE + (len(codes) - 1) * update_period + TAIL
+def plan(codes, holds):
+    """Send times and stop time of a run; holds is one period for every step or a list."""
+    if np.isscalar(holds):
+        moments = [FIRST_UPDATE + index * holds for index in range(len(codes) - 1)]
+        return moments, moments[-1] + holds + TAIL
+    if len(holds) != len(codes) - 1:
+        raise ValueError(f"{len(holds)} holds for {len(codes) - 1} code steps")
+    moments = send_times(holds)
+    return moments, moments[-1] + LATE_BIT + REGISTER_LATENCY + holds[-1]
 
 
-def build(env, codes, update_period):
+def build(env, codes, holds):
     vdd = float(env["SIGNOFF_VDD"])
     edge = FAST_EDGE if env["SIGNOFF_CORNER"] == "ff" else deck.FORWARDED_EDGE
-    text, _ = deck.build_pi(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, codes[0],
-                            stop_time(codes, update_period), STEP, edge)
+    moments, stop = plan(codes, holds)
+    text, _ = deck.build_pi(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, codes[0], stop,
+                            STEP, edge)
     lines = [line for line in text.splitlines() if not line.startswith("rcode")]
     anchor = lines.index(next(line for line in lines if line.startswith("xrx_pi ")))
-    lines[anchor:anchor] = code_sources(codes, vdd, update_period)
+    lines[anchor:anchor] = code_sources(codes, vdd, moments)
     saves = ["v(ck_i)", "v(clk_even)", "v(clk_odd)", "i(vdd_rx_pi)"]
     saves += [f"v(xrx_pi.{name})" for name in steps.LINES]
     lines = [f"save {' '.join(saves)}" if line.startswith("save ") else
              f"wrdata waves.txt {' '.join(saves)}" if line.startswith("wrdata ") else line
              for line in lines]
-    return "\n".join(lines) + "\n", saves
+    # KLU gave the same edges as the default solver to 1e-6 ps in a tt sweep, for 18% less CPU.
+    lines = [line + " klu" if line.startswith(".options ") else line for line in lines]
+    return "\n".join(lines) + "\n", saves, stop
 
 
-def run(env, codes, folder, update_period=UPDATE_PERIOD):
+def run(env, codes, folder, holds=UPDATE_PERIOD):
     """One live-stepped run: the waveforms and the register updates found in them."""
     vdd = float(env["SIGNOFF_VDD"])
-    text, saves = build(env, codes, update_period)
+    text, saves, stop = build(env, codes, holds)
     result = runner.ngspice(text, Path(folder), vdd)
-    table = runner.complete(measure.read_wrdata(result.waves, saves), stop_time(codes, update_period))
+    table = runner.complete(measure.read_wrdata(result.waves, saves), stop)
     lines = {name: table[f"v(xrx_pi.{name})"] for name in steps.LINES}
     # The second rank is read from the first code change on. By then the clock has run for about
     # two periods and both ranks hold the first code.
@@ -95,16 +135,48 @@ def edges(table, name, vdd):
     return measure.crossings(table["time"], table[name], vdd / 2, rising=True)
 
 
-def delay_table(env, folder):
-    """Delay from the ck_i crossing to the rising clk_even and clk_odd at every code, in seconds."""
+@dataclass
+class Settling:
+    table: dict
+    found: list
+    result: object
+    codes: list
+    decay: float
+    settled: dict               # clock to {code: (settled delay, edges fitted, misfit)}
+
+
+def settle(env, folder, direction=1):
+    """A settling sweep through every code and the wrap, with each code's settled edge.
+
+    The decay time is shared by both clocks, whose edges follow the same coupling capacitors.
+    """
     vdd = float(env["SIGNOFF_VDD"])
-    codes = schedule(63, 1)
-    table, found, _ = run(env, codes, folder)
+    codes, holds = hold_schedule(63 if direction == 1 else 0, direction)
+    table, found, result = run(env, codes, folder, holds)
     reference = edges(table, "v(ck_i)", vdd)
-    even = steps.delays(steps.governed_edges(edges(table, "v(clk_even)", vdd), found, EDGE_LAG),
-                        reference, deck.CLOCK_PERIOD)
-    odd = steps.delays(steps.governed_edges(edges(table, "v(clk_odd)", vdd), found, EDGE_LAG),
-                       reference, deck.CLOCK_PERIOD, floor=even[0])
-    if sorted(even) != list(range(64)):
-        raise steps.StepError(f"the run covered codes {sorted(even)}, not all 64")
-    return {code: {"even": even[code], "odd": odd[code]} for code in range(64)}
+    sequences = {}
+    for clock in CLOCKS:
+        moments = edges(table, f"v({clock})", vdd)
+        moments = moments[moments > found[1][0] - deck.CLOCK_PERIOD]
+        sequences[clock] = steps.settling_sequences(moments, found, reference, deck.CLOCK_PERIOD,
+                                                    EDGE_LAG)
+    clean = [(times[times >= steps.SETTLE_SKIP], places[times >= steps.SETTLE_SKIP])
+             for clock in CLOCKS for _, times, places in sequences[clock]]
+    decay = steps.decay_time(clean, deck.CLOCK_PERIOD)
+    settled = {}
+    for clock in CLOCKS:
+        try:
+            settled[clock] = steps.settled_phases(sequences[clock], decay, deck.CLOCK_PERIOD)
+        except steps.StepError as error:
+            raise steps.StepError(f"{clock}: {error}") from None
+    return Settling(table, found, result, codes, decay, settled)
+
+
+def delay_table(env, folder, log=None):
+    """Settled delay from the ck_i crossing to the rising clk_even and clk_odd at every code, in s."""
+    sweep = settle(env, folder)
+    if log:
+        log(f"interpolator: settling sweep of {sweep.table['time'][-1] * 1e9:.1f} ns, decay "
+            f"{sweep.decay * 1e9:.2f} ns, {sweep.result.cpu_s:.0f} CPU s")
+    return steps.settled_delays({clock: {code: fit[0] for code, fit in table.items()}
+                                 for clock, table in sweep.settled.items()}, deck.CLOCK_PERIOD)

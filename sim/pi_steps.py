@@ -119,11 +119,10 @@ def phases(edges, reference, period):
 def code_steps(edges, found, reference, period, lag, direction, tolerance):
     """Each code step judged by the edges it moves: largest move, steps that go backwards.
 
-    A code's settled edge is the last one its update governs. A step from one code to the next
-    covers every edge after the old code's settled edge up to the new code's, and each of them
-    is measured from the old settled edge, so a glitch in the cycle after an update counts as
-    well as the settled step. A step goes backwards when any of its edges lies behind the old
-    settled edge, against the direction of the code.
+    A step from one code to the next covers every edge after the last one the old code governs
+    up to the new code's last, and each of them is measured from the old code's last edge, so a
+    glitch in the cycle after an update counts as well as the step itself. A step goes backwards
+    when any of its edges lies behind the old code's last edge, against the direction of the code.
     """
     if direction not in (1, -1):
         raise ValueError(f"direction {direction} is neither +1 nor -1")
@@ -150,42 +149,174 @@ def code_steps(edges, found, reference, period, lag, direction, tolerance):
     return largest, backward, judged
 
 
-def governed_edges(edges, found, lag):
-    """For each code, the last edge in the span that its update governs.
+# SETTLED EDGES
 
-    An update steers the crossings that follow it, and an edge leaves the clock path lag after
-    its crossing, so code c governs the edges from its update plus lag to the next update plus lag.
+# The first edge after an update comes from a crossing that the old code still shapes (1 to 10 ps
+# off its trend at tt), so a code's settling is read from this long after its update.
+SETTLE_SKIP = 1.0e-9
+# The code inputs' own edges reach the clock through the first rank and move single edges by up to
+# 0.3 ps at tt, so a fit may miss an edge by this much.
+FIT_TOLERANCE = 0.3e-12
+MOVEMENT_LIMIT = 0.5e-12
+EXTRAPOLATION_LIMIT = 2.5e-12
+DECAY_RANGE = (0.2e-9, 10e-9)
+
+
+def exponential_fit(times, phases, decay):
+    """Settled value and amplitude of phase = settled + amplitude * exp(-time / decay), and misfits."""
+    times = np.asarray(times, dtype=float)
+    phases = np.asarray(phases, dtype=float)
+    basis = np.vstack([np.ones_like(times), np.exp(-times / decay)]).T
+    (settled, amplitude), *_ = np.linalg.lstsq(basis, phases, rcond=None)
+    return float(settled), float(amplitude), phases - basis @ (settled, amplitude)
+
+
+def decay_time(sequences, period, points=200):
+    """Decay time that fits the sequences of three or more edges best, by trimmed least squares.
+
+    Each sequence is (times after its update, phases) of one code's edges, one period apart, and
+    is fitted with its own settled edge and amplitude. The quarter of the sequences that fit worst
+    at a decay time are left out of its sum, so that the codes of unusual settling (those entered
+    from another octant going down) do not pull the decay.
     """
+    usable = []
+    for times, phases in sequences:
+        times = np.asarray(times, dtype=float)
+        phases = np.asarray(phases, dtype=float)
+        if len(times) < 3:
+            continue
+        if np.any(np.abs(np.diff(times) - period) > 0.1 * period):
+            raise StepError("the edges of a settling sequence are not one period apart")
+        usable.append((times, phases))
+    if len(usable) < 4:
+        raise StepError(f"{len(usable)} settling sequences of three or more edges, too few to "
+                        "find the decay time")
+    kept = len(usable) - len(usable) // 4
+    grid = np.geomspace(*DECAY_RANGE, points)
+    misfit = []
+    for decay in grid:
+        errors = sorted(float(np.sum(exponential_fit(t, p, decay)[2] ** 2)) for t, p in usable)
+        misfit.append(sum(errors[:kept]))
+    best = int(np.argmin(misfit))
+    if best in (0, points - 1):
+        raise StepError(f"the settling fits best at a decay time of {grid[best] * 1e9:.2f} ns, "
+                        "an end of the range searched")
+    # parabola through the best point and its neighbours, on the log grid
+    low, middle, high = misfit[best - 1:best + 2]
+    curvature = low - 2 * middle + high
+    shift = 0.5 * (low - high) / curvature if curvature > 0 else 0.0
+    return float(grid[best] * (grid[1] / grid[0]) ** shift)
+
+
+def settled_edge(times, phases, decay, period):
+    """A code's settled edge from the edges it governs, as (edge, edges fitted, largest misfit).
+
+    times are the edges' times after the update and phases their delays. The edges from
+    SETTLE_SKIP on are fitted to a decaying exponential of the run's decay time, whose settled
+    value is the code's settled edge. Leading edges are dropped while the fit misses an edge by more
+    than FIT_TOLERANCE, as long as three remain; two edges fit exactly. What the fit leaves must move
+    by less than MOVEMENT_LIMIT over the last period, and the settled edge may lie at most
+    EXTRAPOLATION_LIMIT beyond the last edge, so only the tail of a settling is extrapolated.
+    """
+    times = np.asarray(times, dtype=float)
+    phases = np.asarray(phases, dtype=float)
+    if len(times) != len(phases):
+        raise StepError(f"{len(times)} edge times against {len(phases)} phases")
+    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(phases)):
+        raise StepError("an edge time or phase is not a number")
+    if not decay > 0:
+        raise StepError(f"decay time {decay} is not positive")
+    keep = times >= SETTLE_SKIP
+    times, phases = times[keep], phases[keep]
+    if len(times) < 2:
+        raise StepError(f"{len(times)} edges from {SETTLE_SKIP * 1e9:.1f} ns after the update, "
+                        "too few to extrapolate")
+    for first in range(max(len(times) - 2, 1)):
+        settled, _, misfit = exponential_fit(times[first:], phases[first:], decay)
+        if np.max(np.abs(misfit)) <= FIT_TOLERANCE:
+            break
+    else:
+        raise StepError(f"the settling misses a decaying exponential of {decay * 1e9:.2f} ns by "
+                        f"{np.max(np.abs(misfit)) * 1e12:.2f} ps")
+    span = times[-1] - times[-2]
+    movement = abs(misfit[-1] - misfit[-2]) * period / span
+    if movement >= MOVEMENT_LIMIT:
+        raise StepError(f"the edge moves {movement * 1e12:.2f} ps a period at the end beyond "
+                        "its fit")
+    if abs(settled - phases[-1]) > EXTRAPOLATION_LIMIT:
+        raise StepError(f"the settled edge lies {abs(settled - phases[-1]) * 1e12:.2f} ps beyond "
+                        "the last edge")
+    return settled, len(times) - first, float(np.max(np.abs(misfit)))
+
+
+def settling_sequences(edges, found, reference, period, lag):
+    """For each update, its code and the times after it and phases of the edges it governs."""
     edges = np.asarray(edges, dtype=float)
-    result = {}
+    places = phases(edges, reference, period)
+    if len(found) < 2:
+        raise StepError("no code update to follow")
+    result = []
     for index, (start, code) in enumerate(found[1:], start=1):
         end = found[index + 1][0] if index + 1 < len(found) else np.inf
-        inside = edges[(edges >= start + lag) & (edges < end + lag)]
-        if len(inside) == 0:
-            raise StepError(f"code {code} governs no edge between {start + lag:.4e} and "
-                            f"{end + lag:.4e} s")
-        result[code] = float(inside[-1])
+        inside = (edges >= start + lag) & (edges < end + lag)
+        if not np.any(inside):
+            raise StepError(f"code {code} governs no edge after its update at {start:.4e} s")
+        result.append((code, edges[inside] - start, places[inside]))
     return result
 
 
-def delays(edges, reference, period, floor=0.0):
-    """Edge times less the latest reference edge, unwrapped over the codes in order.
-
-    The first code's delay lies in [floor, floor + period); each next code's delay is the
-    one nearest to its predecessor's.
-    """
-    reference = np.asarray(reference, dtype=float)
+def settled_phases(sequences, decay, period):
+    """Each code's settled edge delay, as {code: (delay, edges fitted, misfit)}; a code met twice
+    fails."""
     result = {}
-    previous = None
-    for code, moment in edges.items():
-        before = reference[reference <= moment]
-        if len(before) == 0:
-            raise StepError(f"no reference edge before the edge of code {code}")
-        delay = moment - before[-1]
-        if previous is None:
-            delay = floor + np.mod(delay - floor, period)
-        else:
-            delay += period * np.round((previous - delay) / period)
-        result[code] = float(delay)
-        previous = delay
+    for code, times, places in sequences:
+        if code in result:
+            raise StepError(f"code {code} was settled twice in one sweep")
+        try:
+            result[code] = settled_edge(times, places, decay, period)
+        except StepError as error:
+            raise StepError(f"code {code}: {error}") from None
     return result
+
+
+def settled_steps(settled, period, codes=64):
+    """Step of the settled edge from each code to the next, the wrap from the last to 0 included.
+
+    settled maps every code to its settled edge delay; each step is taken within half a period.
+    """
+    missing = [code for code in range(codes) if code not in settled]
+    if missing:
+        raise StepError(f"no settled edge for {len(missing)} codes, first {missing[0]}")
+    result = {}
+    for code in range(codes):
+        following = (code + 1) % codes
+        step = settled[following] - settled[code]
+        result[code, following] = float(step - period * np.round(step / period))
+    return result
+
+
+def largest_step(steps):
+    """The step of largest size and its code pair."""
+    if not steps:
+        raise StepError("no settled steps")
+    pair = max(steps, key=lambda key: abs(steps[key]))
+    return abs(steps[pair]), pair
+
+
+def settled_delays(settled, period, codes=64):
+    """{code: {"even", "odd"}} delays from settled clk_even and clk_odd edges at every code.
+
+    Code 0's even delay lies within one period and its odd delay within the period after it;
+    every other code keeps its offset from code 0 on its own clock.
+    """
+    tables = []
+    for clock in ("clk_even", "clk_odd"):
+        table = settled.get(clock)
+        if table is None or sorted(table) != list(range(codes)):
+            raise StepError(f"{clock} is not settled at every one of {codes} codes")
+        tables.append(table)
+    even, odd = tables
+    base = even[0] - np.floor(even[0] / period) * period
+    odd_base = base + np.mod(odd[0] - base, period)
+    return {code: {"even": float(even[code] - even[0] + base),
+                   "odd": float(odd[code] - odd[0] + odd_base)} for code in range(codes)}

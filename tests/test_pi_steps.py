@@ -115,33 +115,13 @@ def test_step_figures_both_directions_and_orders():
         steps.step_figures(rising, 0, 1e-12)
 
 
-def test_governed_edges_and_delays():
-    found = [(0.0, 63), (2e-9, 0), (3e-9, 1)]
-    edges = np.array([0.6e-9, 1.6e-9, 2.6e-9, 3.62e-9, 4.64e-9])
-    governed = steps.governed_edges(edges, found, 0.5e-9)
-    assert governed == {0: pytest.approx(2.6e-9), 1: pytest.approx(4.64e-9)}
-    reference = np.arange(0, 8) * PERIOD + 0.1e-9
-    delays = steps.delays(governed, reference, PERIOD)
-    assert delays[0] == pytest.approx(0.5e-9)
-    assert delays[1] == pytest.approx(0.54e-9)
-    with pytest.raises(steps.StepError):
-        steps.governed_edges(edges, [(0.0, 63), (5.5e-9, 0), (5.6e-9, 1)], 0.5e-9)
-
-
-def test_delays_unwrap_past_the_period():
-    settled = {62: 10.98e-9, 63: 11.995e-9, 0: 13.01e-9}
-    reference = np.arange(0, 20) * PERIOD
-    delays = steps.delays(settled, reference, PERIOD)
-    assert delays[0] - delays[63] == pytest.approx(15e-12)
-    assert delays[63] == pytest.approx(0.995e-9)
-
-
 # CODE SOURCES
 
 def test_code_sources_change_one_late_bit_a_step():
     codes = live.schedule(62, 1, count=3)
     assert codes == [62, 63, 0, 1]
-    lines = live.code_sources(codes, 1.8, 1.1e-9)
+    moments, _ = live.plan(codes, 1.1e-9)
+    lines = live.code_sources(codes, 1.8, moments)
     sources = [line for line in lines if line.startswith("vcode")]
     assert len(sources) == 6
     points = sum(line.count(" ") for line in sources)
@@ -149,7 +129,33 @@ def test_code_sources_change_one_late_bit_a_step():
     first = live.FIRST_UPDATE + live.LATE_BIT
     assert f"{first:.5e}" in " ".join(sources)
     with pytest.raises(ValueError):
-        live.code_sources([0, 2], 1.8, 1.1e-9)
+        live.code_sources([0, 2], 1.8, [live.FIRST_UPDATE])
+    with pytest.raises(ValueError):
+        live.code_sources(codes, 1.8, moments[:-1])
+
+
+def test_hold_schedule_holds_octant_changes_longer():
+    codes, holds = live.hold_schedule(63, 1)
+    assert codes[:3] == [63, 0, 1] and codes[-1] == 63 and len(codes) == 65
+    long = [codes[index + 1] for index, hold in enumerate(holds) if hold == live.OCTANT_HOLD]
+    assert long == [0, 8, 16, 24, 32, 40, 48, 56]
+    assert holds.count(live.HOLD) == 56
+    codes, holds = live.hold_schedule(0, -1)
+    long = [codes[index + 1] for index, hold in enumerate(holds) if hold == live.OCTANT_HOLD]
+    assert long == [63, 55, 47, 39, 31, 23, 15, 7]
+
+
+def test_plan_sends_after_each_hold():
+    codes = [62, 63, 0, 1]
+    moments, stop = live.plan(codes, [3e-9, 5e-9, 3e-9])
+    assert moments == pytest.approx([live.FIRST_UPDATE, live.FIRST_UPDATE + 3e-9,
+                                     live.FIRST_UPDATE + 8e-9])
+    assert stop == pytest.approx(moments[-1] + live.LATE_BIT + live.REGISTER_LATENCY + 3e-9)
+    moments, stop = live.plan(codes, 1.2e-9)
+    assert moments[-1] == pytest.approx(live.FIRST_UPDATE + 2.4e-9)
+    assert stop == pytest.approx(live.FIRST_UPDATE + 3.6e-9 + live.TAIL)
+    with pytest.raises(ValueError):
+        live.plan(codes, [3e-9, 3e-9])
 
 
 # CODE STEPS
@@ -210,3 +216,179 @@ def test_code_steps_reject_garbled_inputs():
         judge(offsets, updates=UPDATES[:1])
     with pytest.raises(ValueError):
         judge(offsets, 0)
+
+
+# SETTLED EDGES
+
+DECAY = 1.3e-9
+
+
+def settling(settled, amplitude, count, decay=DECAY, start=0.55e-9, glitch=0.0):
+    """Edges one period apart after an update, settling exponentially, the first one glitched."""
+    times = start + PERIOD * np.arange(count)
+    places = settled + amplitude * np.exp(-times / decay)
+    places[0] += glitch
+    return times, places
+
+
+def test_extrapolation_lands_on_a_known_settled_edge():
+    for amplitude in (2.5e-12, -2.5e-12):
+        times, places = settling(512.3e-12, amplitude, 4, glitch=9e-12)
+        edge, fitted, misfit = steps.settled_edge(times, places, DECAY, PERIOD)
+        assert edge == pytest.approx(512.3e-12, abs=0.1e-12)
+        assert fitted == 3 and misfit < 0.01e-12
+        # the last edge alone is more than 0.1 ps off
+        assert abs(places[-1] - 512.3e-12) > 0.1e-12
+
+
+def test_extrapolation_from_two_edges_and_with_a_wrong_decay():
+    times, places = settling(512.3e-12, 2e-12, 3)
+    assert steps.settled_edge(times, places, DECAY, PERIOD)[0] == pytest.approx(512.3e-12,
+                                                                                abs=0.1e-12)
+    assert steps.settled_edge(times, places, DECAY, PERIOD)[1] == 2
+    # half the decay time leaves the tail out, by more than the tolerance
+    assert abs(steps.settled_edge(times, places, DECAY / 2, PERIOD)[0] - 512.3e-12) > 0.1e-12
+
+
+def test_decay_time_recovers_a_known_decay():
+    sequences = [settling(500e-12 + 15.6e-12 * code, 2e-12 * (1 + code % 3), 4, glitch=5e-12)
+                 for code in range(6)]
+    clean = [(times[1:], places[1:]) for times, places in sequences]
+    assert steps.decay_time(clean, PERIOD) == pytest.approx(DECAY, rel=1e-6)
+    # one code of another shape does not pull the median
+    clean.append((clean[0][0], clean[0][1] + np.array([0, 3e-12, -1e-12])))
+    assert steps.decay_time(clean, PERIOD) == pytest.approx(DECAY, rel=1e-6)
+
+
+def test_decay_time_fails_without_decay_or_data():
+    growing = [settling(500e-12, 2e-12, 4, decay=-DECAY) for _ in range(3)]
+    with pytest.raises(steps.StepError):
+        steps.decay_time(growing, PERIOD)
+    with pytest.raises(steps.StepError):
+        steps.decay_time([settling(500e-12, 2e-12, 2)], PERIOD)
+    times, places = settling(500e-12, 2e-12, 4)
+    with pytest.raises(steps.StepError):
+        steps.decay_time([(times * 1.5, places)] * 3, PERIOD)
+
+
+def test_a_settling_that_never_ends_fails():
+    # a ramp of 2 ps a period fits no decay, and a slow decay still moves at the end
+    times = 0.55e-9 + PERIOD * np.arange(5)
+    with pytest.raises(steps.StepError, match="misses"):
+        steps.settled_edge(times, 500e-12 + 2e-12 * np.arange(5), DECAY, PERIOD)
+    times, places = settling(500e-12, 20e-12, 5, decay=8e-9)
+    with pytest.raises(steps.StepError):
+        steps.settled_edge(times, places, 8e-9, PERIOD)
+    with pytest.raises(steps.StepError, match="misses"):
+        steps.settled_edge(times, places, DECAY, PERIOD)
+
+
+def test_a_turning_settling_drops_its_early_edges_or_fails():
+    times = 0.55e-9 + PERIOD * np.arange(6)
+    tail = -1.5e-12 * np.exp(-(times[2:] - times[2]) / DECAY)
+    turning = 500e-12 + np.concatenate([[10.2e-12, -0.5e-12], tail])
+    edge, fitted, _ = steps.settled_edge(times, turning, DECAY, PERIOD)
+    assert edge == pytest.approx(500e-12, abs=0.01e-12) and fitted == 4
+    with pytest.raises(steps.StepError):
+        steps.settled_edge(times[:4], turning[:4], DECAY, PERIOD)
+
+
+def test_settled_edge_rejects_garbled_and_missing_input():
+    times, places = settling(500e-12, 2e-12, 4)
+    with pytest.raises(steps.StepError):
+        steps.settled_edge(times, places[:-1], DECAY, PERIOD)
+    garbled = places.copy()
+    garbled[2] = np.nan
+    with pytest.raises(steps.StepError):
+        steps.settled_edge(times, garbled, DECAY, PERIOD)
+    with pytest.raises(steps.StepError):
+        steps.settled_edge(times[:2], places[:2], DECAY, PERIOD)
+    with pytest.raises(steps.StepError):
+        steps.settled_edge(times, places, 0.0, PERIOD)
+
+
+def ladder(steps_ps, base=300e-12):
+    """Settled delays at 64 codes with the given steps from code 0 on; the wrap takes the rest."""
+    delays = base + np.concatenate([[0], np.cumsum(steps_ps)]) * 1e-12
+    return {code: float(delays[code]) for code in range(64)}
+
+
+def test_settled_steps_through_the_wrap_and_largest_in_both_orders():
+    even = [15.0] * 63
+    even[20] = 19.0
+    settled = ladder(even)
+    found = steps.settled_steps(settled, PERIOD)
+    assert found[20, 21] == pytest.approx(19e-12)
+    assert found[63, 0] == pytest.approx((1000 - 15.0 * 62 - 19.0) * 1e-12)
+    assert steps.largest_step(found) == (pytest.approx(51e-12), (63, 0))
+    even = [15.9] * 63
+    even[5], even[40] = 17.5, 16.8
+    for order in (even, even[::-1]):
+        found = steps.settled_steps(ladder(order), PERIOD)
+        assert steps.largest_step(found)[0] == pytest.approx(17.5e-12)
+    # a step the wrong way is kept with its sign and still counts by its size
+    swapped = [16.22] * 63
+    swapped[10] = -22.0
+    found = steps.settled_steps(ladder(swapped), PERIOD)
+    assert found[10, 11] == pytest.approx(-22e-12)
+    assert steps.largest_step(found) == (pytest.approx(22e-12), (10, 11))
+
+
+def test_settled_steps_across_the_period_and_missing_codes():
+    settled = ladder([15.625] * 63, base=990e-12)
+    shifted = {code: value - (PERIOD if value >= PERIOD else 0.0) for code, value in settled.items()}
+    found = steps.settled_steps(shifted, PERIOD)
+    assert max(found.values()) == pytest.approx(15.625e-12)
+    del settled[17]
+    with pytest.raises(steps.StepError):
+        steps.settled_steps(settled, PERIOD)
+    with pytest.raises(steps.StepError):
+        steps.largest_step({})
+
+
+def test_settling_sequences_follow_the_updates():
+    found = [(0.0, 63), (2.0e-9, 0), (5.0e-9, 1)]
+    edges = np.arange(0, 10) * PERIOD + 0.55e-9 + np.array([0, 0, 3, 1, 0.5, 2, 1, 0.5, 0.2, 0.1]) * 1e-12
+    reference = np.arange(-1, 12) * PERIOD
+    sequences = steps.settling_sequences(edges, found, reference, PERIOD, 0.5e-9)
+    assert [code for code, _, _ in sequences] == [0, 1]
+    assert sequences[0][1] == pytest.approx([0.55e-9 + 3e-12, 1.55e-9 + 1e-12, 2.55e-9 + 0.5e-12])
+    assert sequences[1][2][0] == pytest.approx(0.55e-9 + 2e-12)
+    with pytest.raises(steps.StepError):
+        steps.settling_sequences(edges, [(0.0, 63), (2.0e-9, 0), (2.02e-9, 1), (5.0e-9, 2)],
+                                 reference, PERIOD, 0.5e-9)
+    with pytest.raises(steps.StepError):
+        steps.settled_phases([(0, *settling(500e-12, 1e-12, 4)), (0, *settling(500e-12, 1e-12, 4))],
+                             DECAY, PERIOD)
+
+
+def test_settled_delays_place_code_0_within_a_period():
+    even = ladder([15.625] * 63, base=1.35e-9)
+    odd = {code: value + 0.498e-9 for code, value in even.items()}
+    delays = steps.settled_delays({"clk_even": even, "clk_odd": odd}, PERIOD)
+    assert delays[0]["even"] == pytest.approx(0.35e-9)
+    assert delays[0]["odd"] == pytest.approx(0.848e-9)
+    assert delays[63]["even"] - delays[0]["even"] == pytest.approx(63 * 15.625e-12)
+    del odd[5]
+    with pytest.raises(steps.StepError):
+        steps.settled_delays({"clk_even": even, "clk_odd": odd}, PERIOD)
+    with pytest.raises(steps.StepError):
+        steps.settled_delays({"clk_even": even}, PERIOD)
+
+
+def test_settled_phases_end_to_end_with_noise():
+    rng = np.random.default_rng(5)
+    truth = {code: 300e-12 + 15.625e-12 * code for code in range(8)}
+    sequences = []
+    for code, value in truth.items():
+        count = 6 if code % 3 else 3
+        times, places = settling(value, (-1) ** code * 3e-12, count, glitch=4e-12)
+        places = places + rng.normal(0, 0.02e-12, count)
+        sequences.append((code, times, places))
+    clean = [(times[times >= steps.SETTLE_SKIP], places[times >= steps.SETTLE_SKIP])
+             for _, times, places in sequences]
+    decay = steps.decay_time(clean, PERIOD)
+    assert decay == pytest.approx(DECAY, rel=0.1)
+    settled = steps.settled_phases(sequences, decay, PERIOD)
+    for code, value in truth.items():
+        assert settled[code][0] == pytest.approx(value, abs=0.1e-12)
