@@ -17,14 +17,15 @@ STEP = 10e-12
 # the runs short. No period of the register clock then holds two updates, and the update instant
 # sweeps across the register clock by 0.2 periods a step.
 UPDATE_PERIOD = 1.2e-9
-# The settling sweep holds each code at least three periods, so that each clock has two edges or
-# more from SETTLE_SKIP on to extrapolate. The second rank takes a code on the first register clock
-# edge after it, and where a late bit lands close to that edge one code can be taken a period late
-# and the next on time; the extra 0.3 periods keep such a hold at three. A code entered from
-# another octant is held a period longer, because going down it settles in two stages at tt (the
-# leg select switches as well as a unit).
-HOLD = 3.3e-9
-OCTANT_HOLD = 4.3e-9
+# The settling sweep holds each code six periods or seven. Its edges settle with a decay of 1.1 to
+# 1.3 ns after the first one or two, and at ss still move 0.4 to 0.7 ps a period four periods
+# after the update (8 ns holds at tt, ss and ff, going up). The extra 0.3 periods keep every hold
+# at six where the late bit lands close to a register clock edge.
+HOLD = 6.3e-9
+# The first rank takes the next code one period before the update, and that capture moves the
+# edge after it by up to 1.1 ps at ss and 0.3 ps at tt and ff, so the settling of a code is read
+# only up to this long before the next update.
+CAPTURE_BLANK = 1.0e-9
 # The second rank takes a code 1.3 to 2 ns after its late bit at tt.
 REGISTER_LATENCY = 2e-9
 # An edge leaves rx_clkbuf about 0.4 ns after the current crossing it comes from (0.23 ns from
@@ -51,9 +52,7 @@ def schedule(start, direction, count=64):
 def hold_schedule(start, direction):
     """Codes of a settling sweep through the wrap, and how long each is held once sent."""
     codes = schedule(start, direction)
-    holds = [OCTANT_HOLD if (new >> 3) != (old >> 3) else HOLD
-             for old, new in zip(codes, codes[1:])]
-    return codes, holds
+    return codes, [HOLD] * (len(codes) - 1)
 
 
 def send_times(holds):
@@ -159,7 +158,7 @@ def settle(env, folder, direction=1):
         moments = edges(table, f"v({clock})", vdd)
         moments = moments[moments > found[1][0] - deck.CLOCK_PERIOD]
         sequences[clock] = steps.settling_sequences(moments, found, reference, deck.CLOCK_PERIOD,
-                                                    EDGE_LAG)
+                                                    EDGE_LAG, CAPTURE_BLANK)
     clean = [(times[times >= steps.SETTLE_SKIP], places[times >= steps.SETTLE_SKIP])
              for clock in CLOCKS for _, times, places in sequences[clock]]
     decay = steps.decay_time(clean, deck.CLOCK_PERIOD)

@@ -152,8 +152,9 @@ def code_steps(edges, found, reference, period, lag, direction, tolerance):
 # SETTLED EDGES
 
 # The first edge after an update comes from a crossing that the old code still shapes (1 to 10 ps
-# off its trend at tt), so a code's settling is read from this long after its update.
-SETTLE_SKIP = 1.0e-9
+# off its trend at tt), and at ss the next one carries a faster settling of the other sign, so a
+# code's settling is read from this long after its update.
+SETTLE_SKIP = 1.4e-9
 # The code inputs' own edges reach the clock through the first rank and move single edges by up to
 # 0.3 ps at tt, so a fit may miss an edge by this much.
 FIT_TOLERANCE = 0.3e-12
@@ -174,8 +175,8 @@ def exponential_fit(times, phases, decay):
 def decay_time(sequences, period, points=200):
     """Decay time that fits the sequences of three or more edges best, by trimmed least squares.
 
-    Each sequence is (times after its update, phases) of one code's edges, one period apart, and
-    is fitted with its own settled edge and amplitude. The quarter of the sequences that fit worst
+    Each sequence is (times after its update, phases) of one code's edges, whole periods apart,
+    and is fitted with its own settled edge and amplitude. The quarter of the sequences that fit worst
     at a decay time are left out of its sum, so that the codes of unusual settling (those entered
     from another octant going down) do not pull the decay.
     """
@@ -185,8 +186,9 @@ def decay_time(sequences, period, points=200):
         phases = np.asarray(phases, dtype=float)
         if len(times) < 3:
             continue
-        if np.any(np.abs(np.diff(times) - period) > 0.1 * period):
-            raise StepError("the edges of a settling sequence are not one period apart")
+        spacing = np.diff(times) / period
+        if np.any(np.abs(spacing - np.round(spacing)) > 0.1) or np.any(spacing < 0.5):
+            raise StepError("the edges of a settling sequence are not whole periods apart")
         usable.append((times, phases))
     if len(usable) < 4:
         raise StepError(f"{len(usable)} settling sequences of three or more edges, too few to "
@@ -249,18 +251,23 @@ def settled_edge(times, phases, decay, period):
     return settled, len(times) - first, float(np.max(np.abs(misfit)))
 
 
-def settling_sequences(edges, found, reference, period, lag):
-    """For each update, its code and the times after it and phases of the edges it governs."""
+def settling_sequences(edges, found, reference, period, lag, blank):
+    """For each update, its code and the times after it and phases of the edges it governs.
+
+    The edges within blank before the next update are left out, because the first rank's capture
+    of the next code moves them.
+    """
     edges = np.asarray(edges, dtype=float)
     places = phases(edges, reference, period)
     if len(found) < 2:
         raise StepError("no code update to follow")
     result = []
     for index, (start, code) in enumerate(found[1:], start=1):
-        end = found[index + 1][0] if index + 1 < len(found) else np.inf
-        inside = (edges >= start + lag) & (edges < end + lag)
+        end = found[index + 1][0] - blank if index + 1 < len(found) else np.inf
+        inside = (edges >= start + lag) & (edges < end)
         if not np.any(inside):
-            raise StepError(f"code {code} governs no edge after its update at {start:.4e} s")
+            raise StepError(f"code {code} governs no edge between its update at {start:.4e} s and "
+                            "the next code's capture")
         result.append((code, edges[inside] - start, places[inside]))
     return result
 

@@ -134,15 +134,12 @@ def test_code_sources_change_one_late_bit_a_step():
         live.code_sources(codes, 1.8, moments[:-1])
 
 
-def test_hold_schedule_holds_octant_changes_longer():
+def test_hold_schedule_goes_through_the_wrap():
     codes, holds = live.hold_schedule(63, 1)
     assert codes[:3] == [63, 0, 1] and codes[-1] == 63 and len(codes) == 65
-    long = [codes[index + 1] for index, hold in enumerate(holds) if hold == live.OCTANT_HOLD]
-    assert long == [0, 8, 16, 24, 32, 40, 48, 56]
-    assert holds.count(live.HOLD) == 56
+    assert holds == [live.HOLD] * 64
     codes, holds = live.hold_schedule(0, -1)
-    long = [codes[index + 1] for index, hold in enumerate(holds) if hold == live.OCTANT_HOLD]
-    assert long == [63, 55, 47, 39, 31, 23, 15, 7]
+    assert codes[:3] == [0, 63, 62] and len(holds) == 64
 
 
 def test_plan_sends_after_each_hold():
@@ -347,16 +344,18 @@ def test_settled_steps_across_the_period_and_missing_codes():
 
 
 def test_settling_sequences_follow_the_updates():
-    found = [(0.0, 63), (2.0e-9, 0), (5.0e-9, 1)]
-    edges = np.arange(0, 10) * PERIOD + 0.55e-9 + np.array([0, 0, 3, 1, 0.5, 2, 1, 0.5, 0.2, 0.1]) * 1e-12
+    found = [(0.0, 63), (2.0e-9, 0), (6.0e-9, 1)]
+    edges = np.arange(0, 10) * PERIOD + 0.55e-9 + np.array([0, 0, 3, 1, 0.5, 9, 2, 1, 0.5, 0.2]) * 1e-12
     reference = np.arange(-1, 12) * PERIOD
-    sequences = steps.settling_sequences(edges, found, reference, PERIOD, 0.5e-9)
+    sequences = steps.settling_sequences(edges, found, reference, PERIOD, 0.5e-9, 1e-9)
     assert [code for code, _, _ in sequences] == [0, 1]
+    # the edge at 5.55 ns lies within 1 ns of the next update and is left out
     assert sequences[0][1] == pytest.approx([0.55e-9 + 3e-12, 1.55e-9 + 1e-12, 2.55e-9 + 0.5e-12])
-    assert sequences[1][2][0] == pytest.approx(0.55e-9 + 2e-12)
+    assert sequences[1][1][0] == pytest.approx(0.55e-9 + 2e-12)
+    assert len(sequences[1][1]) == 4
     with pytest.raises(steps.StepError):
-        steps.settling_sequences(edges, [(0.0, 63), (2.0e-9, 0), (2.02e-9, 1), (5.0e-9, 2)],
-                                 reference, PERIOD, 0.5e-9)
+        steps.settling_sequences(edges, [(0.0, 63), (2.0e-9, 0), (2.9e-9, 1), (5.0e-9, 2)],
+                                 reference, PERIOD, 0.5e-9, 1e-9)
     with pytest.raises(steps.StepError):
         steps.settled_phases([(0, *settling(500e-12, 1e-12, 4)), (0, *settling(500e-12, 1e-12, 4))],
                              DECAY, PERIOD)
