@@ -1,4 +1,7 @@
 import numpy as np
+from scipy.interpolate import CubicSpline
+
+SETTLED = 0.005          # largest excursion ahead of a pulse, as a share of its peak
 
 
 class EyeError(ValueError):
@@ -70,3 +73,70 @@ def worst(values):
         raise EyeError("no values to compare")
     key = max(values, key=lambda name: abs(values[name]))
     return key, values[key]
+
+
+def level(time, trace, launch):
+    """The median of trace before launch."""
+    time, (trace,) = _checked(time, trace)
+    before = trace[time < launch]
+    if len(before) < 5:
+        raise EyeError(f"fewer than five points before the launch at {launch:.3e} s")
+    return float(np.median(before))
+
+
+def peak(time, pulse, start, stop):
+    """Time and height of the highest point of pulse between start and stop.
+
+    The time is where the slope of the cubic spline through the samples is zero
+    next to the highest sample, so it does not follow the time step.
+    """
+    time, (pulse,) = _checked(time, pulse)
+    inside = np.flatnonzero((time >= start) & (time <= stop))
+    if len(inside) < 5:
+        raise EyeError(f"fewer than five points from {start:.3e} to {stop:.3e} s")
+    top = inside[np.argmax(pulse[inside])]
+    height, fall = pulse[top], -pulse[inside].min()
+    if not height > fall:
+        raise EyeError(f"the pulse falls by {fall * 1e3:.2f} mV and rises by "
+                       f"{height * 1e3:.2f} mV only, so its sign is swapped")
+    if top in (inside[0], inside[-1]):
+        raise EyeError(f"the pulse peaks at {time[top]:.4e} s, at the edge of the window "
+                       f"from {start:.3e} to {stop:.3e} s")
+    spline = CubicSpline(time, pulse)
+    flat = spline.derivative().roots(extrapolate=False)
+    flat = flat[(flat > time[top - 1]) & (flat < time[top + 1])]
+    if not len(flat):
+        raise EyeError(f"no turning point next to the highest sample at {time[top]:.4e} s")
+    best = flat[np.argmax(spline(flat))]
+    return float(best), float(spline(best))
+
+
+def settled(time, pulse, launch, height):
+    """Fails when pulse moves ahead of its launch by more than SETTLED of height."""
+    ahead = np.abs(pulse[time < launch]).max()
+    if ahead > SETTLED * height:
+        raise EyeError(f"the trace moves by {ahead * 1e3:.3f} mV before the launch, against a "
+                       f"{height * 1e3:.2f} mV pulse")
+
+
+def tap_shift(main, back, launch, stop):
+    """Pulse-peak shift from the main tap alone to the back tap alone, in seconds.
+
+    main and back are (time, vin) of one pulse at weight 0 and at weight 15.
+    vin is inverted, so the main tap's pulse falls. The back tap subtracts, so
+    the back tap alone, weight 15 less weight 0, rises.
+    """
+    main_time, (main_vin,) = _checked(*main)
+    back_time, (back_vin,) = _checked(*back)
+    if back_time[0] < main_time[0] or back_time[-1] > main_time[-1]:
+        raise EyeError("the weight 15 run reaches outside the weight 0 run")
+    main_pulse = level(main_time, main_vin, launch) - main_vin
+    back_pulse = back_vin - CubicSpline(main_time, main_vin)(back_time)
+    back_pulse -= level(back_time, back_pulse, launch)
+
+    times = []
+    for time, pulse in ((main_time, main_pulse), (back_time, back_pulse)):
+        when, height = peak(time, pulse, launch, stop)
+        settled(time, pulse, launch, height)
+        times.append(when)
+    return times[1] - times[0]

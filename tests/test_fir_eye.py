@@ -87,3 +87,103 @@ def test_worst_in_both_orders():
     assert fir_eye.worst({0: 3.0, 1: -1.0}) == (0, 3.0)
     with pytest.raises(fir_eye.EyeError):
         fir_eye.worst({})
+
+
+# PULSE-PEAK SHIFT
+
+LAUNCH = 1e-9
+STOP = 3.6e-9
+
+
+def steps(seed=3):
+    """Time points from 0 to 4 ns, 4 to 10 ps apart as a transient takes them."""
+    rng = np.random.default_rng(seed)
+    return np.cumsum(np.concatenate([[0.0], rng.uniform(4e-12, 10e-12, 800)]))
+
+
+def bell(time, top, width=70e-12, height=0.07):
+    return height * np.exp(-0.5 * ((time - top) / width) ** 2)
+
+
+def skewed(time, top, tau=80e-12, height=0.035):
+    """x^2 exp(-x) from top - 2 tau, which peaks exactly at top."""
+    x = np.clip((time - top) / tau + 2, 0, None)
+    return height * x ** 2 * np.exp(2 - x) / 4
+
+
+def runs(main_shape, back_shape, main_top, back_top, back_sign=1, main_sign=1):
+    main_time, back_time = steps(3), steps(4)
+    main_time, back_time = main_time[main_time < 4e-9], back_time[back_time < 3.9e-9]
+    idle = 1.13
+    main_vin = idle - main_sign * main_shape(main_time, main_top)
+    back_vin = (idle - main_sign * main_shape(back_time, main_top)
+                + back_sign * back_shape(back_time, back_top))
+    return (main_time, main_vin), (back_time, back_vin)
+
+
+def test_shift_of_a_bell_and_a_skewed_pulse():
+    main, back = runs(bell, skewed, 1.8e-9, 2.263e-9)
+    assert fir_eye.tap_shift(main, back, LAUNCH, STOP) == pytest.approx(463e-12, abs=0.5e-12)
+
+
+def test_shift_with_the_shapes_swapped():
+    main, back = runs(skewed, bell, 1.83e-9, 2.35e-9)
+    assert fir_eye.tap_shift(main, back, LAUNCH, STOP) == pytest.approx(520e-12, abs=0.5e-12)
+
+
+def test_shift_between_sample_points():
+    for offset in (0.0, 1.7e-12, 3.3e-12, 5.1e-12):
+        main, back = runs(bell, bell, 1.8e-9 + offset, 2.3e-9)
+        assert fir_eye.tap_shift(main, back, LAUNCH, STOP) == pytest.approx(
+            500e-12 - offset, abs=0.2e-12)
+
+
+def test_peak_of_a_sampled_pulse():
+    time = steps(5)
+    when, height = fir_eye.peak(time, skewed(time, 2.0017e-9), LAUNCH, STOP)
+    assert when == pytest.approx(2.0017e-9, abs=0.5e-12)
+    assert height == pytest.approx(0.035, rel=1e-3)
+
+
+def test_a_back_tap_that_adds_fails():
+    main, back = runs(bell, skewed, 1.8e-9, 2.3e-9, back_sign=-1)
+    with pytest.raises(fir_eye.EyeError, match="sign"):
+        fir_eye.tap_shift(main, back, LAUNCH, STOP)
+
+
+def test_a_main_tap_that_rises_fails():
+    main, back = runs(bell, skewed, 1.8e-9, 2.3e-9, main_sign=-1)
+    with pytest.raises(fir_eye.EyeError, match="sign"):
+        fir_eye.tap_shift(main, back, LAUNCH, STOP)
+
+
+def test_a_peak_outside_the_window_fails():
+    main, back = runs(bell, skewed, 1.8e-9, 3.7e-9)
+    with pytest.raises(fir_eye.EyeError, match="edge of the window"):
+        fir_eye.tap_shift(main, back, LAUNCH, STOP)
+    main, back = runs(bell, skewed, 0.9e-9, 2.3e-9)
+    with pytest.raises(fir_eye.EyeError):
+        fir_eye.tap_shift(main, back, LAUNCH, STOP)
+
+
+def test_an_unsettled_trace_fails():
+    main, back = runs(bell, skewed, 1.8e-9, 2.3e-9)
+    time, vin = back
+    vin = vin + 0.5e-3 * np.exp(-time / 0.3e-9)
+    with pytest.raises(fir_eye.EyeError, match="before the launch"):
+        fir_eye.tap_shift(main, (time, vin), LAUNCH, STOP)
+
+
+def test_garbled_pulses_fail():
+    main, back = runs(bell, skewed, 1.8e-9, 2.3e-9)
+    time, vin = back
+    broken = vin.copy()
+    broken[300] = np.nan
+    with pytest.raises(fir_eye.EyeError):
+        fir_eye.tap_shift(main, (time, broken), LAUNCH, STOP)
+    with pytest.raises(fir_eye.EyeError):
+        fir_eye.tap_shift(main, (time, vin[:-1]), LAUNCH, STOP)
+    with pytest.raises(fir_eye.EyeError):
+        fir_eye.tap_shift(main, (time[::-1].copy(), vin), LAUNCH, STOP)
+    with pytest.raises(fir_eye.EyeError):
+        fir_eye.tap_shift(main, (time[time > 1.5e-9], vin[time > 1.5e-9]), LAUNCH, STOP)
