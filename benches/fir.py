@@ -7,14 +7,16 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lane.prbs import prbs7  # noqa: E402
 import fir_eye  # noqa: E402
 
 UI = 500e-12
 EDGE = 50e-12
-SOURCE_OHM = 50
+SOURCE_OHM = 50          # the SST driver trimmed to the line
+CHANNEL = ROOT / "channel" / "channel_40mm.spice"
 SLICER_LOAD = "20f"      # the four slicers' inputs, as in the lane's stand-in
 LEAD_BITS = 8
 RUN_START = 2e-9
@@ -22,6 +24,17 @@ EQUAL_RUN = 1.05e-6       # ones after the PRBS7 period, for the drift
 DRIFT_CODES = (0, 15)
 CODES = range(16)
 PRBS_SEED = 0x7F
+
+# Pulse runs
+PULSE_LAUNCH = 1e-9
+PULSE_STOP = 3.6e-9
+PULSE_MAX_STEP = "10p"
+MAIN_DLY = 8             # the main tap alone does not see the delay code
+TARGET_PS = 500
+
+# The sign-off tool's own mismatch samples 1 to 4 run with .option seed=1 to 4
+MISMATCH_SEEDS = (1, 2, 3, 4)
+OFFSET_BUDGET_MV = 3.4   # one slicer trim step
 
 # ngspice's HSPICE compatibility mode, as the sign-off tool runs the block decks
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
@@ -47,11 +60,23 @@ def code_sources(prefix, code, bits, suffix=""):
             for bit in reversed(range(bits))]
 
 
-def receiver(suffix, source, dly, wt):
-    """Pad, termination, rx_fir and its slicer load behind one bench source."""
+def receiver(suffix, source, dly, wt, channel=False):
+    """Pad, termination, rx_fir and its slicer load behind one bench source.
+
+    With channel, the source drives the near end of the 40 mm channel through
+    the transmit pad, and the neighbours lie quiet in 50 ohm at both ends.
+    """
     pins = " ".join(f"dly{bit}{suffix}" for bit in (3, 2, 1, 0))
     pins += " " + " ".join(f"wt{bit}{suffix}" for bit in (3, 2, 1, 0))
-    lines = [source, f"rtx{suffix} tx{suffix} pad{suffix} {SOURCE_OHM}"]
+    if channel:
+        lines = [source, f"rtx{suffix} tx{suffix} pad_tx{suffix} {SOURCE_OHM}",
+                 f"xpad_tx{suffix} pad_tx{suffix} vdd_pad 0 pad_esd",
+                 *[f"r{name}{suffix} {name}{suffix} 0 50"
+                   for name in ("agg1_near", "agg2_near", "agg1_far", "agg2_far")],
+                 f"xchannel{suffix} agg1_near{suffix} pad_tx{suffix} agg2_near{suffix} "
+                 f"agg1_far{suffix} pad{suffix} agg2_far{suffix} 0 channel_40mm"]
+    else:
+        lines = [source, f"rtx{suffix} tx{suffix} pad{suffix} {SOURCE_OHM}"]
     lines += code_sources("dly", dly, 4, suffix) + code_sources("wt", wt, 4, suffix)
     lines += [f"xpad{suffix} pad{suffix} vdd_pad 0 pad_esd",
               f"xterm{suffix} pad{suffix} vdd_pad 0 rx_term",
@@ -60,9 +85,9 @@ def receiver(suffix, source, dly, wt):
     return lines
 
 
-def common(env):
+def common(env, header=None):
     return [f"* backtap-link fir bench at {env['SIGNOFF_CORNER']}",
-            f".include {env['SIGNOFF_HEADER']}",
+            f".include {header or env['SIGNOFF_HEADER']}",
             f".include {env['SIGNOFF_NETLIST']}",
             f".param vdd={env['SIGNOFF_VDD']}",
             "",
@@ -76,55 +101,106 @@ OPERATING_POINT = ["op", "set filetype=ascii", "write op.raw"]
 
 
 def taps_deck(env):
-    """Boost per weight code (AC) and pulse-peak shift per delay code (transients)."""
-    pulse = (f"vtx tx 0 dc {{vdd/2}} ac 1 pulse({{vdd/2}} {{vdd}} 1n {EDGE} {EDGE} "
-             f"{UI - EDGE} 100n)")
-    lines = common(env) + receiver("", pulse, 8, 0)
-    lines += [".control", *OPERATING_POINT,
-              "let rail = v(vdd_fir)", 'set rail = "$&rail"']
-    lines += ["foreach code " + " ".join(str(code) for code in CODES)]
-    lines += setter("wt")
-    lines += ["  ac lin 3 1k 1g",
-              "  let h = v(vin) / v(pad)",
-              "  let low = -real(h[0])",
-              "  let boost = db(mag(h[2])) - db(mag(h[0]))",
-              '  echo "taps wt $code low $&low boost $&boost"',
-              "end"]
-    lines += ["foreach code 0"] + setter("wt") + ["end",
-              "tran 2p 3.6n 0 10p",
-              "let tend = time[length(time) - 1]",
-              'echo "taps dly main delay 0 stop $&tend"',
-              "linearize v(vin)",
-              "let main = v(vin)[0] - v(vin)",
-              "let half = vecmax(main) / 2",
-              "let above = main gt half",
-              "let main_center = mean(time * above) / mean(above)",
-              'set main_center = "$&main_center"',
-              'set main_name = "$curplot"']
-    lines += ["foreach code 15"] + setter("wt") + ["end"]
-    lines += ["foreach code " + " ".join(str(code) for code in CODES)]
-    lines += setter("dly")
-    lines += ["  tran 2p 3.6n 0 10p",
-              "  let tend = time[length(time) - 1]",
-              '  set tend = "$&tend"',
-              "  linearize v(vin)",
-              "  let back = v(vin) - {$main_name}.v(vin)",
-              "  let half = vecmax(back) / 2",
-              "  let above = back gt half",
-              "  let delay = (mean(time * above) / mean(above) - $main_center) * 1e12",
-              '  echo "taps dly $code delay $&delay stop $tend"',
-              "  destroy",
-              "end",
-              ".endc", ".end"]
+    """Boost per weight code (AC), then the far-pad pulse through each tap (transients).
+
+    The pulse is one UI of a one from the idle level, sent through the channel,
+    so the line sits at its own bias, where the model takes its responses.
+    Every transient follows a reset, which drops the alters, so its codes are
+    set again. Without it the operating point after a transient is wrong while
+    the channel's mutual inductors are in the circuit (4 mV off at the pad at
+    tt), and the next run settles through its first nanosecond.
+    """
+    vdd = float(env["SIGNOFF_VDD"])
+    pulse = (f"vtx tx 0 dc {{vdd/2}} ac 1 pulse({{vdd/2}} {{vdd}} {PULSE_LAUNCH:.4e} {EDGE} "
+             f"{EDGE} {UI - EDGE} 100n)")
+    lines = common(env) + [f".include {CHANNEL}"] + receiver("", pulse, MAIN_DLY, 0, channel=True)
+    lines += [".control", *OPERATING_POINT]
+    for code in CODES:
+        lines += alters("wt", code, vdd)
+        lines += ["ac lin 3 1k 1g",
+                  "let h = v(vin) / v(pad)",
+                  "let low = -real(h[0])",
+                  "let boost = db(mag(h[2])) - db(mag(h[0]))",
+                  f'echo "taps wt {code} low $&low boost $&boost"',
+                  "destroy"]
+    lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    for name, dly, wt in pulse_runs():
+        lines += ["reset", *alters("dly", dly, vdd), *alters("wt", wt, vdd),
+                  "save v(vin) v(pad)",
+                  f"tran 2p {PULSE_STOP:.4e} 0 {PULSE_MAX_STEP}",
+                  f"wrdata {name}.txt v(vin) v(pad)",
+                  "destroy"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def setter(name):
-    lines = []
-    for bit in (3, 2, 1, 0):
-        lines.append(f"  let b{bit} = $rail * (floor($code / {2 ** bit}) - 2 * floor($code / {2 ** (bit + 1)}))")
-        lines.append(f"  alter v{name}{bit} dc = $&b{bit}")
-    return lines
+def pulse_runs():
+    """(name, dly, wt) of the main tap alone and of weight 15 at every delay code."""
+    return [("main", MAIN_DLY, 0)] + [(f"back_{code:02d}", code, 15) for code in CODES]
+
+
+def alters(name, code, vdd):
+    return [f"alter v{name}{bit} dc = {vdd * ((code >> bit) & 1):.4f}" for bit in (3, 2, 1, 0)]
+
+
+def shifts(folder):
+    """Pulse-peak shift in ps per delay code, and the far-pad pulse's peak (ps, mV)."""
+    main = read_waves(folder / "main.txt", PULSE_STOP)
+    pad = main["v(pad)"] - fir_eye.level(main["time"], main["v(pad)"], PULSE_LAUNCH)
+    pad_time, pad_height = fir_eye.peak(main["time"], pad, PULSE_LAUNCH, PULSE_STOP)
+    delay = {}
+    for name, code, _ in pulse_runs()[1:]:
+        back = read_waves(folder / f"{name}.txt", PULSE_STOP)
+        delay[code] = 1e12 * fir_eye.tap_shift((main["time"], main["v(vin)"]),
+                                               (back["time"], back["v(vin)"]),
+                                               PULSE_LAUNCH, PULSE_STOP)
+    return delay, ((pad_time - PULSE_LAUNCH) * 1e12, pad_height * 1e3)
+
+
+def mismatch_header(text, seed):
+    """The corner's header with the kit's mismatch on and the sample's seed."""
+    text, switched = re.subn(r"^\.param MC_MM_SWITCH=[01][ \t]*$", ".param MC_MM_SWITCH=1", text,
+                             flags=re.M)
+    text, seeded = re.subn(r"^\.option seed=\d+[ \t]*$", f".option seed={seed}", text, flags=re.M)
+    if switched != 1 or seeded != 1:
+        raise BenchError(f"header: {switched} mismatch switches and {seeded} seeds found, "
+                         "not one of each")
+    return text
+
+
+def offset_deck(env, header, dly):
+    """vin - vref at every weight code, pad idle, one operating point a code.
+
+    Weight 0 is taken again at the end, to show that the sample held.
+    """
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = common(env, header) + receiver("", "vtx tx 0 {vdd/2}", dly, 0)
+    lines += [".control", *OPERATING_POINT]
+    for index, code in enumerate([*CODES, 0]):
+        lines += alters("wt", code, vdd)
+        lines += ["op", "let offset = (v(vin) - v(vref)) * 1000",
+                  f'echo "offset {index} wt {code} mv $&offset"', "destroy"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse_offsets(log):
+    """vin - vref in mV per weight code; fails when a code is missing or the sample moved."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"offset (\d+) wt (\d+) mv (\S+)", line)
+        if match:
+            found[int(match[1])] = (int(match[2]), float(match[3]))
+    order = [*CODES, 0]
+    if sorted(found) != list(range(len(order))) or any(
+            found[index][0] != code for index, code in enumerate(order)):
+        raise BenchError(f"offsets found at steps {sorted(found)}, not all {len(order)}")
+    offset = {found[index][0]: found[index][1] for index in range(len(CODES))}
+    again = found[len(CODES)][1]
+    if abs(again - offset[0]) > 1e-3:
+        raise BenchError(f"vin - vref at weight 0 moved from {offset[0]:.4f} to {again:.4f} mV "
+                         "within one sample")
+    return offset
 
 
 def data_bits():
@@ -219,23 +295,17 @@ def check_rails(raw_path, vdd):
     return len(point)
 
 
-def parse_taps(log):
-    boost, low, delay = {}, {}, {}
+def parse_boost(log):
+    boost, low = {}, {}
     for line in log.splitlines():
         match = re.match(r"taps wt (\d+) low (\S+) boost (\S+)", line)
         if match:
             low[int(match[1])] = float(match[2])
             boost[int(match[1])] = float(match[3])
-        match = re.match(r"taps dly (\w+) delay (\S+) stop (\S+)", line)
-        if match:
-            if float(match[3]) < 3.6e-9 * 0.999:
-                raise BenchError(f"delay run {match[1]} stopped at {match[3]} s")
-            if match[1] != "main":
-                delay[int(match[1])] = float(match[2])
-    for name, table in (("boost", boost), ("low-frequency gain", low), ("delay", delay)):
+    for name, table in (("boost", boost), ("low-frequency gain", low)):
         if sorted(table) != list(CODES):
             raise BenchError(f"{name} found for codes {sorted(table)}, not all 16")
-    return boost, low, delay
+    return boost, low
 
 
 def read_waves(path, stop):
@@ -275,28 +345,45 @@ def main():
     point = operating_point(work / "taps" / "op.raw")
     power = {name: -point[f"i({source})"][1] * vdd * 1e3
              for name, source in (("fir", "vfir"), ("ref", "vref_sup"))}
-    boost, low, delay = parse_taps(log)
+    boost, low = parse_boost(log)
+    delay, (pad_time, pad_height) = shifts(work / "taps")
     for code in CODES:
         print(f"wt {code:2d}: boost {boost[code]:7.2f} dB, low-frequency gain {low[code]:.4f}")
+    print(f"far-pad pulse: {pad_height:.1f} mV, peak {pad_time:.1f} ps after the launch")
     for code in CODES:
         print(f"dly {code:2d}: pulse-peak shift {delay[code]:6.1f} ps")
-    trimmed = min(CODES, key=lambda code: abs(delay[code] - 500))
+    trimmed = min(CODES, key=lambda code: abs(delay[code] - TARGET_PS))
 
-    # PRBS7 AT EVERY WEIGHT, AND THE RUN OF ONES
+    # PRBS7, RUN OF ONES, MISMATCH SAMPLES
     # The drift run holds 1 us of ones, so it gets a long largest step of its own;
     # the edges of its PRBS7 part are still placed by the source's breakpoints.
     # At 200 ps the ss run crawled for over ten CPU minutes without finishing.
     runs = {"data": (list(CODES), 3 * UI, "25p"), "drift": (list(DRIFT_CODES), EQUAL_RUN, "100p")}
+    header = Path(env["SIGNOFF_HEADER"]).read_text()
+    for seed in MISMATCH_SEEDS:
+        folder = work / f"mismatch_{seed}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "header.spice").write_text(mismatch_header(header, seed))
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {}
+        jobs, samples = {}, {}
         for name, (codes, tail, step) in runs.items():
             text, stop = data_deck(env, trimmed, codes, tail, step)
             jobs[name] = (pool.submit(ngspice, text, work / name, name), stop)
+        for seed in MISMATCH_SEEDS:
+            folder = work / f"mismatch_{seed}"
+            text = offset_deck(env, folder / "header.spice", trimmed)
+            samples[seed] = pool.submit(ngspice, text, folder, "offset")
         tables = {}
         for name, (job, stop) in jobs.items():
             _, cpu[name] = job.result()
             check_rails(work / name / "op.raw", vdd)
             tables[name] = read_waves(work / name / "waves.txt", stop)
+        offsets, cpu["mismatch"] = {}, 0.0
+        for seed, job in samples.items():
+            log, spent = job.result()
+            cpu["mismatch"] += spent
+            check_rails(work / f"mismatch_{seed}" / "op.raw", vdd)
+            offsets[seed] = parse_offsets(log)
     centre, _ = eyes(tables["data"], CODES, False)
     held, drift = eyes(tables["drift"], DRIFT_CODES, True)
     for code in CODES:
@@ -307,6 +394,15 @@ def main():
               f"{held[code][1]:.1f} mV eye")
     centre_code, centre_worst = fir_eye.worst({code: value[0] for code, value in centre.items()})
     _, drift_worst = fir_eye.worst(drift)
+    spread = {seed: max(values.values()) - min(values.values()) for seed, values in offsets.items()}
+    for code in CODES:
+        print(f"wt {code:2d}: vin - vref with mismatch at dly {trimmed} "
+              + ", ".join(f"{offsets[seed][code]:+7.2f}" for seed in MISMATCH_SEEDS)
+              + " mV (seeds " + " ".join(str(seed) for seed in MISMATCH_SEEDS) + ")")
+    for seed in MISMATCH_SEEDS:
+        print(f"seed {seed}: vin - vref spread over the weight codes {spread[seed]:.2f} mV "
+              f"(budget {OFFSET_BUDGET_MV} mV)")
+    spread_seed = max(spread, key=spread.get)
 
     print(f"boost_min_db = {min(boost.values()):.4g}")
     print(f"boost_max_db = {max(boost.values()):.4g}")
@@ -318,6 +414,8 @@ def main():
     print(f"eye_centre_worst_mv = {abs(centre_worst):.4g}")
     print(f"eye_centre_worst_code = {centre_code}")
     print(f"drift_worst_pct = {abs(drift_worst):.4g}")
+    print(f"wt_offset_spread_mv = {spread[spread_seed]:.4g}")
+    print(f"wt_offset_spread_seed = {spread_seed}")
     print(f"power_fir_mw = {power['fir']:.4g}")
     print(f"power_ref_mw = {power['ref']:.4g}")
     for name, spent in cpu.items():

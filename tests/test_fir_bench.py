@@ -51,27 +51,106 @@ def test_rails_fail_on_a_garbled_file(tmp_path):
         fir.check_rails(path, 1.8)
 
 
-def taps_log(skip=None, stop=3.6e-9):
+def taps_log(skip=None):
     lines = []
     for code in range(16):
         if code != skip:
             lines.append(f"taps wt {code} low {0.4 - code * 0.02} boost {code * 0.8 - 1}")
-            lines.append(f"taps dly {code} delay {450 + 10 * code} stop {stop}")
     return "\n".join(lines)
 
 
-def test_taps_are_read_for_every_code():
-    boost, low, delay = fir.parse_taps(taps_log())
+def test_boost_is_read_for_every_code():
+    boost, low = fir.parse_boost(taps_log())
     assert boost[0] == pytest.approx(-1.0)
     assert boost[15] == pytest.approx(11.0)
     assert low[15] == pytest.approx(0.1)
-    assert delay[5] == pytest.approx(500.0)
 
 
-def test_taps_fail_on_a_missing_code_or_a_short_run():
+def test_boost_fails_on_a_missing_code():
     with pytest.raises(fir.BenchError):
-        fir.parse_taps(taps_log(skip=7))
+        fir.parse_boost(taps_log(skip=7))
     with pytest.raises(fir.BenchError):
-        fir.parse_taps(taps_log(stop=2.0e-9))
+        fir.parse_boost("")
+
+
+# MISMATCH SAMPLES
+
+HEADER = """* tt
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
+.option seed=1 
+.temp 27
+"""
+
+
+def test_mismatch_header_switches_mismatch_on_with_the_seed():
+    text = fir.mismatch_header(HEADER, 3)
+    assert ".param MC_MM_SWITCH=1\n" in text
+    assert ".param MC_PR_SWITCH=0\n" in text
+    assert ".option seed=3\n" in text
+    assert "seed=1" not in text
+
+
+def test_mismatch_header_fails_without_its_switch_or_seed():
     with pytest.raises(fir.BenchError):
-        fir.parse_taps("")
+        fir.mismatch_header(HEADER.replace(".param MC_MM_SWITCH=0\n", ""), 2)
+    with pytest.raises(fir.BenchError):
+        fir.mismatch_header(HEADER.replace(".option seed=1 \n", ""), 2)
+    with pytest.raises(fir.BenchError):
+        fir.mismatch_header(HEADER + ".option seed=5\n", 2)
+
+
+def offsets_log(values, again=None, skip=None):
+    order = list(range(16)) + [0]
+    lines = []
+    for index, code in enumerate(order):
+        if index != skip:
+            value = values[code] if index < 16 or again is None else again
+            lines.append(f"offset {index} wt {code} mv {value}")
+    return "\n".join(lines)
+
+
+def test_offsets_are_read_for_every_weight():
+    values = {code: 1.5 - 0.25 * code for code in range(16)}
+    offset = fir.parse_offsets(offsets_log(values))
+    assert offset[0] == pytest.approx(1.5)
+    assert offset[15] == pytest.approx(-2.25)
+    assert max(offset.values()) - min(offset.values()) == pytest.approx(3.75)
+
+
+def test_offsets_fail_when_the_sample_moves_or_a_code_is_missing():
+    values = {code: 0.1 * code for code in range(16)}
+    with pytest.raises(fir.BenchError, match="moved"):
+        fir.parse_offsets(offsets_log(values, again=0.5))
+    with pytest.raises(fir.BenchError):
+        fir.parse_offsets(offsets_log(values, skip=9))
+    with pytest.raises(fir.BenchError):
+        fir.parse_offsets(offsets_log(values).replace("wt 9 ", "wt 8 "))
+    with pytest.raises(fir.BenchError):
+        fir.parse_offsets("")
+
+
+def test_offset_deck_sets_every_weight_and_repeats_the_first():
+    env = {"SIGNOFF_HEADER": "corner.spice", "SIGNOFF_NETLIST": "cells.spice",
+           "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt"}
+    text = fir.offset_deck(env, "sample.spice", 7)
+    assert ".include sample.spice" in text and "corner.spice" not in text
+    assert text.count("\nop\n") == 18
+    assert "alter vwt0 dc = 1.8000" in text
+    assert 'echo "offset 16 wt 0 mv' in text
+    assert "vdly2 dly2 0 {vdd*1}" in text and "vdly3 dly3 0 {vdd*0}" in text
+
+
+def test_pulse_deck_resets_before_every_transient():
+    env = {"SIGNOFF_HEADER": "corner.spice", "SIGNOFF_NETLIST": "cells.spice",
+           "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt"}
+    text = fir.taps_deck(env)
+    lines = text.splitlines()
+    transients = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    assert len(transients) == 17
+    for index in transients:
+        block = lines[index - 10:index]
+        assert block[0] == "reset"
+        assert len([line for line in block if line.startswith("alter v")]) == 8
+    assert "xchannel agg1_near pad_tx agg2_near agg1_far pad agg2_far 0 channel_40mm" in text
