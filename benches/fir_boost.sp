@@ -1,4 +1,4 @@
-fir_boost: boost against weight code, inter-tap delay against delay code
+fir_boost: boost against weight code, sum-node pole
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/rx_fir.spice
@@ -9,7 +9,6 @@ fir_boost: boost against weight code, inter-tap delay against delay code
 
 .param vdd=1.8
 .param dcode=8 wcode=0
-.param tedge=50p
 
 * SUPPLIES
 vfir vdd_fir 0 {vdd}
@@ -18,8 +17,7 @@ vpad vdd_pad 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
 * PAD DRIVE
-* A 400 mV, 500 ps pulse at the terminated pad, also the AC source
-vtx tx 0 dc {vdd/2} ac 1 pulse({vdd/2} {vdd/2+0.8} 1n {tedge} {tedge} {500p-tedge} 100n)
+vtx tx 0 dc {vdd/2} ac 1
 rtx tx pad 50
 isum 0 vin dc 0 ac 0
 
@@ -108,65 +106,6 @@ while k < length(z)
   let k = k + 1
 end
 echo "sum_pole_ghz = $&pole"
-alter isum ac = 0
-
-* MAIN TAP ALONE
-* At weight 0 the back tap sends no signal to vin
-alter vw3 dc = 0
-alter vw2 dc = 0
-alter vw1 dc = 0
-alter vw0 dc = 0
-tran 2p 6n 0 10p
-linearize v(vin)
-let main = v(vin)[0] - v(vin)
-let half = vecmax(main) / 2
-let above = main gt half
-let main_center = mean(time * above) / mean(above)
-set main_center = "$&main_center"
-set main_name = "$curplot"
-
-* INTER-TAP DELAY AGAINST DELAY CODE
-* Each response is timed at the middle of its half-amplitude span, which is the
-* peak of a flat-topped pulse. The back tap is the weight 15 response less the main tap.
-alter vw3 dc = $rail
-alter vw2 dc = $rail
-alter vw1 dc = $rail
-alter vw0 dc = $rail
-set best = 1
-set best_error = 1e6
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let b3 = $rail * floor($code / 8)
-  let b2 = $rail * (floor($code / 4) - 2 * floor($code / 8))
-  let b1 = $rail * (floor($code / 2) - 2 * floor($code / 4))
-  let b0 = $rail * ($code - 2 * floor($code / 2))
-  alter vd3 dc = $&b3
-  alter vd2 dc = $&b2
-  alter vd1 dc = $&b1
-  alter vd0 dc = $&b0
-  tran 2p 6n 0 10p
-  linearize v(vin)
-  let back = v(vin) - {$main_name}.v(vin)
-  let half = vecmax(back) / 2
-  let above = back gt half
-  let delay = (mean(time * above) / mean(above) - $main_center) * 1e12
-  echo "dly $code: inter-tap delay $&delay ps"
-  if $code = 0
-    set delay0 = "$&delay"
-  end
-  if $code = 15
-    set delay15 = "$&delay"
-  end
-  let error = abs(delay - 500)
-  if error < $best_error
-    set best_error = "$&error"
-    set best = "$&delay"
-  end
-end
-let step = ($delay15 - $delay0) / 15
-echo "delay_code0_ps = $delay0"
-echo "delay_code15_ps = $delay15"
-echo "delay_step_ps = $&step"
-echo "delay_trimmed_ps = $best"
 .endc
 
 .end
