@@ -10,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from lane.deck import SEG_BITS, SEG_CODE  # noqa: E402
 from lane.prbs import prbs7  # noqa: E402
 import fir_eye  # noqa: E402
 
@@ -26,8 +27,12 @@ CODES = range(16)
 PRBS_SEED = 0x7F
 
 # Pulse runs
+# din stands in for tx_ser's last inverter. The shift moved by under 0.5 ps
+# between 40 and 120 ps edges, because tx_sst's predriver sets the pad's edges.
+DIN_EDGE = 80e-12
+DIN_OHM = 1000
 PULSE_LAUNCH = 1e-9
-PULSE_STOP = 3.6e-9
+PULSE_STOP = 4e-9
 PULSE_MAX_STEP = "10p"
 MAIN_DLY = 8             # the main tap alone does not see the delay code
 TARGET_PS = 500
@@ -60,23 +65,40 @@ def code_sources(prefix, code, bits, suffix=""):
             for bit in reversed(range(bits))]
 
 
-def receiver(suffix, source, dly, wt, channel=False):
-    """Pad, termination, rx_fir and its slicer load behind one bench source.
+def bench_source(suffix, source):
+    """A bench source behind the driver's own 50 ohm, straight at the receive pad."""
+    return [source, f"rtx{suffix} tx{suffix} pad{suffix} {SOURCE_OHM}"]
 
-    With channel, the source drives the near end of the 40 mm channel through
-    the transmit pad, and the neighbours lie quiet in 50 ohm at both ends.
+
+def transmitter(env):
+    """tx_sst at the corner's seg code sending one UI of a one after zeros, then the channel.
+
+    The neighbours lie quiet in 50 ohm at both ends, as in the model's characterisation.
     """
+    vdd = float(env["SIGNOFF_VDD"])
+    corner = env["SIGNOFF_CORNER"]
+    if corner not in SEG_CODE:
+        raise BenchError(f"no seg code for corner {corner}")
+    seg = SEG_CODE[corner]
+    rise, fall = PULSE_LAUNCH, PULSE_LAUNCH + UI
+    wave = [(0.0, 0.0), (rise, 0.0), (rise + DIN_EDGE, vdd), (fall, vdd), (fall + DIN_EDGE, 0.0)]
+    pins = " ".join(f"seg{bit}" for bit in reversed(range(SEG_BITS)))
+    return ["vtx_sup vdd_tx 0 {vdd}",
+            *[f"vseg{bit} seg{bit} 0 {vdd * ((seg >> bit) & 1):.4f}" for bit in range(SEG_BITS)],
+            "vidle idle 0 0",
+            "vdin din_src 0 pwl(" + " ".join(f"{t:.4e} {v:.4f}" for t, v in wave) + ")",
+            f"rdin din_src din {DIN_OHM}",
+            f"xtx din {pins} idle pad_tx vdd_tx 0 tx_sst",
+            "xpad_tx pad_tx vdd_pad 0 pad_esd",
+            *[f"r{name} {name} 0 50" for name in ("agg1_near", "agg2_near", "agg1_far", "agg2_far")],
+            "xchannel agg1_near pad_tx agg2_near agg1_far pad agg2_far 0 channel_40mm"]
+
+
+def receiver(suffix, drive, dly, wt):
+    """Pad, termination, rx_fir and its slicer load behind the lines that drive the pad."""
     pins = " ".join(f"dly{bit}{suffix}" for bit in (3, 2, 1, 0))
     pins += " " + " ".join(f"wt{bit}{suffix}" for bit in (3, 2, 1, 0))
-    if channel:
-        lines = [source, f"rtx{suffix} tx{suffix} pad_tx{suffix} {SOURCE_OHM}",
-                 f"xpad_tx{suffix} pad_tx{suffix} vdd_pad 0 pad_esd",
-                 *[f"r{name}{suffix} {name}{suffix} 0 50"
-                   for name in ("agg1_near", "agg2_near", "agg1_far", "agg2_far")],
-                 f"xchannel{suffix} agg1_near{suffix} pad_tx{suffix} agg2_near{suffix} "
-                 f"agg1_far{suffix} pad{suffix} agg2_far{suffix} 0 channel_40mm"]
-    else:
-        lines = [source, f"rtx{suffix} tx{suffix} pad{suffix} {SOURCE_OHM}"]
+    lines = list(drive)
     lines += code_sources("dly", dly, 4, suffix) + code_sources("wt", wt, 4, suffix)
     lines += [f"xpad{suffix} pad{suffix} vdd_pad 0 pad_esd",
               f"xterm{suffix} pad{suffix} vdd_pad 0 rx_term",
@@ -103,18 +125,18 @@ OPERATING_POINT = ["op", "set filetype=ascii", "write op.raw"]
 def taps_deck(env):
     """Boost per weight code (AC), then the far-pad pulse through each tap (transients).
 
-    The pulse is one UI of a one from the idle level, sent through the channel,
-    so the line sits at its own bias, where the model takes its responses.
-    Every transient follows a reset, which drops the alters, so its codes are
-    set again. Without it the operating point after a transient is wrong while
-    the channel's mutual inductors are in the circuit (4 mV off at the pad at
-    tt), and the next run settles through its first nanosecond.
+    The operating point and the AC runs hold the driver idle, so the pad sits
+    at mid-rail, and a current source probes the pad. The transients start
+    from the zeros' level, as the model's far-pad pulse does. Every transient
+    follows a reset, which drops the alters, so its codes are set again.
+    Without it the operating point after a transient is wrong while the
+    channel's mutual inductors are in the circuit (4 mV off at the pad at tt),
+    and the next run settles through its first nanosecond.
     """
     vdd = float(env["SIGNOFF_VDD"])
-    pulse = (f"vtx tx 0 dc {{vdd/2}} ac 1 pulse({{vdd/2}} {{vdd}} {PULSE_LAUNCH:.4e} {EDGE} "
-             f"{EDGE} {UI - EDGE} 100n)")
-    lines = common(env) + [f".include {CHANNEL}"] + receiver("", pulse, MAIN_DLY, 0, channel=True)
-    lines += [".control", *OPERATING_POINT]
+    lines = common(env) + [f".include {CHANNEL}"]
+    lines += receiver("", transmitter(env), MAIN_DLY, 0) + ["iprobe 0 pad dc 0 ac 1"]
+    lines += [".control", f"alter vidle dc = {vdd:.4f}", *OPERATING_POINT]
     for code in CODES:
         lines += alters("wt", code, vdd)
         lines += ["ac lin 3 1k 1g",
@@ -174,7 +196,7 @@ def offset_deck(env, header, dly):
     Weight 0 is taken again at the end, to show that the sample held.
     """
     vdd = float(env["SIGNOFF_VDD"])
-    lines = common(env, header) + receiver("", "vtx tx 0 {vdd/2}", dly, 0)
+    lines = common(env, header) + receiver("", bench_source("", "vtx tx 0 {vdd/2}"), dly, 0)
     lines += [".control", *OPERATING_POINT]
     for index, code in enumerate([*CODES, 0]):
         lines += alters("wt", code, vdd)
@@ -224,7 +246,8 @@ def data_deck(env, dly, codes, equal_run, max_step):
     wave = pwl(data_bits(), vdd)
     lines = common(env)
     for code in codes:
-        lines += receiver(f"_{code}", f"vtx_{code} tx_{code} 0 pwl({wave})", dly, code)
+        lines += receiver(f"_{code}", bench_source(f"_{code}", f"vtx_{code} tx_{code} 0 pwl({wave})"),
+                          dly, code)
     stop = run_start_time() + equal_run
     saves = " ".join(["v(vref)"] + [f"v(vin_{code})" for code in codes])
     lines += [".control", *OPERATING_POINT,

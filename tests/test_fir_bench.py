@@ -154,3 +154,23 @@ def test_pulse_deck_resets_before_every_transient():
         assert block[0] == "reset"
         assert len([line for line in block if line.startswith("alter v")]) == 8
     assert "xchannel agg1_near pad_tx agg2_near agg1_far pad agg2_far 0 channel_40mm" in text
+
+
+def test_transmitter_sends_one_ui_at_the_corner_seg_code():
+    env = {"SIGNOFF_VDD": "1.71", "SIGNOFF_CORNER": "ss"}
+    lines = fir.transmitter(env)
+    assert "vseg9 seg9 0 1.7100" in lines and "vseg0 seg0 0 1.7100" in lines
+    env["SIGNOFF_CORNER"] = "ff"
+    lines = fir.transmitter(env)
+    assert "vseg9 seg9 0 0.0000" in lines and "vseg7 seg7 0 1.7100" in lines
+    wave = next(line for line in lines if line.startswith("vdin"))
+    values = [float(value) for value in wave[wave.index("(") + 1:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert levels == [0.0, 0.0, 1.71, 1.71, 0.0]
+    assert times[3] - times[1] == pytest.approx(fir.UI)
+    assert times[1] == pytest.approx(fir.PULSE_LAUNCH)
+
+
+def test_transmitter_fails_at_a_corner_without_a_seg_code():
+    with pytest.raises(fir.BenchError):
+        fir.transmitter({"SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "sf"})
