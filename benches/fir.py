@@ -34,7 +34,7 @@ DIN_OHM = 1000
 PULSE_LAUNCH = 1e-9
 PULSE_STOP = 4e-9
 PULSE_MAX_STEP = "10p"
-MAIN_DLY = 8             # the main tap alone does not see the delay code
+MAIN_DLY = 8             # the main tap alone moved by under 1 ps from dly 0 to 15 (tt)
 TARGET_PS = 500
 
 # The sign-off tool's own mismatch samples 1 to 4 run with .option seed=1 to 4
@@ -223,6 +223,15 @@ def parse_offsets(log):
         raise BenchError(f"vin - vref at weight 0 moved from {offset[0]:.4f} to {again:.4f} mV "
                          "within one sample")
     return offset
+
+
+def spreads(offsets):
+    """Largest less smallest vin - vref over the weight codes per sample, and the worst sample."""
+    spread = {seed: max(values.values()) - min(values.values()) for seed, values in offsets.items()}
+    if not spread or any(len(values) != len(CODES) for values in offsets.values()):
+        raise BenchError("every sample needs vin - vref at all 16 weight codes")
+    worst = max(spread, key=spread.get)
+    return spread, (worst, spread[worst])
 
 
 def data_bits():
@@ -417,7 +426,7 @@ def main():
               f"{held[code][1]:.1f} mV eye")
     centre_code, centre_worst = fir_eye.worst({code: value[0] for code, value in centre.items()})
     _, drift_worst = fir_eye.worst(drift)
-    spread = {seed: max(values.values()) - min(values.values()) for seed, values in offsets.items()}
+    spread, (spread_seed, spread_worst) = spreads(offsets)
     for code in CODES:
         print(f"wt {code:2d}: vin - vref with mismatch at dly {trimmed} "
               + ", ".join(f"{offsets[seed][code]:+7.2f}" for seed in MISMATCH_SEEDS)
@@ -425,7 +434,6 @@ def main():
     for seed in MISMATCH_SEEDS:
         print(f"seed {seed}: vin - vref spread over the weight codes {spread[seed]:.2f} mV "
               f"(budget {OFFSET_BUDGET_MV} mV)")
-    spread_seed = max(spread, key=spread.get)
 
     print(f"boost_min_db = {min(boost.values()):.4g}")
     print(f"boost_max_db = {max(boost.values()):.4g}")
@@ -437,7 +445,7 @@ def main():
     print(f"eye_centre_worst_mv = {abs(centre_worst):.4g}")
     print(f"eye_centre_worst_code = {centre_code}")
     print(f"drift_worst_pct = {abs(drift_worst):.4g}")
-    print(f"wt_offset_spread_mv = {spread[spread_seed]:.4g}")
+    print(f"wt_offset_spread_mv = {spread_worst:.4g}")
     print(f"wt_offset_spread_seed = {spread_seed}")
     print(f"power_fir_mw = {power['fir']:.4g}")
     print(f"power_ref_mw = {power['ref']:.4g}")

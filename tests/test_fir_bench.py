@@ -174,3 +174,17 @@ def test_transmitter_sends_one_ui_at_the_corner_seg_code():
 def test_transmitter_fails_at_a_corner_without_a_seg_code():
     with pytest.raises(fir.BenchError):
         fir.transmitter({"SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "sf"})
+
+
+def test_worst_spread_in_both_orders():
+    narrow = {code: 0.1 * code for code in range(16)}
+    wide = {code: -0.3 * code for code in range(16)}
+    spread, worst = fir.spreads({1: narrow, 2: wide})
+    assert spread == {1: pytest.approx(1.5), 2: pytest.approx(4.5)}
+    assert worst == (2, pytest.approx(4.5))
+    assert fir.spreads({2: wide, 1: narrow})[1] == (2, pytest.approx(4.5))
+    assert fir.spreads({1: wide, 2: narrow})[1] == (1, pytest.approx(4.5))
+    with pytest.raises(fir.BenchError):
+        fir.spreads({})
+    with pytest.raises(fir.BenchError):
+        fir.spreads({1: {0: 1.0, 1: 2.0}})
