@@ -29,24 +29,23 @@ xbit1 trim1 varn1 varp1 vdd vss rx_slicer_trimbit units=2
 xbit0 trim0 varn0 varp0 vdd vss rx_slicer_trimbit units=1
 
 * TRIM VARACTORS
-* Offset binary: xp carries code units and xn carries 32 - code, so the trip point v(inp) - v(inn) rises
-* linearly with the code, about 2.9 mV a code at tt.
-* Six always-on units on xp lift the whole law by about 20 mV. In the lane the stiff reference sits on inp
-* and the equaliser's 800 ohm output on inn, and the clock edge kicks inn down by 15 to 40 mV over the
-* corners, so without them code 16 trips well below zero and the top of the range is lost.
+* Offset binary: xp carries code units and xn carries 31 - code plus one always on, so the trip point
+* v(inp) - v(inn) rises linearly with the code and sits near zero at code 16. Six more always-on units
+* on each side hold the step under 3.4 mV.
 * A pfet varactor inverts only while its source and drain are high and its x node is below vdd - |vtp|.
 xvar_p4 varp4 xp varp4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum unit, the finest step the kit allows
 xvar_p3 varp3 xp varp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xvar_p2 varp2 xp varp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xvar_p1 varp1 xp varp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xvar_p0 varp0 xp varp0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xvar_pc vdd xp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=6 mult=6 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ always on, offsets the kickback of vin's source
+xvar_pc vss xp vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ always off, gives xp the 32 units of xn
+xvar_pl vdd xp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=6 mult=6 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ always on
 xvar_n4 varn4 xn varn4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xvar_n3 varn3 xn varn3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xvar_n2 varn2 xn varn2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xvar_n1 varn1 xn varn1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xvar_n0 varn0 xn varn0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xvar_nc vdd xn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ always on, completes the 32 units of xn
+xvar_nc vdd xn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=7 mult=7 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ always on, one completes the 32 units of xn
 
 * SR LATCH
 * The StrongARM outputs drive the bottom of each NAND stack, whose channel sits at vss in either state.
