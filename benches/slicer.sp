@@ -1,11 +1,16 @@
-slicer: four rx_slicer against rx_ref, offset calibration and trip points with mismatch
+slicer: four rx_slicer on rx_fir's vin and rx_ref's references, offset calibration and trip points with mismatch
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuits/rx_fir.spice
 .include ../circuits/rx_ref.spice
+.include ../circuits/rx_term.spice
+.include ../circuits/pad_esd.spice
 .include ../circuits/rx_slicer.spice
 .option method=gear
 
 * SUPPLIES
+vfir_sup vdd_fir 0 {vdd}
 vref_sup vdd_ref 0 {vdd}
+vpad_sup vdd_pad 0 {vdd}
 vsl_sup vdd_sl 0 {vdd}
 vbench vbench 0 {vdd}
 
@@ -18,6 +23,17 @@ rclk_odd co_src clk_odd 100
 cclk_even clk_even 0 5f  $ wire estimate
 cclk_odd clk_odd 0 5f  $ wire estimate
 
+* EQUALISER CODES
+* dly 8 and wt 6, the training logic's reset codes, at which its first calibration runs
+vd3 dly3 0 {vdd}
+vd2 dly2 0 0
+vd1 dly1 0 0
+vd0 dly0 0 0
+vw3 wt3 0 0
+vw2 wt2 0 {vdd}
+vw1 wt1 0 {vdd}
+vw0 wt0 0 0
+
 * THRESHOLD CODE
 vthr5 thr5 0 0
 vthr4 thr4 0 0
@@ -26,21 +42,26 @@ vthr2 thr2 0 0
 vthr1 thr1 0 0
 vthr0 thr0 0 0
 
-* REFERENCE
-xrx_ref thr5 thr4 thr3 thr2 thr1 thr0 vref vthr line_dc vdd_ref 0 rx_ref
+* PAD
+* The idle transmitter, 50 ohm to mid-rail. Its source moves the pad, and so vin, for the trip points.
+vtx tx_dc 0 {vdd/2}
+vdata tx_src tx_dc pulse(0 0 1n 50p 50p 1950p 4n)
+rtx tx_src pad 50
+xpad_rx pad vdd_pad 0 pad_esd
+xrx_term pad vdd_pad 0 rx_term
 
-* EQUALISER OUTPUT
-* Thevenin model of rx_fir's output with an idle pad: the sum resistor's own geometry, so it follows the
-* corner (805, 960 and 674 ohm measured at tt, ss and ff with the taps), and 70 fF (67 to 72 fF).
-vvin vin_dc 0 1.1
-vdata vin_src vin_dc pulse(0 0 1n 50p 50p 950p 2n)
-xrvin vin_src vin 0 sky130_fd_pr__res_high_po w=2.85 l=5.91
-cvin vin 0 70f
+* EQUALISER AND REFERENCE
+xrx_fir pad dly3 dly2 dly1 dly0 wt3 wt2 wt1 wt0 line_dc vin vdd_fir 0 rx_fir
+xrx_ref thr5 thr4 thr3 thr2 thr1 thr0 vref vthr line_dc vdd_ref 0 rx_ref
 
 * STIFF DRIVE
 * Open except in the reference run of the kickback figure.
-vstiff vin_stiff 0 1.1
-rstiff vin_stiff vin 1e12
+vstiff_vin stiff_vin 0 1.1
+vstiff_ref stiff_ref 0 1.1
+vstiff_thr stiff_thr 0 1.1
+rstiff_vin stiff_vin vin 1e12
+rstiff_ref stiff_ref vref 1e12
+rstiff_thr stiff_thr vthr 1e12
 
 * TRIM CODES
 vt4de t4de 0 0
@@ -93,13 +114,23 @@ set ok = 1
 op
 let vs = v(vdd_sl)
 let hv = vs/2
+let md = v(tx_dc)
 let vr = v(vref)
 let vt = v(vthr)
+let di = v(vref) - v(vin)
+let lerr = 1000*(v(xrx_fir.line5) - v(line_dc))
+let iref = -1000*i(vref_sup)
+let ifir = -1000*i(vfir_sup)
 set vsup = "$&vs"
 set half = "$&hv"
+set mid = "$&md"
 set vref0 = "$&vr"
 set vthr0 = "$&vt"
-foreach node vref vthr vin line_dc xrx_ref.nbias
+set didle = "$&di"
+set line_error = "$&lerr"
+set iref = "$&iref"
+set ifir = "$&ifir"
+foreach node pad vin vref vthr line_dc xrx_fir.line5 xrx_ref.ref xrx_ref.thr xrx_ref.nbias xrx_ref.pgate
   if v($node) < -0.3
     set ok = 0
     echo "slicer: $node below vss at the operating point"
@@ -119,7 +150,9 @@ alter vthr1 dc = $vsup
 alter vthr0 dc = $vsup
 op
 let lsb = ($vthr0 - v(vthr))/63
+let vref_thr_move = 1000*(v(vref) - $vref0)
 set lsb = "$&lsb"
+set vref_thr_move = "$&vref_thr_move"
 alter vthr5 dc = 0
 alter vthr4 dc = 0
 alter vthr3 dc = 0
@@ -127,12 +160,62 @@ alter vthr2 dc = 0
 alter vthr1 dc = 0
 alter vthr0 dc = 0
 
+* PAD SOURCE GAIN
+* vref - vin per volt of the transmitter's source, from 50 mV either side of mid-rail
+let up = $mid + 0.05
+alter vtx dc = $&up
+op
+let dup = v(vref) - v(vin)
+set dup = "$&dup"
+let down = $mid - 0.05
+alter vtx dc = $&down
+op
+let gain = ($dup - (v(vref) - v(vin)))/0.1
+set gain = "$&gain"
+alter vtx dc = $mid
+if $gain < 0.02
+  set ok = 0
+  echo "slicer: the pad source moves vref - vin by only $gain V/V"
+end
+
+* WEIGHT CODES
+* vin - vref with the pad idle at every wt code, the same rx_fir and rx_ref sample
+let wmax = -1
+let wmin = 1
+set wmax = "$&wmax"
+set wmin = "$&wmin"
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let b3 = $vsup*floor($code/8)
+  let b2 = $vsup*(floor($code/4) - 2*floor($code/8))
+  let b1 = $vsup*(floor($code/2) - 2*floor($code/4))
+  let b0 = $vsup*($code - 2*floor($code/2))
+  alter vw3 dc = $&b3
+  alter vw2 dc = $&b2
+  alter vw1 dc = $&b1
+  alter vw0 dc = $&b0
+  op
+  let diff = v(vin) - v(vref)
+  if diff > $wmax
+    set wmax = "$&diff"
+  end
+  if diff < $wmin
+    set wmin = "$&diff"
+  end
+end
+alter vw3 dc = 0
+alter vw2 dc = $vsup
+alter vw1 dc = $vsup
+alter vw0 dc = 0
+
 * PER-SLICER STATE
 * Kept in the const plot, because every tran starts a new plot.
 setplot const
 foreach s de ee do eo
   let code$s = 0
   let qzero$s = 0
+  let idle$s = 0
+  let end0$s = 0
+  let end1$s = 0
   foreach run 0 31 16 48 99
     let trip$run$s = 0
   end
@@ -140,12 +223,12 @@ end
 foreach s ee eo
   let thr$s = 0
   let expect$s = 0
+  let last$s = 0
+  let trial$s = 0
 end
 
 * CALIBRATION READS
-* thr is 0 and vin sits at vref, as with an idle pad. Each slicer is read at codes 0 and 31.
-alter vvin dc = $vref0
-alter vstiff dc = $vref0
+* thr is 0 and the pad idles, as the training logic calibrates. Each slicer is read at codes 0 and 31.
 foreach code 0 31
   let bit = $vsup*floor($code/16)
   foreach s de ee do eo
@@ -194,6 +277,16 @@ foreach bit 4 3 2 1 0
     alter vt$bit$s dc = $vsup
   end
   tran 10p 3.5n
+  meas tran ref_even find v(vref) at=2.45n
+  meas tran thr_even find v(vthr) at=2.45n
+  meas tran vin_even find v(vin) at=2.45n
+  meas tran ref_odd find v(vref) at=1.95n
+  meas tran thr_odd find v(vthr) at=1.95n
+  meas tran vin_odd find v(vin) at=1.95n
+  let dde = ref_even - vin_even
+  let dee = thr_even - vin_even
+  let ddo = ref_odd - vin_odd
+  let deo = thr_odd - vin_odd
   foreach s de ee do eo
     meas tran qavg avg v(q$s) from=2.5n to=3.5n
     let qbit = 0
@@ -205,13 +298,19 @@ foreach bit 4 3 2 1 0
     else
       alter vt$bit$s dc = 0
     end
+    let const.idle$s = d$s
   end
 end
 
 * TRIP POINTS
-* Bisection on vin for each slicer in turn, at codes 0, 31 and 16, at 16 with the stiff drive (run 48),
-* and at the searched codes (run 99). The trip point is vref less vin where the output changes. The error
-* slicers are referred to vref too, because calibration at thr 0 trims out vthr's own offset.
+* Bisection for each slicer in turn, at codes 0, 31 and 16, at 16 with stiff inputs (run 48), and at the
+* searched codes (run 99). The trip point is the slicer's own input (vref or vthr less vin) where the
+* output changes, read just before the clock edge of the decision that the output holds. The pad source
+* moves vin, except in run 48, where vin, vref and vthr are held by bench sources and vin itself is the
+* search variable.
+* Each run starts from the operating point with every slicer precharged. Their inputs' charge once the
+* clocks run is drawn through rx_ref's decoupled nodes, whose 6 ns time constants have not settled by the
+* decisions read, so an input is read at its decision rather than taken from the operating point.
 foreach run 0 31 16 48 99
   if $run < 99
     let code = $run - 32*floor($run/32)
@@ -242,40 +341,81 @@ foreach run 0 31 16 48 99
       alter vt0$s dc = $&b0
     end
   end
+  set stiff = 0
   if $run = 48
-    alter rstiff = 0.01
+    set stiff = 1
+    alter vstiff_ref dc = $vref0
+    alter vstiff_thr dc = $vthr0
+    alter rstiff_vin = 0.01
+    alter rstiff_ref = 0.01
+    alter rstiff_thr = 0.01
   else
-    alter rstiff = 1e12
-  end
-  set window = 0.06
-  if $run = 0
-    set window = 0.16
-  end
-  if $run = 31
-    set window = 0.16
+    alter rstiff_vin = 1e12
+    alter rstiff_ref = 1e12
+    alter rstiff_thr = 1e12
   end
 
-* range ends: vin below the window reads 1 on every slicer, above it 0
-  let vlow = $vref0 - $window
-  let vhigh = $vref0 + $window
-  set vlow = "$&vlow"
-  set vhigh = "$&vhigh"
+* windows: the end codes read to 2 mV, code 16 to 1 mV, and the trimmed codes to 0.6 mV about the
+* idle input, which calibration trims them to
+  set window = 0.06
+  set steps = 7
+  set centre = 0
+  if $run = 0
+    set window = 0.12
+  end
+  if $run = 31
+    set window = 0.12
+  end
+  if $run = 99
+    set window = 0.02
+    set steps = 6
+    set centre = "$didle"
+  end
+
+* search variable x: the pad source's step from mid-rail, or vin's step from vref in run 48
+  if $stiff = 1
+    let xlow = $window
+    let xhigh = -$window
+  else
+    let xlow = ($centre - $window - $didle)/$gain
+    let xhigh = ($centre + $window - $didle)/$gain
+  end
+  set xlow = "$&xlow"
+  set xhigh = "$&xhigh"
+
+* range ends: the low end reads 0 on every slicer, the high end 1
   foreach side 0 1
     if $side = 0
-      alter vvin dc = $vlow
-      alter vstiff dc = $vlow
+      set x = "$xlow"
     else
-      alter vvin dc = $vhigh
-      alter vstiff dc = $vhigh
+      set x = "$xhigh"
+    end
+    if $stiff = 1
+      let vset = $vref0 + $x
+      alter vstiff_vin dc = $&vset
+    else
+      let vset = $mid + $x
+      alter vtx dc = $&vset
     end
     tran 10p 3.5n
+    meas tran ref_even find v(vref) at=2.45n
+    meas tran thr_even find v(vthr) at=2.45n
+    meas tran vin_even find v(vin) at=2.45n
+    meas tran ref_odd find v(vref) at=1.95n
+    meas tran thr_odd find v(vthr) at=1.95n
+    meas tran vin_odd find v(vin) at=1.95n
+    let dde = ref_even - vin_even
+    let dee = thr_even - vin_even
+    let ddo = ref_odd - vin_odd
+    let deo = thr_odd - vin_odd
     foreach s de ee do eo
+      let const.end$side$s = d$s
       meas tran qavg avg v(q$s) from=2.5n to=3.5n
       let qbit = 0
       if qavg > $half
         let qbit = 1
       end
-      if qbit = $side
+      if qbit ne $side
         set ok = 0
         echo "slicer $s: trip point outside +-$window V at run $run"
       end
@@ -283,34 +423,74 @@ foreach run 0 31 16 48 99
   end
 
   foreach s de ee do eo
-    set lo = -$window
-    set hi = $window
+    set lo = "$xlow"
+    set hi = "$xhigh"
+    let dend = end0$s
+    set dlo = "$&dend"
+    let dend = end1$s
+    set dhi = "$&dend"
+    set count = 0
     repeat 8
-      let mid = ($lo + $hi)/2
-      let vmid = $vref0 + mid
-      set mid = "$&mid"
-      alter vvin dc = $&vmid
-      alter vstiff dc = $&vmid
+      if $count = $steps
+        break
+      end
+      let next = $count + 1
+      set count = "$&next"
+      let xmid = ($lo + $hi)/2
+      set x = "$&xmid"
+      if $stiff = 1
+        let vset = $vref0 + $x
+        alter vstiff_vin dc = $&vset
+      else
+        let vset = $mid + $x
+        alter vtx dc = $&vset
+      end
       tran 10p 3.5n
+      meas tran ref_even find v(vref) at=2.45n
+      meas tran thr_even find v(vthr) at=2.45n
+      meas tran vin_even find v(vin) at=2.45n
+      meas tran ref_odd find v(vref) at=1.95n
+      meas tran thr_odd find v(vthr) at=1.95n
+      meas tran vin_odd find v(vin) at=1.95n
+      let dde = ref_even - vin_even
+      let dee = thr_even - vin_even
+      let ddo = ref_odd - vin_odd
+      let deo = thr_odd - vin_odd
+      let dmid = d$s
       meas tran qavg avg v(q$s) from=2.5n to=3.5n
       if qavg > $half
-        set lo = "$mid"
+        set hi = "$x"
+        set dhi = "$&dmid"
       else
-        set hi = "$mid"
+        set lo = "$x"
+        set dlo = "$&dmid"
       end
     end
-    let trip = -500*($lo + $hi)
+    let trip = 500*($dlo + $dhi)
     let const.trip$run$s = trip
   end
 end
-alter rstiff = 1e12
+alter rstiff_vin = 1e12
+alter rstiff_ref = 1e12
+alter rstiff_thr = 1e12
+alter vtx dc = $mid
 
 * THRESHOLD KNOWN ANSWER
-* vin 100 mV below vref is a one. The error slicers must change where vthr = vref - thr*lsb passes vin,
-* less their trimmed trip point, and the data slicers must read 1.
-let vone = $vref0 - 0.1
-alter vvin dc = $&vone
-alter vstiff dc = $&vone
+* vin about 100 mV below vref is a one, and the data slicers must read 1. The error slicers should change
+* where their input, read at the last trial code and stepped by lsb a code, passes their trimmed trip
+* point; the codes they are off by are the kickback of this state, where the data slicers decide hard.
+let xone = (0.1 - $didle)/$gain
+set xone = "$&xone"
+let vset = $mid + $xone
+alter vtx dc = $&vset
+op
+let xone = $xone + (0.1 - v(vref) + v(vin))/$gain
+let vset = $mid + xone
+alter vtx dc = $&vset
+op
+let done = v(vref) - v(vin)
+set done = "$&done"
+setplot const
 foreach s ee eo
   let const.thr$s = 0
   foreach bit 5 4 3 2 1 0
@@ -329,6 +509,14 @@ foreach s ee eo
     alter vthr1 dc = $&b1
     alter vthr0 dc = $&b0
     tran 10p 3.5n
+    meas tran thr_even find v(vthr) at=2.45n
+    meas tran vin_even find v(vin) at=2.45n
+    meas tran thr_odd find v(vthr) at=1.95n
+    meas tran vin_odd find v(vin) at=1.95n
+    let dee = thr_even - vin_even
+    let deo = thr_odd - vin_odd
+    let const.last$s = d$s
+    let const.trial$s = $trial
     meas tran qavg avg v(q$s) from=2.5n to=3.5n
     if qavg > $half
       let const.thr$s = $trial
@@ -342,37 +530,55 @@ foreach s ee eo
     end
   end
   let const.thr$s = thr$s + 1
-  let const.expect$s = floor((0.1 - trip99$s/1000)/$lsb) + 1
+  let const.expect$s = floor(trial$s + (last$s - trip99$s/1000)/$lsb) + 1
   if thr$s > 63
     set ok = 0
     echo "slicer $s: error output never changes over the thr range"
   end
 end
 
-* POWER
-* vin steps 20 mV either side of vref every 2 ns, so every slicer changes its output on half of its
-* decisions, as with PRBS7 data.
+* POWER AND KICKBACK
+* The pad source steps so that vin moves 20 mV either side of its idle level every 2 ns, and every
+* slicer changes its output on half of its decisions, as with PRBS7 data. The kick on vin, vref and
+* vthr is the dip after the even edge at 2.5 ns from the level just before it.
 alter vthr5 dc = 0
 alter vthr4 dc = 0
 alter vthr3 dc = 0
 alter vthr2 dc = 0
 alter vthr1 dc = 0
 alter vthr0 dc = 0
-alter vvin dc = $vref0
-alter vstiff dc = $vref0
-alter @vdata[pulse] = [ -20m 20m 1n 50p 50p 1950p 4n ]
+alter vtx dc = $mid
+let swing = 0.02/$gain
+alter @vdata[pulse] = [ -$&swing $&swing 1n 50p 50p 1950p 4n ]
 tran 10p 10.5n
 meas tran isl avg i(vsl_sup) from=2.5n to=10.5n
+meas tran vin_before find v(vin) at=2.45n
+meas tran vin_least min v(vin) from=2.5n to=2.95n
+meas tran vref_before find v(vref) at=2.45n
+meas tran vref_least min v(vref) from=2.5n to=2.95n
+meas tran vthr_before find v(vthr) at=2.45n
+meas tran vthr_least min v(vthr) from=2.5n to=2.95n
 let power = -1000*isl*$vsup/4
+let kvin = 1000*(vin_before - vin_least)
+let kvref = 1000*(vref_before - vref_least)
+let kvthr = 1000*(vthr_before - vthr_least)
 set power = "$&power"
+set kvin = "$&kvin"
+set kvref = "$&kvref"
+set kvthr = "$&kvthr"
 
 * FIGURES
+* Untrimmed and trimmed offsets are taken against each slicer's idle input in the last calibration read,
+* which it is trimmed to, so the untrimmed offset carries rx_fir's and rx_ref's own offsets as well as
+* the slicer's.
 setplot const
 let offset_trimmed = 0
+let offset_vref = 0
 let offset_untrimmed = 0
 let step = 0
 let reach = 1
 let kick = 0
+let idle = 1000*$didle
 foreach s de ee do eo
   let s0 = trip0$s
   let s16 = trip16$s
@@ -380,13 +586,17 @@ foreach s de ee do eo
   let sfin = trip99$s
   let sstiff = trip48$s
   let c = code$s
+  let own = 1000*idle$s
   let st = (s31 - s0)/31
-  echo "slicer $s: trip $&s0 $&s16 $&s31 mV at codes 0 16 31, $&sstiff mV at 16 with a stiff vin, code $&c trims it to $&sfin mV"
-  if abs(sfin) > offset_trimmed
-    let offset_trimmed = abs(sfin)
+  echo "slicer $s: trip $&s0 $&s16 $&s31 mV at codes 0 16 31, $&sstiff mV at 16 with stiff inputs, code $&c trims it to $&sfin mV against an idle input of $&own mV"
+  if abs(sfin - own) > offset_trimmed
+    let offset_trimmed = abs(sfin - own)
   end
-  if abs(s16) > offset_untrimmed
-    let offset_untrimmed = abs(s16)
+  if abs(sfin) > offset_vref
+    let offset_vref = abs(sfin)
+  end
+  if abs(s16 - own) > offset_untrimmed
+    let offset_untrimmed = abs(s16 - own)
   end
   if st > step
     let step = st
@@ -405,18 +615,27 @@ let reach = 1000*reach
 let vthr_offset = 1000*($vthr0 - $vref0)
 let vthr_steps = abs(vthr_offset)/step
 let lsbmv = 1000*$lsb
+let wt_move = 1000*($wmax - $wmin)
 let known_error = abs(three - expectee)
 if abs(threo - expecteo) > known_error
   let known_error = abs(threo - expecteo)
 end
 
+echo "vin_vref_idle_mv = $&idle"
+echo "line_dc_error_mv = $line_error"
+echo "wt_move_mv = $&wt_move"
 echo "offset_untrimmed_mv = $&offset_untrimmed"
+echo "offset_vref_mv = $&offset_vref"
 echo "trim_step_mv = $&step"
 echo "trim_reach_mv = $&reach"
 echo "kickback_mv = $&kick"
+echo "kick_vin_mv = $kvin"
+echo "kick_vref_mv = $kvref"
+echo "kick_vthr_mv = $kvthr"
 echo "vthr_offset_mv = $&vthr_offset"
 echo "vthr_offset_steps = $&vthr_steps"
 echo "thr_lsb_mv = $&lsbmv"
+echo "vref_thr_move_mv = $vref_thr_move"
 let toggle_even = three
 let toggle_odd = threo
 let expect_even = expectee
@@ -427,6 +646,8 @@ echo "thr_expected_even = $&expect_even"
 echo "thr_expected_odd = $&expect_odd"
 echo "thr_known_error_codes = $&known_error"
 echo "power_mw = $power"
+echo "rx_ref_ma = $iref"
+echo "rx_fir_ma = $ifir"
 if $ok = 1
   echo "offset_trimmed_mv = $&offset_trimmed"
 else

@@ -1,11 +1,16 @@
-slicer_thr: error and data slicers against rx_ref with vin 100 mV below vref
+slicer_thr: error and data slicers on rx_fir's vin and rx_ref's references with vin 100 mV below vref
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuits/rx_fir.spice
 .include ../circuits/rx_ref.spice
+.include ../circuits/rx_term.spice
+.include ../circuits/pad_esd.spice
 .include ../circuits/rx_slicer.spice
 .option method=gear
 
 * SUPPLIES
+vfir_sup vdd_fir 0 {vdd}
 vref_sup vdd_ref 0 {vdd}
+vpad_sup vdd_pad 0 {vdd}
 vsl_sup vdd_sl 0 {vdd}
 vbench vbench 0 {vdd}
 
@@ -18,6 +23,17 @@ rclk_odd co_src clk_odd 100
 cclk_even clk_even 0 5f  $ wire estimate
 cclk_odd clk_odd 0 5f  $ wire estimate
 
+* EQUALISER CODES
+* dly 8 and wt 6, the training logic's reset codes
+vd3 dly3 0 {vdd}
+vd2 dly2 0 0
+vd1 dly1 0 0
+vd0 dly0 0 0
+vw3 wt3 0 0
+vw2 wt2 0 {vdd}
+vw1 wt1 0 {vdd}
+vw0 wt0 0 0
+
 * THRESHOLD CODE
 vthr5 thr5 0 0
 vthr4 thr4 0 0
@@ -26,14 +42,16 @@ vthr2 thr2 0 0
 vthr1 thr1 0 0
 vthr0 thr0 0 0
 
-* REFERENCE
-xrx_ref thr5 thr4 thr3 thr2 thr1 thr0 vref vthr line_dc vdd_ref 0 rx_ref
+* PAD
+* The idle transmitter, 50 ohm to mid-rail, its source moved to put vin 100 mV below vref
+vtx tx 0 {vdd/2}
+rtx tx pad 50
+xpad_rx pad vdd_pad 0 pad_esd
+xrx_term pad vdd_pad 0 rx_term
 
-* EQUALISER OUTPUT
-* Thevenin model of rx_fir's output, as in the slicer bench, set from the operating point of vref.
-vvin vin_src 0 1.0
-xrvin vin_src vin 0 sky130_fd_pr__res_high_po w=2.85 l=5.91
-cvin vin 0 70f
+* EQUALISER AND REFERENCE
+xrx_fir pad dly3 dly2 dly1 dly0 wt3 wt2 wt1 wt0 line_dc vin vdd_fir 0 rx_fir
+xrx_ref thr5 thr4 thr3 thr2 thr1 thr0 vref vthr line_dc vdd_ref 0 rx_ref
 
 * SLICERS AT THE NOMINAL TRIM CODE
 vtrim_hi trim_hi 0 {vdd}
@@ -60,14 +78,50 @@ cw_eo e_odd 0 5f  $ wire estimate
 set num_threads=1
 
 * VIN 100 MV BELOW VREF
+* The pad source's gain from two operating points 50 mV apart, then one correction step
 op
 let vs = v(vdd_sl)
 let hv = vs/2
-let vinset = v(vref) - 0.1
+let md = v(tx)
 set vsup = "$&vs"
 set half = "$&hv"
-set vinset = "$&vinset"
-alter vvin dc = $vinset
+set mid = "$&md"
+let up = $mid + 0.05
+alter vtx dc = $&up
+op
+let dup = v(vref) - v(vin)
+set dup = "$&dup"
+let down = $mid - 0.05
+alter vtx dc = $&down
+op
+let gain = ($dup - (v(vref) - v(vin)))/0.1
+let xone = -0.05 + (0.1 - v(vref) + v(vin))/gain
+set gain = "$&gain"
+set xone = "$&xone"
+let vset = $mid + $xone
+alter vtx dc = $&vset
+op
+let xone = $xone + (0.1 - v(vref) + v(vin))/$gain
+let vset = $mid + xone
+alter vtx dc = $&vset
+op
+let done = v(vref) - v(vin)
+set done = "$&done"
+let vr = v(vref)
+set vref0 = "$&vr"
+
+* DAC STEP
+alter vthr5 dc = $vsup
+alter vthr4 dc = $vsup
+alter vthr3 dc = $vsup
+alter vthr2 dc = $vsup
+alter vthr1 dc = $vsup
+alter vthr0 dc = $vsup
+op
+let lsb = ($vref0 - v(vthr))/63
+let expected = floor($done/lsb) + 1
+set lsb = "$&lsb"
+set expected = "$&expected"
 
 * THRESHOLD SWEEP
 * Each code reads the decisions of the second even and odd edges, which start from a settled operating point.
@@ -149,6 +203,11 @@ if $ok = 1
 else
   echo "slicer_thr: error slicers do not toggle once each within one code of each other"
 end
+let dmv = 1000*$done
+let lsbmv = 1000*$lsb
+echo "vref_vin_mv = $&dmv"
+echo "thr_lsb_mv = $&lsbmv"
+echo "thr_expected_code = $expected"
 echo "data_q = $dataq"
 .endc
 .end
