@@ -101,7 +101,8 @@ def main():
         for row in range(0, 64, 16):
             print("  " + " ".join(f"{value:5.1f}" for value in values[row:row + 16]))
         largest, pair = steps.largest_step(settled[clock])
-        print(f"{clock}: largest settled step {largest * 1e12:.2f} ps, codes {pair[0]} to {pair[1]}")
+        print(f"{clock}: largest settled step {largest * 1e12:.2f} ps, codes {pair[0]} to "
+              f"{pair[1]}")
         if largest > step_max:
             step_max, worst = largest, (clock, pair)
     print(f"largest settled step on {worst[0]}, codes {worst[1][0]} to {worst[1][1]}")

@@ -172,7 +172,7 @@ def settle(env, folder, direction=1):
 
 
 def delay_table(env, folder, log=None):
-    """Settled delay from the ck_i crossing to the rising clk_even and clk_odd at every code, in s."""
+    """Settled delay from the ck_i crossing to rising clk_even and clk_odd at every code, in s."""
     sweep = settle(env, folder)
     if log:
         log(f"interpolator: settling sweep of {sweep.table['time'][-1] * 1e9:.1f} ns, decay "

@@ -155,8 +155,8 @@ def code_steps(edges, found, reference, period, lag, direction, tolerance):
 # off its trend at tt), and at ss the next one carries a faster settling of the other sign, so a
 # code's settling is read from this long after its update.
 SETTLE_SKIP = 1.4e-9
-# The code inputs' own edges reach the clock through the first rank and move single edges by up to
-# 0.3 ps at tt, so a fit may miss an edge by this much.
+# At ss the settling slows down less than an exponential toward its end, and the fits miss single
+# edges by up to 0.29 ps there.
 FIT_TOLERANCE = 0.3e-12
 MOVEMENT_LIMIT = 0.5e-12
 EXTRAPOLATION_LIMIT = 2.5e-12
@@ -164,7 +164,7 @@ DECAY_RANGE = (0.2e-9, 10e-9)
 
 
 def exponential_fit(times, phases, decay):
-    """Settled value and amplitude of phase = settled + amplitude * exp(-time / decay), and misfits."""
+    """Settled value, amplitude and misfits of phase = settled + amplitude * exp(-time / decay)."""
     times = np.asarray(times, dtype=float)
     phases = np.asarray(phases, dtype=float)
     basis = np.vstack([np.ones_like(times), np.exp(-times / decay)]).T
@@ -176,9 +176,9 @@ def decay_time(sequences, period, points=200):
     """Decay time that fits the sequences of three or more edges best, by trimmed least squares.
 
     Each sequence is (times after its update, phases) of one code's edges, whole periods apart,
-    and is fitted with its own settled edge and amplitude. The quarter of the sequences that fit worst
-    at a decay time are left out of its sum, so that the codes of unusual settling (those entered
-    from another octant going down) do not pull the decay.
+    and is fitted with its own settled edge and amplitude. The quarter of the sequences that fit
+    worst at a decay time are left out of its sum, so that codes of unusual settling (those
+    entered from another octant going down) do not pull the decay.
     """
     usable = []
     for times, phases in sequences:
@@ -215,10 +215,10 @@ def settled_edge(times, phases, decay, period):
 
     times are the edges' times after the update and phases their delays. The edges from
     SETTLE_SKIP on are fitted to a decaying exponential of the run's decay time, whose settled
-    value is the code's settled edge. Leading edges are dropped while the fit misses an edge by more
-    than FIT_TOLERANCE, as long as three remain; two edges fit exactly. What the fit leaves must move
-    by less than MOVEMENT_LIMIT over the last period, and the settled edge may lie at most
-    EXTRAPOLATION_LIMIT beyond the last edge, so only the tail of a settling is extrapolated.
+    value is the code's settled edge. Leading edges are dropped while the fit misses an edge by
+    more than FIT_TOLERANCE, as long as three remain; two edges fit exactly. What the fit leaves
+    must move by less than MOVEMENT_LIMIT over the last period, and the settled edge may lie at
+    most EXTRAPOLATION_LIMIT beyond the last edge, so only the tail of a settling is extrapolated.
     """
     times = np.asarray(times, dtype=float)
     phases = np.asarray(phases, dtype=float)
@@ -273,8 +273,10 @@ def settling_sequences(edges, found, reference, period, lag, blank):
 
 
 def settled_phases(sequences, decay, period):
-    """Each code's settled edge delay, as {code: (delay, edges fitted, misfit)}; a code met twice
-    fails."""
+    """Each code's settled edge delay, as {code: (delay, edges fitted, misfit)}.
+
+    A code met twice in one sweep fails.
+    """
     result = {}
     for code, times, places in sequences:
         if code in result:

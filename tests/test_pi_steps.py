@@ -333,7 +333,8 @@ def test_settled_steps_through_the_wrap_and_largest_in_both_orders():
 
 def test_settled_steps_across_the_period_and_missing_codes():
     settled = ladder([15.625] * 63, base=990e-12)
-    shifted = {code: value - (PERIOD if value >= PERIOD else 0.0) for code, value in settled.items()}
+    shifted = {code: value - (PERIOD if value >= PERIOD else 0.0)
+               for code, value in settled.items()}
     found = steps.settled_steps(shifted, PERIOD)
     assert max(found.values()) == pytest.approx(15.625e-12)
     del settled[17]
@@ -345,7 +346,8 @@ def test_settled_steps_across_the_period_and_missing_codes():
 
 def test_settling_sequences_follow_the_updates():
     found = [(0.0, 63), (2.0e-9, 0), (6.0e-9, 1)]
-    edges = np.arange(0, 10) * PERIOD + 0.55e-9 + np.array([0, 0, 3, 1, 0.5, 9, 2, 1, 0.5, 0.2]) * 1e-12
+    offsets = np.array([0, 0, 3, 1, 0.5, 9, 2, 1, 0.5, 0.2]) * 1e-12
+    edges = np.arange(0, 10) * PERIOD + 0.55e-9 + offsets
     reference = np.arange(-1, 12) * PERIOD
     sequences = steps.settling_sequences(edges, found, reference, PERIOD, 0.5e-9, 1e-9)
     assert [code for code, _, _ in sequences] == [0, 1]
