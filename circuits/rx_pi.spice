@@ -39,7 +39,7 @@ xp135 ck_q ck_qb ck_ib ck_i p135p p135n vdd vss rx_pi_phase45
 * While rst is high the register clock is held low and both ranks preset to code 0, whose one
 * phase a leg and eight units on leg A make a clock from the first forwarded edges. rx_core drives
 * code 0 out of reset too, so the first update after release changes nothing.
-xrstb rst rstb vdd vss rx_pi_inv  ; 17 inputs, about 20 fF, well inside the reset time
+xrstb rst rstb vdd vss rx_pi_inv  ; 17 inputs, about 20 fF, rises in 0.15 ns at 0.15 mA/um (kit table gmid_pfet_01v8 tt)
 
 * CODE RANKS
 * The first rank takes the Gray code from the logic, whose bits change one at a time, so it holds
@@ -89,11 +89,11 @@ xtap_n tap clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xtap_p tap clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xdummy_n dummy clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdummy_p dummy clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* The first stage is a NAND that reset holds high. It is sized so that the steering lines still
-* change within 2 ps of the plain chain's timing at every corner, its preset devices' load included.
-* rck falls 5 to 12 ps later, which only lengthens its high phase.
-xgate_na delay1 tap gate vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98  ; with the wide foot a little stronger than the inverters' 0.42 um, for the preset devices' load on the second rank
-xgate_nb gate rstb vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98
+* The first stage is a NAND that reset holds high. Its nfets are sized so that the steering lines,
+* slowed by their preset devices, still change within 2 ps of the plain chain's timing at tt, ss
+* and ff (live-step scratch runs). rck falls 6 to 14 ps later, which only lengthens its high phase.
+xgate_na delay1 tap gate vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98  ; with the foot it conducts as a 0.53 um nfet, 0.24 mA at full drive against the inverters' 0.19 mA (kit table gmid_nfet_01v8 tt)
+xgate_nb gate rstb vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98  ; wide, so it adds little series drop under the clocked device
 xgate_pa delay1 tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  ; the inverters' pull-up
 xgate_pb delay1 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; holds delay1 only, so minimum
 xdelay2 delay1 delay2 vdd vss rx_pi_inv  ; about 27 ps each at tt
