@@ -30,7 +30,7 @@ xbit0 trim0 varn0 varp0 vdd vss rx_slicer_trimbit units=1
 
 * TRIM VARACTORS
 * Offset binary: xp carries code units and xn carries 31 - code plus one always on, so the trip point
-* v(inp) - v(inn) rises linearly with the code and sits near zero at code 16. Six more always-on units
+* v(inp) - v(inn) rises linearly with the code and sits near zero at code 16. Eight more always-on units
 * on each side hold the step under 3.4 mV.
 * A pfet varactor inverts only while its source and drain are high and its x node is below vdd - |vtp|.
 xvar_p4 varp4 xp varp4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum unit, the finest step the kit allows
@@ -39,13 +39,13 @@ xvar_p2 varp2 xp varp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0
 xvar_p1 varp1 xp varp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xvar_p0 varp0 xp varp0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xvar_pc vss xp vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ always off, gives xp the 32 units of xn
-xvar_pl vdd xp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=6 mult=6 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ always on
+xvar_pl vdd xp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ always on
 xvar_n4 varn4 xn varn4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xvar_n3 varn3 xn varn3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xvar_n2 varn2 xn varn2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xvar_n1 varn1 xn varn1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xvar_n0 varn0 xn varn0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xvar_nc vdd xn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=7 mult=7 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ always on, one completes the 32 units of xn
+xvar_nc vdd xn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=9 mult=9 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ always on, one completes the 32 units of xn
 
 * SR LATCH
 * The StrongARM outputs drive the bottom of each NAND stack, whose channel sits at vss in either state.
