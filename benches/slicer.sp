@@ -16,8 +16,8 @@ vbench vbench 0 {vdd}
 
 * CLOCKS
 * Even and odd slicers resolve half a period apart, as in the lane.
-vclk_even ce_src 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
-vclk_odd co_src 0 pulse(0 {vdd} 1n 50p 50p 450p 1n)
+vclk_even ce_src 0 pulse(0 {vdd} 0 50p 50p 450p 1n)
+vclk_odd co_src 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
 rclk_even ce_src clk_even 100
 rclk_odd co_src clk_odd 100
 cclk_even clk_even 0 5f  $ wire estimate
@@ -45,7 +45,7 @@ vthr0 thr0 0 0
 * PAD
 * The idle transmitter, 50 ohm to mid-rail. Its source moves the pad, and so vin, for the trip points.
 vtx tx_dc 0 {vdd/2}
-vdata tx_src tx_dc pulse(0 0 1n 50p 50p 1950p 4n)
+vdata tx_src tx_dc pulse(0 0 0.5n 50p 50p 1950p 4n)
 rtx tx_src pad 50
 xpad_rx pad vdd_pad 0 pad_esd
 xrx_term pad vdd_pad 0 rx_term
@@ -214,8 +214,6 @@ foreach s de ee do eo
   let code$s = 0
   let qzero$s = 0
   let idle$s = 0
-  let end0$s = 0
-  let end1$s = 0
   foreach run 0 31 16 48 99
     let trip$run$s = 0
   end
@@ -238,9 +236,9 @@ foreach code 0 31
     alter vt1$s dc = $&bit
     alter vt0$s dc = $&bit
   end
-  tran 10p 3.5n
+  tran 10p 3n
   foreach s de ee do eo
-    meas tran qavg avg v(q$s) from=2.5n to=3.5n
+    meas tran qavg avg v(q$s) from=2n to=3n
     let level = qavg/$vsup
     if level > 0.2
       if level < 0.8
@@ -276,19 +274,19 @@ foreach bit 4 3 2 1 0
   foreach s de ee do eo
     alter vt$bit$s dc = $vsup
   end
-  tran 10p 3.5n
-  meas tran ref_even find v(vref) at=2.45n
-  meas tran thr_even find v(vthr) at=2.45n
-  meas tran vin_even find v(vin) at=2.45n
-  meas tran ref_odd find v(vref) at=1.95n
-  meas tran thr_odd find v(vthr) at=1.95n
-  meas tran vin_odd find v(vin) at=1.95n
+  tran 10p 3n
+  meas tran ref_even find v(vref) at=1.95n
+  meas tran thr_even find v(vthr) at=1.95n
+  meas tran vin_even find v(vin) at=1.95n
+  meas tran ref_odd find v(vref) at=1.45n
+  meas tran thr_odd find v(vthr) at=1.45n
+  meas tran vin_odd find v(vin) at=1.45n
   let dde = ref_even - vin_even
   let dee = thr_even - vin_even
   let ddo = ref_odd - vin_odd
   let deo = thr_odd - vin_odd
   foreach s de ee do eo
-    meas tran qavg avg v(q$s) from=2.5n to=3.5n
+    meas tran qavg avg v(q$s) from=2n to=3n
     let qbit = 0
     if qavg > $half
       let qbit = 1
@@ -303,7 +301,7 @@ foreach bit 4 3 2 1 0
 end
 
 * TRIP POINTS
-* Bisection for each slicer in turn, at codes 0, 31 and 16, at 16 with stiff inputs (run 48), and at the
+* Bisection for each slicer in turn, at codes 16, 0 and 31, at 16 with stiff inputs (run 48), and at the
 * searched codes (run 99). The trip point is the slicer's own input (vref or vthr less vin) where the
 * output changes, read just before the clock edge of the decision that the output holds. The pad source
 * moves vin, except in run 48, where vin, vref and vthr are held by bench sources and vin itself is the
@@ -311,7 +309,10 @@ end
 * Each run starts from the operating point with every slicer precharged. Their inputs' charge once the
 * clocks run is drawn through rx_ref's decoupled nodes, whose 6 ns time constants have not settled by the
 * decisions read, so an input is read at its decision rather than taken from the operating point.
-foreach run 0 31 16 48 99
+* Each window is centred where the calibration result and a 3.2 mV step put the trip point, and mapped to
+* the pad source from the slicer's idle input. A search whose output never changed sides leaves its trip
+* point outside the window, and fails the bench.
+foreach run 16 0 31 48 99
   if $run < 99
     let code = $run - 32*floor($run/32)
     let b4 = $vsup*floor(code/16)
@@ -355,82 +356,53 @@ foreach run 0 31 16 48 99
     alter rstiff_thr = 1e12
   end
 
-* windows: the end codes read to 2 mV, code 16 to 1 mV, and the trimmed codes to 0.6 mV about the
-* idle input, which calibration trims them to
-  set window = 0.06
-  set steps = 7
-  set centre = 0
+* windows: codes 16 to 0.6 mV, the end codes to 1.3 mV, the searched codes to 0.8 mV
+  set window = 0.02
+  set steps = 6
   if $run = 0
-    set window = 0.12
+    set steps = 5
   end
   if $run = 31
-    set window = 0.12
+    set steps = 5
   end
   if $run = 99
-    set window = 0.02
-    set steps = 6
-    set centre = "$didle"
-  end
-
-* search variable x: the pad source's step from mid-rail, or vin's step from vref in run 48
-  if $stiff = 1
-    let xlow = $window
-    let xhigh = -$window
-  else
-    let xlow = ($centre - $window - $didle)/$gain
-    let xhigh = ($centre + $window - $didle)/$gain
-  end
-  set xlow = "$&xlow"
-  set xhigh = "$&xhigh"
-
-* range ends: the low end reads 0 on every slicer, the high end 1
-  foreach side 0 1
-    if $side = 0
-      set x = "$xlow"
-    else
-      set x = "$xhigh"
-    end
-    if $stiff = 1
-      let vset = $vref0 + $x
-      alter vstiff_vin dc = $&vset
-    else
-      let vset = $mid + $x
-      alter vtx dc = $&vset
-    end
-    tran 10p 3.5n
-    meas tran ref_even find v(vref) at=2.45n
-    meas tran thr_even find v(vthr) at=2.45n
-    meas tran vin_even find v(vin) at=2.45n
-    meas tran ref_odd find v(vref) at=1.95n
-    meas tran thr_odd find v(vthr) at=1.95n
-    meas tran vin_odd find v(vin) at=1.95n
-    let dde = ref_even - vin_even
-    let dee = thr_even - vin_even
-    let ddo = ref_odd - vin_odd
-    let deo = thr_odd - vin_odd
-    foreach s de ee do eo
-      let const.end$side$s = d$s
-      meas tran qavg avg v(q$s) from=2.5n to=3.5n
-      let qbit = 0
-      if qavg > $half
-        let qbit = 1
-      end
-      if qbit ne $side
-        set ok = 0
-        echo "slicer $s: trip point outside +-$window V at run $run"
-      end
-    end
+    set window = 0.012
+    set steps = 5
   end
 
   foreach s de ee do eo
-    set lo = "$xlow"
-    set hi = "$xhigh"
-    let dend = end0$s
-    set dlo = "$&dend"
-    let dend = end1$s
-    set dhi = "$&dend"
+    if $run = 16
+      let centre = idle$s + (16 - code$s)*0.0032
+    end
+    if $run = 0
+      let centre = trip16$s/1000 - 16*0.0032
+    end
+    if $run = 31
+      let centre = trip16$s/1000 + 15*0.0032
+    end
+    if $run = 48
+      let centre = trip16$s/1000
+    end
+    if $run = 99
+      let centre = idle$s
+    end
+
+* search variable x: the pad source's step from mid-rail, or vin's step from vref in run 48
+    if $stiff = 1
+      let xlow = $window - centre
+      let xhigh = -$window - centre
+    else
+      let xlow = (centre - $window - idle$s)/$gain
+      let xhigh = (centre + $window - idle$s)/$gain
+    end
+    set lo = "$&xlow"
+    set hi = "$&xhigh"
+    set dlo = 0
+    set dhi = 0
+    set moved_lo = 0
+    set moved_hi = 0
     set count = 0
-    repeat 8
+    repeat 6
       if $count = $steps
         break
       end
@@ -445,26 +417,36 @@ foreach run 0 31 16 48 99
         let vset = $mid + $x
         alter vtx dc = $&vset
       end
-      tran 10p 3.5n
-      meas tran ref_even find v(vref) at=2.45n
-      meas tran thr_even find v(vthr) at=2.45n
-      meas tran vin_even find v(vin) at=2.45n
-      meas tran ref_odd find v(vref) at=1.95n
-      meas tran thr_odd find v(vthr) at=1.95n
-      meas tran vin_odd find v(vin) at=1.95n
+      tran 10p 3n
+      meas tran ref_even find v(vref) at=1.95n
+      meas tran thr_even find v(vthr) at=1.95n
+      meas tran vin_even find v(vin) at=1.95n
+      meas tran ref_odd find v(vref) at=1.45n
+      meas tran thr_odd find v(vthr) at=1.45n
+      meas tran vin_odd find v(vin) at=1.45n
       let dde = ref_even - vin_even
       let dee = thr_even - vin_even
       let ddo = ref_odd - vin_odd
       let deo = thr_odd - vin_odd
       let dmid = d$s
-      meas tran qavg avg v(q$s) from=2.5n to=3.5n
+      meas tran qavg avg v(q$s) from=2n to=3n
       if qavg > $half
         set hi = "$x"
         set dhi = "$&dmid"
+        set moved_hi = 1
       else
         set lo = "$x"
         set dlo = "$&dmid"
+        set moved_lo = 1
       end
+    end
+    if $moved_lo = 0
+      set ok = 0
+      echo "slicer $s: trip point below its window at run $run"
+    end
+    if $moved_hi = 0
+      set ok = 0
+      echo "slicer $s: trip point above its window at run $run"
     end
     let trip = 500*($dlo + $dhi)
     let const.trip$run$s = trip
@@ -508,21 +490,21 @@ foreach s ee eo
     alter vthr2 dc = $&b2
     alter vthr1 dc = $&b1
     alter vthr0 dc = $&b0
-    tran 10p 3.5n
-    meas tran thr_even find v(vthr) at=2.45n
-    meas tran vin_even find v(vin) at=2.45n
-    meas tran thr_odd find v(vthr) at=1.95n
-    meas tran vin_odd find v(vin) at=1.95n
+    tran 10p 3n
+    meas tran thr_even find v(vthr) at=1.95n
+    meas tran vin_even find v(vin) at=1.95n
+    meas tran thr_odd find v(vthr) at=1.45n
+    meas tran vin_odd find v(vin) at=1.45n
     let dee = thr_even - vin_even
     let deo = thr_odd - vin_odd
     let const.last$s = d$s
     let const.trial$s = $trial
-    meas tran qavg avg v(q$s) from=2.5n to=3.5n
+    meas tran qavg avg v(q$s) from=2n to=3n
     if qavg > $half
       let const.thr$s = $trial
     end
     foreach d de do
-      meas tran qdata avg v(q$d) from=2.5n to=3.5n
+      meas tran qdata avg v(q$d) from=2n to=3n
       if qdata < $half
         set ok = 0
         echo "slicer $d: reads 0 with vin 100 mV below vref"
@@ -540,7 +522,7 @@ end
 * POWER AND KICKBACK
 * The pad source steps so that vin moves 20 mV either side of its idle level every 2 ns, and every
 * slicer changes its output on half of its decisions, as with PRBS7 data. The kick on vin, vref and
-* vthr is the dip after the even edge at 2.5 ns from the level just before it.
+* vthr is the dip after the even edge at 2 ns from the level just before it.
 alter vthr5 dc = 0
 alter vthr4 dc = 0
 alter vthr3 dc = 0
@@ -549,15 +531,15 @@ alter vthr1 dc = 0
 alter vthr0 dc = 0
 alter vtx dc = $mid
 let swing = 0.02/$gain
-alter @vdata[pulse] = [ -$&swing $&swing 1n 50p 50p 1950p 4n ]
-tran 10p 10.5n
-meas tran isl avg i(vsl_sup) from=2.5n to=10.5n
-meas tran vin_before find v(vin) at=2.45n
-meas tran vin_least min v(vin) from=2.5n to=2.95n
-meas tran vref_before find v(vref) at=2.45n
-meas tran vref_least min v(vref) from=2.5n to=2.95n
-meas tran vthr_before find v(vthr) at=2.45n
-meas tran vthr_least min v(vthr) from=2.5n to=2.95n
+alter @vdata[pulse] = [ -$&swing $&swing 0.5n 50p 50p 1950p 4n ]
+tran 10p 10n
+meas tran isl avg i(vsl_sup) from=2n to=10n
+meas tran vin_before find v(vin) at=1.95n
+meas tran vin_least min v(vin) from=2n to=2.45n
+meas tran vref_before find v(vref) at=1.95n
+meas tran vref_least min v(vref) from=2n to=2.45n
+meas tran vthr_before find v(vthr) at=1.95n
+meas tran vthr_least min v(vthr) from=2n to=2.45n
 let power = -1000*isl*$vsup/4
 let kvin = 1000*(vin_before - vin_least)
 let kvref = 1000*(vref_before - vref_least)
