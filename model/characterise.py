@@ -563,13 +563,18 @@ def unwrap_delays(delays):
 
 
 def interpolator_delays(env, folder):
-    """Settled delays from the pi block's settling sweep, the pi bench's own."""
+    """Delays from the pi block's live sweep, stepped as the pi bench's sweep down is.
+
+    The settling sweep that gives the pi bench its settled steps costs about 1,500 CPU s at tt, and
+    the characterisation runs twice at every corner, so the model keeps the live sweep's edges.
+    """
     try:
-        table = pi_live.delay_table(env, folder, log=lambda line: print(line, flush=True))
+        table, result = pi_live.live_delay_table(env, folder)
     except (pi_steps.StepError, runner.SimError) as error:
         raise CharacteriseError(f"interpolator delays: {error}") from None
+    print(f"interpolator: live sweep, {result.cpu_s:.0f} CPU s", flush=True)
     delays = np.array([[table[code]["even"], table[code]["odd"]] for code in range(PI_CODES)])
-    return unwrap_delays(delays), "sim/pi_live.py delay_table, settled edges"
+    return unwrap_delays(delays), "sim/pi_live.py live_delay_table"
 
 
 # ASSEMBLY

@@ -180,3 +180,22 @@ def delay_table(env, folder, log=None):
             f"{sweep.decay * 1e9:.2f} ns, {sweep.result.cpu_s:.0f} CPU s")
     return steps.settled_delays({clock: {code: fit[0] for code, fit in table.items()}
                                  for clock, table in sweep.settled.items()}, deck.CLOCK_PERIOD)
+
+
+def live_delay_table(env, folder):
+    """Delay to rising clk_even and clk_odd at every code from the live sweep, in s.
+
+    Each code's delay is its last edge before the next update, 1.2 periods after its own, so it
+    carries what is left of the settling from the step before.
+    """
+    vdd = float(env["SIGNOFF_VDD"])
+    codes = schedule(63, 1)
+    table, found, result = run(env, codes, folder)
+    reference = edges(table, "v(ck_i)", vdd)
+    even = steps.delays(steps.governed_edges(edges(table, "v(clk_even)", vdd), found, EDGE_LAG),
+                        reference, deck.CLOCK_PERIOD)
+    odd = steps.delays(steps.governed_edges(edges(table, "v(clk_odd)", vdd), found, EDGE_LAG),
+                       reference, deck.CLOCK_PERIOD, floor=even[0])
+    if sorted(even) != list(range(64)):
+        raise steps.StepError(f"the run covered codes {sorted(even)}, not all 64")
+    return {code: {"even": even[code], "odd": odd[code]} for code in range(64)}, result

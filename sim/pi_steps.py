@@ -163,6 +163,47 @@ EXTRAPOLATION_LIMIT = 2.5e-12
 DECAY_RANGE = (0.2e-9, 10e-9)
 
 
+def governed_edges(edges, found, lag):
+    """For each code, the last edge in the span that its update governs.
+
+    An update steers the crossings that follow it, and an edge leaves the clock path lag after
+    its crossing, so code c governs the edges from its update plus lag to the next update plus lag.
+    """
+    edges = np.asarray(edges, dtype=float)
+    result = {}
+    for index, (start, code) in enumerate(found[1:], start=1):
+        end = found[index + 1][0] if index + 1 < len(found) else np.inf
+        inside = edges[(edges >= start + lag) & (edges < end + lag)]
+        if len(inside) == 0:
+            raise StepError(f"code {code} governs no edge between {start + lag:.4e} and "
+                            f"{end + lag:.4e} s")
+        result[code] = float(inside[-1])
+    return result
+
+
+def delays(edges, reference, period, floor=0.0):
+    """Edge times less the latest reference edge, unwrapped over the codes in order.
+
+    The first code's delay lies in [floor, floor + period); each next code's delay is the
+    one nearest to its predecessor's.
+    """
+    reference = np.asarray(reference, dtype=float)
+    result = {}
+    previous = None
+    for code, moment in edges.items():
+        before = reference[reference <= moment]
+        if len(before) == 0:
+            raise StepError(f"no reference edge before the edge of code {code}")
+        delay = moment - before[-1]
+        if previous is None:
+            delay = floor + np.mod(delay - floor, period)
+        else:
+            delay += period * np.round((previous - delay) / period)
+        result[code] = float(delay)
+        previous = delay
+    return result
+
+
 def exponential_fit(times, phases, decay):
     """Settled value, amplitude and misfits of phase = settled + amplitude * exp(-time / decay)."""
     times = np.asarray(times, dtype=float)

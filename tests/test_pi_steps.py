@@ -107,6 +107,29 @@ def test_step_figures_both_directions_and_orders():
 
 # CODE SOURCES
 
+def test_governed_edges_and_delays():
+    found = [(0.0, 63), (2e-9, 0), (3e-9, 1)]
+    edges = np.array([0.6e-9, 1.6e-9, 2.6e-9, 3.62e-9, 4.64e-9])
+    governed = steps.governed_edges(edges, found, 0.5e-9)
+    assert governed == {0: pytest.approx(2.6e-9), 1: pytest.approx(4.64e-9)}
+    reference = np.arange(0, 8) * PERIOD + 0.1e-9
+    delays = steps.delays(governed, reference, PERIOD)
+    assert delays[0] == pytest.approx(0.5e-9)
+    assert delays[1] == pytest.approx(0.54e-9)
+    with pytest.raises(steps.StepError):
+        steps.governed_edges(edges, [(0.0, 63), (5.5e-9, 0), (5.6e-9, 1)], 0.5e-9)
+
+
+def test_delays_unwrap_past_the_period():
+    settled = {62: 10.98e-9, 63: 11.995e-9, 0: 13.01e-9}
+    reference = np.arange(0, 20) * PERIOD
+    delays = steps.delays(settled, reference, PERIOD)
+    assert delays[0] - delays[63] == pytest.approx(15e-12)
+    assert delays[63] == pytest.approx(0.995e-9)
+
+
+# CODE SOURCES
+
 def test_code_sources_change_one_late_bit_a_step():
     codes = live.schedule(62, 1, count=3)
     assert codes == [62, 63, 0, 1]
