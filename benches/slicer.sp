@@ -309,7 +309,8 @@ end
 * Each run starts from the operating point with every slicer precharged. Their inputs' charge once the
 * clocks run is drawn through rx_ref's decoupled nodes, whose 6 ns time constants have not settled by the
 * decisions read, so an input is read at its decision rather than taken from the operating point.
-* Each window is centred where the calibration result and a 3.2 mV step put the trip point, and mapped to
+* Each window is centred where the calibration result and a 2.75 mV step put the trip point (the step is
+* 2.3 to 3.3 mV over the corners and samples), and mapped to
 * the pad source from the slicer's idle input. A search whose output never changed sides leaves its trip
 * point outside the window, and fails the bench.
 foreach run 16 0 31 48 99
@@ -356,15 +357,9 @@ foreach run 16 0 31 48 99
     alter rstiff_thr = 1e12
   end
 
-* windows: codes 16 to 0.6 mV, the end codes to 1.3 mV, the searched codes to 0.8 mV
-  set window = 0.02
+* windows: the searched codes to 0.8 mV, the others to 0.75 mV
+  set window = 0.024
   set steps = 6
-  if $run = 0
-    set steps = 5
-  end
-  if $run = 31
-    set steps = 5
-  end
   if $run = 99
     set window = 0.012
     set steps = 5
@@ -372,13 +367,13 @@ foreach run 16 0 31 48 99
 
   foreach s de ee do eo
     if $run = 16
-      let centre = idle$s + (16 - code$s)*0.0032
+      let centre = idle$s + (16 - code$s)*0.00275
     end
     if $run = 0
-      let centre = trip16$s/1000 - 16*0.0032
+      let centre = trip16$s/1000 - 16*0.00275
     end
     if $run = 31
-      let centre = trip16$s/1000 + 15*0.0032
+      let centre = trip16$s/1000 + 15*0.00275
     end
     if $run = 48
       let centre = trip16$s/1000
