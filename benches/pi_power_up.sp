@@ -15,8 +15,8 @@ pi_power_up: rx_pi clock start from a ramped supply with no start state
 .param release={clock_start + 2n}
 
 * SUPPLY
-* Every block of the die, the logic's outputs included, ramps from 0 V, so the operating point
-* at t = 0 has every node at ground and no register holds a chosen state.
+* Every block of the die, the logic's outputs included, ramps from 0 V, so the die is unpowered
+* at t = 0 and no register holds a chosen state.
 vsupply vdd_rx 0 pwl(0 0 1n {vdd})
 
 * FORWARDED CLOCKS
