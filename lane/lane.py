@@ -3,7 +3,6 @@
 import argparse
 import json
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -54,7 +53,7 @@ def lane_of(env, codes, words, receiver_clocking=True, aggressors=NEIGHBOURS_DRI
 # ss carried bits from before the stream (the causal offset would be -4), so
 # four are needed; the offset is then 4 at ss and about 10 at tt and ff.
 SETTLE_WORDS = 4
-# The compared bits are split over two whole-lane runs side by side, each from
+# The compared bits are split over two whole-lane runs, one after the other, each from
 # reset with its own settling words: 12 words a window leave 64 compared bits
 # each, and the second window's compared bits follow on from the first's, so
 # together they cover 128 successive bits, more than one PRBS7 period.
@@ -291,11 +290,11 @@ def main(argv=None):
     codes = deck.Codes(**{**codes.__dict__, "seg": deck.SEG_CODE[env["SIGNOFF_CORNER"]]})
     print(f"codes: {codes.describe()}", flush=True)
 
-    with ThreadPoolExecutor(max_workers=args.windows) as pool:
-        windows = list(pool.map(
-            lambda window: lane_run(env, codes, work / f"lane{window}", args.words,
-                                    window_stream(window, args.words)),
-            range(args.windows)))
+    # One window at a time. Each holds about 2.6 GB, and with two a corner, three corners, the
+    # pi sweeps and the slicer samples side by side the kernel killed two windows for memory.
+    windows = [lane_run(env, codes, work / f"lane{window}", args.words,
+                        window_stream(window, args.words))
+               for window in range(args.windows)]
     total = combine(windows)
     shape = total["eye"]
     slicer = total["error_slicer"]

@@ -1,7 +1,6 @@
 """pi bench: rx_pi stepped live through every code and the wrap, in both directions."""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -66,11 +65,9 @@ def settling_sweep(env, direction):
 def main():
     try:
         env = run.environment()
-        # Both sweeps side by side: the settling sweep alone takes about 25 minutes at tt.
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            settling = pool.submit(settling_sweep, env, SETTLE_DIRECTION)
-            falling = pool.submit(live_sweep, env, LIVE_DIRECTION)
-            results = {SETTLE_DIRECTION: settling.result(), LIVE_DIRECTION: falling.result()}
+        # one sweep at a time, to keep memory beside the lane benches' windows
+        results = {SETTLE_DIRECTION: settling_sweep(env, SETTLE_DIRECTION),
+                   LIVE_DIRECTION: live_sweep(env, LIVE_DIRECTION)}
         sweep = results[SETTLE_DIRECTION][3]
         settled = {clock: steps.settled_steps({code: fit[0] for code, fit in
                                                sweep.settled[clock].items()}, deck.CLOCK_PERIOD)

@@ -16,16 +16,16 @@ tabulated from the kit.
                                                                                                                   v
    rx_fir: level shift --> main tap ------------------------------------------+--> sum resistor --> vin (inverted)
            level shift --> 5 degenerated stages (dly[3:0] caps) --> back tap (wt[3:0]) --+
-   rx_ref: quarter-scale replica --> vref, and vref - thr[5:0] x 4 mV --> vthr
+   rx_ref: replica (line at full size) --> vref, line_dc; vthr = vref - thr[5:0] x 4 mV, taken from vref
    rx_slicer x4: data and error, even and odd, 5-bit trim each
    rx_pi: ck_i ck_q ck_ib ck_qb --> 8 phases --> octant select, 8-unit interpolator --> rx_clkbuf --> clk_even, clk_odd
-          Gray code[5:0] --> two register ranks on its own clock --> steering lines
+          Gray code[5:0] --> two register ranks on its own clock, preset by rst --> steering lines
    rx_deser: four 1:4 chains --> dq[7:0], eq[7:0] @250 MHz, clk250, clk125 --> rx_core (logic)
 ```
 
 ## Results
 
-The lane trains itself. At each corner the lane bench characterises the blocks (far-pad pulse, the equaliser's response at all 256 delay and weight codes, the interpolator's delay at every code, the slicers' trip points and trim law, the threshold ladder), builds the bit-by-bit model from them, runs the training logic (`rtl/`) in cocotb around the model from reset, and then runs the whole transistor lane with the codes that the logic chose. Both neighbour lines are driven by their own tx_sst on their own supply, with kit MiM capacitors of 200 fF as their pads and rx_term at their far ends. Each corner's 128 compared bits come from two whole-lane runs side by side, each from reset with four settling words and 64 compared bits, the second following on from the first in the PRBS7 stream. The eye is taken over all 128 bits on one time grid, its height as twice the smaller of the ones' and zeros' margins against vref at the best phase. CPU time a simulated ns is ngspice's own count for the transient analysis of a window. Transient devices in ngspice are silent, so a short error-free run proves no error rate.
+The lane trains itself. At each corner the lane bench characterises the blocks (far-pad pulse, the equaliser's response at all 256 delay and weight codes, the interpolator's delay at every code, the slicers' trip points and trim law, the threshold ladder), builds the bit-by-bit model from them, runs the training logic (`rtl/`) in cocotb around the model from reset, and then runs the whole transistor lane with the codes that the logic chose. Both neighbour lines are driven by their own tx_sst on their own supply, with kit MiM capacitors of 200 fF as their pads and rx_term at their far ends. Each corner's 128 compared bits come from two whole-lane runs, one after the other, each from reset with four settling words and 64 compared bits, the second following on from the first in the PRBS7 stream. The eye is taken over all 128 bits on one time grid, its height as twice the smaller of the ones' and zeros' margins against vref at the best phase. CPU time a simulated ns is ngspice's own count for the transient analysis of a window. Transient devices in ngspice are silent, so a short error-free run proves no error rate.
 
 The lane figures below come from `signoff sim signoff/lane.toml lane --corner CORNER` on commit b6a715a, the pi figures from `signoff sim signoff/lane.toml pi` on commit fb1f374 (the same interpolator cells and bench), and the fir figures from `signoff sim signoff/lane.toml fir` on the pad and equaliser cells of b6a715a. The model bench figures come from `signoff sim signoff/lane.toml model` on commit b6a715a, whose characterisation takes the retimed interpolator's live-stepped delays. The slicer and logic figures come from the clean-clone CI run on commit 3ffa77c, on the same slicer cells and logic. Every figure is from the schematic netlists of every cell (no block is drawn yet), or from the model built from them. The slicer figures are the worst of four mismatch samples a corner, the sign-off tool's own. The review-deck figures come from `signoff sim signoff/lane.toml DECK --corner CORNER`, and the channel figures from the channel model. CPU figures come from a machine shared with other runs.
 
@@ -53,7 +53,7 @@ The clean-clone CI run on commit 0f5153e (`signoff run signoff/lane.toml` throug
 | pi bench CPU s | 801 | 1,181 | 1,246 | schematic | pi bench |
 | horizontal margin at an estimated 1e-12 (UI) | 0.838 | 0.818 | 0.808 | model (estimate) | model bench |
 | model bench CPU s | 483 | 602 | 803 | schematic | model bench |
-| logic bench: failures, fail status flagged, unknown outputs after reset | 0, 1, 0 | | | logic | logic bench (23 cases) |
+| logic bench: failures, fail status flagged, unknown outputs after reset | 0, 1, 0 | | | logic | logic bench (26 cases) |
 | FIR boost at 1 GHz, lowest and highest code (dB) | -0.97, 13.79 | -1.31, 10.52 | -0.71, 14.19 | schematic | fir bench |
 | inter-tap delay at the trimmed code (ps) | 507 (code 7) | 495 (code 2) | 503 (code 12) | schematic | fir bench |
 | eye centre against vref with PRBS7, worst of 16 wt codes (mV) | 1.76 | 3.36 | 3.32 | schematic | fir bench |
@@ -71,13 +71,13 @@ Energy at tt by block (pJ/bit): tx_ser 0.33, tx_sst 4.10, pads 0.00, rx_term 8.0
 
 The error slicers are checked against vin and vthr at the sampling instants, outside a 38 mV guard (the residual offset after trim and the kickback through rx_fir's output resistance). Sign-sign adaptation puts vthr among the ones, and every one lay within the guard at every corner, so their ones' side is unchecked and listed (`lane_error_slicer_ones`). The slicers' kickback pulls vin down by about 50 mV some 40 ps after each decision. It moves no decision, but at ff it comes within a few mV of vref on the ones, and in a run on the earlier pads it crossed vref and split the eye at vin to 0.48 UI (`lane_kickback_ff`).
 
-rx_pi takes the logic's Gray code and registers it twice on its own clock, and the pi bench steps the code live through all 64 codes and the wrap in both directions, with the changing bit 300 ps late, on rx_pi and rx_clkbuf loaded by the four slicers and the deserialiser's clock inputs. Each code step is judged by every clock edge from the old code's settled edge to the new code's, so a glitch in the cycle after an update counts. The forwarded clocks idle at mid-supply until they start, so that the interpolator's coupling capacitors start settled, and the start state sets every node of both register ranks. The windows with driven neighbours run with a 10 aF capacitor from every node to ground (ngspice's cshunt), without which one ss window stopped with a time step too small; on a 12 ns tt window it moved clock edges by at most 0.9 ps and vin by 2.8 mV. pad_esd uses the kit's ESD diode devices, because the plain junction diodes' nano-ohm series resistance tripled the Newton iterations of every deck with a pad.
+rx_pi takes the logic's Gray code and registers it twice on its own clock. rx_core's reset holds the register clock low and presets both ranks to code 0, so the interpolator makes a clock from the first forwarded edges after power-up, and no deck gives rx_pi a start state (`pi_power_up` ramps the supply from 0 at codes 0 and 42). The pi bench steps the code through all 64 codes and the wrap in both directions, with the changing bit 300 ps late, on rx_pi and rx_clkbuf loaded by the four slicers and the deserialiser's clock inputs. The sweep up holds each code six or seven periods and extrapolates each code's settled edge, which gives the step row; the sweep down steps every 1.2 ns. Both are judged live, each code step by every clock edge from the old code's edge to the new code's, so a glitch in the cycle after an update counts. The forwarded clocks idle at mid-supply until they start, so that the interpolator's coupling capacitors start settled. The windows with driven neighbours run with a 10 aF capacitor from every node to ground (ngspice's cshunt), without which one ss window stopped with a time step too small; on a 12 ns tt window it moved clock edges by at most 0.9 ps and vin by 2.8 mV. pad_esd uses the kit's ESD diode devices, because the plain junction diodes' nano-ohm series resistance tripled the Newton iterations of every deck with a pad.
 
 What is not built or not met is listed in `signoff/pending`: the logic's flow, the layout of rx_fir and the extracted lane, three of the four planted faults, the failures at the crossed corners, and the figures that miss their budget (among them the lane's and the model bench's CPU time). Sign-off ends `SIGNOFF OPEN` until they are done.
 
 ### Crossed corners
 
-The blocks' shortest decks were also run once, outside CI, at the four crossings that the specification's ranges allow and the locked corners do not cover, from a scratch configuration with those corners (the kit's res_high__cap_high and res_low__cap_low passive files). They ran on the cells of commit ebdb161 (pads with plain junction diodes), except the interpolator's live-step bench, which ran on commit b6a715a.
+The blocks' shortest decks were also run once, outside CI, at the four crossings that the specification's ranges allow and the locked corners do not cover, from a scratch configuration with those corners (the kit's res_high__cap_high and res_low__cap_low passive files). They ran on the cells of commit ebdb161 (pads with plain junction diodes), except the interpolator's live-step bench, which ran on commit b6a715a. None of them has been rerun on the revised rx_pi, rx_ref, rx_slicer and delay-line capacitors.
 
 | crossing | transistors | passives | supply | temperature |
 |---|---|---|---|---|
@@ -93,7 +93,7 @@ The blocks' shortest decks were also run once, outside CI, at the four crossings
 | delay line DC gain | 1.125 | 0.819 | 0.833 | 1.157 | schematic | `fir_dc` |
 | one and zero levels at wt 15, asymmetry (%) | 51.3 | 8.0 | 12.9 | 46.1 | schematic | `fir_swing` |
 | FIR boost, lowest and highest code (dB) | -1.13, 16.27 | -0.86, 8.94 | -0.86, 8.64 | -1.14, 17.54 | schematic | `fir_boost` (Gear) |
-| inter-tap delay at the code nearest 500 ps (ps) | 496 | 494 | 504 | 489 | schematic | `fir_boost` (Gear) |
+| inter-tap delay at the code nearest 500 ps, centroid measure of the earlier `fir_boost` (ps) | 496 | 494 | 504 | 489 | schematic | `fir_boost` (Gear) |
 | slicer trim step (mV), trip at codes 0 and 31 (mV) | 1.09, -9.2 and 24.7 | 3.79, -39.6 and 78.0 | 2.66, -27.7 and 54.8 | 2.73, -25.1 and 59.6 | schematic | `slicer_trim` |
 | slicer offset after trim, four samples | 3 of 4 fail calibration | | | | schematic | slicer bench |
 | final mux setup and hold margin (ps) | 194, 255 | 282, 190 | 202, 285 | 320, 146 | schematic | `tx_ser_margin` |
@@ -104,7 +104,7 @@ The transmit path and the deserialiser make no error at any crossing, the final 
 
 - The delay line's DC gain leaves 1 ± 15% at three crossings, because 1/gm is still about a third of each stage's source impedance and temperature and the resistor corner move that share (`fir_line_gain_crossed`, `fir_swing_crossed`).
 - The slicer trim collapses at slow and cold, where the pfet varactors have the least headroom, and three of four mismatch samples then fail calibration (`slicer_offset_cold`).
-- From the lane decks' earlier start state rx_pi's clock did not start at codes from 24 up, even at tt. The start state now sets every node of both register ranks, and the clock starts at code 42 at tt and at slow and cold (scratch runs); the silicon hazard stays listed (`pi_power_up`).
+- From the lane decks' earlier start state rx_pi's clock did not start at codes from 24 up, even at tt. rx_pi now starts from rx_core's reset with no start state; `pi_power_up` has run at the locked corners only, not at the crossings.
 
 ## What is needed
 
@@ -128,11 +128,11 @@ means every failing item is listed in `signoff/pending`, which CI prints.
 | `make train` | the model bench at `CORNER`: characterises the blocks, builds the model, trains the logic on it in cocotb, prints the chosen codes, the word clocks taken and the estimated horizontal margin |
 | `make fir` | the fir bench at `CORNER`, then boost per weight code and delay per trim code |
 | `make pi` | the pi bench at `CORNER`: the interpolator stepped live through every code and the wrap in both directions |
-| `make logic` | the self-checking logic bench (23 cases around the model) and the Icarus reset test |
+| `make logic` | the self-checking logic bench (26 cases around the model) and the Icarus reset test |
 | `make model-case` | regenerates `tests/cases/model_tt.json`, the tt parameters for the model's tests |
 | `make test` | unit tests of the measurement, channel and kit-table code |
 | `make channel` | the channel bench (loss at 1 GHz, ngspice pulse against the FFT of S21) |
-| `make review` | the design-review decks at `CORNER` |
+| `make review` | the design-review decks at `CORNER`, `pi_power_up` among them |
 | `make kit` | regenerates the gm/ID, FO4 and stage-delay tables in `kit/` |
 | `make channel-netlist` | regenerates `channel/channel_40mm.spice` |
 | `make signoff` | the whole sign-off run, as CI does it |
@@ -145,7 +145,9 @@ means every failing item is listed in `signoff/pending`, which CI prints.
 |---|---|
 | `circuits/` | one SPICE subcircuit a cell, private sub-cells beside it |
 | `benches/` | plain ngspice decks of single blocks, the fir bench and the slicer bench |
-| `lane/` | the lane bench (deck generator, training on the model, eye, error and energy measurement) |
+| `sim/` | deck builders, the ngspice runner, PRBS7 and the measurements that the lane, model, pi and fir benches share |
+| `lane/` | the lane bench (training on the model, the whole-lane windows, the eye plot) |
+| `pi/` | the pi bench |
 | `model/` | the bit-by-bit model, its characterisation from block runs, eye and bathtub (`doc/model.md`) |
 | `rtl/` | tx_core, rx_core, the PRBS7 checker and lane_logic in SystemVerilog |
 | `logic/` | the cocotb harness around the model, the training run, the logic bench and the reset test |
