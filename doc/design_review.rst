@@ -6,7 +6,8 @@ specification, the plan and the locked limits. Each finding below came with a
 failing case worked by hand. The fixes are in the architecture, and every
 serious finding has a deck or a run that covers it. A second review of the plan
 gave the cases S1 to S4, which were worked through the same way. Later the
-first lane was reviewed (V1 to V14), and then the revised plan (P1 to P5).
+first lane was reviewed (V1 to V14), then the revised plan (P1 to P5), and
+then the trained lane (Q1 to Q8).
 
 State describes the project as it is now. "Deck" means a plain ngspice deck in
 ``benches/`` that prints the named quantity, and "bench" a command bench. Both
@@ -15,7 +16,7 @@ for the decks). A "scratch" run is the committed deck run by hand outside the
 sign-off tool. The figures in the last column name the corner and the deck,
 bench or run that gave them, and say whether they come from the schematic
 netlists or from the bit-by-bit model. No block is drawn, so no figure comes
-from an extracted layout.
+from an extracted layout. "CI on COMMIT" names a clean-clone run of ``.ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -329,10 +330,11 @@ from an extracted layout.
        Stepped live through all 64 codes and the wrap in both directions with
        the changing bit 300 ps late, the steering lines took every code in
        order, no edge was added or dropped, no code step moved an edge
-       backwards, and the largest step was 28.99, 21.14 and 20.21 ps at tt, ss
-       and ff (pi bench, schematic, ``signoff sim`` on commit fb1f374). A
-       cycle after a step falls back by up to 3.19, 5.02 and 2.01 ps, printed
-       as ``cycle_rebound_ps``.
+       backwards, and the largest live step was 28.99, 21.14 and 20.21 ps at
+       tt, ss and ff (pi bench, schematic, ``signoff sim`` on commit fb1f374).
+       A cycle after a step falls back by up to 3.19, 5.02 and 2.01 ps,
+       printed as ``cycle_rebound_ps``. The step row now reads settled edges
+       (Q5).
    * - V9
      - The DC copy was a 220 kohm and 6.7 pF low-pass of the line, so a run of
        equal bits would move vin's baseline by about 51 mV at ss wt 3 (hand
@@ -404,7 +406,10 @@ from an extracted layout.
        with -17.3 to -36.6 mV of kickback over the scratch samples (seeds 1
        to 4, schematic). The sign-off tool's own four samples in the
        clean-clone CI run on commit 3ffa77c give 3.06 to 3.19, 2.82 to 2.98
-       and 3.47 to 3.63 mV a code at tt, ss and ff, so ff is still over
+       and 3.47 to 3.63 mV a code at tt, ss and ff, so ff was still over.
+       With the kickback made common mode (Q6) the lifting varactors are gone,
+       and eight balanced always-on units a side give 2.70 to 2.77, 2.15 to
+       2.34 and 3.18 to 3.28 mV a code, with the ss reach down to 29 mV
        (``slicer_trim_range``).
    * - P1
      - On an idle line noise makes the data slicers call ones, thr steps to 0
@@ -429,12 +434,10 @@ from an extracted layout.
        restored.
      - Logic bench asserts thr 0 at every calibration read; slicer bench
        prints vthr at thr 0 against vref.
-     - Met in the logic, partly met in the reference. thr is 0 in every
-       calibration read of every case (logic bench, model). vthr at thr 0 is
-       0.00 mV from vref at tt nominal, and 2.4 to 24.7 mV in the scratch
-       mismatch samples against one trim step (slicer bench, schematic). The
-       figure is printed, not a row, and calibration trims it out of the error
-       slicers at the cost of their range.
+     - Met. thr is 0 in every calibration read of every case (logic bench,
+       model). vthr is now taken from vref itself, and sits 0 to -0.01 mV from
+       it at thr 0 in every mismatch sample at tt, ss and ff (Q3, slicer
+       bench, schematic).
    * - P3
      - The decode after a single register rank takes 620 to 1,010 ps at ss,
        more than the 500 ps between crossings, so at the wrap the decoder
@@ -480,3 +483,103 @@ from an extracted layout.
        listed in ``signoff/pending`` as ``lane_error_slicer_ones``; the zeros
        gave 0 mismatches (scratch, schematic). With no guard the same samples
        gave 46 mismatches.
+   * - Q1
+     - rx_pi never starts after power-up. From a supply ramped from 0 with no
+       start state, at codes 0 and 42, all eight phase selects stay high and
+       clk_even never crosses mid-rail in 20 ns, because the second rank is
+       clocked only by the interpolator's own output.
+     - serious
+     - A reset input from rx_core holds the register clock low and presets
+       both ranks to code 0 (one phase on each leg, every unit on leg A). No
+       deck gives rx_pi a start state.
+     - ``pi_power_up`` deck at tt, ss and ff: supply ramped from 0, no
+       ``.ic``, codes 0 and 42, clocks from the start and from 2 ns.
+     - Met. The first clk_even edge follows reset release by 2.03 and 0.69 ns
+       at tt, 3.21 and 1.27 ns at ss and 1.55 and 0.53 ns at ff (clocks early
+       and late, both codes), and the steering state at 24 ns decodes to the
+       code sent (``pi_power_up``, schematic). Without the start state the ff
+       operating point of the pi deck takes 10 s of dynamic gmin stepping
+       instead of 211 s of true gmin and source stepping (scratch).
+   * - Q2
+     - line_dc does not track line5 under mismatch. The replica line had one
+       finger a stage against four, so line5 - line_dc spanned -51 to +5 mV
+       over four seeds and vin - vref moved up to 27 mV between wt 0 and 15.
+     - serious
+     - Replica line at the equaliser's own stage size and current density.
+     - fir bench: vin - vref over the 16 wt codes in four mismatch samples
+       (``wt_offset_spread_mv``).
+     - Partly met. line5 - line_dc is -4.8 to +7.8 mV and the move over the
+       wt codes 0.8 to 5.2 mV at tt, ss and ff (scratch decks, four samples),
+       against one trim step. The rest is rx_fir's own line mismatch, which
+       only a trim of line_dc at idle would close (``line_dc_wt_move``). fir
+       bench figures: see README.
+   * - Q3
+     - The slicer bench held vin at exactly vref, so rx_fir's and rx_ref's
+       offsets never added to the slicers'. vthr was a second copy of the
+       reference branch and sat up to 24.6 mV from vref at thr 0. Kit devices
+       with m > 1 had the mismatch of one finger.
+     - serious
+     - ``mult`` equal to ``m`` on every kit device; vthr taken from vref
+       through one resistor by a current-steering DAC; slicers judged on vin
+       from rx_fir and vref and vthr from rx_ref of the same sample.
+     - Slicer bench with four mismatch samples at every corner.
+     - Met. vthr - vref at thr 0 is 0 to -0.01 mV in every sample, and the
+       trimmed offset is at most 3.17, 2.40 and 2.87 mV at tt, ss and ff with
+       untrimmed offsets of up to 20.3, 22.1 and 17.1 mV (slicer bench,
+       schematic, ``signoff sim`` on commit a002523; tt on f6db7ff). The trim
+       reach falls to 29 mV at ss (``slicer_trim_range``).
+   * - Q4
+     - tap_delay read a centroid: 506.5 ps at tt dly 7 where the pulse-peak
+       shift was 460 ps. Ties in the sweep went to the lowest dly.
+     - serious
+     - Shift of the pulse peak at vin through each tap, driven by tx_sst's
+       one-UI pulse through the channel; delay line capacitors moved so the
+       codes span 448 to 552 ps from ss code 0 to ff code 15; equal best
+       margins go to the middle of their plateau.
+     - fir bench; logic bench case ``sweep_plateau``.
+     - Met. Trimmed shift 503.3, 499.6 and 496.9 ps at tt, ss and ff (fir
+       bench, schematic, ``signoff sim`` on commit bbf5508). On a plateau of
+       dly 3 to 10 and wt 4 to 10 the logic chooses dly 6 wt 7 (logic bench).
+   * - Q5
+     - pi_step_max read unsettled edges: the 28.99 ps step at tt was a
+       settling transient of the octant change.
+     - moderate
+     - Step row from a settling sweep that holds each code six or seven
+       periods and extrapolates each settled edge; the live sweep down stays
+       for backward steps and glitches.
+     - pi bench at tt, ss and ff.
+     - Met for the row. Largest settled step 17.32, 16.34 and 18.04 ps at
+       tt, ss and ff, 0 backward steps (pi bench, schematic, ``signoff sim``
+       on commits 51c1a90 and 114c38f). The model's delay table still comes
+       from a live sweep, because the settling sweep costs about 1,500 CPU s
+       a run (``model_pi_settled``).
+   * - Q6
+     - Four StrongARMs kicked vin through its 820 ohm sum node against a stiff
+       vref, moving trips by about -26 mV, offset by six lifting varactors
+       that spent trim range.
+     - moderate
+     - vref and vthr behind 1.27 kohm and 34 fF, fitted to vin's own kick;
+       the lifting varactors removed.
+     - Slicer bench kickback figures; ``slicer_thr`` deck; lane bench at ff.
+     - Met in the slicer bench. The trip shift against stiff inputs is -6.4
+       to +4.1 mV over the corners and samples, and the error slicers toggle
+       at 24, 25 and 23 against 25, 27 and 24 expected (``slicer_thr``,
+       schematic). Lane figures: see README.
+   * - Q7
+     - CI needed about 15,400 CPU s and 20.6 GB, 89 minutes on a slower
+       machine of the same kind, against 120 minutes on two cores.
+     - serious
+     - CI prints its wall time, CPU seconds and peak memory; levers measured
+       one at a time (see design notes).
+     - ``.ci/run`` cost lines.
+     - Open. Figures in ``ci_time``.
+   * - Q8
+     - A slicer whose trip at an end code lay within three sigma of idle read
+       both ones and zeros there, was taken as live input and calibration
+       timed out.
+     - moderate
+     - A toggle at one end code is checked ten codes inward; on a quiet line
+       the end codes are read again and judged by majority.
+     - Logic bench cases ``offset_edge_inside`` and ``offset_edge_beyond``.
+     - Met. Trips 2 mV inside the end codes train with trims 30 and 0; trips
+       2 mV beyond fail with cause offset after 360 word clocks (logic bench).

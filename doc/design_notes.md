@@ -53,6 +53,11 @@ Each failure met while the blocks, the logic, the model and the lane were built,
 - At the crossed corners the line's DC gain left 1 +- 15% on the side of the passives: 0.819 (ff, 1.71 V, 125 C, low passives), 0.833 (ss, 1.71 V, 125 C, low passives) and 1.157 (ff, 1.89 V, -40 C, high passives), with 1.125 at ss, 1.71 V, -40 C (`fir_dc` from a scratch configuration with those corners). The load-to-degeneration ratio held within 0.5% at every corner, and the spread is the 1/gm share of each stage's source impedance, 0.30 to 0.35 (stage 1's source gain printed, scratch). Hot silicon and low resistors each raise the share by about 3% a stage, and the locked corners pair hot with high resistors and cold with low ones, so the two cancel only there. Not mended, because the share falls only with a faster device or a bias that holds gm Rs, which moves the line's current, delay and trim (fir_line_gain_crossed).
 - Where the line gain is above 1.12 (ss and ff at -40 C with high passives) the DC gain at wt 15 falls to 0.044 to 0.048 of the pad, and the one and zero levels for a full pad step differ by 51% and 46% (`fir_swing`, scratch crossings), the same cause (fir_swing_crossed).
 - `fir_boost` at ss, 1.71 V, -40 C with high passives sat in its first 6 ns transient for 16 CPU minutes under the trapezoidal rule and was stopped; a Gear copy ran through. That run had the plain junction diodes in pad_esd (see Transmitter and pads) and was not repeated with the ESD devices.
+- Every kit device instanced with `m` greater than 1 carried the mismatch of one finger, because the kit scales mismatch by 1/sqrt(l w mult) and `m` leaves `mult` at 1. Every such instance now carries `mult` equal to `m`. With that, the quarter-size replica line put line_dc 51 mV from line5 at worst over four seeds, and vin - vref moved up to 27 mV between wt 0 and wt 15 (scratch decks). The replica line is now the equaliser's own stage at the same current (+1.6 mA at tt), and line5 - line_dc is -4.8 to +7.8 mV with a move of 0.8 to 5.2 mV over the wt codes. The rest is rx_fir's own line mismatch (line5 alone moves -22 to -2 mV over four tt seeds), which only a trim of line_dc at idle would close.
+- vthr was a second quarter-size copy of the reference branch pulled down by the DAC, so thr 0 left it up to 24.6 mV from vref under mismatch. The DAC now steers each unit either straight from vref's node or through one 5.8 kohm resistor to vthr, and a cascoded copy of the full DAC current is sourced back into the node. thr 0 gives vthr within 0.01 mV of vref in every sample, and vref moves 0.1 to 0.3 mV between thr 0 and 63.
+- The fir bench timed each tap by the centroid above half height of its response to a 500 ps rectangle from 50 ohm. At tt dly 7 that read 507 ps, while the pulse-peak shift of the channel's own pulse was 419 ps, so tap_delay was judged on the wrong quantity. The bench now sends one UI from tx_sst at the corner's seg code through the pads and the channel, takes vin at wt 0 (main tap alone) and wt 15 less wt 0 (back tap alone), and times each peak on a cubic spline. The shift depends on the pulse's shape: 330 ps with the old rectangle, 503 ps from a 50 ohm source with 50 ps edges and 519 ps from tx_sst, whose pad edges take about 190 ps. With the old capacitors ff reached only 455 ps at code 15, so the line now has three always-on capacitor units a stage at 1.35 um, which spans ss code 0 at 448 ps to ff code 15 at 552 ps (fir bench, schematic, commit bbf5508).
+- ngspice's operating point after a transient is wrong while the channel's mutual inductors are in the circuit (4 mV at the pad at tt), and the next transient then settles through its first nanosecond. The fir bench resets the circuit before every transient.
+
 ## Slicer
 
 - Trim by binary-weighted long-channel nfets from the x nodes to the tail (gate on the trim bit) failed. Their channel charge added about 100 fF to each x node, so the precharge did not finish in half a period and the step was far too coarse. The trim is now capacitive, on minimum-size varactors.
@@ -73,6 +78,9 @@ Each failure met while the blocks, the logic, the model and the lane were built,
 - The first reads averaged q from 2.0 ns, which still held the first odd decision, whose state came from the operating point, and read 0.30 to 0.36 V for a 0. Reads now start at 2.5 ns.
 
 - At ss, 1.71 V, -40 C the trim step fell to 1.09 mV (`slicer_trim`) and three of four mismatch samples failed calibration, with a reach of 14.5 to 16.6 mV against untrimmed offsets of 18.5 to 38.7 mV (slicer bench, scratch crossing). A pfet varactor inverts only while the x node is below vdd - |vtp|, and cold ss devices at the low supply leave the least headroom, so the varactors switch in late in the evaluation. At ff, 1.71 V, 125 C the step is 3.79 mV. Not mended, because a trim device that acts early at cold ss (an nfet varactor or lvt pfets) moves the step that is already near its budget at ff (slicer_offset_cold).
+- Four slicers kicked vin through its 820 ohm sum node against a stiff, decoupled vref, which moved trips by about -26 mV, and six lifting varactors offset that at the cost of trim range. vref and vthr now sit behind 1.27 kohm and 34 fF, fitted to vin's own kick, so the kick is common mode. The trip shift against stiff inputs is -6.4 to +4.1 mV over the corners and samples, and the lifting varactors are gone. Eight balanced always-on units a side hold the ff step at 3.28 mV, at the cost of the ss reach (29 mV); no extra units give a tt step of 3.52 to 3.62 mV with 48 to 51 mV of reach, and six a side an ff step of 3.31 to 3.47 mV (slicer bench, schematic).
+- The slicer bench held vin at exactly vref, so rx_fir's and rx_ref's own offsets never added to the slicers'. It now takes vin from rx_fir with the pad held by an idle transmitter and vref and vthr from rx_ref of the same mismatch sample. rx_ref's decoupled nodes take about 6 ns to settle in every run, so every input is read just before its decision's clock edge rather than from the operating point, which differed by 6 to 12 mV.
+
 ## Interpolator and clock buffers
 
 - The first phase cells had a single RC pole, and the 45 degree phases came out 27 ps late at tt (152 ps after the 0 degree phase, 95 ps before the 90 degree one), because a sum of two filtered square waves is not a delayed copy of one. Interpolator steps rose towards the 45 degree phases and reached 19.6 ps at tt. A second RC pole was added to every phase cell, and the 0 and 90 degree cells were run at 0.7 of the current of the 45 degree cells so that all eight phases have one amplitude, which brought the tt steps to 13 to 17 ps.
@@ -88,6 +96,11 @@ Each failure met while the blocks, the logic, the model and the lane were built,
 - With the clocks idling balanced the converters sit at their trip point in the operating point, the register clock is high, and the second rank's output stage is open. The start state set only the flops' outputs, which the open stage overrode, so every steering line came out low, no unit carried current, the clock never started and the registers were never clocked again (pi bench at tt stopped on an undecodable steering state). The start state now sets every node of both ranks. The same lock-up could follow power-up on silicon, because the second rank is clocked only by the interpolator's own output and nothing resets it (pi_power_up in signoff/pending).
 
 - A run from the lane decks' static start state at the crossed corners (before the start state set every node) started rx_pi's clock at tt at codes 0, 8, 16 and 21, but not at 24, 32, 40, 42, 48 or 56, by the lock-up described above.
+- From a supply ramped from 0 with no start state rx_pi never made a clock: all eight phase selects stayed high, so neither leg carried a phase, and the register clock, which comes from the interpolator's own output, never toggled to load a code. The benches had hidden this with a start state on every node of both ranks. rx_pi now takes rx_core's reset, which holds the register clock low through a NAND at the head of its delay chain, presets the first rank to Gray 0 through a NAND in each slave's feedback, and sets each floating second-rank output with one minimum device. The steering lines then hold code 0 and the interpolator runs from the first forwarded edges. The 40 added devices slowed each steering line by 2 to 4 ps, which the NAND's sizing wins back to within 2 ps. The clock starts 0.5 to 3.2 ns after release at tt, ss and ff (`pi_power_up`).
+- The start state was also what made the ff operating point slow: the pi deck's went from 211 s of true gmin and source stepping to 10 s of dynamic gmin stepping, and a lane window's from 620 s to 206 s (scratch runs side by side). The rest of a window's operating point is mostly rx_deser's start state (about 130 s at ff).
+- The pi bench stepped the code every 1.2 ns, so its largest step at tt (28.99 ps on clk_odd going down) was no settled step. Held 8 ns a code, the edges settle after an update with a decay of about 1.2 ns at tt and ff and 2.3 ns at ss, and the first edge after an update comes from a crossing that the old code still shapes (10 to 11 ps late on clk_odd at tt going down into another octant). The first rank's capture of the next code also moves the edge after it, by up to 1.1 ps at ss. The step row now comes from a settling sweep up through every code and the wrap that holds each code six or seven periods and extrapolates each code's settled edge with one decay time for the sweep. Against the 8 ns holds the settled steps agreed within 0.43, 0.78 and 0.26 ps at tt, ss and ff. The largest settled steps are 17.32, 16.34 and 18.04 ps (pi bench, schematic, commits 51c1a90 and 114c38f). Holds of 3 ns failed the bench at ss.
+- The settling sweep costs about 1,300 to 1,500 CPU s, so the model's delay table, which the characterisation builds twice at every corner, still comes from the 1.2 ns live sweep (411 CPU s at tt). The settled table moved clk_even 0.7 to 3.0 ps earlier and clk_odd 0.7 to 5.0 ps later than the live one at tt, and with it the model trained to dly 1 and code 36 where the live table gives dly 3 and code 3 (model bench, commit 114c38f).
+
 ## Deserialiser
 
 - The first clock buffers were sized from an estimate of 50 fF of latch clock gates a phase. The real load was near 100 fF, so cke and ckeb had 280 ps edges and every flop slowed down. The even clock now goes through a small input inverter and two 4 to 4.5 um drivers, giving 100 ps edges at tt.
@@ -133,6 +146,9 @@ Figures in this section are schematic, from the lane bench in a clean-clone CI r
 - With the retimed rx_pi and the earlier pads (commit a2f2f1f) the ff lane trained to code 33 and carried its 128 bits without error, but its eye at vin was 0.48 UI wide against the model's 0.948 (97.5% apart, model_eye_width_agree missed at ff). The slicers' kickback pulls vin down by about 50 mV some 40 ps after each decision, and at ff it took a one below vref, which splits the eye measured on vin into two runs. The kick follows the decision, so it moves no decision, and the model does not carry it. At the old codes the same dip had stopped about 3 mV above vref. With the ESD diode devices the ff lane trained to code 2 and its eye is 0.81 UI (16.5% from the model), so the row is met with the dip still within a few mV of vref (lane_kickback_ff).
 - The first clean-clone CI run with the pi bench (commit 80233b5) lost the tt and ss lane benches: the kernel killed two windows' ngspice processes for memory. At that moment four lane windows held 2.5 GB each, the pi bench's six sweeps 1.2 GB each and the model bench's block runs up to 1.9 GB each, 23.4 GB in all on a 23 GB machine. The ff lane ran through and gave the figures of its `signoff sim` run. The model bench now makes one block run at a time and the pi bench one sweep at a time, and both are listed right after the lane, so that they run beside the lanes' block runs rather than beside their windows. The run took 44 minutes (2,628 s), over the 40 of the budget, with the ff lane as its longest chain (its windows spend about 600 CPU s each in gmin stepping for the operating point).
 - The lane bench runs ngspice in its own mode because a 20 ns ss lane once stopped at 11 ps in the HSPICE compatibility mode (ngbehavior=hsa) that the sign-off tool sets for the block decks. With the ESD pads the 20 ns tt window of the CI deck (commit 0f5153e) runs through in both modes. They differ by up to 8.9 ps on clk_even and clk_odd, 13.9 ps at pad_rx's rising crossings and 1.8 mV on average (22.3 mV at most, at edges) in vin - vref after 5 ns, and give the same dq words; hsa took 278 against 197 CPU s of transient analysis (scratch runs side by side). The difference is larger than the 1 ps the lane's step and tolerance are held to, so one mode for every run is still to be chosen (lane_spice_mode).
+- The lane, model and pi benches ran ngspice in its own mode, and the fir bench and the sign-off tool's decks in the HSPICE compatibility mode (ngbehavior=hsa). The difference is the kit's poly resistor, which puts half of its parasitic capacitance at each end through two instances with m = 0.5. In ngspice's own mode an m on any res_high_po instance in a deck (rx_term's legs, the rx_fir and rx_ref taps) makes ngspice pass m={m} to every line inside that subcircuit, which replaces the 0.5, so every poly resistor of the deck carries its whole capacitance at each end (a w = 0.69 um, l = 34.5 um resistor shows 2.67 fF at one end against 1.34 fF in hsa). Device currents at every size we use and the tt operating point were equal in both modes, and our own mode with the halves set through the width in a scratch copy of the kit reproduced the hsa tt window exactly. hsa also keeps only the bin each device uses, which takes 110 to 180 CPU s of netlist expansion and 0.4 GB from each lane window. In hsa the interpolator's delays are 8, 12 and 6 ps shorter at tt, ss and ff and the slicers' trip points move by up to 4.2 mV (20 ns scratch windows and model runs, cells of commit cf99d10). Every bench is to take hsa; the change is measured but not yet in a CI run (lane_spice_mode).
+- KLU ran 20 ns lane windows through at every corner in both modes, with the Sparse solver's time points, clock edges within 0.05 ps and vin within 0.002 mV on average, now that the pads use the kit's ESD diode devices and the neighbours' pads are MiM capacitors. In hsa it cut the transient from 14.3, 12.7 and 15.6 to 9.7, 8.5 and 8.3 CPU s a simulated ns at tt, ss and ff, the matrix factor and solve time to about a quarter, and the ff gmin stepping by 60%. The model's trip, pulse and live interpolator runs agreed within 0.001 mV and 0.001 ps, the trip runs taking 22 to 44% less CPU and the interpolator run 25 to 31% less (scratch, loaded machine, not all pairs side by side). Not yet in a CI run (lane_runtime).
+- At ss and ff the operating point is not unique where the idle forwarded clocks leave clk and clkb at the converters' trip point: across the two modes it differed by 20 to 26 mV at clk, clkb and rx_clkbuf and by 0.89 V at the slicer output e_odd at ss, which moves the first clock edges by up to 3 ps and is the likely reason why ff still needs gmin stepping.
 
 ## Logic
 
@@ -148,6 +164,9 @@ Figures in this section come from the logic bench or logic/train.py on the bit-b
 - Icarus spent about 225 us a clk250 period in rx_core while its per-bit figures were `always_comb` loops. As continuous assignments with constant indices it takes about 86 us. The logic bench now takes 428 CPU s for its 23 cases against 600, and a training run 68 CPU s.
 
 - tx_core's seg register first set segments 2k and 2k + 1 together, while tx_sst pairs segment n (idle high) with n + 5 (idle low), so a write could unbalance idle. A write now sets n and n + 5 from bit n, the reset value is the tt code 0x1EF, and an Icarus unit test reads back two writes.
+- With the model's 2 mV rms noise a slicer whose trip at an end code lay within about three sigma of idle read both ones and zeros there, was taken as live input, and calibration restarted until it timed out with cause cal_timeout. A toggle at one end code is now checked ten codes inward, where an idle line reads constant, and on a quiet line the end codes are read again and judged by majority, so the slicer trims at the end code or fails with cause offset. The fresh reads are needed because a read taken on the last of the data can fail every slicer by majority. Trips 2 mV inside the ends now train with trims 30 and 0, and trips 2 mV beyond fail with cause offset after 360 word clocks.
+- The sweep kept the first of equal margins, so ties went to the lowest dly (ss trained dly 0). rx_core now keeps a map of the points at the best margin, takes the dly row that holds the middle such point in sweep order, then the middle point of that row, and settles the loops there for one dwell to get code and thr. On a plateau of dly 3 to 10 and wt 4 to 10 it chooses dly 6 and wt 7.
+- Icarus 13 miscounts `$countones` of an expression (11, 4 and 2 for one flipped bit), and the training bench's code monitor flagged single steps as jumps. The monitor now stores the flipped bits first and checks for a single one without `$countones`.
 
 ## Model
 
