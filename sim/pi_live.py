@@ -172,16 +172,6 @@ def settle(env, folder, direction=1):
     return Settling(table, found, result, codes, decay, settled)
 
 
-def delay_table(env, folder, log=None):
-    """Settled delay from the ck_i crossing to rising clk_even and clk_odd at every code, in s."""
-    sweep = settle(env, folder)
-    if log:
-        log(f"interpolator: settling sweep of {sweep.table['time'][-1] * 1e9:.1f} ns, decay "
-            f"{sweep.decay * 1e9:.2f} ns, {sweep.result.cpu_s:.0f} CPU s")
-    return steps.settled_delays({clock: {code: fit[0] for code, fit in table.items()}
-                                 for clock, table in sweep.settled.items()}, deck.CLOCK_PERIOD)
-
-
 def live_delay_table(env, folder):
     """Delay to rising clk_even and clk_odd at every code from the live sweep, in s.
 

@@ -351,22 +351,3 @@ def largest_step(steps):
         raise StepError("no settled steps")
     pair = max(steps, key=lambda key: abs(steps[key]))
     return abs(steps[pair]), pair
-
-
-def settled_delays(settled, period, codes=64):
-    """{code: {"even", "odd"}} delays from settled clk_even and clk_odd edges at every code.
-
-    Code 0's even delay lies within one period and its odd delay within the period after it;
-    every other code keeps its offset from code 0 on its own clock.
-    """
-    tables = []
-    for clock in ("clk_even", "clk_odd"):
-        table = settled.get(clock)
-        if table is None or sorted(table) != list(range(codes)):
-            raise StepError(f"{clock} is not settled at every one of {codes} codes")
-        tables.append(table)
-    even, odd = tables
-    base = even[0] - np.floor(even[0] / period) * period
-    odd_base = base + np.mod(odd[0] - base, period)
-    return {code: {"even": float(even[code] - even[0] + base),
-                   "odd": float(odd[code] - odd[0] + odd_base)} for code in range(codes)}

@@ -376,19 +376,6 @@ def test_settling_sequences_follow_the_updates():
                              DECAY, PERIOD)
 
 
-def test_settled_delays_place_code_0_within_a_period():
-    even = ladder([15.625] * 63, base=1.35e-9)
-    odd = {code: value + 0.498e-9 for code, value in even.items()}
-    delays = steps.settled_delays({"clk_even": even, "clk_odd": odd}, PERIOD)
-    assert delays[0]["even"] == pytest.approx(0.35e-9)
-    assert delays[0]["odd"] == pytest.approx(0.848e-9)
-    assert delays[63]["even"] - delays[0]["even"] == pytest.approx(63 * 15.625e-12)
-    del odd[5]
-    with pytest.raises(steps.StepError):
-        steps.settled_delays({"clk_even": even, "clk_odd": odd}, PERIOD)
-    with pytest.raises(steps.StepError):
-        steps.settled_delays({"clk_even": even}, PERIOD)
-
 
 def test_settled_phases_end_to_end_with_noise():
     rng = np.random.default_rng(5)
