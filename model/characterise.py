@@ -356,9 +356,10 @@ def vin_pulse(far_pad, response):
 # DC copy starts where the lane's does.
 TRIP_WT = 0                     # the largest DC gain from pad to vin
 TRIP_RATE = 4e-3 / 1e-9         # volts of vref - vin a second
-# Ramp ends in vref - vin from the idle level. The slicers' kickback puts
-# every trip point below the input's zero by 10 to 22 mV at trim 16 (tt, ss,
-# ff), so the ramps reach further down than up; trim 31 takes over at zero.
+# Ramp ends in vref - vin from the idle level. With a stiff vref the slicers'
+# kickback put every trip point 10 to 22 mV below the input's zero at trim 16;
+# vref is now kicked alike (within about 6 mV), and the ramps still reach
+# further down than up. Trim 31 takes over at zero.
 TRIP_UP = (-0.13, 0.09)
 TRIP_DOWN = (0.03, -0.07)
 TRIP_SETTLE = 3e-9
