@@ -149,6 +149,7 @@ Figures in this section are schematic, from the lane bench in a clean-clone CI r
 - The lane, model and pi benches ran ngspice in its own mode, and the fir bench and the sign-off tool's decks in the HSPICE compatibility mode (ngbehavior=hsa). The difference is the kit's poly resistor, which puts half of its parasitic capacitance at each end through two instances with m = 0.5. In ngspice's own mode an m on any res_high_po instance in a deck (rx_term's legs, the rx_fir and rx_ref taps) makes ngspice pass m={m} to every line inside that subcircuit, which replaces the 0.5, so every poly resistor of the deck carries its whole capacitance at each end (a w = 0.69 um, l = 34.5 um resistor shows 2.67 fF at one end against 1.34 fF in hsa). Device currents at every size we use and the tt operating point were equal in both modes, and our own mode with the halves set through the width in a scratch copy of the kit reproduced the hsa tt window exactly. hsa also keeps only the bin each device uses, which takes 110 to 180 CPU s of netlist expansion and 0.4 GB from each lane window. In hsa the interpolator's delays are 8, 12 and 6 ps shorter at tt, ss and ff and the slicers' trip points move by up to 4.2 mV (20 ns scratch windows and model runs, cells of commit cf99d10). Every bench is to take hsa; the change is measured but not yet in a CI run (lane_spice_mode).
 - KLU ran 20 ns lane windows through at every corner in both modes, with the Sparse solver's time points, clock edges within 0.05 ps and vin within 0.002 mV on average, now that the pads use the kit's ESD diode devices and the neighbours' pads are MiM capacitors. In hsa it cut the transient from 14.3, 12.7 and 15.6 to 9.7, 8.5 and 8.3 CPU s a simulated ns at tt, ss and ff, the matrix factor and solve time to about a quarter, and the ff gmin stepping by 60%. The model's trip, pulse and live interpolator runs agreed within 0.001 mV and 0.001 ps, the trip runs taking 22 to 44% less CPU and the interpolator run 25 to 31% less (scratch, loaded machine, not all pairs side by side). Not yet in a CI run (lane_runtime).
 - At ss and ff the operating point is not unique where the idle forwarded clocks leave clk and clkb at the converters' trip point: across the two modes it differed by 20 to 26 mV at clk, clkb and rx_clkbuf and by 0.89 V at the slicer output e_odd at ss, which moves the first clock edges by up to 3 ps and is the likely reason why ff still needs gmin stepping.
+- The clean-clone CI run on commit 39c5e0a lost the tt and ss lanes' first windows to the kernel's memory killer (exit -9). Six lane windows of 2.6 GB, the pi bench's two sweeps a corner side by side at 1.3 GB each, the slicer bench's samples at about 1 GB each (now with rx_fir and rx_ref in every sample) and two scratch windows of other work took the machine to 23.4 GB. The ff lane ran through and met every row, and the tt and ss second windows read again from their waveforms gave 0 errors in 64 bits each. The lane windows and the pi sweeps now run one at a time; the clean-clone run on that change (8a8a7d2) had peaked at 15.5 GB half an hour in.
 
 ## Logic
 
