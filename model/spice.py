@@ -8,9 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-# The run folder's own init file keeps ngspice in its own mode, as the lane's
-# runs do, and to one thread.
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n"
+# The run folder's own init file sets one thread and the sign-off tool's HSPICE
+# compatibility mode, as the lane's runs do (sim/run.py gives the reason).
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 # Matched in any case, except "Error", which ngspice writes capitalised.
 FAILURE_SIGNS = ("timestep too small", "simulation(s) aborted", "simulation interrupted",

@@ -20,11 +20,14 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-# ngspice reads this file from the run folder before the sign-off tool's, so the
-# lane runs in ngspice's own mode, not the tool's HSPICE compatibility mode: in
-# that mode a 20 ns ss lane with driven neighbours stopped at 11 ps with a time
-# step too small (listed in signoff/pending as lane_spice_mode).
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n"
+# ngspice reads this file from the run folder in place of the sign-off tool's, so
+# it sets the tool's HSPICE compatibility mode itself. In ngspice's own mode an m
+# on any res_high_po instance makes ngspice hand m={m} to every line inside that
+# subcircuit, which overrides the kit's m = 0.5 on the two halves of the
+# resistor's parasitic capacitance, so every poly resistor in the deck carried
+# twice its capacitance. The mode also keeps only the bin each kit device uses,
+# which saved 110 to 180 CPU s and 0.4 GB of netlist expansion a lane window.
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 
 @dataclass
