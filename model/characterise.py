@@ -20,11 +20,14 @@ from spicedata import wrdata  # noqa: E402
 
 CHANNEL = ROOT / "channel" / "channel_40mm.spice"
 STEP = 10e-12                   # largest transient step, as the lane's runs
-OPTIONS = ".options method=trap reltol=1e-3 gmin=1e-11 rshunt=1e10"
-# The operating points and AC runs take the KLU solver: on 16 ff codes it cost
-# 17% less than the default solver with gains equal within 1e-5. The
-# transients keep the default, under which the lane's runs went through.
-KLU = " klu"
+# Every run takes the KLU solver. On 16 ff codes the AC runs cost 17% less than
+# with the default solver, with gains equal within 1e-5. The trip and pulse
+# runs gave the default solver's trip points and pulses within 0.001 mV at
+# every corner. The trip runs took 22% to 44% less CPU and the pulse
+# runs about the same, because their ss and ff operating points took 25 CPU s
+# more under KLU.
+OPTIONS = ".options method=trap reltol=1e-3 gmin=1e-11 rshunt=1e10 klu"
+KLU = ""                        # OPTIONS carries klu for the operating points and AC runs too
 NOMINAL_DLY, NOMINAL_WT = 8, 8
 CODE_SOURCE_OHM = 1000
 SLICER_LOAD = "20f"             # the four slicers' inputs while they are absent

@@ -28,11 +28,12 @@ IDLE_END = 2e-9
 
 # Trapezoidal integration with a small gmin and a high-value shunt on every
 # node runs the driven neighbours through (Gear stopped at 1.1 ns). The KLU
-# solver, though about a quarter faster, stopped whole-lane and data-path runs
-# at every corner with a time step too small in a pad diode or at a far
-# neighbour pad, with the neighbours' pads as capacitors too, so the default
-# Sparse solver stays.
-OPTIONS = ".options method=trap reltol=1e-3 gmin=1e-11 rshunt=1e10"
+# solver once stopped whole-lane runs with a time step too small in the pads'
+# junction diodes. With the ESD diode devices it ran 20 ns windows and the
+# interpolator's live sweep through at every corner, with the Sparse solver's
+# time points and clock edges within 0.05 ps. It cut the transient's factor and
+# solve time to a quarter and the ff gmin stepping by 60%.
+OPTIONS = ".options method=trap reltol=1e-3 gmin=1e-11 rshunt=1e10 klu"
 
 # With the neighbours driven, ss windows crawled and then stopped with a time
 # step too small at a source's branch current. A 10 aF capacitor on every node
