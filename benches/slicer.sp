@@ -5,7 +5,7 @@ slicer: four rx_slicer on rx_fir's vin and rx_ref's references, offset calibrati
 .include ../circuits/rx_term.spice
 .include ../circuits/pad_esd.spice
 .include ../circuits/rx_slicer.spice
-.option method=gear
+.option method=gear klu
 
 * SUPPLIES
 vfir_sup vdd_fir 0 {vdd}
