@@ -94,7 +94,7 @@ def transmitter(env):
             "xchannel agg1_near pad_tx agg2_near agg1_far pad agg2_far 0 channel_40mm"]
 
 
-def receiver(suffix, drive, dly, wt):
+def receiver(suffix, drive, dly, wt, load=None):
     """Pad, termination, rx_fir and its slicer load behind the lines that drive the pad."""
     pins = " ".join(f"dly{bit}{suffix}" for bit in (3, 2, 1, 0))
     pins += " " + " ".join(f"wt{bit}{suffix}" for bit in (3, 2, 1, 0))
@@ -102,12 +102,15 @@ def receiver(suffix, drive, dly, wt):
     lines += code_sources("dly", dly, 4, suffix) + code_sources("wt", wt, 4, suffix)
     lines += [f"xpad{suffix} pad{suffix} vdd_pad 0 pad_esd",
               f"xterm{suffix} pad{suffix} vdd_pad 0 rx_term",
-              f"xfir{suffix} pad{suffix} {pins} line_dc vin{suffix} vdd_fir 0 rx_fir",
-              f"cload{suffix} vin{suffix} 0 {SLICER_LOAD}"]
-    return lines
+              f"xfir{suffix} pad{suffix} {pins} line_dc vin{suffix} vdd_fir 0 rx_fir"]
+    if load is None:
+        load = [f"cload{suffix} vin{suffix} 0 {SLICER_LOAD}"]
+    return lines + list(load)
 
 
-def common(env, header=None):
+def common(env, header=None, load=None):
+    if load is None:
+        load = ["cref vref 0 20f", "cthr vthr 0 20f"]
     return [f"* backtap-link fir bench at {env['SIGNOFF_CORNER']}",
             f".include {header or env['SIGNOFF_HEADER']}",
             f".include {env['SIGNOFF_NETLIST']}",
@@ -116,7 +119,7 @@ def common(env, header=None):
             "vfir vdd_fir 0 {vdd}", "vref_sup vdd_ref 0 {vdd}", "vpad vdd_pad 0 {vdd}",
             *[f"vt{bit} thr{bit} 0 0" for bit in range(6)],
             "xref thr5 thr4 thr3 thr2 thr1 thr0 vref vthr line_dc vdd_ref 0 rx_ref",
-            "cref vref 0 20f", "cthr vthr 0 20f", ""]
+            *load, ""]
 
 
 OPERATING_POINT = ["op", "set filetype=ascii", "write op.raw"]
@@ -145,20 +148,33 @@ def taps_deck(env):
                   "let boost = db(mag(h[2])) - db(mag(h[0]))",
                   f'echo "taps wt {code} low $&low boost $&boost"',
                   "destroy"]
-    lines += ["set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
-    for name, dly, wt in pulse_runs():
-        lines += ["reset", *alters("dly", dly, vdd), *alters("wt", wt, vdd),
-                  "save v(vin) v(pad)",
-                  f"tran 2p {PULSE_STOP:.4e} 0 {PULSE_MAX_STEP}",
-                  f"wrdata {name}.txt v(vin) v(pad)",
-                  "destroy"]
+    lines += pulse_controls(pulse_runs(), vdd)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def pulse_controls(runs, vdd, points=False, extra=()):
+    """One transient a (name, dly, wt), each after a reset; with points, its operating point too."""
+    saves = " ".join(["v(vin)", "v(pad)", *extra])
+    lines = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    for name, dly, wt in runs:
+        lines += ["reset", *alters("dly", dly, vdd), *alters("wt", wt, vdd)]
+        if points:
+            lines += ["op", "set filetype=ascii", f"write op_{name}.raw", "destroy"]
+        lines += [f"save {saves}",
+                  f"tran 2p {PULSE_STOP:.4e} 0 {PULSE_MAX_STEP}",
+                  f"wrdata {name}.txt {saves}",
+                  "destroy"]
+    return lines
+
+
+def back_run(code):
+    return (f"back_{code:02d}", code, 15)
+
+
 def pulse_runs():
     """(name, dly, wt) of the main tap alone and of weight 15 at every delay code."""
-    return [("main", MAIN_DLY, 0)] + [(f"back_{code:02d}", code, 15) for code in CODES]
+    return [("main", MAIN_DLY, 0)] + [back_run(code) for code in CODES]
 
 
 def alters(name, code, vdd):
@@ -168,15 +184,24 @@ def alters(name, code, vdd):
 def shifts(folder):
     """Pulse-peak shift in ps per delay code, and the far-pad pulse's peak (ps, mV)."""
     main = read_waves(folder / "main.txt", PULSE_STOP)
-    pad = main["v(pad)"] - fir_eye.level(main["time"], main["v(pad)"], PULSE_LAUNCH)
-    pad_time, pad_height = fir_eye.peak(main["time"], pad, PULSE_LAUNCH, PULSE_STOP)
     delay = {}
     for name, code, _ in pulse_runs()[1:]:
-        back = read_waves(folder / f"{name}.txt", PULSE_STOP)
-        delay[code] = 1e12 * fir_eye.tap_shift((main["time"], main["v(vin)"]),
-                                               (back["time"], back["v(vin)"]),
-                                               PULSE_LAUNCH, PULSE_STOP)
-    return delay, ((pad_time - PULSE_LAUNCH) * 1e12, pad_height * 1e3)
+        delay[code] = shift(main, read_waves(folder / f"{name}.txt", PULSE_STOP))
+    return delay, pad_pulse(main)
+
+
+def shift(main, back):
+    """Pulse-peak shift in ps from the main tap's run to one back tap's run."""
+    return 1e12 * fir_eye.tap_shift((main["time"], main["v(vin)"]),
+                                    (back["time"], back["v(vin)"]),
+                                    PULSE_LAUNCH, PULSE_STOP)
+
+
+def pad_pulse(main):
+    """Peak of the far-pad pulse: ps after the launch and mV above the zeros' level."""
+    pad = main["v(pad)"] - fir_eye.level(main["time"], main["v(pad)"], PULSE_LAUNCH)
+    pad_time, pad_height = fir_eye.peak(main["time"], pad, PULSE_LAUNCH, PULSE_STOP)
+    return (pad_time - PULSE_LAUNCH) * 1e12, pad_height * 1e3
 
 
 def mismatch_header(text, seed):
