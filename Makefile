@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/lane.toml
 REVIEW := fir_dc fir_wt fir_swing fir_boost slicer_trim slicer_thr tx_ser_margin tx_sst_rout tx_path deser_timing pi_power_up
 
-.PHONY: setup lane fir pi train test kit channel review signoff logic model model-case
+.PHONY: setup lane fir pi train test kit channel review signoff logic model model-case layout
 
 # SETUP
 build/.setup: requirements.txt
@@ -36,6 +36,15 @@ review: build/.setup
 
 signoff: build/.setup
 	signoff run $(CONFIG)
+
+# LAYOUT
+# The lane runs at ss unless CORNER is given, because the slow-corner eye rows are the ones
+# that the drawn rx_fir bears on.
+layout: CORNER := $(if $(filter file,$(origin CORNER)),ss,$(CORNER))
+layout: build/.setup
+	$(MAKE) layout-gds
+	signoff run signoff/rx_fir.toml
+	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 # MODEL
 model: build/.setup

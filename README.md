@@ -135,6 +135,7 @@ means every failing item is listed in `signoff/pending`, which CI prints.
 | `make kit` | regenerates the gm/ID, FO4 and stage-delay tables in `kit/` |
 | `make channel-netlist` | regenerates `channel/channel_40mm.spice` |
 | `make signoff` | the whole sign-off run, as CI does it |
+| `make layout` | draws rx_fir (`make layout-gds`), signs the drawn block off alone (`signoff run signoff/rx_fir.toml`), then runs the lane bench at `CORNER=ss` (or `tt`, `ff`) |
 
 `make lane` and `make test` install the Python packages on a fresh machine.
 
