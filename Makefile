@@ -35,6 +35,7 @@ review: build/.setup
 	@for bench in $(REVIEW); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
 signoff: build/.setup
+	signoff run signoff/rx_fir.toml
 	signoff run $(CONFIG)
 
 # LAYOUT

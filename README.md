@@ -111,7 +111,7 @@ The transmit path and the deserialiser make no error at any crossing, the final 
 |---|---|
 | ngspice 45 | every simulation (one thread a run) |
 | SKY130 under `$PDK_ROOT` | models from `libs.tech/combined` |
-| `signoff` | the project's sign-off command; `signoff run signoff/lane.toml` judges every locked row |
+| `signoff` | the project's sign-off command; `signoff run signoff/lane.toml` judges the lane's locked rows and `signoff run signoff/rx_fir.toml` the drawn equaliser's |
 | Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest, cocotb 2.x | lane, model, fir and channel benches, the logic's benches, kit tables, tests (`requirements.txt`) |
 | Icarus Verilog 13 | the logic bench, the training run and the reset test |
 | Yosys with `read_slang` | the logic's synthesis test (no latch inferred) |
@@ -134,7 +134,7 @@ means every failing item is listed in `signoff/pending`, which CI prints.
 | `make review` | the design-review decks at `CORNER`, `pi_power_up` among them |
 | `make kit` | regenerates the gm/ID, FO4 and stage-delay tables in `kit/` |
 | `make channel-netlist` | regenerates `channel/channel_40mm.spice` |
-| `make signoff` | the whole sign-off run, as CI does it |
+| `make signoff` | both sign-off runs, rx_fir's and the lane's, as CI does them |
 | `make layout` | draws rx_fir (`make layout-gds`), signs the drawn block off alone (`signoff run signoff/rx_fir.toml`), then runs the lane bench at `CORNER=ss` (or `tt`, `ff`) |
 
 `make lane` and `make test` install the Python packages on a fresh machine.
