@@ -597,7 +597,9 @@ def characterise(env, work, log=print):
     pieces[0] = [(NOMINAL_DLY, TRIP_WT)] + [code for code in pieces[0]
                                             if code != (NOMINAL_DLY, TRIP_WT)]
     pieces[1:] = [[code for code in piece if code != (NOMINAL_DLY, TRIP_WT)] for piece in pieces[1:]]
+    # The interpolator sweep is the longest run and needs nothing from the others, so it goes first
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        delays = pool.submit(interpolator_delays, env, work / "pi")
         first = pool.submit(run_fir_ac, env, work / "fir_ac0", pieces[0])
         pulse = pool.submit(run_pulse, env, work / "pulse")
         rest = [pool.submit(run_fir_ac, env, work / f"fir_ac{index}", piece)
@@ -605,7 +607,6 @@ def characterise(env, work, log=print):
         response, levels = first.result()
         scale, idle_level = trip_scale(response, levels)
         trips = pool.submit(run_trips, env, work / "trip", scale, idle_level)
-        delays = pool.submit(interpolator_delays, env, work / "pi")
         ladder = pool.submit(run_thr, env, work / "thr")
         for future in rest:
             more_response, more_levels = future.result()
