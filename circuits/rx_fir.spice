@@ -12,7 +12,6 @@
 xls_pad in ls vss sky130_fd_pr__res_high_po w=2.85 l=11.89  ; 1.5 k, pad load
 xls_up vdd ls vss sky130_fd_pr__res_high_po w=2.85 l=11.3  ; 1.46 k
 xls_dn ls vss vss sky130_fd_pr__res_high_po w=1.41 l=18.80  ; 4.62 k
-cls ls vss 10f  ; estimated wire load, level shift to both taps
 
 * MAIN TAP
 xmain out ls vss rx_fir_tap units=20  ; 0.47 mA, weight range 15/20 for 6 dB at the lowest line gain
@@ -37,5 +36,4 @@ xdummy_casc out vdd ddummy vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad={1*0.29} as
 
 * SUM
 xsum vdd out vss sky130_fd_pr__res_high_po w=2.85 l=5.91  ; 820 ohm, vin near 1.1 V, pole 1.9 GHz at ss
-cout out vss 20f  ; estimated wire load to the four slicers
 .ends rx_fir
