@@ -145,15 +145,20 @@ puts "tapres top $tr_top bot $tr_bot"
 load rx_fir
 
 # TAP ROW
-# Columns from left to right: dummy, main tap, the four fingers' line and
-# line_dc units in pairs of groups, the DC dummy unit, dummy
+# Columns from left to right: dummy, main tap, the units on line_dc and the DC
+# dummy unit, the units on the line, dummy. The gate tracks of line5 and line_dc
+# then share no length, so neither loads the other.
 set columns {{dummy dummy}}
 for {set i 0} {$i < 20} {incr i} {lappend columns {main main}}
 foreach bit {3 2 1 0} units {8 4 2 1} {
-    for {set i 0} {$i < $units} {incr i} {lappend columns [list line$bit line]}
     for {set i 0} {$i < $units} {incr i} {lappend columns [list dc$bit dc]}
 }
-lappend columns {ddummy casc} {dummy dummy}
+lappend columns {ddummy casc}
+set dc_end [llength $columns]
+foreach bit {3 2 1 0} units {8 4 2 1} {
+    for {set i 0} {$i < $units} {incr i} {lappend columns [list line$bit line]}
+}
+lappend columns {dummy dummy}
 
 set pitch 3.0
 set tap_x0 24.0
@@ -161,9 +166,10 @@ set rail_y 0.4                      ;# vss rail centre
 set res_y 20.8                      ;# tap resistor centre
 set fet_y 45.6
 set sw_y 50.2
-set gate_tracks {vss 41.0 ls 41.8 line5 42.6 line_dc 43.4}
+set gate_tracks {vss 41.0 line_dc 41.8 ls 42.6 line5 43.8}
 set drain_track 47.6
-set top_tracks {out 52.6 vdd 54.0 sel3 55.2 sel2 56.0 sel1 56.8 sel0 57.6 selb3 58.4 selb2 59.2 selb1 60.0 selb0 60.8}
+set out_main 47.6                    ;# out under the main tap, whose columns have no strap
+set top_tracks {out 52.6 vdd 54.6 sel3 56.2 sel2 57.0 sel1 57.8 sel0 58.6 selb3 59.4 selb2 60.2 selb1 61.0 selb0 61.8}
 array set gtrack $gate_tracks
 array set ttrack $top_tracks
 set tap_x1 [expr {$tap_x0 + [llength $columns] * $pitch}]
@@ -216,8 +222,8 @@ foreach c $columns {
         rect metal1 $sx [expr {$sy - 0.115}] $dx [expr {$sy + 0.115}]
         via2 $sx $gtrack(vss)
     } elseif {$kind eq "main"} {
-        wire metal2 $dx $dvy $dx $ttrack(out) 0.26
-        via2 $dx $ttrack(out)
+        wire metal2 $dx $dvy $dx $out_main 0.26
+        via2 $dx $out_main
     } else {
         # steering pair: A to out, B to vdd, sources on the group's drain strap
         wire metal2 $dx $dvy $dx $drain_track 0.26
@@ -234,7 +240,7 @@ foreach c $columns {
         via1 $adx $ady
         wire metal2 $adx $ady $adx $ttrack(out) 0.26
         via2 $adx $ttrack(out)
-        set avx [expr {$x0 + 2.48}]
+        set avx [expr {$x0 + 2.7}]
         rect metal1 [expr {$agx - 0.145}] [expr {$agy - 0.115}] [expr {$avx + 0.13}] [expr {$agy + 0.115}]
         via1 $avx $agy
         if {$kind eq "line"} {
@@ -346,8 +352,8 @@ place $rsum $x $y
 lassign [heads $rsum $x $y] tx ty bx by
 load rx_fir
 via1 [expr {$tx + 0.85}] $ty v 0.9 0.9
-wire metal2 [expr {$tx + 0.85}] $ty [expr {$tx + 0.85}] $ttrack(out) 1.0
-via2 [expr {$tx + 0.85}] $ttrack(out) 1.08 0.68
+wire metal2 [expr {$tx + 0.85}] $ty [expr {$tx + 0.85}] $out_main 1.0
+via2 [expr {$tx + 0.85}] $out_main 1.08 0.68
 via1 [expr {$bx - 0.85}] $by v 0.9 0.9
 wire metal2 [expr {$bx - 0.85}] $by [expr {$bx - 0.85}] $ttrack(vdd) 1.0
 via2 [expr {$bx - 0.85}] $ttrack(vdd) 1.08 0.68
@@ -422,62 +428,58 @@ lassign [resterms $rdegen] rd_top rd_bot
 load rx_fir
 
 set stage_x0 6.0
-set stage_y 61.5
+set stage_y 63.5
 set stage_pitch 38.3
 set cap_pitch 1.6
-set line_y [list [expr {$stage_y + 0.6}] [expr {$stage_y + 1.4}]]
-set line_dc_y [expr {$stage_y + 2.2}]
-set plate_y [expr {$stage_y + 6.2}]
-set svss_rail [expr {$stage_y + 7.2}]
-set cn_y [expr {$stage_y + 8.7}]
-set cp_y [expr {$stage_y + 10.6}]
-set svdd_rail [expr {$stage_y + 11.8}]
-set svdd_y [expr {$stage_y + 13.4}]
-set dly_y [list [expr {$stage_y + 14.6}] [expr {$stage_y + 15.4}] [expr {$stage_y + 16.2}] [expr {$stage_y + 17.0}]]
-set svss_y [expr {$stage_y + 18.2}]
-set gain_y [expr {$stage_y + 4.0}]
-set mc_y [expr {$stage_y + 4.2}]
-set res_bottom [expr {$stage_y + 5.8}]
+set line_dc_y [expr {$stage_y + 0.6}]
+set bus_y [expr {$stage_y + 2.6}]              ;# line bus on the capacitor gates
+set plate_y [expr {$stage_y + 4.6}]
+set svss_rail [expr {$stage_y + 5.6}]
+set cn_y [expr {$stage_y + 7.1}]
+set cp_y [expr {$stage_y + 9.0}]
+set svdd_rail [expr {$stage_y + 10.2}]
+set svdd_y [expr {$stage_y + 11.8}]
+set dly_y [list [expr {$stage_y + 13.0}] [expr {$stage_y + 13.8}] [expr {$stage_y + 14.6}] [expr {$stage_y + 15.4}]]
+set svss_y [expr {$stage_y + 16.6}]
+set res_bottom [expr {$stage_y + 4.4}]
 
 # cap units a stage: code bit, or fix for the always-on units
 set cap_units {}
 foreach bit {3 2 1 0 fix} units {8 4 2 1 3} {
     for {set i 0} {$i < $units} {incr i} {lappend cap_units $bit}
 }
-set line_start {}
 
+# Each stage's bus runs from its drains over its capacitors to the next stage's gate
+set line_from {}
+set line_to {}
 for {set k 1} {$k <= 5} {incr k} {
     set sx [expr {$stage_x0 + ($k - 1) * $stage_pitch}]
-    set out_y [lindex $line_y [expr {$k % 2 == 1 ? 0 : 1}]]
-    set line_in [lindex $line_y [expr {$k % 2 == 1 ? 1 : 0}]]
 
-    # gain device, turned so that its strips run along x
+    # gain device, turned so that its strips run along x and its gate faces the line in
     set gx [expr {$sx + 3.8}]
-    place $gain $gx $gain_y 90
-    lassign [xf 90 $gx $gain_y -0.795 2.36] bx1 by1
-    lassign [xf 90 $gx $gain_y 0.795 2.69] bx2 by2
+    place $gain $gx $bus_y 270
+    lassign [xf 270 $gx $bus_y -0.795 2.36] bx1 by1
+    lassign [xf 270 $gx $bus_y 0.795 2.69] bx2 by2
     rect poly $bx1 $by1 $bx2 $by2
-    # gate pads joined, down to the input line
-    set pads [lmap p $gain_pads {xf 90 $gx $gain_y {*}$p}]
+    set pads [lmap p $gain_pads {xf 270 $gx $bus_y {*}$p}]
     set pgx [lindex $pads 0 0]
     set py1 [lindex $pads 0 1]; set py2 [lindex $pads 1 1]
     rect metal1 [expr {$pgx - 0.115}] [expr {min($py1,$py2) - 0.115}] [expr {$pgx + 0.115}] [expr {max($py1,$py2) + 0.115}]
-    set gy [expr {($py1 + $py2) / 2.0}]
-    set lx [expr {2 * $gx - $pgx}]
-    rect metal1 [expr {$lx - 0.115}] [expr {2 * $gain_y - max($py1,$py2) - 0.115}] [expr {$lx + 0.115}] [expr {2 * $gain_y - min($py1,$py2) + 0.115}]
-    via1 $pgx $gy
-    wire metal2 $pgx $gy $pgx $line_in 0.26
-    via2 $pgx $line_in
-    lappend line_end [expr {$pgx + 0.4}]
+    set rx [expr {2 * $gx - $pgx}]
+    rect metal1 [expr {$rx - 0.115}] [expr {2 * $bus_y - max($py1,$py2) - 0.115}] [expr {$rx + 0.115}] [expr {2 * $bus_y - min($py1,$py2) + 0.115}]
+    via1 $pgx $bus_y
+    via2 $pgx $bus_y
+    lappend line_to [expr {$pgx + 0.2}]
+    lappend line_from [expr {$gx + 0.8}]
 
     # strips: sources at y offsets 0.96, 0, -0.96 and drains at +-0.48
     set src_x [list [expr {$gx - 1.8}] [expr {$gx - 1.0}]]
     set drn_x [list [expr {$gx + 1.0}] [expr {$gx + 1.8}]]
     foreach x $src_x {
-        foreach dy {0.96 0 -0.96} {via1 $x [expr {$gain_y + $dy}] h 0.26 0.26}
+        foreach dy {0.96 0 -0.96} {via1 $x [expr {$bus_y + $dy}] h 0.26 0.26}
     }
     foreach x $drn_x {
-        foreach dy {0.48 -0.48} {via1 $x [expr {$gain_y + $dy}] h 0.26 0.26}
+        foreach dy {0.48 -0.48} {via1 $x [expr {$bus_y + $dy}] h 0.26 0.26}
     }
 
     # degeneration and load side by side above it
@@ -493,14 +495,13 @@ for {set k 1} {$k <= 5} {incr k} {
     set rl_head [expr {$rly + ([lindex $rl_top 1] + [lindex $rl_top 3]) / 2.0}]
     foreach x $src_x {
         via1 $x $rd_foot v 0.58 0.9
-        wire metal2 $x [expr {$gain_y - 0.96}] $x $rd_foot 0.58
+        wire metal2 $x [expr {$bus_y - 0.96}] $x $rd_foot 0.4
     }
     foreach x $drn_x {
         via1 $x $rl_foot v 0.58 0.9
-        wire metal2 $x $out_y $x $rl_foot 0.58
-        via2 $x $out_y 0.58 0.28
+        wire metal2 $x [expr {$bus_y - 0.48}] $x $rl_foot 0.4
+        via2 $x $bus_y 0.28 0.28
     }
-    lappend line_begin($out_y) [expr {$gx + 0.6}]
 
     # degeneration to vss, load to vdd
     via1 [expr {$rdx - 0.6}] $rd_head v 0.9 0.9
@@ -534,12 +535,13 @@ for {set k 1} {$k <= 5} {incr k} {
         wire metal2 [expr {$xm - 0.55}] $mid [expr {$xm - 0.55}] $sel_y 0.26
         via2 [expr {$xm - 0.55}] $sel_y
 
-        # MOS capacitor under the pair, plates on both strips
+        # MOS capacitor under the pair, plates on both strips, gate on the bus
         set mx [expr {$ndx - [lindex $mc_s 1]}]
-        place $moscap $mx $mc_y 90
-        lassign [xf 90 $mx $mc_y {*}$mc_s] m1x m1y
-        lassign [xf 90 $mx $mc_y {*}$mc_d] m2x m2y
-        lassign [xf 90 $mx $mc_y {*}$mc_g] mgx mgy
+        set my [expr {$bus_y - [lindex $mc_g 0]}]
+        place $moscap $mx $my 90
+        lassign [xf 90 $mx $my {*}$mc_s] m1x m1y
+        lassign [xf 90 $mx $my {*}$mc_d] m2x m2y
+        lassign [xf 90 $mx $my {*}$mc_g] mgx mgy
         via1 $pdx $pdy
         via1 $ndx $ndy
         via1 $m1x $m1y h
@@ -549,8 +551,7 @@ for {set k 1} {$k <= 5} {incr k} {
         if {$bit ne $prev} {set plate_from $ndx}
         set plate_to($k,$bit) [list $plate_from $ndx]
         via1 $mgx $mgy
-        wire metal2 $mgx $mgy $mgx $out_y 0.26
-        via2 $mgx $out_y
+        via2 $mgx $mgy
         set prev $bit
         incr i
     }
@@ -579,16 +580,21 @@ for {set k 1} {$k <= 5} {incr k} {
 # TRACKS AND TRUNKS
 set vss_trunk_r [expr {$inv_x1 + 2.5}]
 set vdd_trunk_r [expr {$inv_x1 + 5.0}]
-set line5_x [expr {$stage_x0 + 5 * $stage_pitch + 1.0}]
-set line_dc_x [expr {$line5_x + 1.5}]
+set line5_x [expr {$tap_x0 + 49 * $pitch + 0.2}]
+set line_dc_x [expr {$tap_x0 + $dc_end * $pitch - 0.5}]
 set ls_x 5.6
 set edge_r [expr {$vdd_trunk_r + 1.0}]
 
 wire metal3 $vss_trunk $gtrack(vss) $vss_trunk_r $gtrack(vss) 0.4
 wire metal3 $ls_x $gtrack(ls) [expr {$tap_x0 + 21 * $pitch - 0.6}] $gtrack(ls) 0.4
-wire metal3 [expr {$tap_x0 + 21 * $pitch}] $gtrack(line5) $line5_x $gtrack(line5) 0.4
-wire metal3 [expr {$tap_x0 + 21 * $pitch}] $gtrack(line_dc) $line_dc_x $gtrack(line_dc) 0.4
-wire metal3 0.0 $ttrack(out) [expr {$tap_x1 - 0.5}] $ttrack(out) 0.8
+wire metal3 [expr {$tap_x0 + $dc_end * $pitch}] $gtrack(line5) [expr {$tap_x1 - 3.0}] $gtrack(line5) 0.3
+wire metal3 [expr {$tap_x0 + 21 * $pitch}] $gtrack(line_dc) $line_dc_x $gtrack(line_dc) 0.3
+set out_x [expr {$tap_x0 + 21 * $pitch - 0.5}]
+wire metal3 0.0 $out_main $out_x $out_main 0.4
+wire metal3 $out_x $ttrack(out) [expr {$tap_x1 - 3.8}] $ttrack(out) 0.4
+wire metal2 $out_x $out_main $out_x $ttrack(out) 0.4
+via2 $out_x $out_main 0.28 0.28
+via2 $out_x $ttrack(out) 0.28 0.28
 wire metal3 $vdd_trunk $ttrack(vdd) $vdd_trunk_r $ttrack(vdd) 1.2
 foreach bit {3 2 1 0} {
     wire metal3 0.0 $ttrack(sel$bit) $inv_x1 $ttrack(sel$bit) 0.4
@@ -597,24 +603,22 @@ foreach bit {3 2 1 0} {
 wire metal3 $vss_trunk $svss_y $vss_trunk_r $svss_y 1.2
 wire metal3 $vdd_trunk $svdd_y $vdd_trunk_r $svdd_y 1.2
 foreach y $dly_y {wire metal3 0.0 $y [expr {$stage_x0 + 5 * $stage_pitch}] $y 0.4}
-wire metal3 0.0 $line_dc_y $line_dc_x $line_dc_y 0.4
+wire metal3 0.0 $line_dc_y [expr {$stage_x0 + 5 * $stage_pitch}] $line_dc_y 0.4
 
 # line segments, stage to stage, beside line_dc
-set ends [concat $line_end $line5_x]
-wire metal3 $ls_x [lindex $line_y 1] [lindex $ends 0] [lindex $line_y 1] 0.4
+wire metal3 $ls_x $bus_y [lindex $line_to 0] $bus_y 0.3
 for {set k 1} {$k <= 5} {incr k} {
-    set y [lindex $line_y [expr {$k % 2 == 1 ? 0 : 1}]]
-    set x1 [lindex $line_begin($y) [expr {($k - 1) / 2}]]
-    wire metal3 $x1 $y [lindex $ends $k] $y 0.4
+    set x2 [expr {$k < 5 ? [lindex $line_to $k] : $stage_x0 + 5 * $stage_pitch - 0.5}]
+    wire metal3 [lindex $line_from [expr {$k - 1}]] $bus_y $x2 $bus_y 0.3
 }
 
 # metal4 trunks: ls up to the line, line5 and line_dc down to the taps, supplies at both edges
-wire metal4 $ls_x $gtrack(ls) $ls_x [lindex $line_y 1] 0.6
+wire metal4 $ls_x $gtrack(ls) $ls_x $bus_y 0.6
 via3 $ls_x $gtrack(ls)
-via3 $ls_x [lindex $line_y 1]
-wire metal4 $line5_x $gtrack(line5) $line5_x [lindex $line_y 0] 0.6
+via3 $ls_x $bus_y
+wire metal4 $line5_x $gtrack(line5) $line5_x $bus_y 0.6
 via3 $line5_x $gtrack(line5)
-via3 $line5_x [lindex $line_y 0]
+via3 $line5_x $bus_y
 wire metal4 $line_dc_x $gtrack(line_dc) $line_dc_x $line_dc_y 0.6
 via3 $line_dc_x $gtrack(line_dc)
 via3 $line_dc_x $line_dc_y
@@ -644,7 +648,7 @@ port_label in metal3 0.0 [expr {$in_y - 0.3}] 0.6 [expr {$in_y + 0.3}]
 foreach bit {3 2 1 0} y $dly_y {port_label dly$bit metal3 0.0 [expr {$y - 0.2}] 0.6 [expr {$y + 0.2}]}
 foreach bit {3 2 1 0} {port_label wt$bit metal3 0.0 [expr {$ttrack(sel$bit) - 0.2}] 0.6 [expr {$ttrack(sel$bit) + 0.2}]}
 port_label line_dc metal3 0.0 [expr {$line_dc_y - 0.2}] 0.6 [expr {$line_dc_y + 0.2}]
-port_label out metal3 0.0 [expr {$ttrack(out) - 0.4}] 0.6 [expr {$ttrack(out) + 0.4}]
+port_label out metal3 0.0 [expr {$out_main - 0.2}] 0.6 [expr {$out_main + 0.2}]
 port_label vdd metal4 [expr {$vdd_trunk - 1.0}] 0.0 [expr {$vdd_trunk + 1.0}] 2.0
 port_label vss metal4 [expr {$vss_trunk - 1.0}] 0.0 [expr {$vss_trunk + 1.0}] 2.0
 
