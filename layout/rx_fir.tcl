@@ -167,9 +167,10 @@ set res_y 20.8                      ;# tap resistor centre
 set fet_y 45.6
 set sw_y 50.2
 set gate_tracks {vss 41.0 line_dc 41.8 ls 42.6 line5 43.8}
-set drain_track 47.6
-set out_main 47.6                    ;# out under the main tap, whose columns have no strap
-set top_tracks {out 52.6 vdd 54.6 sel3 56.2 sel2 57.0 sel1 57.8 sel0 58.6 selb3 59.4 selb2 60.2 selb1 61.0 selb0 61.8}
+set drain_track 46.9
+set sw_vdd 49.15                    ;# metal1 vdd rail under the steering pairs, shared with the inverters
+set out_y 47.9                      ;# out below the steering pairs, clear of their gate risers
+set top_tracks {vdd 53.0 sel3 54.6 sel2 55.4 sel1 56.2 sel0 57.0 selb3 57.8 selb2 58.6 selb1 59.4 selb0 60.2}
 array set gtrack $gate_tracks
 array set ttrack $top_tracks
 set tap_x1 [expr {$tap_x0 + [llength $columns] * $pitch}]
@@ -222,8 +223,8 @@ foreach c $columns {
         rect metal1 $sx [expr {$sy - 0.115}] $dx [expr {$sy + 0.115}]
         via2 $sx $gtrack(vss)
     } elseif {$kind eq "main"} {
-        wire metal2 $dx $dvy $dx $out_main 0.26
-        via2 $dx $out_main
+        wire metal2 $dx $dvy $dx $out_y 0.26
+        via2 $dx $out_y
     } else {
         # steering pair: A to out, B to vdd, sources on the group's drain strap
         wire metal2 $dx $dvy $dx $drain_track 0.26
@@ -237,9 +238,12 @@ foreach c $columns {
         lassign [xf 0 $xa $sw_y {*}$sw_g] agx agy
         wire metal2 $dx $drain_track $dx $asy 0.26
         via1 $asx $asy
-        via1 $adx $ady
-        wire metal2 $adx $ady $adx $ttrack(out) 0.26
-        via2 $adx $ttrack(out)
+        # drain jogs right in metal1 so that its riser keeps clear of the source's
+        set aox [expr {$x0 + 2.3}]
+        rect metal1 $adx [expr {$ady - 0.18}] [expr {$aox + 0.13}] [expr {$ady + 0.18}]
+        via1 $aox $ady
+        wire metal2 $aox $ady $aox $out_y 0.26
+        via2 $aox $out_y
         set avx [expr {$x0 + 2.7}]
         rect metal1 [expr {$agx - 0.145}] [expr {$agy - 0.115}] [expr {$avx + 0.13}] [expr {$agy + 0.115}]
         via1 $avx $agy
@@ -252,8 +256,13 @@ foreach c $columns {
         } else {
             set anet vdd; set bnet ""
         }
-        wire metal2 $avx $agy $avx $ttrack($anet) 0.26
-        via2 $avx $ttrack($anet)
+        if {$anet eq "vdd"} {
+            wire metal2 $avx $agy $avx $sw_vdd 0.26
+            via1 $avx $sw_vdd
+        } else {
+            wire metal2 $avx $agy $avx $ttrack($anet) 0.26
+            via2 $avx $ttrack($anet)
+        }
         if {$bnet ne ""} {
             set xb [expr {$x0 + 0.6}]
             place $switch $xb $sw_y
@@ -261,9 +270,7 @@ foreach c $columns {
             lassign [xf 0 $xb $sw_y {*}$sw_s] bdx bdy
             lassign [xf 0 $xb $sw_y {*}$sw_g] bgx bgy
             rect metal1 $bsx [expr {$bsy - 0.115}] $asx [expr {$asy + 0.115}]
-            via1 $bdx $bdy
-            wire metal2 $bdx $bdy $bdx $ttrack(vdd) 0.26
-            via2 $bdx $ttrack(vdd)
+            rect metal1 [expr {$bdx - 0.115}] $sw_vdd [expr {$bdx + 0.115}] $bdy
             set bvx [expr {$x0 + 1.08}]
             rect metal1 [expr {$bgx - 0.145}] [expr {$bgy - 0.115}] [expr {$bvx + 0.13}] [expr {$bgy + 0.115}]
             via1 $bvx $bgy h
@@ -352,8 +359,8 @@ place $rsum $x $y
 lassign [heads $rsum $x $y] tx ty bx by
 load rx_fir
 via1 [expr {$tx + 0.85}] $ty v 0.9 0.9
-wire metal2 [expr {$tx + 0.85}] $ty [expr {$tx + 0.85}] $out_main 1.0
-via2 [expr {$tx + 0.85}] $out_main 1.08 0.68
+wire metal2 [expr {$tx + 0.85}] $ty [expr {$tx + 0.85}] $out_y 1.0
+via2 [expr {$tx + 0.85}] $out_y 1.08 0.68
 via1 [expr {$bx - 0.85}] $by v 0.9 0.9
 wire metal2 [expr {$bx - 0.85}] $by [expr {$bx - 0.85}] $ttrack(vdd) 1.0
 via2 [expr {$bx - 0.85}] $ttrack(vdd) 1.08 0.68
@@ -428,7 +435,7 @@ lassign [resterms $rdegen] rd_top rd_bot
 load rx_fir
 
 set stage_x0 6.0
-set stage_y 63.5
+set stage_y 61.9
 set stage_pitch 38.3
 set cap_pitch 1.6
 set line_dc_y [expr {$stage_y + 0.6}]
@@ -589,13 +596,9 @@ wire metal3 $vss_trunk $gtrack(vss) $vss_trunk_r $gtrack(vss) 0.4
 wire metal3 $ls_x $gtrack(ls) [expr {$tap_x0 + 21 * $pitch - 0.6}] $gtrack(ls) 0.4
 wire metal3 [expr {$tap_x0 + $dc_end * $pitch}] $gtrack(line5) [expr {$tap_x1 - 3.0}] $gtrack(line5) 0.3
 wire metal3 [expr {$tap_x0 + 21 * $pitch}] $gtrack(line_dc) $line_dc_x $gtrack(line_dc) 0.3
-set out_x [expr {$tap_x0 + 21 * $pitch - 0.5}]
-wire metal3 0.0 $out_main $out_x $out_main 0.4
-wire metal3 $out_x $ttrack(out) [expr {$tap_x1 - 3.8}] $ttrack(out) 0.4
-wire metal2 $out_x $out_main $out_x $ttrack(out) 0.4
-via2 $out_x $out_main 0.28 0.28
-via2 $out_x $ttrack(out) 0.28 0.28
-wire metal3 $vdd_trunk $ttrack(vdd) $vdd_trunk_r $ttrack(vdd) 1.2
+wire metal3 0.0 $out_y [expr {$tap_x1 - 3.8}] $out_y 0.4
+wire metal3 $vdd_trunk $ttrack(vdd) $tap_x0 $ttrack(vdd) 1.2
+rect metal1 [expr {$tap_x0 + 21 * $pitch}] [expr {$sw_vdd - 0.25}] $inv_x0 [expr {$sw_vdd + 0.25}]
 foreach bit {3 2 1 0} {
     wire metal3 0.0 $ttrack(sel$bit) $inv_x1 $ttrack(sel$bit) 0.4
     wire metal3 [expr {$tap_x0 + 21 * $pitch}] $ttrack(selb$bit) $inv_x1 $ttrack(selb$bit) 0.4
@@ -631,12 +634,12 @@ foreach x [list $vss_trunk $vss_trunk_r] {
 }
 foreach x [list $vdd_trunk $vdd_trunk_r] {
     rect metal4 [expr {$x - 1.0}] 0.0 [expr {$x + 1.0}] $top_y
-    via3 $x $ttrack(vdd) 1.92 1.12
     via3 $x $svdd_y 1.92 1.12
 }
+via3 $vdd_trunk $ttrack(vdd) 1.92 1.12
 rect metal1 $tap_x1 0.0 [expr {$vss_trunk_r + 1.0}] 1.2
 stack $vss_trunk_r 44.3 1.92 0.58 1 4
-stack $vdd_trunk_r 48.9 1.92 0.58 1 4
+stack $vdd_trunk_r $sw_vdd 1.92 0.58 1 4
 
 # PORTS
 proc port_label {name layer x1 y1 x2 y2} {
@@ -648,7 +651,7 @@ port_label in metal3 0.0 [expr {$in_y - 0.3}] 0.6 [expr {$in_y + 0.3}]
 foreach bit {3 2 1 0} y $dly_y {port_label dly$bit metal3 0.0 [expr {$y - 0.2}] 0.6 [expr {$y + 0.2}]}
 foreach bit {3 2 1 0} {port_label wt$bit metal3 0.0 [expr {$ttrack(sel$bit) - 0.2}] 0.6 [expr {$ttrack(sel$bit) + 0.2}]}
 port_label line_dc metal3 0.0 [expr {$line_dc_y - 0.2}] 0.6 [expr {$line_dc_y + 0.2}]
-port_label out metal3 0.0 [expr {$out_main - 0.2}] 0.6 [expr {$out_main + 0.2}]
+port_label out metal3 0.0 [expr {$out_y - 0.2}] 0.6 [expr {$out_y + 0.2}]
 port_label vdd metal4 [expr {$vdd_trunk - 1.0}] 0.0 [expr {$vdd_trunk + 1.0}] 2.0
 port_label vss metal4 [expr {$vss_trunk - 1.0}] 0.0 [expr {$vss_trunk + 1.0}] 2.0
 
