@@ -350,7 +350,7 @@ wire metal2 [expr {$tx + 0.8}] $ty [expr {$tx + 0.8}] $gtrack(ls) 0.6
 via2 [expr {$tx + 0.8}] $gtrack(ls) 0.68 0.28
 via1 $bx $by v 0.58 0.58
 via2 $bx $by 0.68 0.68
-wire metal3 0.0 $by $bx $by 0.6
+wire metal3 0.3 $by $bx $by 0.6
 set in_y $by
 
 # vdd to out
@@ -483,10 +483,10 @@ for {set k 1} {$k <= 5} {incr k} {
     set src_x [list [expr {$gx - 1.8}] [expr {$gx - 1.0}]]
     set drn_x [list [expr {$gx + 1.0}] [expr {$gx + 1.8}]]
     foreach x $src_x {
-        foreach dy {0.96 0 -0.96} {via1 $x [expr {$bus_y + $dy}] h 0.26 0.26}
+        foreach dy {0.96 0 -0.96} {via1 $x [expr {$bus_y + $dy}] v 0.58 0.26}
     }
     foreach x $drn_x {
-        foreach dy {0.48 -0.48} {via1 $x [expr {$bus_y + $dy}] h 0.26 0.26}
+        foreach dy {0.48 -0.48} {via1 $x [expr {$bus_y + $dy}] v 0.58 0.26}
     }
 
     # degeneration and load side by side above it
@@ -596,17 +596,17 @@ wire metal3 $vss_trunk $gtrack(vss) $vss_trunk_r $gtrack(vss) 0.4
 wire metal3 $ls_x $gtrack(ls) [expr {$tap_x0 + 21 * $pitch - 0.6}] $gtrack(ls) 0.4
 wire metal3 [expr {$tap_x0 + $dc_end * $pitch}] $gtrack(line5) [expr {$tap_x1 - 3.0}] $gtrack(line5) 0.3
 wire metal3 [expr {$tap_x0 + 21 * $pitch}] $gtrack(line_dc) $line_dc_x $gtrack(line_dc) 0.3
-wire metal3 0.0 $out_y [expr {$tap_x1 - 3.8}] $out_y 0.4
+wire metal3 0.2 $out_y [expr {$tap_x1 - 3.8}] $out_y 0.4
 wire metal3 $vdd_trunk $ttrack(vdd) $tap_x0 $ttrack(vdd) 1.2
 rect metal1 [expr {$tap_x0 + 21 * $pitch}] [expr {$sw_vdd - 0.25}] $inv_x0 [expr {$sw_vdd + 0.25}]
 foreach bit {3 2 1 0} {
-    wire metal3 0.0 $ttrack(sel$bit) $inv_x1 $ttrack(sel$bit) 0.4
+    wire metal3 0.2 $ttrack(sel$bit) $inv_x1 $ttrack(sel$bit) 0.4
     wire metal3 [expr {$tap_x0 + 21 * $pitch}] $ttrack(selb$bit) $inv_x1 $ttrack(selb$bit) 0.4
 }
 wire metal3 $vss_trunk $svss_y $vss_trunk_r $svss_y 1.2
 wire metal3 $vdd_trunk $svdd_y $vdd_trunk_r $svdd_y 1.2
-foreach y $dly_y {wire metal3 0.0 $y [expr {$stage_x0 + 5 * $stage_pitch}] $y 0.4}
-wire metal3 0.0 $line_dc_y [expr {$stage_x0 + 5 * $stage_pitch}] $line_dc_y 0.4
+foreach y $dly_y {wire metal3 0.2 $y [expr {$stage_x0 + 5 * $stage_pitch}] $y 0.4}
+wire metal3 0.2 $line_dc_y [expr {$stage_x0 + 5 * $stage_pitch}] $line_dc_y 0.4
 
 # line segments, stage to stage, beside line_dc
 wire metal3 $ls_x $bus_y [lindex $line_to 0] $bus_y 0.3
