@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/lane.toml
 REVIEW := fir_dc fir_wt fir_swing fir_boost slicer_trim slicer_thr tx_ser_margin tx_sst_rout tx_path deser_timing pi_power_up
 
-.PHONY: setup lane fir pi train test kit channel review signoff logic model model-case
+.PHONY: setup lane fir pi train test kit channel review signoff logic model model-case layout-gds
 
 # SETUP
 build/.setup: requirements.txt
@@ -55,6 +55,14 @@ kit: build/.setup
 
 channel-netlist: build/.setup
 	$(PYTHON) channel/ladder.py
+
+# LAYOUT
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout-gds:
+	@rm -f build/layout/rx_fir.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/rx_fir.tcl </dev/null
+	@test -s build/layout/rx_fir.gds || { echo "layout/rx_fir.tcl wrote no GDS"; exit 1; }
 
 # TESTS
 test: build/.setup

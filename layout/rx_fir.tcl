@@ -1,7 +1,4 @@
-# Draws the equaliser rx_fir from the kit's device generators.
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/rx_fir.tcl
-
-set out_gds [expr {[info exists env(RX_FIR_GDS)] ? $env(RX_FIR_GDS) : "build/layout/rx_fir.gds"}]
+set out_gds build/layout/rx_fir.gds
 
 snap internal
 drc off
@@ -660,3 +657,4 @@ select top cell
 puts "rx_fir bbox [lmap v [box values] {expr {$v * 0.005}}]"
 file mkdir [file dirname $out_gds]
 gds write $out_gds
+quit -noprompt
