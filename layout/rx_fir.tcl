@@ -157,7 +157,7 @@ foreach bit {3 2 1 0} units {8 4 2 1} {
 }
 lappend columns {dummy dummy}
 
-set pitch 3.0
+set pitch 2.6
 set tap_x0 24.0
 set rail_y 0.4                      ;# vss rail centre
 set res_y 20.8                      ;# tap resistor centre
@@ -241,9 +241,6 @@ foreach c $columns {
         via1 $aox $ady
         wire metal2 $aox $ady $aox $out_y 0.26
         via2 $aox $out_y
-        set avx [expr {$x0 + 2.7}]
-        rect metal1 [expr {$agx - 0.145}] [expr {$agy - 0.115}] [expr {$avx + 0.13}] [expr {$agy + 0.115}]
-        via1 $avx $agy
         if {$kind eq "line"} {
             set bit [string index $group end]
             set anet sel$bit; set bnet selb$bit
@@ -253,6 +250,11 @@ foreach c $columns {
         } else {
             set anet vdd; set bnet ""
         }
+
+        # a gate on vdd goes down to the rail where the second switch would stand
+        set avx [expr {$x0 + ($anet eq "vdd" ? 1.08 : 2.55)}]
+        rect metal1 [expr {min($avx, $agx) - 0.145}] [expr {$agy - 0.115}] [expr {max($avx, $agx) + 0.145}] [expr {$agy + 0.115}]
+        via1 $avx $agy
         if {$anet eq "vdd"} {
             wire metal2 $avx $agy $avx $sw_vdd 0.26
             via1 $avx $sw_vdd
@@ -376,9 +378,9 @@ set inv_n 45.6
 set inv_p 47.4
 set inv_units {3 3 3 3 3 3 3 3 2 2 2 2 1 1 0}
 set inv_x1 [expr {$inv_x0 + [llength $inv_units] * $inv_pitch}]
-rect metal1 $inv_x0 44.0 [expr {$inv_x1 + 3.5}] 44.6
+rect metal1 $inv_x0 44.0 $inv_x1 44.6
 tap p [expr {$inv_x0 + 0.2}] 44.05 [expr {$inv_x1 - 0.2}] 44.55
-rect metal1 $inv_x0 48.6 [expr {$inv_x1 + 6.0}] 49.2
+rect metal1 $inv_x0 48.6 $inv_x1 49.2
 rect nwell [expr {$inv_x0 - 0.2}] 46.6 [expr {$inv_x1 + 0.2}] 49.45
 tap n [expr {$inv_x0 + 0.2}] 48.65 [expr {$inv_x1 - 0.2}] 49.15
 set i 0
@@ -582,18 +584,21 @@ for {set k 1} {$k <= 5} {incr k} {
 }
 
 # TRACKS AND TRUNKS
-set vss_trunk_r [expr {$inv_x1 + 2.5}]
-set vdd_trunk_r [expr {$inv_x1 + 5.0}]
-set line5_x [expr {$tap_x0 + 49 * $pitch + 0.2}]
-set line_dc_x [expr {$tap_x0 + $dc_end * $pitch - 0.5}]
+set right_x [expr {max($inv_x1, $stage_x0 + 5 * $stage_pitch)}]
+set vss_trunk_r [expr {$right_x + 2.5}]
+set vdd_trunk_r [expr {$right_x + 5.0}]
+rect metal1 $inv_x1 44.0 [expr {$vss_trunk_r + 1.0}] 44.6
+rect metal1 $inv_x1 48.6 [expr {$vdd_trunk_r + 1.0}] 49.2
+set line5_x [expr {$stage_x0 + 4 * $stage_pitch + 5.8}]
+set line_dc_x [expr {$tap_x0 + $dc_end * $pitch + 0.5}]
 set ls_x 5.6
 set edge_r [expr {$vdd_trunk_r + 1.0}]
 
 wire metal3 $vss_trunk $gtrack(vss) $vss_trunk_r $gtrack(vss) 0.4
 wire metal3 $ls_x $gtrack(ls) [expr {$tap_x0 + 21 * $pitch - 0.6}] $gtrack(ls) 0.4
-wire metal3 [expr {$tap_x0 + $dc_end * $pitch}] $gtrack(line5) [expr {$tap_x1 - 3.0}] $gtrack(line5) 0.3
+wire metal3 [expr {$tap_x0 + $dc_end * $pitch}] $gtrack(line5) [expr {max($tap_x1 - $pitch, $line5_x)}] $gtrack(line5) 0.3
 wire metal3 [expr {$tap_x0 + 21 * $pitch}] $gtrack(line_dc) $line_dc_x $gtrack(line_dc) 0.3
-wire metal3 0.2 $out_y [expr {$tap_x1 - 3.8}] $out_y 0.4
+wire metal3 0.2 $out_y [expr {$tap_x1 - 2 * $pitch + 2.6}] $out_y 0.4
 wire metal3 $vdd_trunk $ttrack(vdd) $tap_x0 $ttrack(vdd) 1.2
 rect metal1 [expr {$tap_x0 + 21 * $pitch}] [expr {$sw_vdd - 0.25}] $inv_x0 [expr {$sw_vdd + 0.25}]
 foreach bit {3 2 1 0} {
