@@ -20,7 +20,7 @@ proc wire {layer x1 y1 x2 y2 w} {
     }
 }
 
-# Via stacks centred on (x, y), cut area w x h; the metal runs on along dir
+# Vias centred on (x, y) with a cut area of w x h, the metal grown along dir
 proc via1 {x y {dir v} {w 0.26} {h 0.26}} {
     set x1 [expr {$x - $w/2.0}]; set x2 [expr {$x + $w/2.0}]
     set y1 [expr {$y - $h/2.0}]; set y2 [expr {$y + $h/2.0}]
@@ -50,10 +50,10 @@ proc via3 {x y {w 0.32} {h 0.32}} {
     rect metal4 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
 }
 
-# Stacked vias from metal1 (bottom 1) or metal2 (bottom 2) up to metal3 or metal4
-proc stack {x y w h bottom top} {
-    if {$bottom <= 1} {via1 $x $y v $w $h}
-    if {$bottom <= 2 && $top >= 3} {via2 $x $y $w $h}
+# Stacked vias from metal1 up to metal2, metal3 or metal4
+proc stack {x y w h top} {
+    via1 $x $y v $w $h
+    if {$top >= 3} {via2 $x $y $w $h}
     if {$top >= 4} {via3 $x $y $w $h}
 }
 
@@ -135,9 +135,6 @@ proc resterms {cell} {
 lassign [mosterms $tapfet ndiffc] tf_s tf_d tf_g
 lassign [mosterms $switch ndiffc] sw_s sw_d sw_g
 lassign [resterms $tapres] tr_top tr_bot
-puts "tapfet s $tf_s d $tf_d g $tf_g"
-puts "switch s $sw_s d $sw_d g $sw_g"
-puts "tapres top $tr_top bot $tr_bot"
 
 load rx_fir
 
@@ -159,7 +156,6 @@ lappend columns {dummy dummy}
 
 set pitch 2.6
 set tap_x0 24.0
-set rail_y 0.4                      ;# vss rail centre
 set res_y 20.8                      ;# tap resistor centre
 set fet_y 45.6
 set sw_y 50.2
@@ -186,8 +182,8 @@ foreach c $columns {
 
     # resistor, its foot on the rail
     place $tapres $xr $res_y
-    rect metal1 [expr {$xr - 0.295}] 0.4 [expr {$xr + 0.295}] [expr {$res_y - 18.0}]
-    set head_y [expr {$res_y + 18.25}]
+    rect metal1 [expr {$xr + [lindex $tr_bot 0]}] 0.4 [expr {$xr + [lindex $tr_bot 2]}] [expr {$res_y + [lindex $tr_bot 3]}]
+    set head_y [expr {$res_y + ([lindex $tr_top 1] + [lindex $tr_top 3]) / 2.0}]
     if {$group eq $prev} {
         rect metal1 [expr {$xr - $pitch}] [expr {$head_y - 0.5}] $xr [expr {$head_y + 0.5}]
     }
@@ -285,8 +281,8 @@ foreach c $columns {
 # substrate taps between the resistors and the devices, on the vss track
 tap p [expr {$tap_x0 - 0.3}] 40.7 [expr {$tap_x1 + 0.3}] 41.3
 foreach x [list [expr {$tap_x0 - 0.6}] [expr {$tap_x1 + 0.6}]] {
-    via1 $x 41.0
-    via2 $x 41.0
+    via1 $x $gtrack(vss)
+    via2 $x $gtrack(vss)
 }
 
 # group straps under the steering pairs
@@ -294,11 +290,9 @@ foreach group [array names strap_x] {
     wire metal3 [expr {$strap_x($group) - 0.4}] $drain_track [expr {$strap_end($group) + 0.4}] $drain_track 0.4
 }
 
-
 # LEVEL SHIFT AND SUM RESISTORS
 set vss_trunk 1.3                   ;# metal4 trunks on the left edge
 set vdd_trunk 3.8
-set in_y 22.4
 set rls_dn [device sky130_fd_pr__res_high_po_1p41 w 1.41 l 18.8 guard 0]
 set rls_up [device sky130_fd_pr__res_high_po_2p85 w 2.85 l 11.3 guard 0]
 set rls_pad [device sky130_fd_pr__res_high_po_2p85 w 2.85 l 11.89 guard 0]
@@ -574,11 +568,11 @@ for {set k 1} {$k <= 5} {incr k} {
     rect nwell [expr {$cx0 - 0.2}] [expr {$cp_y - 0.55}] [expr {$cx1 + 0.2}] [expr {$svdd_rail + 0.55}]
     tap n [expr {$cx0 + 0.2}] [expr {$svdd_rail - 0.25}] [expr {$cx1 - 0.2}] [expr {$svdd_rail + 0.25}]
     set px [expr {$cx1 + 0.6}]
-    stack $px $svss_rail 0.58 0.58 1 2
+    stack $px $svss_rail 0.58 0.58 2
     wire metal2 $px $svss_rail $px $svss_y 0.58
     via2 $px $svss_y 0.58 0.68
     set px [expr {$cx0 - 0.5}]
-    stack $px $svdd_rail 0.58 0.58 1 2
+    stack $px $svdd_rail 0.58 0.58 2
     wire metal2 $px $svdd_rail $px $svdd_y 0.58
     via2 $px $svdd_y 0.58 0.68
 }
@@ -592,7 +586,6 @@ rect metal1 $inv_x1 48.6 [expr {$vdd_trunk_r + 1.0}] 49.2
 set line5_x [expr {$stage_x0 + 4 * $stage_pitch + 5.8}]
 set line_dc_x [expr {$tap_x0 + $dc_end * $pitch + 0.5}]
 set ls_x 5.6
-set edge_r [expr {$vdd_trunk_r + 1.0}]
 
 wire metal3 $vss_trunk $gtrack(vss) $vss_trunk_r $gtrack(vss) 0.4
 wire metal3 $ls_x $gtrack(ls) [expr {$tap_x0 + 21 * $pitch - 0.6}] $gtrack(ls) 0.4
@@ -630,7 +623,7 @@ via3 $line_dc_x $line_dc_y
 set top_y [expr {$svss_y + 1.0}]
 foreach x [list $vss_trunk $vss_trunk_r] {
     rect metal4 [expr {$x - 1.0}] 0.0 [expr {$x + 1.0}] $top_y
-    stack $x 0.6 1.92 1.12 1 4
+    stack $x 0.6 1.92 1.12 4
     via3 $x $gtrack(vss) 1.92 0.32
     via3 $x $svss_y 1.92 1.12
 }
@@ -640,8 +633,8 @@ foreach x [list $vdd_trunk $vdd_trunk_r] {
 }
 via3 $vdd_trunk $ttrack(vdd) 1.92 1.12
 rect metal1 $tap_x1 0.0 [expr {$vss_trunk_r + 1.0}] 1.2
-stack $vss_trunk_r 44.3 1.92 0.58 1 4
-stack $vdd_trunk_r $sw_vdd 1.92 0.58 1 4
+stack $vss_trunk_r 44.3 1.92 0.58 4
+stack $vdd_trunk_r $sw_vdd 1.92 0.58 4
 
 # PORTS
 proc port_label {name layer x1 y1 x2 y2} {
