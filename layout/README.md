@@ -46,7 +46,7 @@ Every port is labelled in the top cell.
 
 ## Checks
 
-The sign-off tool's drawn checks were run on the GDS of commit 6545ae1 from a configuration of kind analog with rx_fir as its only cell (`signoff run CONFIG --only drc,lvs,pex`).
+The sign-off tool's drawn checks were run on the GDS of commit b73bca9 from a configuration of kind analog with rx_fir as its only cell (`signoff run CONFIG --only drc,lvs,pex`).
 
 | check | result |
 |---|---|
