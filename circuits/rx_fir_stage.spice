@@ -19,5 +19,4 @@ xcap3 out d3 vdd vss rx_fir_cap units=8
 xcap2 out d2 vdd vss rx_fir_cap units=4
 xcap1 out d1 vdd vss rx_fir_cap units=2
 xcap0 out d0 vdd vss rx_fir_cap units=1
-xcapfix out vdd vdd vss rx_fir_cap units=3  ; always on, puts the pulse-peak shift at 448 ps at ss code 0 and 552 ps at ff code 15
 .ends rx_fir_stage

@@ -53,12 +53,11 @@ def lane_of(env, codes, words, receiver_clocking=True, aggressors=NEIGHBOURS_DRI
 # ss carried bits from before the stream (the causal offset would be -4), so
 # four are needed; the offset is then 4 at ss and about 10 at tt and ff.
 SETTLE_WORDS = 4
-# The compared bits are split over two whole-lane runs, one after the other, each from
-# reset with its own settling words: 12 words a window leave 64 compared bits
-# each, and the second window's compared bits follow on from the first's, so
-# together they cover 128 successive bits, more than one PRBS7 period.
-WINDOWS = 2
-WINDOW_WORDS = 12
+# One whole-lane run of 20 words leaves 128 compared bits, more than one PRBS7 period.
+# Split in two runs from reset, the same bits cost a second operating point (about
+# 300 CPU s at ff) and four more settling words.
+WINDOWS = 1
+WINDOW_WORDS = 20
 # A window stops this long after its last word is launched. The compared words
 # are loaded before that launch, and 8 ns cover the launch-to-vin latency of the
 # last bit (6.0, 6.1 and 6.4 ns at ff, tt and ss), so the eye still sees every
@@ -290,8 +289,8 @@ def main(argv=None):
     codes = deck.Codes(**{**codes.__dict__, "seg": deck.SEG_CODE[env["SIGNOFF_CORNER"]]})
     print(f"codes: {codes.describe()}", flush=True)
 
-    # One window at a time. Each holds about 2.6 GB, and with two a corner, three corners, the
-    # pi sweeps and the slicer samples side by side the kernel killed two windows for memory.
+    # Windows run one at a time. Each holds about 2.2 GB, and with two a corner, three corners,
+    # the pi sweeps and the slicer samples side by side the kernel killed two windows for memory.
     windows = [lane_run(env, codes, work / f"lane{window}", args.words,
                         window_stream(window, args.words))
                for window in range(args.windows)]

@@ -443,9 +443,9 @@ set dly_y [list [expr {$stage_y + 13.0}] [expr {$stage_y + 13.8}] [expr {$stage_
 set svss_y [expr {$stage_y + 16.6}]
 set res_bottom [expr {$stage_y + 4.4}]
 
-# cap units a stage: code bit, or fix for the always-on units
+# cap units a stage, by code bit
 set cap_units {}
-foreach bit {3 2 1 0 fix} units {8 4 2 1 3} {
+foreach bit {3 2 1 0} units {8 4 2 1} {
     for {set i 0} {$i < $units} {incr i} {lappend cap_units $bit}
 }
 
@@ -531,7 +531,7 @@ for {set k 1} {$k <= 5} {incr k} {
         set mid [expr {($ngy + $pgy2) / 2.0}]
         rect metal1 [expr {$xm - 0.68}] [expr {$mid - 0.115}] $xm [expr {$mid + 0.115}]
         via1 [expr {$xm - 0.55}] $mid
-        if {$bit eq "fix"} {set sel_y $svdd_y} else {set sel_y [lindex $dly_y [expr {3 - $bit}]]}
+        set sel_y [lindex $dly_y [expr {3 - $bit}]]
         wire metal2 [expr {$xm - 0.55}] $mid [expr {$xm - 0.55}] $sel_y 0.26
         via2 [expr {$xm - 0.55}] $sel_y
 
@@ -555,7 +555,7 @@ for {set k 1} {$k <= 5} {incr k} {
         set prev $bit
         incr i
     }
-    foreach bit {3 2 1 0 fix} {
+    foreach bit {3 2 1 0} {
         lassign $plate_to($k,$bit) a b
         wire metal3 [expr {$a - 0.4}] $plate_y [expr {$b + 0.4}] $plate_y 0.4
     }
