@@ -110,6 +110,21 @@ Each failure met while the blocks, the logic, the model and the lane were built,
 - rx_deser held 802 of the lane's 1,901 transistors, and the lane cost about 19 CPU s a simulated ns at tt. Its flip-flops are now C2MOS master-slave cells of 8 transistors (20 before) and its divider latches a clocked inverter with an output inverter (6 against 10), which takes rx_deser to 346 transistors and, with the same change in tx_ser (426 to 282) and ten driver segments, the lane to 1,357. The word register keeps an output stack of 0.84/1.68 um for the 15 fF of logic load. Its slave now drives dq directly, so clk250 to data fell from 230.9 to 139.0 ps at tt, with 1939 ps of margin to the next rising edge (deser_timing). A 12 ns tt window with driven neighbours cost 18.9 CPU s a simulated ns against 24.4 with the old cells (scratch), 23% less for 29% fewer transistors, and still above the 8 of the budget (lane_runtime).
 - rx_deser's outputs now float between clock edges and move from 57 mV below ground to 136 mV above vdd at the slave's clock edges by clock feedthrough (12 ns tt lane window, scratch), inside the 0.3 V rail check.
 - With only the dividers given a start state, the first word out of rx_deser came from the solver (dq and eq all ones at 3.7 ns). Every flip-flop's output and master node, every latch's floating node and the dividers are now set by `.ic` to values that agree with the clock levels at t = 0, in the lane deck and the block decks. The first word is then all zeros, the samples taken before the streams start, and the first word carrying stream bits is still the one at 7.7 ns. deser_timing now compares 9 words from 6 ns instead of 7 words from 12 ns.
+## Layout
+
+rx_fir is drawn by layout/rx_fir.tcl. Figures in this section come from `signoff run` of a scratch configuration with the drawn block (DRC, LVS and extraction) or of signoff/rx_fir.toml, with the capacitance-only extraction, unless marked otherwise.
+
+- A variable reused in the stage loop put the `in` label on a line track, and LVS found the port open. It now has its own name.
+- The rail-to-track via stacks sat 0.5 um beyond the rail ends, so 25 pfet sources and wells of the capacitor drivers were not on vdd. The rails now run over the stacks. The vss rail had the same gap but reached vss through the substrate taps, which LVS does not flag.
+- The generator's unused gate pads on the four-finger gain device were under metal1's minimum area (30 errors). They are joined by a metal1 bar.
+- Single-unit group straps in metal3 had zero length and broke the minimum area; they extend 0.4 um past their end vias. Via enclosures grown across a strip's end broke metal1 spacing and are now grown along it.
+- The devices sat 45 to 50 um from the nearest substrate tap (latch-up rule LU.2). A substrate-tap strip now runs between the resistor row and the devices.
+- The line first ran on its own tracks, reached by 18 risers a stage 0.4 um from line_dc, and each line node carried 27 fF of wiring against the 4 fF estimate. The ss group delay at code 0 and 500 MHz went from 420 to 562 ps. The line now runs in metal3 straight over the capacitor gate contacts, and the gain devices are turned so that each stage's bus ends on the next stage's gate, which gives 20 fF and 517 ps.
+- line5 coupled 14 fF to line_dc along the whole back tap while the line and line_dc units alternated. They now stand in separate groups, with 1.5 fF of coupling and 33 fF in all on line5.
+- out carried 75 fF, mostly from the vdd track beside it and the switch-gate and vdd risers crossing it. It now runs below the steering switches with a metal1 vdd rail under them, 55 fF in all. The sum-node pole at ss is then 1.41 GHz against the 1.6 GHz asked for (fir_boost on the extracted block), and the highest boost at ss 9.07 dB (fir_sum_pole).
+- With the extracted wiring the line was too slow for its trim range: the pulse-peak shift was 567.3 ps at ss code 0, and tt and ff trimmed at codes 2 and 8 (fir_cell, extracted). The extra wiring, about 16 fF a line node, is close to the 16 fF of each stage's three always-on capacitor units, which are removed. The block then trims at codes 7, 2 and 12 to 510.4, 508.1 and 503.6 ps at tt, ss and ff, the codes of the schematic with its estimated loads.
+- The estimated wire loads of the schematic (10 fF on ls, 20 fF on out, 4 fF on each line node) were ideal capacitors, which LVS refuses. They are gone, so a `--schematic` run now has no wiring at all, and every lane, fir, slicer and model figure comes from the extracted block.
+
 ## Lane bench
 
 Figures in this section are schematic, from the lane bench in a clean-clone CI run (commit named) or from scratch runs of the same generated deck at the corner and length named.
