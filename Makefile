@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/lane.toml
 REVIEW := fir_dc fir_wt fir_swing fir_boost slicer_trim slicer_thr tx_ser_margin tx_sst_rout tx_path deser_timing pi_power_up
 
-.PHONY: setup lane fir pi train test kit channel review signoff logic model model-case layout layout-gds
+.PHONY: setup lane fir pi train test kit channel review signoff logic model model-case layout layout-gds layout-netlist
 
 # SETUP
 build/.setup: requirements.txt
@@ -43,7 +43,7 @@ signoff: build/.setup
 # that the drawn rx_fir bears on.
 layout: CORNER := $(if $(filter file,$(origin CORNER)),ss,$(CORNER))
 layout: build/.setup
-	$(MAKE) layout-gds
+	$(MAKE) layout-netlist
 	signoff run signoff/rx_fir.toml
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
@@ -73,6 +73,13 @@ layout-gds:
 	@rm -f build/layout/rx_fir.gds
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/rx_fir.tcl </dev/null
 	@test -s build/layout/rx_fir.gds || { echo "layout/rx_fir.tcl wrote no GDS"; exit 1; }
+
+# Magic's netlist has one instance a finger or unit; the lane and the benches simulate it with
+# parallel devices merged
+layout-netlist: layout-gds
+	@rm -f build/extracted/rx_fir.spice build/extracted/rx_fir_merged.spice
+	signoff extract signoff/rx_fir.toml rx_fir -D extracted=
+	$(PYTHON) layout/merge_parallel.py build/extracted/rx_fir.spice build/extracted/rx_fir_merged.spice
 
 # TESTS
 test: build/.setup
