@@ -32,9 +32,10 @@ def judge(env, name, table, found, codes, direction):
         moves = steps.edge_moves(edges, deck.CLOCK_PERIOD)
         total = float(np.sum(moves))
         # Sixty-four steps through the wrap move the edge by exactly one period.
-        if abs(abs(total) - deck.CLOCK_PERIOD) > 0.05 * deck.CLOCK_PERIOD:
+        expected = deck.CLOCK_PERIOD * (len(codes) - 1) / 64
+        if abs(abs(total) - expected) > 0.05 * deck.CLOCK_PERIOD:
             raise steps.StepError(f"{name} {clock}: the sweep moved the edge by "
-                                  f"{total * 1e12:.1f} ps, not one period")
+                                  f"{total * 1e12:.1f} ps, not {expected * 1e12:.1f}")
         largest, backward, judged = steps.code_steps(edges, found, reference, deck.CLOCK_PERIOD,
                                                      live.EDGE_LAG, direction, TOLERANCE)
         if judged != len(codes) - 1:
@@ -56,16 +57,27 @@ def live_sweep(env, direction):
 
 
 def settling_sweep(env, direction):
+    """The settling sweep's runs judged live one by one, then taken together."""
     name = NAMES[direction]
     sweep = live.settle(env, Path(env["SIGNOFF_DIR"]) / name, direction)
-    figures, power = judge(env, name, sweep.table, sweep.found, sweep.codes, direction)
-    return figures, power, sweep.result.cpu_s, sweep
+    judged = [judge(env, f"{name} run {index}", piece.table, piece.found, piece.codes, direction)
+              for index, piece in enumerate(sweep.pieces)]
+    figures = {}
+    for clock in live.CLOCKS:
+        parts = [part[clock] for part, _ in judged]
+        figures[clock] = (max(part[0] for part in parts), sum(part[1] for part in parts),
+                          sum(part[2] for part in parts), max(part[3] for part in parts),
+                          sum(part[4] for part in parts), max(part[5] for part in parts))
+    power = float(np.mean([power for _, power in judged]))
+    cpu = sum(piece.result.cpu_s for piece in sweep.pieces)
+    return figures, power, cpu, sweep
 
 
 def main():
     try:
         env = run.environment()
-        # one sweep at a time, to keep memory beside the lane benches' windows
+        # the settling sweep's runs side by side, then the live sweep, to keep memory beside the
+        # lane benches' windows
         results = {SETTLE_DIRECTION: settling_sweep(env, SETTLE_DIRECTION),
                    LIVE_DIRECTION: live_sweep(env, LIVE_DIRECTION)}
         sweep = results[SETTLE_DIRECTION][3]

@@ -1,6 +1,7 @@
 """Live-stepped runs of rx_pi and rx_clkbuf with the slicers and the deserialiser as load."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -50,10 +51,22 @@ def schedule(start, direction, count=64):
     return [(start + direction * index) % 64 for index in range(count + 1)]
 
 
-def hold_schedule(start, direction):
-    """Codes of a settling sweep through the wrap, and how long each is held once sent."""
-    codes = schedule(start, direction)
+def hold_schedule(start, direction, count=64):
+    """Codes of a settling sweep, and how long each is held once sent."""
+    codes = schedule(start, direction, count)
     return codes, [HOLD] * (len(codes) - 1)
+
+
+def piece_schedules(start, direction, pieces):
+    """A settling sweep through every code and the wrap, cut into runs of equal length.
+
+    Each run starts from reset at the code where the one before ends, so every code is settled once.
+    """
+    if pieces < 1 or 64 % pieces:
+        raise ValueError(f"64 code steps do not split into {pieces} runs")
+    length = 64 // pieces
+    return [hold_schedule((start + direction * length * index) % 64, direction, length)
+            for index in range(pieces)]
 
 
 def send_times(holds):
@@ -136,30 +149,46 @@ def edges(table, name, vdd):
 
 
 @dataclass
-class Settling:
+class Piece:
     table: dict
     found: list
     result: object
     codes: list
+
+
+@dataclass
+class Settling:
+    pieces: list
     decay: float
     settled: dict               # clock to {code: (settled delay, edges fitted, misfit)}
 
 
-def settle(env, folder, direction=1):
+# The settling sweep runs as two runs side by side, to halve its wall time; each holds about 1.1 GB.
+PIECES = 2
+
+
+def settle(env, folder, direction=1, pieces=PIECES):
     """A settling sweep through every code and the wrap, with each code's settled edge.
 
-    The decay time is shared by both clocks, whose edges follow the same coupling capacitors.
+    The decay time is shared by both clocks and every run, because the edges follow the same
+    coupling capacitors.
     """
     vdd = float(env["SIGNOFF_VDD"])
-    codes, holds = hold_schedule(63 if direction == 1 else 0, direction)
-    table, found, result = run(env, codes, folder, holds)
-    reference = edges(table, "v(ck_i)", vdd)
-    sequences = {}
-    for clock in CLOCKS:
-        moments = edges(table, f"v({clock})", vdd)
-        moments = moments[moments > found[1][0] - deck.CLOCK_PERIOD]
-        sequences[clock] = steps.settling_sequences(moments, found, reference, deck.CLOCK_PERIOD,
-                                                    EDGE_LAG, CAPTURE_BLANK)
+    plans = piece_schedules(63 if direction == 1 else 0, direction, pieces)
+    with ThreadPoolExecutor(max_workers=pieces) as pool:
+        futures = [pool.submit(run, env, codes, Path(folder) / f"piece{index}", holds)
+                   for index, (codes, holds) in enumerate(plans)]
+        runs = [future.result() for future in futures]
+
+    sequences = {clock: [] for clock in CLOCKS}
+    for table, found, _ in runs:
+        reference = edges(table, "v(ck_i)", vdd)
+        for clock in CLOCKS:
+            moments = edges(table, f"v({clock})", vdd)
+            moments = moments[moments > found[1][0] - deck.CLOCK_PERIOD]
+            sequences[clock] += steps.settling_sequences(moments, found, reference,
+                                                         deck.CLOCK_PERIOD, EDGE_LAG,
+                                                         CAPTURE_BLANK)
     clean = [(times[times >= steps.SETTLE_SKIP], places[times >= steps.SETTLE_SKIP])
              for clock in CLOCKS for _, times, places in sequences[clock]]
     decay = steps.decay_time(clean, deck.CLOCK_PERIOD)
@@ -169,7 +198,9 @@ def settle(env, folder, direction=1):
             settled[clock] = steps.settled_phases(sequences[clock], decay, deck.CLOCK_PERIOD)
         except steps.StepError as error:
             raise steps.StepError(f"{clock}: {error}") from None
-    return Settling(table, found, result, codes, decay, settled)
+    pieces = [Piece(table, found, result, codes)
+              for (table, found, result), (codes, _) in zip(runs, plans)]
+    return Settling(pieces, decay, settled)
 
 
 def live_delay_table(env, folder):

@@ -393,3 +393,23 @@ def test_settled_phases_end_to_end_with_noise():
     settled = steps.settled_phases(sequences, decay, PERIOD)
     for code, value in truth.items():
         assert settled[code][0] == pytest.approx(value, abs=0.1e-12)
+
+
+# SETTLING SWEEP IN RUNS
+
+def test_settling_runs_cover_every_step_once():
+    from sim import pi_live
+    for direction in (1, -1):
+        plans = pi_live.piece_schedules(63, direction, 2)
+        steps_sent = [(codes[index], codes[index + 1]) for codes, _ in plans
+                      for index in range(len(codes) - 1)]
+        assert len(steps_sent) == len(set(steps_sent)) == 64
+        assert plans[0][0][0] == 63 and plans[1][0][0] == plans[0][0][-1]
+        assert all(len(holds) == 32 for _, holds in plans)
+    assert pi_live.piece_schedules(63, 1, 1)[0][0] == pi_live.schedule(63, 1)
+
+
+def test_settling_runs_that_do_not_split_fail():
+    from sim import pi_live
+    with pytest.raises(ValueError):
+        pi_live.piece_schedules(63, 1, 3)
