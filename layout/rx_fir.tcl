@@ -162,7 +162,7 @@ set sw_y 50.2
 set gate_tracks {vss 41.0 line_dc 41.8 ls 42.6 line5 43.8}
 set drain_track 46.9
 set sw_vdd 49.15                    ;# metal1 vdd rail under the steering pairs, shared with the inverters
-set out_y 47.9                      ;# out below the steering pairs, clear of their gate risers
+set out_y 47.9                      ;# out's port track, left of the sum resistor
 set top_tracks {vdd 53.0 sel3 54.6 sel2 55.4 sel1 56.2 sel0 57.0 selb3 57.8 selb2 58.6 selb1 59.4 selb0 60.2}
 array set gtrack $gate_tracks
 array set ttrack $top_tracks
@@ -216,8 +216,9 @@ foreach c $columns {
         rect metal1 $sx [expr {$sy - 0.115}] $dx [expr {$sy + 0.115}]
         via2 $sx $gtrack(vss)
     } elseif {$kind eq "main"} {
-        wire metal2 $dx $dvy $dx $out_y 0.26
-        via2 $dx $out_y
+        via2 $dx $dvy
+        lappend out_main $dx
+        set out_main_y $dvy
     } else {
         # steering pair: A to out, B to vdd, sources on the group's drain strap
         wire metal2 $dx $dvy $dx $drain_track 0.26
@@ -231,12 +232,10 @@ foreach c $columns {
         lassign [xf 0 $xa $sw_y {*}$sw_g] agx agy
         wire metal2 $dx $drain_track $dx $asy 0.26
         via1 $asx $asy
-        # drain jogs right in metal1 so that its riser keeps clear of the source's
-        set aox [expr {$x0 + 2.3}]
-        rect metal1 $adx [expr {$ady - 0.18}] [expr {$aox + 0.13}] [expr {$ady + 0.18}]
-        via1 $aox $ady
-        wire metal2 $aox $ady $aox $out_y 0.26
-        via2 $aox $out_y
+        via1 $adx $ady
+        via2 $adx $ady
+        lappend out_back $adx
+        set out_back_y $ady
         if {$kind eq "line"} {
             set bit [string index $group end]
             set anet sel$bit; set bnet selb$bit
@@ -351,9 +350,11 @@ set x 19.0; set y 46.0
 place $rsum $x $y
 lassign [heads $rsum $x $y] tx ty bx by
 load rx_fir
-via1 [expr {$tx + 0.85}] $ty v 0.9 0.9
-wire metal2 [expr {$tx + 0.85}] $ty [expr {$tx + 0.85}] $out_y 1.0
-via2 [expr {$tx + 0.85}] $out_y 1.08 0.68
+set sum_x [expr {$tx + 0.85}]
+via1 $sum_x $ty v 0.9 0.9
+wire metal2 $sum_x $ty $sum_x $out_main_y 1.0
+via2 $sum_x $out_main_y 1.08 0.68
+via2 $sum_x $out_y
 via1 [expr {$bx - 0.85}] $by v 0.9 0.9
 wire metal2 [expr {$bx - 0.85}] $by [expr {$bx - 0.85}] $ttrack(vdd) 1.0
 via2 [expr {$bx - 0.85}] $ttrack(vdd) 1.08 0.68
@@ -591,7 +592,16 @@ wire metal3 $vss_trunk $gtrack(vss) $vss_trunk_r $gtrack(vss) 0.4
 wire metal3 $ls_x $gtrack(ls) [expr {$tap_x0 + 21 * $pitch - 0.6}] $gtrack(ls) 0.4
 wire metal3 [expr {$tap_x0 + $dc_end * $pitch}] $gtrack(line5) [expr {max($tap_x1 - $pitch, $line5_x)}] $gtrack(line5) 0.3
 wire metal3 [expr {$tap_x0 + 21 * $pitch}] $gtrack(line_dc) $line_dc_x $gtrack(line_dc) 0.3
-wire metal3 0.2 $out_y [expr {$tap_x1 - 2 * $pitch + 2.6}] $out_y 0.4
+
+# OUT
+# out runs in metal3 along the main tap's drains and then along the steering pairs' drains,
+# each on a via stack. The tracks keep clear of every other metal3 wire.
+wire metal3 0.2 $out_y $sum_x $out_y 0.3
+set jog_x [lindex $out_main end]
+wire metal3 $sum_x $out_main_y $jog_x $out_main_y 0.4
+wire metal3 $jog_x $out_main_y $jog_x $out_back_y 0.4
+wire metal3 $jog_x $out_back_y [lindex $out_back end] $out_back_y 0.4
+
 wire metal3 $vdd_trunk $ttrack(vdd) $tap_x0 $ttrack(vdd) 1.2
 rect metal1 [expr {$tap_x0 + 21 * $pitch}] [expr {$sw_vdd - 0.25}] $inv_x0 [expr {$sw_vdd + 0.25}]
 foreach bit {3 2 1 0} {
@@ -646,7 +656,7 @@ port_label in metal3 0.0 [expr {$in_y - 0.3}] 0.6 [expr {$in_y + 0.3}]
 foreach bit {3 2 1 0} y $dly_y {port_label dly$bit metal3 0.0 [expr {$y - 0.2}] 0.6 [expr {$y + 0.2}]}
 foreach bit {3 2 1 0} {port_label wt$bit metal3 0.0 [expr {$ttrack(sel$bit) - 0.2}] 0.6 [expr {$ttrack(sel$bit) + 0.2}]}
 port_label line_dc metal3 0.0 [expr {$line_dc_y - 0.2}] 0.6 [expr {$line_dc_y + 0.2}]
-port_label out metal3 0.0 [expr {$out_y - 0.2}] 0.6 [expr {$out_y + 0.2}]
+port_label out metal3 0.0 [expr {$out_y - 0.15}] 0.6 [expr {$out_y + 0.15}]
 port_label vdd metal4 [expr {$vdd_trunk - 1.0}] 0.0 [expr {$vdd_trunk + 1.0}] 2.0
 port_label vss metal4 [expr {$vss_trunk - 1.0}] 0.0 [expr {$vss_trunk + 1.0}] 2.0
 
