@@ -196,8 +196,8 @@ foreach c $columns {
     via1 $sx $sy
     via1 $sx $head_y
     wire metal2 $sx $head_y $sx $sy 0.26
-    rect metal1 [expr {$gx - 0.15}] [expr {$gy - 0.115}] [expr {$x0 + 1.81}] [expr {$gy + 0.115}]
-    set gvx [expr {$x0 + 1.68}]
+    rect metal1 [expr {$x0 + 0.17}] [expr {$gy - 0.115}] [expr {$gx + 0.15}] [expr {$gy + 0.115}]
+    set gvx [expr {$x0 + 0.3}]
     via1 $gvx $gy h
     switch $kind {
         main  {set gnet ls}
