@@ -218,7 +218,7 @@ foreach c $columns {
     } elseif {$kind eq "main"} {
         via2 $dx $dvy
         lappend out_main $dx
-        set out_main_y $dvy
+        set out_main_y [expr {$dvy + 0.3}]
     } else {
         # steering pair: A to out, B to vdd, sources on the group's drain strap
         wire metal2 $dx $dvy $dx $drain_track 0.26
@@ -600,7 +600,7 @@ wire metal3 0.2 $out_y $sum_x $out_y 0.3
 set jog_x [lindex $out_main end]
 wire metal3 $sum_x $out_main_y $jog_x $out_main_y 0.4
 wire metal3 $jog_x $out_main_y $jog_x $out_back_y 0.4
-wire metal3 $jog_x $out_back_y [lindex $out_back end] $out_back_y 0.4
+wire metal3 $jog_x $out_back_y [lindex $out_back end] $out_back_y 0.3
 
 wire metal3 $vdd_trunk $ttrack(vdd) $tap_x0 $ttrack(vdd) 1.2
 rect metal1 [expr {$tap_x0 + 21 * $pitch}] [expr {$sw_vdd - 0.25}] $inv_x0 [expr {$sw_vdd + 0.25}]
