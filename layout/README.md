@@ -10,6 +10,8 @@ The block is 203 x 81 um. It has two rows, the taps at the bottom and the delay 
 
 - The tap row has 53 columns on a 2.6 um pitch. Each column holds one tap unit, a res_high_po of 0.69 x 34.5 um under an nfet_01v8_lvt of 1.4 / 0.35 um. From left to right the row holds a dummy, the 20 main-tap units, the 15 units on line_dc with the DC dummy unit, the 15 units on the line, and a dummy. Every terminal of the two end dummies is on vss. The units of one group share their sources through a metal1 strap at the resistor heads.
 - Each back-tap unit has its two steering switches above it, with its group's drain strap in metal3 between them. The line units and the line_dc units stand in separate groups, so that the gate tracks of line5 and line_dc share no length.
+- Every tap unit drops its gate to its track on the source side, so the main tap's input (ls) stays clear of its drain.
+- out runs in metal3 at two heights. Over the main tap it runs just above the devices, and each drain reaches it through a via stack. Past the last main-tap unit it steps up and runs along the steering switches, where each switch's out drain has its own via stack. No other metal3 runs beside it, and it keeps at least 1.8 um from the group drain straps.
 - The level-shift and sum resistors stand at the left end of the tap row, and the 15 select inverters at its right end.
 - The five delay stages stand in one row on a 38.3 um pitch. Each stage has its gain device (four 4.5 um fingers with shared drains) under its degeneration and load resistors, which stand side by side, followed by its 18 switched capacitor units. The line runs in metal3 straight over the capacitor gate contacts, from each stage's drains to the next stage's gate, and line_dc runs beside it along the whole row.
 - Substrate taps under every row of n-channel devices tie the substrate to vss, the only ground. Well taps along each row of p-channel devices tie the wells to vdd.
@@ -25,7 +27,8 @@ Wires that carry DC are sized to a third of the kit's average current limits at 
 | gain device to its load and degeneration resistors | 0.46 | two metal2 risers of 0.4 um each way | 8 drain, 12 source, 6 at each resistor foot |
 | load to vdd, degeneration to vss | 0.46 | metal2 0.9 um | 9 via, 6 via2 |
 | stage supply tracks | 2.3 | metal3 1.2 um | 15 via3 to each trunk |
-| sum resistor to out, and out along the row | 0.85 | metal2 1.0 um, metal3 0.4 um | 9 via, 6 via2 |
+| sum resistor to out, and out along the main tap | 0.85 | metal2 1.0 um, metal3 0.4 um | 9 via, 6 via2 |
+| out along the steering switches | 0.38 | metal3 0.3 um | one via and one via2 at each drain |
 | level-shift pull-up | 0.42 | metal2 0.6 um | 6 via, 4 via2 |
 | vss rail under the tap resistors | 1.5 | metal1 1.2 um | 18 via, 15 via2, 15 via3 to each trunk |
 | vdd rail under the steering switches | 0.36 | metal1 0.5 um | |
@@ -46,14 +49,17 @@ Every port is labelled in the top cell.
 
 ## Checks
 
-The sign-off tool's drawn checks were run on the GDS of commit b73bca9 from a configuration of kind analog with rx_fir as its only cell (`signoff run CONFIG --only drc,lvs,pex`).
+The sign-off tool's checks were run on the GDS of commit 3e1a1e8 (`signoff run signoff/rx_fir.toml -j 2`).
 
 | check | result |
 |---|---|
 | DRC, Magic full rules and the kit's KLayout deck | no violation |
-| LVS against circuits/rx_fir.spice | 139 devices (parallel ones merged) and 13 ports match |
+| LVS against circuits/rx_fir.spice | 124 devices and 13 ports match |
 | area | 16,460 um² |
-| extracted wiring capacitance, whole block | 938.6 fF |
-| wiring on line1 to line4, line5, ls, out | 20.1, 33.3, 31.8, 54.7 fF |
+| extracted wiring capacitance, whole block | 894.2 fF |
+| wiring on each of line1 to line4, line5, ls, out | 18.5, 32.8, 33.9, 41.0 fF |
+| sum-node pole at ss, extracted (fir_boost review deck) | 1.55 GHz |
+
+The sum-node pole is still under the 1.6 GHz that the equaliser needs at ss. By the extractor's area and perimeter coefficients, up to 14 fF of out's wiring is local interconnect and metal1, nearly all of it the devices' own contact metal on its 51 drains.
 
 Every device is drawn at its schematic size. The gain devices' shared drain strips are 0.33 um wide, so each stage's drain junction is 2.97 um² with 19.3 um of perimeter against 2.61 um² and 1.16 um in the schematic, and its source junction 4.28 um² against 3.92 um². The two end dummies of the tap row are not in the schematic.
