@@ -161,7 +161,8 @@ set fet_y 45.6
 set sw_y 50.2
 set gate_tracks {vss 41.0 line_dc 41.8 ls 42.6 line5 43.8}
 set drain_track 46.9
-set sw_vdd 49.15                    ;# metal1 vdd rail under the steering pairs, shared with the inverters
+set sw_vdd 49.15                    ;# metal1 vdd rail of the inverters
+set sw_rail 48.0                    ;# metal1 vdd rail under the steering pairs, kept well below out
 set out_y 47.9                      ;# out's port track, left of the sum resistor
 set top_tracks {vdd 53.0 sel3 54.6 sel2 55.4 sel1 56.2 sel0 57.0 selb3 57.8 selb2 58.6 selb1 59.4 selb0 60.2}
 array set gtrack $gate_tracks
@@ -209,18 +210,19 @@ foreach c $columns {
     wire metal2 $gvx $gy $gvx $gtrack($gnet) 0.26
     via2 $gvx $gtrack($gnet)
     set dvy [expr {$dy + 0.45}]
-    via1 $dx $dvy
 
     if {$kind eq "dummy"} {
-        # every terminal on vss
+        # every terminal on vss, the drain without a via because out runs over it in metal2
         rect metal1 $sx [expr {$sy - 0.115}] $dx [expr {$sy + 0.115}]
         via2 $sx $gtrack(vss)
     } elseif {$kind eq "main"} {
-        via2 $dx $dvy
+        via1 $dx $dvy
+        set out_main_y [expr {$dvy + 0.5}]
+        wire metal2 $dx $dvy $dx $out_main_y 0.26
         lappend out_main $dx
-        set out_main_y [expr {$dvy + 0.3}]
     } else {
         # steering pair: A to out, B to vdd, sources on the group's drain strap
+        via1 $dx $dvy
         wire metal2 $dx $dvy $dx $drain_track 0.26
         via2 $dx $drain_track
         if {$group ne $prev} {set strap_x($group) $dx}
@@ -251,8 +253,8 @@ foreach c $columns {
         rect metal1 [expr {min($avx, $agx) - 0.145}] [expr {$agy - 0.115}] [expr {max($avx, $agx) + 0.145}] [expr {$agy + 0.115}]
         via1 $avx $agy
         if {$anet eq "vdd"} {
-            wire metal2 $avx $agy $avx $sw_vdd 0.26
-            via1 $avx $sw_vdd
+            wire metal2 $avx $agy $avx $sw_rail 0.26
+            via1 $avx $sw_rail
         } else {
             wire metal2 $avx $agy $avx $ttrack($anet) 0.26
             via2 $avx $ttrack($anet)
@@ -264,7 +266,7 @@ foreach c $columns {
             lassign [xf 0 $xb $sw_y {*}$sw_s] bdx bdy
             lassign [xf 0 $xb $sw_y {*}$sw_g] bgx bgy
             rect metal1 $bsx [expr {$bsy - 0.115}] $asx [expr {$asy + 0.115}]
-            rect metal1 [expr {$bdx - 0.115}] $sw_vdd [expr {$bdx + 0.115}] $bdy
+            rect metal1 [expr {$bdx - 0.115}] $sw_rail [expr {$bdx + 0.115}] $bdy
             set bvx [expr {$x0 + 1.08}]
             rect metal1 [expr {$bgx - 0.145}] [expr {$bgy - 0.115}] [expr {$bvx + 0.13}] [expr {$bgy + 0.115}]
             via1 $bvx $bgy h
@@ -353,7 +355,6 @@ load rx_fir
 set sum_x [expr {$tx + 0.85}]
 via1 $sum_x $ty v 0.9 0.9
 wire metal2 $sum_x $ty $sum_x $out_main_y 1.0
-via2 $sum_x $out_main_y 1.08 0.68
 via2 $sum_x $out_y
 via1 [expr {$bx - 0.85}] $by v 0.9 0.9
 wire metal2 [expr {$bx - 0.85}] $by [expr {$bx - 0.85}] $ttrack(vdd) 1.0
@@ -598,12 +599,15 @@ wire metal3 [expr {$tap_x0 + 21 * $pitch}] $gtrack(line_dc) $line_dc_x $gtrack(l
 # each on a via stack. The tracks keep clear of every other metal3 wire.
 wire metal3 0.2 $out_y $sum_x $out_y 0.3
 set jog_x [lindex $out_main end]
-wire metal3 $sum_x $out_main_y $jog_x $out_main_y 0.4
-wire metal3 $jog_x $out_main_y $jog_x $out_back_y 0.4
+wire metal2 $sum_x $out_main_y $jog_x $out_main_y 0.4
+wire metal2 $jog_x $out_main_y $jog_x $out_back_y 0.4
+via2 $jog_x $out_back_y
 wire metal3 $jog_x $out_back_y [lindex $out_back end] $out_back_y 0.3
 
 wire metal3 $vdd_trunk $ttrack(vdd) $tap_x0 $ttrack(vdd) 1.2
-rect metal1 [expr {$tap_x0 + 21 * $pitch}] [expr {$sw_vdd - 0.25}] $inv_x0 [expr {$sw_vdd + 0.25}]
+rect metal1 [expr {$tap_x0 + 21 * $pitch}] [expr {$sw_rail - 0.25}] [expr {$tap_x1 + 1.0}] [expr {$sw_rail + 0.25}]
+rect metal1 [expr {$tap_x1 + 0.5}] [expr {$sw_rail - 0.25}] [expr {$tap_x1 + 1.0}] [expr {$sw_vdd + 0.25}]
+rect metal1 [expr {$tap_x1 + 0.5}] [expr {$sw_vdd - 0.25}] $inv_x0 [expr {$sw_vdd + 0.25}]
 foreach bit {3 2 1 0} {
     wire metal3 0.2 $ttrack(sel$bit) $inv_x1 $ttrack(sel$bit) 0.4
     wire metal3 [expr {$tap_x0 + 21 * $pitch}] $ttrack(selb$bit) $inv_x1 $ttrack(selb$bit) 0.4
