@@ -232,8 +232,9 @@ foreach c $columns {
         lassign [xf 0 $xa $sw_y {*}$sw_s] asx asy
         lassign [xf 0 $xa $sw_y {*}$sw_d] adx ady
         lassign [xf 0 $xa $sw_y {*}$sw_g] agx agy
-        wire metal2 $dx $drain_track $dx $asy 0.26
-        via1 $asx $asy
+        set avy [expr {$asy - 0.3}]
+        wire metal2 $dx $drain_track $dx $avy 0.26
+        via1 $asx $avy
         via1 $adx $ady
         via2 $adx $ady
         lappend out_back $adx
@@ -265,7 +266,7 @@ foreach c $columns {
             lassign [xf 0 $xb $sw_y {*}$sw_d] bsx bsy
             lassign [xf 0 $xb $sw_y {*}$sw_s] bdx bdy
             lassign [xf 0 $xb $sw_y {*}$sw_g] bgx bgy
-            rect metal1 $bsx [expr {$bsy - 0.115}] $asx [expr {$asy + 0.115}]
+            rect metal1 $bsx [expr {$avy - 0.115}] $asx [expr {$avy + 0.115}]
             rect metal1 [expr {$bdx - 0.115}] $sw_rail [expr {$bdx + 0.115}] $bdy
             set bvx [expr {$x0 + 1.08}]
             rect metal1 [expr {$bgx - 0.145}] [expr {$bgy - 0.115}] [expr {$bvx + 0.13}] [expr {$bgy + 0.115}]
@@ -595,8 +596,8 @@ wire metal3 [expr {$tap_x0 + $dc_end * $pitch}] $gtrack(line5) [expr {max($tap_x
 wire metal3 [expr {$tap_x0 + 21 * $pitch}] $gtrack(line_dc) $line_dc_x $gtrack(line_dc) 0.3
 
 # OUT
-# out runs in metal3 along the main tap's drains and then along the steering pairs' drains,
-# each on a via stack. The tracks keep clear of every other metal3 wire.
+# out runs in metal2 over the main tap and in metal3 over the steering pairs, with no other
+# wire of its layer beside it, to keep the sum-node pole up.
 wire metal3 0.2 $out_y $sum_x $out_y 0.3
 set jog_x [lindex $out_main end]
 wire metal2 $sum_x $out_main_y $jog_x $out_main_y 0.4
