@@ -161,8 +161,9 @@ set fet_y 45.6
 set sw_y 50.2
 set gate_tracks {vss 41.0 line_dc 41.8 ls 42.6 line5 43.8}
 set drain_track 46.9
-set sw_vdd 49.15                    ;# metal1 vdd rail under the steering pairs, shared with the inverters
-set out_y 47.9                      ;# out below the steering pairs, clear of their gate risers
+set sw_vdd 49.15                    ;# metal1 vdd rail of the inverters
+set sw_rail 48.0                    ;# metal1 vdd rail under the steering pairs, kept well below out
+set out_y 47.9                      ;# out's port track, left of the sum resistor
 set top_tracks {vdd 53.0 sel3 54.6 sel2 55.4 sel1 56.2 sel0 57.0 selb3 57.8 selb2 58.6 selb1 59.4 selb0 60.2}
 array set gtrack $gate_tracks
 array set ttrack $top_tracks
@@ -196,8 +197,8 @@ foreach c $columns {
     via1 $sx $sy
     via1 $sx $head_y
     wire metal2 $sx $head_y $sx $sy 0.26
-    rect metal1 [expr {$gx - 0.15}] [expr {$gy - 0.115}] [expr {$x0 + 1.81}] [expr {$gy + 0.115}]
-    set gvx [expr {$x0 + 1.68}]
+    rect metal1 [expr {$x0 + 0.17}] [expr {$gy - 0.115}] [expr {$gx + 0.15}] [expr {$gy + 0.115}]
+    set gvx [expr {$x0 + 0.3}]
     via1 $gvx $gy h
     switch $kind {
         main  {set gnet ls}
@@ -209,17 +210,19 @@ foreach c $columns {
     wire metal2 $gvx $gy $gvx $gtrack($gnet) 0.26
     via2 $gvx $gtrack($gnet)
     set dvy [expr {$dy + 0.45}]
-    via1 $dx $dvy
 
     if {$kind eq "dummy"} {
-        # every terminal on vss
+        # every terminal on vss, the drain without a via because out runs over it in metal2
         rect metal1 $sx [expr {$sy - 0.115}] $dx [expr {$sy + 0.115}]
         via2 $sx $gtrack(vss)
     } elseif {$kind eq "main"} {
-        wire metal2 $dx $dvy $dx $out_y 0.26
-        via2 $dx $out_y
+        via1 $dx $dvy
+        set out_main_y [expr {$dvy + 0.5}]
+        wire metal2 $dx $dvy $dx $out_main_y 0.26
+        lappend out_main $dx
     } else {
         # steering pair: A to out, B to vdd, sources on the group's drain strap
+        via1 $dx $dvy
         wire metal2 $dx $dvy $dx $drain_track 0.26
         via2 $dx $drain_track
         if {$group ne $prev} {set strap_x($group) $dx}
@@ -229,14 +232,13 @@ foreach c $columns {
         lassign [xf 0 $xa $sw_y {*}$sw_s] asx asy
         lassign [xf 0 $xa $sw_y {*}$sw_d] adx ady
         lassign [xf 0 $xa $sw_y {*}$sw_g] agx agy
-        wire metal2 $dx $drain_track $dx $asy 0.26
-        via1 $asx $asy
-        # drain jogs right in metal1 so that its riser keeps clear of the source's
-        set aox [expr {$x0 + 2.3}]
-        rect metal1 $adx [expr {$ady - 0.18}] [expr {$aox + 0.13}] [expr {$ady + 0.18}]
-        via1 $aox $ady
-        wire metal2 $aox $ady $aox $out_y 0.26
-        via2 $aox $out_y
+        set avy [expr {$asy - 0.3}]
+        wire metal2 $dx $drain_track $dx $avy 0.26
+        via1 $asx $avy
+        via1 $adx $ady
+        via2 $adx $ady
+        lappend out_back $adx
+        set out_back_y $ady
         if {$kind eq "line"} {
             set bit [string index $group end]
             set anet sel$bit; set bnet selb$bit
@@ -252,8 +254,8 @@ foreach c $columns {
         rect metal1 [expr {min($avx, $agx) - 0.145}] [expr {$agy - 0.115}] [expr {max($avx, $agx) + 0.145}] [expr {$agy + 0.115}]
         via1 $avx $agy
         if {$anet eq "vdd"} {
-            wire metal2 $avx $agy $avx $sw_vdd 0.26
-            via1 $avx $sw_vdd
+            wire metal2 $avx $agy $avx $sw_rail 0.26
+            via1 $avx $sw_rail
         } else {
             wire metal2 $avx $agy $avx $ttrack($anet) 0.26
             via2 $avx $ttrack($anet)
@@ -264,8 +266,8 @@ foreach c $columns {
             lassign [xf 0 $xb $sw_y {*}$sw_d] bsx bsy
             lassign [xf 0 $xb $sw_y {*}$sw_s] bdx bdy
             lassign [xf 0 $xb $sw_y {*}$sw_g] bgx bgy
-            rect metal1 $bsx [expr {$bsy - 0.115}] $asx [expr {$asy + 0.115}]
-            rect metal1 [expr {$bdx - 0.115}] $sw_vdd [expr {$bdx + 0.115}] $bdy
+            rect metal1 $bsx [expr {$avy - 0.115}] $asx [expr {$avy + 0.115}]
+            rect metal1 [expr {$bdx - 0.115}] $sw_rail [expr {$bdx + 0.115}] $bdy
             set bvx [expr {$x0 + 1.08}]
             rect metal1 [expr {$bgx - 0.145}] [expr {$bgy - 0.115}] [expr {$bvx + 0.13}] [expr {$bgy + 0.115}]
             via1 $bvx $bgy h
@@ -351,9 +353,10 @@ set x 19.0; set y 46.0
 place $rsum $x $y
 lassign [heads $rsum $x $y] tx ty bx by
 load rx_fir
-via1 [expr {$tx + 0.85}] $ty v 0.9 0.9
-wire metal2 [expr {$tx + 0.85}] $ty [expr {$tx + 0.85}] $out_y 1.0
-via2 [expr {$tx + 0.85}] $out_y 1.08 0.68
+set sum_x [expr {$tx + 0.85}]
+via1 $sum_x $ty v 0.9 0.9
+wire metal2 $sum_x $ty $sum_x $out_main_y 1.0
+via2 $sum_x $out_y
 via1 [expr {$bx - 0.85}] $by v 0.9 0.9
 wire metal2 [expr {$bx - 0.85}] $by [expr {$bx - 0.85}] $ttrack(vdd) 1.0
 via2 [expr {$bx - 0.85}] $ttrack(vdd) 1.08 0.68
@@ -591,9 +594,21 @@ wire metal3 $vss_trunk $gtrack(vss) $vss_trunk_r $gtrack(vss) 0.4
 wire metal3 $ls_x $gtrack(ls) [expr {$tap_x0 + 21 * $pitch - 0.6}] $gtrack(ls) 0.4
 wire metal3 [expr {$tap_x0 + $dc_end * $pitch}] $gtrack(line5) [expr {max($tap_x1 - $pitch, $line5_x)}] $gtrack(line5) 0.3
 wire metal3 [expr {$tap_x0 + 21 * $pitch}] $gtrack(line_dc) $line_dc_x $gtrack(line_dc) 0.3
-wire metal3 0.2 $out_y [expr {$tap_x1 - 2 * $pitch + 2.6}] $out_y 0.4
+
+# OUT
+# out runs in metal2 over the main tap and in metal3 over the steering pairs, with no other
+# wire of its layer beside it, to keep the sum-node pole up.
+wire metal3 0.2 $out_y $sum_x $out_y 0.3
+set jog_x [lindex $out_main end]
+wire metal2 $sum_x $out_main_y $jog_x $out_main_y 0.4
+wire metal2 $jog_x $out_main_y $jog_x $out_back_y 0.4
+via2 $jog_x $out_back_y
+wire metal3 $jog_x $out_back_y [lindex $out_back end] $out_back_y 0.3
+
 wire metal3 $vdd_trunk $ttrack(vdd) $tap_x0 $ttrack(vdd) 1.2
-rect metal1 [expr {$tap_x0 + 21 * $pitch}] [expr {$sw_vdd - 0.25}] $inv_x0 [expr {$sw_vdd + 0.25}]
+rect metal1 [expr {$tap_x0 + 21 * $pitch}] [expr {$sw_rail - 0.25}] [expr {$tap_x1 + 1.0}] [expr {$sw_rail + 0.25}]
+rect metal1 [expr {$tap_x1 + 0.5}] [expr {$sw_rail - 0.25}] [expr {$tap_x1 + 1.0}] [expr {$sw_vdd + 0.25}]
+rect metal1 [expr {$tap_x1 + 0.5}] [expr {$sw_vdd - 0.25}] $inv_x0 [expr {$sw_vdd + 0.25}]
 foreach bit {3 2 1 0} {
     wire metal3 0.2 $ttrack(sel$bit) $inv_x1 $ttrack(sel$bit) 0.4
     wire metal3 [expr {$tap_x0 + 21 * $pitch}] $ttrack(selb$bit) $inv_x1 $ttrack(selb$bit) 0.4
@@ -646,7 +661,7 @@ port_label in metal3 0.0 [expr {$in_y - 0.3}] 0.6 [expr {$in_y + 0.3}]
 foreach bit {3 2 1 0} y $dly_y {port_label dly$bit metal3 0.0 [expr {$y - 0.2}] 0.6 [expr {$y + 0.2}]}
 foreach bit {3 2 1 0} {port_label wt$bit metal3 0.0 [expr {$ttrack(sel$bit) - 0.2}] 0.6 [expr {$ttrack(sel$bit) + 0.2}]}
 port_label line_dc metal3 0.0 [expr {$line_dc_y - 0.2}] 0.6 [expr {$line_dc_y + 0.2}]
-port_label out metal3 0.0 [expr {$out_y - 0.2}] 0.6 [expr {$out_y + 0.2}]
+port_label out metal3 0.0 [expr {$out_y - 0.15}] 0.6 [expr {$out_y + 0.15}]
 port_label vdd metal4 [expr {$vdd_trunk - 1.0}] 0.0 [expr {$vdd_trunk + 1.0}] 2.0
 port_label vss metal4 [expr {$vss_trunk - 1.0}] 0.0 [expr {$vss_trunk + 1.0}] 2.0
 
