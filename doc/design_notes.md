@@ -121,7 +121,8 @@ rx_fir is drawn by layout/rx_fir.tcl. Figures in this section come from `signoff
 - The devices sat 45 to 50 um from the nearest substrate tap (latch-up rule LU.2). A substrate-tap strip now runs between the resistor row and the devices.
 - The line first ran on its own tracks, reached by 18 risers a stage 0.4 um from line_dc, and each line node carried 27 fF of wiring against the 4 fF estimate. The ss group delay at code 0 and 500 MHz went from 420 to 562 ps. The line now runs in metal3 straight over the capacitor gate contacts, and the gain devices are turned so that each stage's bus ends on the next stage's gate, which gives 20 fF and 517 ps.
 - line5 coupled 14 fF to line_dc along the whole back tap while the line and line_dc units alternated. They now stand in separate groups, with 1.5 fF of coupling and 33 fF in all on line5.
-- out carried 75 fF, mostly from the vdd track beside it and the switch-gate and vdd risers crossing it. It now runs below the steering switches with a metal1 vdd rail under them, 55 fF in all. The sum-node pole at ss is then 1.41 GHz against the 1.6 GHz asked for (fir_boost on the extracted block), and the highest boost at ss 9.07 dB (fir_sum_pole).
+- out carried 75 fF, mostly from the vdd track beside it and the switch-gate and vdd risers crossing it. It now runs below the steering switches with a metal1 vdd rail under them, 55 fF in all. The sum-node pole at ss is then 1.41 GHz against the 1.6 GHz asked for (fir_boost on the extracted block), and the highest boost at ss 9.07 dB.
+- From 55 fF, out was redrawn on its own tracks: metal2 just above the main-tap devices with a short stub to each drain, a 0.3 um metal3 track on via stacks along the steering switches, no other wire of its layer beside it, the tap gate risers moved to the source side of each unit and the steering pairs' vdd rail lowered 1.6 um below it. out then carries 38.6 fF and the ss pole is 1.56 GHz (1.92 and 2.34 GHz at tt and ff, read on a 2 MHz grid from a scratch copy of fir_boost), with the highest boost at ss 9.86 dB. A metal4 track needed padded vias that cost more than it saved (44.2 against 43.6 fF), and the metal2 track first shorted out to vss through a dummy's drain via, which LVS caught. About 14 fF of what remains is the contact metal on out's 51 drains (fir_sum_pole).
 - With the extracted wiring the line was too slow for its trim range: the pulse-peak shift was 567.3 ps at ss code 0, and tt and ff trimmed at codes 2 and 8 (fir_cell, extracted). The extra wiring, about 16 fF a line node, is close to the 16 fF of each stage's three always-on capacitor units, which are removed. The block then trims at codes 7, 2 and 12 to 510.4, 508.1 and 503.6 ps at tt, ss and ff, the codes of the schematic with its estimated loads.
 - The estimated wire loads of the schematic (10 fF on ls, 20 fF on out, 4 fF on each line node) were ideal capacitors, which LVS refuses. They are gone, so a `--schematic` run now has no wiring at all, and every lane, fir, slicer and model figure comes from the extracted block.
 
