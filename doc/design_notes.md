@@ -166,6 +166,11 @@ Figures in this section are schematic, from the lane bench in a clean-clone CI r
 - KLU ran 20 ns lane windows through at every corner in both modes, with the Sparse solver's time points, clock edges within 0.05 ps and vin within 0.002 mV on average, now that the pads use the kit's ESD diode devices and the neighbours' pads are MiM capacitors. In hsa it cut the transient from 14.3, 12.7 and 15.6 to 9.7, 8.5 and 8.3 CPU s a simulated ns at tt, ss and ff, the matrix factor and solve time to about a quarter, and the ff gmin stepping by 60%. The model's trip, pulse and live interpolator runs agreed within 0.001 mV and 0.001 ps, the trip runs taking 22 to 44% less CPU and the interpolator run 25 to 31% less (scratch, loaded machine, not all pairs side by side). Not yet in a CI run (lane_runtime).
 - At ss and ff the operating point is not unique where the idle forwarded clocks leave clk and clkb at the converters' trip point: across the two modes it differed by 20 to 26 mV at clk, clkb and rx_clkbuf and by 0.89 V at the slicer output e_odd at ss, which moves the first clock edges by up to 3 ps and is the likely reason why ff still needs gmin stepping.
 - The clean-clone CI run on commit 39c5e0a lost the tt and ss lanes' first windows to the kernel's memory killer (exit -9). Six lane windows of 2.6 GB, the pi bench's two sweeps a corner side by side at 1.3 GB each, the slicer bench's samples at about 1 GB each (now with rx_fir and rx_ref in every sample) and two scratch windows of other work took the machine to 23.4 GB. The ff lane ran through and met every row, and the tt and ss second windows read again from their waveforms gave 0 errors in 64 bits each. The lane windows and the pi sweeps now run one at a time; the clean-clone run on that change (8a8a7d2) had peaked at 15.5 GB half an hour in.
+- The lane, model and pi benches now run in hsa with KLU (commits 504f48a and 7d997a2). The ff lane bench with two windows then cost 2,335 CPU s against 4,173 in the clean-clone CI run on 39c5e0a, at 7.72 and 8.18 CPU s a simulated ns, and carried its 128 bits without error (eye 110.95 mV and 0.90 UI, signoff sim on commit 8e7ee2f, schematic with the estimated wire loads). Its wall time was still 35 minutes: the characterisation took 9.5 minutes, because the interpolator's live sweep waited behind the first AC piece, and each window about 12.5 minutes, of which 5 went to the operating point.
+- The characterisation now starts the interpolator sweep first, and the 128 compared bits come from one window of 20 words, which saves one operating point and four settling words (commits 3012c44 and 2cf86ef). The tt lane bench then took 17.4 minutes and 1,231 CPU s (characterisation 4.2 minutes, window 7.79 CPU s a simulated ns), with 128 bits, 0 errors and an eye of 113.1 mV and 0.96 UI (signoff sim on the schematic with the estimated wire loads).
+- KLU in the slicer bench gave the same decisions and trip points to the printed digits in all four tt samples, for 1,190 CPU s against 1,436 in the clean-clone CI run on 39c5e0a (scratch signoff sim, less loaded machine).
+- The pi bench's settling sweep took 25.6 minutes of wall time at ss as one run (1,529 CPU s for the bench, signoff sim on commit 3012c44), and the sign-off starts the pi bench only after the slicer and fir benches, because it takes benches in the locked file's row order eight at a time. The sweep now runs as two runs of 32 codes side by side, each from reset, with one decay time fitted to both. The tt pi bench then took 14.7 minutes and 1,483 CPU s, with a largest settled step of 17.36 ps against 17.32 from one run (signoff sim on commit afa688d).
+- Magic's netlist of the drawn rx_fir holds 456 devices, one a finger or unit, which LVS counts as 139 once parallel ones are merged. The fir bench at ss then cost 1,057 CPU s against 214 on the schematic, most of it in the 16 receivers of its PRBS7 run. The lane and rx_fir's own sign-off now simulate that netlist with parallel devices merged (layout/merge_parallel.py, 126 instances with m and mult), which gave the pulse-peak shifts of the unmerged netlist to 0.1 ps at every corner; the tt fir bench takes 325 CPU s on it.
 
 ## Logic
 
