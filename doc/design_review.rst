@@ -15,8 +15,10 @@ run with ``signoff sim signoff/lane.toml NAME --corner CORNER`` (``make review``
 for the decks). A "scratch" run is the committed deck run by hand outside the
 sign-off tool. The figures in the last column name the corner and the deck,
 bench or run that gave them, and say whether they come from the schematic
-netlists or from the bit-by-bit model. No block is drawn, so no figure comes
-from an extracted layout. "CI on COMMIT" names a clean-clone run of ``.ci/run``.
+netlists, from rx_fir's extracted layout or from the bit-by-bit model. rx_fir
+is the one drawn block, and every bench that holds it simulates its extracted
+netlist from commit 2cf86ef on. "CI on COMMIT" names a clean-clone run of
+``.ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -388,10 +390,11 @@ from an extracted layout. "CI on COMMIT" names a clean-clone run of ``.ci/run``.
      - minor
      - Generator widths in every block that may be drawn.
      - Layout of any such block.
-     - Met in the schematics. rx_fir and rx_ref hold only res_high_po at
-       generator widths (0.35, 0.69, 1.41 and 2.85 um), and the retimed
-       rx_pi's 21 res_high_po resistors are 0.35 or 1.41 um wide. No block is
-       drawn yet.
+     - Met. rx_fir and rx_ref hold only res_high_po at generator widths
+       (0.35, 0.69, 1.41 and 2.85 um), and the retimed rx_pi's 21
+       res_high_po resistors are 0.35 or 1.41 um wide. rx_fir is drawn with
+       the kit's generators at those widths and matches its schematic in
+       netgen LVS (``signoff run signoff/rx_fir.toml``).
    * - V14
      - The trim step was 3.9, 4.6 and 3.8 mV a code at tt, ss and ff against
        3.4 mV, and kickback was measured with a 1 kohm source.

@@ -115,6 +115,8 @@ The transmit path and the deserialiser make no error at any crossing, the final 
 | Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest, cocotb 2.x | lane, model, fir and channel benches, the logic's benches, kit tables, tests (`requirements.txt`) |
 | Icarus Verilog 13 | the logic bench, the training run and the reset test |
 | Yosys with `read_slang` | the logic's synthesis test (no latch inferred) |
+| Magic and netgen | drawing rx_fir from `layout/rx_fir.tcl`, its DRC, LVS and extraction (through `signoff`) |
+| KLayout's Python module (`$PYTHON_EXE`) | the layout plot |
 
 Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means every failing item is listed in `signoff/pending`, which CI prints.
@@ -135,7 +137,8 @@ means every failing item is listed in `signoff/pending`, which CI prints.
 | `make kit` | regenerates the gm/ID, FO4 and stage-delay tables in `kit/` |
 | `make channel-netlist` | regenerates `channel/channel_40mm.spice` |
 | `make signoff` | both sign-off runs, rx_fir's and the lane's, as CI does them |
-| `make layout` | draws rx_fir (`make layout-gds`), signs the drawn block off alone (`signoff run signoff/rx_fir.toml`), then runs the lane bench at `CORNER=ss` (or `tt`, `ff`) |
+| `make layout-netlist` | draws rx_fir (`make layout-gds`), extracts it with `signoff extract` and merges its parallel devices into the netlist that the lane and the benches simulate |
+| `make layout` | draws and extracts rx_fir (`make layout-netlist`), signs the drawn block off alone (`signoff run signoff/rx_fir.toml`), then runs the lane bench at `CORNER=ss` (or `tt`, `ff`) |
 
 `make lane` and `make test` install the Python packages on a fresh machine.
 
@@ -152,9 +155,10 @@ means every failing item is listed in `signoff/pending`, which CI prints.
 | `rtl/` | tx_core, rx_core, the PRBS7 checker and lane_logic in SystemVerilog |
 | `logic/` | the cocotb harness around the model, the training run, the logic bench and the reset test |
 | `channel/` | the channel generator, its netlist and its bench |
+| `layout/` | rx_fir's layout script (Magic), the parallel-device merge of its extracted netlist, the layout plot |
 | `kit/`, `tools/` | kit tables and their generator |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes, plots |
 | `tests/` | unit tests, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 
-Plots in `doc/`: the eye at vin at tt (`eye_tt.png`, the first window's 64 bits, drawn by `python3 lane/plot_eye.py RUN doc/eye_tt.png` from the `lane0` folder of the tt lane bench of a `signoff sim` run on commit b6a715a; its title gives the eye over both windows of that run), the training trace at tt (`training_trace.png`, code, thr and sweep margin against word clocks, drawn by `logic/plot_trace.py` from `logic/train.py --trace` on the parameters that the same tt lane bench characterised), the model's bathtub at tt (`bathtub_tt.png`, from `tests/cases/model_tt.json`, characterised before the equaliser's line_dc revision) and the channel's loss (`channel_loss.png`).
+Plots in `doc/`: the eye at vin at tt (`eye_tt.png`, the first window's 64 bits, drawn by `python3 lane/plot_eye.py RUN doc/eye_tt.png` from the `lane0` folder of the tt lane bench of a `signoff sim` run on commit b6a715a; its title gives the eye over both windows of that run), the training trace at tt (`training_trace.png`, code, thr and sweep margin against word clocks, drawn by `logic/plot_trace.py` from `logic/train.py --trace` on the parameters that the same tt lane bench characterised), the model's bathtub at tt (`bathtub_tt.png`, from `tests/cases/model_tt.json`, characterised before the equaliser's line_dc revision) the channel's loss (`channel_loss.png`) and rx_fir's layout (`rx_fir_layout.png`, drawn by `$PYTHON_EXE layout/plot.py` from the GDS that `make layout-gds` writes).
