@@ -161,4 +161,4 @@ means every failing item is listed in `signoff/pending`, which CI prints.
 | `doc/` | design review, design notes, plots |
 | `tests/` | unit tests, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 
-Plots in `doc/`: the eye at vin at tt (`eye_tt.png`, the first window's 64 bits, drawn by `python3 lane/plot_eye.py RUN doc/eye_tt.png` from the `lane0` folder of the tt lane bench of a `signoff sim` run on commit b6a715a; its title gives the eye over both windows of that run), the training trace at tt (`training_trace.png`, code, thr and sweep margin against word clocks, drawn by `logic/plot_trace.py` from `logic/train.py --trace` on the parameters that the same tt lane bench characterised), the model's bathtub at tt (`bathtub_tt.png`, from `tests/cases/model_tt.json`, characterised before the equaliser's line_dc revision) the channel's loss (`channel_loss.png`) and rx_fir's layout (`rx_fir_layout.png`, drawn by `$PYTHON_EXE layout/plot.py` from the GDS that `make layout-gds` writes).
+Plots in `doc/`: the eye at vin at tt (`eye_tt.png`, the first window's 64 bits, drawn by `python3 lane/plot_eye.py RUN doc/eye_tt.png` from the `lane0` folder of the tt lane bench of a `signoff sim` run on commit b6a715a; its title gives the eye over both windows of that run), the training trace at tt (`training_trace.png`, code, thr and sweep margin against word clocks, drawn by `logic/plot_trace.py` from `logic/train.py --trace` on the parameters that the same tt lane bench characterised), the model's bathtub at tt (`bathtub_tt.png`, from `tests/cases/model_tt.json`, characterised before the equaliser's line_dc revision), the channel's loss (`channel_loss.png`) and rx_fir's layout (`rx_fir_layout.png`, drawn by `$PYTHON_EXE layout/plot.py` from the GDS that `make layout-gds` writes).
