@@ -169,7 +169,7 @@ Figures in this section are schematic, from the lane bench in a clean-clone CI r
 - The lane, model and pi benches now run in hsa with KLU (commits 504f48a and 7d997a2). The ff lane bench with two windows then cost 2,335 CPU s against 4,173 in the clean-clone CI run on 39c5e0a, at 7.72 and 8.18 CPU s a simulated ns, and carried its 128 bits without error (eye 110.95 mV and 0.90 UI, signoff sim on commit 8e7ee2f, schematic with the estimated wire loads). Its wall time was still 35 minutes: the characterisation took 9.5 minutes, because the interpolator's live sweep waited behind the first AC piece, and each window about 12.5 minutes, of which 5 went to the operating point.
 - The characterisation now starts the interpolator sweep first, and the 128 compared bits come from one window of 20 words, which saves one operating point and four settling words (commits 3012c44 and 2cf86ef). The tt lane bench then took 17.4 minutes and 1,231 CPU s (characterisation 4.2 minutes, window 7.79 CPU s a simulated ns), with 128 bits, 0 errors and an eye of 113.1 mV and 0.96 UI (signoff sim on the schematic with the estimated wire loads).
 - KLU in the slicer bench gave the same decisions and trip points to the printed digits in all four tt samples, for 1,190 CPU s against 1,436 in the clean-clone CI run on 39c5e0a (scratch signoff sim, less loaded machine).
-- The pi bench's settling sweep took 25.6 minutes of wall time at ss as one run (1,529 CPU s for the bench, signoff sim on commit 3012c44), and the sign-off starts the pi bench only after the slicer and fir benches, because it takes benches in the locked file's row order eight at a time. The sweep now runs as two runs of 32 codes side by side, each from reset, with one decay time fitted to both. The tt pi bench then took 14.7 minutes and 1,483 CPU s, with a largest settled step of 17.36 ps against 17.32 from one run (signoff sim on commit afa688d).
+- The pi bench's settling sweep took 25.6 minutes of wall time at ss as one run (1,529 CPU s for the bench, signoff sim on commit 192364a), and the sign-off starts the pi bench only after the slicer and fir benches, because it takes benches in the locked file's row order eight at a time. The sweep now runs as two runs of 32 codes side by side, each from reset, with one decay time fitted to both. The tt pi bench then took 14.7 minutes and 1,483 CPU s, with a largest settled step of 17.36 ps against 17.32 from one run (signoff sim on commit afa688d).
 - Magic's netlist of the drawn rx_fir holds 456 devices, one a finger or unit, which LVS counts as 139 once parallel ones are merged. The fir bench at ss then cost 1,057 CPU s against 214 on the schematic, most of it in the 16 receivers of its PRBS7 run. The lane and rx_fir's own sign-off now simulate that netlist with parallel devices merged (layout/merge_parallel.py, 126 instances with m and mult), which gave the pulse-peak shifts of the unmerged netlist to 0.1 ps at every corner; the tt fir bench takes 325 CPU s on it.
 
 ## Logic
