@@ -25,54 +25,69 @@ tabulated from the kit.
 
 ## Results
 
-The lane trains itself. At each corner the lane bench characterises the blocks (far-pad pulse, the equaliser's response at all 256 delay and weight codes, the interpolator's delay at every code, the slicers' trip points and trim law, the threshold ladder), builds the bit-by-bit model from them, runs the training logic (`rtl/`) in cocotb around the model from reset, and then runs the whole transistor lane with the codes that the logic chose. Both neighbour lines are driven by their own tx_sst on their own supply, with kit MiM capacitors of 200 fF as their pads and rx_term at their far ends. Each corner's 128 compared bits come from two whole-lane runs, one after the other, each from reset with four settling words and 64 compared bits, the second following on from the first in the PRBS7 stream. The eye is taken over all 128 bits on one time grid, its height as twice the smaller of the ones' and zeros' margins against vref at the best phase. CPU time a simulated ns is ngspice's own count for the transient analysis of a window. Transient devices in ngspice are silent, so a short error-free run proves no error rate.
+The lane trains itself. At each corner the lane bench characterises the blocks (far-pad pulse, the equaliser's response at all 256 delay and weight codes, the interpolator's delay at every code, the slicers' trip points and trim law, the threshold ladder), builds the bit-by-bit model from them, runs the training logic (`rtl/`) in cocotb around the model from reset, and then runs the whole transistor lane with the codes that the logic chose. Both neighbour lines are driven by their own tx_sst on their own supply, with kit MiM capacitors of 200 fF as their pads and rx_term at their far ends. Each corner's 128 compared bits come from one whole-lane run from reset, with four settling words before them. The eye is taken over all 128 bits on one time grid, its height as twice the smaller of the ones' and zeros' margins against vref at the best phase. CPU time a simulated ns is ngspice's own count for the transient analysis of a window. Transient devices in ngspice are silent, so a short error-free run proves no error rate.
 
-The figures below come from the clean-clone CI run on commit 39c5e0a (`.ci/run`, on a machine shared with other runs) unless the row or this paragraph names another run. In that run the kernel killed the first tt and ss lane windows for memory, so the tt lane figures come from `signoff sim signoff/lane.toml lane --corner tt` on commit f759ef0 (the same cells but for the slicer's always-on trim units, and the model's interpolator delays from the settling sweep), the ss lane figures from the run's second window alone (64 bits, read again from its waveforms with the lane bench's own code), and the ff lane figures from the run itself. The pi figures come from `signoff sim signoff/lane.toml pi` on commits 51c1a90 (tt, ss) and 114c38f (ff), the same interpolator as the CI run's. The lane windows and pi sweeps now run one at a time (commit 4168015), whose clean-clone CI run had not ended when these figures were written. Every figure is from the schematic netlists of every cell (no block is drawn yet), or from the model built from them. The slicer figures are the worst of four mismatch samples a corner, the sign-off tool's own. The review-deck figures come from `signoff sim signoff/lane.toml DECK --corner CORNER`, and the channel figures from the channel model. CPU figures come from a loaded machine.
+rx_fir is drawn (`layout/rx_fir.tcl`) and every bench that holds it simulates its extracted netlist, capacitance only, with parallel devices merged. The other blocks are schematic netlists. The figures below come from the clean-clone CI run on commit 109a721 (`.ci/run` with a copy of the shared folder beside it, on a quiet machine) unless the row names another run. The slicer figures are the worst of four mismatch samples a corner, the sign-off tool's own. The review-deck figures come from `signoff sim signoff/lane.toml DECK --corner CORNER` on the schematic, and the channel figures from the channel model.
 
 | figure | tt | ss | ff | source | run |
 |---|---|---|---|---|---|
-| trained codes (dly, wt, thr, code, trims) | 7, 5, 17, 5, 17 | 3, 5, 18, 5, 17/17/16/16 | 11, 5, 14, 2, 18 | model and logic | lane bench |
-| PRBS7 bits compared, bit offset | 128, 10 | 64, 10 (second window) | 128, 10 | schematic | lane bench |
-| bit errors | 0 | 0 | 0 | schematic | lane bench |
-| line rate (Gb/s) | 2.000 | 2.000 | 2.000 | schematic | lane bench |
-| eye at vin about vref, height (mV) | 116.1 | 117.5 (second window) | 107.6 | schematic | lane bench |
-| eye opening, offset from vref (mV) | 119.4, +1.7 | | 108.4, +0.4 | schematic | lane bench |
-| eye at vin, width (UI) | 0.94 | 0.96 (second window) | 0.90 | schematic | lane bench |
-| model eye, height (mV) and width (UI) | 123.6, 0.966 | | 116.0, 0.942 | model | lane bench |
-| model against lane, height and width (%) | 6.5, 2.8 | | 7.8, 4.7 | model, schematic | lane bench |
-| sampling phase from the eye's best, model and lane (ps) | +21, +16 | | -22, -68 | model, schematic | lane bench |
-| error slicers: samples beyond the 38 mV guard, mismatches | 64 zeros, 0 | | 64 zeros, 0 | schematic | lane bench |
-| energy (pJ/bit) | 21.51 | 17.28 (second window) | 26.96 | schematic | lane bench |
-| CPU s a simulated ns, whole-lane window | 12.4 | | 18.7 | schematic | lane bench, loaded machine |
-| lane bench CPU s (characterisation and windows) | 3,596 | | 4,173 | schematic | lane bench, loaded machine |
+| trained codes (dly, wt, thr, code, trims) | 3, 5, 16, 6, 16/16/17/17 | 2, 6, 17, 5, 15/15/16/16 | 14, 5, 15, 4, 17 | model and logic | lane bench |
+| PRBS7 bits compared, bit offset | 128, 10 | 128, 10 | 128, 10 | extracted rx_fir | lane bench |
+| bit errors | 0 | 0 | 0 | extracted rx_fir | lane bench |
+| line rate (Gb/s) | 2.000 | 2.000 | 2.000 | extracted rx_fir | lane bench |
+| eye at vin about vref, height (mV) | 114.3 | 113.7 | 109.5 | extracted rx_fir | lane bench |
+| eye opening, offset from vref (mV) | 118.5, +2.1 | 114.5, +0.4 | 111.0, +0.8 | extracted rx_fir | lane bench |
+| eye at vin, width (UI) | 0.97 | 0.95 | 0.93 | extracted rx_fir | lane bench |
+| model eye, height (mV) and width (UI) | 122.4, 0.970 | 122.4, 0.934 | 115.0, 0.938 | model | lane bench |
+| model against lane, height and width (%) | 7.0, 0.0 | 7.6, 1.7 | 5.1, 0.9 | model, extracted rx_fir | lane bench |
+| sampling phase from the eye's best, model and lane (ps) | +29, +13 | -3, +11 | -2, +11 | model, extracted rx_fir | lane bench |
+| error slicers: samples beyond the 38 mV guard, mismatches | 64 zeros, 0 | 64 zeros, 0 | 64 zeros, 0 | extracted rx_fir | lane bench |
+| energy (pJ/bit) | 21.48 | 17.29 | 26.91 | extracted rx_fir | lane bench |
+| CPU s a simulated ns, whole-lane window | 9.93 | 9.57 | 12.59 | extracted rx_fir | lane bench |
+| lane bench CPU s (characterisation and window) | 1,478 | 1,439 | 2,086 | extracted rx_fir | lane bench |
 | training done, word clocks from reset | 1, 194,568 | 1, 194,568 | 1, 194,568 | model and logic | lane bench |
-| interpolator largest settled code step (ps), backward code steps, live through the wrap | 17.32, 0 | 16.34, 0 | 18.04, 0 | schematic | pi bench (30 ps clock edges at ff) |
-| interpolator largest live step, fall-back in the cycle after a step (ps), rx_pi power (mW) | 28.99, 3.19, 4.09 | 21.14, 5.02, 3.27 | 20.21, 2.01, 5.28 | schematic | pi bench |
-| pi bench CPU s | 1,623 | 1,730 | 1,958 | schematic | pi bench, loaded machine |
-| horizontal margin at an estimated 1e-12 (UI) | 0.830 | 0.814 | | model (estimate) | model bench |
-| model bench CPU s | 817 | 790 | | schematic | model bench, loaded machine |
-| logic bench: failures, fail status flagged, unknown outputs after reset | 0, 1, 0 | | | logic | logic bench (26 cases) |
-| FIR boost at 1 GHz, lowest and highest code (dB) | -0.98, 13.32 | -1.31, 10.01 | -0.71, 13.98 | schematic | fir bench |
-| inter-tap delay as pulse-peak shift at the trimmed code (ps) | 503.3 (code 7) | 499.6 (code 2) | 496.9 (code 12) | schematic | fir bench |
-| eye centre against vref with PRBS7, worst of 16 wt codes (mV) | 1.66 | 3.24 | 3.20 | schematic | fir bench |
-| vin - vref spread over the 16 wt codes, idle pad, worst of four mismatch samples (mV) | 5.66 | 4.45 | 6.62 | schematic | fir bench |
-| vin drift from 20 ns to 1 us of equal bits (% of the eye) | 0.00003 | 0.0000006 | 0 | schematic | fir bench |
+| interpolator largest settled code step (ps), backward code steps, live through the wrap | 17.36, 0 | 16.46, 0 | 18.20, 0 | schematic | pi bench (30 ps clock edges at ff) |
+| interpolator largest live step, fall-back in the cycle after a step (ps), rx_pi power (mW) | 28.70, 3.12, 4.09 | 21.33, 5.31, 3.26 | 20.06, 1.87, 5.28 | schematic | pi bench |
+| pi bench CPU s | 1,690 | 1,693 | 1,832 | schematic | pi bench |
+| horizontal margin at an estimated 1e-12 (UI) | 0.826 | 0.784 | 0.792 | model (estimate) | model bench |
+| model bench CPU s | 677 | 651 | 813 | extracted rx_fir | model bench |
+| logic bench: failures, fail status flagged, unknown outputs after reset | 0, 1, 0 | | | logic | logic bench (26 cases, 358 CPU s) |
+| FIR boost at 1 GHz, lowest and highest code (dB) | -1.12, 13.25 | -1.48, 9.89 | -0.84, 13.90 | extracted rx_fir | fir bench |
+| inter-tap delay as pulse-peak shift at the trimmed code (ps) | 500.1 (code 7) | 499.0 (code 2) | 493.3 (code 12) | extracted rx_fir | fir bench |
+| inter-tap delay, rx_fir alone (ps) | 505.0 (code 7) | 503.3 (code 2) | 498.4 (code 12) | extracted rx_fir | fir_cell bench of `signoff run signoff/rx_fir.toml` |
+| eye centre against vref with PRBS7, worst of 16 wt codes (mV) | 1.80 | 3.15 | 3.27 | extracted rx_fir | fir bench |
+| vin - vref spread over the 16 wt codes, idle pad, worst of four mismatch samples (mV) | 10.27 | 8.59 | 11.29 | extracted rx_fir | fir bench |
+| vin drift from 20 ns to 1 us of equal bits (% of the eye) | 0 | 0.000008 | 0 | extracted rx_fir | fir bench |
+| slicer offset after trim, worst of four slicers and four samples (mV) | 3.81 | 2.96 | 3.47 | extracted rx_fir | slicer bench |
+| slicer offset before trim, worst (mV) | 24.0 | 26.3 | 21.8 | extracted rx_fir | slicer bench |
+| slicer trim step (mV), vthr - vref at thr 0 (mV) | 2.67 to 2.72, 0 | 2.27 to 2.34, 0 to -0.01 | 3.13 to 3.16, 0 | extracted rx_fir | slicer bench |
 | delay line DC gain | 1.040 | 0.966 | 1.031 | schematic | `fir_dc` |
-| slicer offset after trim, worst of four slicers and four samples (mV) | 4.56 | 2.45 | 2.87 | schematic | slicer bench |
-| slicer trim step (mV), vthr - vref at thr 0 (mV) | 2.69 to 2.76, 0 to -0.01 | 2.15 to 2.34, 0 | 3.18 to 3.28, 0 | schematic | slicer bench |
 | SST output resistance at the corner's code, high and low (ohm) | 50.3, 50.3 (8 segments) | 47.7, 48.9 (10) | 56.9, 55.3 (6) | schematic | `tx_sst_rout` |
 | final mux setup and hold margin (ps) | 269, 199 | 202, 285 | 320, 146 | schematic | `tx_ser_margin` |
 | deserialiser clk250 to data, margin to capture (ps) | 139, 1939 | 161, 1929 | 118, 1940 | schematic | `deser_timing` |
 | channel loss at 1 GHz (dB) | 7.21 | | | model | channel bench |
 | channel pulse against FFT of S21 (% of peak) | 0.01 | | | model | channel bench |
 
-Energy at tt by block (pJ/bit, signoff sim on f759ef0): tx_ser 0.33, tx_sst 4.10, pads 0.00, rx_term 8.03, rx_fir 3.53, rx_ref 2.53, slicers 0.40, rx_pi 2.02, rx_clkbuf 0.21, rx_deser 0.36. The full-size replica line in rx_ref added 1.45 pJ/bit, so the 20 pJ/bit stretch at tt is missed by 1.5 pJ/bit (`energy_stretch_tt`).
+The drawn rx_fir is 203.5 by 80.9 um (16,460 um²) and carries 894.6 fF of extracted wiring (`signoff run signoff/rx_fir.toml`, commit 109a721, DRC clean in Magic and the kit's KLayout deck, LVS matched). Its schematic lost its estimated wire loads, which LVS refuses as ideal capacitors, so a `--schematic` run now simulates rx_fir with no wiring at all. Side by side, schematic and extracted:
 
-The error slicers are checked against vin and vthr at the sampling instants, outside a 38 mV guard (the residual offset after trim and the kickback through rx_fir's output resistance). Sign-sign adaptation puts vthr among the ones, and every one lay within the guard at every corner, so their ones' side is unchecked and listed (`lane_error_slicer_ones`). The slicers' kickback pulls vin down by 40 to 50 mV after each decision. vref and vthr sit behind an impedance fitted to vin's own, so they are kicked alike and the trip points move by -6.4 to +4.1 mV (slicer bench); the ff eye at vin against vref is 0.90 UI, where it was 0.81 UI with a stiff vref.
+| figure | schematic, tt | extracted, tt | schematic, ss | extracted, ss | schematic, ff | extracted, ff |
+|---|---|---|---|---|---|---|
+| FIR boost, lowest and highest code (dB) | -0.60, 14.31 | -1.12, 13.25 | -0.80, 11.28 | -1.48, 9.89 | -0.44, 14.47 | -0.84, 13.90 |
+| pulse-peak shift at the code nearest 500 ps (ps) | 497.3 (code 12) | 500.1 (code 7) | 493.4 (code 7) | 499.0 (code 2) | 455.3 (code 15) | 493.3 (code 12) |
+| vin - vref spread over the wt codes, four samples (mV) | 6.27 | 10.27 | 5.55 | 8.59 | 6.70 | 11.29 |
+| ss lane: codes (dly, wt, thr, code) | | | 6, 5, 18, 4 | 2, 6, 17, 5 | | |
+| ss lane: bits, errors, eye height (mV) and width (UI) | | | 128, 0, 119.95, 0.96 | 128, 0, 113.74, 0.95 | | |
+| ss lane: energy (pJ/bit), CPU s | | | 17.28, 1,267 | 17.29, 1,439 | | |
 
-rx_pi takes the logic's Gray code and registers it twice on its own clock. rx_core's reset holds the register clock low and presets both ranks to code 0, so the interpolator makes a clock from the first forwarded edges after power-up, and no deck gives rx_pi a start state (`pi_power_up` ramps the supply from 0 at codes 0 and 42). The pi bench steps the code through all 64 codes and the wrap in both directions, with the changing bit 300 ps late, on rx_pi and rx_clkbuf loaded by the four slicers and the deserialiser's clock inputs. The sweep up holds each code six or seven periods and extrapolates each code's settled edge, which gives the step row; the sweep down steps every 1.2 ns. Both are judged live, each code step by every clock edge from the old code's edge to the new code's, so a glitch in the cycle after an update counts. The forwarded clocks idle at mid-supply until they start, so that the interpolator's coupling capacitors start settled. The windows with driven neighbours run with a 10 aF capacitor from every node to ground (ngspice's cshunt), without which one ss window stopped with a time step too small; on a 12 ns tt window it moved clock edges by at most 0.9 ps and vin by 2.8 mV. pad_esd uses the kit's ESD diode devices, because the plain junction diodes' nano-ohm series resistance tripled the Newton iterations of every deck with a pad.
+The schematic columns come from `signoff sim signoff/lane.toml fir --corner C --schematic` on commit 995c4de and `signoff sim signoff/lane.toml lane --corner ss --schematic` on commit 192364a (the same cells as the CI run's, the schematic fir bench at 205 to 276 CPU s a corner), and the extracted columns from the CI run. Without wiring the line is fast, so ff reaches only 455.3 ps at its last code; with it, every corner trims near the middle of its range. The sum-node pole of the extracted block is 1.56 GHz at ss against 1.6 GHz (`fir_sum_pole`).
 
-What is not built or not met is listed in `signoff/pending`: the logic's flow, the layout of rx_fir and the extracted lane, three of the four planted faults, the failures at the crossed corners, and the figures that miss their budget (among them the lane's and the model bench's CPU time). Sign-off ends `SIGNOFF OPEN` until they are done.
+Energy at tt by block (pJ/bit, the CI run on 109a721): tx_ser 0.33, tx_sst 4.10, pads 0.00, rx_term 7.98, rx_fir 3.53, rx_ref 2.53, slicers 0.41, rx_pi 2.02, rx_clkbuf 0.21, rx_deser 0.38. The full-size replica line in rx_ref added 1.45 pJ/bit, so the 20 pJ/bit stretch at tt is missed by 1.5 pJ/bit (`energy_stretch_tt`).
+
+The error slicers are checked against vin and vthr at the sampling instants, outside a 38 mV guard (the residual offset after trim and the kickback through rx_fir's output resistance). Sign-sign adaptation puts vthr among the ones, and every one lay within the guard at every corner, so their ones' side is unchecked and listed (`lane_error_slicer_ones`). The slicers' kickback pulls vin down by 40 to 50 mV after each decision. vref and vthr sit behind an impedance fitted to vin's own, so they are kicked alike and the trip points move by -4.1 to +4.9 mV (slicer bench); the ff eye at vin against vref is 0.93 UI, where it was 0.81 UI with a stiff vref.
+
+rx_pi takes the logic's Gray code and registers it twice on its own clock. rx_core's reset holds the register clock low and presets both ranks to code 0, so the interpolator makes a clock from the first forwarded edges after power-up, and no deck gives rx_pi a start state (`pi_power_up` ramps the supply from 0 at codes 0 and 42). The pi bench steps the code through all 64 codes and the wrap in both directions, with the changing bit 300 ps late, on rx_pi and rx_clkbuf loaded by the four slicers and the deserialiser's clock inputs. The sweep up holds each code six or seven periods and extrapolates each code's settled edge, which gives the step row; it runs as two runs of 32 codes side by side, each from reset, with one decay time fitted to both. The sweep down steps every 1.2 ns. Both are judged live, each code step by every clock edge from the old code's edge to the new code's, so a glitch in the cycle after an update counts. The forwarded clocks idle at mid-supply until they start, so that the interpolator's coupling capacitors start settled. The windows with driven neighbours run with a 10 aF capacitor from every node to ground (ngspice's cshunt), without which one ss window stopped with a time step too small; on a 12 ns tt window it moved clock edges by at most 0.9 ps and vin by 2.8 mV. pad_esd uses the kit's ESD diode devices, because the plain junction diodes' nano-ohm series resistance tripled the Newton iterations of every deck with a pad.
+
+What is not built or not met is listed in `signoff/pending`: the logic's flow, the two planted circuit faults, the datasheet, the failures at the crossed corners, and the figures that miss their budget (among them the CI's time, the lane's and the model bench's CPU time and the sum-node pole). The lane's sign-off ends `SIGNOFF OPEN` until they are done; rx_fir's own ends `SIGNOFF PASS`.
 
 ### Crossed corners
 
