@@ -156,10 +156,13 @@ netlist from commit 2cf86ef on. "CI on COMMIT" names a clean-clone run of
        6 dB at the lowest line gain with the DC gain's sign kept at the
        highest.
      - Fir bench: boost and DC gain at every wt code.
-     - Met. Boost -0.97 to 13.79 dB at tt, -1.31 to 10.52 dB at ss and -0.71
-       to 14.19 dB at ff, DC gain at wt 15 0.066, 0.081 and 0.069 (sign kept)
-       (fir bench, schematic), sum-node pole 2.40, 1.91 and 2.96 GHz
-       (``fir_boost``), line DC gain as in R1.
+     - Met for the boost, open for the pole. On the extracted rx_fir the
+       boost is -1.12 to 13.25 dB at tt, -1.48 to 9.89 dB at ss and -0.84 to
+       13.90 dB at ff, DC gain at wt 15 0.066, 0.081 and 0.069 (sign kept)
+       (fir bench, the clean-clone CI run on commit 109a721). The sum-node pole of the
+       extracted block is 1.92, 1.56 and 2.34 GHz (``fir_boost`` on a 2 MHz
+       grid, scratch), under 1.6 GHz at ss (``fir_sum_pole``). Line DC gain
+       as in R1.
    * - B4
      - The final transmit mux's unretimed input changes up to 600 ps after a
        clk1g edge at ss, against a 410 ps window.
@@ -511,11 +514,13 @@ netlist from commit 2cf86ef on. "CI on COMMIT" names a clean-clone run of
      - Replica line at the equaliser's own stage size and current density.
      - fir bench: vin - vref over the 16 wt codes in four mismatch samples
        (``wt_offset_spread_mv``).
-     - Partly met. line5 - line_dc is -4.8 to +7.8 mV and the move over the
-       wt codes 0.8 to 5.2 mV at tt, ss and ff (scratch decks, four samples),
-       against one trim step. The rest is rx_fir's own line mismatch, which
-       only a trim of line_dc at idle would close (``line_dc_wt_move``). fir
-       bench figures: see README.
+     - Open. With the schematic and its estimated wire loads, line5 - line_dc
+       was -4.8 to +7.8 mV and vin - vref spread by up to 6.62 mV over the wt
+       codes. On the extracted rx_fir the same four seeds draw other samples,
+       with line5 - line_dc of -16.6 to +16.8 mV and a spread of up to 10.27,
+       8.59 and 11.29 mV at tt, ss and ff (fir and slicer benches, extracted,
+       the clean-clone CI run on commit 109a721), against one trim step. Only a
+       trim of line_dc at idle would close it (``line_dc_wt_move``).
    * - Q3
      - The slicer bench held vin at exactly vref, so rx_fir's and rx_ref's
        offsets never added to the slicers'. vthr was a second copy of the
@@ -527,10 +532,10 @@ netlist from commit 2cf86ef on. "CI on COMMIT" names a clean-clone run of
        from rx_fir and vref and vthr from rx_ref of the same sample.
      - Slicer bench with four mismatch samples at every corner.
      - Met. vthr - vref at thr 0 is 0 to -0.01 mV in every sample, and the
-       trimmed offset is at most 3.17, 2.40 and 2.87 mV at tt, ss and ff with
-       untrimmed offsets of up to 20.3, 22.1 and 17.1 mV (slicer bench,
-       schematic, ``signoff sim`` on commit a002523; tt on f6db7ff). The trim
-       reach falls to 29 mV at ss (``slicer_trim_range``).
+       trimmed offset is at most 3.81, 2.96 and 3.47 mV at tt, ss and ff with
+       untrimmed offsets of up to 24.0, 26.3 and 21.8 mV (slicer bench,
+       extracted rx_fir, the clean-clone CI run on commit 109a721). The trim
+       reach falls to 25.1 mV at ss (``slicer_trim_range``).
    * - Q4
      - tap_delay read a centroid: 506.5 ps at tt dly 7 where the pulse-peak
        shift was 460 ps. Ties in the sweep went to the lowest dly.
@@ -540,8 +545,10 @@ netlist from commit 2cf86ef on. "CI on COMMIT" names a clean-clone run of
        codes span 448 to 552 ps from ss code 0 to ff code 15; equal best
        margins go to the middle of their plateau.
      - fir bench; logic bench case ``sweep_plateau``.
-     - Met. Trimmed shift 503.3, 499.6 and 496.9 ps at tt, ss and ff (fir
-       bench, schematic, ``signoff sim`` on commit bbf5508). On a plateau of
+     - Met. Trimmed shift 500.1, 499.0 and 493.3 ps at codes 7, 2 and 12 at
+       tt, ss and ff (fir bench, extracted rx_fir, the clean-clone CI run on commit 109a721),
+       and 505.0, 503.3 and 498.4 ps for rx_fir alone in its own sign-off
+       (``fir_cell``, same run). On a plateau of
        dly 3 to 10 and wt 4 to 10 the logic chooses dly 6 wt 7 (logic bench).
    * - Q5
      - pi_step_max read unsettled edges: the 28.99 ps step at tt was a
@@ -551,9 +558,9 @@ netlist from commit 2cf86ef on. "CI on COMMIT" names a clean-clone run of
        periods and extrapolates each settled edge; the live sweep down stays
        for backward steps and glitches.
      - pi bench at tt, ss and ff.
-     - Met for the row. Largest settled step 17.32, 16.34 and 18.04 ps at
-       tt, ss and ff, 0 backward steps (pi bench, schematic, ``signoff sim``
-       on commits 51c1a90 and 114c38f). The model's delay table still comes
+     - Met for the row. Largest settled step 17.36, 16.46 and 18.20 ps at
+       tt, ss and ff, 0 backward steps (pi bench, schematic, the clean-clone CI run on commit 109a721,
+       the settling sweep in two runs side by side). The model's delay table still comes
        from a live sweep, because the settling sweep costs about 1,500 CPU s
        a run (``model_pi_settled``).
    * - Q6
@@ -564,8 +571,9 @@ netlist from commit 2cf86ef on. "CI on COMMIT" names a clean-clone run of
      - vref and vthr behind 1.27 kohm and 34 fF, fitted to vin's own kick;
        the lifting varactors removed.
      - Slicer bench kickback figures; ``slicer_thr`` deck; lane bench at ff.
-     - Met in the slicer bench. The trip shift against stiff inputs is -6.4
-       to +4.1 mV over the corners and samples, and the error slicers toggle
+     - Met in the slicer bench. The trip shift against stiff inputs is -4.1
+       to +4.9 mV over the corners and samples (extracted rx_fir, CI run on
+       commit 109a721), and the error slicers toggle
        at 24, 25 and 23 against 25, 27 and 24 expected (``slicer_thr``,
        schematic). Lane figures: see README.
    * - Q7
@@ -575,7 +583,11 @@ netlist from commit 2cf86ef on. "CI on COMMIT" names a clean-clone run of
      - CI prints its wall time, CPU seconds and peak memory; levers measured
        one at a time (see design notes).
      - ``.ci/run`` cost lines.
-     - Open. Figures in ``ci_time``.
+     - Open. The clean-clone CI run on commit 109a721 took 43.8 minutes,
+       18,293 CPU s and 15.73 GB above the idle machine, against 30 minutes,
+       12,000 CPU s and 18 GB. hsa and KLU in every run, one lane window, the
+       settling sweep in two runs and the merged extracted netlist are in;
+       the rest is in ``ci_time``.
    * - Q8
      - A slicer whose trip at an end code lay within three sigma of idle read
        both ones and zeros there, was taken as live input and calibration
