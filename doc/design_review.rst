@@ -583,11 +583,13 @@ netlist from commit 2cf86ef on. "CI on COMMIT" names a clean-clone run of
      - CI prints its wall time, CPU seconds and peak memory; levers measured
        one at a time (see design notes).
      - ``.ci/run`` cost lines.
-     - Open. The clean-clone CI run on commit 109a721 took 43.8 minutes,
-       18,293 CPU s and 15.73 GB above the idle machine, against 30 minutes,
-       12,000 CPU s and 18 GB. hsa and KLU in every run, one lane window, the
+     - Partly met. The clean-clone CI run on commit 4c50bbf took 36.2
+       minutes and 11,516 CPU s, with memory at about 15.7 GB above the idle
+       machine, against 30 minutes, 12,000 CPU s and 18 GB. The run before
+       it on 109a721, with the same figures, took 43.8 minutes and 18,293 CPU
+       s on a slower host. hsa and KLU in every run, one lane window, the
        settling sweep in two runs and the merged extracted netlist are in;
-       the rest is in ``ci_time``.
+       the wall time stands in ``ci_time``.
    * - Q8
      - A slicer whose trip at an end code lay within three sigma of idle read
        both ones and zeros there, was taken as live input and calibration
