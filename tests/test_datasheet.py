@@ -189,6 +189,14 @@ def test_stretch_note_is_the_run_status():
     assert statuses == {"energy_stretch": (False, None), "hmargin_stretch": (True, None)}
 
 
+def test_run_that_cannot_be_read_writes_nothing(tmp_path):
+    build = copy_case(tmp_path)
+    (build / "lane" / "spec" / "values.csv").unlink()
+    out = tmp_path / "doc"
+    assert datasheet.main(["--build", str(build), "--out", str(out)]) == 1
+    assert not out.exists()
+
+
 # MARGIN SCAN
 
 LATENCY = 6.1e-9

@@ -567,13 +567,18 @@ def write(args):
         check_size(png)
 
     # DOCUMENT
+    versions = {run.report.get("version") for run in runs.values()}
+    if None in versions:
+        raise DatasheetError("a report.json does not give its signoff version")
+    versions = (f"both with signoff {versions.pop()}" if len(versions) == 1 else
+                f"with signoff {lane.report['version']} and {fir.report['version']}")
     text = ["# backtap-link datasheet", "", DESIGN, ""]
     text += [
         f"Every figure below comes from {run_label}. The lane's sign-off "
         f"(`signoff run signoff/lane.toml`) ended `SIGNOFF {lane.report['verdict']}` and wrote "
         f"its report at {report_date(lane.report_path)}, and rx_fir's "
         f"(`signoff run signoff/rx_fir.toml`) ended `SIGNOFF {fir.report['verdict']}` at "
-        f"{report_date(fir.report_path)}, both with signoff {lane.report.get('version')}. "
+        f"{report_date(fir.report_path)}, {versions}. "
         f"The datasheet was written by `make datasheet` on commit {commit}.", ""]
 
     text += ["## Specification rows", ""]
