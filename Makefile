@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/lane.toml
 REVIEW := fir_dc fir_wt fir_swing fir_boost slicer_trim slicer_thr tx_ser_margin tx_sst_rout tx_path deser_timing pi_power_up
 
-.PHONY: setup lane fir pi train test kit channel review signoff logic model model-case layout layout-gds layout-netlist
+.PHONY: setup lane fir pi train test kit channel review signoff logic model model-case layout layout-gds layout-netlist datasheet
 
 # SETUP
 build/.setup: requirements.txt
@@ -58,6 +58,12 @@ train: build/.setup
 model-case: build/.setup
 	signoff sim $(CONFIG) model_params --corner tt
 	cp build/signoff/lane.sim.model_params/spec/model_params/tt/params.json tests/cases/model_tt.json
+
+# DATASHEET
+# RUN names the run in build/signoff that the figures come from (a CI run copied there, say);
+# without it the datasheet names build/signoff and the commit checked out.
+datasheet: build/.setup
+	$(PYTHON) tools/datasheet.py $(if $(RUN),--run "$(RUN)")
 
 # GENERATED VIEWS
 kit: build/.setup

@@ -152,6 +152,7 @@ means every failing item is listed in `signoff/pending`, which CI prints.
 | `make kit` | regenerates the gm/ID, FO4 and stage-delay tables in `kit/` |
 | `make channel-netlist` | regenerates `channel/channel_40mm.spice` |
 | `make signoff` | both sign-off runs, rx_fir's and the lane's, as CI does them |
+| `make datasheet` | writes `doc/datasheet.md` and its eye plots from the last sign-off runs in `build/signoff`, with every locked row at each corner, its source and status, the trained codes, energy by block and the open items (`RUN="..."` names the run) |
 | `make layout-netlist` | draws rx_fir (`make layout-gds`), extracts it with `signoff extract` and merges its parallel devices into the netlist that the lane and the benches simulate |
 | `make layout` | draws and extracts rx_fir (`make layout-netlist`), signs the drawn block off alone (`signoff run signoff/rx_fir.toml`), then runs the lane bench at `CORNER=ss` (or `tt`, `ff`) |
 
