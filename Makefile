@@ -61,9 +61,10 @@ model-case: build/.setup
 
 # DATASHEET
 # RUN names the run in build/signoff that the figures come from (a CI run copied there, say);
-# without it the datasheet names build/signoff and the commit checked out.
+# without it the datasheet names build/signoff and the commit checked out. RUN is read from
+# the environment, never pasted into the recipe, because backticks in it would run as a command.
 datasheet: build/.setup
-	$(PYTHON) tools/datasheet.py $(if $(RUN),--run "$(RUN)")
+	$(PYTHON) tools/datasheet.py $${RUN:+--run "$$RUN"}
 
 # GENERATED VIEWS
 kit: build/.setup
