@@ -574,7 +574,7 @@ def write(args):
                 f"with signoff {lane.report['version']} and {fir.report['version']}")
     text = ["# backtap-link datasheet", "", DESIGN, ""]
     text += [
-        f"Every figure below comes from {run_label}. The lane's sign-off "
+        f"The figures, tables and eye plots below come from {run_label}. The lane's sign-off "
         f"(`signoff run signoff/lane.toml`) ended `SIGNOFF {lane.report['verdict']}` and wrote "
         f"its report at {report_date(lane.report_path)}, and rx_fir's "
         f"(`signoff run signoff/rx_fir.toml`) ended `SIGNOFF {fir.report['verdict']}` at "
