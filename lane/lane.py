@@ -305,7 +305,7 @@ def main(argv=None):
           f"{shape['best'] * 1e12:.0f} ps after launch, ones' margin "
           f"{shape['one_margin'] * 1e3:.2f} mV, zeros' margin {shape['zero_margin'] * 1e3:.2f} mV")
     (work / "lane0" / "eye.json").write_text(json.dumps({
-        "label": f"vin at {env['SIGNOFF_CORNER']}, schematic lane", "ui": deck.UI,
+        "label": f"vin at {env['SIGNOFF_CORNER']}, transistor lane", "ui": deck.UI,
         "start": reference_time() + total["offset"] * deck.UI + shape["centre"] - deck.UI / 2,
         "bits": len(windows[0]["received"]),
         "height_mv": shape["height"] * 1e3, "width_ui": shape["width"] / deck.UI}))

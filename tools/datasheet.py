@@ -436,8 +436,8 @@ def draw_eye(folder, png, label):
 
     if plot_eye.main([str(folder), str(png)]) != 0:
         raise DatasheetError(f"lane/plot_eye.py failed on {folder}")
-    # The lane bench labels every eye as the schematic lane, so the title is redrawn with
-    # the netlists that the run folder lists.
+    # The lane bench's label names no netlist, so the title is redrawn with the netlists that
+    # the run folder lists.
     figure = plt.gcf()
     axes = figure.axes[0]
     old = read_json(folder / "eye.json")["label"]

@@ -87,7 +87,7 @@ The error slicers are checked against vin and vthr at the sampling instants, out
 
 rx_pi takes the logic's Gray code and registers it twice on its own clock. rx_core's reset holds the register clock low and presets both ranks to code 0, so the interpolator makes a clock from the first forwarded edges after power-up, and no deck gives rx_pi a start state (`pi_power_up` ramps the supply from 0 at codes 0 and 42). The pi bench steps the code through all 64 codes and the wrap in both directions, with the changing bit 300 ps late, on rx_pi and rx_clkbuf loaded by the four slicers and the deserialiser's clock inputs. The sweep up holds each code six or seven periods and extrapolates each code's settled edge, which gives the step row; it runs as two runs of 32 codes side by side, each from reset, with one decay time fitted to both. The sweep down steps every 1.2 ns. Both are judged live, each code step by every clock edge from the old code's edge to the new code's, so a glitch in the cycle after an update counts. The forwarded clocks idle at mid-supply until they start, so that the interpolator's coupling capacitors start settled. The windows with driven neighbours run with a 10 aF capacitor from every node to ground (ngspice's cshunt), without which one ss window stopped with a time step too small; on a 12 ns tt window it moved clock edges by at most 0.9 ps and vin by 2.8 mV. pad_esd uses the kit's ESD diode devices, because the plain junction diodes' nano-ohm series resistance tripled the Newton iterations of every deck with a pad.
 
-What is not built or not met is listed in `signoff/pending`: the logic's flow, the two planted circuit faults, the datasheet, the failures at the crossed corners, and the figures that miss their budget (among them the CI's time, the lane's and the model bench's CPU time and the sum-node pole). The lane's sign-off ends `SIGNOFF OPEN` until they are done; rx_fir's own ends `SIGNOFF PASS`.
+What is not built or not met is listed in `signoff/pending`: the logic's flow, the two planted circuit faults, the failures at the crossed corners, and the figures that miss their budget (among them the CI's time, the lane's and the model bench's CPU time and the sum-node pole). The lane's sign-off ends `SIGNOFF OPEN` until they are done; rx_fir's own ends `SIGNOFF PASS`.
 
 ### Crossed corners
 
@@ -177,4 +177,4 @@ means every failing item is listed in `signoff/pending`, which CI prints.
 | `doc/` | design review, design notes, plots |
 | `tests/` | unit tests, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 
-Plots in `doc/`: the eye at vin at tt (`eye_tt.png`, the first window's 64 bits, drawn by `python3 lane/plot_eye.py RUN doc/eye_tt.png` from the `lane0` folder of the tt lane bench of a `signoff sim` run on commit b6a715a; its title gives the eye over both windows of that run), the training trace at tt (`training_trace.png`, code, thr and sweep margin against word clocks, drawn by `logic/plot_trace.py` from `logic/train.py --trace` on the parameters that the same tt lane bench characterised), the model's bathtub at tt (`bathtub_tt.png`, from `tests/cases/model_tt.json`, characterised before the equaliser's line_dc revision), the channel's loss (`channel_loss.png`) and rx_fir's layout (`rx_fir_layout.png`, drawn by `$PYTHON_EXE layout/plot.py` from the GDS that `make layout-gds` writes).
+Plots in `doc/`: the eye at vin at tt (`eye_tt.png`, the first window's 64 bits, drawn by `python3 lane/plot_eye.py RUN doc/eye_tt.png` from the `lane0` folder of the tt lane bench of a `signoff sim` run on commit b6a715a; its title gives the eye over both windows of that run), the training trace at tt (`training_trace.png`, code, thr and sweep margin against word clocks, drawn by `logic/plot_trace.py` from `logic/train.py --trace` on the parameters that the same tt lane bench characterised), the model's bathtub at tt (`bathtub_tt.png`, from `tests/cases/model_tt.json`, characterised before the equaliser's line_dc revision), the channel's loss (`channel_loss.png`), rx_fir's layout (`rx_fir_layout.png`, drawn by `$PYTHON_EXE layout/plot.py` from the GDS that `make layout-gds` writes), and the datasheet's eyes at tt, ss and ff and margin scan (`datasheet_eye_*.png`, drawn by `tools/datasheet.py` from the clean-clone CI run on 4c50bbf). The datasheet itself, `doc/datasheet.md`, is written by `make datasheet` from the same run.
