@@ -120,6 +120,16 @@ set tapres [device sky130_fd_pr__res_high_po_0p69 w 0.69 l 34.5 guard 0]
 set switch [device sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 guard 0 topc 1 botc 0]
 
 # Contacts of a one-finger device: source left, drain right, gate pad
+# An nfet and a pfet at one x, and the six terminal points of the pair
+proc pair {ncell pcell x yn yp nterms pterms} {
+    place $ncell $x $yn
+    place $pcell $x $yp
+    set points {}
+    foreach term $nterms {lappend points {*}[xf 0 $x $yn {*}$term]}
+    foreach term $pterms {lappend points {*}[xf 0 $x $yp {*}$term]}
+    return $points
+}
+
 proc mosterms {cell diffc} {
     set s [centre [lbox $cell $diffc -5 -5 0 5]]
     set d [centre [lbox $cell $diffc 0 -5 5 5]]
@@ -383,14 +393,8 @@ tap n [expr {$inv_x0 + 0.2}] 48.65 [expr {$inv_x1 - 0.2}] 49.15
 set i 0
 foreach bit $inv_units {
     set xm [expr {$inv_x0 + $i * $inv_pitch + 0.8}]
-    place $invn $xm $inv_n
-    place $invp $xm $inv_p
-    lassign [xf 0 $xm $inv_n {*}$in_s] nsx nsy
-    lassign [xf 0 $xm $inv_n {*}$in_d] ndx ndy
-    lassign [xf 0 $xm $inv_n {*}$in_g] ngx ngy
-    lassign [xf 0 $xm $inv_p {*}$ip_s] psx psy
-    lassign [xf 0 $xm $inv_p {*}$ip_d] pdx pdy
-    lassign [xf 0 $xm $inv_p {*}$ip_g] pgx pgy
+    lassign [pair $invn $invp $xm $inv_n $inv_p [list $in_s $in_d $in_g] [list $ip_s $ip_d $ip_g]] \
+        nsx nsy ndx ndy ngx ngy psx psy pdx pdy pgx pgy
     rect metal1 [expr {$nsx - 0.115}] 44.3 [expr {$nsx + 0.115}] $nsy
     rect metal1 [expr {$psx - 0.115}] $psy [expr {$psx + 0.115}] 48.9
     rect metal1 [expr {$ngx - 0.145}] $ngy [expr {$pgx + 0.145}] $pgy
@@ -520,14 +524,8 @@ for {set k 1} {$k <= 5} {incr k} {
     set prev ""
     foreach bit $cap_units {
         set xm [expr {$cx0 + $i * $cap_pitch + 0.8}]
-        place $capn $xm $cn_y
-        place $capp $xm $cp_y
-        lassign [xf 0 $xm $cn_y {*}$cn_s] nsx nsy
-        lassign [xf 0 $xm $cn_y {*}$cn_d] ndx ndy
-        lassign [xf 0 $xm $cn_y {*}$cn_g] ngx ngy
-        lassign [xf 0 $xm $cp_y {*}$cp_s] psx psy
-        lassign [xf 0 $xm $cp_y {*}$cp_d] pdx pdy
-        lassign [xf 0 $xm $cp_y {*}$cp_g] pgx2 pgy2
+        lassign [pair $capn $capp $xm $cn_y $cp_y [list $cn_s $cn_d $cn_g] [list $cp_s $cp_d $cp_g]] \
+            nsx nsy ndx ndy ngx ngy psx psy pdx pdy pgx2 pgy2
         rect metal1 [expr {$nsx - 0.115}] $svss_rail [expr {$nsx + 0.115}] $nsy
         rect metal1 [expr {$psx - 0.115}] $psy [expr {$psx + 0.115}] $svdd_rail
         rect metal1 [expr {$ngx - 0.145}] $ngy [expr {$pgx2 + 0.145}] $pgy2
