@@ -1,0 +1,148 @@
+"""Figures of the routed lane_logic, read from the stock flow's own reports."""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+RUN = Path("sky130hd") / "lane_logic" / "base"
+CORNERS = ("slow", "fast")
+CHECKS = ("setup", "hold")
+# The flow's own summary prints slack to 2 decimals
+SUMMARY_ROUNDING_NS = 0.0051
+# OpenSTA reports an unconstrained design's worst slack as about 1e30 s
+LARGEST_SLACK_NS = 1000.0
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class ReportError(ValueError):
+    pass
+
+
+def read_lines(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: no such report")
+    return path.read_text(errors="replace").splitlines()
+
+
+def number(text, path):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ReportError(f"{path}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ReportError(f"{path}: {text!r} is not finite")
+    return value
+
+
+# ROUTE VIOLATIONS
+
+VIOLATION = re.compile(r"^\s*violation type:\s*\S.*$")
+VIOLATION_DETAIL = re.compile(r"^\s*(srcs:.*|bbox\s*=\s*\(.*\)\s*on Layer\s+\S+)\s*$")
+
+
+def route_violations(path):
+    """Violations in the detailed router's DRC report; an empty report is a clean route."""
+    count = 0
+    for line in read_lines(path):
+        if not line.strip():
+            continue
+        if VIOLATION.match(line):
+            count += 1
+        elif not VIOLATION_DETAIL.match(line) or count == 0:
+            raise ReportError(f"{path}: unexpected line {line.strip()!r}")
+    return count
+
+
+# SLACK
+
+SLACK_LINE = re.compile(rf"^(\w+)\s+(setup|hold)\s+({NUMBER})$")
+
+
+def corner_slack(path):
+    """Worst setup and hold slack (ns) at each corner, from the flow's final-report hook."""
+    lines = [line.strip() for line in read_lines(path) if line.strip()]
+    if not lines or lines[0] != "parasitics extracted":
+        raise ReportError(f"{path}: slack not taken on extracted parasitics")
+    slack = {}
+    for line in lines[1:]:
+        match = SLACK_LINE.match(line)
+        if not match:
+            raise ReportError(f"{path}: unexpected line {line!r}")
+        corner, check, text = match.groups()
+        if corner not in CORNERS:
+            raise ReportError(f"{path}: unknown corner {corner!r}")
+        if (corner, check) in slack:
+            raise ReportError(f"{path}: {corner} {check} given twice")
+        value = number(text, path)
+        if abs(value) > LARGEST_SLACK_NS:
+            raise ReportError(f"{path}: {corner} {check} slack {text} ns, no constrained path")
+        slack[corner, check] = value
+    missing = [f"{corner} {check}" for corner in CORNERS for check in CHECKS
+               if (corner, check) not in slack]
+    if missing:
+        raise ReportError(f"{path}: no slack for {', '.join(missing)}")
+    return slack
+
+
+SUMMARY_LINE = re.compile(rf"^worst slack (max|min) ({NUMBER})$")
+
+
+def summary_slack(path):
+    """Worst slack over both corners from the flow's own finish report, by max and min."""
+    found = {}
+    for line in read_lines(path):
+        match = SUMMARY_LINE.match(line.strip())
+        if match:
+            kind, text = match.groups()
+            if kind in found:
+                raise ReportError(f"{path}: worst slack {kind} given twice")
+            found[kind] = number(text, path)
+    if "max" not in found:
+        raise ReportError(f"{path}: no worst slack max")
+    return found
+
+
+def worst(slack, check):
+    return min(slack[corner, check] for corner in CORNERS)
+
+
+def check_summary(slack, summary, path):
+    """Both corners' worst must be the flow's own across-corner worst."""
+    for kind, check in (("max", "setup"), ("min", "hold")):
+        if kind in summary and abs(worst(slack, check) - summary[kind]) > SUMMARY_ROUNDING_NS:
+            raise ReportError(f"{path}: worst {check} slack {summary[kind]} ns where the "
+                              f"corners give {worst(slack, check)} ns")
+
+
+# FIGURES
+
+def figures(work):
+    reports = Path(work) / "reports" / RUN
+    slack = corner_slack(reports / "6_corner_slack.rpt")
+    check_summary(slack, summary_slack(reports / "6_finish.rpt"), reports / "6_finish.rpt")
+    result = {"route_violations": route_violations(reports / "5_route_drc.rpt")}
+    for corner in CORNERS:
+        for check in CHECKS:
+            result[f"{check}_slack_{corner}_ns"] = slack[corner, check]
+    return result
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: reports.py WORK_FOLDER", file=sys.stderr)
+        return 2
+    try:
+        found = figures(argv[1])
+    except ReportError as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

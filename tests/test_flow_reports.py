@@ -1,0 +1,143 @@
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "flow"))
+import reports  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "flow"
+
+
+def work_folder(tmp_path, slack_text=None, finish_text=None, drc=True):
+    folder = tmp_path / "reports" / reports.RUN
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "finish.rpt", folder / "6_finish.rpt")
+    shutil.copy(CASES / "corner_slack.rpt", folder / "6_corner_slack.rpt")
+    if drc:
+        (folder / "5_route_drc.rpt").write_text("")
+    if slack_text is not None:
+        (folder / "6_corner_slack.rpt").write_text(slack_text)
+    if finish_text is not None:
+        (folder / "6_finish.rpt").write_text(finish_text)
+    return tmp_path
+
+
+def slack_text(slow_setup, fast_setup, slow_hold=0.31, fast_hold=0.1234):
+    return (f"parasitics extracted\nslow setup {slow_setup}\nslow hold {slow_hold}\n"
+            f"fast setup {fast_setup}\nfast hold {fast_hold}\n")
+
+
+# ROUTE VIOLATIONS
+
+def test_violations_counted():
+    assert reports.route_violations(CASES / "route_drc_two.rpt") == 2
+
+
+def test_empty_drc_report_is_clean(tmp_path):
+    (tmp_path / "drc.rpt").write_text("\n")
+    assert reports.route_violations(tmp_path / "drc.rpt") == 0
+
+
+def test_missing_drc_report_fails(tmp_path):
+    with pytest.raises(reports.ReportError, match="no such report"):
+        reports.route_violations(tmp_path / "drc.rpt")
+
+
+def test_garbled_drc_line_fails(tmp_path):
+    text = (CASES / "route_drc_two.rpt").read_text() + "  violatoin tpye: Short\n"
+    (tmp_path / "drc.rpt").write_text(text)
+    with pytest.raises(reports.ReportError, match="unexpected line"):
+        reports.route_violations(tmp_path / "drc.rpt")
+
+
+# SLACK
+
+def test_corner_slack_known_answer():
+    slack = reports.corner_slack(CASES / "corner_slack.rpt")
+    assert slack == {("slow", "setup"): 0.4321, ("slow", "hold"): 0.31,
+                     ("fast", "setup"): 1.8765, ("fast", "hold"): 0.1234}
+
+
+@pytest.mark.parametrize("bad", ["slow setup 0.12x", "slow setup", "slow setup nan",
+                                 "slow setup 1e+21", "typical setup 0.5"])
+def test_garbled_slack_line_fails(tmp_path, bad):
+    text = (CASES / "corner_slack.rpt").read_text().replace("slow setup 0.4321", bad)
+    (tmp_path / "slack.rpt").write_text(text)
+    with pytest.raises(reports.ReportError):
+        reports.corner_slack(tmp_path / "slack.rpt")
+
+
+def test_estimated_parasitics_fail(tmp_path):
+    text = (CASES / "corner_slack.rpt").read_text().replace("extracted", "estimated")
+    (tmp_path / "slack.rpt").write_text(text)
+    with pytest.raises(reports.ReportError, match="extracted"):
+        reports.corner_slack(tmp_path / "slack.rpt")
+
+
+def test_missing_corner_fails(tmp_path):
+    text = (CASES / "corner_slack.rpt").read_text().replace("fast hold 0.1234\n", "")
+    (tmp_path / "slack.rpt").write_text(text)
+    with pytest.raises(reports.ReportError, match="fast hold"):
+        reports.corner_slack(tmp_path / "slack.rpt")
+
+
+def test_repeated_corner_fails(tmp_path):
+    text = (CASES / "corner_slack.rpt").read_text() + "slow setup 0.5\n"
+    (tmp_path / "slack.rpt").write_text(text)
+    with pytest.raises(reports.ReportError, match="twice"):
+        reports.corner_slack(tmp_path / "slack.rpt")
+
+
+def test_missing_slack_report_fails(tmp_path):
+    with pytest.raises(reports.ReportError, match="no such report"):
+        reports.corner_slack(tmp_path / "slack.rpt")
+
+
+# WORST OF THE CORNERS
+
+@pytest.mark.parametrize("slow, fast", [(0.43, 1.2), (1.2, 0.43)])
+def test_worse_corner_matches_summary(tmp_path, slow, fast):
+    figures = reports.figures(work_folder(tmp_path, slack_text(slow, fast)))
+    assert figures["setup_slack_slow_ns"] == slow
+    assert figures["setup_slack_fast_ns"] == fast
+
+
+@pytest.mark.parametrize("slow, fast", [(0.43, 1.2), (1.2, 0.43)])
+def test_better_corner_as_summary_fails(tmp_path, slow, fast):
+    finish = (CASES / "finish.rpt").read_text().replace("0.43", "1.20")
+    with pytest.raises(reports.ReportError, match="corners give 0.43"):
+        reports.figures(work_folder(tmp_path, slack_text(slow, fast), finish))
+
+
+@pytest.mark.parametrize("slow, fast", [(0.2, 0.05), (0.05, 0.2)])
+def test_hold_summary_takes_the_worse(slow, fast):
+    slack = {("slow", "hold"): slow, ("fast", "hold"): fast,
+             ("slow", "setup"): 1.0, ("fast", "setup"): 1.0}
+    reports.check_summary(slack, {"max": 1.0, "min": 0.05}, "finish.rpt")
+    with pytest.raises(reports.ReportError):
+        reports.check_summary(slack, {"max": 1.0, "min": 0.2}, "finish.rpt")
+
+
+def test_summary_without_worst_slack_fails(tmp_path):
+    with pytest.raises(reports.ReportError, match="no worst slack"):
+        reports.figures(work_folder(tmp_path, finish_text="finish report_tns\ntns max 0.00\n"))
+
+
+# COMMAND
+
+def test_main_prints_every_figure(tmp_path, capsys):
+    assert reports.main(["reports.py", str(work_folder(tmp_path))]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["route_violations = 0", "setup_slack_slow_ns = 0.4321",
+                     "hold_slack_slow_ns = 0.31", "setup_slack_fast_ns = 1.8765",
+                     "hold_slack_fast_ns = 0.1234"]
+
+
+def test_main_prints_no_figure_on_a_missing_report(tmp_path, capsys):
+    assert reports.main(["reports.py", str(work_folder(tmp_path, drc=False))]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "5_route_drc.rpt" in captured.err
