@@ -1,0 +1,28 @@
+export DESIGN_NAME     = lane_logic
+export DESIGN_NICKNAME = lane_logic
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/prbs7_checker.sv \
+                       $(PROJECT_ROOT)/rtl/tx_core.sv \
+                       $(PROJECT_ROOT)/rtl/rx_core.sv \
+                       $(PROJECT_ROOT)/rtl/lane_logic.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
+
+# CORNERS
+# Every step repairs and reports at both corners, never at the platform's typical library alone.
+LIBERTY_HOME = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(LIBERTY_HOME)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY_HOME)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.60
+
+# REPAIR
+export TNS_END_PERCENT   = 100
+export HOLD_SLACK_MARGIN = 0.05
+
+# REPORTS
+export POST_FINAL_REPORT_TCL = $(PROJECT_ROOT)/flow/corner_slack.tcl

@@ -1,0 +1,27 @@
+#!/bin/sh
+set -eu
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$root/build/flow
+
+if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
+    echo "flow: FLOW_HOME does not hold the stock flow" >&2
+    exit 1
+fi
+
+# FRESH WORK FOLDERS
+rm -rf "$work"
+mkdir -p "$work"
+
+# STOCK FLOW
+# Two threads, so that the flow leaves room for a simulation beside it on a shared machine.
+if ! /usr/bin/time -v -o "$work/time.log" \
+        make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" PROJECT_ROOT="$root" \
+        WORK_HOME="$work" NUM_CORES=2 finish >"$work/flow.log" 2>&1; then
+    tail -n 30 "$work/flow.log" >&2
+    echo "flow: a step of the stock flow failed, see build/flow/flow.log" >&2
+    exit 1
+fi
+
+# FIGURES
+python3 "$root/flow/reports.py" "$work"
