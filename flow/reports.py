@@ -40,7 +40,7 @@ def number(text, path):
 # ROUTE VIOLATIONS
 
 VIOLATION = re.compile(r"^\s*violation type:\s*\S.*$")
-VIOLATION_DETAIL = re.compile(r"^\s*(srcs:.*|bbox\s*=\s*\(.*\)\s*on Layer\s+\S+)\s*$")
+VIOLATION_DETAIL = re.compile(r"^\s*(srcs:.*|comment:.*|bbox\s*=\s*\(.*\)\s*on Layer\s+\S+)\s*$")
 
 
 def route_violations(path):

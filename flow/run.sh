@@ -23,5 +23,13 @@ if ! /usr/bin/time -v -o "$work/time.log" \
     exit 1
 fi
 
+awk -F': ' '
+    /Elapsed \(wall clock\)/ { wall = $2 }
+    /User time/ { user = $2 }
+    /System time/ { kernel = $2 }
+    /Maximum resident set size/ { peak = $2 }
+    END { printf "flow: wall time %s, CPU %.0f s, largest step %.2f GB\n", wall, user + kernel, peak / 1048576 }
+' "$work/time.log"
+
 # FIGURES
 python3 "$root/flow/reports.py" "$work"
