@@ -14,18 +14,24 @@ sys.path.insert(0, str(ROOT))
 from spicedata.wrdata import read_wrdata  # noqa: E402
 
 BITS = 8
-# clk250 first falls a gate chain after the 4th clk1g rising edge at 3.5 ns, then every 4 ns
-FIRST_FALL_NS = 3.75
+# clk250 first falls a gate chain after the 4th clk1g rising edge at 3.5 ns, then every 4 ns.
+# The sweeps reach 0.6 ns either side of a fall 0.1 to 0.7 ns after that edge.
+FIRST_FALL_NS = 3.9
 PERIOD_NS = 4.0
 EDGE_NS = 0.04
 PREP_NS = -2.0
 NOMINAL_NS = 1.5
 STEP_NS = 0.01
-SETUP_OFFSETS = (-0.6, 0.2)
-HOLD_OFFSETS = (-0.2, 0.6)
+SETUP_OFFSETS = (-0.6, 0.6)
+HOLD_OFFSETS = (-0.6, 0.6)
 SETTLED_NS = 1.5
 PUSH_OUT = 1.1
 WAVES = "capture.txt"
+
+
+# The capture flip-flops are clocked by k250b, an inverter ahead of the clk250 pin
+COLUMNS = (["v(vdd)", "v(clk250)", "v(xtx_ser.k250b)"] + [f"v(d{bit})" for bit in range(BITS)]
+           + [f"v(xtx_ser.c{bit})" for bit in range(BITS)])
 
 
 class CaptureError(ValueError):
@@ -116,8 +122,7 @@ START_STATE = """\
 def deck():
     words = plan()
     stop = fall_ns(len(words) - 1) + PERIOD_NS / 2
-    columns = " ".join(["v(vdd)", "v(clk250)"] + [f"v(d{bit})" for bit in range(BITS)]
-                       + [f"v(xtx_ser.c{bit})" for bit in range(BITS)])
+    columns = " ".join(COLUMNS)
     return (
         "tx_ser capture timing of d[7:0] against the falling clk250\n"
         ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
@@ -156,17 +161,24 @@ def nearest(times, target, window):
 
 
 def points(waves, words=None):
-    """Every judged point: kind, the data change from the measured edge (s), pass."""
+    """Every judged point: kind, the data change from the clk250 pin's fall (s), pass, untimed.
+
+    A point passes when the flop takes the intended value with its output no more than 10%
+    later, counted from its own clock edge, than the settled words. A point after a failed one
+    of the same flop may leave the output where it was, and is then judged by value alone.
+    """
     words = plan() if words is None else words
     time = waves["time"]
     level = float(np.median(waves["v(vdd)"])) / 2
     falls = crossings(time, waves["v(clk250)"], level, falling=True)
-    if len(falls) < len(words) or falls[0] > fall_ns(0) * 1e-9 + 1e-9:
+    clocks = crossings(time, waves["v(xtx_ser.k250b)"], level, falling=False)
+    if len(falls) < len(words) or falls[0] > (fall_ns(0) + 1.0) * 1e-9:
         raise CaptureError(f"clk250 fell {len(falls)} times where {len(words)} words were planned")
     settled = {}
     found = []
     for word, flops in enumerate(words):
         edge = nearest(falls, fall_ns(word) * 1e-9, 1e-9)
+        clock = nearest(clocks[clocks <= edge], edge - 0.25e-9, 0.25e-9)
         for bit, (kind, offset, judged) in enumerate(flops):
             if kind == "start":
                 continue
@@ -174,9 +186,9 @@ def points(waves, words=None):
             change = nearest(crossings(time, waves[f"v(d{bit})"], level),
                              (fall_ns(word) + offset) * 1e-9, 0.3e-9)
             moves = crossings(time, output, level)
-            moves = moves[(moves > edge) & (moves < edge + SETTLED_NS * 1e-9)]
-            right = (np.interp(edge + SETTLED_NS * 1e-9, time, output) > level) != intended(word)
-            delay = moves[0] - edge if len(moves) else None
+            moves = moves[(moves > clock) & (moves < clock + SETTLED_NS * 1e-9)]
+            right = (np.interp(clock + SETTLED_NS * 1e-9, time, output) > level) != intended(word)
+            delay = moves[0] - clock if len(moves) else None
             rising = intended(word) == 0
             if not judged:
                 if word in (1, 2):
@@ -205,13 +217,11 @@ def limit(found, kind):
 
 
 def figures(folder):
-    names = ["v(vdd)", "v(clk250)"] + [f"v(d{bit})" for bit in range(BITS)] \
-        + [f"v(xtx_ser.c{bit})" for bit in range(BITS)]
-    waves = read_wrdata(Path(folder) / WAVES, names, exact=True)
+    waves = read_wrdata(Path(folder) / WAVES, COLUMNS, exact=True)
     waves["time"] = waves["scale"]
     found, settled = points(waves)
     return {"setup_ps": limit(found, "setup") * 1e12, "hold_ps": limit(found, "hold") * 1e12,
-            "clk_to_c_ps": max(settled.values()) * 1e12,
+            "clock_to_c_ps": max(settled.values()) * 1e12,
             "untimed_points": sum(1 for *_, untimed in found if untimed)}
 
 

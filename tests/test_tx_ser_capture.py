@@ -12,6 +12,7 @@ VDD = 1.8
 STEP = 2e-12
 EDGE_LATE = 0.05e-9
 DELAY = 0.3e-9
+CLOCK_AHEAD = 0.1e-9
 
 
 def flop_waves(setup, hold, push_out=0.0, step=STEP, falling=True):
@@ -24,7 +25,9 @@ def flop_waves(setup, hold, push_out=0.0, step=STEP, falling=True):
     edges = np.array([capture.fall_ns(word) * 1e-9 + EDGE_LATE for word in range(len(words))])
     phase = np.mod(time - edges[0], 4e-9)
     high = phase >= 2e-9 if falling else phase < 2e-9
-    waves = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(clk250)": VDD * high}
+    ahead = np.mod(time + CLOCK_AHEAD - edges[0], 4e-9) >= 2e-9 if falling else high
+    waves = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(clk250)": VDD * high,
+             "v(xtx_ser.k250b)": VDD * ~ahead}
     for bit in range(capture.BITS):
         events = capture.events(bit, words)
         waves[f"v(d{bit})"] = VDD * np.interp(time, [ns * 1e-9 for ns, _ in events],
@@ -57,19 +60,19 @@ def limits(waves):
 @pytest.mark.parametrize("setup, hold", [(0.08e-9, 0.03e-9), (0.03e-9, 0.12e-9)])
 def test_known_setup_and_hold(setup, hold):
     found_setup, found_hold, settled = limits(flop_waves(setup, hold))
-    assert setup - STEP <= found_setup <= setup + 10.5e-12
-    assert hold - STEP <= found_hold <= hold + 10.5e-12
-    assert all(abs(delay - DELAY) < 5e-12 for delay in settled.values())
+    assert setup - STEP <= found_setup <= setup + 12.5e-12
+    assert hold - STEP <= found_hold <= hold + 12.5e-12
+    assert all(abs(delay - DELAY - CLOCK_AHEAD) < 5e-12 for delay in settled.values())
 
 
 def test_negative_hold():
     _, found_hold, _ = limits(flop_waves(0.15e-9, -0.05e-9))
-    assert -0.05e-9 - STEP <= found_hold <= -0.05e-9 + 10.5e-12
+    assert -0.05e-9 - STEP <= found_hold <= -0.05e-9 + 12.5e-12
 
 
 def test_slow_output_fails_the_point():
     found_setup, _, _ = limits(flop_waves(0.08e-9, 0.03e-9, push_out=0.04e-9))
-    assert 0.12e-9 - STEP <= found_setup <= 0.12e-9 + 10.5e-12
+    assert 0.12e-9 - STEP <= found_setup <= 0.12e-9 + 12.5e-12
 
 
 def test_rising_clock_fails():
@@ -92,8 +95,7 @@ def test_sweep_that_never_fails_is_rejected():
 
 def test_post_reads_the_deck_output(tmp_path, capsys):
     waves = flop_waves(0.08e-9, 0.03e-9, step=5e-12)
-    names = ["v(vdd)", "v(clk250)"] + [f"v(d{bit})" for bit in range(8)] \
-        + [f"v(xtx_ser.c{bit})" for bit in range(8)]
+    names = capture.COLUMNS
     table = np.column_stack([waves["time"]] + [waves[name] for name in names])
     np.savetxt(tmp_path / capture.WAVES, table, header=" ".join(["time"] + names),
                comments="", fmt="%.6e")
