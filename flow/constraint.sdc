@@ -25,14 +25,16 @@ set_load 0.015 [all_outputs]
 
 # CELL TIMING (ns)
 # One SDC serves both Liberty corners, so each figure is the worse of the ss and ff runs.
-# rx_deser: latest dq or eq change after the falling clk250, deser_timing deck
-set deser_clk_to_data_ss 0.1611     ;# ss, commit f3c780d
-set deser_clk_to_data_ff 0.1179     ;# ff, commit f3c780d
+# rx_deser: latest dq or eq change after the falling clk250 (deser_timing deck, clk_to_q_ps)
+set deser_clk_to_data_ss 0.16107    ;# ss, commit 2afeef8
+set deser_clk_to_data_ff 0.11791    ;# ff, commit 2afeef8
 # tx_ser: setup and hold of d[7:0] at its capture flip-flops against the falling clk250
-set ser_setup_ss 0.200              ;# ss, commit f3c780d
-set ser_setup_ff 0.200              ;# ff, commit f3c780d
-set ser_hold_ss 0.200               ;# ss, commit f3c780d
-set ser_hold_ff 0.200               ;# ff, commit f3c780d
+# (flow/tx_ser_capture.sp through a scratch configuration, setup_ps and hold_ps). A negative
+# hold lets d change that long ahead of the edge.
+set ser_setup_ss 0.2544             ;# ss, commit 2afeef8
+set ser_setup_ff 0.1647             ;# ff, commit 2afeef8
+set ser_hold_ss -0.1183             ;# ss, commit 2afeef8
+set ser_hold_ff -0.0478             ;# ff, commit 2afeef8
 
 set deser_clk_to_data [expr {max($deser_clk_to_data_ss, $deser_clk_to_data_ff)}]
 set ser_setup [expr {max($ser_setup_ss, $ser_setup_ff)}]
