@@ -56,6 +56,17 @@ def route_violations(path):
     return count
 
 
+ROUTER_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s*$")
+
+
+def router_violations(path):
+    """The detailed router's last count in its log, after any antenna repair."""
+    counts = [int(match.group(1)) for match in map(ROUTER_COUNT.search, read_lines(path)) if match]
+    if not counts:
+        raise ReportError(f"{path}: no violation count from the detailed router")
+    return counts[-1]
+
+
 # SLACK
 
 SLACK_LINE = re.compile(rf"^(\w+)\s+(setup|hold)\s+({NUMBER})$")
@@ -121,9 +132,17 @@ def check_summary(slack, summary, path):
 
 def figures(work):
     reports = Path(work) / "reports" / RUN
+    logs = Path(work) / "logs" / RUN
     slack = corner_slack(reports / "6_corner_slack.rpt")
     check_summary(slack, summary_slack(reports / "6_finish.rpt"), reports / "6_finish.rpt")
-    result = {"route_violations": route_violations(reports / "5_route_drc.rpt")}
+
+    # The router leaves its report empty when the route is clean, so its log must agree
+    violations = route_violations(reports / "5_route_drc.rpt")
+    logged = router_violations(logs / "5_2_route.log")
+    if logged != violations:
+        raise ReportError(f"{reports / '5_route_drc.rpt'}: {violations} violations where the "
+                          f"router's log counts {logged}")
+    result = {"route_violations": violations}
     for corner in CORNERS:
         for check in CHECKS:
             result[f"{check}_slack_{corner}_ns"] = slack[corner, check]

@@ -11,9 +11,13 @@ import reports  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "flow"
 
 
-def work_folder(tmp_path, slack_text=None, finish_text=None, drc=True):
+def work_folder(tmp_path, slack_text=None, finish_text=None, drc=True, log=True):
     folder = tmp_path / "reports" / reports.RUN
     folder.mkdir(parents=True)
+    logs = tmp_path / "logs" / reports.RUN
+    logs.mkdir(parents=True)
+    if log:
+        shutil.copy(CASES / "route_tail.log", logs / "5_2_route.log")
     shutil.copy(CASES / "finish.rpt", folder / "6_finish.rpt")
     shutil.copy(CASES / "corner_slack.rpt", folder / "6_corner_slack.rpt")
     if drc:
@@ -51,6 +55,31 @@ def test_garbled_drc_line_fails(tmp_path):
     (tmp_path / "drc.rpt").write_text(text)
     with pytest.raises(reports.ReportError, match="unexpected line"):
         reports.route_violations(tmp_path / "drc.rpt")
+
+
+def test_router_log_gives_its_last_count():
+    assert reports.router_violations(CASES / "route_tail.log") == 0
+
+
+def test_router_log_without_a_count_fails(tmp_path):
+    (tmp_path / "route.log").write_text("[INFO DRT-0198] Complete detail routing.\n")
+    with pytest.raises(reports.ReportError, match="no violation count"):
+        reports.router_violations(tmp_path / "route.log")
+
+
+def test_report_and_log_must_agree(tmp_path):
+    work = work_folder(tmp_path)
+    shutil.copy(CASES / "route_drc_two.rpt", work / "reports" / reports.RUN / "5_route_drc.rpt")
+    with pytest.raises(reports.ReportError, match="log counts 0"):
+        reports.figures(work)
+    log = work / "logs" / reports.RUN / "5_2_route.log"
+    log.write_text(log.read_text() + "[INFO DRT-0199]   Number of violations = 2.\n")
+    assert reports.figures(work)["route_violations"] == 2
+
+
+def test_missing_router_log_fails(tmp_path):
+    with pytest.raises(reports.ReportError, match="5_2_route.log"):
+        reports.figures(work_folder(tmp_path, log=False))
 
 
 # SLACK
