@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/lane.toml
 REVIEW := fir_dc fir_wt fir_swing fir_boost slicer_trim slicer_thr tx_ser_margin tx_sst_rout tx_path deser_timing pi_power_up
 
-.PHONY: setup lane fir pi train test kit channel review signoff logic model model-case layout layout-gds layout-netlist
+.PHONY: setup lane fir pi train test kit channel review signoff logic flow model model-case layout layout-gds layout-netlist
 
 # SETUP
 build/.setup: requirements.txt
@@ -30,6 +30,9 @@ channel: build/.setup
 
 logic: build/.setup
 	signoff sim $(CONFIG) logic --corner tt
+
+flow: build/.setup
+	signoff sim $(CONFIG) flow --corner tt
 
 review: build/.setup
 	@for bench in $(REVIEW); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done

@@ -130,6 +130,7 @@ means every failing item is listed in `signoff/pending`, which CI prints.
 | `make fir` | the fir bench at `CORNER`, then boost per weight code and delay per trim code |
 | `make pi` | the pi bench at `CORNER`: the interpolator stepped live through every code and the wrap in both directions |
 | `make logic` | the self-checking logic bench (26 cases around the model) and the Icarus reset test |
+| `make flow` | lane_logic through the stock OpenROAD flow on sky130hd from scratch (`flow/run.sh`), then route violations and setup and hold slack at the slow and fast corners from the routed design's reports |
 | `make model-case` | regenerates `tests/cases/model_tt.json`, the tt parameters for the model's tests |
 | `make test` | unit tests of the measurement, channel and kit-table code |
 | `make channel` | the channel bench (loss at 1 GHz, ngspice pulse against the FFT of S21) |
