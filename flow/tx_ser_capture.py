@@ -1,8 +1,4 @@
-"""Setup and hold of tx_ser's d[7:0] against the falling clk250, for the flow's port constraints.
-
-python3 flow/tx_ser_capture.py deck > flow/tx_ser_capture.sp writes the deck, and
-python3 flow/tx_ser_capture.py post FOLDER reads its waveforms and prints the figures.
-"""
+"""Setup and hold of tx_ser's d[7:0] against the falling clk250, for the flow's port constraints."""
 
 import sys
 from pathlib import Path
