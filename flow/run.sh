@@ -18,7 +18,8 @@ mkdir -p "$work"
 if ! /usr/bin/time -v -o "$work/time.log" \
         make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" PROJECT_ROOT="$root" \
         WORK_HOME="$work" NUM_CORES=2 finish >"$work/flow.log" 2>&1; then
-    tail -n 30 "$work/flow.log" >&2
+    # make's own error lines only, because the tools' logs hold "name = value" lines
+    grep -F '***' "$work/flow.log" | tail -n 3 >&2 || true
     echo "flow: a step of the stock flow failed, see build/flow/flow.log" >&2
     exit 1
 fi
