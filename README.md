@@ -87,7 +87,7 @@ The error slicers are checked against vin and vthr at the sampling instants, out
 
 rx_pi takes the logic's Gray code and registers it twice on its own clock. rx_core's reset holds the register clock low and presets both ranks to code 0, so the interpolator makes a clock from the first forwarded edges after power-up, and no deck gives rx_pi a start state (`pi_power_up` ramps the supply from 0 at codes 0 and 42). The pi bench steps the code through all 64 codes and the wrap in both directions, with the changing bit 300 ps late, on rx_pi and rx_clkbuf loaded by the four slicers and the deserialiser's clock inputs. The sweep up holds each code six or seven periods and extrapolates each code's settled edge, which gives the step row; it runs as two runs of 32 codes side by side, each from reset, with one decay time fitted to both. The sweep down steps every 1.2 ns. Both are judged live, each code step by every clock edge from the old code's edge to the new code's, so a glitch in the cycle after an update counts. The forwarded clocks idle at mid-supply until they start, so that the interpolator's coupling capacitors start settled. The windows with driven neighbours run with a 10 aF capacitor from every node to ground (ngspice's cshunt), without which one ss window stopped with a time step too small; on a 12 ns tt window it moved clock edges by at most 0.9 ps and vin by 2.8 mV. pad_esd uses the kit's ESD diode devices, because the plain junction diodes' nano-ohm series resistance tripled the Newton iterations of every deck with a pad.
 
-What is not built or not met is listed in `signoff/pending`: the logic's flow, the two planted circuit faults, the failures at the crossed corners, and the figures that miss their budget (among them the CI's time, the lane's and the model bench's CPU time and the sum-node pole). The lane's sign-off ends `SIGNOFF OPEN` until they are done; rx_fir's own ends `SIGNOFF PASS`.
+What is not built or not met is listed in `signoff/pending`: the logic's setup slack in the stock flow (routed with 0 violations and hold met at both corners, but rx_core's phase filter misses setup by 20.9 ns at the slow corner and 3.9 ns at the fast one, flow bench on commit 8ae2530), the two planted circuit faults, the failures at the crossed corners, and the figures that miss their budget (among them the CI's time, the lane's and the model bench's CPU time and the sum-node pole). The lane's sign-off ends `SIGNOFF OPEN` until they are done; rx_fir's own ends `SIGNOFF PASS`.
 
 ### Crossed corners
 
@@ -130,6 +130,7 @@ The transmit path and the deserialiser make no error at any crossing, the final 
 | Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest, cocotb 2.x | lane, model, fir and channel benches, the logic's benches, kit tables, tests (`requirements.txt`) |
 | Icarus Verilog 13 | the logic bench, the training run and the reset test |
 | Yosys with `read_slang` | the logic's synthesis test (no latch inferred) |
+| OpenROAD-flow-scripts at `$FLOW_HOME` (sky130hd) | the logic's stock flow (`flow/run.sh`) |
 | Magic and netgen | drawing rx_fir from `layout/rx_fir.tcl`, its DRC, LVS and extraction (through `signoff`) |
 | KLayout's Python module (`$PYTHON_EXE`) | the layout plot |
 
@@ -145,6 +146,7 @@ means every failing item is listed in `signoff/pending`, which CI prints.
 | `make fir` | the fir bench at `CORNER`, then boost per weight code and delay per trim code |
 | `make pi` | the pi bench at `CORNER`: the interpolator stepped live through every code and the wrap in both directions |
 | `make logic` | the self-checking logic bench (26 cases around the model) and the Icarus reset test |
+| `make flow` | lane_logic through the stock OpenROAD flow on sky130hd from scratch (`flow/run.sh`), then route violations and setup and hold slack at the slow and fast corners from the routed design's reports |
 | `make model-case` | regenerates `tests/cases/model_tt.json`, the tt parameters for the model's tests |
 | `make test` | unit tests of the measurement, channel and kit-table code |
 | `make channel` | the channel bench (loss at 1 GHz, ngspice pulse against the FFT of S21) |
