@@ -191,6 +191,15 @@ Figures in this section come from the logic bench or logic/train.py on the bit-b
 - The sweep kept the first of equal margins, so ties went to the lowest dly (ss trained dly 0). rx_core now keeps a map of the points at the best margin, takes the dly row that holds the middle such point in sweep order, then the middle point of that row, and settles the loops there for one dwell to get code and thr. On a plateau of dly 3 to 10 and wt 4 to 10 it chooses dly 6 and wt 7.
 - Icarus 13 miscounts `$countones` of an expression (11, 4 and 2 for one flipped bit), and the training bench's code monitor flagged single steps as jumps. The monitor now stores the flipped bits first and checks for a single one without `$countones`.
 
+## Logic flow
+
+lane_logic goes through the stock OpenROAD flow on sky130hd (`flow/run.sh`) at the slow and fast Liberty corners with a 5% derate. Figures in this section come from the flow bench (`signoff sim signoff/lane.toml flow`, commit 8ae2530) or the tx_ser_capture deck.
+
+- The tx_ser_margin deck times the final 2:1 mux's retimed inputs against ck at 1 GHz, not d[7:0] against clk250, so it cannot constrain the logic's output ports. The tx_ser_capture deck sweeps one d bit across the falling clk250 and finds where the capture flip-flop takes the wrong value or settles more than 10% late: setup 254.4 and 164.7 ps, hold -118.3 and -47.8 ps at ss and ff.
+- The capture deck first counted the 10% push-out from the clk250 pin's edge. The flip-flops are clocked by k250b, an inverter ahead of the pin, so their output moved only 5 to 27 ps after the pin edge, and 10% of that was under 3 ps. The push-out is now counted from k250b and the figures stay relative to the pin. Its first sweep also missed small setup leads, because clk250 falls about 0.3 ns later at ss than estimated, and it now sweeps 0.6 ns either side.
+- The router leaves its DRC report empty when the route is clean, so an empty report could not be told from a lost one. The reader now also takes the router log's last violation count, and the two must agree.
+- The routed design has 0 violations and meets hold at both corners (0.232 and 0.105 ns), but misses setup by 20.92 ns at the slow corner and 3.89 ns at the fast one. rx_core's phase filter runs the data history, the word phase, the integral's add and clamp, the phase sum and the code step, about twenty adders, in one clk250 cycle (26.0 ns at the slow corner against 4 ns). The dq to PRBS7 checker path misses by 6.83 ns and tx_core's count by 1.39 ns. Pipelining is an RTL change not yet made (lane:spec:flow_setup_slow).
+
 ## Model
 
 Figures in this section come from the model's characterisation (`signoff sim signoff/lane.toml model_params`) on the schematic blocks, or from the model itself where marked.
