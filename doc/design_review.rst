@@ -243,7 +243,11 @@ netlist from commit 2cf86ef on. "CI on COMMIT" names a clean-clone run of
        logic launches and captures on rising edges. With the lean flip-flops
        rx_deser's clk250-to-data is 139.0, 161.1 and 117.9 ps and its margin to
        the next rising edge 1939, 1929 and 1940 ps at tt, ss and ff, with no
-       error in 9 words (``deser_timing``, schematic). The flow is not built.
+       error in 9 words (``deser_timing``, schematic). The flow constrains
+       dq and eq with rx_deser's clk250-to-data and d[7:0] with tx_ser's
+       setup and hold from the ``tx_ser_capture`` deck (254.4 and -118.3 ps
+       at ss, 164.7 and -47.8 ps at ff). The routed logic meets hold but
+       misses setup inside rx_core (flow bench, ``lane:spec:flow_setup_slow``).
    * - V1
      - In both ss search runs the DC copy node sat at 5.98e6 V (res_xhigh_po),
        so the back tap was dead, wt 6 read as a closed eye and the search chose
