@@ -587,13 +587,13 @@ netlist from commit 2cf86ef on. "CI on COMMIT" names a clean-clone run of
      - CI prints its wall time, CPU seconds and peak memory; levers measured
        one at a time (see design notes).
      - ``.ci/run`` cost lines.
-     - Partly met. The clean-clone CI run on commit 4c50bbf took 36.2
-       minutes and 11,516 CPU s, with memory at about 15.7 GB above the idle
-       machine, against 30 minutes, 12,000 CPU s and 18 GB. The run before
-       it on 109a721, with the same figures, took 43.8 minutes and 18,293 CPU
-       s on a slower host. hsa and KLU in every run, one lane window, the
-       settling sweep in two runs and the merged extracted netlist are in;
-       the wall time stands in ``ci_time``.
+     - Partly met. The clean-clone CI run on commit e2b5d21, the stock flow
+       included, took 34.8 minutes and 13,056 CPU s, with memory at 15.52 GB
+       above the idle machine, against 30 minutes, 12,000 CPU s and 18 GB.
+       The run on 109a721, with the same figures and no flow, took 43.8
+       minutes and 18,293 CPU s on a slower host. hsa and KLU in every run,
+       one lane window, the settling sweep in two runs and the merged
+       extracted netlist are in; the rest stands in ``ci_time``.
    * - Q8
      - A slicer whose trip at an end code lay within three sigma of idle read
        both ones and zeros there, was taken as live input and calibration

@@ -17,7 +17,8 @@ CONFIGS = ("lane", "rx_fir")
 PLOT_LIMIT_BYTES = 150_000
 
 # Benches with no cell netlist, by what they simulate instead
-BENCH_SOURCES = {"channel": "channel model", "logic": "logic", "model": "model"}
+BENCH_SOURCES = {"channel": "channel model", "logic": "logic", "model": "model",
+                 "flow": "logic, routed, Liberty timing"}
 
 # Lane figures that compare the model's eye with the transistor lane's
 AGAINST_LANE = {"eye_height_err_pct", "eye_width_err_pct"}

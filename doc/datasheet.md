@@ -2,7 +2,7 @@
 
 backtap-link is die-to-die transmit and receive IP on SKY130. One single-ended lane carries 2 Gb/s, half rate, beside a forwarded 1 GHz clock over a 40 mm organic-package route, at 1.8 V ±5% from -40 °C to 125 °C. The receiver equalises with a two-tap transversal FIR whose second tap sits at the end of a five-stage active delay line, and the training logic sets the equaliser, the slicer trims, the error threshold and the interpolator's phase from reset.
 
-The figures, tables and eye plots below come from the clean-clone CI run on commit 4c50bbf. The lane's sign-off (`signoff run signoff/lane.toml`) ended `SIGNOFF OPEN` and wrote its report at 2026-12-21 21:23 UTC, and rx_fir's (`signoff run signoff/rx_fir.toml`) ended `SIGNOFF PASS` at 2026-12-21 20:49 UTC, both with signoff 1.6c. The datasheet was written by `make datasheet` on commit a1f8078.
+The figures, tables and eye plots below come from the clean-clone CI run on commit e2b5d21. The lane's sign-off (`signoff run signoff/lane.toml`) ended `SIGNOFF OPEN` and wrote its report at 2026-12-21 22:19 UTC, and rx_fir's (`signoff run signoff/rx_fir.toml`) ended `SIGNOFF PASS` at 2026-12-21 21:46 UTC, both with signoff 1.6c. The datasheet was written by `make datasheet` on commit 2f6c36d.
 
 ## Specification rows
 
@@ -37,11 +37,11 @@ Each row is the specification's, locked in the sign-off configuration. A corner 
 | `logic_failures` | failed checks of the self-checking logic bench, loops closed around the model | at most 0 failed checks | 0 | n/a | n/a | logic | met |
 | `logic_calfail` | the case with an offset beyond trim range ends training with fail status | at least 1 flag | 1 | n/a | n/a | logic | met |
 | `logic_reset_unknowns` | outputs that are unknown after reset in the Icarus reset test | at most 0 outputs | 0 | n/a | n/a | logic | met |
-| `flow_violations` | violations left by the kit's stock OpenROAD flow after detailed routing | at most 0 violations | not measured | n/a | n/a | no bench | not measured, pending |
-| `flow_setup_slow` | worst setup slack at the slow corner with 5% derate, routed | at least 0 ns | not measured | n/a | n/a | no bench | not measured, pending |
-| `flow_hold_slow` | worst hold slack at the slow corner with 5% derate, routed | at least 0 ns | not measured | n/a | n/a | no bench | not measured, pending |
-| `flow_setup_fast` | worst setup slack at the fast corner with 5% derate, routed | at least 0 ns | not measured | n/a | n/a | no bench | not measured, pending |
-| `flow_hold_fast` | worst hold slack at the fast corner with 5% derate, routed | at least 0 ns | not measured | n/a | n/a | no bench | not measured, pending |
+| `flow_violations` | violations left by the kit's stock OpenROAD flow after detailed routing | at most 0 violations | 0 | n/a | n/a | logic, routed, Liberty timing | met |
+| `flow_setup_slow` | worst setup slack at the slow corner with 5% derate, routed | at least 0 ns | -20.9156 | n/a | n/a | logic, routed, Liberty timing | missed, pending |
+| `flow_hold_slow` | worst hold slack at the slow corner with 5% derate, routed | at least 0 ns | 0.2323 | n/a | n/a | logic, routed, Liberty timing | met |
+| `flow_setup_fast` | worst setup slack at the fast corner with 5% derate, routed | at least 0 ns | -3.8922 | n/a | n/a | logic, routed, Liberty timing | missed, pending |
+| `flow_hold_fast` | worst hold slack at the fast corner with 5% derate, routed | at least 0 ns | 0.1046 | n/a | n/a | logic, routed, Liberty timing | met |
 
 ### Drawn rx_fir alone
 
@@ -92,7 +92,7 @@ Supply energy per bit of each block in the whole-lane window (pJ/bit):
 
 ## Eye at vin
 
-The eyes below were drawn by `make datasheet` (`tools/datasheet.py` with the code of `lane/plot_eye.py`) from the `lane0` folder of each corner's lane bench in the clean-clone CI run on commit 4c50bbf. Each shows the 128 bits of the corner's whole-lane window. The margin scan, drawn by the same command from the same waveforms and bits, gives at each sampling phase twice the smaller of the ones' and zeros' margins against vref. Its peak is the eye height of the table, which the command checks, and the dot on each curve marks the lane's mean sampling phase with the trained code.
+The eyes below were drawn by `make datasheet` (`tools/datasheet.py` with the code of `lane/plot_eye.py`) from the `lane0` folder of each corner's lane bench in the clean-clone CI run on commit e2b5d21. Each shows the 128 bits of the corner's whole-lane window. The margin scan, drawn by the same command from the same waveforms and bits, gives at each sampling phase twice the smaller of the ones' and zeros' margins against vref. Its peak is the eye height of the table, which the command checks, and the dot on each curve marks the lane's mean sampling phase with the trained code.
 
 ![eye at vin, tt, extracted rx_fir](datasheet_eye_tt.png)
 
@@ -126,12 +126,8 @@ These plots are not redrawn by `make datasheet`. Each was drawn by the command n
 
 Listed in `signoff/pending` when the datasheet was written:
 
-- `lane:spec:flow_violations`: the logic's stock-flow script is not built yet
-- `lane:spec:flow_setup_slow`: the logic's stock-flow script is not built yet
-- `lane:spec:flow_hold_slow`: the logic's stock-flow script is not built yet
-- `lane:spec:flow_setup_fast`: the logic's stock-flow script is not built yet
-- `lane:spec:flow_hold_fast`: the logic's stock-flow script is not built yet
-- `flow`: the stock OpenROAD flow script for lane_logic, with port delays measured on tx_ser and rx_deser at ss and ff, is not built yet
+- `lane:spec:flow_setup_slow`: the routed lane_logic misses setup by 20.92 ns at the slow corner (flow bench, signoff sim on commit 8ae2530, 5% derate): rx_core's phase filter chains the data history, the word phase, the integral's add and clamp, the phase sum and the code step, about twenty adders, in one clk250 cycle and arrives at 26.0 ns against 4 ns; the dq to PRBS7 checker path misses by 6.83 ns and tx_core's count by 1.39 ns; pipelining them is an RTL change not yet made
+- `lane:spec:flow_setup_fast`: the routed lane_logic misses setup by 3.89 ns at the fast corner (flow bench, signoff sim on commit 8ae2530, 5% derate), in rx_core's integral path; the same RTL change as at the slow corner
 - `pi_mismatch`: the retimed rx_pi has not been run with mismatch samples in the live-step pi bench
 - `fault_circuit_model`: the planted circuit fault that must move a model row is not written yet
 - `fault_circuit`: the second planted circuit fault is not written yet
@@ -148,13 +144,14 @@ Listed in `signoff/pending` when the datasheet was written:
 - `lane_error_slicer_ones`: the error slicers' ones are unchecked in the lane: sign-sign adaptation puts vthr among the ones, and every one lay within the 38 mV guard at every corner, so no sample lies below vthr beyond it (zeros checked, no mismatch)
 - `energy_stretch_tt`: the lane draws 21.48 pJ/bit at tt against the 20 pJ/bit stretch (the clean-clone CI run on commit 109a721); the full-size replica line in rx_ref added 1.45 pJ/bit and the retimed interpolator's register ranks 0.46 pJ/bit
 - `logic_offset_cases`: the sixteen word-offset cases of the logic bench run a shortened sweep dwell and skew padding through module parameters, not product values, to fit the bench's CPU time (sixteen product trainings would take about 1,100 CPU s)
-- `model_cpu_budget`: the model bench took 425, 429 and 558 CPU s at tt, ss and ff in the clean-clone CI run on commit 4c50bbf and 677, 651 and 813 in the clean-clone run on 109a721 with the same figures, against 600 a corner; its interpolator delays come from a live sweep of about 300 CPU s
-- `lane_runtime`: the whole-lane window costs 7.66, 7.41 and 11.46 CPU s a simulated ns at tt, ss and ff (the clean-clone CI run on commit 4c50bbf) and 9.93, 9.57 and 12.59 in the clean-clone run on 109a721 with the same figures, against 8 at tt, so the budget holds only on the faster host; a corner's lane bench took 918, 906 and 1,333 CPU s against 2,000; the ff window spends about 5 minutes of its operating point in dynamic gmin stepping (op_clock_trip_point)
-- `ci_time`: the clean-clone CI run on commit 4c50bbf took 2,170 s (36.2 minutes) and 11,516 CPU s, its memory peaking at about 15.7 GB above the idle machine before a scratch run of other work joined it for its last ten minutes (18.69 GB in all then), against 30 minutes; the run before it on the same benches (the clean-clone run on 109a721) took 2,627 s and 18,293 CPU s with the same figures, so the host's speed moves the cost by about 1.6 times; the sign-off starts the benches in the locked rows' order eight at a time, so the pi bench starts after the twelve slicer samples, 15 to 18 minutes in, and ends last with the ff model bench; attempts: the clean-clone run on 39c5e0a (about 60 minutes before it was stopped, two windows killed for memory), the landing of 5a46f22 (2,646 s), and these two runs with hsa and KLU in every run, one lane window of 20 words, the interpolator sweep first in the characterisation, the settling sweep in two runs side by side, the extracted rx_fir merged to 126 instances, and rx_fir's own sign-off beside the lane's
+- `model_cpu_budget`: the model bench took 401, 410 and 540 CPU s at tt, ss and ff in the clean-clone CI run on commit e2b5d21 and 677, 651 and 813 in the run on 109a721 with the same figures, against 600 a corner, so the budget holds only on the faster host; its interpolator delays come from a live sweep of about 300 CPU s
+- `lane_runtime`: the whole-lane window costs 6.87, 6.19 and 8.40 CPU s a simulated ns at tt, ss and ff (the clean-clone CI run on commit e2b5d21) and 9.93, 9.57 and 12.59 in the run on 109a721 with the same figures, against 8 at tt, so the budget holds only on the faster host; a corner's lane bench took 941, 910 and 1,335 CPU s against 2,000; the ff window spends about 5 minutes of its operating point in dynamic gmin stepping (op_clock_trip_point)
+- `ci_time`: the clean-clone CI run on commit e2b5d21 took 2,090 s (34.8 minutes) and 13,056 CPU s, 1,521 of them in the stock flow, with memory at 15.52 GB above the idle machine, against 30 minutes, 12,000 CPU s and 18 GB; the run on 4c50bbf, without the flow, took 2,170 s and 11,516 CPU s with other work beside it for its last ten minutes, and the one on 109a721 2,627 s and 18,293 CPU s with the same figures, so the host's speed moves the cost by up to 1.6 times; the sign-off starts the benches in the locked rows' order eight at a time, so the pi bench starts after the twelve slicer samples, 12 to 18 minutes in, and the flow after the logic bench, 19 minutes in, and they end last; attempts: the clean-clone run on 39c5e0a (about 60 minutes before it was stopped, two windows killed for memory), the landing of 5a46f22 (2,646 s), and the three runs above with hsa and KLU in every run, one lane window of 20 words, the interpolator sweep first in the characterisation, the settling sweep in two runs side by side, the extracted rx_fir merged to 126 instances, and rx_fir's own sign-off beside the lane's
 - `line_dc_wt_move`: with mismatch, vin - vref spreads by up to 10.27, 8.59 and 11.29 mV over the 16 wt codes at tt, ss and ff (pad idle, four samples, fir bench on the extracted rx_fir, the clean-clone CI run on commit 109a721) against one trim step of 3.4 mV, and line5 - line_dc is -16.6 to +16.8 mV (slicer bench, same run); on the schematic with estimated wire loads the spread was 5.66, 4.45 and 6.62 mV with the same seeds, and the extracted netlist orders its devices differently, so each seed draws another sample; a trim of line_dc at idle (about +-24 mV in 3 mV steps, set by comparing a data slicer's decisions at wt 0 and wt 15) would close it, and it needs new rx_ref ports and a calibration step in rx_core, not built
 - `model_pi_settled`: the model's interpolator delay table comes from the 1.2 ns live sweep, not from settled edges like the pi bench's step row, because the settling sweep costs about 1,300 to 1,500 CPU s a run and the characterisation runs twice at every corner; at tt the settled table sits 0.7 to 3.0 ps earlier on clk_even and 0.7 to 5.0 ps later on clk_odd than the live one, and it moved the model's trained codes from dly 3 code 3 to dly 1 code 36 (model bench, commit 114c38f)
 - `pi_capture_kick`: rx_pi's first rank taking the next code moves the clock edge after it by up to 1.1 ps at ss and 0.2 to 0.3 ps at tt and ff (pi bench scratch runs with 8 ns holds); the settling sweep reads each code's edges only up to 1 ns before the next update to leave it out
-- `pi_bench_cpu`: the pi bench costs 1,003, 983 and 1,087 CPU s at tt, ss and ff (the clean-clone CI run on commit 4c50bbf; 1,690, 1,693 and 1,832 in the clean-clone run on 109a721) against 801, 1,181 and 1,246 before the settling sweep; the settling sweep runs as two runs side by side and takes about 10 minutes of wall time at tt, the live sweep down about 4.5 more; holds of 3 ns failed the fit at ss
+- `pi_bench_cpu`: the pi bench costs 989, 970 and 1,045 CPU s at tt, ss and ff (the clean-clone CI run on commit e2b5d21; 1,690, 1,693 and 1,832 in the run on 109a721) against 801, 1,181 and 1,246 before the settling sweep; the settling sweep runs as two runs side by side and takes about 10 minutes of wall time at tt, the live sweep down about 4.5 more; holds of 3 ns failed the fit at ss
 - `slicer_bench_end_code`: the slicer bench fails a slicer that toggles at trim code 0 or 31 on a quiet input, while rx_core now takes such a slicer as in reach and trims it there or fails it with cause offset; no sample has toggled at an end code, so the bench's stricter rule has not fired
 - `slicer_bench_cpu`: the slicer bench on rx_fir's vin and rx_ref's references costs 359, 377 and 468 CPU s a sample at tt, ss and ff (loaded machine) against 253 at tt before
 - `op_clock_trip_point`: at ss and ff the operating point is not unique where the idle forwarded clocks leave clk and clkb at rx_pi's converter trip point: between the two ngspice modes it differed by 20 to 26 mV at clk, clkb and rx_clkbuf and by 0.89 V at the slicer output e_odd at ss, moving the first clock edges by up to 3 ps; the converters' gates sit at the trip replica's level through their 20 kohm bias whatever the clocks' idle level, and with .ic on both gates (0 and vdd) the ff lane window's operating point still went to dynamic gmin stepping (scratch), so the cause is not yet found; the ff window spends about 5 minutes there
+- `flow_port_budgets`: the host, register and control ports of lane_logic take an assumed 1.0 ns input and output budget in flow/constraint.sdc, and the resets are timed as synchronous inputs; only the dq, eq and d ports carry delays measured on rx_deser and tx_ser (deser_timing and tx_ser_capture decks at ss and ff, whose setup figure is resolved to at most 48 ps)

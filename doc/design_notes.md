@@ -172,6 +172,7 @@ Figures in this section are schematic, from the lane bench in a clean-clone CI r
 - The pi bench's settling sweep took 25.6 minutes of wall time at ss as one run (1,529 CPU s for the bench, signoff sim on commit 192364a), and the sign-off starts the pi bench only after the slicer and fir benches, because it takes benches in the locked file's row order eight at a time. The sweep now runs as two runs of 32 codes side by side, each from reset, with one decay time fitted to both. The tt pi bench then took 14.7 minutes and 1,483 CPU s, with a largest settled step of 17.36 ps against 17.32 from one run (signoff sim on commit afa688d).
 - Magic's netlist of the drawn rx_fir holds 456 devices, one a finger or unit, which LVS counts as 139 once parallel ones are merged. The fir bench at ss then cost 1,057 CPU s against 214 on the schematic, most of it in the 16 receivers of its PRBS7 run. The lane and rx_fir's own sign-off now simulate that netlist with parallel devices merged (layout/merge_parallel.py, 126 instances with m and mult), which gave the pulse-peak shifts of the unmerged netlist to 0.1 ps at every corner; the tt fir bench takes 325 CPU s on it.
 - The clean-clone CI run on commit 109a721, the first with the extracted rx_fir, took 43.8 minutes and 18,293 CPU s, with memory at 15.73 GB above the idle machine. The next, on 4c50bbf, differed only in running rx_fir's own sign-off beside the lane's, and took 36.2 minutes and 11,516 CPU s with every figure but the CPU times equal. Every bench took 35 to 40% less CPU in the second run, so the host's speed, not the change, made most of the difference. In both, the sign-off started the pi bench 15 to 18 minutes in, after the twelve slicer samples, because it takes benches in the locked rows' order eight at a time, and the pi and ff model benches ended last.
+- With the stock flow added, the clean-clone CI run on e2b5d21 took 34.8 minutes and 13,056 CPU s on a quiet machine, 1,521 CPU s of them in the flow, which starts after the logic bench 19 minutes in and ended last.
 
 ## Logic
 
