@@ -18,6 +18,9 @@ TOLERANCE = 1e-12
 SETTLE_DIRECTION = 1
 LIVE_DIRECTION = -1
 NAMES = {1: "up", -1: "down"}
+# How each run's live figures join over the runs of one sweep: largest step, backward steps, net
+# move, cycle-to-cycle largest, cycles against the code, largest move against the code
+COMBINE = (max, sum, sum, max, sum, max)
 
 
 def judge(env, name, table, found, codes, direction):
@@ -62,12 +65,9 @@ def settling_sweep(env, direction):
     sweep = live.settle(env, Path(env["SIGNOFF_DIR"]) / name, direction)
     judged = [judge(env, f"{name} run {index}", piece.table, piece.found, piece.codes, direction)
               for index, piece in enumerate(sweep.pieces)]
-    figures = {}
-    for clock in live.CLOCKS:
-        parts = [part[clock] for part, _ in judged]
-        figures[clock] = (max(part[0] for part in parts), sum(part[1] for part in parts),
-                          sum(part[2] for part in parts), max(part[3] for part in parts),
-                          sum(part[4] for part in parts), max(part[5] for part in parts))
+    figures = {clock: tuple(combine(values) for combine, values in
+                            zip(COMBINE, zip(*(part[clock] for part, _ in judged))))
+               for clock in live.CLOCKS}
     power = float(np.mean([power for _, power in judged]))
     cpu = sum(piece.result.cpu_s for piece in sweep.pieces)
     return figures, power, cpu, sweep

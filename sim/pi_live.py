@@ -198,9 +198,8 @@ def settle(env, folder, direction=1, pieces=PIECES):
             settled[clock] = steps.settled_phases(sequences[clock], decay, deck.CLOCK_PERIOD)
         except steps.StepError as error:
             raise steps.StepError(f"{clock}: {error}") from None
-    pieces = [Piece(table, found, result, codes)
-              for (table, found, result), (codes, _) in zip(runs, plans)]
-    return Settling(pieces, decay, settled)
+    return Settling([Piece(table, found, result, codes)
+                     for (table, found, result), (codes, _) in zip(runs, plans)], decay, settled)
 
 
 def live_delay_table(env, folder):
