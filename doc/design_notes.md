@@ -201,6 +201,11 @@ lane_logic goes through the stock OpenROAD flow on sky130hd (`flow/run.sh`) at t
 - The router leaves its DRC report empty when the route is clean, so an empty report could not be told from a lost one. The reader now also takes the router log's last violation count, and the two must agree.
 - The routed design has 0 violations and meets hold at both corners (0.232 and 0.105 ns), but misses setup by 20.92 ns at the slow corner and 3.89 ns at the fast one. rx_core's phase filter runs the data history, the word phase, the integral's add and clamp, the phase sum and the code step, about twenty adders, in one clk250 cycle (26.0 ns at the slow corner against 4 ns). The dq to PRBS7 checker path misses by 6.83 ns and tx_core's count by 1.39 ns. Pipelining is an RTL change not yet made (lane:spec:flow_setup_slow).
 
+## Datasheet
+
+- The datasheet target first put the run's name inside double quotes in the shell, so a name holding backticks ran them: a name quoting `.ci/run` started the whole CI in a working copy for about six minutes, beside a clean-clone CI run, before it was stopped. The Makefile now hands the name over through the environment, and a test name holding a backtick command runs nothing and appears word for word in the datasheet.
+- The lane bench labelled every eye "schematic lane" although rx_fir is extracted. The label now names no netlist, and the datasheet titles its eyes with the netlists that each run folder lists.
+
 ## Model
 
 Figures in this section come from the model's characterisation (`signoff sim signoff/lane.toml model_params`) on the schematic blocks, or from the model itself where marked.
