@@ -50,7 +50,7 @@ Every port is labelled in the top cell.
 
 ## Checks
 
-The sign-off tool's checks were run on the GDS of commit 35d3cd3 (`signoff run signoff/rx_fir.toml -j 2`).
+The sign-off tool's checks were run on the GDS of commit 35d3cd3 (`signoff run signoff/rx_fir.toml -j 2`); the capacitances and the pole below come from its capacitance-only extraction.
 
 | check | result |
 |---|---|
