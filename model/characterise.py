@@ -27,7 +27,6 @@ STEP = 10e-12                   # largest transient step, as the lane's runs
 # runs about the same, because their ss and ff operating points took 25 CPU s
 # more under KLU.
 OPTIONS = ".options method=trap reltol=1e-3 gmin=1e-11 rshunt=1e10 klu"
-KLU = ""                        # OPTIONS carries klu for the operating points and AC runs too
 NOMINAL_DLY, NOMINAL_WT = 8, 8
 CODE_SOURCE_OHM = 1000
 SLICER_LOAD = "20f"             # the four slicers' inputs while they are absent
@@ -111,8 +110,8 @@ def receive_path(dly, wt, thr, vdd):
                cells.rx_ref("rx_ref", cells.bus("thr", 6), "vref", "vthr", "vdd_rx_ref")])
 
 
-def control(lines, solver=""):
-    return [OPTIONS + solver, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+def control(lines):
+    return [OPTIONS, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
             "option numdgt=7", *lines, ".endc", ".end"]
 
 
@@ -150,7 +149,7 @@ def fir_ac_deck(env, codes):
         # process; each code's plots are dropped once written
         steps += [f"ac lin {count} {spacing:.6e} {count * spacing:.6e}",
                   f"wrdata ac_{dly:02d}_{wt:02d}.txt v(vin) v(pad_rx)", "destroy all"]
-    return "\n".join(lines + control(steps, KLU)) + "\n"
+    return "\n".join(lines + control(steps)) + "\n"
 
 
 def thr_deck(env):
@@ -164,7 +163,7 @@ def thr_deck(env):
     for thr in range(THR_CODES):
         steps += alter_code("thr", thr - 1 if thr else 0, thr, 6, vdd)
         steps += spice.op_write(f"op_thr_{thr:02d}")
-    return "\n".join(lines + control(steps, KLU)) + "\n"
+    return "\n".join(lines + control(steps)) + "\n"
 
 
 def run_fir_ac(env, folder, codes):
