@@ -31,7 +31,9 @@ channel: build/.setup
 logic: build/.setup
 	signoff sim $(CONFIG) logic --corner tt
 
+# The flow bench reads the routed design that flow/run.sh leaves in build/flow
 flow: build/.setup
+	sh flow/run.sh
 	signoff sim $(CONFIG) flow --corner tt
 
 review: build/.setup

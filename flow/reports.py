@@ -1,5 +1,7 @@
 """Figures of the routed lane_logic, read from the stock flow's own reports."""
 
+import argparse
+import hashlib
 import math
 import re
 import sys
@@ -12,6 +14,11 @@ CHECKS = ("setup", "hold")
 SUMMARY_ROUNDING_NS = 0.0051
 # OpenSTA reports an unconstrained design's worst slack as about 1e30 s
 LARGEST_SLACK_NS = 1000.0
+
+# The flow runs ahead of the sign-off, so the bench must know the routed design is of these files
+SOURCES = ("rtl/*.sv", "flow/config.mk", "flow/constraint.sdc", "flow/corner_slack.tcl", "flow/run.sh")
+STAMP = "sources.sha256"
+DIGEST = re.compile(r"[0-9a-f]{64}")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -128,6 +135,35 @@ def check_summary(slack, summary, path):
                               f"corners give {worst(slack, check)} ns")
 
 
+# SOURCES
+
+def source_digest(root):
+    root = Path(root)
+    files = []
+    for pattern in SOURCES:
+        found = sorted(root.glob(pattern))
+        if not found:
+            raise ReportError(f"{root}: no {pattern}")
+        files += found
+    digest = hashlib.sha256()
+    for path in files:
+        digest.update(path.relative_to(root).as_posix().encode() + b"\0")
+        digest.update(path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+def check_sources(work, root):
+    path = Path(work) / STAMP
+    if not path.is_file():
+        raise ReportError(f"{path}: no record of the sources, so no flow run finished there")
+    text = path.read_text().strip()
+    if not DIGEST.fullmatch(text):
+        raise ReportError(f"{path}: {text!r} is not a digest")
+    if text != source_digest(root):
+        raise ReportError(f"{work}: routed from other sources than those in {root}; "
+                          "run flow/run.sh again")
+
+
 # FIGURES
 
 def figures(work):
@@ -150,11 +186,21 @@ def figures(work):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: reports.py WORK_FOLDER", file=sys.stderr)
+    parser = argparse.ArgumentParser(prog=Path(argv[0]).name)
+    parser.add_argument("work", nargs="?", help="the flow's work folder")
+    parser.add_argument("--sources", help="project root whose files the routed design must be of")
+    parser.add_argument("--digest", help="print the digest of this project root's flow sources")
+    args = parser.parse_args(argv[1:])
+    if (args.work is None) == (args.digest is None):
+        parser.print_usage(sys.stderr)
         return 2
     try:
-        found = figures(argv[1])
+        if args.digest:
+            print(source_digest(args.digest))
+            return 0
+        if args.sources:
+            check_sources(args.work, args.sources)
+        found = figures(args.work)
     except ReportError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1

@@ -9,9 +9,16 @@ if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
     exit 1
 fi
 
+# LOCK
+# Held until the script ends, so the flow bench waits for a run that has started
+mkdir -p "$root/build"
+exec 9>"$root/build/flow.lock"
+flock 9
+
 # FRESH WORK FOLDERS
 rm -rf "$work"
 mkdir -p "$work"
+sources=$(python3 "$root/flow/reports.py" --digest "$root")
 
 # STOCK FLOW
 # Two threads, so that the flow leaves room for a simulation beside it on a shared machine.
@@ -33,4 +40,5 @@ awk -F': ' '
 ' "$work/time.log"
 
 # FIGURES
+echo "$sources" >"$work/sources.sha256"
 python3 "$root/flow/reports.py" "$work"

@@ -170,3 +170,69 @@ def test_main_prints_no_figure_on_a_missing_report(tmp_path, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "5_route_drc.rpt" in captured.err
+
+
+# SOURCES
+
+def source_tree(root):
+    for name in reports.SOURCES:
+        path = root / name.replace("*", "lane_logic")
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f"{name}\n")
+    return root
+
+
+def test_digest_follows_every_source(tmp_path):
+    root = source_tree(tmp_path / "root")
+    first = reports.source_digest(root)
+    assert first == reports.source_digest(root)
+    (root / "rtl" / "rx_core.sv").write_text("module rx_core; endmodule\n")
+    second = reports.source_digest(root)
+    assert second != first
+    (root / "flow" / "constraint.sdc").write_text("set_load 0.02 [all_outputs]\n")
+    assert reports.source_digest(root) not in (first, second)
+
+
+def test_digest_of_a_tree_without_rtl_fails(tmp_path):
+    root = source_tree(tmp_path / "root")
+    (root / "rtl" / "lane_logic.sv").unlink()
+    with pytest.raises(reports.ReportError, match=r"no rtl/\*\.sv"):
+        reports.source_digest(root)
+
+
+def test_stamp_of_the_same_sources_passes(tmp_path):
+    root = source_tree(tmp_path / "root")
+    work = work_folder(tmp_path / "work")
+    (work / reports.STAMP).write_text(reports.source_digest(root) + "\n")
+    assert reports.main(["reports.py", str(work), "--sources", str(root)]) == 0
+
+
+def test_stamp_of_other_sources_fails(tmp_path, capsys):
+    root = source_tree(tmp_path / "root")
+    work = work_folder(tmp_path / "work")
+    (work / reports.STAMP).write_text(reports.source_digest(root) + "\n")
+    (root / "flow" / "config.mk").write_text("export CORE_UTILIZATION = 45\n")
+    assert reports.main(["reports.py", str(work), "--sources", str(root)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "other sources" in captured.err
+
+
+def test_missing_stamp_fails(tmp_path):
+    root = source_tree(tmp_path / "root")
+    with pytest.raises(reports.ReportError, match="no flow run finished"):
+        reports.check_sources(work_folder(tmp_path / "work"), root)
+
+
+def test_garbled_stamp_fails(tmp_path):
+    root = source_tree(tmp_path / "root")
+    work = work_folder(tmp_path / "work")
+    (work / reports.STAMP).write_text(reports.source_digest(root)[:-1] + "g\n")
+    with pytest.raises(reports.ReportError, match="not a digest"):
+        reports.check_sources(work, root)
+
+
+def test_digest_command_prints_the_digest(tmp_path, capsys):
+    root = source_tree(tmp_path / "root")
+    assert reports.main(["reports.py", "--digest", str(root)]) == 0
+    assert capsys.readouterr().out.strip() == reports.source_digest(root)
