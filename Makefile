@@ -39,9 +39,10 @@ flow: build/.setup
 review: build/.setup
 	@for bench in $(REVIEW); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
+# The flow routes the logic beside the sign-off, whose flow bench waits for it
 signoff: build/.setup
-	signoff run signoff/rx_fir.toml
-	signoff run $(CONFIG)
+	sh flow/run.sh > build/flow_run.log 2>&1 & \
+	signoff run signoff/rx_fir.toml && signoff run $(CONFIG); verdict=$$?; wait $$!; exit $$verdict
 
 # LAYOUT
 # The lane runs at ss unless CORNER is given, because the slow-corner eye rows are the ones

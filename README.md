@@ -147,14 +147,14 @@ means every failing item is listed in `signoff/pending`, which CI prints.
 | `make fir` | the fir bench at `CORNER`, then boost per weight code and delay per trim code |
 | `make pi` | the pi bench at `CORNER`: the interpolator stepped live through every code and the wrap in both directions |
 | `make logic` | the self-checking logic bench (26 cases around the model) and the Icarus reset test |
-| `make flow` | lane_logic through the stock OpenROAD flow on sky130hd from scratch (`flow/run.sh`), then route violations and setup and hold slack at the slow and fast corners from the routed design's reports |
+| `make flow` | lane_logic through the stock OpenROAD flow on sky130hd from scratch (`flow/run.sh`, into `build/flow`), then the flow bench, which prints route violations and setup and hold slack at the slow and fast corners from the routed design's reports and fails on reports made from other sources than the tree's |
 | `make model-case` | regenerates `tests/cases/model_tt.json`, the tt parameters for the model's tests |
 | `make test` | unit tests of the measurement, channel and kit-table code |
 | `make channel` | the channel bench (loss at 1 GHz, ngspice pulse against the FFT of S21) |
 | `make review` | the design-review decks at `CORNER`, `pi_power_up` among them |
 | `make kit` | regenerates the gm/ID, FO4 and stage-delay tables in `kit/` |
 | `make channel-netlist` | regenerates `channel/channel_40mm.spice` |
-| `make signoff` | both sign-off runs, rx_fir's and the lane's, as CI does them |
+| `make signoff` | both sign-off runs, rx_fir's and the lane's, with the stock flow beside them, as CI does them |
 | `make datasheet` | writes `doc/datasheet.md` and its eye plots from the last sign-off runs in `build/signoff`, with every locked row at each corner, its source and status, the trained codes, energy by block and the open items (`RUN="..."` names the run) |
 | `make layout-netlist` | draws rx_fir (`make layout-gds`), extracts it with `signoff extract` and merges its parallel devices into the netlist that the lane and the benches simulate |
 | `make layout` | draws and extracts rx_fir (`make layout-netlist`), signs the drawn block off alone (`signoff run signoff/rx_fir.toml`), then runs the lane bench at `CORNER=ss` (or `tt`, `ff`) |
