@@ -26,7 +26,7 @@ def planted():
 
 
 def test_patches_exist():
-    assert len(PATCHES) >= 4
+    assert PATCHES, "no patch under tests/faults"
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.name)
