@@ -135,8 +135,8 @@ The sign-off plants two sizing slips in the drawn equaliser, each in a copy of t
 | rx_fir_stage_resistors_swapped | delay-stage load drawn at 6.55 um and degeneration at 10.27 um, each other's length | signoff/lane.toml | train_done |
 | rx_fir_cap_unit_short | switched unit's MOS capacitor drawn at l 0.5 um, its width, instead of 1.35 um | signoff/rx_fir.toml | tap_delay |
 
-- With the resistors swapped, the line's gain and bias no longer follow the replica stage in rx_ref, and vin moves away from vref by more than the trim can reach. The model bench fails training with cause offset at every corner, every slicer's trim ending at 31. At tt and ff the first calibration fails after 360 word clocks, with the model's trip points +36.2 to +38.2 and +41.7 to +43.8 mV. At ss the first calibration passes, and the second, after the sweep chose dly 11 and wt 13, fails after 174,212 word clocks, with trip points +31.8 to +33.5 mV. Without the patch the same runs train in 194,568 word clocks with trims 15 to 17 and horizontal margins of 0.826, 0.784 and 0.792 UI at tt, ss and ff. A model bench cost 354, 344 and 491 CPU s with the patch and 366, 336 and 522 without (`signoff sim signoff/lane.toml model` on commit f8b99f8 and a scratch copy of it).
-- With the short capacitor unit, every code step falls to about a third (8.0, 9.6 and 6.5 ps against 21.9, 26.5 and 18.1 ps from code 7 to 8 at tt, ss and ff) and the delay falls at every code, 345.8, 440.5 and 277.5 ps at code 7 against 505.0, 635.4 and 407.5. The codes still rise, so the trim search runs through. The trimmed delay is 409.4 ps at tt and 329.9 ps at ff, both at code 15, while ss still trims at code 13 to 498.2 ps. Without the patch the block trims at codes 7, 2 and 12 to 505.0, 503.3 and 498.4 ps. A fir_cell run cost 20.1, 22.2 and 30.4 CPU s with the patch and 15.7, 22.7 and 35.6 without (`signoff sim signoff/rx_fir.toml fir_cell`, same commits).
+- With the resistors swapped, the line's gain and bias no longer follow the replica stage in rx_ref, and vin moves away from vref by more than the trim can reach. The model bench fails training with cause offset at every corner, every slicer's trim ending at 31. At tt and ff the first calibration fails after 360 word clocks, with the model's trip points +36.2 to +38.2 and +41.7 to +43.8 mV. At ss the first calibration passes, and the second, after the sweep chose dly 11 and wt 13, fails after 174,212 word clocks, with trip points +31.8 to +33.5 mV. Without the patch the same runs train in 194,568 word clocks with trims 15 to 17 and horizontal margins of 0.826, 0.784 and 0.792 UI at tt, ss and ff. A model bench cost 354, 344 and 491 CPU s with the patch and 366, 336 and 522 without (`signoff sim signoff/lane.toml model` on commit f8b99f8 and a scratch copy of it). The sign-off has not judged this fault itself yet: `signoff run signoff/lane.toml --only faults` starts the lane bench in its clean pass, and was stopped there.
+- With the short capacitor unit, every code step falls to about a third (8.0, 9.6 and 6.5 ps against 21.9, 26.5 and 18.1 ps from code 7 to 8 at tt, ss and ff) and the delay falls at every code, 345.8, 440.5 and 277.5 ps at code 7 against 505.0, 635.4 and 407.5. The codes still rise, so the trim search runs through. The trimmed delay is 409.4 ps at tt and 329.9 ps at ff, both at code 15, while ss still trims at code 13 to 498.2 ps. Without the patch the block trims at codes 7, 2 and 12 to 505.0, 503.3 and 498.4 ps. A fir_cell run cost 20.1, 22.2 and 30.4 CPU s with the patch and 15.7, 22.7 and 35.6 without (`signoff sim signoff/rx_fir.toml fir_cell`, same commits). `signoff run signoff/rx_fir.toml` ends SIGNOFF PASS with this fault and the open-source layout fault both caught.
 - The bank's most significant group drawn at a lower bit's weight was not planted. Any weight under 7 units makes code 8 shorter than code 7, and the fir_cell search starts at those two codes and stops with an error on a shift that does not rise, which is a crash and not a failed row (read from the bench, not run).
 
 ## Lane bench
