@@ -16,6 +16,12 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_HOME)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_HOME)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# SYNTHESIS
+# The platform's adder map turns every adder and counter into a ripple chain of fa and ha
+# cells, about 0.4 ns a bit at the slow corner. Left to ABC, adders keep Yosys' own
+# parallel-prefix carry.
+export ADDER_MAP_FILE =
+
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60

@@ -65,14 +65,26 @@ module rx_core #(
     logic [17:0] timer;             // word clocks in the current step
     logic [17:0] elapsed;           // word clocks in the current step with its time-out
 
+    // RESET
+    // Reset is asserted at once and released on the second clk250 edge, so that no
+    // flip-flop leaves reset near an edge. Two edges keep the word phase of half.
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk250 or negedge rst_n) begin
+        if (!rst_n) reset_sync <= '0;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+    assign reset_n = reset_sync[1];
+
     // HISTORIES
     // Bit 0 is the oldest. The loops judge the middle chunk, which has both neighbours.
     logic [23:0] data_hist;
     logic [23:0] error_hist;
     logic [31:0] word_hist;
 
-    always_ff @(posedge clk250 or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n) begin
             data_hist  <= '0;
             error_hist <= '0;
             word_hist  <= '0;
@@ -86,11 +98,8 @@ module rx_core #(
     end
 
     // CHUNK FIGURES
-    logic signed [4:0] chunk_phase;      // Mueller-Muller votes, positive means sample later
-    logic signed [4:0] chunk_level;      // ones beyond thr less ones inside it
     logic              chunk_inside;     // a one lies between vref and vthr
     logic              chunk_beyond;     // an error slicer reports beyond thr
-    logic [2:0]        chunk_ones [4];   // de, ee, do, eo ones among four samples
 
     logic [7:0] phase_up, phase_down, level_up, level_down;
 
@@ -104,80 +113,124 @@ module rx_core #(
         assign level_down[i] = data_hist[K] & ~error_hist[K];
     end
 
-    logic [3:0] up_count, down_count, beyond_count, inside_count;
-    assign up_count     = 4'(phase_up[0]) + 4'(phase_up[1]) + 4'(phase_up[2]) + 4'(phase_up[3])
-                        + 4'(phase_up[4]) + 4'(phase_up[5]) + 4'(phase_up[6]) + 4'(phase_up[7]);
-    assign down_count   = 4'(phase_down[0]) + 4'(phase_down[1]) + 4'(phase_down[2]) + 4'(phase_down[3])
-                        + 4'(phase_down[4]) + 4'(phase_down[5]) + 4'(phase_down[6]) + 4'(phase_down[7]);
-    assign beyond_count = 4'(level_up[0]) + 4'(level_up[1]) + 4'(level_up[2]) + 4'(level_up[3])
-                        + 4'(level_up[4]) + 4'(level_up[5]) + 4'(level_up[6]) + 4'(level_up[7]);
-    assign inside_count = 4'(level_down[0]) + 4'(level_down[1]) + 4'(level_down[2]) + 4'(level_down[3])
-                        + 4'(level_down[4]) + 4'(level_down[5]) + 4'(level_down[6]) + 4'(level_down[7]);
+    assign chunk_inside = |level_down;
+    assign chunk_beyond = |error_hist[23:16];
 
-    assign chunk_phase   = 5'(up_count) - 5'(down_count);
-    assign chunk_level   = 5'(beyond_count) - 5'(inside_count);
-    assign chunk_inside  = |level_down;
-    assign chunk_beyond  = |error_hist[23:16];
-    assign chunk_ones[0] = 3'(data_hist[16]) + 3'(data_hist[18]) + 3'(data_hist[20]) + 3'(data_hist[22]);
-    assign chunk_ones[1] = 3'(error_hist[16]) + 3'(error_hist[18]) + 3'(error_hist[20]) + 3'(error_hist[22]);
-    assign chunk_ones[2] = 3'(data_hist[17]) + 3'(data_hist[19]) + 3'(data_hist[21]) + 3'(data_hist[23]);
-    assign chunk_ones[3] = 3'(error_hist[17]) + 3'(error_hist[19]) + 3'(error_hist[21]) + 3'(error_hist[23]);
+    // Vote counts take two clk250 stages, nibbles then chunks, so a chunk's counts
+    // arrive exactly one word clock late and keep their place in the word.
+    function automatic logic [2:0] nibble_ones(input logic [3:0] bits);
+        return 3'(bits[0]) + 3'(bits[1]) + 3'(bits[2]) + 3'(bits[3]);
+    endfunction
 
-    // WORD FIGURES
-    // The first chunk of a word is kept and added to the second at the word tick.
-    logic signed [4:0] first_phase, first_level;
-    logic              first_inside, first_beyond;
-    logic [2:0]        first_ones [4];
+    logic [7:0]  votes [4];              // phase up, phase down, level up, level down
+    logic [3:0]  samples [4];            // de, ee, do, eo
+    logic [2:0]  nibble_votes [4][2];
+    logic [2:0]  nibble_samples [4];
+    logic [3:0]  chunk_votes [4];
+    logic [2:0]  chunk_ones [4];         // de, ee, do, eo ones among four samples
 
-    logic signed [5:0] word_phase, word_level;
-    logic              word_inside, word_beyond;
-    logic [3:0]        word_ones [4];
-    logic              tick;
+    assign votes[0]   = phase_up;
+    assign votes[1]   = phase_down;
+    assign votes[2]   = level_up;
+    assign votes[3]   = level_down;
+    assign samples[0] = {data_hist[22], data_hist[20], data_hist[18], data_hist[16]};
+    assign samples[1] = {error_hist[22], error_hist[20], error_hist[18], error_hist[16]};
+    assign samples[2] = {data_hist[23], data_hist[21], data_hist[19], data_hist[17]};
+    assign samples[3] = {error_hist[23], error_hist[21], error_hist[19], error_hist[17]};
 
-    always_ff @(posedge clk250 or negedge rst_n) begin
-        if (!rst_n) begin
-            first_phase  <= '0;
-            first_level  <= '0;
-            first_inside <= 1'b0;
-            first_beyond <= 1'b0;
-            for (int s = 0; s < 4; s++) first_ones[s] <= '0;
-        end else if (!half) begin
-            first_phase  <= chunk_phase;
-            first_level  <= chunk_level;
-            first_inside <= chunk_inside;
-            first_beyond <= chunk_beyond;
-            for (int s = 0; s < 4; s++) first_ones[s] <= chunk_ones[s];
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n) begin
+            for (int f = 0; f < 4; f++) begin
+                nibble_votes[f][0] <= '0;
+                nibble_votes[f][1] <= '0;
+                nibble_samples[f]  <= '0;
+                chunk_votes[f]     <= '0;
+                chunk_ones[f]      <= '0;
+            end
+        end else begin
+            for (int f = 0; f < 4; f++) begin
+                nibble_votes[f][0] <= nibble_ones(votes[f][3:0]);
+                nibble_votes[f][1] <= nibble_ones(votes[f][7:4]);
+                nibble_samples[f]  <= nibble_ones(samples[f]);
+                chunk_votes[f]     <= 4'(nibble_votes[f][0]) + 4'(nibble_votes[f][1]);
+                chunk_ones[f]      <= nibble_samples[f];
+            end
         end
     end
 
-    assign tick        = half;
-    assign word_phase  = 6'(first_phase) + 6'(chunk_phase);
-    assign word_level  = 6'(first_level) + 6'(chunk_level);
-    assign word_inside = first_inside | chunk_inside;
-    assign word_beyond = first_beyond | chunk_beyond;
-    for (genvar s = 0; s < 4; s++) begin : g_word_ones
-        assign word_ones[s] = 4'(first_ones[s]) + 4'(chunk_ones[s]);
+    // WORD FIGURES
+    // The first chunk of a word is kept and added to the second at the word tick.
+    // Every figure is registered at the tick and used at the next one.
+    logic [3:0] first_votes [4];
+    logic [2:0] first_ones [4];
+    logic       first_inside, first_beyond;
+
+    logic [4:0] word_votes [4];
+    logic [3:0] word_ones [4];
+    logic       word_inside, word_beyond;
+    logic       tick;
+
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n) begin
+            first_inside <= 1'b0;
+            first_beyond <= 1'b0;
+            for (int f = 0; f < 4; f++) begin
+                first_votes[f] <= '0;
+                first_ones[f]  <= '0;
+            end
+        end else if (!half) begin
+            first_inside <= chunk_inside;
+            first_beyond <= chunk_beyond;
+            for (int f = 0; f < 4; f++) begin
+                first_votes[f] <= chunk_votes[f];
+                first_ones[f]  <= chunk_ones[f];
+            end
+        end
     end
 
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n) begin
+            word_inside <= 1'b0;
+            word_beyond <= 1'b0;
+            for (int f = 0; f < 4; f++) begin
+                word_votes[f] <= '0;
+                word_ones[f]  <= '0;
+            end
+        end else if (tick) begin
+            word_inside <= first_inside | chunk_inside;
+            word_beyond <= first_beyond | chunk_beyond;
+            for (int f = 0; f < 4; f++) begin
+                word_votes[f] <= 5'(first_votes[f]) + 5'(chunk_votes[f]);
+                word_ones[f]  <= 4'(first_ones[f]) + 4'(chunk_ones[f]);
+            end
+        end
+    end
+
+    assign tick = half;
+
+    logic signed [5:0] word_phase, word_level;
+    assign word_phase = 6'(word_votes[0]) - 6'(word_votes[1]);  // Mueller-Muller, positive means sample later
+    assign word_level = 6'(word_votes[2]) - 6'(word_votes[3]);  // ones beyond thr less ones inside it
+
     // PRBS7 CHECKER
+    // It reads the newest chunk from the history, and its verdict on a chunk comes
+    // two clocks late, which keeps the chunk's place in the word.
     logic        checker_valid;
     logic [31:0] checker_bits, checker_errors;
-    logic [3:0]  checker_chunk_errors;
     logic [6:0]  checker_ones;
     logic [8:0]  clean_words;
+    logic        chunk_clean, first_clean;
 
     prbs7_checker prbs_check (
-        .clk250(clk250), .rst_n(rst_n), .bits(dq), .clear(pass_words != 4'd15),
-        .valid(checker_valid), .checked(checker_bits), .errors(checker_errors),
-        .chunk_errors(checker_chunk_errors), .ones(checker_ones)
+        .clk250(clk250), .rst_n(reset_n), .stream(data_hist[23:9]), .clear(pass_words != 4'd15),
+        .valid(checker_valid), .clean(chunk_clean), .checked(checker_bits),
+        .errors(checker_errors), .ones(checker_ones)
     );
 
     // Consecutive words with a valid window and no error, for the final lock.
-    logic chunk_clean, first_clean;
-    assign chunk_clean = checker_valid && checker_chunk_errors == 4'd0;
 
-    always_ff @(posedge clk250 or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n) begin
             first_clean <= 1'b0;
             clean_words <= '0;
         end else if (!half) begin
@@ -225,15 +278,20 @@ module rx_core #(
     logic [5:0]  best_code, best_thr;
     logic [3:0]  pick_row;          // dly row under scan
     logic [8:0]  pick_before;       // best points in the rows before it
+    logic        pick_found;        // pick_row holds the middle point, wt is being found
+    logic [3:0]  pick_column;
+    logic [4:0]  pick_seen;         // best points of the row left of pick_column
 
     logic [3:0]  offset;            // word boundary
     logic [3:0]  align_offset;
     logic        align_seen;
 
     // Phase filter: proportional and integral paths into an accumulator that
-    // steps the code by one when it crosses a step.
+    // steps the code by one when it crosses a step. The word's phase is
+    // registered first, so the filter has the word clock to itself.
     localparam logic signed [12:0] STEP = 13'(PHASE_STEP);
 
+    logic signed [5:0]  loop_phase;
     logic signed [12:0] phase_sum;
     logic signed [11:0] integral_next;
 
@@ -242,16 +300,18 @@ module rx_core #(
     assign thr_sum = thr_votes + 8'(word_level);
 
     always_comb begin
-        integral_next = integral + 12'(word_phase);
+        integral_next = integral + 12'(loop_phase);
         if (integral_next > 12'sd1023) integral_next = 12'sd1023;
         if (integral_next < -12'sd1023) integral_next = -12'sd1023;
-        phase_sum = phase_acc + (13'(word_phase) <<< KP_SHIFT) + 13'(integral_next >>> KI_SHIFT);
+        phase_sum = phase_acc + (13'(loop_phase) <<< KP_SHIFT) + 13'(integral_next >>> KI_SHIFT);
     end
 
-    // Alignment word at every boundary of the last 32 bits.
+    // Alignment word at every boundary of the last 32 bits, taken from the history
+    // as it stood at the tick before. A boundary keeps its place from word to word.
+    logic [31:0] align_window;
     logic [15:0] align_hit;
     for (genvar p = 0; p < 16; p++) begin : g_align
-        assign align_hit[p] = word_hist[p +: 16] == ALIGN_WORD;
+        assign align_hit[p] = align_window[p +: 16] == ALIGN_WORD;
     end
 
     logic [3:0] align_first;
@@ -261,6 +321,16 @@ module rx_core #(
             for (int p = 15; p >= 0; p--) if (align_hit[p]) align_first = 4'(p);
     end
 
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n) begin
+            loop_phase   <= '0;
+            align_window <= '0;
+        end else if (tick) begin
+            loop_phase   <= word_phase;
+            align_window <= word_hist;
+        end
+    end
+
     // PLATEAU MIDDLE
     // The row holding the middle best point in sweep order, then the middle best point of that row.
     function automatic logic [4:0] row_ones(input logic [15:0] bits);
@@ -268,29 +338,21 @@ module rx_core #(
         for (int i = 0; i < 16; i++) row_ones = row_ones + 5'(bits[i]);
     endfunction
 
-    function automatic logic [3:0] row_index(input logic [15:0] bits, input logic [3:0] rank);
-        logic [4:0] seen;
-        seen      = '0;
-        row_index = '0;
-        for (int i = 0; i < 16; i++) begin
-            if (bits[i]) begin
-                if (seen == 5'(rank)) row_index = 4'(i);
-                seen = seen + 5'd1;
-            end
-        end
-    endfunction
-
+    // The row is loaded and counted at successive ticks, so each row takes three word clocks.
     logic [15:0] pick_bits;
     logic [4:0]  pick_ones;
-    logic [3:0]  pick_rank, pick_wt;
+    logic [3:0]  pick_rank;
     logic [8:0]  pick_middle;
-    assign pick_bits   = best_map[{pick_row, 4'd0} +: 16];
-    assign pick_ones   = row_ones(pick_bits);
     assign pick_rank   = 4'((pick_ones - 5'd1) >> 1);
-    assign pick_wt     = row_index(pick_bits, pick_rank);
     assign pick_middle = (best_count - 9'd1) >> 1;
 
     // CALIBRATION AND SEARCH STEPS
+    // A read waits the figures' latency on top of CAL_SETTLE, and a search step
+    // the inside flag's on top of THR_SETTLE, so each judges the same samples as
+    // it would with no pipeline. The transmit schedule counts FLAG_WORDS too.
+    localparam int unsigned FIGURE_WORDS = 2;   // word clocks from samples to their counts
+    localparam int unsigned FLAG_WORDS   = 1;   // word clocks from samples to inside and beyond
+
     logic [11:0] read_count [4];
     logic [3:0]  read_high, read_low, read_major, read_live;
     logic [3:0]  both_ends, one_end;
@@ -318,8 +380,8 @@ module rx_core #(
     assign {trim_eo, trim_do, trim_ee, trim_de} = trims;
 
     // SEQUENCER
-    always_ff @(posedge clk250 or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n) begin
             state          <= S_CAL;
             cause          <= CAUSE_NONE;
             second         <= 1'b0;
@@ -362,6 +424,11 @@ module rx_core #(
             best_count     <= '0;
             pick_row       <= '0;
             pick_before    <= '0;
+            pick_found     <= 1'b0;
+            pick_column    <= '0;
+            pick_seen      <= '0;
+            pick_bits      <= '0;
+            pick_ones      <= '0;
             best_dly       <= DLY_RESET;
             best_wt        <= WT_RESET;
             best_code      <= '0;
@@ -370,8 +437,10 @@ module rx_core #(
             align_offset   <= '0;
             align_seen     <= 1'b0;
         end else if (tick) begin
-            timer   <= timer + 18'd1;
-            elapsed <= elapsed + 18'd1;
+            timer     <= timer + 18'd1;
+            elapsed   <= elapsed + 18'd1;
+            pick_bits <= best_map[{pick_row, 4'd0} +: 16];
+            pick_ones <= row_ones(pick_bits);
 
             // LOOPS
             if (loops_on) begin
@@ -415,7 +484,7 @@ module rx_core #(
                 S_CAL: begin
                     thr <= '0;
                     if (!cal_reading) begin
-                        if (timer >= 18'(CAL_SETTLE) - 18'd1) begin
+                        if (timer >= 18'(CAL_SETTLE + FIGURE_WORDS) - 18'd1) begin
                             cal_reading   <= 1'b1;
                             timer         <= '0;
                             cal_high_seen <= '0;
@@ -542,8 +611,8 @@ module rx_core #(
 
                 // Largest thr with no one inside it, one bit at a time with the loops held.
                 S_SEARCH: begin
-                    if (timer >= 18'(THR_SETTLE)) search_inside <= search_inside | word_inside;
-                    if (timer == 18'(THR_SETTLE + SEARCH_WORDS) - 18'd1) begin
+                    if (timer >= 18'(THR_SETTLE + FLAG_WORDS)) search_inside <= search_inside | word_inside;
+                    if (timer == 18'(THR_SETTLE + FLAG_WORDS + SEARCH_WORDS) - 18'd1) begin
                         margin        <= search_found;
                         search_inside <= 1'b0;
                         timer         <= '0;
@@ -568,6 +637,7 @@ module rx_core #(
                                 loops_on    <= 1'b0;
                                 pick_row    <= '0;
                                 pick_before <= '0;
+                                pick_found  <= 1'b0;
                             end else begin
                                 state <= S_SETTLE;
                                 point <= point + 8'd1;
@@ -578,19 +648,35 @@ module rx_core #(
                     end
                 end
 
-                // Equal margins go to the middle of their plateau, one dly row a word clock.
+                // Equal margins go to the middle of their plateau: the dly row first,
+                // then one wt column a word clock along that row.
                 S_PICK: begin
-                    if (pick_before + 9'(pick_ones) > pick_middle) begin
-                        state    <= S_MOVE;
-                        timer    <= '0;
-                        loops_on <= 1'b1;
-                        best_dly <= pick_row;
-                        best_wt  <= pick_wt;
-                        dly      <= pick_row;
-                        wt       <= pick_wt;
+                    if (!pick_found) begin
+                        if (timer == 18'd2) begin
+                            timer <= '0;
+                            if (pick_before + 9'(pick_ones) > pick_middle) begin
+                                pick_found  <= 1'b1;
+                                pick_column <= '0;
+                                pick_seen   <= '0;
+                            end else begin
+                                pick_row    <= pick_row + 4'd1;
+                                pick_before <= pick_before + 9'(pick_ones);
+                            end
+                        end
                     end else begin
-                        pick_row    <= pick_row + 4'd1;
-                        pick_before <= pick_before + 9'(pick_ones);
+                        pick_column <= pick_column + 4'd1;
+                        if (pick_bits[pick_column]) begin
+                            pick_seen <= pick_seen + 5'd1;
+                            if (pick_seen == 5'(pick_rank)) begin
+                                state    <= S_MOVE;
+                                timer    <= '0;
+                                loops_on <= 1'b1;
+                                best_dly <= pick_row;
+                                best_wt  <= pick_column;
+                                dly      <= pick_row;
+                                wt       <= pick_column;
+                            end
+                        end
                     end
                 end
 
@@ -645,8 +731,8 @@ module rx_core #(
     end
 
     // OUTPUTS
-    always_ff @(posedge clk250 or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n) begin
             code       <= '0;
             word       <= '0;
             word_valid <= 1'b0;

@@ -30,6 +30,8 @@ module tx_core #(
 
     phase_t      phase;
     logic [17:0] count;
+    logic        count_last;        // count ends the phase at the next word tick
+    logic        count_carry;       // the low half of count is all ones
     logic        half;
     logic [6:0]  lfsr;
     logic [15:0] word;
@@ -64,21 +66,28 @@ module tx_core #(
 
     // SCHEDULE AND WORD SPLIT
     // Reset sets idle asynchronously, so the driver idles before the tx_ser dividers run.
+    // The end of a phase and the carry into the high half of count are found in the
+    // clock between word ticks, when count and phase hold, so the tick's clock only
+    // increments two halves.
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin
-            phase     <= PHASE_IDLE_FIRST;
-            count     <= '0;
-            half      <= 1'b0;
-            lfsr      <= SEED;
-            word      <= '0;
-            word_idle <= 1'b1;
-            d         <= '0;
-            idle      <= 1'b1;
+            phase       <= PHASE_IDLE_FIRST;
+            count       <= '0;
+            count_last  <= 1'b0;
+            count_carry <= 1'b0;
+            half        <= 1'b0;
+            lfsr        <= SEED;
+            word        <= '0;
+            word_idle   <= 1'b1;
+            d           <= '0;
+            idle        <= 1'b1;
         end else begin
             half <= ~half;
             if (!half) begin
-                d    <= word[7:0];
-                idle <= word_idle;
+                d           <= word[7:0];
+                idle        <= word_idle;
+                count_last  <= count == phase_length(phase) - 18'd1;
+                count_carry <= &count[8:0];
             end else begin
                 d <= word[15:8];
 
@@ -98,11 +107,12 @@ module tx_core #(
                     end
                 endcase
 
-                if (phase != PHASE_DATA && count == phase_length(phase) - 18'd1) begin
+                if (phase != PHASE_DATA && count_last) begin
                     count <= '0;
                     phase <= phase_t'(phase + 3'd1);
                 end else if (phase != PHASE_DATA) begin
-                    count <= count + 18'd1;
+                    count[8:0] <= count[8:0] + 9'd1;
+                    if (count_carry) count[17:9] <= count[17:9] + 9'd1;
                 end
             end
         end
