@@ -80,26 +80,41 @@ module prbs7_checker (
     end
 
     // COUNTERS
-    // checked (0) and errors (1) are split into a six-bit low part and three slices
-    // above it. Each slice's increment and all-ones flag are prepared a clock ahead,
-    // so no clock carries through more than the low part, and a read never sees a
-    // carry in flight. A low part wraps at most once in eight clocks, after the
-    // slices' figures are ready again. Both counts stop short of wrapping.
+    // checked (0) and errors (1) are split into a low part and three slices above
+    // it. The low part has a seventh bit, and a set bit 6 is passed up at the next
+    // clock, so the slices load from flip-flops alone. Each slice's increment and
+    // all-ones flag are prepared a clock ahead, and a read adds the pending carry
+    // by choosing the prepared slices, so it never sees a carry in flight. The low
+    // part reaches 64 at most once in eight clocks, after the slices' figures are
+    // ready again. Both counts stop once the slices are full and the low part
+    // reaches 56, short of wrapping.
     localparam int SLICES = 3;
-    localparam int SLICE  = 9;                  // top slice holds the remaining eight bits
+    localparam int SLICE  = 9;                  // the top slice uses eight of its bits
 
-    logic [5:0]       count_low   [2];
+    logic [6:0]       count_low   [2];
     logic [SLICE-1:0] count_slice [2][SLICES];
     logic [SLICE-1:0] slice_next  [2][SLICES];
     logic             slice_full  [2][SLICES];
+    logic [3:0]       count_add   [2];
     logic [6:0]       low_sum     [2];
     logic             count_full  [2];
+    logic [31:0]      count_value [2];
 
-    assign low_sum[0] = 7'(count_low[0]) + 7'd8;
-    assign low_sum[1] = 7'(count_low[1]) + 7'(chunk_errors);
+    assign count_add[0] = 4'd8;
+    assign count_add[1] = chunk_errors;
 
     for (genvar c = 0; c < 2; c++) begin : g_count
+        logic [SLICE-1:0] carried [SLICES];     // the slices with the pending carry added
+
         assign count_full[c] = slice_full[c][0] & slice_full[c][1] & slice_full[c][2];
+        assign low_sum[c]    = {1'b0, count_low[c][5:0]} + 7'(count_add[c]);
+
+        assign carried[0] = slice_next[c][0];
+        assign carried[1] = slice_full[c][0] ? slice_next[c][1] : count_slice[c][1];
+        assign carried[2] = (slice_full[c][0] & slice_full[c][1]) ? slice_next[c][2] : count_slice[c][2];
+        assign count_value[c] = count_low[c][6]
+            ? {carried[2][SLICE-2:0], carried[1], carried[0], count_low[c][5:0]}
+            : {count_slice[c][2][SLICE-2:0], count_slice[c][1], count_slice[c][0], count_low[c][5:0]};
 
         always_ff @(posedge clk250 or negedge rst_n) begin
             if (!rst_n) begin
@@ -119,19 +134,18 @@ module prbs7_checker (
                 if (clear) begin
                     count_low[c] <= '0;
                     for (int k = 0; k < SLICES; k++) count_slice[c][k] <= '0;
-                end else if (valid && (!low_sum[c][6] || !count_full[c])) begin
-                    count_low[c] <= low_sum[c][5:0];
-                    if (low_sum[c][6]) begin
-                        count_slice[c][0] <= slice_next[c][0];
-                        if (slice_full[c][0]) count_slice[c][1] <= slice_next[c][1];
-                        if (slice_full[c][0] && slice_full[c][1]) count_slice[c][2] <= slice_next[c][2];
+                end else begin
+                    if (count_low[c][6]) begin
+                        for (int k = 0; k < SLICES; k++) count_slice[c][k] <= carried[k];
                     end
+                    if (valid && !(count_full[c] && &count_low[c][5:3])) count_low[c] <= low_sum[c];
+                    else                                                  count_low[c][6] <= 1'b0;
                 end
             end
         end
     end
 
-    assign checked = {count_slice[0][2][SLICE-2:0], count_slice[0][1], count_slice[0][0], count_low[0]};
-    assign errors  = {count_slice[1][2][SLICE-2:0], count_slice[1][1], count_slice[1][0], count_low[1]};
+    assign checked = count_value[0];
+    assign errors  = count_value[1];
 
 endmodule

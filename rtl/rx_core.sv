@@ -243,6 +243,10 @@ module rx_core #(
     end
 
     // SEQUENCER REGISTERS
+    // The analog codes are copied to the ports a clock later, so the ports see flip-flops of their own.
+    logic [3:0]  dly_code, wt_code;
+    logic [5:0]  thr_code;
+    logic [19:0] trim_codes;        // eo, do, ee, de
     logic [5:0]  thr_loop;          // adapted threshold
     logic [5:0]  thr_held;          // adapted threshold kept through the second calibration
     logic [5:0]  code_bin;
@@ -286,9 +290,22 @@ module rx_core #(
     logic [3:0]  align_offset;
     logic        align_seen;
 
+    // Increments and the sweep point's map bit are kept as nets, so synthesis
+    // cannot fold half into their logic and half reaches the registers through a
+    // multiplexer.
+    (* keep *) logic [17:0]  timer_next;
+    (* keep *) logic [17:0]  elapsed_next;
+    (* keep *) logic [8:0]   best_count_next;
+    (* keep *) logic [255:0] point_map;
+    assign timer_next      = timer + 18'd1;
+    assign elapsed_next    = elapsed + 18'd1;
+    assign best_count_next = best_count + 9'd1;
+    assign point_map       = 256'd1 << point;
+
     // Phase filter: proportional and integral paths into an accumulator that
     // steps the code by one when it crosses a step. The word's phase is
-    // registered first, so the filter has the word clock to itself.
+    // registered first, and the accumulator takes the integral of the word
+    // before, so the integral's clamp and the accumulator's sum share no clock.
     localparam logic signed [12:0] STEP = 13'(PHASE_STEP);
 
     logic signed [5:0]  loop_phase;
@@ -303,7 +320,7 @@ module rx_core #(
         integral_next = integral + 12'(loop_phase);
         if (integral_next > 12'sd1023) integral_next = 12'sd1023;
         if (integral_next < -12'sd1023) integral_next = -12'sd1023;
-        phase_sum = phase_acc + (13'(loop_phase) <<< KP_SHIFT) + 13'(integral_next >>> KI_SHIFT);
+        phase_sum = phase_acc + (13'(loop_phase) <<< KP_SHIFT) + 13'(integral >>> KI_SHIFT);
     end
 
     // Alignment word at every boundary of the last 32 bits, taken from the history
@@ -374,10 +391,7 @@ module rx_core #(
     assign both_ends = cal_live_first & read_live;
     assign one_end   = cal_live_first | read_live;
     assign sar_bit      = 5'd1 << (3'd6 - cal_step);
-    assign search_found = (search_inside | word_inside) ? margin : thr;
-
-    logic [19:0] trims;             // eo, do, ee, de
-    assign {trim_eo, trim_do, trim_ee, trim_de} = trims;
+    assign search_found = (search_inside | word_inside) ? margin : thr_code;
 
     // SEQUENCER
     always_ff @(posedge clk250 or negedge reset_n) begin
@@ -387,9 +401,9 @@ module rx_core #(
             second         <= 1'b0;
             timer          <= '0;
             elapsed        <= '0;
-            dly            <= DLY_RESET;
-            wt             <= WT_RESET;
-            thr            <= '0;
+            dly_code       <= DLY_RESET;
+            wt_code        <= WT_RESET;
+            thr_code       <= '0;
             thr_loop       <= 6'(DETECT_LEVEL);
             thr_held       <= '0;
             code_bin       <= '0;
@@ -406,7 +420,7 @@ module rx_core #(
             cal_quiet      <= 1'b0;
             cal_high_seen  <= '0;
             cal_low_seen   <= '0;
-            trims          <= '0;
+            trim_codes     <= '0;
             for (int s = 0; s < 4; s++) begin
                 cal_count[s] <= '0;
                 cal_code[s]  <= '0;
@@ -437,8 +451,8 @@ module rx_core #(
             align_offset   <= '0;
             align_seen     <= 1'b0;
         end else if (tick) begin
-            timer     <= timer + 18'd1;
-            elapsed   <= elapsed + 18'd1;
+            timer     <= timer_next;
+            elapsed   <= elapsed_next;
             pick_bits <= best_map[{pick_row, 4'd0} +: 16];
             pick_ones <= row_ones(pick_bits);
 
@@ -458,11 +472,11 @@ module rx_core #(
                 // Sign-sign votes of the ones are summed, so thr settles within a code of their median.
                 if (thr_sum >= THR_LIMIT && thr_loop != 6'd63) begin
                     thr_loop  <= thr_loop + 6'd1;
-                    thr       <= thr_loop + 6'd1;
+                    thr_code  <= thr_loop + 6'd1;
                     thr_votes <= '0;
                 end else if (thr_sum <= -THR_LIMIT && thr_loop != 6'd0) begin
                     thr_loop  <= thr_loop - 6'd1;
-                    thr       <= thr_loop - 6'd1;
+                    thr_code  <= thr_loop - 6'd1;
                     thr_votes <= '0;
                 end else begin
                     thr_votes <= thr_sum;
@@ -482,7 +496,7 @@ module rx_core #(
                 // so a toggle at one end only is taken as live input only if the data check
                 // confirms it. A quiet line then gets fresh end reads, judged by majority.
                 S_CAL: begin
-                    thr <= '0;
+                    thr_code <= '0;
                     if (!cal_reading) begin
                         if (timer >= 18'(CAL_SETTLE + FIGURE_WORDS) - 18'd1) begin
                             cal_reading   <= 1'b1;
@@ -503,46 +517,46 @@ module rx_core #(
                                 cal_high_first <= read_major;
                                 cal_live_first <= read_live;
                                 cal_step       <= 3'd1;
-                                trims <= {4{5'd31}};
+                                trim_codes     <= {4{5'd31}};
                             end
                             3'd1: begin
                                 if (both_ends != 4'h0) begin
-                                    cal_step  <= 3'd0;
-                                    cal_quiet <= 1'b0;
-                                    trims <= '0;
+                                    cal_step   <= 3'd0;
+                                    cal_quiet  <= 1'b0;
+                                    trim_codes <= '0;
                                 end else if (one_end != 4'h0 && !cal_quiet) begin
-                                    cal_step <= 3'd7;
-                                    cal_edge <= one_end;
-                                    trims <= {check_trim[3], check_trim[2], check_trim[1], check_trim[0]};
+                                    cal_step   <= 3'd7;
+                                    cal_edge   <= one_end;
+                                    trim_codes <= {check_trim[3], check_trim[2], check_trim[1], check_trim[0]};
                                 end else if ((cal_high_first ^ read_major) != 4'hF) begin
                                     state <= S_FAIL;
                                     cause <= CAUSE_OFFSET;
                                 end else begin
                                     cal_step <= 3'd2;
                                     for (int s = 0; s < 4; s++) cal_code[s] <= '0;
-                                    trims <= {4{5'd16}};
+                                    trim_codes <= {4{5'd16}};
                                 end
                             end
                             // Data check: the toggling slicers read CAL_CHECK_TRIM codes inward,
                             // where an idle line reads constant.
                             3'd7: begin
-                                cal_step  <= 3'd0;
-                                cal_quiet <= (read_live & cal_edge) == 4'h0;
-                                trims <= '0;
+                                cal_step   <= 3'd0;
+                                cal_quiet  <= (read_live & cal_edge) == 4'h0;
+                                trim_codes <= '0;
                             end
                             default: begin
                                 for (int s = 0; s < 4; s++) cal_code[s] <= sar_kept[s];
                                 if (cal_step != 3'd6) begin
-                                    cal_step <= cal_step + 3'd1;
-                                    trims <= {sar_kept[3] | (sar_bit >> 1), sar_kept[2] | (sar_bit >> 1),
-                                              sar_kept[1] | (sar_bit >> 1), sar_kept[0] | (sar_bit >> 1)};
+                                    cal_step   <= cal_step + 3'd1;
+                                    trim_codes <= {sar_kept[3] | (sar_bit >> 1), sar_kept[2] | (sar_bit >> 1),
+                                                  sar_kept[1] | (sar_bit >> 1), sar_kept[0] | (sar_bit >> 1)};
                                 end else begin
-                                    trims        <= {sar_kept[3], sar_kept[2], sar_kept[1], sar_kept[0]};
+                                    trim_codes   <= {sar_kept[3], sar_kept[2], sar_kept[1], sar_kept[0]};
                                     state        <= S_DETECT;
                                     elapsed      <= '0;
                                     detect_words <= '0;
                                     detect_hits  <= '0;
-                                    thr          <= 6'(DETECT_LEVEL);
+                                    thr_code     <= 6'(DETECT_LEVEL);
                                 end
                             end
                         endcase
@@ -556,7 +570,7 @@ module rx_core #(
 
                 // WAIT FOR DATA
                 S_DETECT: begin
-                    thr <= 6'(DETECT_LEVEL);
+                    thr_code     <= 6'(DETECT_LEVEL);
                     detect_words <= detect_words + 5'd1;
                     detect_hits  <= detect_hits + 5'(word_beyond);
                     if (detect_words == 5'(DETECT_WORDS) - 5'd1) begin
@@ -567,7 +581,7 @@ module rx_core #(
                             timer    <= '0;
                             elapsed  <= '0;
                             loops_on <= 1'b1;
-                            thr      <= thr_loop;
+                            thr_code <= thr_loop;
                         end
                     end
                     if (elapsed >= 18'(DETECT_TIMEOUT)) begin
@@ -581,10 +595,10 @@ module rx_core #(
                     if (timer == 18'(LOCK_CLOCKS) - 18'd1) begin
                         timer <= '0;
                         if (!second) begin
-                            state <= S_SETTLE;
-                            point <= '0;
-                            dly   <= 4'd0;
-                            wt    <= 4'd0;
+                            state    <= S_SETTLE;
+                            point    <= '0;
+                            dly_code <= 4'd0;
+                            wt_code  <= 4'd0;
                         end else if (clean_words >= 9'(CLEAN_WORDS)) begin
                             state   <= S_ALIGN;
                             elapsed <= '0;
@@ -605,7 +619,7 @@ module rx_core #(
                         search_bit    <= 3'd5;
                         search_inside <= 1'b0;
                         margin        <= '0;
-                        thr           <= 6'd32;
+                        thr_code      <= 6'd32;
                     end
                 end
 
@@ -618,19 +632,19 @@ module rx_core #(
                         timer         <= '0;
                         if (search_bit != 3'd0) begin
                             search_bit <= search_bit - 3'd1;
-                            thr        <= search_found | (6'd1 << (search_bit - 3'd1));
+                            thr_code   <= search_found | (6'd1 << (search_bit - 3'd1));
                         end else begin
                             margin_last <= search_found;
                             if (!best_valid || search_found > best_margin) begin
                                 best_valid  <= 1'b1;
                                 best_margin <= search_found;
-                                best_map    <= 256'd1 << point;
+                                best_map    <= point_map;
                                 best_count  <= 9'd1;
                             end else if (search_found == best_margin) begin
-                                best_map[point] <= 1'b1;
-                                best_count      <= best_count + 9'd1;
+                                best_map    <= best_map | point_map;
+                                best_count  <= best_count_next;
                             end
-                            thr      <= thr_loop;
+                            thr_code <= thr_loop;
                             loops_on <= 1'b1;
                             if (point == 8'd255) begin
                                 state       <= S_PICK;
@@ -639,10 +653,10 @@ module rx_core #(
                                 pick_before <= '0;
                                 pick_found  <= 1'b0;
                             end else begin
-                                state <= S_SETTLE;
-                                point <= point + 8'd1;
-                                dly   <= (point + 8'd1) >> 4;
-                                wt    <= 4'(point + 8'd1);
+                                state    <= S_SETTLE;
+                                point    <= point + 8'd1;
+                                dly_code <= (point + 8'd1) >> 4;
+                                wt_code  <= 4'(point + 8'd1);
                             end
                         end
                     end
@@ -673,8 +687,8 @@ module rx_core #(
                                 loops_on <= 1'b1;
                                 best_dly <= pick_row;
                                 best_wt  <= pick_column;
-                                dly      <= pick_row;
-                                wt       <= pick_column;
+                                dly_code <= pick_row;
+                                wt_code  <= pick_column;
                             end
                         end
                     end
@@ -689,8 +703,8 @@ module rx_core #(
                         best_code   <= code_bin;
                         best_thr    <= thr_loop;
                         thr_held    <= thr_loop;
-                        thr         <= '0;
-                        trims       <= '0;
+                        thr_code    <= '0;
+                        trim_codes  <= '0;
                         timer       <= '0;
                         elapsed     <= '0;
                         cal_step    <= '0;
@@ -731,8 +745,16 @@ module rx_core #(
     end
 
     // OUTPUTS
+    // Received words leave from the tick's copy of the history, a word clock late.
     always_ff @(posedge clk250 or negedge reset_n) begin
         if (!reset_n) begin
+            dly        <= DLY_RESET;
+            wt         <= WT_RESET;
+            thr        <= '0;
+            trim_de    <= '0;
+            trim_ee    <= '0;
+            trim_do    <= '0;
+            trim_eo    <= '0;
             code       <= '0;
             word       <= '0;
             word_valid <= 1'b0;
@@ -740,29 +762,41 @@ module rx_core #(
             train_pass <= 1'b0;
             train_fail <= 1'b0;
         end else begin
+            dly        <= dly_code;
+            wt         <= wt_code;
+            thr        <= thr_code;
+            {trim_eo, trim_do, trim_ee, trim_de} <= trim_codes;
             code       <= code_bin ^ (code_bin >> 1);
             train_done <= state == S_PASS || state == S_FAIL;
             train_pass <= state == S_PASS;
             train_fail <= state == S_FAIL;
             if (tick) begin
-                word       <= word_hist[offset +: 16];
+                word       <= align_window[offset +: 16];
                 word_valid <= state == S_PASS;
             end
         end
     end
 
     // REGISTERS
+    // A read returns the register addressed at the clock before.
+    logic [31:0] read_value;
+
     always_comb begin
         case (reg_addr)
-            3'd0:    reg_rdata = {16'd0, 2'd0, offset, 3'(cause), train_fail, train_pass, train_done, state};
-            3'd1:    reg_rdata = {12'd0, dly, wt, thr, code_bin};
-            3'd2:    reg_rdata = {12'd0, trims};
-            3'd3:    reg_rdata = checker_bits;
-            3'd4:    reg_rdata = checker_errors;
-            3'd5:    reg_rdata = {23'd0, checker_ones, checker_valid, thr_held};
-            3'd6:    reg_rdata = {2'd0, best_margin, best_code, best_dly, best_wt, margin_last, 6'(point >> 2)};
-            default: reg_rdata = '0;
+            3'd0:    read_value = {16'd0, 2'd0, offset, 3'(cause), train_fail, train_pass, train_done, state};
+            3'd1:    read_value = {12'd0, dly_code, wt_code, thr_code, code_bin};
+            3'd2:    read_value = {12'd0, trim_codes};
+            3'd3:    read_value = checker_bits;
+            3'd4:    read_value = checker_errors;
+            3'd5:    read_value = {23'd0, checker_ones, checker_valid, thr_held};
+            3'd6:    read_value = {2'd0, best_margin, best_code, best_dly, best_wt, margin_last, 6'(point >> 2)};
+            default: read_value = '0;
         endcase
+    end
+
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n) reg_rdata <= '0;
+        else          reg_rdata <= read_value;
     end
 
 endmodule

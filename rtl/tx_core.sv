@@ -64,6 +64,12 @@ module tx_core #(
     logic [22:0] prbs_next;
     assign prbs_next = prbs_word(lfsr);
 
+    // Kept as nets, so synthesis cannot fold half into the carry chains.
+    (* keep *) logic [8:0] count_low_next;
+    (* keep *) logic [8:0] count_high_next;
+    assign count_low_next  = count[8:0] + 9'd1;
+    assign count_high_next = count[17:9] + 9'd1;
+
     // SCHEDULE AND WORD SPLIT
     // Reset sets idle asynchronously, so the driver idles before the tx_ser dividers run.
     // The end of a phase and the carry into the high half of count are found in the
@@ -111,8 +117,8 @@ module tx_core #(
                     count <= '0;
                     phase <= phase_t'(phase + 3'd1);
                 end else if (phase != PHASE_DATA) begin
-                    count[8:0] <= count[8:0] + 9'd1;
-                    if (count_carry) count[17:9] <= count[17:9] + 9'd1;
+                    count[8:0] <= count_low_next;
+                    if (count_carry) count[17:9] <= count_high_next;
                 end
             end
         end
