@@ -78,14 +78,14 @@ set_output_delay -clock rx_clk250 -min 0.0 $rx_outputs
 # Every other path into these registers (the histories, the first-chunk registers, the
 # checker, half) keeps one period.
 set tick_registers {
-    state cause second timer elapsed dly_code wt_code thr_code thr_loop thr_held code_bin
-    integral phase_acc loops_on thr_votes pass_words cal_step cal_reading cal_high_first
-    cal_live_first cal_edge cal_quiet cal_high_seen cal_low_seen trim_codes cal_count cal_code
-    detect_words detect_hits point search_bit search_inside margin margin_last best_margin
-    best_valid best_map best_count best_dly best_wt best_code best_thr pick_row pick_before
-    pick_found pick_column pick_seen pick_bits pick_ones offset align_offset align_seen
-    align_window word_votes word_ones word_inside word_beyond loop_phase clean_words word
-    word_valid
+    state cause second timer elapsed dly_code wt_code thr_code thr_search thr_loop thr_held
+    code_bin integral phase_acc loops_on thr_votes pass_words cal_step cal_reading
+    cal_high_first cal_live_first cal_edge cal_quiet cal_high_seen cal_low_seen trim_codes
+    cal_count cal_code detect_words detect_hits point search_bit search_inside margin
+    margin_last best_margin margin_point best_pending best_valid best_map best_count best_dly
+    best_wt best_code best_thr pick_row pick_before pick_found pick_column pick_seen pick_bits
+    pick_ones offset align_offset align_seen align_window word_votes word_ones word_beyond
+    loop_phase clean_words word word_valid
 }
 # The netlist keeps each register's name with its indices, which STA escapes.
 set tick_cells [get_cells -regexp [format {rx\.(%s)(\\?\[[0-9]+\\?\])*\$_.*} [join $tick_registers |]]]

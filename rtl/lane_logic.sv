@@ -46,8 +46,7 @@ module lane_logic #(
 
     // SCHEDULE
     // Each transmit phase covers the receiver's longest step for it and the reset skew.
-    // A search step also waits the word clock in which rx_core registers its inside flag.
-    localparam int unsigned SEARCH_CLOCKS = 6 * (THR_SETTLE + 1 + SEARCH_WORDS);
+    localparam int unsigned SEARCH_CLOCKS = 6 * (THR_SETTLE + SEARCH_WORDS);
     localparam int unsigned SWEEP_CLOCKS  = 256 * (SWEEP_SETTLE + SEARCH_CLOCKS);
     localparam logic [15:0] ALIGN_WORD    = 16'hFF00;
 

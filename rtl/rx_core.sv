@@ -113,8 +113,14 @@ module rx_core #(
         assign level_down[i] = data_hist[K] & ~error_hist[K];
     end
 
-    assign chunk_inside = |level_down;
     assign chunk_beyond = |error_hist[23:16];
+
+    // The middle chunk was the newest a clock before, so its inside flag is
+    // registered from there and costs the search no logic.
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n) chunk_inside <= 1'b0;
+        else          chunk_inside <= |(data_hist[23:16] & ~error_hist[23:16]);
+    end
 
     // Vote counts take two clk250 stages, nibbles then chunks, so a chunk's counts
     // arrive exactly one word clock late and keep their place in the word.
@@ -160,7 +166,8 @@ module rx_core #(
 
     // WORD FIGURES
     // The first chunk of a word is kept and added to the second at the word tick.
-    // Every figure is registered at the tick and used at the next one.
+    // The counts and beyond are registered at the tick and used at the next one.
+    // inside needs no count and reaches the search without delay.
     logic [3:0] first_votes [4];
     logic [2:0] first_ones [4];
     logic       first_inside, first_beyond;
@@ -169,6 +176,8 @@ module rx_core #(
     logic [3:0] word_ones [4];
     logic       word_inside, word_beyond;
     logic       tick;
+
+    assign word_inside = first_inside | chunk_inside;
 
     always_ff @(posedge clk250 or negedge reset_n) begin
         if (!reset_n) begin
@@ -190,14 +199,12 @@ module rx_core #(
 
     always_ff @(posedge clk250 or negedge reset_n) begin
         if (!reset_n) begin
-            word_inside <= 1'b0;
             word_beyond <= 1'b0;
             for (int f = 0; f < 4; f++) begin
                 word_votes[f] <= '0;
                 word_ones[f]  <= '0;
             end
         end else if (tick) begin
-            word_inside <= first_inside | chunk_inside;
             word_beyond <= first_beyond | chunk_beyond;
             for (int f = 0; f < 4; f++) begin
                 word_votes[f] <= 5'(first_votes[f]) + 5'(chunk_votes[f]);
@@ -274,6 +281,8 @@ module rx_core #(
     logic        search_inside;
     logic [5:0]  margin;
     logic [5:0]  margin_last;
+    logic [7:0]  margin_point;      // sweep point of margin_last
+    logic        best_pending;      // margin_last is still to be judged against best_margin
     logic [5:0]  best_margin;
     logic        best_valid;
     logic [255:0] best_map;         // sweep points at the best margin
@@ -300,7 +309,7 @@ module rx_core #(
     assign timer_next      = timer + 18'd1;
     assign elapsed_next    = elapsed + 18'd1;
     assign best_count_next = best_count + 9'd1;
-    assign point_map       = 256'd1 << point;
+    assign point_map       = 256'd1 << margin_point;
 
     // Phase filter: proportional and integral paths into an accumulator that
     // steps the code by one when it crosses a step. The word's phase is
@@ -355,7 +364,7 @@ module rx_core #(
         for (int i = 0; i < 16; i++) row_ones = row_ones + 5'(bits[i]);
     endfunction
 
-    // The row is loaded and counted at successive ticks, so each row takes three word clocks.
+    // The row is loaded and counted at successive ticks.
     logic [15:0] pick_bits;
     logic [4:0]  pick_ones;
     logic [3:0]  pick_rank;
@@ -364,11 +373,9 @@ module rx_core #(
     assign pick_middle = (best_count - 9'd1) >> 1;
 
     // CALIBRATION AND SEARCH STEPS
-    // A read waits the figures' latency on top of CAL_SETTLE, and a search step
-    // the inside flag's on top of THR_SETTLE, so each judges the same samples as
-    // it would with no pipeline. The transmit schedule counts FLAG_WORDS too.
+    // A read waits the counts' latency on top of CAL_SETTLE, so it judges the same
+    // samples as it would with no pipeline.
     localparam int unsigned FIGURE_WORDS = 2;   // word clocks from samples to their counts
-    localparam int unsigned FLAG_WORDS   = 1;   // word clocks from samples to inside and beyond
 
     logic [11:0] read_count [4];
     logic [3:0]  read_high, read_low, read_major, read_live;
@@ -391,7 +398,16 @@ module rx_core #(
     assign both_ends = cal_live_first & read_live;
     assign one_end   = cal_live_first | read_live;
     assign sar_bit      = 5'd1 << (3'd6 - cal_step);
-    assign search_found = (search_inside | word_inside) ? margin : thr_code;
+
+    // The search's thr has a register of its own, so the word's inside flag
+    // reaches it through two gates and not through every write of thr_code.
+    logic [5:0] thr_search;
+    logic [5:0] thr_applied;
+    logic       search_turn;            // a search step ends with another bit to try
+    assign search_found = (search_inside | word_inside) ? margin : thr_search;
+    assign search_turn  = state == S_SEARCH && search_bit != 3'd0
+                          && timer == 18'(THR_SETTLE + SEARCH_WORDS) - 18'd1;
+    assign thr_applied  = (state == S_SEARCH) ? thr_search : thr_code;
 
     // SEQUENCER
     always_ff @(posedge clk250 or negedge reset_n) begin
@@ -404,6 +420,7 @@ module rx_core #(
             dly_code       <= DLY_RESET;
             wt_code        <= WT_RESET;
             thr_code       <= '0;
+            thr_search     <= '0;
             thr_loop       <= 6'(DETECT_LEVEL);
             thr_held       <= '0;
             code_bin       <= '0;
@@ -432,6 +449,8 @@ module rx_core #(
             search_inside  <= 1'b0;
             margin         <= '0;
             margin_last    <= '0;
+            margin_point   <= '0;
+            best_pending   <= 1'b0;
             best_margin    <= '0;
             best_valid     <= 1'b0;
             best_map       <= '0;
@@ -455,6 +474,22 @@ module rx_core #(
             elapsed   <= elapsed_next;
             pick_bits <= best_map[{pick_row, 4'd0} +: 16];
             pick_ones <= row_ones(pick_bits);
+
+            // BEST POINTS
+            // A point's margin joins the best map at the word clock after its search,
+            // so the word's inside flag only reaches margin registers at the search's end.
+            if (best_pending) begin
+                best_pending <= 1'b0;
+                if (!best_valid || margin_last > best_margin) begin
+                    best_valid  <= 1'b1;
+                    best_margin <= margin_last;
+                    best_map    <= point_map;
+                    best_count  <= 9'd1;
+                end else if (margin_last == best_margin) begin
+                    best_map    <= best_map | point_map;
+                    best_count  <= best_count_next;
+                end
+            end
 
             // LOOPS
             if (loops_on) begin
@@ -619,32 +654,24 @@ module rx_core #(
                         search_bit    <= 3'd5;
                         search_inside <= 1'b0;
                         margin        <= '0;
-                        thr_code      <= 6'd32;
+                        thr_search    <= 6'd32;
                     end
                 end
 
                 // Largest thr with no one inside it, one bit at a time with the loops held.
                 S_SEARCH: begin
-                    if (timer >= 18'(THR_SETTLE + FLAG_WORDS)) search_inside <= search_inside | word_inside;
-                    if (timer == 18'(THR_SETTLE + FLAG_WORDS + SEARCH_WORDS) - 18'd1) begin
+                    if (timer >= 18'(THR_SETTLE)) search_inside <= search_inside | word_inside;
+                    if (timer == 18'(THR_SETTLE + SEARCH_WORDS) - 18'd1) begin
                         margin        <= search_found;
                         search_inside <= 1'b0;
                         timer         <= '0;
                         if (search_bit != 3'd0) begin
                             search_bit <= search_bit - 3'd1;
-                            thr_code   <= search_found | (6'd1 << (search_bit - 3'd1));
                         end else begin
-                            margin_last <= search_found;
-                            if (!best_valid || search_found > best_margin) begin
-                                best_valid  <= 1'b1;
-                                best_margin <= search_found;
-                                best_map    <= point_map;
-                                best_count  <= 9'd1;
-                            end else if (search_found == best_margin) begin
-                                best_map    <= best_map | point_map;
-                                best_count  <= best_count_next;
-                            end
-                            thr_code <= thr_loop;
+                            margin_last  <= search_found;
+                            margin_point <= point;
+                            best_pending <= 1'b1;
+                            thr_code     <= thr_loop;
                             loops_on <= 1'b1;
                             if (point == 8'd255) begin
                                 state       <= S_PICK;
@@ -663,10 +690,12 @@ module rx_core #(
                 end
 
                 // Equal margins go to the middle of their plateau: the dly row first,
-                // then one wt column a word clock along that row.
+                // then one wt column a word clock along that row. A row is judged three
+                // word clocks after it is chosen, once its bits and count are registered
+                // from a best map that holds the last point.
                 S_PICK: begin
                     if (!pick_found) begin
-                        if (timer == 18'd2) begin
+                        if (timer == 18'd3) begin
                             timer <= '0;
                             if (pick_before + 9'(pick_ones) > pick_middle) begin
                                 pick_found  <= 1'b1;
@@ -741,6 +770,8 @@ module rx_core #(
 
                 default: ;
             endcase
+
+            if (search_turn) thr_search <= search_found | (6'd1 << (search_bit - 3'd1));
         end
     end
 
@@ -764,7 +795,7 @@ module rx_core #(
         end else begin
             dly        <= dly_code;
             wt         <= wt_code;
-            thr        <= thr_code;
+            thr        <= thr_applied;
             {trim_eo, trim_do, trim_ee, trim_de} <= trim_codes;
             code       <= code_bin ^ (code_bin >> 1);
             train_done <= state == S_PASS || state == S_FAIL;
@@ -784,7 +815,7 @@ module rx_core #(
     always_comb begin
         case (reg_addr)
             3'd0:    read_value = {16'd0, 2'd0, offset, 3'(cause), train_fail, train_pass, train_done, state};
-            3'd1:    read_value = {12'd0, dly_code, wt_code, thr_code, code_bin};
+            3'd1:    read_value = {12'd0, dly_code, wt_code, thr_applied, code_bin};
             3'd2:    read_value = {12'd0, trim_codes};
             3'd3:    read_value = checker_bits;
             3'd4:    read_value = checker_errors;
