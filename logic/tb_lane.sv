@@ -23,13 +23,17 @@ module tb_lane #(
     always #2 clk250 = ~clk250;
     always #4 clk125 = ~clk125;
 
-    logic tx_rst_n = 1'b0;
-    logic rx_rst_n = 1'b0;
+    // Both resets fall at 0.5 ns, so the falling-edge d register is reset by the
+    // edge itself and not only at its first clock, where the model reads d.
+    logic tx_rst_n = 1'b1;
+    logic rx_rst_n = 1'b1;
     initial begin
+        #0.5 tx_rst_n = 1'b0;
         repeat (TX_RELEASE) @(posedge clk250);
         #1 tx_rst_n = 1'b1;
     end
     initial begin
+        #0.5 rx_rst_n = 1'b0;
         repeat (RX_RELEASE) @(posedge clk250);
         #1 rx_rst_n = 1'b1;
     end

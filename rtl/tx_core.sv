@@ -85,18 +85,14 @@ module tx_core #(
             lfsr        <= SEED;
             word        <= '0;
             word_idle   <= 1'b1;
-            d           <= '0;
             idle        <= 1'b1;
         end else begin
             half <= ~half;
             if (!half) begin
-                d           <= word[7:0];
                 idle        <= word_idle;
                 count_last  <= count == phase_length(phase) - 18'd1;
                 count_carry <= &count[8:0];
             end else begin
-                d <= word[15:8];
-
                 case (phase)
                     PHASE_IDLE_FIRST, PHASE_IDLE_SECOND: begin
                         word      <= '0;
@@ -124,6 +120,16 @@ module tx_core #(
         end
     end
 
+    // SERIALISER BYTES
+    // tx_ser takes d on the falling clk250, so d leaves from the falling edge before,
+    // a whole period ahead, and not from the rising edge half a period ahead. half
+    // and word already hold what the next rising edge would see, so the bytes
+    // reach tx_ser at the same edges as before.
+    always_ff @(negedge clk250 or negedge rst_n) begin
+        if (!rst_n) d <= '0;
+        else        d <= half ? word[15:8] : word[7:0];
+    end
+
     // REGISTERS
     // Segment n idles high and n + 5 low, so a write sets both from bit n and idle stays balanced.
     always_ff @(posedge clk250 or negedge rst_n) begin
@@ -137,12 +143,17 @@ module tx_core #(
         end
     end
 
-    always_comb begin
-        case (reg_addr)
-            2'd0:    reg_rdata = {6'd0, seg};
-            2'd1:    reg_rdata = {13'd0, phase};
-            default: reg_rdata = '0;
-        endcase
+    // A read returns the register addressed at the clock before.
+    always_ff @(posedge clk250 or negedge rst_n) begin
+        if (!rst_n) begin
+            reg_rdata <= '0;
+        end else begin
+            case (reg_addr)
+                2'd0:    reg_rdata <= {6'd0, seg};
+                2'd1:    reg_rdata <= {13'd0, phase};
+                default: reg_rdata <= '0;
+            endcase
+        end
     end
 
 endmodule
