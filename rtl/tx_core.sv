@@ -36,6 +36,8 @@ module tx_core #(
     logic [6:0]  lfsr;
     logic [15:0] word;
     logic        word_idle;
+    logic [7:0]  byte_next;         // the byte d takes at the next falling edge
+    logic [7:0]  low_next;          // low byte of the word loaded at this tick
 
     // PRBS7
     // b[n] = b[n-6] ^ b[n-7], history[0] is the latest bit and word[0] leaves first.
@@ -64,6 +66,9 @@ module tx_core #(
     logic [22:0] prbs_next;
     assign prbs_next = prbs_word(lfsr);
 
+    assign low_next = (phase == PHASE_IDLE_FIRST || phase == PHASE_IDLE_SECOND) ? 8'd0
+                    : (phase == PHASE_ALIGN) ? ALIGN_WORD[7:0] : prbs_next[7:0];
+
     // Kept as nets, so synthesis cannot fold half into the carry chains.
     (* keep *) logic [8:0] count_low_next;
     (* keep *) logic [8:0] count_high_next;
@@ -85,9 +90,11 @@ module tx_core #(
             lfsr        <= SEED;
             word        <= '0;
             word_idle   <= 1'b1;
+            byte_next   <= '0;
             idle        <= 1'b1;
         end else begin
-            half <= ~half;
+            half      <= ~half;
+            byte_next <= half ? low_next : word[15:8];
             if (!half) begin
                 idle        <= word_idle;
                 count_last  <= count == phase_length(phase) - 18'd1;
@@ -122,12 +129,12 @@ module tx_core #(
 
     // SERIALISER BYTES
     // tx_ser takes d on the falling clk250, so d leaves from the falling edge before,
-    // a whole period ahead, and not from the rising edge half a period ahead. half
-    // and word already hold what the next rising edge would see, so the bytes
-    // reach tx_ser at the same edges as before.
+    // a whole period ahead, and not from the rising edge half a period ahead. The
+    // rising edge before prepares the byte in byte_next, so the half period between
+    // them holds no logic and the bytes reach tx_ser at the same edges as before.
     always_ff @(negedge clk250 or negedge rst_n) begin
         if (!rst_n) d <= '0;
-        else        d <= half ? word[15:8] : word[7:0];
+        else        d <= byte_next;
     end
 
     // REGISTERS
