@@ -29,6 +29,8 @@ module prbs7_checker (
 
     // COUNT PIPELINE
     // Nibbles, then chunks, then the change of the window's count, one clock each.
+    // The window's count is kept as a low nibble and a high part that takes the
+    // nibble's carry or borrow a clock later, and ones is their sum a clock after.
     logic [2:0]        error_nibbles [2];
     logic [2:0]        new_nibbles [2];
     logic [2:0]        old_nibbles [2];
@@ -36,6 +38,12 @@ module prbs7_checker (
     logic [3:0]        new_ones, old_ones;
     logic signed [4:0] ones_change;
     logic              mismatch_seen;
+    logic [3:0]        ones_low;
+    logic [2:0]        ones_high;
+    logic signed [1:0] ones_carry;
+    logic signed [5:0] ones_sum;
+
+    assign ones_sum = $signed({2'b00, ones_low}) + 6'(ones_change);
 
     assign full  = (fill == 5'd16);
     assign clean = valid && !mismatch_seen;
@@ -54,6 +62,9 @@ module prbs7_checker (
             new_ones      <= '0;
             old_ones      <= '0;
             ones_change   <= '0;
+            ones_low      <= '0;
+            ones_high     <= '0;
+            ones_carry    <= '0;
             ones          <= '0;
             valid         <= 1'b0;
         end else begin
@@ -74,8 +85,11 @@ module prbs7_checker (
             ones_change  <= 5'(new_ones) - 5'(old_ones);
 
             // The window starts from zeros, so its count is exact while it fills.
-            ones  <= ones + 7'(ones_change);
-            valid <= full && ones >= 7'd32;
+            ones_low   <= ones_sum[3:0];
+            ones_carry <= ones_sum[5:4];
+            ones_high  <= ones_high + 3'(ones_carry);
+            ones       <= {ones_high + 3'(ones_carry), ones_low};
+            valid      <= full && ones >= 7'd32;
         end
     end
 

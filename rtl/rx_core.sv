@@ -809,13 +809,15 @@ module rx_core #(
     end
 
     // REGISTERS
-    // A read returns the register addressed at the clock before.
+    // A read returns the register addressed two clocks before. The address is
+    // registered on its own first, so the port's hold delay serves three flip-flops.
+    logic [2:0]  read_address;
     logic [31:0] read_value;
 
     always_comb begin
-        case (reg_addr)
+        case (read_address)
             3'd0:    read_value = {16'd0, 2'd0, offset, 3'(cause), train_fail, train_pass, train_done, state};
-            3'd1:    read_value = {12'd0, dly_code, wt_code, thr_applied, code_bin};
+            3'd1:    read_value = {12'd0, dly_code, wt_code, thr, code_bin};
             3'd2:    read_value = {12'd0, trim_codes};
             3'd3:    read_value = checker_bits;
             3'd4:    read_value = checker_errors;
@@ -826,8 +828,13 @@ module rx_core #(
     end
 
     always_ff @(posedge clk250 or negedge reset_n) begin
-        if (!reset_n) reg_rdata <= '0;
-        else          reg_rdata <= read_value;
+        if (!reset_n) begin
+            read_address <= '0;
+            reg_rdata    <= '0;
+        end else begin
+            read_address <= reg_addr;
+            reg_rdata    <= read_value;
+        end
     end
 
 endmodule

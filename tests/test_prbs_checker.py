@@ -23,6 +23,11 @@ def figures(tmp_path_factory):
     return run_checker_bench(tmp_path_factory.mktemp("checker"))
 
 
+def test_window_holds_one_prbs7_period(figures):
+    # any 127 bits of PRBS7 hold 64 ones
+    assert figures["clean_ones"] == "64"
+
+
 def test_clean_stream_counts_every_valid_clock(figures):
     assert figures["valid"] == "1"
     assert int(figures["clean_expected"]) == 800

@@ -57,6 +57,7 @@ module tb_checker #(
         @(negedge clk250) clear = 1'b0;
         counted = 0;
         clocks(100);
+        $display("clean_ones %0d", ones);
         $display("clean_checked %0d", checked);
         $display("clean_expected %0d", 8 * counted);
         $display("clean_errors %0d", errors);
