@@ -299,17 +299,23 @@ module rx_core #(
     logic [3:0]  align_offset;
     logic        align_seen;
 
-    // Increments and the sweep point's map bit are kept as nets, so synthesis
+    // The increments and the best map's next state are kept as nets, so synthesis
     // cannot fold half into their logic and half reaches the registers through a
     // multiplexer.
     (* keep *) logic [17:0]  timer_next;
     (* keep *) logic [17:0]  elapsed_next;
+    (* keep *) logic         best_raise;        // margin_last beats the best margin
+    (* keep *) logic         best_join;         // margin_last equals it
+    (* keep *) logic [255:0] best_map_next;
     (* keep *) logic [8:0]   best_count_next;
-    (* keep *) logic [255:0] point_map;
+    logic [255:0] point_map;
     assign timer_next      = timer + 18'd1;
     assign elapsed_next    = elapsed + 18'd1;
-    assign best_count_next = best_count + 9'd1;
     assign point_map       = 256'd1 << margin_point;
+    assign best_raise      = best_pending && (!best_valid || margin_last > best_margin);
+    assign best_join       = best_pending && !best_raise && margin_last == best_margin;
+    assign best_map_next   = best_raise ? point_map : best_join ? best_map | point_map : best_map;
+    assign best_count_next = best_raise ? 9'd1 : best_join ? best_count + 9'd1 : best_count;
 
     // Phase filter: proportional and integral paths into an accumulator that
     // steps the code by one when it crosses a step. The word's phase is
@@ -478,17 +484,12 @@ module rx_core #(
             // BEST POINTS
             // A point's margin joins the best map at the word clock after its search,
             // so the word's inside flag only reaches margin registers at the search's end.
-            if (best_pending) begin
-                best_pending <= 1'b0;
-                if (!best_valid || margin_last > best_margin) begin
-                    best_valid  <= 1'b1;
-                    best_margin <= margin_last;
-                    best_map    <= point_map;
-                    best_count  <= 9'd1;
-                end else if (margin_last == best_margin) begin
-                    best_map    <= best_map | point_map;
-                    best_count  <= best_count_next;
-                end
+            best_pending <= 1'b0;
+            best_map     <= best_map_next;
+            best_count   <= best_count_next;
+            if (best_raise) begin
+                best_valid  <= 1'b1;
+                best_margin <= margin_last;
             end
 
             // LOOPS

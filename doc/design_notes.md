@@ -194,12 +194,31 @@ Figures in this section come from the logic bench or logic/train.py on the bit-b
 
 ## Logic flow
 
-lane_logic goes through the stock OpenROAD flow on sky130hd (`flow/run.sh`) at the slow and fast Liberty corners with a 5% derate. Figures in this section come from the flow bench (`signoff sim signoff/lane.toml flow`, commit 8ae2530) or the tx_ser_capture deck.
+lane_logic goes through the stock OpenROAD flow on sky130hd (`flow/run.sh`) at the slow and fast Liberty corners with a 5% derate. Figures in this section come from the flow bench (`signoff sim signoff/lane.toml flow`, commit 8ae2530), from `flow/run.sh` on the commits named, or from the tx_ser_capture deck.
 
 - The tx_ser_margin deck times the final 2:1 mux's retimed inputs against ck at 1 GHz, not d[7:0] against clk250, so it cannot constrain the logic's output ports. The tx_ser_capture deck sweeps one d bit across the falling clk250 and finds where the capture flip-flop takes the wrong value or settles more than 10% late: setup 254.4 and 164.7 ps, hold -118.3 and -47.8 ps at ss and ff.
 - The capture deck first counted the 10% push-out from the clk250 pin's edge. The flip-flops are clocked by k250b, an inverter ahead of the pin, so their output moved only 5 to 27 ps after the pin edge, and 10% of that was under 3 ps. The push-out is now counted from k250b and the figures stay relative to the pin. Its first sweep also missed small setup leads, because clk250 falls about 0.3 ns later at ss than estimated, and it now sweeps 0.6 ns either side.
 - The router leaves its DRC report empty when the route is clean, so an empty report could not be told from a lost one. The reader now also takes the router log's last violation count, and the two must agree.
-- The routed design has 0 violations and meets hold at both corners (0.232 and 0.105 ns), but misses setup by 20.92 ns at the slow corner and 3.89 ns at the fast one. rx_core's phase filter runs the data history, the word phase, the integral's add and clamp, the phase sum and the code step, about twenty adders, in one clk250 cycle (26.0 ns at the slow corner against 4 ns). The dq to PRBS7 checker path misses by 6.83 ns and tx_core's count by 1.39 ns. Pipelining is an RTL change not yet made (lane:spec:flow_setup_slow).
+- The routed design had 0 violations and met hold at both corners (0.232 and 0.105 ns), but missed setup by 20.92 ns at the slow corner and 3.89 ns at the fast one (CI run on e2b5d21). rx_core's phase filter ran the data history, the word phase, the integral's add and clamp, the phase sum and the code step, about twenty adders, in one clk250 cycle (26.0 ns at the slow corner against 4 ns). The vote counts now take two clk250 stages, nibbles and then chunks, the word's counts are registered at the word tick, and the word's phase is registered once more before the filter, whose accumulator takes the integral of the word before. The sequencer, the filter and the word figures load only at the word tick from registers that also load only then, so the SDC gives those paths two periods and keeps hold at the launching edge. The names of these registers are listed in the SDC, and a register missing from the list only keeps one period.
+- The platform's adder map made every adder and counter a ripple chain of fa and ha cells, about 0.4 ns a bit at the slow corner, so a 26-bit increment took 10.8 ns in OpenSTA on the synthesised netlist at the slow corner. The flow configuration now leaves adders to ABC, which keeps Yosys's parallel-prefix carry.
+- ABC folded the word tick's enable into the carry chains of the incrementers (timer, elapsed, best_count, tx_core's count), so half, a one-period path, went through the whole chain. These increments and the sweep point's map bit are now kept nets.
+- The PRBS7 checker took dq straight from its port, which settles 0.16 ns after the falling clk250, and added its mismatches into 32-bit counters in the same half period (6.83 ns short). It now reads the newest chunk from the history and counts in nibble and chunk stages, so its verdict on a chunk comes two clocks late and keeps the chunk's place in the word. Each 32-bit counter is a low part with a carry bit and three 9-bit slices whose increments are prepared a clock ahead, and a read takes a pending carry from those prepared slices. An Icarus test checks the clean count, three errors a flipped bit, a carry through two full slices and the stop short of wrapping.
+- tx_core's count was compared with the phase length and incremented in one clock (1.39 ns short). The comparison and the low half's carry are now registered in the clock between word ticks.
+- rx_rst_n reached about 1,400 flip-flops through delay cells that hold repair had added against its zero minimum input delay, and missed recovery by 0.46 ns. rx_core now releases its reset through two flip-flops, which keeps the word phase of half.
+- Once the adders met, the ports were the worst paths, because the rx clock tree's 1.5 ns latency counts against their quarter-period budgets. After clock tree synthesis (commit e8926e1, placement parasitics) rx_reg_rdata's multiplexer missed by 1.39 ns, the analog codes by 0.40 ns and the received word's 16:1 multiplexer by 1.14 ns. Both cores' read data, the analog codes and the received word are now registered. A read returns the register addressed two clocks before in rx_core and one clock before in tx_core, and the received word leaves a word clock later, from the tick's copy of the history.
+- Registering rx_reg_rdata straight from rx_reg_addr gave 32 flip-flops whose hold needs 1.5 ns of delay from the port, and in the run on commit 587219e hold repair left -0.22 ns at the slow corner, because the delay it could add pushed the same paths past setup. The address is now registered on its own first.
+- d[7:0] missed tx_ser's setup by 0.25 ns (CI run on e2b5d21), because it left on the rising clk250 half a period before the falling-edge capture. d now leaves from the falling edge a whole period ahead, loaded from a byte that the rising edge before prepares, and reaches tx_ser at the same edges as before. The training testbench now asserts both resets with an edge, because the falling-edge register otherwise stayed unknown until the model first read d.
+- The search's inside flag went from the history through thr's whole next-state logic in one period, 1.7 ns short in OpenSTA on the synthesised netlist. The middle chunk's flag is now registered a clock earlier from the newest chunk, the search's thr has its own register, the best map takes a point's margin one word clock after its search, and the plateau pick judges a row three word clocks after choosing it. Lengthening each search step by a word to register the flag instead took tx_after_rx to 200,201 word clocks against 200,000 in the logic bench.
+- With these stages the phase loop sees a word's phase three word clocks later than before, and thr's loop two. Over the last half of each of the two lock steps of a tt training (logic/train.py on the lane_tt parameters of the CI run on e2b5d21) the code moves by 0.46 and 0.51 codes rms against 0.39 and 0.48 before, within three codes. The loops' changed paths move 96 of the 255 sweep margins by one or two codes, so the chosen point moves among points near the best margin, which stays 15, 15 and 13 codes at tt, ss and ff. The trainings on that run's lane and model files, which agree, end as below, each in 194,569 word clocks against 194,568 (the reset synchroniser's word). The final code is the lock's dither point, and 32 codes are one unit interval, so tt's code 36 samples 2 codes before code 6 within the unit interval and ff's 37 one code after code 4. The transistor lane has not been run at the new codes.
+
+| corner | dly | wt | thr | code | trims | margin | source |
+|---|---|---|---|---|---|---|---|
+| tt | 3 | 5 | 16 | 6 | 16, 16, 17, 17 | 15 | before, commit f8b99f8 |
+| tt | 5 | 5 | 16 | 36 | 16, 16, 17, 17 | 15 | after, commit 25d1b35 |
+| ss | 2 | 6 | 17 | 5 | 15, 15, 16, 16 | 15 | before |
+| ss | 2 | 6 | 18 | 5 | 15, 15, 16, 16 | 15 | after, commit 25d1b35 |
+| ff | 14 | 5 | 15 | 4 | 17, 17, 17, 17 | 13 | before |
+| ff | 13 | 5 | 14 | 37 | 17, 17, 17, 17 | 13 | after, commit 25d1b35 |
 
 ## Datasheet
 
