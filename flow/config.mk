@@ -27,8 +27,11 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 
 # REPAIR
-export TNS_END_PERCENT   = 100
-export HOLD_SLACK_MARGIN = 0.05
+# Setup is repaired to 0.2 ns over zero, because the routed parasitics moved the worst
+# slack by up to 0.15 ns against the global route's in trial runs.
+export TNS_END_PERCENT    = 100
+export HOLD_SLACK_MARGIN  = 0.05
+export SETUP_SLACK_MARGIN = 0.2
 
 # REPORTS
 export POST_FINAL_REPORT_TCL = $(PROJECT_ROOT)/flow/corner_slack.tcl

@@ -235,7 +235,6 @@ module rx_core #(
     );
 
     // Consecutive words with a valid window and no error, for the final lock.
-
     always_ff @(posedge clk250 or negedge reset_n) begin
         if (!reset_n) begin
             first_clean <= 1'b0;
