@@ -27,8 +27,8 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 
 # REPAIR
-# Setup is repaired to 0.2 ns over zero, because the routed parasitics moved the worst
-# slack by up to 0.15 ns against the global route's in trial runs.
+# Setup is repaired to 0.2 ns over zero, because with placement alone the slow corner's
+# worst routed slack moved by about 0.2 ns between versions of the logic.
 export TNS_END_PERCENT    = 100
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.2

@@ -214,11 +214,14 @@ lane_logic goes through the stock OpenROAD flow on sky130hd (`flow/run.sh`) at t
 | corner | dly | wt | thr | code | trims | margin | source |
 |---|---|---|---|---|---|---|---|
 | tt | 3 | 5 | 16 | 6 | 16, 16, 17, 17 | 15 | before, commit f8b99f8 |
-| tt | 5 | 5 | 16 | 36 | 16, 16, 17, 17 | 15 | after, commit 25d1b35 |
+| tt | 5 | 5 | 16 | 36 | 16, 16, 17, 17 | 15 | after, commit db8e244 |
 | ss | 2 | 6 | 17 | 5 | 15, 15, 16, 16 | 15 | before |
-| ss | 2 | 6 | 18 | 5 | 15, 15, 16, 16 | 15 | after, commit 25d1b35 |
+| ss | 2 | 6 | 18 | 5 | 15, 15, 16, 16 | 15 | after, commit db8e244 |
 | ff | 14 | 5 | 15 | 4 | 17, 17, 17, 17 | 13 | before |
-| ff | 13 | 5 | 14 | 37 | 17, 17, 17, 17 | 13 | after, commit 25d1b35 |
+| ff | 13 | 5 | 14 | 37 | 17, 17, 17, 17 | 13 | after, commit db8e244 |
+
+- With placement alone the slow corner's worst slack moved by about 0.2 ns between versions of the logic. `flow/run.sh` ended at 0.072 ns on commit 6031ccc, at -0.008 ns with hold -0.216 ns on commit 587219e, and 0.153 ns short after global routing on commit 5e6c9b3. The flow configuration now repairs setup to 0.2 ns over zero.
+- On commit db8e244 `flow/run.sh` routes lane_logic with 0 violations, setup slack 0.167 and 1.328 ns and hold slack 0.311 and 0.079 ns at the slow and fast corners. The worst setup paths are the rx analog code ports (wt and dly, 0.17 to 0.20 ns), whose quarter-period budget the rx clock tree's latency of about 1.5 ns mostly takes.
 
 ## Datasheet
 
