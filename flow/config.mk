@@ -16,13 +16,22 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_HOME)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_HOME)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# SYNTHESIS
+# The platform's adder map turns every adder and counter into a ripple chain of fa and ha
+# cells, about 0.4 ns a bit at the slow corner. Left to ABC, adders keep Yosys' own
+# parallel-prefix carry.
+export ADDER_MAP_FILE =
+
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 
 # REPAIR
-export TNS_END_PERCENT   = 100
-export HOLD_SLACK_MARGIN = 0.05
+# Setup is repaired to 0.2 ns over zero, because with placement alone the slow corner's
+# worst routed slack moved by about 0.2 ns between versions of the logic.
+export TNS_END_PERCENT    = 100
+export HOLD_SLACK_MARGIN  = 0.05
+export SETUP_SLACK_MARGIN = 0.2
 
 # REPORTS
 export POST_FINAL_REPORT_TCL = $(PROJECT_ROOT)/flow/corner_slack.tcl

@@ -65,14 +65,26 @@ module rx_core #(
     logic [17:0] timer;             // word clocks in the current step
     logic [17:0] elapsed;           // word clocks in the current step with its time-out
 
+    // RESET
+    // Reset is asserted at once and released on the second clk250 edge, so that no
+    // flip-flop leaves reset near an edge. Two edges keep the word phase of half.
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk250 or negedge rst_n) begin
+        if (!rst_n) reset_sync <= '0;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+    assign reset_n = reset_sync[1];
+
     // HISTORIES
     // Bit 0 is the oldest. The loops judge the middle chunk, which has both neighbours.
     logic [23:0] data_hist;
     logic [23:0] error_hist;
     logic [31:0] word_hist;
 
-    always_ff @(posedge clk250 or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n) begin
             data_hist  <= '0;
             error_hist <= '0;
             word_hist  <= '0;
@@ -86,11 +98,8 @@ module rx_core #(
     end
 
     // CHUNK FIGURES
-    logic signed [4:0] chunk_phase;      // Mueller-Muller votes, positive means sample later
-    logic signed [4:0] chunk_level;      // ones beyond thr less ones inside it
     logic              chunk_inside;     // a one lies between vref and vthr
     logic              chunk_beyond;     // an error slicer reports beyond thr
-    logic [2:0]        chunk_ones [4];   // de, ee, do, eo ones among four samples
 
     logic [7:0] phase_up, phase_down, level_up, level_down;
 
@@ -104,80 +113,130 @@ module rx_core #(
         assign level_down[i] = data_hist[K] & ~error_hist[K];
     end
 
-    logic [3:0] up_count, down_count, beyond_count, inside_count;
-    assign up_count     = 4'(phase_up[0]) + 4'(phase_up[1]) + 4'(phase_up[2]) + 4'(phase_up[3])
-                        + 4'(phase_up[4]) + 4'(phase_up[5]) + 4'(phase_up[6]) + 4'(phase_up[7]);
-    assign down_count   = 4'(phase_down[0]) + 4'(phase_down[1]) + 4'(phase_down[2]) + 4'(phase_down[3])
-                        + 4'(phase_down[4]) + 4'(phase_down[5]) + 4'(phase_down[6]) + 4'(phase_down[7]);
-    assign beyond_count = 4'(level_up[0]) + 4'(level_up[1]) + 4'(level_up[2]) + 4'(level_up[3])
-                        + 4'(level_up[4]) + 4'(level_up[5]) + 4'(level_up[6]) + 4'(level_up[7]);
-    assign inside_count = 4'(level_down[0]) + 4'(level_down[1]) + 4'(level_down[2]) + 4'(level_down[3])
-                        + 4'(level_down[4]) + 4'(level_down[5]) + 4'(level_down[6]) + 4'(level_down[7]);
+    assign chunk_beyond = |error_hist[23:16];
 
-    assign chunk_phase   = 5'(up_count) - 5'(down_count);
-    assign chunk_level   = 5'(beyond_count) - 5'(inside_count);
-    assign chunk_inside  = |level_down;
-    assign chunk_beyond  = |error_hist[23:16];
-    assign chunk_ones[0] = 3'(data_hist[16]) + 3'(data_hist[18]) + 3'(data_hist[20]) + 3'(data_hist[22]);
-    assign chunk_ones[1] = 3'(error_hist[16]) + 3'(error_hist[18]) + 3'(error_hist[20]) + 3'(error_hist[22]);
-    assign chunk_ones[2] = 3'(data_hist[17]) + 3'(data_hist[19]) + 3'(data_hist[21]) + 3'(data_hist[23]);
-    assign chunk_ones[3] = 3'(error_hist[17]) + 3'(error_hist[19]) + 3'(error_hist[21]) + 3'(error_hist[23]);
+    // The middle chunk was the newest a clock before, so its inside flag is
+    // registered from there and costs the search no logic.
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n) chunk_inside <= 1'b0;
+        else          chunk_inside <= |(data_hist[23:16] & ~error_hist[23:16]);
+    end
 
-    // WORD FIGURES
-    // The first chunk of a word is kept and added to the second at the word tick.
-    logic signed [4:0] first_phase, first_level;
-    logic              first_inside, first_beyond;
-    logic [2:0]        first_ones [4];
+    // Vote counts take two clk250 stages, nibbles then chunks, so a chunk's counts
+    // arrive exactly one word clock late and keep their place in the word.
+    function automatic logic [2:0] nibble_ones(input logic [3:0] bits);
+        return 3'(bits[0]) + 3'(bits[1]) + 3'(bits[2]) + 3'(bits[3]);
+    endfunction
 
-    logic signed [5:0] word_phase, word_level;
-    logic              word_inside, word_beyond;
-    logic [3:0]        word_ones [4];
-    logic              tick;
+    logic [7:0]  votes [4];              // phase up, phase down, level up, level down
+    logic [3:0]  samples [4];            // de, ee, do, eo
+    logic [2:0]  nibble_votes [4][2];
+    logic [2:0]  nibble_samples [4];
+    logic [3:0]  chunk_votes [4];
+    logic [2:0]  chunk_ones [4];         // de, ee, do, eo ones among four samples
 
-    always_ff @(posedge clk250 or negedge rst_n) begin
-        if (!rst_n) begin
-            first_phase  <= '0;
-            first_level  <= '0;
-            first_inside <= 1'b0;
-            first_beyond <= 1'b0;
-            for (int s = 0; s < 4; s++) first_ones[s] <= '0;
-        end else if (!half) begin
-            first_phase  <= chunk_phase;
-            first_level  <= chunk_level;
-            first_inside <= chunk_inside;
-            first_beyond <= chunk_beyond;
-            for (int s = 0; s < 4; s++) first_ones[s] <= chunk_ones[s];
+    assign votes[0]   = phase_up;
+    assign votes[1]   = phase_down;
+    assign votes[2]   = level_up;
+    assign votes[3]   = level_down;
+    assign samples[0] = {data_hist[22], data_hist[20], data_hist[18], data_hist[16]};
+    assign samples[1] = {error_hist[22], error_hist[20], error_hist[18], error_hist[16]};
+    assign samples[2] = {data_hist[23], data_hist[21], data_hist[19], data_hist[17]};
+    assign samples[3] = {error_hist[23], error_hist[21], error_hist[19], error_hist[17]};
+
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n) begin
+            for (int f = 0; f < 4; f++) begin
+                nibble_votes[f][0] <= '0;
+                nibble_votes[f][1] <= '0;
+                nibble_samples[f]  <= '0;
+                chunk_votes[f]     <= '0;
+                chunk_ones[f]      <= '0;
+            end
+        end else begin
+            for (int f = 0; f < 4; f++) begin
+                nibble_votes[f][0] <= nibble_ones(votes[f][3:0]);
+                nibble_votes[f][1] <= nibble_ones(votes[f][7:4]);
+                nibble_samples[f]  <= nibble_ones(samples[f]);
+                chunk_votes[f]     <= 4'(nibble_votes[f][0]) + 4'(nibble_votes[f][1]);
+                chunk_ones[f]      <= nibble_samples[f];
+            end
         end
     end
 
-    assign tick        = half;
-    assign word_phase  = 6'(first_phase) + 6'(chunk_phase);
-    assign word_level  = 6'(first_level) + 6'(chunk_level);
+    // WORD FIGURES
+    // The first chunk of a word is kept and added to the second at the word tick.
+    // The counts and beyond are registered at the tick and used at the next one.
+    // inside needs no count and reaches the search without delay.
+    logic [3:0] first_votes [4];
+    logic [2:0] first_ones [4];
+    logic       first_inside, first_beyond;
+
+    logic [4:0] word_votes [4];
+    logic [3:0] word_ones [4];
+    logic       word_inside, word_beyond;
+    logic       tick;
+
     assign word_inside = first_inside | chunk_inside;
-    assign word_beyond = first_beyond | chunk_beyond;
-    for (genvar s = 0; s < 4; s++) begin : g_word_ones
-        assign word_ones[s] = 4'(first_ones[s]) + 4'(chunk_ones[s]);
+
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n) begin
+            first_inside <= 1'b0;
+            first_beyond <= 1'b0;
+            for (int f = 0; f < 4; f++) begin
+                first_votes[f] <= '0;
+                first_ones[f]  <= '0;
+            end
+        end else if (!half) begin
+            first_inside <= chunk_inside;
+            first_beyond <= chunk_beyond;
+            for (int f = 0; f < 4; f++) begin
+                first_votes[f] <= chunk_votes[f];
+                first_ones[f]  <= chunk_ones[f];
+            end
+        end
     end
 
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n) begin
+            word_beyond <= 1'b0;
+            for (int f = 0; f < 4; f++) begin
+                word_votes[f] <= '0;
+                word_ones[f]  <= '0;
+            end
+        end else if (tick) begin
+            word_beyond <= first_beyond | chunk_beyond;
+            for (int f = 0; f < 4; f++) begin
+                word_votes[f] <= 5'(first_votes[f]) + 5'(chunk_votes[f]);
+                word_ones[f]  <= 4'(first_ones[f]) + 4'(chunk_ones[f]);
+            end
+        end
+    end
+
+    assign tick = half;
+
+    logic signed [5:0] word_phase, word_level;
+    assign word_phase = 6'(word_votes[0]) - 6'(word_votes[1]);  // Mueller-Muller, positive means sample later
+    assign word_level = 6'(word_votes[2]) - 6'(word_votes[3]);  // ones beyond thr less ones inside it
+
     // PRBS7 CHECKER
+    // It reads the newest chunk from the history, and its verdict on a chunk comes
+    // two clocks late, which keeps the chunk's place in the word.
     logic        checker_valid;
     logic [31:0] checker_bits, checker_errors;
-    logic [3:0]  checker_chunk_errors;
     logic [6:0]  checker_ones;
     logic [8:0]  clean_words;
+    logic        chunk_clean, first_clean;
 
     prbs7_checker prbs_check (
-        .clk250(clk250), .rst_n(rst_n), .bits(dq), .clear(pass_words != 4'd15),
-        .valid(checker_valid), .checked(checker_bits), .errors(checker_errors),
-        .chunk_errors(checker_chunk_errors), .ones(checker_ones)
+        .clk250(clk250), .rst_n(reset_n), .stream(data_hist[23:9]), .clear(pass_words != 4'd15),
+        .valid(checker_valid), .clean(chunk_clean), .checked(checker_bits),
+        .errors(checker_errors), .ones(checker_ones)
     );
 
     // Consecutive words with a valid window and no error, for the final lock.
-    logic chunk_clean, first_clean;
-    assign chunk_clean = checker_valid && checker_chunk_errors == 4'd0;
-
-    always_ff @(posedge clk250 or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n) begin
             first_clean <= 1'b0;
             clean_words <= '0;
         end else if (!half) begin
@@ -190,6 +249,10 @@ module rx_core #(
     end
 
     // SEQUENCER REGISTERS
+    // The analog codes are copied to the ports a clock later, so the ports see flip-flops of their own.
+    logic [3:0]  dly_code, wt_code;
+    logic [5:0]  thr_code;
+    logic [19:0] trim_codes;        // eo, do, ee, de
     logic [5:0]  thr_loop;          // adapted threshold
     logic [5:0]  thr_held;          // adapted threshold kept through the second calibration
     logic [5:0]  code_bin;
@@ -217,6 +280,8 @@ module rx_core #(
     logic        search_inside;
     logic [5:0]  margin;
     logic [5:0]  margin_last;
+    logic [7:0]  margin_point;      // sweep point of margin_last
+    logic        best_pending;      // margin_last is still to be judged against best_margin
     logic [5:0]  best_margin;
     logic        best_valid;
     logic [255:0] best_map;         // sweep points at the best margin
@@ -225,15 +290,39 @@ module rx_core #(
     logic [5:0]  best_code, best_thr;
     logic [3:0]  pick_row;          // dly row under scan
     logic [8:0]  pick_before;       // best points in the rows before it
+    logic        pick_found;        // pick_row holds the middle point, wt is being found
+    logic [3:0]  pick_column;
+    logic [4:0]  pick_seen;         // best points of the row left of pick_column
 
     logic [3:0]  offset;            // word boundary
     logic [3:0]  align_offset;
     logic        align_seen;
 
+    // The increments and the best map's next state are kept as nets, so synthesis
+    // cannot fold half into their logic and half reaches the registers through a
+    // multiplexer.
+    (* keep *) logic [17:0]  timer_next;
+    (* keep *) logic [17:0]  elapsed_next;
+    (* keep *) logic         best_raise;        // margin_last beats the best margin
+    (* keep *) logic         best_join;         // margin_last equals it
+    (* keep *) logic [255:0] best_map_next;
+    (* keep *) logic [8:0]   best_count_next;
+    logic [255:0] point_map;
+    assign timer_next      = timer + 18'd1;
+    assign elapsed_next    = elapsed + 18'd1;
+    assign point_map       = 256'd1 << margin_point;
+    assign best_raise      = best_pending && (!best_valid || margin_last > best_margin);
+    assign best_join       = best_pending && !best_raise && margin_last == best_margin;
+    assign best_map_next   = best_raise ? point_map : best_join ? best_map | point_map : best_map;
+    assign best_count_next = best_raise ? 9'd1 : best_join ? best_count + 9'd1 : best_count;
+
     // Phase filter: proportional and integral paths into an accumulator that
-    // steps the code by one when it crosses a step.
+    // steps the code by one when it crosses a step. The word's phase is
+    // registered first, and the accumulator takes the integral of the word
+    // before, so the integral's clamp and the accumulator's sum share no clock.
     localparam logic signed [12:0] STEP = 13'(PHASE_STEP);
 
+    logic signed [5:0]  loop_phase;
     logic signed [12:0] phase_sum;
     logic signed [11:0] integral_next;
 
@@ -242,16 +331,18 @@ module rx_core #(
     assign thr_sum = thr_votes + 8'(word_level);
 
     always_comb begin
-        integral_next = integral + 12'(word_phase);
+        integral_next = integral + 12'(loop_phase);
         if (integral_next > 12'sd1023) integral_next = 12'sd1023;
         if (integral_next < -12'sd1023) integral_next = -12'sd1023;
-        phase_sum = phase_acc + (13'(word_phase) <<< KP_SHIFT) + 13'(integral_next >>> KI_SHIFT);
+        phase_sum = phase_acc + (13'(loop_phase) <<< KP_SHIFT) + 13'(integral >>> KI_SHIFT);
     end
 
-    // Alignment word at every boundary of the last 32 bits.
+    // Alignment word at every boundary of the last 32 bits, taken from the history
+    // as it stood at the tick before. A boundary keeps its place from word to word.
+    logic [31:0] align_window;
     logic [15:0] align_hit;
     for (genvar p = 0; p < 16; p++) begin : g_align
-        assign align_hit[p] = word_hist[p +: 16] == ALIGN_WORD;
+        assign align_hit[p] = align_window[p +: 16] == ALIGN_WORD;
     end
 
     logic [3:0] align_first;
@@ -261,6 +352,16 @@ module rx_core #(
             for (int p = 15; p >= 0; p--) if (align_hit[p]) align_first = 4'(p);
     end
 
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n) begin
+            loop_phase   <= '0;
+            align_window <= '0;
+        end else if (tick) begin
+            loop_phase   <= word_phase;
+            align_window <= word_hist;
+        end
+    end
+
     // PLATEAU MIDDLE
     // The row holding the middle best point in sweep order, then the middle best point of that row.
     function automatic logic [4:0] row_ones(input logic [15:0] bits);
@@ -268,29 +369,19 @@ module rx_core #(
         for (int i = 0; i < 16; i++) row_ones = row_ones + 5'(bits[i]);
     endfunction
 
-    function automatic logic [3:0] row_index(input logic [15:0] bits, input logic [3:0] rank);
-        logic [4:0] seen;
-        seen      = '0;
-        row_index = '0;
-        for (int i = 0; i < 16; i++) begin
-            if (bits[i]) begin
-                if (seen == 5'(rank)) row_index = 4'(i);
-                seen = seen + 5'd1;
-            end
-        end
-    endfunction
-
+    // The row is loaded and counted at successive ticks.
     logic [15:0] pick_bits;
     logic [4:0]  pick_ones;
-    logic [3:0]  pick_rank, pick_wt;
+    logic [3:0]  pick_rank;
     logic [8:0]  pick_middle;
-    assign pick_bits   = best_map[{pick_row, 4'd0} +: 16];
-    assign pick_ones   = row_ones(pick_bits);
     assign pick_rank   = 4'((pick_ones - 5'd1) >> 1);
-    assign pick_wt     = row_index(pick_bits, pick_rank);
     assign pick_middle = (best_count - 9'd1) >> 1;
 
     // CALIBRATION AND SEARCH STEPS
+    // A read waits the counts' latency on top of CAL_SETTLE, so it judges the same
+    // samples as it would with no pipeline.
+    localparam int unsigned FIGURE_WORDS = 2;   // word clocks from samples to their counts
+
     logic [11:0] read_count [4];
     logic [3:0]  read_high, read_low, read_major, read_live;
     logic [3:0]  both_ends, one_end;
@@ -312,22 +403,29 @@ module rx_core #(
     assign both_ends = cal_live_first & read_live;
     assign one_end   = cal_live_first | read_live;
     assign sar_bit      = 5'd1 << (3'd6 - cal_step);
-    assign search_found = (search_inside | word_inside) ? margin : thr;
 
-    logic [19:0] trims;             // eo, do, ee, de
-    assign {trim_eo, trim_do, trim_ee, trim_de} = trims;
+    // The search's thr has a register of its own, so the word's inside flag
+    // reaches it through two gates and not through every write of thr_code.
+    logic [5:0] thr_search;
+    logic [5:0] thr_applied;
+    logic       search_turn;            // a search step ends with another bit to try
+    assign search_found = (search_inside | word_inside) ? margin : thr_search;
+    assign search_turn  = state == S_SEARCH && search_bit != 3'd0
+                          && timer == 18'(THR_SETTLE + SEARCH_WORDS) - 18'd1;
+    assign thr_applied  = (state == S_SEARCH) ? thr_search : thr_code;
 
     // SEQUENCER
-    always_ff @(posedge clk250 or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n) begin
             state          <= S_CAL;
             cause          <= CAUSE_NONE;
             second         <= 1'b0;
             timer          <= '0;
             elapsed        <= '0;
-            dly            <= DLY_RESET;
-            wt             <= WT_RESET;
-            thr            <= '0;
+            dly_code       <= DLY_RESET;
+            wt_code        <= WT_RESET;
+            thr_code       <= '0;
+            thr_search     <= '0;
             thr_loop       <= 6'(DETECT_LEVEL);
             thr_held       <= '0;
             code_bin       <= '0;
@@ -344,7 +442,7 @@ module rx_core #(
             cal_quiet      <= 1'b0;
             cal_high_seen  <= '0;
             cal_low_seen   <= '0;
-            trims          <= '0;
+            trim_codes     <= '0;
             for (int s = 0; s < 4; s++) begin
                 cal_count[s] <= '0;
                 cal_code[s]  <= '0;
@@ -356,12 +454,19 @@ module rx_core #(
             search_inside  <= 1'b0;
             margin         <= '0;
             margin_last    <= '0;
+            margin_point   <= '0;
+            best_pending   <= 1'b0;
             best_margin    <= '0;
             best_valid     <= 1'b0;
             best_map       <= '0;
             best_count     <= '0;
             pick_row       <= '0;
             pick_before    <= '0;
+            pick_found     <= 1'b0;
+            pick_column    <= '0;
+            pick_seen      <= '0;
+            pick_bits      <= '0;
+            pick_ones      <= '0;
             best_dly       <= DLY_RESET;
             best_wt        <= WT_RESET;
             best_code      <= '0;
@@ -370,8 +475,21 @@ module rx_core #(
             align_offset   <= '0;
             align_seen     <= 1'b0;
         end else if (tick) begin
-            timer   <= timer + 18'd1;
-            elapsed <= elapsed + 18'd1;
+            timer     <= timer_next;
+            elapsed   <= elapsed_next;
+            pick_bits <= best_map[{pick_row, 4'd0} +: 16];
+            pick_ones <= row_ones(pick_bits);
+
+            // BEST POINTS
+            // A point's margin joins the best map at the word clock after its search,
+            // so the word's inside flag only reaches margin registers at the search's end.
+            best_pending <= 1'b0;
+            best_map     <= best_map_next;
+            best_count   <= best_count_next;
+            if (best_raise) begin
+                best_valid  <= 1'b1;
+                best_margin <= margin_last;
+            end
 
             // LOOPS
             if (loops_on) begin
@@ -389,11 +507,11 @@ module rx_core #(
                 // Sign-sign votes of the ones are summed, so thr settles within a code of their median.
                 if (thr_sum >= THR_LIMIT && thr_loop != 6'd63) begin
                     thr_loop  <= thr_loop + 6'd1;
-                    thr       <= thr_loop + 6'd1;
+                    thr_code  <= thr_loop + 6'd1;
                     thr_votes <= '0;
                 end else if (thr_sum <= -THR_LIMIT && thr_loop != 6'd0) begin
                     thr_loop  <= thr_loop - 6'd1;
-                    thr       <= thr_loop - 6'd1;
+                    thr_code  <= thr_loop - 6'd1;
                     thr_votes <= '0;
                 end else begin
                     thr_votes <= thr_sum;
@@ -413,9 +531,9 @@ module rx_core #(
                 // so a toggle at one end only is taken as live input only if the data check
                 // confirms it. A quiet line then gets fresh end reads, judged by majority.
                 S_CAL: begin
-                    thr <= '0;
+                    thr_code <= '0;
                     if (!cal_reading) begin
-                        if (timer >= 18'(CAL_SETTLE) - 18'd1) begin
+                        if (timer >= 18'(CAL_SETTLE + FIGURE_WORDS) - 18'd1) begin
                             cal_reading   <= 1'b1;
                             timer         <= '0;
                             cal_high_seen <= '0;
@@ -434,46 +552,46 @@ module rx_core #(
                                 cal_high_first <= read_major;
                                 cal_live_first <= read_live;
                                 cal_step       <= 3'd1;
-                                trims <= {4{5'd31}};
+                                trim_codes     <= {4{5'd31}};
                             end
                             3'd1: begin
                                 if (both_ends != 4'h0) begin
-                                    cal_step  <= 3'd0;
-                                    cal_quiet <= 1'b0;
-                                    trims <= '0;
+                                    cal_step   <= 3'd0;
+                                    cal_quiet  <= 1'b0;
+                                    trim_codes <= '0;
                                 end else if (one_end != 4'h0 && !cal_quiet) begin
-                                    cal_step <= 3'd7;
-                                    cal_edge <= one_end;
-                                    trims <= {check_trim[3], check_trim[2], check_trim[1], check_trim[0]};
+                                    cal_step   <= 3'd7;
+                                    cal_edge   <= one_end;
+                                    trim_codes <= {check_trim[3], check_trim[2], check_trim[1], check_trim[0]};
                                 end else if ((cal_high_first ^ read_major) != 4'hF) begin
                                     state <= S_FAIL;
                                     cause <= CAUSE_OFFSET;
                                 end else begin
                                     cal_step <= 3'd2;
                                     for (int s = 0; s < 4; s++) cal_code[s] <= '0;
-                                    trims <= {4{5'd16}};
+                                    trim_codes <= {4{5'd16}};
                                 end
                             end
                             // Data check: the toggling slicers read CAL_CHECK_TRIM codes inward,
                             // where an idle line reads constant.
                             3'd7: begin
-                                cal_step  <= 3'd0;
-                                cal_quiet <= (read_live & cal_edge) == 4'h0;
-                                trims <= '0;
+                                cal_step   <= 3'd0;
+                                cal_quiet  <= (read_live & cal_edge) == 4'h0;
+                                trim_codes <= '0;
                             end
                             default: begin
                                 for (int s = 0; s < 4; s++) cal_code[s] <= sar_kept[s];
                                 if (cal_step != 3'd6) begin
-                                    cal_step <= cal_step + 3'd1;
-                                    trims <= {sar_kept[3] | (sar_bit >> 1), sar_kept[2] | (sar_bit >> 1),
-                                              sar_kept[1] | (sar_bit >> 1), sar_kept[0] | (sar_bit >> 1)};
+                                    cal_step   <= cal_step + 3'd1;
+                                    trim_codes <= {sar_kept[3] | (sar_bit >> 1), sar_kept[2] | (sar_bit >> 1),
+                                                  sar_kept[1] | (sar_bit >> 1), sar_kept[0] | (sar_bit >> 1)};
                                 end else begin
-                                    trims        <= {sar_kept[3], sar_kept[2], sar_kept[1], sar_kept[0]};
+                                    trim_codes   <= {sar_kept[3], sar_kept[2], sar_kept[1], sar_kept[0]};
                                     state        <= S_DETECT;
                                     elapsed      <= '0;
                                     detect_words <= '0;
                                     detect_hits  <= '0;
-                                    thr          <= 6'(DETECT_LEVEL);
+                                    thr_code     <= 6'(DETECT_LEVEL);
                                 end
                             end
                         endcase
@@ -487,7 +605,7 @@ module rx_core #(
 
                 // WAIT FOR DATA
                 S_DETECT: begin
-                    thr <= 6'(DETECT_LEVEL);
+                    thr_code     <= 6'(DETECT_LEVEL);
                     detect_words <= detect_words + 5'd1;
                     detect_hits  <= detect_hits + 5'(word_beyond);
                     if (detect_words == 5'(DETECT_WORDS) - 5'd1) begin
@@ -498,7 +616,7 @@ module rx_core #(
                             timer    <= '0;
                             elapsed  <= '0;
                             loops_on <= 1'b1;
-                            thr      <= thr_loop;
+                            thr_code <= thr_loop;
                         end
                     end
                     if (elapsed >= 18'(DETECT_TIMEOUT)) begin
@@ -512,10 +630,10 @@ module rx_core #(
                     if (timer == 18'(LOCK_CLOCKS) - 18'd1) begin
                         timer <= '0;
                         if (!second) begin
-                            state <= S_SETTLE;
-                            point <= '0;
-                            dly   <= 4'd0;
-                            wt    <= 4'd0;
+                            state    <= S_SETTLE;
+                            point    <= '0;
+                            dly_code <= 4'd0;
+                            wt_code  <= 4'd0;
                         end else if (clean_words >= 9'(CLEAN_WORDS)) begin
                             state   <= S_ALIGN;
                             elapsed <= '0;
@@ -536,7 +654,7 @@ module rx_core #(
                         search_bit    <= 3'd5;
                         search_inside <= 1'b0;
                         margin        <= '0;
-                        thr           <= 6'd32;
+                        thr_search    <= 6'd32;
                     end
                 end
 
@@ -549,48 +667,59 @@ module rx_core #(
                         timer         <= '0;
                         if (search_bit != 3'd0) begin
                             search_bit <= search_bit - 3'd1;
-                            thr        <= search_found | (6'd1 << (search_bit - 3'd1));
                         end else begin
-                            margin_last <= search_found;
-                            if (!best_valid || search_found > best_margin) begin
-                                best_valid  <= 1'b1;
-                                best_margin <= search_found;
-                                best_map    <= 256'd1 << point;
-                                best_count  <= 9'd1;
-                            end else if (search_found == best_margin) begin
-                                best_map[point] <= 1'b1;
-                                best_count      <= best_count + 9'd1;
-                            end
-                            thr      <= thr_loop;
+                            margin_last  <= search_found;
+                            margin_point <= point;
+                            best_pending <= 1'b1;
+                            thr_code     <= thr_loop;
                             loops_on <= 1'b1;
                             if (point == 8'd255) begin
                                 state       <= S_PICK;
                                 loops_on    <= 1'b0;
                                 pick_row    <= '0;
                                 pick_before <= '0;
+                                pick_found  <= 1'b0;
                             end else begin
-                                state <= S_SETTLE;
-                                point <= point + 8'd1;
-                                dly   <= (point + 8'd1) >> 4;
-                                wt    <= 4'(point + 8'd1);
+                                state    <= S_SETTLE;
+                                point    <= point + 8'd1;
+                                dly_code <= (point + 8'd1) >> 4;
+                                wt_code  <= 4'(point + 8'd1);
                             end
                         end
                     end
                 end
 
-                // Equal margins go to the middle of their plateau, one dly row a word clock.
+                // Equal margins go to the middle of their plateau: the dly row first,
+                // then one wt column a word clock along that row. A row is judged three
+                // word clocks after it is chosen, once its bits and count are registered
+                // from a best map that holds the last point.
                 S_PICK: begin
-                    if (pick_before + 9'(pick_ones) > pick_middle) begin
-                        state    <= S_MOVE;
-                        timer    <= '0;
-                        loops_on <= 1'b1;
-                        best_dly <= pick_row;
-                        best_wt  <= pick_wt;
-                        dly      <= pick_row;
-                        wt       <= pick_wt;
+                    if (!pick_found) begin
+                        if (timer == 18'd3) begin
+                            timer <= '0;
+                            if (pick_before + 9'(pick_ones) > pick_middle) begin
+                                pick_found  <= 1'b1;
+                                pick_column <= '0;
+                                pick_seen   <= '0;
+                            end else begin
+                                pick_row    <= pick_row + 4'd1;
+                                pick_before <= pick_before + 9'(pick_ones);
+                            end
+                        end
                     end else begin
-                        pick_row    <= pick_row + 4'd1;
-                        pick_before <= pick_before + 9'(pick_ones);
+                        pick_column <= pick_column + 4'd1;
+                        if (pick_bits[pick_column]) begin
+                            pick_seen <= pick_seen + 5'd1;
+                            if (pick_seen == 5'(pick_rank)) begin
+                                state    <= S_MOVE;
+                                timer    <= '0;
+                                loops_on <= 1'b1;
+                                best_dly <= pick_row;
+                                best_wt  <= pick_column;
+                                dly_code <= pick_row;
+                                wt_code  <= pick_column;
+                            end
+                        end
                     end
                 end
 
@@ -603,8 +732,8 @@ module rx_core #(
                         best_code   <= code_bin;
                         best_thr    <= thr_loop;
                         thr_held    <= thr_loop;
-                        thr         <= '0;
-                        trims       <= '0;
+                        thr_code    <= '0;
+                        trim_codes  <= '0;
                         timer       <= '0;
                         elapsed     <= '0;
                         cal_step    <= '0;
@@ -641,12 +770,22 @@ module rx_core #(
 
                 default: ;
             endcase
+
+            if (search_turn) thr_search <= search_found | (6'd1 << (search_bit - 3'd1));
         end
     end
 
     // OUTPUTS
-    always_ff @(posedge clk250 or negedge rst_n) begin
-        if (!rst_n) begin
+    // Received words leave from the tick's copy of the history, a word clock late.
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n) begin
+            dly        <= DLY_RESET;
+            wt         <= WT_RESET;
+            thr        <= '0;
+            trim_de    <= '0;
+            trim_ee    <= '0;
+            trim_do    <= '0;
+            trim_eo    <= '0;
             code       <= '0;
             word       <= '0;
             word_valid <= 1'b0;
@@ -654,29 +793,48 @@ module rx_core #(
             train_pass <= 1'b0;
             train_fail <= 1'b0;
         end else begin
+            dly        <= dly_code;
+            wt         <= wt_code;
+            thr        <= thr_applied;
+            {trim_eo, trim_do, trim_ee, trim_de} <= trim_codes;
             code       <= code_bin ^ (code_bin >> 1);
             train_done <= state == S_PASS || state == S_FAIL;
             train_pass <= state == S_PASS;
             train_fail <= state == S_FAIL;
             if (tick) begin
-                word       <= word_hist[offset +: 16];
+                word       <= align_window[offset +: 16];
                 word_valid <= state == S_PASS;
             end
         end
     end
 
     // REGISTERS
+    // A read returns the register addressed two clocks before. The address is
+    // registered on its own first, so the port's hold delay serves three flip-flops.
+    logic [2:0]  read_address;
+    logic [31:0] read_value;
+
     always_comb begin
-        case (reg_addr)
-            3'd0:    reg_rdata = {16'd0, 2'd0, offset, 3'(cause), train_fail, train_pass, train_done, state};
-            3'd1:    reg_rdata = {12'd0, dly, wt, thr, code_bin};
-            3'd2:    reg_rdata = {12'd0, trims};
-            3'd3:    reg_rdata = checker_bits;
-            3'd4:    reg_rdata = checker_errors;
-            3'd5:    reg_rdata = {23'd0, checker_ones, checker_valid, thr_held};
-            3'd6:    reg_rdata = {2'd0, best_margin, best_code, best_dly, best_wt, margin_last, 6'(point >> 2)};
-            default: reg_rdata = '0;
+        case (read_address)
+            3'd0:    read_value = {16'd0, 2'd0, offset, 3'(cause), train_fail, train_pass, train_done, state};
+            3'd1:    read_value = {12'd0, dly_code, wt_code, thr, code_bin};
+            3'd2:    read_value = {12'd0, trim_codes};
+            3'd3:    read_value = checker_bits;
+            3'd4:    read_value = checker_errors;
+            3'd5:    read_value = {23'd0, checker_ones, checker_valid, thr_held};
+            3'd6:    read_value = {2'd0, best_margin, best_code, best_dly, best_wt, margin_last, 6'(point >> 2)};
+            default: read_value = '0;
         endcase
+    end
+
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n) begin
+            read_address <= '0;
+            reg_rdata    <= '0;
+        end else begin
+            read_address <= reg_addr;
+            reg_rdata    <= read_value;
+        end
     end
 
 endmodule

@@ -30,10 +30,14 @@ module tx_core #(
 
     phase_t      phase;
     logic [17:0] count;
+    logic        count_last;        // count ends the phase at the next word tick
+    logic        count_carry;       // the low half of count is all ones
     logic        half;
     logic [6:0]  lfsr;
     logic [15:0] word;
     logic        word_idle;
+    logic [7:0]  byte_next;         // the byte d takes at the next falling edge
+    logic [7:0]  low_next;          // low byte of the word loaded at this tick
 
     // PRBS7
     // b[n] = b[n-6] ^ b[n-7], history[0] is the latest bit and word[0] leaves first.
@@ -62,26 +66,40 @@ module tx_core #(
     logic [22:0] prbs_next;
     assign prbs_next = prbs_word(lfsr);
 
+    assign low_next = (phase == PHASE_IDLE_FIRST || phase == PHASE_IDLE_SECOND) ? 8'd0
+                    : (phase == PHASE_ALIGN) ? ALIGN_WORD[7:0] : prbs_next[7:0];
+
+    // Kept as nets, so synthesis cannot fold half into the carry chains.
+    (* keep *) logic [8:0] count_low_next;
+    (* keep *) logic [8:0] count_high_next;
+    assign count_low_next  = count[8:0] + 9'd1;
+    assign count_high_next = count[17:9] + 9'd1;
+
     // SCHEDULE AND WORD SPLIT
     // Reset sets idle asynchronously, so the driver idles before the tx_ser dividers run.
+    // The end of a phase and the carry into the high half of count are found in the
+    // clock between word ticks, when count and phase hold, so the tick's clock only
+    // increments two halves.
     always_ff @(posedge clk250 or negedge rst_n) begin
         if (!rst_n) begin
-            phase     <= PHASE_IDLE_FIRST;
-            count     <= '0;
-            half      <= 1'b0;
-            lfsr      <= SEED;
-            word      <= '0;
-            word_idle <= 1'b1;
-            d         <= '0;
-            idle      <= 1'b1;
+            phase       <= PHASE_IDLE_FIRST;
+            count       <= '0;
+            count_last  <= 1'b0;
+            count_carry <= 1'b0;
+            half        <= 1'b0;
+            lfsr        <= SEED;
+            word        <= '0;
+            word_idle   <= 1'b1;
+            byte_next   <= '0;
+            idle        <= 1'b1;
         end else begin
-            half <= ~half;
+            half      <= ~half;
+            byte_next <= half ? low_next : word[15:8];
             if (!half) begin
-                d    <= word[7:0];
-                idle <= word_idle;
+                idle        <= word_idle;
+                count_last  <= count == phase_length(phase) - 18'd1;
+                count_carry <= &count[8:0];
             end else begin
-                d <= word[15:8];
-
                 case (phase)
                     PHASE_IDLE_FIRST, PHASE_IDLE_SECOND: begin
                         word      <= '0;
@@ -98,14 +116,25 @@ module tx_core #(
                     end
                 endcase
 
-                if (phase != PHASE_DATA && count == phase_length(phase) - 18'd1) begin
+                if (phase != PHASE_DATA && count_last) begin
                     count <= '0;
                     phase <= phase_t'(phase + 3'd1);
                 end else if (phase != PHASE_DATA) begin
-                    count <= count + 18'd1;
+                    count[8:0] <= count_low_next;
+                    if (count_carry) count[17:9] <= count_high_next;
                 end
             end
         end
+    end
+
+    // SERIALISER BYTES
+    // tx_ser takes d on the falling clk250, so d leaves from the falling edge before,
+    // a whole period ahead, and not from the rising edge half a period ahead. The
+    // rising edge before prepares the byte in byte_next, so the half period between
+    // them holds no logic and the bytes reach tx_ser at the same edges as before.
+    always_ff @(negedge clk250 or negedge rst_n) begin
+        if (!rst_n) d <= '0;
+        else        d <= byte_next;
     end
 
     // REGISTERS
@@ -121,12 +150,17 @@ module tx_core #(
         end
     end
 
-    always_comb begin
-        case (reg_addr)
-            2'd0:    reg_rdata = {6'd0, seg};
-            2'd1:    reg_rdata = {13'd0, phase};
-            default: reg_rdata = '0;
-        endcase
+    // A read returns the register addressed at the clock before.
+    always_ff @(posedge clk250 or negedge rst_n) begin
+        if (!rst_n) begin
+            reg_rdata <= '0;
+        end else begin
+            case (reg_addr)
+                2'd0:    reg_rdata <= {6'd0, seg};
+                2'd1:    reg_rdata <= {13'd0, phase};
+                default: reg_rdata <= '0;
+            endcase
+        end
     end
 
 endmodule
