@@ -1,0 +1,154 @@
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "flow"))
+
+import tick_check  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "tick_check"
+SMALL_SDC = CASES / "tick.sdc"
+
+
+def run(capsys, *arguments):
+    code = tick_check.main([str(argument) for argument in arguments])
+    captured = capsys.readouterr()
+    return code, captured.out + captured.err
+
+
+def small(capsys, module, sdc=SMALL_SDC, *extra):
+    return run(capsys, "--top", module, "--sdc", sdc, *extra, CASES / f"{module}.sv")
+
+
+# REAL DESIGN
+
+def test_sdc_list_is_read():
+    names = tick_check.tick_registers(ROOT / "flow" / "constraint.sdc")
+    assert len(names) == 63
+    assert names[0] == "state" and names[-1] == "word_valid"
+    assert "cal_count" in names and "best_map" in names
+
+
+def test_rx_core_loads_listed_registers_only_at_the_tick(capsys):
+    code, output = run(capsys)
+    assert code == 0, output
+    assert "63 registers, 722 flip-flop bits hold with tick low" in output
+
+
+def test_name_added_to_real_list_fails(capsys, tmp_path):
+    text = (ROOT / "flow" / "constraint.sdc").read_text()
+    assert "    loop_phase clean_words word word_valid\n" in text
+    sdc = tmp_path / "constraint.sdc"
+    sdc.write_text(text.replace("    loop_phase clean_words word word_valid\n",
+                                "    loop_phase clean_words word word_valid word_phase lock_count\n"))
+    code, output = run(capsys, "--sdc", sdc)
+    assert code == 1
+    assert "word_phase: no flip-flop drives it" in output
+    assert "lock_count: no such register" in output
+
+
+# PLANTED CASES
+
+def test_small_module_passes(capsys):
+    code, output = small(capsys, "on_tick")
+    assert code == 0, output
+    assert "2 registers, 16 flip-flop bits hold" in output
+
+
+def test_register_loading_off_the_tick_is_named(capsys):
+    code, output = small(capsys, "off_tick")
+    assert code == 1
+    assert "history: loads with tick low" in output
+    assert "$driver$history[1]" in output
+    assert "sum:" not in output
+
+
+def test_unknown_register_fails(capsys):
+    code, output = small(capsys, "on_tick", CASES / "unknown_register.sdc")
+    assert code == 1
+    assert "carry: no such register" in output
+
+
+def test_combinational_name_fails(capsys):
+    code, output = small(capsys, "on_tick", CASES / "combinational.sdc")
+    assert code == 1
+    assert "next_sum: no flip-flop drives it" in output
+
+
+def test_garbled_list_fails(capsys):
+    code, output = small(capsys, "on_tick", CASES / "garbled.sdc")
+    assert code == 1
+    assert "tick_registers" in output
+
+
+def test_latch_in_list_fails(capsys):
+    code, output = small(capsys, "latch_tick")
+    assert code == 1
+    assert "sum: held by" in output and "not a flip-flop" in output
+
+
+def test_tick_that_does_not_toggle_fails(capsys):
+    code, output = small(capsys, "on_tick", SMALL_SDC, "--tick", "armed")
+    assert code == 1
+    assert "armed does not toggle" in output
+
+
+def test_clock_of_another_name_fails(capsys):
+    code, output = small(capsys, "on_tick", SMALL_SDC, "--clock", "rst_n")
+    assert code == 1
+    assert "not clocked by the rising rst_n" in output
+
+
+# SDC LIST
+
+@pytest.mark.parametrize("body, message", [
+    ("set tick_registers {\n    sum history[1]\n}\n", "not a register name"),
+    ("set tick_registers {\n    sum sum\n}\n", "more than once"),
+    ("set tick_registers {\n}\n", "empty"),
+    ("set tick_registers {\n    sum\n", "no closing brace"),
+    ("set tick_registers {sum}\nset tick_registers {history}\n", "found 2"),
+    ("set tick_cells [get_cells sum]\n", "found 0"),
+])
+def test_bad_list_fails(tmp_path, body, message):
+    sdc = tmp_path / "bad.sdc"
+    sdc.write_text(body)
+    with pytest.raises(tick_check.CheckError, match=message):
+        tick_check.tick_registers(sdc)
+
+
+def test_continued_line_is_read(tmp_path):
+    sdc = tmp_path / "continued.sdc"
+    sdc.write_text("set tick_registers {\n    sum \\\n    history\n}\n")
+    assert tick_check.tick_registers(sdc) == ["sum", "history"]
+
+
+# MISSING INPUTS
+
+def test_missing_sdc_fails(capsys, tmp_path):
+    code, output = run(capsys, "--sdc", tmp_path / "none.sdc")
+    assert code == 1
+    assert "no such SDC" in output
+
+
+def test_missing_source_fails(capsys, tmp_path):
+    code, output = small(capsys, "on_tick", SMALL_SDC, tmp_path / "none.sv")
+    assert code == 1
+    assert "no such source" in output
+
+
+def test_source_that_does_not_parse_fails(capsys, tmp_path):
+    broken = tmp_path / "on_tick.sv"
+    broken.write_text((CASES / "on_tick.sv").read_text().replace("assign tick = half;", "assign tick = half"))
+    code, output = run(capsys, "--top", "on_tick", "--sdc", SMALL_SDC, broken)
+    assert code == 1
+    assert "yosys failed" in output
+
+
+def test_missing_yosys_fails(capsys, monkeypatch):
+    monkeypatch.setattr(shutil, "which", lambda name: None)
+    code, output = small(capsys, "on_tick")
+    assert code == 1
+    assert "yosys is missing" in output
