@@ -213,6 +213,7 @@ lane_logic goes through the stock OpenROAD flow on sky130hd (`flow/run.sh`) at t
 - The capture deck first counted the 10% push-out from the clk250 pin's edge. The flip-flops are clocked by k250b, an inverter ahead of the pin, so their output moved only 5 to 27 ps after the pin edge, and 10% of that was under 3 ps. The push-out is now counted from k250b and the figures stay relative to the pin. Its first sweep also missed small setup leads, because clk250 falls about 0.3 ns later at ss than estimated, and it now sweeps 0.6 ns either side.
 - The router leaves its DRC report empty when the route is clean, so an empty report could not be told from a lost one. The reader now also takes the router log's last violation count, and the two must agree.
 - The routed design had 0 violations and met hold at both corners (0.232 and 0.105 ns), but missed setup by 20.92 ns at the slow corner and 3.89 ns at the fast one (CI run on e2b5d21). rx_core's phase filter ran the data history, the word phase, the integral's add and clamp, the phase sum and the code step, about twenty adders, in one clk250 cycle (26.0 ns at the slow corner against 4 ns). The vote counts now take two clk250 stages, nibbles and then chunks, the word's counts are registered at the word tick, and the word's phase is registered once more before the filter, whose accumulator takes the integral of the word before. The sequencer, the filter and the word figures load only at the word tick from registers that also load only then, so the SDC gives those paths two periods and keeps hold at the launching edge. The names of these registers are listed in the SDC, and a register missing from the list only keeps one period.
+- The two-period paths rest on the word-tick registers loading only at the tick, which `flow/tick_check.py` proves on rx_core with Yosys. It reads the register list from the SDC itself, elaborates rx_core with read_slang and prep (flattened, every wire kept), cuts every flip-flop so that its present value is free, and proves with `sat` that with tick low and the resets released each listed bit's next value equals its present value. It also proves that tick toggles at every rx_clk250 edge. The proof covers every state, not only the reachable ones. Reset is asserted asynchronously and lies outside it. A name that is not a flip-flop, a garbled list and a failed or undecided proof fail the check, and a register that loads off the tick is named with its flip-flop. On commit 44f6c47 it proves 63 registers, 722 flip-flop bits, in about 2 s (`tests/test_tick_check.py` runs it). The proof is made on the RTL, not on the synthesised netlist.
 - The platform's adder map made every adder and counter a ripple chain of fa and ha cells, about 0.4 ns a bit at the slow corner, so a 26-bit increment took 10.8 ns in OpenSTA on the synthesised netlist at the slow corner. The flow configuration now leaves adders to ABC, which keeps Yosys's parallel-prefix carry.
 - ABC folded the word tick's enable into the carry chains of the incrementers (timer, elapsed, best_count, tx_core's count), so half, a one-period path, went through the whole chain. These increments and the sweep point's map bit are now kept nets.
 - The PRBS7 checker took dq straight from its port, which settles 0.16 ns after the falling clk250, and added its mismatches into 32-bit counters in the same half period (6.83 ns short). It now reads the newest chunk from the history and counts in nibble and chunk stages, so its verdict on a chunk comes two clocks late and keeps the chunk's place in the word. Each 32-bit counter is a low part with a carry bit and three 9-bit slices whose increments are prepared a clock ahead, and a read takes a pending carry from those prepared slices. An Icarus test checks the clean count, three errors a flipped bit, a carry through two full slices and the stop short of wrapping.
