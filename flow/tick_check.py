@@ -79,7 +79,8 @@ def run_yosys(commands, work, name):
         raise CheckError(f"yosys did not finish in {YOSYS_TIMEOUT_S} s") from None
     (work / f"{name}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
-        errors = [line for line in (run.stdout + run.stderr).splitlines() if "ERROR" in line or "error" in line]
+        errors = [line for line in (run.stdout + run.stderr).splitlines()
+                  if "ERROR" in line or ": error:" in line or "Warning:" in line]
         raise CheckError(f"yosys failed (exit {run.returncode}): " + " | ".join(errors[-3:]))
     return run.stdout
 
@@ -93,8 +94,8 @@ def elaborate(sources, top, work):
     # that a register of the top is one wire. dffunmap moves every enable into a multiplexer
     # in front of D, so D is the next value at every edge.
     run_yosys([f"read_slang {' '.join(str(source) for source in sources)} --top {top}",
-               "setattr -set keep 1 w:*", f"prep -top {top} -flatten", "memory_map", "dffunmap", "opt_clean", "check -assert",
-               f"write_json {netlist}"], work, "elaborate")
+               "setattr -set keep 1 w:*", f"prep -top {top} -flatten", "memory_map", "dffunmap",
+               "opt_clean", "check -assert", f"write_json {netlist}"], work, "elaborate")
     design = json.loads(netlist.read_text())
     if top not in design.get("modules", {}):
         raise CheckError(f"{top}: no such module after elaboration")
@@ -186,6 +187,8 @@ def plan(netlist, registers, tick, clock):
         if control is not None:
             polarity = parameter(cell, control + "_POLARITY")
             for bit in cell["connections"][control]:
+                if quiet.get(bit, 1 - polarity) != 1 - polarity:
+                    raise CheckError(f"{cell_name}: reset polarity differs from another flip-flop's")
                 quiet[bit] = 1 - polarity
 
     return faults, checked, tick_bits[0], quiet
