@@ -83,7 +83,7 @@ set tick_registers {
     cal_high_first cal_live_first cal_edge cal_quiet cal_high_seen cal_low_seen trim_codes
     cal_count cal_code detect_words detect_hits point search_bit search_inside margin
     margin_last best_margin margin_point best_pending best_valid best_map best_count best_dly
-    best_wt best_code best_thr pick_row pick_before pick_found pick_column pick_seen pick_bits
+    best_wt best_code pick_row pick_before pick_found pick_column pick_seen pick_bits
     pick_ones offset align_offset align_seen align_window word_votes word_ones word_beyond
     loop_phase clean_words word word_valid
 }

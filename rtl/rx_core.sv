@@ -287,7 +287,7 @@ module rx_core #(
     logic [255:0] best_map;         // sweep points at the best margin
     logic [8:0]  best_count;
     logic [3:0]  best_dly, best_wt;
-    logic [5:0]  best_code, best_thr;
+    logic [5:0]  best_code;
     logic [3:0]  pick_row;          // dly row under scan
     logic [8:0]  pick_before;       // best points in the rows before it
     logic        pick_found;        // pick_row holds the middle point, wt is being found
@@ -470,7 +470,6 @@ module rx_core #(
             best_dly       <= DLY_RESET;
             best_wt        <= WT_RESET;
             best_code      <= '0;
-            best_thr       <= '0;
             offset         <= '0;
             align_offset   <= '0;
             align_seen     <= 1'b0;
@@ -730,7 +729,6 @@ module rx_core #(
                         second      <= 1'b1;
                         loops_on    <= 1'b0;
                         best_code   <= code_bin;
-                        best_thr    <= thr_loop;
                         thr_held    <= thr_loop;
                         thr_code    <= '0;
                         trim_codes  <= '0;

@@ -27,7 +27,7 @@ def small(capsys, module, sdc=SMALL_SDC, *extra):
 
 def test_sdc_list_is_read():
     names = tick_check.tick_registers(ROOT / "flow" / "constraint.sdc")
-    assert len(names) == 63
+    assert len(names) == 62
     assert names[0] == "state" and names[-1] == "word_valid"
     assert "cal_count" in names and "best_map" in names
 
@@ -35,7 +35,7 @@ def test_sdc_list_is_read():
 def test_rx_core_loads_listed_registers_only_at_the_tick(capsys):
     code, output = run(capsys)
     assert code == 0, output
-    assert "63 registers, 722 flip-flop bits hold with tick low" in output
+    assert "62 registers, 716 flip-flop bits hold with tick low" in output
 
 
 def test_name_added_to_real_list_fails(capsys, tmp_path):
