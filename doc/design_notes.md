@@ -194,7 +194,7 @@ The other shares did not move beyond 0.02 pJ/bit (tx_ser 0.331, tx_sst 4.098, rx
 - Replica line. The five-stage line in rx_ref draws 2.32 mA at tt (operating point of rx_ref alone, scratch), not the 1.6 mA that its move to full size added. Each stage became two of the equaliser's four 4.5 um fingers with two of its load and degeneration resistors in series, so the current density and the resistor ratio hold at every corner. line_dc, vref and vthr stayed at 1.20222, 1.13027 and 1.06624 V in the lane's operating point. The fir bench (tt, extracted) gave the figures of the full line (boost -1.12 to 13.25 dB, 500.0 ps at dly 7, eye centre within 1.77 mV of vref), and a vin - vref spread over the wt codes of 2.26 to 9.46 mV over its four seeds against 2.15 to 10.27 mV before. Adding resistors changes which device each seed's draw lands on, so we ran the fir bench's idle-pad offset deck on 120 seeds for both lines (scratch). The spread averaged 6.49 mV against 6.87, and vin - vref moved between wt 0 and 15 by 7.82 mV rms against 8.15, so the equaliser's own line and taps set the spread, and the smaller replica does not measurably add to it. It saves 1.04 pJ/bit, short of the 1.48 needed, so it is not kept alone.
 - Delay line. Each rx_fir stage took the same halving, with cap units of half the gate area (0.42 by 0.8 um) and a half-width pull-down in their plate drivers, so the RC delay and the line gain hold. Only the schematic was run, because the drawn block would need its layout redrawn. It saved 1.04 pJ/bit against the schematic lane, short of the stretch, and it is not kept. On the schematic the fir bench gave 283.2 to 595.6 ps over the dly codes against 247.6 to 562.4 ps as drawn, 510.2 ps at dly 11 against 497.3 ps at dly 12, and a boost of -0.52 to 14.09 dB against -0.60 to 14.31 dB (tt, `--schematic`). The line is about 35 ps slower at every code, because the half cap units keep most of their overlap capacitance (0.42 um wide against 0.5 um) and the back tap's gates on line5 do not halve. The drawn block's wiring would not halve either.
 - Interpolator. rx_pi's analog core draws 1.74 mA at tt (in mA, phase cells 0.58, units 0.39, gain stages 0.57, converters and trip replica 0.14, bias 0.05, from a 20 ns scratch run of its sections on their own supplies), and its register ranks about 0.5 mA. The phase cells and both gain stages at half current, with loads of two resistors in series, half-width pairs and half the filter capacitance, saved 0.52 pJ/bit. The pi bench (`signoff sim` of the scratch configuration, tt, schematic) gave a largest settled step of 17.32 ps and no backward step, but a largest live step of 35.03 ps against 28.70 ps as drawn and a cycle-to-cycle fall-back of 5.67 ps against 3.12, all on clk_odd in the sweep down. In that cut the phase cells' output capacitor fell to 8 fF against the full-size unit gates behind the mux, so selecting a cell moved its own pole more than before. Halving the whole core (phase cells with every capacitor scaled, mux pass devices, units, mixing load at 4 kohm and 62 fF, gain stages) gave 17.11 ps settled, no backward step, 32.18 ps live and 4.19 ps of fall-back, with rx_pi at 2.69 mW against 4.09 in the clean-clone CI run on e2b5d21 (pi bench). Runs of the sweep down alone gave 28.70 ps as drawn, 31.91 ps with the second gain stage as drawn and 30.15 ps with both gain stages as drawn (scratch). The first gain stage at half current adds about 21 ps from the mixing node's crossing to clk's (scratch run of the sections), which moves the register update against the unit currents, and the half-size core adds about 1.5 ps more for a reason not found. The register clock's two drivers at twice their width (rck1 2 and 4 um, rck2 6 and 12 um) take that time back. With them the half-size core gave 17.12 ps settled, no backward step, 28.69 ps live and 3.46 ps of fall-back at tt, with rx_pi at 2.77 mW (pi bench). The sweep down alone then gave 23.60 ps at ss and 20.65 ps at ff against 21.33 and 20.06 ps as drawn, with fall-backs of 8.09 and 2.15 ps against 5.31 and 1.87 (scratch, the drawn interpolator run the same way), so the retiming found at tt does not hold the margin at the other corners, and the change is not kept.
-- Together, the replica line and the retimed half-size interpolator core reach 19.78 pJ/bit with 128 bits, no error and an eye of 113.35 mV and 0.98 UI against 114.31 mV and 0.97 UI. At the fixed code 6 clk_even now follows ck_i by 837.96 ps against 815.24, so the slicers sample 22.7 ps later than the training chose, which likely accounts for the 1 mV of eye. It would hold the stretch by 0.22 pJ/bit once the register update also suits ss and ff, for example by taking it from a point that tracks the gain path. Still to be run on it are the lane at ss and ff, the pi bench at ss and ff, the slicer bench, the pi_power_up deck and a pi bench with mismatch, in which half-size units carry 1.4 times the offset of the drawn ones (pi_mismatch).
+- Together, the replica line and the retimed half-size interpolator core reach 19.78 pJ/bit with 128 bits, no error and an eye of 113.35 mV and 0.98 UI against 114.31 mV and 0.97 UI. At the fixed code 6 clk_even now follows ck_i by 837.96 ps against 815.24, so the slicers sample 22.7 ps later than the training chose, which likely accounts for the 1 mV of eye. The whole lane bench with training (a scratch configuration running lane/lane.py as the sign-off's lane bench does, tt, extracted rx_fir, 1,008 CPU s) chose code 3 with the other codes unchanged and gave 128 bits, 0 errors, an eye of 114.94 mV and 0.98 UI, 19.780 pJ/bit and a model agreement of 6.47% in height and 1.02% in width, so at tt no row or margin of the lane is lowered. It would hold the stretch by 0.22 pJ/bit once the register update also suits ss and ff, for example by taking it from a point that tracks the gain path. Still to be run on it are the lane at ss and ff, the pi bench at ss and ff, the slicer bench, the pi_power_up deck and a pi bench with mismatch, in which half-size units carry 1.4 times the offset of the drawn ones (pi_mismatch).
 
 ## Logic
 
