@@ -176,7 +176,7 @@ Figures in this section are schematic, from the lane bench in a clean-clone CI r
 
 ## Energy
 
-The lane draws 21.48 pJ/bit at tt against the 20 pJ/bit stretch. The termination and the SST driver take 12.08 pJ/bit between them, and the far-pad swing sets both, so we tried three receiver blocks, each scaled to half its current with every voltage and time constant held. Each figure below comes from `signoff sim` of a scratch configuration whose bench runs lane/lane.py with `--codes-file` on the trained tt codes (dly 3, wt 5, thr 16, code 6, trims 16, 16, 17 and 17), at tt, on the cells of commit f8b99f8 with the one block changed in a scratch copy of the circuits. The circuits of f8b99f8 are those of the clean-clone CI run on e2b5d21. rx_fir is the extracted netlist unless the row says schematic (`--schematic`). Every run compared 128 bits at bit offset 10 with 0 errors and 0 error-slicer mismatches. In this section a scratch figure comes from a deck under build/scratch, which is not committed.
+The lane draws 21.48 pJ/bit at tt against the 20 pJ/bit stretch. The termination and the SST driver take 12.08 pJ/bit between them, and the far-pad swing sets both, so we tried three receiver blocks, each scaled to half its current with every voltage and time constant held. Each figure in the table comes from `signoff sim` of a scratch configuration whose bench runs lane/lane.py with `--codes-file` on the trained tt codes (dly 3, wt 5, thr 16, code 6, trims 16, 16, 17 and 17), at tt, on the cells of commit f8b99f8 with the one block changed in a scratch copy of the circuits. The circuits of f8b99f8 are those of the clean-clone CI run on e2b5d21. rx_fir is the extracted netlist unless the row says schematic (`--schematic`). Every run compared 128 bits at bit offset 10 with 0 errors and 0 error-slicer mismatches. In this section a scratch figure comes from a deck under build/scratch, which is not committed.
 
 | rx_fir | change | energy (pJ/bit) | rx_fir | rx_ref | rx_pi | eye at vin (mV, UI) |
 |---|---|---|---|---|---|---|
