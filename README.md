@@ -27,32 +27,32 @@ tabulated from the kit.
 
 The lane trains itself. At each corner the lane bench characterises the blocks (far-pad pulse, the equaliser's response at all 256 delay and weight codes, the interpolator's delay at every code, the slicers' trip points and trim law, the threshold ladder), builds the bit-by-bit model from them, runs the training logic (`rtl/`) in cocotb around the model from reset, and then runs the whole transistor lane with the codes that the logic chose. Both neighbour lines are driven by their own tx_sst on their own supply, with kit MiM capacitors of 200 fF as their pads and rx_term at their far ends. Each corner's 128 compared bits come from one whole-lane run from reset, with four settling words before them. The eye is taken over all 128 bits on one time grid, its height as twice the smaller of the ones' and zeros' margins against vref at the best phase. CPU time a simulated ns is ngspice's own count for the transient analysis of a window. Transient devices in ngspice are silent, so a short error-free run proves no error rate.
 
-rx_fir is drawn (`layout/rx_fir.tcl`) and every bench that holds it simulates its extracted netlist, capacitance only, with parallel devices merged. The other blocks are schematic netlists. The figures below come from the clean-clone CI run on commit e2b5d21 (`.ci/run` with a copy of the shared folder beside it, on a quiet machine) unless the row names another run. The runs before it on commits 109a721 and 4c50bbf, with the same cells and benches, gave every figure but the CPU times exactly; the one on 109a721 took about 1.6 times the CPU on its host. The slicer figures are the worst of four mismatch samples a corner, the sign-off tool's own. The review-deck figures come from `signoff sim signoff/lane.toml DECK --corner CORNER` on the schematic, and the channel figures from the channel model.
+rx_fir is drawn (`layout/rx_fir.tcl`) and every bench that holds it simulates its extracted netlist, capacitance only, with parallel devices merged. The other blocks are schematic netlists. The figures below come from the clean-clone CI run on commit df69858 (`.ci/run` with a copy of the shared folder beside it, on a quiet machine) unless the row names another run. Its cells are those of the earlier runs on e2b5d21, 109a721 and 4c50bbf, which gave every block bench's figure exactly; the pipelined logic trains to other codes at tt, ss and ff, so the lane's figures moved. CPU times depend on the host and on what runs beside a bench: the run on 109a721 took about 1.6 times the CPU of the one on e2b5d21, and in the run on df69858 the stock flow ran beside the benches from the start. The slicer figures are the worst of four mismatch samples a corner, the sign-off tool's own. The review-deck figures come from `signoff sim signoff/lane.toml DECK --corner CORNER` on the schematic, and the channel figures from the channel model.
 
 | figure | tt | ss | ff | source | run |
 |---|---|---|---|---|---|
-| trained codes (dly, wt, thr, code, trims) | 3, 5, 16, 6, 16/16/17/17 | 2, 6, 17, 5, 15/15/16/16 | 14, 5, 15, 4, 17 | model and logic | lane bench |
-| PRBS7 bits compared, bit offset | 128, 10 | 128, 10 | 128, 10 | extracted rx_fir | lane bench |
+| trained codes (dly, wt, thr, code, trims) | 5, 5, 16, 36, 16/16/17/17 | 2, 6, 18, 5, 15/15/16/16 | 13, 5, 14, 37, 17 | model and logic | lane bench |
+| PRBS7 bits compared, bit offset | 128, 11 | 128, 10 | 128, 9 | extracted rx_fir | lane bench |
 | bit errors | 0 | 0 | 0 | extracted rx_fir | lane bench |
 | line rate (Gb/s) | 2.000 | 2.000 | 2.000 | extracted rx_fir | lane bench |
-| eye at vin about vref, height (mV) | 114.3 | 113.7 | 109.5 | extracted rx_fir | lane bench |
-| eye opening, offset from vref (mV) | 118.5, +2.1 | 114.5, +0.4 | 111.0, +0.8 | extracted rx_fir | lane bench |
-| eye at vin, width (UI) | 0.97 | 0.95 | 0.93 | extracted rx_fir | lane bench |
-| model eye, height (mV) and width (UI) | 122.4, 0.970 | 122.4, 0.934 | 115.0, 0.938 | model | lane bench |
-| model against lane, height and width (%) | 7.0, 0.0 | 7.6, 1.7 | 5.1, 0.9 | model, extracted rx_fir | lane bench |
-| sampling phase from the eye's best, model and lane (ps) | +29, +13 | -3, +11 | -2, +11 | model, extracted rx_fir | lane bench |
+| eye at vin about vref, height (mV) | 114.7 | 113.8 | 111.3 | extracted rx_fir | lane bench |
+| eye opening, offset from vref (mV) | 117.6, +1.5 | 114.5, +0.4 | 113.7, +1.2 | extracted rx_fir | lane bench |
+| eye at vin, width (UI) | 0.98 | 0.95 | 0.95 | extracted rx_fir | lane bench |
+| model eye, height (mV) and width (UI) | 122.8, 0.970 | 122.4, 0.934 | 115.3, 0.938 | model | lane bench |
+| model against lane, height and width (%) | 7.1, 1.0 | 7.6, 1.7 | 3.7, 1.3 | model, extracted rx_fir | lane bench |
+| sampling phase from the eye's best, model and lane (ps) | -11, +8 | -3, +11 | +15, +7 | model, extracted rx_fir | lane bench |
 | error slicers: samples beyond the 38 mV guard, mismatches | 64 zeros, 0 | 64 zeros, 0 | 64 zeros, 0 | extracted rx_fir | lane bench |
-| energy (pJ/bit) | 21.48 | 17.29 | 26.91 | extracted rx_fir | lane bench |
-| CPU s a simulated ns, whole-lane window | 6.87 | 6.19 | 8.40 | extracted rx_fir | lane bench |
-| lane bench CPU s (characterisation and window) | 941 | 910 | 1,335 | extracted rx_fir | lane bench |
-| training done, word clocks from reset | 1, 194,568 | 1, 194,568 | 1, 194,568 | model and logic | lane bench |
+| energy (pJ/bit) | 21.49 | 17.28 | 26.94 | extracted rx_fir | lane bench |
+| CPU s a simulated ns, whole-lane window | 8.02 | 7.90 | 9.27 | extracted rx_fir | lane bench |
+| lane bench CPU s (characterisation and window) | 1,075 | 1,057 | 1,562 | extracted rx_fir | lane bench |
+| training done, word clocks from reset | 1, 194,569 | 1, 194,569 | 1, 194,569 | model and logic | lane bench |
 | interpolator largest settled code step (ps), backward code steps, live through the wrap | 17.36, 0 | 16.46, 0 | 18.20, 0 | schematic | pi bench (30 ps clock edges at ff) |
 | interpolator largest live step, fall-back in the cycle after a step (ps), rx_pi power (mW) | 28.70, 3.12, 4.09 | 21.33, 5.31, 3.26 | 20.06, 1.87, 5.28 | schematic | pi bench |
-| pi bench CPU s | 989 | 970 | 1,045 | schematic | pi bench |
-| horizontal margin at an estimated 1e-12 (UI) | 0.826 | 0.784 | 0.792 | model (estimate) | model bench |
-| model bench CPU s | 401 | 410 | 540 | extracted rx_fir | model bench |
-| logic bench: failures, fail status flagged, unknown outputs after reset | 0, 1, 0 | | | logic | logic bench (26 cases, 280 CPU s) |
-| stock flow: route violations, setup and hold slack at the slow corner, at the fast corner (ns) | 0; -20.92, 0.232; -3.89, 0.105 | | | logic (routed, Liberty) | flow bench (15.7 minutes, 1,521 CPU s) |
+| pi bench CPU s | 1,187 | 1,215 | 1,343 | schematic | pi bench |
+| horizontal margin at an estimated 1e-12 (UI) | 0.826 | 0.784 | 0.796 | model (estimate) | model bench |
+| model bench CPU s | 479 | 470 | 645 | extracted rx_fir | model bench |
+| logic bench: failures, fail status flagged, unknown outputs after reset | 0, 1, 0 | | | logic | logic bench (26 cases, 465 CPU s) |
+| stock flow: route violations, setup and hold slack at the slow corner, at the fast corner (ns) | 0; 0.197, 0.215; 1.317, 0.064 | | | logic (routed, Liberty) | flow bench (`flow/run.sh`: 15.6 minutes, 1,696 CPU s) |
 | FIR boost at 1 GHz, lowest and highest code (dB) | -1.12, 13.25 | -1.48, 9.89 | -0.84, 13.90 | extracted rx_fir | fir bench |
 | inter-tap delay as pulse-peak shift at the trimmed code (ps) | 500.1 (code 7) | 499.0 (code 2) | 493.3 (code 12) | extracted rx_fir | fir bench |
 | inter-tap delay, rx_fir alone (ps) | 505.0 (code 7) | 503.3 (code 2) | 498.4 (code 12) | extracted rx_fir | fir_cell bench of `signoff run signoff/rx_fir.toml` |
@@ -69,26 +69,26 @@ rx_fir is drawn (`layout/rx_fir.tcl`) and every bench that holds it simulates it
 | channel loss at 1 GHz (dB) | 7.21 | | | model | channel bench |
 | channel pulse against FFT of S21 (% of peak) | 0.01 | | | model | channel bench |
 
-The drawn rx_fir is 203.5 by 80.9 um (16,460 um²) and carries 894.6 fF of extracted wiring (`signoff run signoff/rx_fir.toml` in the CI run on e2b5d21, DRC clean in Magic and the kit's KLayout deck, LVS matched). Its schematic lost its estimated wire loads, which LVS refuses as ideal capacitors, so a `--schematic` run now simulates rx_fir with no wiring at all. Side by side, schematic and extracted:
+The drawn rx_fir is 203.5 by 80.9 um (16,460 um²) and carries 894.6 fF of extracted wiring (`signoff run signoff/rx_fir.toml` in the CI run on df69858, DRC clean in Magic and the kit's KLayout deck, LVS matched). Its schematic lost its estimated wire loads, which LVS refuses as ideal capacitors, so a `--schematic` run now simulates rx_fir with no wiring at all. Side by side, schematic and extracted:
 
 | figure | schematic, tt | extracted, tt | schematic, ss | extracted, ss | schematic, ff | extracted, ff |
 |---|---|---|---|---|---|---|
 | FIR boost, lowest and highest code (dB) | -0.60, 14.31 | -1.12, 13.25 | -0.80, 11.28 | -1.48, 9.89 | -0.44, 14.47 | -0.84, 13.90 |
 | pulse-peak shift at the code nearest 500 ps (ps) | 497.3 (code 12) | 500.1 (code 7) | 493.4 (code 7) | 499.0 (code 2) | 455.3 (code 15) | 493.3 (code 12) |
 | vin - vref spread over the wt codes, four samples (mV) | 6.27 | 10.27 | 5.55 | 8.59 | 6.70 | 11.29 |
-| ss lane: codes (dly, wt, thr, code) | | | 6, 5, 18, 4 | 2, 6, 17, 5 | | |
-| ss lane: bits, errors, eye height (mV) and width (UI) | | | 128, 0, 119.95, 0.96 | 128, 0, 113.74, 0.95 | | |
-| ss lane: energy (pJ/bit) | | | 17.28 | 17.29 | | |
+| ss lane: codes (dly, wt, thr, code) | | | 6, 5, 18, 4 | 2, 6, 18, 5 | | |
+| ss lane: bits, errors, eye height (mV) and width (UI) | | | 128, 0, 119.95, 0.96 | 128, 0, 113.75, 0.95 | | |
+| ss lane: energy (pJ/bit) | | | 17.28 | 17.28 | | |
 
-The schematic columns come from `signoff sim signoff/lane.toml fir --corner C --schematic` on commit 995c4de and `signoff sim signoff/lane.toml lane --corner ss --schematic` on commit 192364a (the same cells as the CI run's, the schematic fir bench at 205 to 276 CPU s a corner), and the extracted columns from the CI run on e2b5d21. Without wiring the line is fast, so ff reaches only 455.3 ps at its last code; with it, every corner trims near the middle of its range. The sum-node pole of the extracted block is 1.56 GHz at ss against 1.6 GHz (`fir_sum_pole`).
+The schematic columns come from `signoff sim signoff/lane.toml fir --corner C --schematic` on commit 995c4de and `signoff sim signoff/lane.toml lane --corner ss --schematic` on commit 192364a (the same cells as the CI run's, the schematic fir bench at 205 to 276 CPU s a corner), and the extracted columns from the CI run on df69858, whose block figures equal those of the run on e2b5d21. The schematic ss lane ran the logic as it was before its pipelining. Without wiring the line is fast, so ff reaches only 455.3 ps at its last code; with it, every corner trims near the middle of its range. The sum-node pole of the extracted block is 1.56 GHz at ss against 1.6 GHz (`fir_sum_pole`).
 
-Energy at tt by block (pJ/bit, the CI run on e2b5d21): tx_ser 0.33, tx_sst 4.10, pads 0.00, rx_term 7.98, rx_fir 3.53, rx_ref 2.53, slicers 0.41, rx_pi 2.02, rx_clkbuf 0.21, rx_deser 0.38. The full-size replica line in rx_ref added 1.45 pJ/bit, so the 20 pJ/bit stretch at tt is missed by 1.5 pJ/bit (`energy_stretch_tt`).
+Energy at tt by block (pJ/bit, the CI run on df69858): tx_ser 0.33, tx_sst 4.10, pads 0.00, rx_term 7.98, rx_fir 3.53, rx_ref 2.53, slicers 0.41, rx_pi 2.02, rx_clkbuf 0.21, rx_deser 0.38. The 20 pJ/bit stretch at tt is missed by 1.5 pJ/bit. The termination and the SST driver take 12.08 pJ/bit at the far-pad swing, and the attempts on the receiver's blocks are in the design notes (`energy_stretch_tt`).
 
 The error slicers are checked against vin and vthr at the sampling instants, outside a 38 mV guard (the residual offset after trim and the kickback through rx_fir's output resistance). Sign-sign adaptation puts vthr among the ones, and every one lay within the guard at every corner, so their ones' side is unchecked and listed (`lane_error_slicer_ones`). The slicers' kickback pulls vin down by 40 to 50 mV after each decision. vref and vthr sit behind an impedance fitted to vin's own, so they are kicked alike and the trip points move by -4.1 to +4.9 mV (slicer bench); the ff eye at vin against vref is 0.93 UI, where it was 0.81 UI with a stiff vref.
 
 rx_pi takes the logic's Gray code and registers it twice on its own clock. rx_core's reset holds the register clock low and presets both ranks to code 0, so the interpolator makes a clock from the first forwarded edges after power-up, and no deck gives rx_pi a start state (`pi_power_up` ramps the supply from 0 at codes 0 and 42). The pi bench steps the code through all 64 codes and the wrap in both directions, with the changing bit 300 ps late, on rx_pi and rx_clkbuf loaded by the four slicers and the deserialiser's clock inputs. The sweep up holds each code six or seven periods and extrapolates each code's settled edge, which gives the step row; it runs as two runs of 32 codes side by side, each from reset, with one decay time fitted to both. The sweep down steps every 1.2 ns. Both are judged live, each code step by every clock edge from the old code's edge to the new code's, so a glitch in the cycle after an update counts. The forwarded clocks idle at mid-supply until they start, so that the interpolator's coupling capacitors start settled. The windows with driven neighbours run with a 10 aF capacitor from every node to ground (ngspice's cshunt), without which one ss window stopped with a time step too small; on a 12 ns tt window it moved clock edges by at most 0.9 ps and vin by 2.8 mV. pad_esd uses the kit's ESD diode devices, because the plain junction diodes' nano-ohm series resistance tripled the Newton iterations of every deck with a pad.
 
-What is not built or not met is listed in `signoff/pending`: the logic's setup slack in the stock flow (routed with 0 violations and hold met at both corners, but rx_core's phase filter misses setup by 20.9 ns at the slow corner and 3.9 ns at the fast one, flow bench in the CI run on e2b5d21), the two planted circuit faults, the failures at the crossed corners, and the figures that miss their budget (among them the CI's time, the lane's and the model bench's CPU time and the sum-node pole). The lane's sign-off ends `SIGNOFF OPEN` until they are done; rx_fir's own ends `SIGNOFF PASS`.
+What is not built or not met is listed in `signoff/pending`: the failures at the crossed corners, the interpolator's live steps with mismatch, the energy stretch at tt (its attempts are in the design notes), and the figures that miss their budget, among them the CI's time, the lane's and the model bench's CPU time and the sum-node pole. None of them is a row of the lane's locked limits, so both sign-off runs of the CI run on df69858 ended `SIGNOFF PASS`. Four planted faults, two in the circuits, one in the logic and one in the layout, are caught there (`tests/faults/`).
 
 ### Crossed corners
 
@@ -180,4 +180,4 @@ means every failing item is listed in `signoff/pending`, which CI prints.
 | `doc/` | design review, design notes, plots |
 | `tests/` | unit tests, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 
-Plots in `doc/`: the eye at vin at tt (`eye_tt.png`, the first window's 64 bits, drawn by `python3 lane/plot_eye.py RUN doc/eye_tt.png` from the `lane0` folder of the tt lane bench of a `signoff sim` run on commit b6a715a; its title gives the eye over both windows of that run), the training trace at tt (`training_trace.png`, code, thr and sweep margin against word clocks, drawn by `logic/plot_trace.py` from `logic/train.py --trace` on the parameters that the same tt lane bench characterised), the model's bathtub at tt (`bathtub_tt.png`, from `tests/cases/model_tt.json`, characterised before the equaliser's line_dc revision), the channel's loss (`channel_loss.png`), rx_fir's layout (`rx_fir_layout.png`, drawn by `$PYTHON_EXE layout/plot.py` from the GDS that `make layout-gds` writes), and the datasheet's eyes at tt, ss and ff and margin scan (`datasheet_eye_*.png`, drawn by `tools/datasheet.py` from the clean-clone CI run on e2b5d21). The datasheet itself, `doc/datasheet.md`, is written by `make datasheet` from the same run.
+Plots in `doc/`: the eye at vin at tt (`eye_tt.png`, the first window's 64 bits, drawn by `python3 lane/plot_eye.py RUN doc/eye_tt.png` from the `lane0` folder of the tt lane bench of a `signoff sim` run on commit b6a715a; its title gives the eye over both windows of that run), the training trace at tt (`training_trace.png`, code, thr and sweep margin against word clocks, drawn by `logic/plot_trace.py` from `logic/train.py --trace` on the parameters that the same tt lane bench characterised), the model's bathtub at tt (`bathtub_tt.png`, from `tests/cases/model_tt.json`, characterised before the equaliser's line_dc revision), the channel's loss (`channel_loss.png`), rx_fir's layout (`rx_fir_layout.png`, drawn by `$PYTHON_EXE layout/plot.py` from the GDS that `make layout-gds` writes), and the datasheet's eyes at tt, ss and ff and margin scan (`datasheet_eye_*.png`, drawn by `tools/datasheet.py` from the clean-clone CI run on df69858). The datasheet itself, `doc/datasheet.md`, is written by `make datasheet` from the same run.

@@ -2,7 +2,7 @@
 
 backtap-link is die-to-die transmit and receive IP on SKY130. One single-ended lane carries 2 Gb/s, half rate, beside a forwarded 1 GHz clock over a 40 mm organic-package route, at 1.8 V ±5% from -40 °C to 125 °C. The receiver equalises with a two-tap transversal FIR whose second tap sits at the end of a five-stage active delay line, and the training logic sets the equaliser, the slicer trims, the error threshold and the interpolator's phase from reset.
 
-The figures, tables and eye plots below come from the clean-clone CI run on commit e2b5d21. The lane's sign-off (`signoff run signoff/lane.toml`) ended `SIGNOFF OPEN` and wrote its report at 2026-12-21 22:19 UTC, and rx_fir's (`signoff run signoff/rx_fir.toml`) ended `SIGNOFF PASS` at 2026-12-21 21:46 UTC, both with signoff 1.6c. The datasheet was written by `make datasheet` on commit 2f6c36d.
+The figures, tables and eye plots below come from the clean-clone CI run on commit df69858. The lane's sign-off (`signoff run signoff/lane.toml`) ended `SIGNOFF PASS` and wrote its report at 2026-12-22 02:51 UTC, and rx_fir's (`signoff run signoff/rx_fir.toml`) ended `SIGNOFF PASS` at 2026-12-22 02:08 UTC, both with signoff 1.6c. The datasheet was written by `make datasheet` on commit df69858.
 
 ## Specification rows
 
@@ -19,29 +19,29 @@ Each row is the specification's, locked in the sign-off configuration. A corner 
 | `lane_rate` | line rate of the simulated lane, from the 1 GHz clock that the bench supplies (half rate) | at least 2 Gb/s | 2 | 2 | 2 | extracted rx_fir | met |
 | `channel_loss` | insertion loss of the victim line at 1 GHz in a 50 ohm system, pads excluded | at least 7 dB | 7.207 | n/a | n/a | channel model | met |
 | `channel_pulse_agree` | largest difference between the ngspice pulse response of the channel and the one from an FFT of its S21 | at most 5 % of peak | 0.01 | n/a | n/a | channel model | met |
-| `eye_height` | inner eye height at the slicer input over all compared bits, transistor lane, extracted equaliser | at least 60 mV | (114.31) | 113.74 | (109.46) | extracted rx_fir | met |
-| `eye_width` | eye width at the slicer reference over all compared bits, transistor lane, extracted equaliser | at least 0.5 UI | (0.97) | 0.95 | (0.93) | extracted rx_fir | met |
+| `eye_height` | inner eye height at the slicer input over all compared bits, transistor lane, extracted equaliser | at least 60 mV | (114.65) | 113.75 | (111.27) | extracted rx_fir | met |
+| `eye_width` | eye width at the slicer reference over all compared bits, transistor lane, extracted equaliser | at least 0.5 UI | (0.98) | 0.95 | (0.95) | extracted rx_fir | met |
 | `slicer_offset` | worst absolute input offset of the four StrongARMs after the 5-bit trim search, per mismatch sample | at most 15 mV | 3.8115 (sample 1) | 2.9565 (sample 2) | 3.465 (sample 3) | extracted rx_fir | met |
 | `boost_low` | lowest boost at 1 GHz over DC across the 16 weight codes (the span reaches 0 dB) | at most 0 dB | -1.12 | -1.475 | -0.8374 | extracted rx_fir | met |
 | `boost_high` | highest boost at 1 GHz over DC across the 16 weight codes | at least 6 dB | 13.25 | 9.89 | 13.9 | extracted rx_fir | met |
 | `tap_delay` | inter-tap delay as pulse-peak shift at the trim code nearest 500 ps | 465 to 535 ps | 500.1 | 499 | 493.3 | extracted rx_fir | met |
 | `pi_backward_steps` | code steps whose sampling-clock edge moves backwards, over the 64 codes and the wrap from 63 to 0 | at most 0 steps | 0 | 0 | 0 | schematic | met |
 | `pi_step_max` | largest edge step between adjacent codes, over the 64 codes and the wrap from 63 to 0 | at most 30 ps | 17.36 | 16.46 | 18.2 | schematic | met |
-| `energy` | supply energy per bit of transmitter, receiver with termination, interpolator and clock buffers, transistor lane | at most 40 pJ/bit | 21.482 | (17.289) | (26.91) | extracted rx_fir | met |
-| `energy_stretch` | stretch: the same energy per bit | at most 20 pJ/bit | 21.482 | (17.289) | (26.91) | extracted rx_fir | missed (stretch) |
+| `energy` | supply energy per bit of transmitter, receiver with termination, interpolator and clock buffers, transistor lane | at most 40 pJ/bit | 21.489 | (17.279) | (26.94) | extracted rx_fir | met |
+| `energy_stretch` | stretch: the same energy per bit | at most 20 pJ/bit | 21.489 | (17.279) | (26.94) | extracted rx_fir | missed (stretch) |
 | `train_done` | the sequencer ends training from reset with pass status, logic around the model | at least 1 flag | 1 | 1 | 1 | model | met |
-| `train_clocks` | word clocks from reset to training done, logic around the model | at most 200000 word clocks | 194568 | 194568 | 194568 | model | met |
-| `model_eye_height_agree` | model eye height against the transistor lane's, same codes and pattern | at most 20 % | 7.04 | 7.6 | 5.07 | model against extracted rx_fir | met |
-| `model_eye_width_agree` | model eye width against the transistor lane's, same codes and pattern | at most 20 % | 0 | 1.68 | 0.86 | model against extracted rx_fir | met |
-| `hmargin_stretch` | stretch: horizontal margin at an estimated 1e-12 error rate, model, 3 ps rms random jitter and 2 mV rms noise | at least 0.25 UI | 0.826 | 0.784 | 0.792 | model | met (stretch) |
+| `train_clocks` | word clocks from reset to training done, logic around the model | at most 200000 word clocks | 194569 | 194569 | 194569 | model | met |
+| `model_eye_height_agree` | model eye height against the transistor lane's, same codes and pattern | at most 20 % | 7.1 | 7.59 | 3.66 | model against extracted rx_fir | met |
+| `model_eye_width_agree` | model eye width against the transistor lane's, same codes and pattern | at most 20 % | 1.02 | 1.68 | 1.26 | model against extracted rx_fir | met |
+| `hmargin_stretch` | stretch: horizontal margin at an estimated 1e-12 error rate, model, 3 ps rms random jitter and 2 mV rms noise | at least 0.25 UI | 0.826 | 0.784 | 0.796 | model | met (stretch) |
 | `logic_failures` | failed checks of the self-checking logic bench, loops closed around the model | at most 0 failed checks | 0 | n/a | n/a | logic | met |
 | `logic_calfail` | the case with an offset beyond trim range ends training with fail status | at least 1 flag | 1 | n/a | n/a | logic | met |
 | `logic_reset_unknowns` | outputs that are unknown after reset in the Icarus reset test | at most 0 outputs | 0 | n/a | n/a | logic | met |
 | `flow_violations` | violations left by the kit's stock OpenROAD flow after detailed routing | at most 0 violations | 0 | n/a | n/a | logic, routed, Liberty timing | met |
-| `flow_setup_slow` | worst setup slack at the slow corner with 5% derate, routed | at least 0 ns | -20.9156 | n/a | n/a | logic, routed, Liberty timing | missed, pending |
-| `flow_hold_slow` | worst hold slack at the slow corner with 5% derate, routed | at least 0 ns | 0.2323 | n/a | n/a | logic, routed, Liberty timing | met |
-| `flow_setup_fast` | worst setup slack at the fast corner with 5% derate, routed | at least 0 ns | -3.8922 | n/a | n/a | logic, routed, Liberty timing | missed, pending |
-| `flow_hold_fast` | worst hold slack at the fast corner with 5% derate, routed | at least 0 ns | 0.1046 | n/a | n/a | logic, routed, Liberty timing | met |
+| `flow_setup_slow` | worst setup slack at the slow corner with 5% derate, routed | at least 0 ns | 0.1973 | n/a | n/a | logic, routed, Liberty timing | met |
+| `flow_hold_slow` | worst hold slack at the slow corner with 5% derate, routed | at least 0 ns | 0.2152 | n/a | n/a | logic, routed, Liberty timing | met |
+| `flow_setup_fast` | worst setup slack at the fast corner with 5% derate, routed | at least 0 ns | 1.3172 | n/a | n/a | logic, routed, Liberty timing | met |
+| `flow_hold_fast` | worst hold slack at the fast corner with 5% derate, routed | at least 0 ns | 0.0641 | n/a | n/a | logic, routed, Liberty timing | met |
 
 ### Drawn rx_fir alone
 
@@ -54,12 +54,12 @@ The drawn rx_fir covers 16,460 um² and carries 894.6 fF of extracted wiring cap
 | run | check | status | result |
 |---|---|---|---|
 | lane | lock | pass | 0 of 2 locked files are missing or changed; 0 locked limits files of this name are not included |
-| lane | faults | pass | thr_step_reversed caught by spec:logic_failures |
+| lane | faults | pass | thr_step_reversed caught by spec:logic_failures; rx_fir_stage_resistors_swapped caught by spec:train_done |
 | rx_fir | lock | pass | 0 of 2 locked files are missing or changed; 0 locked limits files of this name are not included |
 | rx_fir | drc | pass | no violation |
 | rx_fir | lvs | pass | 124 devices and 13 ports match |
 | rx_fir | pex | pass | 894.6 fF and 0 resistors of wiring in build/signoff/rx_fir/netlists/rx_fir.spice |
-| rx_fir | faults | pass | rx_fir_layout_open_source caught by lvs:rx_fir |
+| rx_fir | faults | pass | rx_fir_layout_open_source caught by lvs:rx_fir; rx_fir_cap_unit_short caught by spec:tap_delay |
 
 ## Trained codes
 
@@ -67,9 +67,9 @@ The codes that the training logic chose on the model at each corner and that the
 
 | corner | dly | wt | thr | code | slicer trims | seg |
 |---|---|---|---|---|---|---|
-| tt | 3 | 5 | 16 | 6 | 16/16/17/17 | 0x1ef |
-| ss | 2 | 6 | 17 | 5 | 15/15/16/16 | 0x3ff |
-| ff | 14 | 5 | 15 | 4 | 17/17/17/17 | 0xe7 |
+| tt | 5 | 5 | 16 | 36 | 16/16/17/17 | 0x1ef |
+| ss | 2 | 6 | 18 | 5 | 15/15/16/16 | 0x3ff |
+| ff | 13 | 5 | 14 | 37 | 17/17/17/17 | 0xe7 |
 
 ## Energy by block
 
@@ -84,15 +84,15 @@ Supply energy per bit of each block in the whole-lane window (pJ/bit):
 | rx_term | 7.978 | 5.990 | 10.578 |
 | rx_fir | 3.533 | 2.599 | 4.793 |
 | rx_ref | 2.533 | 1.841 | 3.485 |
-| slicers | 0.411 | 0.382 | 0.439 |
-| rx_pi | 2.015 | 1.607 | 2.590 |
+| slicers | 0.412 | 0.380 | 0.446 |
+| rx_pi | 2.017 | 1.607 | 2.591 |
 | rx_clkbuf | 0.207 | 0.189 | 0.227 |
-| rx_deser | 0.375 | 0.363 | 0.392 |
-| total | 21.482 | 17.289 | 26.910 |
+| rx_deser | 0.379 | 0.355 | 0.414 |
+| total | 21.489 | 17.279 | 26.940 |
 
 ## Eye at vin
 
-The eyes below were drawn by `make datasheet` (`tools/datasheet.py` with the code of `lane/plot_eye.py`) from the `lane0` folder of each corner's lane bench in the clean-clone CI run on commit e2b5d21. Each shows the 128 bits of the corner's whole-lane window. The margin scan, drawn by the same command from the same waveforms and bits, gives at each sampling phase twice the smaller of the ones' and zeros' margins against vref. Its peak is the eye height of the table, which the command checks, and the dot on each curve marks the lane's mean sampling phase with the trained code.
+The eyes below were drawn by `make datasheet` (`tools/datasheet.py` with the code of `lane/plot_eye.py`) from the `lane0` folder of each corner's lane bench in the clean-clone CI run on commit df69858. Each shows the 128 bits of the corner's whole-lane window. The margin scan, drawn by the same command from the same waveforms and bits, gives at each sampling phase twice the smaller of the ones' and zeros' margins against vref. Its peak is the eye height of the table, which the command checks, and the dot on each curve marks the lane's mean sampling phase with the trained code.
 
 ![eye at vin, tt, extracted rx_fir](datasheet_eye_tt.png)
 
@@ -126,11 +126,7 @@ These plots are not redrawn by `make datasheet`. Each was drawn by the command n
 
 Listed in `signoff/pending` when the datasheet was written:
 
-- `lane:spec:flow_setup_slow`: the routed lane_logic misses setup by 20.92 ns at the slow corner (flow bench, signoff sim on commit 8ae2530, 5% derate): rx_core's phase filter chains the data history, the word phase, the integral's add and clamp, the phase sum and the code step, about twenty adders, in one clk250 cycle and arrives at 26.0 ns against 4 ns; the dq to PRBS7 checker path misses by 6.83 ns and tx_core's count by 1.39 ns; pipelining them is an RTL change not yet made
-- `lane:spec:flow_setup_fast`: the routed lane_logic misses setup by 3.89 ns at the fast corner (flow bench, signoff sim on commit 8ae2530, 5% derate), in rx_core's integral path; the same RTL change as at the slow corner
-- `pi_mismatch`: the retimed rx_pi has not been run with mismatch samples in the live-step pi bench
-- `fault_circuit_model`: the planted circuit fault that must move a model row is not written yet
-- `fault_circuit`: the second planted circuit fault is not written yet
+- `pi_mismatch`: with mismatch (two samples at tt, signoff sim signoff/lane.toml pi --corner tt --samples 2 on commit 8dec6c8) the settled steps stay within 17.44 and 18.26 ps with none backward, but the live sweep steps backward 8 and 3 times on the way down, against the code by up to 7.6 ps, and its largest live step is 47.9 and 45.4 ps against the 30 ps that the architecture allows with mismatch and a live step; the nominal run beside them gave 0 steps backward and 28.7 ps; the cause is not yet found, and the pi rows are judged without samples; no attempt yet
 - `fir_line_gain_crossed`: the delay line's DC gain is 0.819 at ff 1.71 V 125 C with low passives, 0.833 at ss 1.71 V 125 C with low passives and 1.157 at ff 1.89 V -40 C with high passives, against 1 +- 15% (fir_dc, crossed corners); 1/gm is still 0.30 to 0.35 of each stage's source impedance, and temperature and the resistor corner move that share, which only the locked corners' pairing cancels
 - `fir_swing_crossed`: at wt 15 the one and zero levels for a full pad step differ by 51% at ss 1.71 V -40 C with high passives and 46% at ff 1.89 V -40 C with high passives (15.7 and 12.2 mV, fir_swing, crossed corners), where the line gain is above 1.12 and the DC gain at wt 15 is under 0.05 of the pad
 - `slicer_offset_cold`: at ss 1.71 V -40 C three of the four mismatch samples fail offset calibration (slicer bench, crossed corner): the trim step falls to 1.25 to 1.45 mV and the reach to 14.5 to 16.6 mV against untrimmed offsets of 18.5 to 38.7 mV, because the pfet varactors leave too little headroom below vdd - |vtp|; at ff 1.71 V 125 C the step is 3.79 mV against 3.4
@@ -142,11 +138,11 @@ Listed in `signoff/pending` when the datasheet was written:
 - `slicer_power`: a slicer draws 0.216 to 0.217 mW at tt with half of its decisions changing (slicer bench, four samples, the clean-clone CI run on commit 109a721) against 0.2 mW, after the balanced always-on trim units were added
 - `slicer_bench_tests`: the slicer bench's calibration search, bisection and checks live in the ngspice deck and have no unit test of their own
 - `lane_error_slicer_ones`: the error slicers' ones are unchecked in the lane: sign-sign adaptation puts vthr among the ones, and every one lay within the 38 mV guard at every corner, so no sample lies below vthr beyond it (zeros checked, no mismatch)
-- `energy_stretch_tt`: the lane draws 21.48 pJ/bit at tt against the 20 pJ/bit stretch (the clean-clone CI run on commit 109a721); the full-size replica line in rx_ref added 1.45 pJ/bit and the retimed interpolator's register ranks 0.46 pJ/bit
+- `energy_stretch_tt`: the lane draws 21.49 pJ/bit at tt against the 20 pJ/bit stretch (lane bench, signoff sim on commit 352fda6 with the pipelined logic's codes; 21.48 in the clean-clone CI run on e2b5d21); the termination and the SST driver take 12.08 of it at the far-pad swing; attempts at tt on scratch copies (Energy in the design notes): the replica line at half current 20.44, the delay line at half current 20.45 (schematic), the interpolator's phase cells and gain stages at half current 20.96, the replica line with the whole interpolator core at half current 19.74, and with its register clock drivers doubled 19.78 pJ/bit; the last reaches the stretch with 0 errors at tt, but its interpolator's live steps and fall-back at ss and ff are worse than the drawn ones (23.60 and 20.65 ps against 21.33 and 20.06), so no change is kept; best figure kept 21.49 pJ/bit
 - `logic_offset_cases`: the sixteen word-offset cases of the logic bench run a shortened sweep dwell and skew padding through module parameters, not product values, to fit the bench's CPU time (sixteen product trainings would take about 1,100 CPU s)
 - `model_cpu_budget`: the model bench took 401, 410 and 540 CPU s at tt, ss and ff in the clean-clone CI run on commit e2b5d21 and 677, 651 and 813 in the run on 109a721 with the same figures, against 600 a corner, so the budget holds only on the faster host; its interpolator delays come from a live sweep of about 300 CPU s
 - `lane_runtime`: the whole-lane window costs 6.87, 6.19 and 8.40 CPU s a simulated ns at tt, ss and ff (the clean-clone CI run on commit e2b5d21) and 9.93, 9.57 and 12.59 in the run on 109a721 with the same figures, against 8 at tt, so the budget holds only on the faster host; a corner's lane bench took 941, 910 and 1,335 CPU s against 2,000; the ff window spends about 5 minutes of its operating point in dynamic gmin stepping (op_clock_trip_point)
-- `ci_time`: the clean-clone CI run on commit e2b5d21 took 2,090 s (34.8 minutes) and 13,056 CPU s, 1,521 of them in the stock flow, with memory at 15.52 GB above the idle machine, against 30 minutes, 12,000 CPU s and 18 GB; the run on 4c50bbf, without the flow, took 2,170 s and 11,516 CPU s with other work beside it for its last ten minutes, and the one on 109a721 2,627 s and 18,293 CPU s with the same figures, so the host's speed moves the cost by up to 1.6 times; the sign-off starts the benches in the locked rows' order eight at a time, so the pi bench starts after the twelve slicer samples, 12 to 18 minutes in, and the flow after the logic bench, 19 minutes in, and they end last; attempts: the clean-clone run on 39c5e0a (about 60 minutes before it was stopped, two windows killed for memory), the landing of 5a46f22 (2,646 s), and the three runs above with hsa and KLU in every run, one lane window of 20 words, the interpolator sweep first in the characterisation, the settling sweep in two runs side by side, the extracted rx_fir merged to 126 instances, and rx_fir's own sign-off beside the lane's
+- `ci_time`: the clean-clone CI run on commit 40721a1 took 2,082 s (34.7 minutes) and 13,120 CPU s on a quiet machine, with memory at 15.52 GB above the idle machine (the one on e2b5d21, with the same figures, 2,090 s and 13,056 CPU s, 1,521 of them in the stock flow), against 30 minutes, 12,000 CPU s and 18 GB; the run on 4c50bbf, without the flow, took 2,170 s and 11,516 CPU s with other work beside it for its last ten minutes, and the one on 109a721 2,627 s and 18,293 CPU s with the same figures, so the host's speed moves the cost by up to 1.6 times; the sign-off starts the benches in the locked rows' order eight at a time, so the pi bench starts after the twelve slicer samples, 12 to 18 minutes in, and the flow after the logic bench, 19 minutes in, and they end last; attempts: the clean-clone run on 39c5e0a (about 60 minutes before it was stopped, two windows killed for memory), the landing of 5a46f22 (2,646 s), and the three runs above with hsa and KLU in every run, one lane window of 20 words, the interpolator sweep first in the characterisation, the settling sweep in two runs side by side, the extracted rx_fir merged to 126 instances, and rx_fir's own sign-off beside the lane's
 - `line_dc_wt_move`: with mismatch, vin - vref spreads by up to 10.27, 8.59 and 11.29 mV over the 16 wt codes at tt, ss and ff (pad idle, four samples, fir bench on the extracted rx_fir, the clean-clone CI run on commit 109a721) against one trim step of 3.4 mV, and line5 - line_dc is -16.6 to +16.8 mV (slicer bench, same run); on the schematic with estimated wire loads the spread was 5.66, 4.45 and 6.62 mV with the same seeds, and the extracted netlist orders its devices differently, so each seed draws another sample; a trim of line_dc at idle (about +-24 mV in 3 mV steps, set by comparing a data slicer's decisions at wt 0 and wt 15) would close it, and it needs new rx_ref ports and a calibration step in rx_core, not built
 - `model_pi_settled`: the model's interpolator delay table comes from the 1.2 ns live sweep, not from settled edges like the pi bench's step row, because the settling sweep costs about 1,300 to 1,500 CPU s a run and the characterisation runs twice at every corner; at tt the settled table sits 0.7 to 3.0 ps earlier on clk_even and 0.7 to 5.0 ps later on clk_odd than the live one, and it moved the model's trained codes from dly 3 code 3 to dly 1 code 36 (model bench, commit 114c38f)
 - `pi_capture_kick`: rx_pi's first rank taking the next code moves the clock edge after it by up to 1.1 ps at ss and 0.2 to 0.3 ps at tt and ff (pi bench scratch runs with 8 ns holds); the settling sweep reads each code's edges only up to 1 ns before the next update to leave it out
@@ -155,3 +151,4 @@ Listed in `signoff/pending` when the datasheet was written:
 - `slicer_bench_cpu`: the slicer bench on rx_fir's vin and rx_ref's references costs 359, 377 and 468 CPU s a sample at tt, ss and ff (loaded machine) against 253 at tt before
 - `op_clock_trip_point`: at ss and ff the operating point is not unique where the idle forwarded clocks leave clk and clkb at rx_pi's converter trip point: between the two ngspice modes it differed by 20 to 26 mV at clk, clkb and rx_clkbuf and by 0.89 V at the slicer output e_odd at ss, moving the first clock edges by up to 3 ps; the converters' gates sit at the trip replica's level through their 20 kohm bias whatever the clocks' idle level, and with .ic on both gates (0 and vdd) the ff lane window's operating point still went to dynamic gmin stepping (scratch), so the cause is not yet found; the ff window spends about 5 minutes there
 - `flow_port_budgets`: the host, register and control ports of lane_logic take an assumed 1.0 ns input and output budget in flow/constraint.sdc, and the resets are timed as synchronous inputs; only the dq, eq and d ports carry delays measured on rx_deser and tx_ser (deser_timing and tx_ser_capture decks at ss and ff, whose setup figure is resolved to at most 48 ps)
+- `flow_multicycle_netlist`: the word-tick multicycle paths of flow/constraint.sdc are proved on the RTL (flow/tick_check.py: 62 registers, 716 flip-flop bits hold with tick low), not on the synthesised netlist, where logic that folds tick in ahead of a listed flip-flop rather than a multiplexer would leave the held value exposed to a path that settles only within two periods; the asynchronous reset lies outside the proof; no attempt yet
