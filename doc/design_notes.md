@@ -100,6 +100,7 @@ Each failure met while the blocks, the logic, the model and the lane were built,
 - The start state was also what made the ff operating point slow: the pi deck's went from 211 s of true gmin and source stepping to 10 s of dynamic gmin stepping, and a lane window's from 620 s to 206 s (scratch runs side by side). The rest of a window's operating point is mostly rx_deser's start state (about 130 s at ff).
 - The pi bench stepped the code every 1.2 ns, so its largest step at tt (28.99 ps on clk_odd going down) was no settled step. Held 8 ns a code, the edges settle after an update with a decay of about 1.2 ns at tt and ff and 2.3 ns at ss, and the first edge after an update comes from a crossing that the old code still shapes (10 to 11 ps late on clk_odd at tt going down into another octant). The first rank's capture of the next code also moves the edge after it, by up to 1.1 ps at ss. The step row now comes from a settling sweep up through every code and the wrap that holds each code six or seven periods and extrapolates each code's settled edge with one decay time for the sweep. Against the 8 ns holds the settled steps agreed within 0.43, 0.78 and 0.26 ps at tt, ss and ff. The largest settled steps are 17.32, 16.34 and 18.04 ps (pi bench, schematic, commits 51c1a90 and 114c38f). Holds of 3 ns failed the bench at ss.
 - The settling sweep costs about 1,300 to 1,500 CPU s, so the model's delay table, which the characterisation builds twice at every corner, still comes from the 1.2 ns live sweep (411 CPU s at tt). The settled table moved clk_even 0.7 to 3.0 ps earlier and clk_odd 0.7 to 5.0 ps later than the live one at tt, and with it the model trained to dly 1 and code 36 where the live table gives dly 3 and code 3 (model bench, commit 114c38f).
+- With mismatch the settled steps hold but the live ones do not. Two tt samples (`signoff sim signoff/lane.toml pi --corner tt --samples 2` on commit 8dec6c8) gave largest settled steps of 18.26 and 17.44 ps with none backward, as the nominal run's 17.36 ps. In the live sweep down, clk_even stepped backward 6 and 3 times and clk_odd 2 and 0 times, against the code by up to 7.6 ps, and the largest live step was 47.9 and 45.4 ps against 28.7 ps nominal. The sweep up had no backward step but 28 to 60 cycles against the code by up to 8.6 ps, where the nominal run had none. The cause is not found yet (`pi_mismatch`).
 
 ## Deserialiser
 
@@ -186,6 +187,8 @@ Figures in this section are schematic, from the lane bench in a clean-clone CI r
 - Magic's netlist of the drawn rx_fir holds 456 devices, one a finger or unit, which LVS counts as 139 once parallel ones are merged. The fir bench at ss then cost 1,057 CPU s against 214 on the schematic, most of it in the 16 receivers of its PRBS7 run. The lane and rx_fir's own sign-off now simulate that netlist with parallel devices merged (layout/merge_parallel.py, 126 instances with m and mult), which gave the pulse-peak shifts of the unmerged netlist to 0.1 ps at every corner; the tt fir bench takes 325 CPU s on it.
 - The clean-clone CI run on commit 109a721, the first with the extracted rx_fir, took 43.8 minutes and 18,293 CPU s, with memory at 15.73 GB above the idle machine. The next, on 4c50bbf, differed only in running rx_fir's own sign-off beside the lane's, and took 36.2 minutes and 11,516 CPU s with every figure but the CPU times equal. Every bench took 35 to 40% less CPU in the second run, so the host's speed, not the change, made most of the difference. In both, the sign-off started the pi bench 15 to 18 minutes in, after the twelve slicer samples, because it takes benches in the locked rows' order eight at a time, and the pi and ff model benches ended last.
 - With the stock flow added, the clean-clone CI run on e2b5d21 took 34.8 minutes and 13,056 CPU s on a quiet machine, 1,521 CPU s of them in the flow, which starts after the logic bench 19 minutes in and ended last.
+- CI now starts `flow/run.sh` with its own first step, and the flow bench waits on the flow's lock and reads reports stamped with a digest of the RTL, the SDC and the flow's configuration, failing on reports made from other sources. In the clean-clone CI run on commit df69858 the flow ended 16 minutes in, but its two threads ran beside eight benches, whose CPU a simulated ns rose from 6.87, 6.19 and 8.40 to 8.02, 7.90 and 9.27 at tt, ss and ff, and the spec benches took 2,145 s against 2,059 s on e2b5d21. The machine has no idle core in the first 25 minutes, so moving the flow only moved its CPU.
+- The planted equaliser fault reruns the model bench at tt, ss and ff after every spec bench has ended, and took 608 s of that run, most of it the ff characterisation at one worker. The whole run took 46.3 minutes and 17,184 CPU s with memory at 15.68 GB above the idle machine, against 40 minutes at most (`ci_time`).
 
 ## Energy
 
