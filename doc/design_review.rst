@@ -238,7 +238,7 @@ netlist from commit 2cf86ef on. "CI on COMMIT" names a clean-clone run of
        constrain the flow's ports with clock-to-data, setup and hold measured
        on tx_ser and rx_deser at ss and ff.
      - ``deser_timing`` and ``tx_path`` decks; the flow's port constraints.
-     - Fixed in the cells, open in the flow. tx_ser captures d[7:0] on the
+     - Met. tx_ser captures d[7:0] on the
        falling edge of clk250 and rx_deser loads dq and eq after it, so the
        logic launches and captures on rising edges. With the lean flip-flops
        rx_deser's clk250-to-data is 139.0, 161.1 and 117.9 ps and its margin to
@@ -246,8 +246,11 @@ netlist from commit 2cf86ef on. "CI on COMMIT" names a clean-clone run of
        error in 9 words (``deser_timing``, schematic). The flow constrains
        dq and eq with rx_deser's clk250-to-data and d[7:0] with tx_ser's
        setup and hold from the ``tx_ser_capture`` deck (254.4 and -118.3 ps
-       at ss, 164.7 and -47.8 ps at ff). The routed logic meets hold but
-       misses setup inside rx_core (flow bench, ``lane:spec:flow_setup_slow``).
+       at ss, 164.7 and -47.8 ps at ff). d[7:0] now leaves from the falling
+       edge a period ahead of the capture. The routed logic meets setup and
+       hold at both corners: setup 0.197 and 1.317 ns, hold 0.215 and 0.064 ns
+       at the slow and fast corners (flow bench, the clean-clone CI run on
+       commit df69858).
    * - V1
      - In both ss search runs the DC copy node sat at 5.98e6 V (res_xhigh_po),
        so the back tap was dead, wt 6 read as a closed eye and the search chose
@@ -587,9 +590,12 @@ netlist from commit 2cf86ef on. "CI on COMMIT" names a clean-clone run of
      - CI prints its wall time, CPU seconds and peak memory; levers measured
        one at a time (see design notes).
      - ``.ci/run`` cost lines.
-     - Partly met. The clean-clone CI run on commit e2b5d21, the stock flow
-       included, took 34.8 minutes and 13,056 CPU s, with memory at 15.52 GB
-       above the idle machine, against 30 minutes, 12,000 CPU s and 18 GB.
+     - Partly met. The clean-clone CI run on commit df69858, with the stock
+       flow and four planted faults, took 46.3 minutes and 17,184 CPU s, with
+       memory at 15.68 GB above the idle machine, against 30 minutes (40 at
+       most), 12,000 CPU s and 18 GB; the planted equaliser fault's model
+       benches took 608 s after the spec benches. The run on e2b5d21, with
+       the flow and one fault, took 34.8 minutes and 13,056 CPU s.
        The run on 109a721, with the same figures and no flow, took 43.8
        minutes and 18,293 CPU s on a slower host. hsa and KLU in every run,
        one lane window, the settling sweep in two runs and the merged
