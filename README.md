@@ -88,7 +88,7 @@ The error slicers are checked against vin and vthr at the sampling instants, out
 
 rx_pi takes the logic's Gray code and registers it twice on its own clock. rx_core's reset holds the register clock low and presets both ranks to code 0, so the interpolator makes a clock from the first forwarded edges after power-up, and no deck gives rx_pi a start state (`pi_power_up` ramps the supply from 0 at codes 0 and 42). The pi bench steps the code through all 64 codes and the wrap in both directions, with the changing bit 300 ps late, on rx_pi and rx_clkbuf loaded by the four slicers and the deserialiser's clock inputs. The sweep up holds each code six or seven periods and extrapolates each code's settled edge, which gives the step row; it runs as two runs of 32 codes side by side, each from reset, with one decay time fitted to both. The sweep down steps every 1.2 ns. Both are judged live, each code step by every clock edge from the old code's edge to the new code's, so a glitch in the cycle after an update counts. The forwarded clocks idle at mid-supply until they start, so that the interpolator's coupling capacitors start settled. The windows with driven neighbours run with a 10 aF capacitor from every node to ground (ngspice's cshunt), without which one ss window stopped with a time step too small; on a 12 ns tt window it moved clock edges by at most 0.9 ps and vin by 2.8 mV. pad_esd uses the kit's ESD diode devices, because the plain junction diodes' nano-ohm series resistance tripled the Newton iterations of every deck with a pad.
 
-What is not built or not met is listed in `signoff/pending`: the failures at the crossed corners, the interpolator's live steps with mismatch, the energy stretch at tt (its attempts are in the design notes), and the figures that miss their budget, among them the CI's time, the lane's and the model bench's CPU time and the sum-node pole. None of them is a row of the lane's locked limits, so both sign-off runs of the CI run on df69858 ended `SIGNOFF PASS`. Four planted faults, two in the circuits, one in the logic and one in the layout, are caught there (`tests/faults/`).
+What is not built or not met is listed in `signoff/pending`: the failures at the crossed corners, the interpolator's live steps with mismatch, the energy stretch at tt (its attempts are in the design notes), and the figures that miss their budget, among them the CI's time, the lane's and the model bench's CPU time and the sum-node pole. None of them is a row of the lane's locked limits, so both sign-off runs of the CI run on df69858 ended `SIGNOFF PASS`. Four planted faults, two in the circuits, one in the logic and one in the layout, are caught there (`tests/faults/`). The release check (`signoff run CONFIG --release`) of both configurations on df69858, run outside CI, also ended `SIGNOFF PASS`. The energy stretch is only noted there, as at every run.
 
 ### Crossed corners
 

@@ -187,7 +187,7 @@ Figures in this section are schematic, from the lane bench in a clean-clone CI r
 - Magic's netlist of the drawn rx_fir holds 456 devices, one a finger or unit, which LVS counts as 139 once parallel ones are merged. The fir bench at ss then cost 1,057 CPU s against 214 on the schematic, most of it in the 16 receivers of its PRBS7 run. The lane and rx_fir's own sign-off now simulate that netlist with parallel devices merged (layout/merge_parallel.py, 126 instances with m and mult), which gave the pulse-peak shifts of the unmerged netlist to 0.1 ps at every corner; the tt fir bench takes 325 CPU s on it.
 - The clean-clone CI run on commit 109a721, the first with the extracted rx_fir, took 43.8 minutes and 18,293 CPU s, with memory at 15.73 GB above the idle machine. The next, on 4c50bbf, differed only in running rx_fir's own sign-off beside the lane's, and took 36.2 minutes and 11,516 CPU s with every figure but the CPU times equal. Every bench took 35 to 40% less CPU in the second run, so the host's speed, not the change, made most of the difference. In both, the sign-off started the pi bench 15 to 18 minutes in, after the twelve slicer samples, because it takes benches in the locked rows' order eight at a time, and the pi and ff model benches ended last.
 - With the stock flow added, the clean-clone CI run on e2b5d21 took 34.8 minutes and 13,056 CPU s on a quiet machine, 1,521 CPU s of them in the flow, which starts after the logic bench 19 minutes in and ended last.
-- CI now starts `flow/run.sh` with its own first step, and the flow bench waits on the flow's lock and reads reports stamped with a digest of the RTL, the SDC and the flow's configuration, failing on reports made from other sources. In the clean-clone CI run on commit df69858 the flow ended 16 minutes in, but its two threads ran beside eight benches, whose CPU a simulated ns rose from 6.87, 6.19 and 8.40 to 8.02, 7.90 and 9.27 at tt, ss and ff, and the spec benches took 2,145 s against 2,059 s on e2b5d21. The machine has no idle core in the first 25 minutes, so moving the flow only moved its CPU.
+- CI now starts `flow/run.sh` with its own first step, and the flow bench waits on the flow's lock and reads reports stamped with a digest of the RTL, the SDC and the flow's configuration, failing on reports made from other sources. In the clean-clone CI run on commit df69858 the flow ended 16 minutes in, but its two threads ran beside eight benches, whose CPU a simulated ns rose from 6.87, 6.19 and 8.40 to 8.02, 7.90 and 9.27 at tt, ss and ff, and the spec benches took 2,145 s against 2,059 s on e2b5d21. The machine has no idle core in the first 25 minutes, so moving the flow only moved its CPU. The release check on the same tree (`signoff run signoff/lane.toml --release`, the flow already built and only read) took 1,908 s for its spec benches and 590 s for its faults, so the flow beside the benches cost them about four minutes.
 - The planted equaliser fault reruns the model bench at tt, ss and ff after every spec bench has ended, and took 608 s of that run, most of it the ff characterisation at one worker. The whole run took 46.3 minutes and 17,184 CPU s with memory at 15.68 GB above the idle machine, against 40 minutes at most (`ci_time`).
 
 ## Energy
