@@ -2,7 +2,7 @@
 
 backtap-link is die-to-die transmit and receive IP on SKY130. One single-ended lane carries 2 Gb/s, half rate, beside a forwarded 1 GHz clock over a 40 mm organic-package route, at 1.8 V ±5% from -40 °C to 125 °C. The receiver equalises with a two-tap transversal FIR whose second tap sits at the end of a five-stage active delay line, and the training logic sets the equaliser, the slicer trims, the error threshold and the interpolator's phase from reset.
 
-The figures, tables and eye plots below come from the clean-clone CI run on commit df69858. The lane's sign-off (`signoff run signoff/lane.toml`) ended `SIGNOFF PASS` and wrote its report at 2026-12-22 02:51 UTC, and rx_fir's (`signoff run signoff/rx_fir.toml`) ended `SIGNOFF PASS` at 2026-12-22 02:08 UTC, both with signoff 1.6c. The datasheet was written by `make datasheet` on commit df69858.
+The figures, tables and eye plots below come from the clean-clone CI run on commit df69858. The lane's sign-off (`signoff run signoff/lane.toml`) ended `SIGNOFF PASS` and wrote its report at 2026-12-22 02:51 UTC, and rx_fir's (`signoff run signoff/rx_fir.toml`) ended `SIGNOFF PASS` at 2026-12-22 02:08 UTC, both with signoff 1.6c. The datasheet was written by `make datasheet` on commit 16cef55.
 
 ## Specification rows
 
@@ -140,13 +140,13 @@ Listed in `signoff/pending` when the datasheet was written:
 - `lane_error_slicer_ones`: the error slicers' ones are unchecked in the lane: sign-sign adaptation puts vthr among the ones, and every one lay within the 38 mV guard at every corner, so no sample lies below vthr beyond it (zeros checked, no mismatch)
 - `energy_stretch_tt`: the lane draws 21.49 pJ/bit at tt against the 20 pJ/bit stretch (lane bench, signoff sim on commit 352fda6 with the pipelined logic's codes; 21.48 in the clean-clone CI run on e2b5d21); the termination and the SST driver take 12.08 of it at the far-pad swing; attempts at tt on scratch copies (Energy in the design notes): the replica line at half current 20.44, the delay line at half current 20.45 (schematic), the interpolator's phase cells and gain stages at half current 20.96, the replica line with the whole interpolator core at half current 19.74, and with its register clock drivers doubled 19.78 pJ/bit; the last reaches the stretch with 0 errors at tt, but its interpolator's live steps and fall-back at ss and ff are worse than the drawn ones (23.60 and 20.65 ps against 21.33 and 20.06), so no change is kept; best figure kept 21.49 pJ/bit
 - `logic_offset_cases`: the sixteen word-offset cases of the logic bench run a shortened sweep dwell and skew padding through module parameters, not product values, to fit the bench's CPU time (sixteen product trainings would take about 1,100 CPU s)
-- `model_cpu_budget`: the model bench took 401, 410 and 540 CPU s at tt, ss and ff in the clean-clone CI run on commit e2b5d21 and 677, 651 and 813 in the run on 109a721 with the same figures, against 600 a corner, so the budget holds only on the faster host; its interpolator delays come from a live sweep of about 300 CPU s
-- `lane_runtime`: the whole-lane window costs 6.87, 6.19 and 8.40 CPU s a simulated ns at tt, ss and ff (the clean-clone CI run on commit e2b5d21) and 9.93, 9.57 and 12.59 in the run on 109a721 with the same figures, against 8 at tt, so the budget holds only on the faster host; a corner's lane bench took 941, 910 and 1,335 CPU s against 2,000; the ff window spends about 5 minutes of its operating point in dynamic gmin stepping (op_clock_trip_point)
-- `ci_time`: the clean-clone CI run on commit 40721a1 took 2,082 s (34.7 minutes) and 13,120 CPU s on a quiet machine, with memory at 15.52 GB above the idle machine (the one on e2b5d21, with the same figures, 2,090 s and 13,056 CPU s, 1,521 of them in the stock flow), against 30 minutes, 12,000 CPU s and 18 GB; the run on 4c50bbf, without the flow, took 2,170 s and 11,516 CPU s with other work beside it for its last ten minutes, and the one on 109a721 2,627 s and 18,293 CPU s with the same figures, so the host's speed moves the cost by up to 1.6 times; the sign-off starts the benches in the locked rows' order eight at a time, so the pi bench starts after the twelve slicer samples, 12 to 18 minutes in, and the flow after the logic bench, 19 minutes in, and they end last; attempts: the clean-clone run on 39c5e0a (about 60 minutes before it was stopped, two windows killed for memory), the landing of 5a46f22 (2,646 s), and the three runs above with hsa and KLU in every run, one lane window of 20 words, the interpolator sweep first in the characterisation, the settling sweep in two runs side by side, the extracted rx_fir merged to 126 instances, and rx_fir's own sign-off beside the lane's
+- `model_cpu_budget`: the model bench took 479, 470 and 645 CPU s at tt, ss and ff in the clean-clone CI run on commit df69858 and 401, 410 and 540 in the run on e2b5d21 with the same cells, against 600 a corner, so the ff budget is missed; its interpolator delays come from a live sweep of 221 to 244 CPU s
+- `lane_runtime`: the whole-lane window costs 8.02, 7.90 and 9.27 CPU s a simulated ns at tt, ss and ff in the clean-clone CI run on commit df69858, with the stock flow's two threads beside the benches, and 6.87, 6.19 and 8.40 in the run on e2b5d21 with the same cells, against 8 at tt, so the budget holds only on a machine with room to spare; a corner's lane bench took 1,075, 1,057 and 1,562 CPU s against 2,000; the ff window spends about 5 minutes of its operating point in dynamic gmin stepping (op_clock_trip_point)
+- `ci_time`: the clean-clone CI run on commit df69858 took 2,775 s (46.3 minutes) and 17,184 CPU s on a quiet machine, with memory at 15.68 GB above the idle machine, against 30 minutes (40 at most), 12,000 CPU s and 18 GB: the sign-off's spec benches took 2,145 s and its faults 608 s after them, the planted equaliser fault running the model bench at tt, ss and ff with the ff one last; the run on e2b5d21, without that fault and with the flow after the logic bench, took 2,090 s and 13,056 CPU s, and its spec benches 2,059 s (40721a1 2,082 s and 13,120 CPU s); starting the flow with the CI moved its two threads beside the benches, whose CPU a simulated ns rose by 10 to 20%, and did not shorten the spec benches, which took 1,908 s in the release check on the same tree with the flow already built; attempts: the clean-clone run on 39c5e0a (stopped after about 60 minutes, two windows killed for memory), the landing of 5a46f22 (2,646 s), hsa and KLU in every run, one lane window of 20 words, the interpolator sweep first in the characterisation, the settling sweep in two runs side by side, the extracted rx_fir merged to 126 instances, rx_fir's own sign-off beside the lane's (runs on e2b5d21, 4c50bbf and 40721a1, 2,082 to 2,170 s), and the flow started with the CI (df69858); the slicer bench's twelve samples (about 4,800 CPU s) and the characterisation repeated in the lane and model benches are the largest shares left
 - `line_dc_wt_move`: with mismatch, vin - vref spreads by up to 10.27, 8.59 and 11.29 mV over the 16 wt codes at tt, ss and ff (pad idle, four samples, fir bench on the extracted rx_fir, the clean-clone CI run on commit 109a721) against one trim step of 3.4 mV, and line5 - line_dc is -16.6 to +16.8 mV (slicer bench, same run); on the schematic with estimated wire loads the spread was 5.66, 4.45 and 6.62 mV with the same seeds, and the extracted netlist orders its devices differently, so each seed draws another sample; a trim of line_dc at idle (about +-24 mV in 3 mV steps, set by comparing a data slicer's decisions at wt 0 and wt 15) would close it, and it needs new rx_ref ports and a calibration step in rx_core, not built
 - `model_pi_settled`: the model's interpolator delay table comes from the 1.2 ns live sweep, not from settled edges like the pi bench's step row, because the settling sweep costs about 1,300 to 1,500 CPU s a run and the characterisation runs twice at every corner; at tt the settled table sits 0.7 to 3.0 ps earlier on clk_even and 0.7 to 5.0 ps later on clk_odd than the live one, and it moved the model's trained codes from dly 3 code 3 to dly 1 code 36 (model bench, commit 114c38f)
 - `pi_capture_kick`: rx_pi's first rank taking the next code moves the clock edge after it by up to 1.1 ps at ss and 0.2 to 0.3 ps at tt and ff (pi bench scratch runs with 8 ns holds); the settling sweep reads each code's edges only up to 1 ns before the next update to leave it out
-- `pi_bench_cpu`: the pi bench costs 989, 970 and 1,045 CPU s at tt, ss and ff (the clean-clone CI run on commit e2b5d21; 1,690, 1,693 and 1,832 in the run on 109a721) against 801, 1,181 and 1,246 before the settling sweep; the settling sweep runs as two runs side by side and takes about 10 minutes of wall time at tt, the live sweep down about 4.5 more; holds of 3 ns failed the fit at ss
+- `pi_bench_cpu`: the pi bench costs 1,187, 1,215 and 1,343 CPU s at tt, ss and ff in the clean-clone CI run on commit df69858 (989, 970 and 1,045 in the run on e2b5d21) against 801, 1,181 and 1,246 before the settling sweep; the settling sweep runs as two runs side by side and takes about 10 minutes of wall time at tt, the live sweep down about 4.5 more; holds of 3 ns failed the fit at ss
 - `slicer_bench_end_code`: the slicer bench fails a slicer that toggles at trim code 0 or 31 on a quiet input, while rx_core now takes such a slicer as in reach and trims it there or fails it with cause offset; no sample has toggled at an end code, so the bench's stricter rule has not fired
 - `slicer_bench_cpu`: the slicer bench on rx_fir's vin and rx_ref's references costs 359, 377 and 468 CPU s a sample at tt, ss and ff (loaded machine) against 253 at tt before
 - `op_clock_trip_point`: at ss and ff the operating point is not unique where the idle forwarded clocks leave clk and clkb at rx_pi's converter trip point: between the two ngspice modes it differed by 20 to 26 mV at clk, clkb and rx_clkbuf and by 0.89 V at the slicer output e_odd at ss, moving the first clock edges by up to 3 ps; the converters' gates sit at the trip replica's level through their 20 kohm bias whatever the clocks' idle level, and with .ic on both gates (0 and vdd) the ff lane window's operating point still went to dynamic gmin stepping (scratch), so the cause is not yet found; the ff window spends about 5 minutes there
