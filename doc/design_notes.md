@@ -188,6 +188,7 @@ Figures in this section are schematic, from the lane bench in a clean-clone CI r
 - The clean-clone CI run on commit 109a721, the first with the extracted rx_fir, took 43.8 minutes and 18,293 CPU s, with memory at 15.73 GB above the idle machine. The next, on 4c50bbf, differed only in running rx_fir's own sign-off beside the lane's, and took 36.2 minutes and 11,516 CPU s with every figure but the CPU times equal. Every bench took 35 to 40% less CPU in the second run, so the host's speed, not the change, made most of the difference. In both, the sign-off started the pi bench 15 to 18 minutes in, after the twelve slicer samples, because it takes benches in the locked rows' order eight at a time, and the pi and ff model benches ended last.
 - With the stock flow added, the clean-clone CI run on e2b5d21 took 34.8 minutes and 13,056 CPU s on a quiet machine, 1,521 CPU s of them in the flow, which starts after the logic bench 19 minutes in and ended last.
 - CI now starts `flow/run.sh` with its own first step, and the flow bench waits on the flow's lock and reads reports stamped with a digest of the RTL, the SDC and the flow's configuration, failing on reports made from other sources. In the clean-clone CI run on commit df69858 the flow ended 16 minutes in, but its two threads ran beside eight benches, whose CPU a simulated ns rose from 6.87, 6.19 and 8.40 to 8.02, 7.90 and 9.27 at tt, ss and ff, and the spec benches took 2,145 s against 2,059 s on e2b5d21. The machine has no idle core in the first 25 minutes, so moving the flow only moved its CPU. The release check on the same tree (`signoff run signoff/lane.toml --release`, the flow already built and only read) took 1,908 s for its spec benches and 590 s for its faults, so the flow beside the benches cost them about four minutes.
+- Three `signoff sim signoff/lane.toml lane` runs started side by side, one a corner, share the bench's run folder, and each emptied it at its start, so only the last corner's folder was left. They were stopped, and the three corners now run as one command (`--corner tt,ss,ff`) or each with its own `--out`.
 - The planted equaliser fault reruns the model bench at tt, ss and ff after every spec bench has ended, and took 608 s of that run, most of it the ff characterisation at one worker. The whole run took 46.3 minutes and 17,184 CPU s with memory at 15.68 GB above the idle machine, against 40 minutes at most (`ci_time`).
 
 ## Energy
@@ -261,6 +262,7 @@ lane_logic goes through the stock OpenROAD flow on sky130hd (`flow/run.sh`) at t
 
 - With placement alone the slow corner's worst slack moved by about 0.2 ns between versions of the logic. `flow/run.sh` ended at 0.072 ns on commit 6031ccc, at -0.008 ns with hold -0.216 ns on commit 587219e, and 0.153 ns short after global routing on commit 5e6c9b3. The flow configuration now repairs setup to 0.2 ns over zero.
 - On commit db8e244 `flow/run.sh` routes lane_logic with 0 violations, setup slack 0.167 and 1.328 ns and hold slack 0.311 and 0.079 ns at the slow and fast corners. The worst setup paths are the rx analog code ports (wt and dly, 0.17 to 0.20 ns), whose quarter-period budget the rx clock tree's latency of about 1.5 ns mostly takes.
+- The planted reversed-thr fault no longer applied once rx_core was pipelined, because its context named `thr`, which the loop now sets through `thr_code`. The new patch test (`tests/test_fault_patches.py`) failed on it before any sign-off ran. The patch was made again on the pipelined rx_core with the same two swapped comparisons, and the logic bench in a patched copy still reports 23 failures (`signoff sim signoff/lane.toml logic` on commit 352fda6).
 
 ## Datasheet
 
