@@ -7,7 +7,9 @@ failing case worked by hand. The fixes are in the architecture, and every
 serious finding has a deck or a run that covers it. A second review of the plan
 gave the cases S1 to S4, which were worked through the same way. Later the
 first lane was reviewed (V1 to V14), then the revised plan (P1 to P5), and
-then the trained lane (Q1 to Q8).
+then the trained lane (Q1 to Q8). The reviews of the drawn and routed lane (W1
+to W6) and of the third revision of the plan (T1 to T5) have sections of their
+own below.
 
 State describes the project as it is now. "Deck" means a plain ngspice deck in
 ``benches/`` that prints the named quantity, and "bench" a command bench. Both
@@ -610,3 +612,185 @@ netlist from commit 2cf86ef on. "CI on COMMIT" names a clean-clone run of
      - Logic bench cases ``offset_edge_inside`` and ``offset_edge_beyond``.
      - Met. Trips 2 mV inside the end codes train with trims 30 and 0; trips
        2 mV beyond fail with cause offset after 360 word clocks (logic bench).
+
+Drawn and routed lane
+---------------------
+
+The lane with rx_fir drawn and the logic routed, every locked row met and both
+sign-offs ending ``SIGNOFF PASS``, was reviewed through a clean-clone CI run on
+a quiet 8-core machine, static timing of the routed logic at five Liberty
+corners, and runs of the slicer, model and lane outside the specification's
+cases. The cases are those of "Review of the drawn and routed lane" in Design
+review of the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 20 20 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - W1
+     - The trim law is offset binary about code 16, so code 31 is 15 steps
+       out and a reach of 52 mV needs 3.47 mV a step, over the 3.4 mV step
+       budget. CI gave 2.27 to 3.16 mV a step and 25.1 to 44.7 mV of reach,
+       and the ss reach is about 2.3 sigma of the untrimmed offsets. At ss,
+       1.71 V and -40 C the pfet varactors switch in late, the reach falls to
+       2.9 to 5.0 mV, every sample fails calibration, and the lane bench stops
+       in its characterisation.
+     - serious
+     - A new trim device in rx_slicer that acts from the start of evaluation
+       and reaches 52 mV from code 16 in both directions at tt, ss, ff and the
+       four crossings, with the step bound of T1.
+     - Slicer bench at tt, ss and ff, and at ss with temp -40
+       (``signoff sim signoff/lane.toml slicer --corner ss --at temp=-40``).
+       ``slicer_trim`` at the four crossings.
+     - Open. An offset-binary trim on lvt nfet varactors reached 66.9 to
+       68.2 mV in all four slow-cold samples and trained the slow-cold lane
+       (Slicer in the design notes), but is not in the tree yet
+       (``slicer_trim_range``, ``slicer_offset_cold``, ``lane_crossed``).
+   * - W2
+     - Static timing of the routed lane_logic with the project's constraints
+       and parasitics gives 0.198 ns of setup slack at ss_100C_1v60, the
+       flow's slow corner, and -1.142 ns at ss_n40C_1v60. The cells are
+       slower cold at low supply, and the flow repairs and reports at the hot
+       library alone.
+     - serious
+     - The flow repairs and reports at both slow libraries at the same
+       supply, and the slow rows take the worse of the two.
+     - Flow bench at both slow libraries.
+     - Open. The fix comes with a later revision of the flow.
+   * - W3
+     - The clean-clone CI run on commit a73f354 on a quiet 8-core machine took
+       5,984 s against the 120-minute limit, 36,935 CPU s and 15.4 GB, 2.15
+       times the CPU of the run on df69858. The lane, pi and slicer benches
+       took about 7,000 to 7,700 CPU s each. One more bench would take such a
+       host past the limit, and a 2-core machine cannot finish.
+     - serious
+     - Cut the CPU with no corner, bit or sample dropped, and hold the wall
+       time to 30 minutes on 8 cores. The CPU budget is set in T4.
+     - Total CPU printed by ``.ci/run``, and the CPU table by bench in Design
+       notes.
+     - Open (``ci_time``).
+   * - W4
+     - In two tt mismatch samples the settled steps were 17.4 and 18.3 ps,
+       but the live sweep down stepped backward 8 and 3 times, by up to
+       7.6 ps, and its largest live step was 47.9 and 45.4 ps against the
+       30 ps allowed with mismatch and a live step.
+     - moderate
+     - None yet. The cause has not been looked for, and the pi rows are
+       judged without samples until it is.
+     - pi bench with two samples at tt.
+     - Open, no attempt yet (``pi_mismatch``).
+   * - W5
+     - The values and the table of the lane's sign-off name "schematic" as the
+       netlist of eye_height, tap_delay and every other row whose bench
+       simulated the extracted rx_fir, although each run folder's cell list
+       names rx_fir as extracted.
+     - moderate
+     - None in the design, because the fault lies in the sign-off tool. The
+       datasheet's own source column, read from each run folder's
+       ``cells.spice``, stands in.
+     - Pending list, a row whose reason starts with "tool:"
+       (``signoff_table_netlist``).
+     - A fault of the sign-off tool, not of the design. Listed as
+       ``signoff_table_netlist`` until the tool is corrected.
+   * - W6
+     - The lane bench sets seg from a table by corner, but a die does not know
+       its corner, and at ff no code has margin on both sides (56.9 ohm
+       driving high with six segments, 41.4 ohm driving low with eight).
+     - moderate
+     - None built. seg is a transmit register that the host sets from the
+       driver's output-resistance deck at the corner, and the datasheet says
+       so. An impedance calibration against a replica segment is a later
+       mode.
+     - Pending list (``tx_seg_calibration``). ``tx_sst_rout`` at every corner
+       with the chosen code.
+     - Open (``tx_seg_calibration``, ``tx_sst_ff_margin``).
+
+Third revision of the plan
+--------------------------
+
+The revision of the plan that answers W1 to W6 was reviewed by reading the
+specification, the plan, the new locked limits and the cells and
+configurations they touch. Nothing was simulated, and the cold slow library
+was checked in the kit's Liberty tables. The cases are those of "Review of the
+third revision of the plan" in Design review of the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 20 20 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - T1
+     - A reach of 52 mV at the weakest corner and sample needs 3.47 mV a step,
+       so a 5 mV step bound leaves a spread of 1.44 for corners, crossings and
+       samples. The measured step already spreads by 1.62 to 1.67 with process
+       alone and by 3.03 over the crossings.
+     - serious
+     - The step bound is taken from the limit it serves. One step of residual
+       and the 3.4 mV eye-centre budget within 15 mV allow 11.6 mV a step at
+       the strongest point, with a reach of 52 mV either way at the weakest.
+       The law stays monotonic through the carry at code 16.
+     - ``slicer_trim`` at tt, ss, ff and the four crossings, at both end codes
+       and through the carry.
+     - Open until the new trim device's figures are recorded (W1).
+   * - T2
+     - In the lane every decision kicks vin through two slicers and vref or
+       vthr through one, and rx_ref's output is fitted to that. rx_slicer
+       judged alone takes one kick on each input, so inp moves twice as far
+       as inn and its offset and trim code differ from the lane's.
+     - moderate
+     - The judged cell's inn node also carries a second drawn cell on the same
+       clock, held at code 16 and not judged, and the input load of the other
+       two slicers.
+     - slicer_cell bench of rx_slicer's own sign-off.
+     - Open. Answered when rx_slicer is drawn, and not built yet.
+   * - T3
+     - rx_core takes a slicer that toggles at one end code on an idle line as
+       in reach, the slicer bench fails it, and the plan called it a live
+       input. With 2 mV rms of noise a slicer 1 mV inside the end of the law
+       flips about 30% of its decisions there.
+     - moderate
+     - One rule for rx_core, the slicer bench and the model. A slicer that is
+       constant at one end code and toggles at the other is quiet, and is
+       trimmed at the end where it toggles. At the second calibration a live
+       input is found by amplitude.
+     - Logic bench cases ``offset_edge_inside`` and ``offset_edge_beyond``,
+       the slicer bench, and sweeps across the end of the trim.
+     - Open. rx_core already follows the rule (a data check ten codes inward,
+       then a majority of end-code reads), and the model's slicers are
+       calibrated by rx_core itself. The slicer bench still fails a toggle at
+       an end code (``slicer_bench_end_code``).
+   * - T4
+     - At their best measured figures the lane, slicer, pi and model benches
+       alone take 12,865 CPU s with every corner, sample and bit kept, over the
+       8,600 of W3 before the fir, logic and flow benches, the faults and the
+       second drawn block's samples.
+     - serious
+     - A budget of 12,000 CPU s on a quiet machine, split into a share for
+       each bench, each share resting on a measured change. The slicer
+       bench's run a code and the faults' targets come first.
+     - CPU table by bench in Design notes, and the total printed by
+       ``.ci/run``.
+     - Open (``ci_time``).
+   * - T5
+     - The faults run after the spec benches. The ff lane chain (1,562 CPU s,
+       about 5 minutes of it in gmin stepping) and the fault phase (608 s, set
+       by the ff model bench running one block at a time) take 35 minutes on
+       the quiet machine and 77 on a host 2.2 times slower.
+     - moderate
+     - The wall time is budgeted as the build, the ff chain and the fault
+       phase in series, 30 minutes on the quiet machine. The fault phase's
+       model bench runs its block runs in parallel, because no lane window
+       runs beside it.
+     - Wall time printed by ``.ci/run``.
+     - Open (``ci_time``).

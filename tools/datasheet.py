@@ -606,13 +606,22 @@ def write(args):
 
     text += ["## Trained codes", ""]
     text += ["The codes that the training logic chose on the model at each corner and that "
-             "the lane bench applied to the transistor lane (seg is tx_sst's segment mask, "
-             "set by corner):", ""]
+             "the lane bench applied to the transistor lane, with the driver's segment "
+             "mask beside them:", ""]
     text.append(table(["corner", "dly", "wt", "thr", "code", "slicer trims", "seg"],
                       [[corner, codes["dly"], codes["wt"], codes["thr"], codes["code"],
                         "/".join(str(trim) for trim in codes["trim"]), f"0x{codes['seg']:x}"]
                        for corner, codes in ((c, logs[c]["codes"]) for c in corners)]))
     text.append("")
+    segments = [f"{bin(logs[corner]['codes']['seg']).count('1')} at {corner}"
+                for corner in corners]
+    segments[0] = segments[0].replace(" at ", " segments at ", 1)
+    segments = " and ".join(filter(None, [", ".join(segments[:-1]), segments[-1]]))
+    text += [
+        "The segment mask (seg) is a transmit register that the host sets, and nothing in "
+        "the IP chooses it because no impedance calibration is built. The lane bench takes "
+        "it from a table by corner, chosen with the driver's output-resistance deck "
+        f"(`tx_sst_rout`) at that corner, which gives {segments}.", ""]
 
     text += ["## Energy by block", ""]
     text += ["Supply energy per bit of each block in the whole-lane window (pJ/bit):", ""]

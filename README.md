@@ -92,7 +92,7 @@ What is not built or not met is listed in `signoff/pending`: the failures at the
 
 ### Crossed corners
 
-The blocks' shortest decks were also run once, outside CI, at the four crossings that the specification's ranges allow and the locked corners do not cover, from a scratch configuration with those corners (the kit's res_high__cap_high and res_low__cap_low passive files). They ran on the cells of commit ebdb161 (pads with plain junction diodes), except the interpolator's live-step bench, which ran on commit b6a715a. None of them has been rerun on the revised rx_pi, rx_ref, rx_slicer and delay-line capacitors.
+The blocks' shortest decks were run again, outside CI, at the four crossings that the specification's ranges allow and the locked corners do not cover, on this tree's cells (commit a73f354), from a scratch configuration with those four corners (the kit's res_high__cap_high and res_low__cap_low passive files). The equaliser decks simulated the extracted rx_fir and the others the schematic. Every run's operating point lay within the rails and no log showed an error or a truncated run.
 
 | crossing | transistors | passives | supply | temperature |
 |---|---|---|---|---|
@@ -103,23 +103,25 @@ The blocks' shortest decks were also run once, outside CI, at the four crossings
 
 | figure | slow and cold | fast and hot, low supply | ss, low passives | ff, high passives | source | run |
 |---|---|---|---|---|---|---|
-| SST output resistance, high and low (ohm) | 45.3, 44.0 (10 segments) | 46.5, 47.0 (8) | 50.1, 46.7 (8) | 51.1, 54.3 (8) | schematic | `tx_sst_rout` |
-| transmit path errors in 32 bits, pad delay (ps) | 0, 816.5 | 0, 603.6 | 0, 812.1 | 0, 494.4 | schematic | `tx_path` (10 segments at slow and cold, 8 elsewhere) |
-| delay line DC gain | 1.125 | 0.819 | 0.833 | 1.157 | schematic | `fir_dc` |
-| one and zero levels at wt 15, asymmetry (%) | 51.3 | 8.0 | 12.9 | 46.1 | schematic | `fir_swing` |
-| FIR boost, lowest and highest code (dB) | -1.13, 16.27 | -0.86, 8.94 | -0.86, 8.64 | -1.14, 17.54 | schematic | `fir_boost` (Gear) |
-| inter-tap delay at the code nearest 500 ps, centroid measure of the earlier `fir_boost` (ps) | 496 | 494 | 504 | 489 | schematic | `fir_boost` (Gear) |
-| slicer trim step (mV), trip at codes 0 and 31 (mV) | 1.09, -9.2 and 24.7 | 3.79, -39.6 and 78.0 | 2.66, -27.7 and 54.8 | 2.73, -25.1 and 59.6 | schematic | `slicer_trim` |
-| slicer offset after trim, four samples | 3 of 4 fail calibration | | | | schematic | slicer bench |
-| final mux setup and hold margin (ps) | 194, 255 | 282, 190 | 202, 285 | 320, 146 | schematic | `tx_ser_margin` |
-| deserialiser clk250 to data, margin to capture (ps) | 198, 1924 | 121, 1943 | 161, 1929 | 118, 1940 | schematic | `deser_timing` |
-| interpolator largest step (ps), backward code steps, live through the wrap | 20.77, 0 | | | | schematic | pi bench |
+| SST output resistance, high and low (ohm), segments nearest 50 ohm | 45.3, 44.0 (10) | 46.4, 46.8 (8) | 50.0, 46.5 (8) | 51.2, 54.5 (8) | schematic | `tx_sst_rout` |
+| transmit path errors in 32 bits, pad delay (ps) | 0, 816.3 | 0, 602.3 | 0, 811.5 | 0, 496.1 | schematic | `tx_path` (10 segments below 1.75 V, 6 above 1.85 V) |
+| delay line DC gain | 1.126 | 0.819 | 0.833 | 1.157 | extracted rx_fir | `fir_dc` |
+| one and zero levels at wt 15 (mV), asymmetry (%) | 21.8, 39.4, 57.4 | 47.8, 41.8, 13.4 | 42.7, 49.1, 14.0 | 32.7, 20.1, 47.5 | extracted rx_fir | `fir_swing` |
+| FIR boost, lowest and highest code (dB) | -1.27, 15.63 | -1.01, 8.55 | -1.00, 8.24 | -1.30, 16.88 | extracted rx_fir | `fir_boost` |
+| final mux setup and hold margin (ps) | 194.1, 254.7 | 281.6, 190.2 | 201.7, 285.3 | 320.5, 146.2 | schematic | `tx_ser_margin` |
+| deserialiser word errors, clk250 to data, margin to capture (ps) | 0, 198.1, 1924.3 | 0, 121.1, 1943.1 | 0, 161.1, 1928.7 | 0, 117.9, 1940.2 | schematic | `deser_timing` |
+| clk_even after reset release with early and late clocks (ns), at codes 0 and 42 | 3.95, 1.95 | 1.77, 0.58 | 2.01, 0.10 | 2.68, 0.68 | schematic | `pi_power_up` (supply ramped from 0, no start state) |
+| slicer trim step (mV), trip at codes 0 and 31 (mV) | 1.09, -9.2 and 24.7 | 3.79, -39.6 and 78.0 | 2.66, -27.7 and 54.8 | 2.73, -25.1 and 59.6 | schematic | `slicer_trim` (cells of commit ebdb161) |
+| slicer offset after trim, four samples | every sample fails calibration | | | | schematic | slicer bench (Design review of the architecture, Review of the drawn and routed lane) |
+| interpolator largest settled step (ps), backward code steps, largest live step (ps) | 16.92, 0, 21.32 | | | | schematic | pi bench (782 CPU s) |
 
-The transmit path and the deserialiser make no error at any crossing, the final mux keeps over 100 ps of setup and hold, a seg code within 50 ohm ± 15% exists at each, and the equaliser's boost span and inter-tap delay are met. Three results miss, each listed in `signoff/pending`:
+The transmit path and the deserialiser make no error at any crossing, the final mux keeps over 100 ps of setup and hold, a seg code within 50 ohm ± 15% exists at each (8 segments), rx_pi's clock starts within 4 ns of reset release at codes 0 and 42 at every crossing, and the equaliser's boost span is met. The `fir_boost` deck no longer prints the inter-tap delay, and the fir bench was not run at the crossings. Three results miss, each listed in `signoff/pending`:
 
 - The delay line's DC gain leaves 1 ± 15% at three crossings, because 1/gm is still about a third of each stage's source impedance and temperature and the resistor corner move that share (`fir_line_gain_crossed`, `fir_swing_crossed`).
-- The slicer trim collapses at slow and cold, where the pfet varactors have the least headroom, and three of four mismatch samples then fail calibration (`slicer_offset_cold`).
-- From the lane decks' earlier start state rx_pi's clock did not start at codes from 24 up, even at tt. rx_pi now starts from rx_core's reset with no start state; `pi_power_up` has run at the locked corners only, not at the crossings.
+- The slicer trim collapses at slow and cold, where the pfet varactors have the least headroom, so every mismatch sample fails calibration there (`slicer_offset_cold`), and the lane bench stops in its characterisation (`lane_crossed`). A trim on lvt nfet varactors that reaches 66.9 mV there has been tried and is not in the tree yet (Slicer in the design notes).
+- The lane bench has not run at fast and hot at low supply on this tree (`lane_crossed`).
+
+The driver's segment code (seg) is a transmit register set by the host, and nothing in the IP chooses it because no impedance calibration is built (`tx_seg_calibration`). The lane bench takes it from a table by corner, chosen with the driver's output-resistance deck (`tx_sst_rout`) at that corner: 8 segments at tt, 10 at ss and 6 at ff.
 
 ## What is needed
 
