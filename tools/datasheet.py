@@ -613,15 +613,13 @@ def write(args):
                         "/".join(str(trim) for trim in codes["trim"]), f"0x{codes['seg']:x}"]
                        for corner, codes in ((c, logs[c]["codes"]) for c in corners)]))
     text.append("")
-    segments = [f"{bin(logs[corner]['codes']['seg']).count('1')} at {corner}"
-                for corner in corners]
-    segments[0] = segments[0].replace(" at ", " segments at ", 1)
-    segments = " and ".join(filter(None, [", ".join(segments[:-1]), segments[-1]]))
+    segments = ", ".join(f"{bin(logs[corner]['codes']['seg']).count('1')} at {corner}"
+                         for corner in corners)
     text += [
         "The segment mask (seg) is a transmit register that the host sets, and nothing in "
         "the IP chooses it because no impedance calibration is built. The lane bench takes "
         "it from a table by corner, chosen with the driver's output-resistance deck "
-        f"(`tx_sst_rout`) at that corner, which gives {segments}.", ""]
+        f"(`tx_sst_rout`) at that corner, which gives segment counts of {segments}.", ""]
 
     text += ["## Energy by block", ""]
     text += ["Supply energy per bit of each block in the whole-lane window (pJ/bit):", ""]

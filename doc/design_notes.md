@@ -81,7 +81,7 @@ Each failure met while the blocks, the logic, the model and the lane were built,
 - Four slicers kicked vin through its 820 ohm sum node against a stiff, decoupled vref, which moved trips by about -26 mV, and six lifting varactors offset that at the cost of trim range. vref and vthr now sit behind 1.27 kohm and 34 fF, fitted to vin's own kick, so the kick is common mode. The trip shift against stiff inputs is -6.4 to +4.1 mV over the corners and samples, and the lifting varactors are gone. Eight balanced always-on units a side hold the ff step at 3.28 mV, at the cost of the ss reach (29 mV); no extra units give a tt step of 3.52 to 3.62 mV with 48 to 51 mV of reach, and six a side an ff step of 3.31 to 3.47 mV (slicer bench, schematic).
 - The slicer bench held vin at exactly vref, so rx_fir's and rx_ref's own offsets never added to the slicers'. It now takes vin from rx_fir with the pad held by an idle transmitter and vref and vthr from rx_ref of the same mismatch sample. rx_ref's decoupled nodes take about 6 ns to settle in every run, so every input is read just before its decision's clock edge rather than from the operating point, which differed by 6 to 12 mV.
 - The pfet varactors gave a trim step of 0.44 mV at ss, 1.71 V, -40 C against 3.42 mV at ff, 1.71 V, 125 C (a scratch copy of `slicer_trim` with the search widened to 300 mV, this tree's cell), a spread of 7.8 over the corners and crossings against the 3.35 that the step window allows. We tried an offset-binary trim on nfet varactors instead, whose source and drain sit low when on, so each unit is inverted from the precharged x node down to its threshold and acts from the start of the evaluation. With standard-threshold units (0.42 by 0.15 um) the step spread 1.01 to 3.81 mV, a ratio of 3.8, because the units leave inversion near the end of the x swing at slow-cold. lvt units brought it to 1.51 to 4.28 mV (2.8).
-- Larger lvt units raised the step at ff but lowered it at slow-cold, and at 0.5 um the law turned over there (code 31 tripped 21 mV below code 16). The 0.84 um x precharge devices no longer recharged x and its varactors within the 450 ps low phase at slow-cold, so each decision moved the next trip. With 1.5 um precharge devices and lvt units of 0.42 by 0.25 um (16, 8, 4, 2 and 1 on each x node, source and drain on varn for xp and varp for xn, one unit always on at xn and one always off at xp), `signoff sim signoff/lane.toml slicer_trim` gave a step of 6.02, 5.72, 6.56, 4.60 and 6.53 mV at tt, ss, ff, slow-cold and fast-hot at low supply, a spread of 1.43, with the trip at code 16 within 0.13 mV of zero and a clock-to-q at 5 mV of 293, 381 and 222 ps at tt, ss and ff (schematic). The slicer bench at slow-cold (`--corner ss --at temp=-40`, four samples) then passed every sample: offset after trim 2.98 to 5.24 mV against untrimmed offsets of 18.5 to 25.0 mV, step 4.99 to 5.06 mV, reach 66.9 to 68.2 mV, kickback -2.63 to -1.88 mV and 0.206 mW a slicer. The lane bench at slow-cold trained to dly 2, wt 5, thr 20, code 3 and trims 15, 15, 15, 15 and carried 128 bits with 0 errors, an eye of 114.5 mV and 0.97 UI and 17.67 pJ/bit (827 CPU s). This cell is not in the tree yet, because three things that it moves had not run when this was written: the slicer bench's trip windows at tt, ss and ff (its run-31 window, centred on a straight law, missed at tt, where the kick makes the law steeper below code 16 than above, code 0 tripping 124 mV below code 16 and code 31 under 60 mV above it), the model's trip ramp (at codes 0 and 31 it needed its bench source 0.05 V below vss at ff, 125 C, 1.71 V), and the planted equaliser fault, which no longer fails training at tt on the wider trim (the model bench trained in 194,568 word clocks with a horizontal margin of 0 UI), so it must be aimed at a row that the slip still moves (`slicer_trim_range`). With the slicer bench's runs 0 and 31 centred 112 mV below and 75 mV above code 16 in 128 mV windows, the bench passed all four samples at ff (offset after trim 3.34 to 7.93 mV, step 8.66 to 8.74 mV, reach 109.4 to 112.3 mV, kickback -3.38 to -2.62 mV, 0.254 mW) and at ff, 125 C, 1.71 V (1.43 to 6.09 mV, step 7.08 to 7.20 mV, reach 93.4 to 94.9 mV, 0.221 mW). The fir bench with the equaliser fault at tt gives a highest boost of -0.87 dB and an inter-tap delay of 16.2 ps, so the fault can be aimed at `boost_high`. With the model reading the law at codes 3 and 28, the fast-hot lane's training ended with cause no_data and every trim at 23, which is not yet understood. These runs are scratch `signoff sim` runs of copies of the tree with the cell, schematic.
+- Larger lvt units raised the step at ff but lowered it at slow-cold, and at 0.5 um the law turned over there (code 31 tripped 21 mV below code 16). The 0.84 um x precharge devices no longer recharged x and its varactors within the 450 ps low phase at slow-cold, so each decision moved the next trip. With 1.5 um precharge devices and lvt units of 0.42 by 0.25 um (16, 8, 4, 2 and 1 on each x node, source and drain on varn for xp and varp for xn, one unit always on at xn and one always off at xp), `signoff sim signoff/lane.toml slicer_trim` gave a step of 6.02, 5.72, 6.56, 4.60 and 6.53 mV at tt, ss, ff, slow-cold and fast-hot at low supply, a spread of 1.43, with the trip at code 16 within 0.13 mV of zero and a clock-to-q at 5 mV of 293, 381 and 222 ps at tt, ss and ff (schematic). The slicer bench at slow-cold (`--corner ss --at temp=-40`, four samples) then passed every sample: offset after trim 2.98 to 5.24 mV against untrimmed offsets of 18.5 to 25.0 mV, step 4.99 to 5.06 mV, reach 66.9 to 68.2 mV, kickback -2.63 to -1.88 mV and 0.206 mW a slicer. The lane bench at slow-cold trained to dly 2, wt 5, thr 20, code 3 and trims 15, 15, 15, 15 and carried 128 bits with 0 errors, an eye of 114.5 mV and 0.97 UI and 17.67 pJ/bit (827 CPU s). This cell is not in the tree yet, because three things that it moves did not yet work: the slicer bench's trip windows (its run-31 window, centred on a straight law, missed at tt, where the kick makes the law steeper below code 16 than above, code 0 tripping 124 mV below code 16 and code 31 under 60 mV above it), the model's trip ramp (at codes 0 and 31 it needed its bench source 0.05 V below vss at ff, 125 C, 1.71 V), and the planted equaliser fault, which no longer fails training at tt on the wider trim (the model bench trained in 194,568 word clocks with a horizontal margin of 0 UI), so it must be aimed at a row that the slip still moves (`slicer_trim_range`). With the slicer bench's runs 0 and 31 centred 112 mV below and 75 mV above code 16 in 128 mV windows, the bench passed all four samples at tt (offset after trim 3.61 to 6.09 mV, step 7.06 to 7.19 mV, 0.237 mW), at ss (4.48 to 5.83 mV, step 6.08 to 6.15 mV, 0.221 mW), at ff (offset after trim 3.34 to 7.93 mV, step 8.66 to 8.74 mV, reach 109.4 to 112.3 mV, kickback -3.38 to -2.62 mV, 0.254 mW) and at ff, 125 C, 1.71 V (1.43 to 6.09 mV, step 7.08 to 7.20 mV, reach 93.4 to 94.9 mV, 0.221 mW). The fir bench with the equaliser fault at tt gives a highest boost of -0.87 dB and an inter-tap delay of 16.2 ps, so the fault can be aimed at `boost_high`. With the model reading the law at codes 3 and 28, the fast-hot lane's training ended with cause no_data and every trim at 23, which is not yet understood. These runs are scratch `signoff sim` runs of copies of the tree with the cell, schematic.
 - A current trim by thick-oxide nfets (0.42 by 4 um) from the x nodes to the tail, gates on the trim bits, was tried again. The law was not monotonic (code 31 tripped below code 16 at ff) and the slicer drew 0.37 to 0.43 mW with its input toggling, because the on units pull the tail up to the precharge level every cycle through their channel capacitance. It was dropped.
 
 ## Interpolator and clock buffers
