@@ -214,6 +214,7 @@ foreach s de ee do eo
   let code$s = 0
   let qzero$s = 0
   let idle$s = 0
+  let toggle$s = 0
   foreach run 0 31 16 48 99
     let trip$run$s = 0
   end
@@ -227,6 +228,9 @@ end
 
 * CALIBRATION READS
 * thr is 0 and the pad idles, as the training logic calibrates. Each slicer is read at codes 0 and 31.
+* As in the training logic, a slicer whose trip lies within noise of its idle input at one end code
+* toggles there: with the input quiet, as here, it is in reach and its majority at that end is read.
+* A slicer that toggles at both end codes fails.
 foreach code 0 31
   let bit = $vsup*floor($code/16)
   foreach s de ee do eo
@@ -242,8 +246,17 @@ foreach code 0 31
     let level = qavg/$vsup
     if level > 0.2
       if level < 0.8
-        set ok = 0
-        echo "slicer $s: toggles at code $code with a quiet input"
+        if $code = 0
+          let const.toggle$s = 1
+          echo "slicer $s: toggles at code 0 with a quiet input, majority read"
+        else
+          if toggle$s = 1
+            set ok = 0
+            echo "slicer $s: toggles at codes 0 and 31 with a quiet input"
+          else
+            echo "slicer $s: toggles at code 31 with a quiet input, majority read"
+          end
+        end
       end
     end
     let qbit = 0
@@ -309,10 +322,12 @@ end
 * Each run starts from the operating point with every slicer precharged. Their inputs' charge once the
 * clocks run is drawn through rx_ref's decoupled nodes, whose 6 ns time constants have not settled by the
 * decisions read, so an input is read at its decision rather than taken from the operating point.
-* Each window is centred where the calibration result and a 2.75 mV step put the trip point (the step is
-* 2.3 to 3.3 mV over the corners and samples), and mapped to
-* the pad source from the slicer's idle input. A search whose output never changed sides leaves its trip
-* point outside the window, and fails the bench.
+* Each window is mapped to the pad source from the slicer's idle input. Run 16 is centred where the
+* calibration result and a 6 mV step put the trip point (the step is 5.0 to 8.7 mV over the corners,
+* crossings and samples); runs 0 and 31 are centred 112 mV below and 75 mV above the code-16 trip, since
+* the kick makes the law steeper below code 16 than above, and are 128 mV wide to hold the reach from
+* slow and cold (67 mV) to fast (112 mV). A search whose output never changed sides leaves its trip point
+* outside the window, and fails the bench.
 foreach run 16 0 31 48 99
   if $run < 99
     let code = $run - 32*floor($run/32)
@@ -357,9 +372,19 @@ foreach run 16 0 31 48 99
     alter rstiff_thr = 1e12
   end
 
-* windows: the searched codes to 0.8 mV, the others to 0.75 mV
+* windows: the searched codes to 0.8 mV, the end codes to 0.5 mV, the others to 0.75 mV
   set window = 0.024
   set steps = 6
+  if $run < 32
+    if $run < 16
+      set window = 0.064
+      set steps = 8
+    end
+    if $run = 31
+      set window = 0.064
+      set steps = 8
+    end
+  end
   if $run = 99
     set window = 0.012
     set steps = 5
@@ -367,13 +392,13 @@ foreach run 16 0 31 48 99
 
   foreach s de ee do eo
     if $run = 16
-      let centre = idle$s + (16 - code$s)*0.00275
+      let centre = idle$s + (16 - code$s)*0.006
     end
     if $run = 0
-      let centre = trip16$s/1000 - 16*0.00275
+      let centre = trip16$s/1000 - 0.112
     end
     if $run = 31
-      let centre = trip16$s/1000 + 15*0.00275
+      let centre = trip16$s/1000 + 0.075
     end
     if $run = 48
       let centre = trip16$s/1000
@@ -397,7 +422,7 @@ foreach run 16 0 31 48 99
     set moved_lo = 0
     set moved_hi = 0
     set count = 0
-    repeat 6
+    repeat 8
       if $count = $steps
         break
       end

@@ -29,6 +29,12 @@ SHORT_SWEEP = {"SWEEP_SETTLE": 16, "THR_SETTLE": 1, "SEARCH_WORDS": 4, "SKEW": 1
 # just inside the trim's reach, de and eo just beyond it.
 EDGE_INSIDE = {"ee": -0.0507, "do": 0.0507}
 EDGE_BEYOND = {"de": 0.0547, "eo": -0.0547}
+# The model's tt parameters (make model-case): the slicer trim reaches 94 mV from code
+# 16, beyond the data's swing, so with data on the line both end codes read constant.
+# The product schedule's sweep ends about 3,600 word clocks before the transmitter's
+# second idle phase, and the second calibration must wait for it: on data its search
+# settles anywhere in the eye (trims 24 and 25, then no data at the detection level).
+MODEL_TT = ROOT / "tests" / "cases" / "model_tt.json"
 # A sweep whose every search sees a whole PRBS7 period and the trims' latency.
 PLATEAU_SWEEP = {"SWEEP_SETTLE": 16, "THR_SETTLE": 4, "SEARCH_WORDS": 8, "SKEW": 1024}
 # Noise-free pulses with a plateau of 8 dly rows by 7 wt columns. Calibration trims
@@ -58,6 +64,8 @@ def cases():
                    "trims": {"ee": (29, 31), "do": (0, 2)}})
     listed.append({"name": "offset_edge_beyond", "offsets": EDGE_BEYOND,
                    "expect": "fail:offset", "max_word_clocks": 40_000})
+    listed.append({"name": "second_cal_model_tt", "params": str(MODEL_TT), "expect": "pass",
+                   "trims": {name: (14, 18) for name in SLICERS}})
     listed.append({"name": "sweep_plateau", "plateau": PLATEAU, "noise_rms": 0.0,
                    "jitter_rms": 0.0, "module": dict(PLATEAU_SWEEP), "expect": "pass"})
     listed.append({"name": "zero_seed", "module": {"SEED": 0}, "expect": "fail:no_data",

@@ -10,7 +10,7 @@ SOURCES = [ROOT / "rtl" / name for name in
            ("prbs7_checker.sv", "tx_core.sv", "rx_core.sv", "lane_logic.sv")]
 TESTBENCH = ROOT / "logic" / "tb_lane.sv"
 
-STATES = ("cal", "detect", "lock", "settle", "search", "move", "align", "pass", "fail", "pick")
+STATES = ("cal", "detect", "lock", "settle", "search", "move", "align", "pass", "fail", "pick", "quiet")
 CAUSES = ("none", "offset", "cal_timeout", "no_data", "thr_range", "lock", "align")
 BUDGET = 200_000
 

@@ -351,18 +351,24 @@ def vin_pulse(far_pad, response):
 # SLICER TRIP POINTS
 
 # The pad ramps vref - vin up through both ends of every slicer's trim range,
-# with trim 0 below the idle level and trim 31 above it, then down through
-# the middle at trim 16. Four millivolts a clock period resolve a trip point
-# to within 2 mV at a fraction of the cost of a slower ramp. The ramp starts
-# from the idle level, which holds through the operating point, so rx_fir's
-# DC copy starts where the lane's does.
+# with trim 3 below the idle level and trim 28 above it, then down through
+# the middle at trim 16. The law is read three codes in from either end: at
+# codes 0 and 31 the trip lies up to 112 mV from idle at ff, and the ramp's
+# source would leave the rails at fast and hot at low supply. The ends follow
+# from the line through 16 and the near-end code. Four millivolts a clock
+# period resolve the middle trip point to within 2 mV; the up ramp runs at 6
+# to keep its length while it spans 270 mV. The ramp starts from the idle
+# level, which holds through the operating point, so rx_fir's DC copy starts
+# where the lane's does.
 TRIP_WT = 0                     # the largest DC gain from pad to vin
-TRIP_RATE = 4e-3 / 1e-9         # volts of vref - vin a second
-# Ramp ends in vref - vin from the idle level. With a stiff vref the slicers'
-# kickback put every trip point 10 to 22 mV below the input's zero at trim 16;
-# vref is now kicked alike (within about 6 mV), and the ramps still reach
-# further down than up. Trim 31 takes over at zero.
-TRIP_UP = (-0.13, 0.09)
+TRIP_RATE = 4e-3 / 1e-9         # volts of vref - vin a second, down ramp
+TRIP_RATE_ENDS = 6e-3 / 1e-9    # the same, up ramp through the near-end codes
+TRIP_CODES = (3, 28)            # trims read in the up ramp, below and above idle
+# Ramp ends in vref - vin from the idle level. The slicers' kick makes the
+# law steeper below trim 16 than above (96 and 90 mV from 16 to the end codes
+# at tt), so the up ramp reaches further down than up. Trim 28 takes over at
+# zero.
+TRIP_UP = (-0.14, 0.13)
 TRIP_DOWN = (0.03, -0.07)
 TRIP_SETTLE = 3e-9
 TRIM_SETTLE = 2e-9
@@ -375,17 +381,17 @@ SLICER_CLOCK_EDGE = 50e-12
 
 
 def trip_plan():
-    up = (TRIP_UP[1] - TRIP_UP[0]) / TRIP_RATE
+    up = (TRIP_UP[1] - TRIP_UP[0]) / TRIP_RATE_ENDS
     down = (TRIP_DOWN[0] - TRIP_DOWN[1]) / TRIP_RATE
     up_start = TRIP_SETTLE
     down_start = up_start + up + TRIP_SETTLE
-    return {"up_start": up_start, "up": up, "switch": up_start - TRIP_UP[0] / TRIP_RATE,
+    return {"up_start": up_start, "up": up, "switch": up_start - TRIP_UP[0] / TRIP_RATE_ENDS,
             "down_start": down_start, "down": down, "stop": down_start + down + 1e-9}
 
 
 def trim_schedule(plan):
-    """(time, code) steps of every slicer's trim: 0, then 31 mid-way up, then 16."""
-    return [(0.0, 0), (plan["switch"], TRIM_CODES - 1),
+    """(time, code) steps of every slicer's trim: 3, then 28 mid-way up, then 16."""
+    return [(0.0, TRIP_CODES[0]), (plan["switch"], TRIP_CODES[1]),
             (plan["down_start"] - TRIP_SETTLE / 2, 16)]
 
 
@@ -512,8 +518,8 @@ def run_trips(env, folder, volts_per_level, idle_level):
 def read_trips(folder, saves, stop, vdd):
     table = spice.complete(wrdata.read_wrdata(folder / "trip.txt", saves), stop)
     plan = trip_plan()
-    windows = {0: (plan["up_start"], plan["switch"]),
-               TRIM_CODES - 1: (plan["switch"] + TRIM_SETTLE, plan["up_start"] + plan["up"]),
+    windows = {TRIP_CODES[0]: (plan["up_start"], plan["switch"]),
+               TRIP_CODES[1]: (plan["switch"] + TRIM_SETTLE, plan["up_start"] + plan["up"]),
                16: (plan["down_start"], plan["down_start"] + plan["down"])}
     trips = {slicer: {} for slicer in SLICERS}
     for slicer in SLICERS:

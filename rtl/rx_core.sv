@@ -10,6 +10,7 @@ module rx_core #(
     parameter int unsigned DETECT_TIMEOUT = 20480,
     parameter int unsigned LOCK_CLOCKS    = 4096,
     parameter int unsigned CLEAN_WORDS    = 256,
+    parameter int unsigned QUIET_WORDS    = 32,     // words with no one beyond DETECT_LEVEL before the second calibration
     parameter int unsigned SWEEP_SETTLE   = 384,
     parameter int unsigned THR_SETTLE     = 4,
     parameter int unsigned SEARCH_WORDS   = 32,
@@ -49,7 +50,8 @@ module rx_core #(
 );
 
     typedef enum logic [3:0] {
-        S_CAL, S_DETECT, S_LOCK, S_SETTLE, S_SEARCH, S_MOVE, S_ALIGN, S_PASS, S_FAIL, S_PICK
+        S_CAL, S_DETECT, S_LOCK, S_SETTLE, S_SEARCH, S_MOVE, S_ALIGN, S_PASS, S_FAIL, S_PICK,
+        S_QUIET
     } state_t;
 
     typedef enum logic [2:0] {
@@ -725,11 +727,33 @@ module rx_core #(
                 // The loops settle at the chosen point, whose code and thr were not kept in the sweep.
                 S_MOVE: begin
                     if (timer == 18'(SWEEP_SETTLE) - 18'd1) begin
-                        state       <= S_CAL;
+                        state       <= S_QUIET;
                         second      <= 1'b1;
                         loops_on    <= 1'b0;
                         best_code   <= code_bin;
                         thr_held    <= thr_loop;
+                        thr_code    <= 6'(DETECT_LEVEL);
+                        timer       <= '0;
+                        elapsed     <= '0;
+                        integral    <= '0;
+                        phase_acc   <= '0;
+                    end
+                end
+
+                // WAIT FOR THE IDLE LINE
+                // The second calibration needs the transmitter's second idle phase. A trim
+                // whose end codes lie beyond the data's swing reads constant at both ends with
+                // data on the line, so the calibration itself cannot tell data from idle.
+                // Live input is found by amplitude, as in the wait for data: with the first
+                // calibration's trims and thr at the detection level, nearly every word of
+                // data has a one beyond thr, and an idle line has none. QUIET_WORDS words in
+                // a row with none start the calibration.
+                S_QUIET: begin
+                    thr_code <= 6'(DETECT_LEVEL);
+                    if (word_beyond) begin
+                        timer <= '0;
+                    end else if (timer == 18'(QUIET_WORDS) - 18'd1) begin
+                        state       <= S_CAL;
                         thr_code    <= '0;
                         trim_codes  <= '0;
                         timer       <= '0;
@@ -737,8 +761,10 @@ module rx_core #(
                         cal_step    <= '0;
                         cal_reading <= 1'b0;
                         cal_quiet   <= 1'b0;
-                        integral    <= '0;
-                        phase_acc   <= '0;
+                    end
+                    if (elapsed >= 18'(DETECT_TIMEOUT)) begin
+                        state <= S_FAIL;
+                        cause <= CAUSE_CAL_TIMEOUT;
                     end
                 end
 
