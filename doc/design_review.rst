@@ -648,10 +648,15 @@ review of the architecture.
      - Slicer bench at tt, ss and ff, and at ss with temp -40
        (``signoff sim signoff/lane.toml slicer --corner ss --at temp=-40``).
        ``slicer_trim`` at the four crossings.
-     - Open. An offset-binary trim on lvt nfet varactors reached 66.9 to
-       68.2 mV in all four slow-cold samples and trained the slow-cold lane
-       (Slicer in the design notes), but is not in the tree yet
-       (``slicer_trim_range``, ``slicer_offset_cold``, ``lane_crossed``).
+     - Closed on commit 935cd1f. rx_slicer trims by offset-binary lvt nfet
+       varactors, whose source and drain sit low when on, so each unit acts
+       from the start of evaluation. ``slicer_trim`` gives a step of 6.02,
+       5.72 and 6.56 mV at tt, ss and ff and 4.60, 6.53, 5.72 and 6.56 mV at
+       the four crossings, with the trips at codes 0 and 31 at least 68.8 mV
+       from code 16 (slow-cold). The slicer bench passes all four samples at
+       tt, ss, ff, slow-cold and fast-hot at low supply, with a reach of
+       67.3 mV at the least (slow-cold) and a step of 8.74 mV at the most
+       (ff). Schematic, ``signoff sim`` runs of that commit.
    * - W2
      - Static timing of the routed lane_logic with the project's constraints
        and parasitics gives 0.198 ns of setup slack at ss_100C_1v60, the
@@ -742,7 +747,13 @@ third revision of the plan" in Design review of the architecture.
        The law stays monotonic through the carry at code 16.
      - ``slicer_trim`` at tt, ss, ff and the four crossings, at both end codes
        and through the carry.
-     - Open until the new trim device's figures are recorded (W1).
+     - Closed with W1: the largest step is 8.74 mV (slicer bench, ff) and the
+       smallest reach 67.3 mV (slow-cold). A scratch copy of ``slicer_trim``
+       that bisects every code found the law monotonic over all 32 codes at
+       tt, ss, ff and the four crossings, with steps of 4.47 to 6.67 mV and
+       5.05 to 6.63 mV from code 15 to 16 (schematic, no mismatch; the
+       mismatch samples were read at codes 0, 16, 31 and the searched code
+       only).
    * - T2
      - In the lane every decision kicks vin through two slicers and vref or
        vthr through one, and rx_ref's output is fitted to that. rx_slicer
@@ -766,10 +777,13 @@ third revision of the plan" in Design review of the architecture.
        input is found by amplitude.
      - Logic bench cases ``offset_edge_inside`` and ``offset_edge_beyond``,
        the slicer bench, and sweeps across the end of the trim.
-     - Open. rx_core already follows the rule (a data check ten codes inward,
-       then a majority of end-code reads), and the model's slicers are
-       calibrated by rx_core itself. The slicer bench still fails a toggle at
-       an end code (``slicer_bench_end_code``).
+     - Closed on commit 935cd1f. The slicer bench takes a slicer that toggles
+       at one end code as quiet and reads its majority there, and fails one
+       that toggles at both. rx_core finds a live input at the second
+       calibration by amplitude: it waits for 32 words with no one beyond
+       the detection level before calibrating (logic bench case
+       ``second_cal_model_tt``). No sample in the slicer bench has toggled at
+       an end code, so the bench's branch for it has not run.
    * - T4
      - At their best measured figures the lane, slicer, pi and model benches
        alone take 12,865 CPU s with every corner, sample and bit kept, over the

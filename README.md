@@ -27,41 +27,41 @@ tabulated from the kit.
 
 The lane trains itself. At each corner the lane bench characterises the blocks (far-pad pulse, the equaliser's response at all 256 delay and weight codes, the interpolator's delay at every code, the slicers' trip points and trim law, the threshold ladder), builds the bit-by-bit model from them, runs the training logic (`rtl/`) in cocotb around the model from reset, and then runs the whole transistor lane with the codes that the logic chose. Both neighbour lines are driven by their own tx_sst on their own supply, with kit MiM capacitors of 200 fF as their pads and rx_term at their far ends. Each corner's 128 compared bits come from one whole-lane run from reset, with four settling words before them. The eye is taken over all 128 bits on one time grid, its height as twice the smaller of the ones' and zeros' margins against vref at the best phase. CPU time a simulated ns is ngspice's own count for the transient analysis of a window. Transient devices in ngspice are silent, so a short error-free run proves no error rate.
 
-rx_fir is drawn (`layout/rx_fir.tcl`) and every bench that holds it simulates its extracted netlist, capacitance only, with parallel devices merged. The other blocks are schematic netlists. The figures below come from the clean-clone CI run on commit df69858 (`.ci/run` with a copy of the shared folder beside it, on a quiet machine) unless the row names another run. Its cells are those of the earlier runs on e2b5d21, 109a721 and 4c50bbf, which gave every block bench's figure exactly; the pipelined logic trains to other codes at tt, ss and ff, so the lane's figures moved. CPU times depend on the host and on what runs beside a bench: the run on 109a721 took about 1.6 times the CPU of the one on e2b5d21, and in the run on df69858 the stock flow ran beside the benches from the start. The slicer figures are the worst of four mismatch samples a corner, the sign-off tool's own. The review-deck figures come from `signoff sim signoff/lane.toml DECK --corner CORNER` on the schematic, and the channel figures from the channel model.
+rx_fir is drawn (`layout/rx_fir.tcl`) and every bench that holds it simulates its extracted netlist, capacitance only, with parallel devices merged. The other blocks are schematic netlists. The figures below come from the clean-clone CI run on commit 935cd1f (`.ci/run` with a copy of the shared folder beside it) unless the row names another run. For its first 27 minutes two lane benches, a pi bench and a scratch slicer scan ran beside it, and for its last minute a flow run, so its CPU times are those of a loaded machine. Its equaliser, interpolator, transmitter and deserialiser cells are those of the earlier runs on df69858 and e2b5d21, and its fir and pi figures are theirs exactly; the slicer's trim and the training logic's second calibration are new, so the lane's and the slicers' figures moved. CPU times depend on the host and on what runs beside a bench, and the stock flow runs beside the benches from the start. The slicer figures are the worst of four mismatch samples a corner, the sign-off tool's own. The review-deck figures come from `signoff sim signoff/lane.toml DECK --corner CORNER` on the schematic, and the channel figures from the channel model.
 
 | figure | tt | ss | ff | source | run |
 |---|---|---|---|---|---|
-| trained codes (dly, wt, thr, code, trims) | 5, 5, 16, 36, 16/16/17/17 | 2, 6, 18, 5, 15/15/16/16 | 13, 5, 14, 37, 17 | model and logic | lane bench |
-| PRBS7 bits compared, bit offset | 128, 11 | 128, 10 | 128, 9 | extracted rx_fir | lane bench |
+| trained codes (dly, wt, thr, code, trims) | 7, 5, 17, 5, 16 | 3, 6, 18, 5, 16 | 10, 4, 14, 6, 16 | model and logic | lane bench |
+| PRBS7 bits compared | 128 | 128 | 128 | extracted rx_fir | lane bench |
 | bit errors | 0 | 0 | 0 | extracted rx_fir | lane bench |
 | line rate (Gb/s) | 2.000 | 2.000 | 2.000 | extracted rx_fir | lane bench |
-| eye at vin about vref, height (mV) | 114.7 | 113.8 | 111.3 | extracted rx_fir | lane bench |
-| eye opening, offset from vref (mV) | 117.6, +1.5 | 114.5, +0.4 | 113.7, +1.2 | extracted rx_fir | lane bench |
-| eye at vin, width (UI) | 0.98 | 0.95 | 0.95 | extracted rx_fir | lane bench |
-| model eye, height (mV) and width (UI) | 122.8, 0.970 | 122.4, 0.934 | 115.3, 0.938 | model | lane bench |
-| model against lane, height and width (%) | 7.1, 1.0 | 7.6, 1.7 | 3.7, 1.3 | model, extracted rx_fir | lane bench |
-| sampling phase from the eye's best, model and lane (ps) | -11, +8 | -3, +11 | +15, +7 | model, extracted rx_fir | lane bench |
+| eye at vin about vref, height (mV) | 116.5 | 114.8 | 107.7 | extracted rx_fir | lane bench |
+| eye opening, offset from vref (mV) | 119.0, +1.2 | 114.8, -0.0 | 110.3, +1.3 | extracted rx_fir | lane bench |
+| eye at vin, width (UI) | 0.97 | 0.96 | 0.95 | extracted rx_fir | lane bench |
+| model eye, height (mV) and width (UI) | 122.3, 0.968 | 121.3, 0.930 | 112.0, 0.948 | model | lane bench |
+| model against lane, height and width (%) | 5.0, 0.2 | 5.7, 3.1 | 4.0, 0.2 | model, extracted rx_fir | lane bench |
+| sampling phase from the eye's best, model and lane (ps) | +6, +11 | +0, +9 | +32, +15 | model, extracted rx_fir | lane bench |
 | error slicers: samples beyond the 38 mV guard, mismatches | 64 zeros, 0 | 64 zeros, 0 | 64 zeros, 0 | extracted rx_fir | lane bench |
-| energy (pJ/bit) | 21.49 | 17.28 | 26.94 | extracted rx_fir | lane bench |
-| CPU s a simulated ns, whole-lane window | 8.02 | 7.90 | 9.27 | extracted rx_fir | lane bench |
-| lane bench CPU s (characterisation and window) | 1,075 | 1,057 | 1,562 | extracted rx_fir | lane bench |
+| energy (pJ/bit) | 21.52 | 17.32 | 27.01 | extracted rx_fir | lane bench |
+| CPU s a simulated ns, whole-lane window | 8.66 | 8.59 | 9.75 | extracted rx_fir | lane bench |
+| lane bench CPU s (characterisation and window) | 1,214 | 1,170 | 1,663 | extracted rx_fir | lane bench |
 | training done, word clocks from reset | 1, 194,569 | 1, 194,569 | 1, 194,569 | model and logic | lane bench |
-| interpolator largest settled code step (ps), backward code steps, live through the wrap | 17.36, 0 | 16.46, 0 | 18.20, 0 | schematic | pi bench (30 ps clock edges at ff) |
-| interpolator largest live step, fall-back in the cycle after a step (ps), rx_pi power (mW) | 28.70, 3.12, 4.09 | 21.33, 5.31, 3.26 | 20.06, 1.87, 5.28 | schematic | pi bench |
-| pi bench CPU s | 1,187 | 1,215 | 1,343 | schematic | pi bench |
-| horizontal margin at an estimated 1e-12 (UI) | 0.826 | 0.784 | 0.796 | model (estimate) | model bench |
-| model bench CPU s | 479 | 470 | 645 | extracted rx_fir | model bench |
-| logic bench: failures, fail status flagged, unknown outputs after reset | 0, 1, 0 | | | logic | logic bench (26 cases, 465 CPU s) |
-| stock flow: route violations, setup and hold slack at the slow corner, at the fast corner (ns) | 0; 0.197, 0.215; 1.317, 0.064 | | | logic (routed, Liberty) | flow bench (`flow/run.sh`: 15.6 minutes, 1,696 CPU s) |
+| interpolator largest settled code step (ps), backward code steps, live through the wrap | 17.29, 0 | 16.50, 0 | 18.25, 0 | schematic | pi bench (30 ps clock edges at ff) |
+| interpolator largest live step, fall-back in the cycle after a step (ps), rx_pi power (mW) | 28.71, 2.99, 4.09 | 21.42, 5.43, 3.26 | 20.06, 1.80, 5.28 | schematic | pi bench |
+| pi bench CPU s | 1,267 | 1,221 | 1,323 | schematic | pi bench |
+| horizontal margin at an estimated 1e-12 (UI) | 0.822 | 0.778 | 0.804 | model (estimate) | model bench |
+| model bench CPU s | 497 | 495 | 628 | extracted rx_fir | model bench |
+| logic bench: failures, fail status flagged, unknown outputs after reset | 0, 1, 0 | | | logic | logic bench (27 cases, 498 CPU s) |
+| stock flow: route violations, setup and hold slack at the slow corner, at the fast corner (ns) | 0; 0.120, 0.277; 1.324, 0.081 | | | logic (routed, Liberty) | flow bench (`flow/run.sh`: 16.0 minutes, 1,733 CPU s) |
 | FIR boost at 1 GHz, lowest and highest code (dB) | -1.12, 13.25 | -1.48, 9.89 | -0.84, 13.90 | extracted rx_fir | fir bench |
 | inter-tap delay as pulse-peak shift at the trimmed code (ps) | 500.1 (code 7) | 499.0 (code 2) | 493.3 (code 12) | extracted rx_fir | fir bench |
 | inter-tap delay, rx_fir alone (ps) | 505.0 (code 7) | 503.3 (code 2) | 498.4 (code 12) | extracted rx_fir | fir_cell bench of `signoff run signoff/rx_fir.toml` |
 | eye centre against vref with PRBS7, worst of 16 wt codes (mV) | 1.80 | 3.15 | 3.27 | extracted rx_fir | fir bench |
 | vin - vref spread over the 16 wt codes, idle pad, worst of four mismatch samples (mV) | 10.27 | 8.59 | 11.29 | extracted rx_fir | fir bench |
 | vin drift from 20 ns to 1 us of equal bits (% of the eye) | 0 | 0.000008 | 0 | extracted rx_fir | fir bench |
-| slicer offset after trim, worst of four slicers and four samples (mV) | 3.81 | 2.96 | 3.47 | extracted rx_fir | slicer bench |
-| slicer offset before trim, worst (mV) | 24.0 | 26.3 | 21.8 | extracted rx_fir | slicer bench |
-| slicer trim step (mV), vthr - vref at thr 0 (mV) | 2.67 to 2.72, 0 | 2.27 to 2.34, 0 to -0.01 | 3.13 to 3.16, 0 | extracted rx_fir | slicer bench |
+| slicer offset after trim, worst of four slicers and four samples (mV) | 6.09 | 5.83 | 7.93 | extracted rx_fir | slicer bench |
+| slicer offset before trim, worst (mV) | 27.2 | 26.9 | 27.9 | extracted rx_fir | slicer bench |
+| slicer trim step and reach from code 16 (mV), vthr - vref at thr 0 (mV) | 7.06 to 7.19, 92.4 to 94.4, 0 | 6.08 to 6.15, 81.7 to 82.9, -0.01 to 0 | 8.66 to 8.74, 109.4 to 112.3, 0 | extracted rx_fir | slicer bench |
 | delay line DC gain | 1.040 | 0.966 | 1.031 | schematic | `fir_dc` |
 | SST output resistance at the corner's code, high and low (ohm) | 50.3, 50.3 (8 segments) | 47.7, 48.9 (10) | 56.9, 55.3 (6) | schematic | `tx_sst_rout` |
 | final mux setup and hold margin (ps) | 269, 199 | 202, 285 | 320, 146 | schematic | `tx_ser_margin` |
@@ -82,7 +82,7 @@ The drawn rx_fir is 203.5 by 80.9 um (16,460 um²) and carries 894.6 fF of extra
 
 The schematic columns come from `signoff sim signoff/lane.toml fir --corner C --schematic` on commit 995c4de and `signoff sim signoff/lane.toml lane --corner ss --schematic` on commit 192364a (the same cells as the CI run's, the schematic fir bench at 205 to 276 CPU s a corner), and the extracted columns from the CI run on df69858, whose block figures equal those of the run on e2b5d21. The schematic ss lane ran the logic as it was before its pipelining. Without wiring the line is fast, so ff reaches only 455.3 ps at its last code; with it, every corner trims near the middle of its range. The sum-node pole of the extracted block is 1.56 GHz at ss against 1.6 GHz (`fir_sum_pole`).
 
-Energy at tt by block (pJ/bit, the CI run on df69858): tx_ser 0.33, tx_sst 4.10, pads 0.00, rx_term 7.98, rx_fir 3.53, rx_ref 2.53, slicers 0.41, rx_pi 2.02, rx_clkbuf 0.21, rx_deser 0.38. The 20 pJ/bit stretch at tt is missed by 1.5 pJ/bit. The termination and the SST driver take 12.08 pJ/bit at the far-pad swing, and the attempts on the receiver's blocks are in the design notes (`energy_stretch_tt`).
+Energy at tt by block (pJ/bit, the CI run on 935cd1f): tx_ser 0.33, tx_sst 4.10, pads 0.00, rx_term 7.98, rx_fir 3.53, rx_ref 2.53, slicers 0.45, rx_pi 2.02, rx_clkbuf 0.22, rx_deser 0.36. The 20 pJ/bit stretch at tt is missed by 1.5 pJ/bit. The termination and the SST driver take 12.08 pJ/bit at the far-pad swing, and the attempts on the receiver's blocks are in the design notes (`energy_stretch_tt`).
 
 The error slicers are checked against vin and vthr at the sampling instants, outside a 38 mV guard (the residual offset after trim and the kickback through rx_fir's output resistance). Sign-sign adaptation puts vthr among the ones, and every one lay within the guard at every corner, so their ones' side is unchecked and listed (`lane_error_slicer_ones`). The slicers' kickback pulls vin down by 40 to 50 mV after each decision. vref and vthr sit behind an impedance fitted to vin's own, so they are kicked alike and the trip points move by -4.1 to +4.9 mV (slicer bench); the ff eye at vin against vref is 0.93 UI, where it was 0.81 UI with a stiff vref.
 
@@ -92,7 +92,7 @@ What is not built or not met is listed in `signoff/pending`: the failures at the
 
 ### Crossed corners
 
-The blocks' shortest decks were run again, outside CI, at the four crossings that the specification's ranges allow and the locked corners do not cover, on this tree's cells (commit a73f354), from a scratch configuration with those four corners (the kit's res_high__cap_high and res_low__cap_low passive files). The equaliser decks simulated the extracted rx_fir and the others the schematic. Every run's operating point lay within the rails and no log showed an error or a truncated run.
+The blocks' shortest decks were run again, outside CI, at the four crossings that the specification's ranges allow and the locked corners do not cover, from a scratch configuration with those four corners (the kit's res_high__cap_high and res_low__cap_low passive files). The transmitter, serialiser and deserialiser decks ran on the cells of commit a73f354, which this tree keeps; the decks that hold rx_slicer (`fir_dc`, `fir_swing`, `fir_boost`, `slicer_trim`, `pi_power_up`) and the slicer, pi and lane benches ran on commit 935cd1f, whose equaliser figures are the same as a73f354's. The equaliser decks simulated the extracted rx_fir and the others the schematic. Every run's operating point lay within the rails and no log showed an error or a truncated run.
 
 | crossing | transistors | passives | supply | temperature |
 |---|---|---|---|---|
@@ -111,15 +111,16 @@ The blocks' shortest decks were run again, outside CI, at the four crossings tha
 | final mux setup and hold margin (ps) | 194.1, 254.7 | 281.6, 190.2 | 201.7, 285.3 | 320.5, 146.2 | schematic | `tx_ser_margin` |
 | deserialiser word errors, clk250 to data, margin to capture (ps) | 0, 198.1, 1924.3 | 0, 121.1, 1943.1 | 0, 161.1, 1928.7 | 0, 117.9, 1940.2 | schematic | `deser_timing` |
 | clk_even after reset release with early and late clocks (ns), at codes 0 and 42 | 3.95, 1.95 | 1.77, 0.58 | 2.01, 0.10 | 2.68, 0.68 | schematic | `pi_power_up` (supply ramped from 0, no start state) |
-| slicer trim step (mV), trip at codes 0 and 31 (mV) | 1.09, -9.2 and 24.7 | 3.79, -39.6 and 78.0 | 2.66, -27.7 and 54.8 | 2.73, -25.1 and 59.6 | schematic | `slicer_trim` (cells of commit ebdb161) |
-| slicer offset after trim, four samples | every sample fails calibration | | | | schematic | slicer bench (Design review of the architecture, Review of the drawn and routed lane) |
-| interpolator largest settled step (ps), backward code steps, largest live step (ps) | 16.92, 0, 21.32 | | | | schematic | pi bench (782 CPU s) |
+| slicer trim step (mV), trip at codes 0 and 31 (mV) | 4.60, -73.6 and 68.8 | 6.53, -104.6 and 97.8 | 5.72, -91.7 and 85.6 | 6.56, -105.1 and 98.2 | schematic | `slicer_trim` |
+| slicer offset before and after trim (mV), four samples | 18.5 to 25.0, 2.98 to 5.24 | 17.0 to 25.4, 1.43 to 6.09 | not run | not run | schematic | slicer bench (`--samples 4`) |
+| slicer trim step and reach in the samples (mV) | 4.98 to 5.08, 67.3 to 68.3 | 7.08 to 7.20, 93.4 to 94.9 | not run | not run | schematic | slicer bench |
+| interpolator largest settled step (ps), backward code steps, largest live step (ps) | 16.94, 0, 21.38 | not run | not run | not run | schematic | pi bench (1,231 CPU s, machine shared with CI) |
+| lane: trained dly, wt, thr, code, trims | 2, 5, 20, 3, 15 15 15 15 | 8, 6, 15, 8, 16 16 16 16 | not run | not run | model | lane bench |
+| lane: bits, errors, eye height (mV) and width (UI), energy (pJ/bit) | 128, 0, 114.5, 0.97, 17.67 | 128, 0, 91.6, 0.97, 20.81 | not run | not run | transistor lane, extracted rx_fir | lane bench (954 and 1,095 CPU s) |
 
-The transmit path and the deserialiser make no error at any crossing, the final mux keeps over 100 ps of setup and hold, a seg code within 50 ohm ± 15% exists at each (8 segments), rx_pi's clock starts within 4 ns of reset release at codes 0 and 42 at every crossing, and the equaliser's boost span is met. The `fir_boost` deck no longer prints the inter-tap delay, and the fir bench was not run at the crossings. Three results miss, each listed in `signoff/pending`:
+The transmit path and the deserialiser make no error at any crossing, the final mux keeps over 100 ps of setup and hold, a seg code within 50 ohm ± 15% exists at each (8 segments), rx_pi's clock starts within 4 ns of reset release at codes 0 and 42 at every crossing, and the equaliser's boost span is met. The slicer trim reaches at least 67.3 mV from code 16 at slow and cold and steps by at most 6.56 mV at the crossings, and every mismatch sample calibrates there. The lane bench trained on the model and carried the transistor lane with 0 errors at slow and cold (ss, high passives, 1.71 V, -40 °C) and at fast and hot at low supply (ff, low passives, 1.71 V, 125 °C), each a `signoff sim signoff/lane.toml lane` run with `--at temp` and `--at vdd`. The `fir_boost` deck no longer prints the inter-tap delay, and the fir bench was not run at the crossings; the slicer and lane benches were not run at the two crossings of mixed passives. One result misses, listed in `signoff/pending`:
 
-- The delay line's DC gain leaves 1 ± 15% at three crossings, because 1/gm is still about a third of each stage's source impedance and temperature and the resistor corner move that share (`fir_line_gain_crossed`, `fir_swing_crossed`).
-- The slicer trim collapses at slow and cold, where the pfet varactors have the least headroom, so every mismatch sample fails calibration there (`slicer_offset_cold`), and the lane bench stops in its characterisation (`lane_crossed`). A trim on lvt nfet varactors that reaches 66.9 mV there has been tried and is not in the tree yet (Slicer in the design notes).
-- The lane bench has not run at fast and hot at low supply on this tree (`lane_crossed`).
+- The delay line's DC gain leaves 1 ± 15% at three crossings, because 1/gm is still about a third of each stage's source impedance and temperature and the resistor corner move that share (`fir_line_gain_crossed`, `fir_swing_crossed`). The two crossed lanes trained away from wt 15 and kept eyes of 114.5 and 91.6 mV, so neither lost its eye by it.
 
 The driver's segment code (seg) is a transmit register set by the host, and nothing in the IP chooses it because no impedance calibration is built (`tx_seg_calibration`). The lane bench takes it from a table by corner, chosen with the driver's output-resistance deck (`tx_sst_rout`) at that corner: 8 segments at tt, 10 at ss and 6 at ff.
 
@@ -182,4 +183,4 @@ means every failing item is listed in `signoff/pending`, which CI prints.
 | `doc/` | design review, design notes, plots |
 | `tests/` | unit tests, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 
-Plots in `doc/`: the eye at vin at tt (`eye_tt.png`, the first window's 64 bits, drawn by `python3 lane/plot_eye.py RUN doc/eye_tt.png` from the `lane0` folder of the tt lane bench of a `signoff sim` run on commit b6a715a; its title gives the eye over both windows of that run), the training trace at tt (`training_trace.png`, code, thr and sweep margin against word clocks, drawn by `logic/plot_trace.py` from `logic/train.py --trace` on the parameters that the same tt lane bench characterised), the model's bathtub at tt (`bathtub_tt.png`, from `tests/cases/model_tt.json`, characterised before the equaliser's line_dc revision), the channel's loss (`channel_loss.png`), rx_fir's layout (`rx_fir_layout.png`, drawn by `$PYTHON_EXE layout/plot.py` from the GDS that `make layout-gds` writes), and the datasheet's eyes at tt, ss and ff and margin scan (`datasheet_eye_*.png`, drawn by `tools/datasheet.py` from the clean-clone CI run on df69858). The datasheet itself, `doc/datasheet.md`, is written by `make datasheet` from the same run.
+Plots in `doc/`: the eye at vin at tt (`eye_tt.png`, the first window's 64 bits, drawn by `python3 lane/plot_eye.py RUN doc/eye_tt.png` from the `lane0` folder of the tt lane bench of a `signoff sim` run on commit b6a715a; its title gives the eye over both windows of that run), the training trace at tt (`training_trace.png`, code, thr and sweep margin against word clocks, drawn by `logic/plot_trace.py` from `logic/train.py --trace` on `tests/cases/model_tt.json`, the model's tt parameters of commit 935cd1f's cells), the model's bathtub at tt (`bathtub_tt.png`, from `tests/cases/model_tt.json`, characterised on commit 935cd1f's cells by `make model-case`), the channel's loss (`channel_loss.png`), rx_fir's layout (`rx_fir_layout.png`, drawn by `$PYTHON_EXE layout/plot.py` from the GDS that `make layout-gds` writes), and the datasheet's eyes at tt, ss and ff and margin scan (`datasheet_eye_*.png`, drawn by `tools/datasheet.py` from the clean-clone CI run on df69858). The datasheet itself, `doc/datasheet.md`, is written by `make datasheet` from the same run.

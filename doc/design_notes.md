@@ -80,8 +80,12 @@ Each failure met while the blocks, the logic, the model and the lane were built,
 - At ss, 1.71 V, -40 C the trim step fell to 1.09 mV (`slicer_trim`) and three of four mismatch samples failed calibration, with a reach of 14.5 to 16.6 mV against untrimmed offsets of 18.5 to 38.7 mV (slicer bench, scratch crossing). A pfet varactor inverts only while the x node is below vdd - |vtp|, and cold ss devices at the low supply leave the least headroom, so the varactors switch in late in the evaluation. At ff, 1.71 V, 125 C the step is 3.79 mV. Not mended, because a trim device that acts early at cold ss (an nfet varactor or lvt pfets) moves the step that is already near its budget at ff (slicer_offset_cold).
 - Four slicers kicked vin through its 820 ohm sum node against a stiff, decoupled vref, which moved trips by about -26 mV, and six lifting varactors offset that at the cost of trim range. vref and vthr now sit behind 1.27 kohm and 34 fF, fitted to vin's own kick, so the kick is common mode. The trip shift against stiff inputs is -6.4 to +4.1 mV over the corners and samples, and the lifting varactors are gone. Eight balanced always-on units a side hold the ff step at 3.28 mV, at the cost of the ss reach (29 mV); no extra units give a tt step of 3.52 to 3.62 mV with 48 to 51 mV of reach, and six a side an ff step of 3.31 to 3.47 mV (slicer bench, schematic).
 - The slicer bench held vin at exactly vref, so rx_fir's and rx_ref's own offsets never added to the slicers'. It now takes vin from rx_fir with the pad held by an idle transmitter and vref and vthr from rx_ref of the same mismatch sample. rx_ref's decoupled nodes take about 6 ns to settle in every run, so every input is read just before its decision's clock edge rather than from the operating point, which differed by 6 to 12 mV.
-- The pfet varactors gave a trim step of 0.44 mV at ss, 1.71 V, -40 C against 3.42 mV at ff, 1.71 V, 125 C (a scratch copy of `slicer_trim` with the search widened to 300 mV, this tree's cell), a spread of 7.8 over the corners and crossings against the 3.35 that the step window allows. We tried an offset-binary trim on nfet varactors instead, whose source and drain sit low when on, so each unit is inverted from the precharged x node down to its threshold and acts from the start of the evaluation. With standard-threshold units (0.42 by 0.15 um) the step spread 1.01 to 3.81 mV, a ratio of 3.8, because the units leave inversion near the end of the x swing at slow-cold. lvt units brought it to 1.51 to 4.28 mV (2.8).
-- Larger lvt units raised the step at ff but lowered it at slow-cold, and at 0.5 um the law turned over there (code 31 tripped 21 mV below code 16). The 0.84 um x precharge devices no longer recharged x and its varactors within the 450 ps low phase at slow-cold, so each decision moved the next trip. With 1.5 um precharge devices and lvt units of 0.42 by 0.25 um (16, 8, 4, 2 and 1 on each x node, source and drain on varn for xp and varp for xn, one unit always on at xn and one always off at xp), `signoff sim signoff/lane.toml slicer_trim` gave a step of 6.02, 5.72, 6.56, 4.60 and 6.53 mV at tt, ss, ff, slow-cold and fast-hot at low supply, a spread of 1.43, with the trip at code 16 within 0.13 mV of zero and a clock-to-q at 5 mV of 293, 381 and 222 ps at tt, ss and ff (schematic). The slicer bench at slow-cold (`--corner ss --at temp=-40`, four samples) then passed every sample: offset after trim 2.98 to 5.24 mV against untrimmed offsets of 18.5 to 25.0 mV, step 4.99 to 5.06 mV, reach 66.9 to 68.2 mV, kickback -2.63 to -1.88 mV and 0.206 mW a slicer. The lane bench at slow-cold trained to dly 2, wt 5, thr 20, code 3 and trims 15, 15, 15, 15 and carried 128 bits with 0 errors, an eye of 114.5 mV and 0.97 UI and 17.67 pJ/bit (827 CPU s). This cell is not in the tree yet, because three things that it moves did not yet work: the slicer bench's trip windows (its run-31 window, centred on a straight law, missed at tt, where the kick makes the law steeper below code 16 than above, code 0 tripping 124 mV below code 16 and code 31 under 60 mV above it), the model's trip ramp (at codes 0 and 31 it needed its bench source 0.05 V below vss at ff, 125 C, 1.71 V), and the planted equaliser fault, which no longer fails training at tt on the wider trim (the model bench trained in 194,568 word clocks with a horizontal margin of 0 UI), so it must be aimed at a row that the slip still moves (`slicer_trim_range`). With the slicer bench's runs 0 and 31 centred 112 mV below and 75 mV above code 16 in 128 mV windows, the bench passed all four samples at tt (offset after trim 3.61 to 6.09 mV, step 7.06 to 7.19 mV, 0.237 mW), at ss (4.48 to 5.83 mV, step 6.08 to 6.15 mV, 0.221 mW), at ff (offset after trim 3.34 to 7.93 mV, step 8.66 to 8.74 mV, reach 109.4 to 112.3 mV, kickback -3.38 to -2.62 mV, 0.254 mW) and at ff, 125 C, 1.71 V (1.43 to 6.09 mV, step 7.08 to 7.20 mV, reach 93.4 to 94.9 mV, 0.221 mW). The fir bench with the equaliser fault at tt gives a highest boost of -0.87 dB and an inter-tap delay of 16.2 ps, so the fault can be aimed at `boost_high`. With the model reading the law at codes 3 and 28, the fast-hot lane's training ended with cause no_data and every trim at 23, which is not yet understood. These runs are scratch `signoff sim` runs of copies of the tree with the cell, schematic.
+- The pfet varactors gave a trim step of 0.44 mV at ss, 1.71 V, -40 C against 3.42 mV at ff, 1.71 V, 125 C (a scratch copy of `slicer_trim` with the search widened to 300 mV, on the pfet-varactor cell of commit a73f354), a spread of 7.8 over the corners and crossings against the 3.35 that the step window allows. We tried an offset-binary trim on nfet varactors instead, whose source and drain sit low when on, so each unit is inverted from the precharged x node down to its threshold and acts from the start of the evaluation. With standard-threshold units (0.42 by 0.15 um) the step spread 1.01 to 3.81 mV, a ratio of 3.8, because the units leave inversion near the end of the x swing at slow-cold. lvt units brought it to 1.51 to 4.28 mV (2.8).
+- Larger lvt units raised the step at ff but lowered it at slow-cold, and at 0.5 um the law turned over there (code 31 tripped 21 mV below code 16). The 0.84 um x precharge devices no longer recharged x and its varactors within the 450 ps low phase at slow-cold, so each decision moved the next trip. With 1.5 um precharge devices and lvt units of 0.42 by 0.25 um (16, 8, 4, 2 and 1 on each x node, source and drain on varn for xp and varp for xn, one unit always on at xn and one always off at xp), `slicer_trim` gives a step of 6.02, 5.72, 6.56, 4.60 and 6.53 mV at tt, ss, ff, slow-cold and fast-hot at low supply, a spread of 1.43, with the trip at code 16 within 0.13 mV of zero and a clock-to-q at 5 mV of 293, 381 and 222 ps at tt, ss and ff (schematic; `signoff sim signoff/lane.toml slicer_trim --corner tt` and the scratch four-crossing configuration, commit 935cd1f). This cell is in the tree. Three things that it moved had to change with it:
+  - The slicer bench's trip windows. A run-31 window centred on a straight law missed at tt, where the kick makes the law steeper below code 16 than above (code 0 tripping 124 mV below code 16 in one sample, code 31 under 60 mV above it). Runs 0 and 31 are now centred 112 mV below and 75 mV above code 16 in 128 mV windows of eight bisection steps.
+  - The model's trip ramp. At codes 0 and 31 it needed its bench source 0.05 V below vss at ff, 125 C, 1.71 V. The model now reads the law at codes 3 and 28 in a 6 mV-a-period up ramp from -140 to +130 mV, and extends the line through code 16 to the ends.
+  - The planted equaliser fault, which no longer fails training at tt on the wider trim (the model bench trained in 194,568 word clocks with a horizontal margin of 0 UI). The fir bench with the fault at tt gives a highest boost of -0.87 dB and an inter-tap delay of 16.2 ps (scratch), so the fault is now aimed at `boost_high` (Planted circuit faults).
+- With the new cell the fast-hot lane's training at first ended with cause no_data, every trim at 23 (model bench, ff, 125 C, 1.71 V). The cause lay in rx_core, not the cell: the second calibration ran on data (Logic).
 - A current trim by thick-oxide nfets (0.42 by 4 um) from the x nodes to the tail, gates on the trim bits, was tried again. The law was not monotonic (code 31 tripped below code 16 at ff) and the slicer drew 0.37 to 0.43 mW with its input toggling, because the on units pull the tail up to the precharge level every cycle through their channel capacitance. It was dropped.
 
 ## Interpolator and clock buffers
@@ -136,10 +140,10 @@ The sign-off plants two sizing slips in the drawn equaliser, each in a copy of t
 
 | Patch | Slip | Configuration | Row |
 |---|---|---|---|
-| rx_fir_stage_resistors_swapped | delay-stage load drawn at 6.55 um and degeneration at 10.27 um, each other's length | signoff/lane.toml | train_done |
+| rx_fir_stage_resistors_swapped | delay-stage load drawn at 6.55 um and degeneration at 10.27 um, each other's length | signoff/lane.toml | boost_high |
 | rx_fir_cap_unit_short | switched unit's MOS capacitor drawn at l 0.5 um, its width, instead of 1.35 um | signoff/rx_fir.toml | tap_delay |
 
-- With the resistors swapped, the line's gain and bias no longer follow the replica stage in rx_ref, and vin moves away from vref by more than the trim can reach. The model bench fails training with cause offset at every corner, every slicer's trim ending at 31. At tt and ff the first calibration fails after 360 word clocks, with the model's trip points +36.2 to +38.2 and +41.7 to +43.8 mV. At ss the first calibration passes, and the second, after the sweep chose dly 11 and wt 13, fails after 174,212 word clocks, with trip points +31.8 to +33.5 mV. Without the patch the same runs train in 194,568 word clocks with trims 15 to 17 and horizontal margins of 0.826, 0.784 and 0.792 UI at tt, ss and ff. A model bench cost 354, 344 and 491 CPU s with the patch and 366, 336 and 522 without (`signoff sim signoff/lane.toml model` on commit f8b99f8 and a scratch copy of it). The sign-off has not judged this fault itself yet: `signoff run signoff/lane.toml --only faults` starts the lane bench in its clean pass, and was stopped there.
+- With the resistors swapped, the line's gain and bias no longer follow the replica stage in rx_ref. On the pfet-varactor trim, vin moved away from vref by more than the trim could reach, and the figures of this bullet are of that cell; on the lvt varactor trim, which reaches 67 mV at the least, the model trains through the fault (at tt with 0 UI of horizontal margin), so the fault is aimed at the fir bench's highest boost. In the clean-clone CI run on commit 935cd1f the sign-off caught it there with highest boosts of -0.58 to -1.31 dB over tt, ss and ff against 6 dB, and the fault phase took 226 s against 608 s when the fault ran the model bench at the three corners (df69858). The model bench fails training with cause offset at every corner, every slicer's trim ending at 31. At tt and ff the first calibration fails after 360 word clocks, with the model's trip points +36.2 to +38.2 and +41.7 to +43.8 mV. At ss the first calibration passes, and the second, after the sweep chose dly 11 and wt 13, fails after 174,212 word clocks, with trip points +31.8 to +33.5 mV. Without the patch the same runs train in 194,568 word clocks with trims 15 to 17 and horizontal margins of 0.826, 0.784 and 0.792 UI at tt, ss and ff. A model bench cost 354, 344 and 491 CPU s with the patch and 366, 336 and 522 without (`signoff sim signoff/lane.toml model` on commit f8b99f8 and a scratch copy of it). The sign-off has not judged this fault itself yet: `signoff run signoff/lane.toml --only faults` starts the lane bench in its clean pass, and was stopped there.
 - With the short capacitor unit, every code step falls to about a third (8.0, 9.6 and 6.5 ps against 21.9, 26.5 and 18.1 ps from code 7 to 8 at tt, ss and ff) and the delay falls at every code, 345.8, 440.5 and 277.5 ps at code 7 against 505.0, 635.4 and 407.5. The codes still rise, so the trim search runs through. The trimmed delay is 409.4 ps at tt and 329.9 ps at ff, both at code 15, while ss still trims at code 13 to 498.2 ps. Without the patch the block trims at codes 7, 2 and 12 to 505.0, 503.3 and 498.4 ps. A fir_cell run cost 20.1, 22.2 and 30.4 CPU s with the patch and 15.7, 22.7 and 35.6 without (`signoff sim signoff/rx_fir.toml fir_cell`, same commits). `signoff run signoff/rx_fir.toml` ends SIGNOFF PASS with this fault and the open-source layout fault both caught.
 - The bank's most significant group drawn at a lower bit's weight was not planted. Any weight under 7 units makes code 8 shorter than code 7, and the fir_cell search starts at those two codes and stops with an error on a shift that does not rise, which is a crash and not a failed row (read from the bench, not run).
 
@@ -233,6 +237,7 @@ Figures in this section come from the logic bench or logic/train.py on the bit-b
 - With the model's 2 mV rms noise a slicer whose trip at an end code lay within about three sigma of idle read both ones and zeros there, was taken as live input, and calibration restarted until it timed out with cause cal_timeout. A toggle at one end code is now checked ten codes inward, where an idle line reads constant, and on a quiet line the end codes are read again and judged by majority, so the slicer trims at the end code or fails with cause offset. The fresh reads are needed because a read taken on the last of the data can fail every slicer by majority. Trips 2 mV inside the ends now train with trims 30 and 0, and trips 2 mV beyond fail with cause offset after 360 word clocks.
 - The sweep kept the first of equal margins, so ties went to the lowest dly (ss trained dly 0). rx_core now keeps a map of the points at the best margin, takes the dly row that holds the middle such point in sweep order, then the middle point of that row, and settles the loops there for one dwell to get code and thr. On a plateau of dly 3 to 10 and wt 4 to 10 it chooses dly 6 and wt 7.
 - Icarus 13 miscounts `$countones` of an expression (11, 4 and 2 for one flipped bit), and the training bench's code monitor flagged single steps as jumps. The monitor now stores the flipped bits first and checks for a single one without `$countones`.
+- With the lvt varactor trim the model's training failed at ff, 125 C, 1.71 V with cause no_data and every trim at 23, and at tt with trims 24 and 25 (`logic/train.py --trace` on the parameters of the model bench and on `tests/cases/model_tt.json`). The sweep ends about 3,600 word clocks before the transmitter's second idle phase, so the second calibration starts on data. With the old trim, whose ends lay inside the data's swing, the end codes toggled on data and the calibration read again until the line went idle; the new trim reaches 94 to 112 mV, past the data's swing, so both ends read constant and the search settled at the data's median, anywhere in the eye. The error slicers then sat 73 mV above vref, beyond every one, and no data was ever detected. rx_core now waits in a state of its own after the sweep, with the first calibration's trims and thr at the detection level, for 32 words in a row with no one beyond it, as the plan finds live input by amplitude, and then calibrates; with no idle line within the detection time-out it fails with cause cal_timeout. Both runs then trained in 194,569 word clocks with trims 16. The logic bench's case `second_cal_model_tt` trains on the model's tt parameters and fails with cause no_data without the wait.
 
 ## Logic flow
 
@@ -281,5 +286,5 @@ Figures in this section come from the model's characterisation (`signoff sim sig
 - In the trip deck the ramp first started at its low end through the operating point, so rx_fir's DC copy settled at that level and moved vin by 84 mV against vref, and no trip point lay inside the ramp. The ramp now starts at the idle level.
 - A 50 ps largest step in the trip deck cost 77 CPU s against 173 at 10 ps, but moved trip points by 3 to 8 mV, so the lane's 10 ps step is kept.
 - The characterisation cost 728 CPU s at ss and 711 at ff against 600 a corner, and 518 to 616 at tt. KLU for the operating points and AC runs saved 17% of the AC runs, with gains equal within 1e-5, and trip ramps cut from 121 to 87 ns moved ss trip points by under 1.1 mV. A 10 aF shunt on the ss pulse deck gained nothing. What remains is the ss pulse run (256 to 286 CPU s, against 56 with rx_fir replaced by resistors, from rx_fir's own transient with the DC copy), the 256 explicit operating points of the AC runs, which are the rail check of every code, and the interpolator run (150 to 190 CPU s). The pulse run has not been repeated since the copy was removed (model_cpu_budget).
-- At the old lane's tt codes (dly 8, wt 6, code 36) the model's eye is 114.9 mV and 0.956 UI (model on tests/cases/model_tt.json) against 115.2 mV and 0.91 UI for the transistor lane with quiet neighbours (clean-clone CI on commit 34897e4). The model's transient-against-AC pulse check at dly 8 wt 8 agrees within 0.8% of the 120.5 mV peak at tt.
+- At the old lane's tt codes (dly 8, wt 6, code 36) the model's eye is 114.9 mV and 0.956 UI (model on an earlier version of tests/cases/model_tt.json) against 115.2 mV and 0.91 UI for the transistor lane with quiet neighbours (clean-clone CI on commit 34897e4). The model's transient-against-AC pulse check at dly 8 wt 8 agrees within 0.8% of the 120.5 mV peak at tt.
 - In the first clean-clone CI run with the model (commit 239dfb3) the tt model bench was killed (exit -9) in an AC run of the characterisation, whose ngspice process had grown to 3.25 GB, because every `ac` analysis keeps all node vectors and one process runs 128 codes, while three lanes ran beside it. Each code's plots are now dropped once written (`destroy all`), and the next clean-clone CI run (commit 3ffa77c) took 500, 498 and 699 CPU s for the model bench at tt, ss and ff.
