@@ -667,7 +667,10 @@ review of the architecture.
      - The flow repairs and reports at both slow libraries at the same
        supply, and the slow rows take the worse of the two.
      - Flow bench at both slow libraries.
-     - Open. The fix comes with a later revision of the flow.
+     - Open (``flow_setup_cold``). Attempt 1: the flow repairing at all three
+       libraries on commit 935cd1f left -0.634 ns at ss_n40C_1v60 over 387
+       endpoints (Logic flow in the design notes), so the word-tick paths of
+       rx_core need shortening first.
    * - W3
      - The clean-clone CI run on commit a73f354 on a quiet 8-core machine took
        5,984 s against the 120-minute limit, 36,935 CPU s and 15.4 GB, 2.15
