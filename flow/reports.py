@@ -16,7 +16,8 @@ SUMMARY_ROUNDING_NS = 0.0051
 LARGEST_SLACK_NS = 1000.0
 
 # The flow runs ahead of the sign-off, so the bench must know the routed design is of these files
-SOURCES = ("rtl/*.sv", "flow/config.mk", "flow/constraint.sdc", "flow/corner_slack.tcl", "flow/run.sh")
+SOURCES = ("rtl/*.sv", "flow/config.mk", "flow/constraint.sdc", "flow/corner_slack.tcl", "flow/run.sh",
+           "flow/tick_check.py")
 STAMP = "sources.sha256"
 DIGEST = re.compile(r"[0-9a-f]{64}")
 

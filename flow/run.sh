@@ -39,6 +39,18 @@ awk -F': ' '
     END { printf "flow: wall time %s, CPU %.0f s, largest step %.2f GB\n", wall, user + kernel, peak / 1048576 }
 ' "$work/time.log"
 
+# WORD TICK IN THE NETLISTS
+# The multicycle paths of flow/constraint.sdc hold only if every listed flip-flop loads at the
+# word tick alone in what synthesis and repair made, not only in the RTL. rx_core's tick is its
+# half register.
+for netlist in 1_2_yosys.v 6_final.v; do
+    if ! python3 "$root/flow/tick_check.py" --gates "$work/results/sky130hd/lane_logic/base/$netlist" \
+            --top lane_logic --prefix rx. --tick rx.half --clock rx_clk250 --work "$work/tick_check_$netlist"; then
+        echo "flow: a word-tick register of $netlist loads off the tick" >&2
+        exit 1
+    fi
+done
+
 # FIGURES
 echo "$sources" >"$work/sources.sha256"
 python3 "$root/flow/reports.py" "$work"

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import os
 import re
 import shutil
 import subprocess
@@ -12,6 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ("rtl/prbs7_checker.sv", "rtl/rx_core.sv")
 SDC = "flow/constraint.sdc"
+LIBERTY = (Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref"
+           / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib")
 
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 INDICES = re.compile(r"(\[[0-9]+\])+")
@@ -19,6 +22,12 @@ LIST_START = re.compile(r"^\s*set\s+tick_registers\s+\{", re.MULTILINE)
 
 # Flip-flop types left by dffunmap, with their asynchronous control port
 FLOPS = {"$dff": None, "$adff": "ARST", "$aldff": "ALOAD"}
+# Single-bit flip-flops of a gate-level netlist read with the cells' Liberty functions, with
+# their clock and asynchronous control polarity (the type's name holds both)
+GATE_FLOPS = {"$_DFF_P_": (1, None), "$_DFF_PP0_": (1, 1), "$_DFF_PP1_": (1, 1),
+              "$_DFF_PN0_": (1, 0), "$_DFF_PN1_": (1, 0), "$_DFF_N_": (0, None),
+              "$_DFF_NP0_": (0, 1), "$_DFF_NP1_": (0, 1), "$_DFF_NN0_": (0, 0),
+              "$_DFF_NN1_": (0, 0)}
 # Held state the proof cannot model, so a listed register driven by one fails
 STATEFUL = re.compile(r"^\$(.*dff.*|.*latch.*|sr|_sr_.*|ff|_ff_|mem.*)$", re.IGNORECASE)
 
@@ -106,8 +115,53 @@ def parameter(cell, name):
     return int(cell["parameters"][name], 2)
 
 
+def is_flop(cell):
+    return cell["type"] in FLOPS or cell["type"] in GATE_FLOPS
+
+
+def clock_of(cell):
+    """Clock bits and polarity of a word-level or gate-level flip-flop."""
+    if cell["type"] in GATE_FLOPS:
+        return cell["connections"]["C"], GATE_FLOPS[cell["type"]][0]
+    return cell["connections"]["CLK"], parameter(cell, "CLK_POLARITY")
+
+
+def control_of(cell):
+    """Asynchronous control bits and their active level, or None."""
+    if cell["type"] in GATE_FLOPS:
+        polarity = GATE_FLOPS[cell["type"]][1]
+        return None if polarity is None else (cell["connections"]["R"], polarity)
+    control = FLOPS[cell["type"]]
+    if control is None:
+        return None
+    return cell["connections"][control], parameter(cell, control + "_POLARITY")
+
+
+def elaborate_netlist(netlist_path, liberty, top, work):
+    """A synthesised netlist, its cells read from their Liberty functions, flattened."""
+    for path in (netlist_path, liberty):
+        if not Path(path).is_file():
+            raise CheckError(f"{path}: no such file")
+    netlist = work / "netlist.json"
+    # A cell with Q and Q_N comes in as two flip-flops on one D; opt_merge makes them one, so
+    # that Q_N is the inverse of the checked Q and not a free state of its own.
+    run_yosys([f"read_liberty -ignore_miss_func {liberty}", f"read_verilog {netlist_path}",
+               f"hierarchy -check -top {top}", "flatten", "opt_merge", "setattr -set keep 1 w:*",
+               "opt_clean", "check -assert", f"write_json {netlist}"], work, "elaborate")
+    design = json.loads(netlist.read_text())
+    if top not in design.get("modules", {}):
+        raise CheckError(f"{top}: no such module in the netlist")
+    module = design["modules"][top]
+    unknown = sorted({cell["type"] for cell in module["cells"].values()
+                      if not cell["type"].startswith("$")})
+    if unknown:
+        raise CheckError(f"cells with no Liberty function: {', '.join(unknown[:5])}")
+    return design, module
+
+
 class Netlist:
-    def __init__(self, module):
+    def __init__(self, module, gates=False):
+        self.gates = gates
         self.cells = dict(module["cells"])
         self.names = {}
         for name, net in module["netnames"].items():
@@ -118,13 +172,13 @@ class Netlist:
         # Q bit -> (cell name, offset)
         self.held = {}
         for cell_name, cell in self.cells.items():
-            if cell["type"] in FLOPS:
+            if is_flop(cell):
                 for offset, bit in enumerate(cell["connections"]["Q"]):
                     self.held[bit] = (cell_name, offset)
 
         self.stateful = {}
         for cell_name, cell in self.cells.items():
-            if cell["type"] not in FLOPS and STATEFUL.match(cell["type"]):
+            if not is_flop(cell) and STATEFUL.match(cell["type"]):
                 for port, bits in cell["connections"].items():
                     if cell.get("port_directions", {}).get(port) == "output":
                         for bit in bits:
@@ -132,12 +186,29 @@ class Netlist:
 
     def register_bits(self, register):
         """(wire, index, bit) of every wire named register or register[i]..."""
+        if self.gates:
+            return self.gate_register_bits(register)
         found = []
         for name, bits in self.names.items():
             if name == register or (name.startswith(register + "[")
                                     and INDICES.fullmatch(name[len(register):])):
                 found.extend((name, index, bit) for index, bit in enumerate(bits))
         return found
+
+    def gate_register_bits(self, register):
+        """(name, 0, Q bit) of every flip-flop cell that synthesis named after register.
+
+        These are the cells that the SDC's tick_cells pattern finds, whatever net their Q drives
+        (a register that drives a port takes the port's name).
+        """
+        pattern = re.compile(r"^(?:\$flatten\\)?" + re.escape(register)
+                             + r"((?:\[[0-9]+\])*)\$_[A-Za-z0-9_]+\.")
+        found = []
+        for cell_name, cell in self.cells.items():
+            match = pattern.match(cell_name)
+            if match and is_flop(cell):
+                found.extend((register + match.group(1), 0, bit) for bit in cell["connections"]["Q"])
+        return sorted(found)
 
     def next_bit(self, bit):
         cell_name, offset = self.held[bit]
@@ -181,12 +252,12 @@ def plan(netlist, registers, tick, clock):
     cells.add(netlist.held[tick_bits[0]][0])
     for cell_name in sorted(cells):
         cell = netlist.cells[cell_name]
-        if cell["connections"]["CLK"] != clock_bits or parameter(cell, "CLK_POLARITY") != 1:
+        if clock_of(cell) != (clock_bits, 1):
             faults.append(f"{cell_name}: not clocked by the rising {clock}")
-        control = FLOPS[cell["type"]]
+        control = control_of(cell)
         if control is not None:
-            polarity = parameter(cell, control + "_POLARITY")
-            for bit in cell["connections"][control]:
+            bits, polarity = control
+            for bit in bits:
                 if quiet.get(bit, 1 - polarity) != 1 - polarity:
                     raise CheckError(f"{cell_name}: reset polarity differs from another flip-flop's")
                 quiet[bit] = 1 - polarity
@@ -197,7 +268,7 @@ def plan(netlist, registers, tick, clock):
 def proof_netlist(design, module, netlist, checked, tick_bit, quiet):
     """The module with every flip-flop cut, so each Q is free, and named next and present nets."""
     module["cells"] = {name: cell for name, cell in module["cells"].items()
-                       if cell["type"] not in FLOPS}
+                       if not is_flop(cell)}
     names = module["netnames"]
     every_present, every_next = [], []
     for register, bits in checked.items():
@@ -316,14 +387,22 @@ def prove(design, top, work, netlist, checked, quiet_values, tick):
     return faults + named
 
 
-def check(sources, sdc, top="rx_core", tick="tick", clock="clk250", work=None):
-    """Faults found; an empty list is a pass."""
-    registers = tick_registers(sdc)
+def check(sources, sdc, top="rx_core", tick="tick", clock="clk250", work=None, gates=None,
+          liberty=None, prefix=""):
+    """Faults found; an empty list is a pass.
+
+    With gates, the synthesised netlist of that path is checked instead of the sources, its
+    cells read from liberty, and each listed register is looked for under prefix.
+    """
+    registers = [prefix + register for register in tick_registers(sdc)]
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(work) if work else Path(scratch)
         folder.mkdir(parents=True, exist_ok=True)
-        design, module = elaborate(sources, top, folder)
-        netlist = Netlist(module)
+        if gates:
+            design, module = elaborate_netlist(gates, liberty, top, folder)
+        else:
+            design, module = elaborate(sources, top, folder)
+        netlist = Netlist(module, gates=bool(gates))
         faults, checked, tick_bit, quiet = plan(netlist, registers, tick, clock)
         if not checked:
             return faults
@@ -346,11 +425,15 @@ def main(argv=None):
     parser.add_argument("--tick", default="tick")
     parser.add_argument("--clock", default="clk250")
     parser.add_argument("--work", help="folder kept for the netlists and logs")
+    parser.add_argument("--gates", help="a synthesised netlist to check in place of the sources")
+    parser.add_argument("--liberty", default=str(LIBERTY), help="the gates' cell functions")
+    parser.add_argument("--prefix", default="", help="instance path of the registers in the gates")
     args = parser.parse_args(argv)
     sources = args.sources or [str(ROOT / source) for source in SOURCES]
 
     try:
-        faults = check(sources, args.sdc, args.top, args.tick, args.clock, args.work)
+        faults = check(sources, args.sdc, args.top, args.tick, args.clock, args.work, args.gates,
+                       args.liberty, args.prefix)
     except CheckError as error:
         print(f"tick_check: {error}", file=sys.stderr)
         return 1

@@ -152,3 +152,51 @@ def test_missing_yosys_fails(capsys, monkeypatch):
     code, output = small(capsys, "on_tick")
     assert code == 1
     assert "yosys is missing" in output
+
+
+# SYNTHESISED NETLIST
+
+GATES_SDC = CASES / "gates.sdc"
+
+
+def gates(capsys, module, *extra):
+    return run(capsys, "--gates", CASES / f"{module}.v", "--top", module, "--sdc", GATES_SDC,
+               "--clock", "clk", *extra)
+
+
+def test_gate_netlist_loading_on_the_tick_passes(capsys):
+    # sum[1] is a cell with Q and Q_N, which the Liberty reader makes two flip-flops
+    code, output = gates(capsys, "on_tick_gates")
+    assert code == 0, output
+    assert "1 registers, 2 flip-flop bits hold with tick low" in output
+
+
+def test_gate_netlist_loading_off_the_tick_is_named(capsys):
+    code, output = gates(capsys, "off_tick_gates")
+    assert code == 1
+    assert "sum: loads with tick low" in output
+    assert "sum[1]" in output and "sum[0] bit" not in output
+
+
+def test_gate_netlist_register_of_another_name_fails(capsys, tmp_path):
+    sdc = tmp_path / "history.sdc"
+    sdc.write_text("set tick_registers {\n    sum history total\n}\n")
+    code, output = run(capsys, "--gates", CASES / "on_tick_gates.v", "--top", "on_tick_gates",
+                       "--sdc", sdc, "--clock", "clk")
+    assert code == 1
+    assert "history: loads with tick low" in output
+    assert "total: no such register" in output
+
+
+def test_gate_netlist_with_an_unknown_cell_fails(capsys):
+    code, output = gates(capsys, "unknown_cell_gates")
+    assert code == 1
+    assert "yosys failed" in output
+
+
+def test_gate_netlist_missing_inputs_fail(capsys, tmp_path):
+    code, output = run(capsys, "--gates", tmp_path / "none.v", "--top", "on_tick_gates",
+                       "--sdc", GATES_SDC)
+    assert code == 1 and "none.v: no such file" in output
+    code, output = gates(capsys, "on_tick_gates", "--liberty", tmp_path / "none.lib")
+    assert code == 1 and "none.lib: no such file" in output

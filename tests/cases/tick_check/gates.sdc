@@ -1,0 +1,4 @@
+# WORD TICK
+set tick_registers {
+    sum
+}

@@ -272,6 +272,7 @@ lane_logic goes through the stock OpenROAD flow on sky130hd (`flow/run.sh`) at t
 - On commit db8e244 `flow/run.sh` routes lane_logic with 0 violations, setup slack 0.167 and 1.328 ns and hold slack 0.311 and 0.079 ns at the slow and fast corners. The worst setup paths are the rx analog code ports (wt and dly, 0.17 to 0.20 ns), whose quarter-period budget the rx clock tree's latency of about 1.5 ns mostly takes.
 - The planted reversed-thr fault no longer applied once rx_core was pipelined, because its context named `thr`, which the loop now sets through `thr_code`. The new patch test (`tests/test_fault_patches.py`) failed on it before any sign-off ran. The patch was made again on the pipelined rx_core with the same two swapped comparisons, and the logic bench in a patched copy still reports 23 failures (`signoff sim signoff/lane.toml logic` on commit 352fda6).
 - The flow repaired and reported at ss_100C_1v60 and ff_n40C_1v95 only, and OpenSTA on its routed design gave -1.142 ns of setup slack at ss_n40C_1v60, where the cells are slower than hot at the same 1.60 V. With a third corner in `flow/config.mk` (`CORNERS = slow cold fast`, `COLD_LIB_FILES` the ss_n40C_1v60 library) and `flow/reports.py` taking the worse slow library for the slow rows, the flow on commit 935cd1f left -0.634 ns at the cold library, +0.057 ns at the hot one and +1.333 ns at the fast one, 0 route violations, in 19.9 minutes and 2,159 CPU s against 16.0 minutes and 1,733 CPU s with two corners. OpenSTA on that routed design with its SPEF finds 387 endpoints under zero at the cold library (median -0.10 ns). The worst is the threshold loop's vote sum into thr_code, a two-period word-tick path of 10.1 ns arrival through four maj3 stages of 0.85 ns each, and 236 are best_map's enables from half, one-period paths through the tick's fanout (-0.27 ns). Repair alone does not close it; the word-tick paths need shortening in rx_core, so the change is not in the tree (`flow_setup_cold`).
+- The word-tick multicycle paths were proved on the RTL alone (`flow/tick_check.py`), so logic that synthesis folds tick into ahead of a listed flip-flop, rather than a multiplexer, could have left a held value exposed to a path that settles only within two periods. `flow/run.sh` now runs the same proof on the synthesised and on the routed netlist after every flow run, with the cells read from their Liberty functions, and fails the flow if a listed flip-flop loads with tick low. The Liberty reader makes a cell with Q and Q_N two flip-flops on one D, whose states the proof would take as free of each other, so the two are merged first. On the netlists of the flow run on commit 935cd1f both give 62 registers and 715 flip-flop bits holding with tick low (716 in the RTL, where synthesis removed one constant bit), in about 6 s each. The asynchronous reset lies outside the proof, as in the RTL.
 
 ## Datasheet
 
