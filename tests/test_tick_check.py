@@ -157,22 +157,33 @@ def test_missing_yosys_fails(capsys, monkeypatch):
 # SYNTHESISED NETLIST
 
 GATES_SDC = CASES / "gates.sdc"
+GATES = CASES / "on_tick_gates.v"
 
 
-def gates(capsys, module, *extra):
-    return run(capsys, "--gates", CASES / f"{module}.v", "--top", module, "--sdc", GATES_SDC,
+def gates(capsys, netlist=GATES, *extra):
+    return run(capsys, "--gates", netlist, "--top", "on_tick_gates", "--sdc", GATES_SDC,
                "--clock", "clk", *extra)
+
+
+def variant(tmp_path, old, new):
+    """The gate-level case with one line changed."""
+    text = GATES.read_text()
+    assert old in text
+    netlist = tmp_path / "variant.v"
+    netlist.write_text(text.replace(old, new))
+    return netlist
 
 
 def test_gate_netlist_loading_on_the_tick_passes(capsys):
     # sum[1] is a cell with Q and Q_N, which the Liberty reader makes two flip-flops
-    code, output = gates(capsys, "on_tick_gates")
+    code, output = gates(capsys)
     assert code == 0, output
     assert "1 registers, 2 flip-flop bits hold with tick low" in output
 
 
-def test_gate_netlist_loading_off_the_tick_is_named(capsys):
-    code, output = gates(capsys, "off_tick_gates")
+def test_gate_netlist_loading_off_the_tick_is_named(capsys, tmp_path):
+    netlist = variant(tmp_path, ".A1(in1), .S(tick)", ".A1(in1), .S(in0)")
+    code, output = gates(capsys, netlist)
     assert code == 1
     assert "sum: loads with tick low" in output
     assert "sum[1]" in output and "sum[0] bit" not in output
@@ -181,22 +192,22 @@ def test_gate_netlist_loading_off_the_tick_is_named(capsys):
 def test_gate_netlist_register_of_another_name_fails(capsys, tmp_path):
     sdc = tmp_path / "history.sdc"
     sdc.write_text("set tick_registers {\n    sum history total\n}\n")
-    code, output = run(capsys, "--gates", CASES / "on_tick_gates.v", "--top", "on_tick_gates",
-                       "--sdc", sdc, "--clock", "clk")
+    code, output = run(capsys, "--gates", GATES, "--top", "on_tick_gates", "--sdc", sdc,
+                       "--clock", "clk")
     assert code == 1
     assert "history: loads with tick low" in output
     assert "total: no such register" in output
 
 
-def test_gate_netlist_with_an_unknown_cell_fails(capsys):
-    code, output = gates(capsys, "unknown_cell_gates")
+def test_gate_netlist_with_an_unknown_cell_fails(capsys, tmp_path):
+    netlist = variant(tmp_path, "sky130_fd_sc_hd__inv_1 u_tick", "sky130_fd_sc_hd__nocell_1 u_tick")
+    code, output = gates(capsys, netlist)
     assert code == 1
     assert "yosys failed" in output
 
 
 def test_gate_netlist_missing_inputs_fail(capsys, tmp_path):
-    code, output = run(capsys, "--gates", tmp_path / "none.v", "--top", "on_tick_gates",
-                       "--sdc", GATES_SDC)
+    code, output = gates(capsys, tmp_path / "none.v")
     assert code == 1 and "none.v: no such file" in output
-    code, output = gates(capsys, "on_tick_gates", "--liberty", tmp_path / "none.lib")
+    code, output = gates(capsys, GATES, "--liberty", tmp_path / "none.lib")
     assert code == 1 and "none.lib: no such file" in output
