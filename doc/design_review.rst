@@ -689,10 +689,14 @@ review of the architecture.
        7.6 ps, and its largest live step was 47.9 and 45.4 ps against the
        30 ps allowed with mismatch and a live step.
      - moderate
-     - None yet. The cause has not been looked for, and the pi rows are
-       judged without samples until it is.
+     - None yet. The pi rows are judged without samples until it is mended.
      - pi bench with two samples at tt.
-     - Open, no attempt yet (``pi_mismatch``).
+     - Open (``pi_mismatch``). Cause found: each unit's offset between its
+       two pairs steps the mixing node's mean when the unit changes legs,
+       and the step passes the AC coupling and decays over 2 ns. Attempt 1,
+       a faster coupling and a smaller mixing capacitor, removed every
+       backward step but left 30.74 ps in one sample (Interpolator and clock
+       buffers in the design notes).
    * - W5
      - The values and the table of the lane's sign-off name "schematic" as the
        netlist of eye_height, tap_delay and every other row whose bench

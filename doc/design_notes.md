@@ -108,6 +108,7 @@ Each failure met while the blocks, the logic, the model and the lane were built,
 - The pi bench stepped the code every 1.2 ns, so its largest step at tt (28.99 ps on clk_odd going down) was no settled step. Held 8 ns a code, the edges settle after an update with a decay of about 1.2 ns at tt and ff and 2.3 ns at ss, and the first edge after an update comes from a crossing that the old code still shapes (10 to 11 ps late on clk_odd at tt going down into another octant). The first rank's capture of the next code also moves the edge after it, by up to 1.1 ps at ss. The step row now comes from a settling sweep up through every code and the wrap that holds each code six or seven periods and extrapolates each code's settled edge with one decay time for the sweep. Against the 8 ns holds the settled steps agreed within 0.43, 0.78 and 0.26 ps at tt, ss and ff. The largest settled steps are 17.32, 16.34 and 18.04 ps (pi bench, schematic, commits 51c1a90 and 114c38f). Holds of 3 ns failed the bench at ss.
 - The settling sweep costs about 1,300 to 1,500 CPU s, so the model's delay table, which the characterisation builds twice at every corner, still comes from the 1.2 ns live sweep (411 CPU s at tt). The settled table moved clk_even 0.7 to 3.0 ps earlier and clk_odd 0.7 to 5.0 ps later than the live one at tt, and with it the model trained to dly 1 and code 36 where the live table gives dly 3 and code 3 (model bench, commit 114c38f).
 - With mismatch the settled steps hold but the live ones do not. Two tt samples (`signoff sim signoff/lane.toml pi --corner tt --samples 2` on commit 8dec6c8) gave largest settled steps of 18.26 and 17.44 ps with none backward, as the nominal run's 17.36 ps. In the live sweep down, clk_even stepped backward 6 and 3 times and clk_odd 2 and 0 times, against the code by up to 7.6 ps, and the largest live step was 47.9 and 45.4 ps against 28.7 ps nominal. The sweep up had no backward step but 28 to 60 cycles against the code by up to 8.6 ps, where the nominal run had none. The cause is not found yet (`pi_mismatch`).
+- With mismatch the live sweep down stepped backward 8 and 2 times in two tt samples and its largest live step was 47.7 and 45.4 ps, while the settling sweep showed none of it. Probes on a scratch copy of the live sweep put the backward moves at the mixing node's crossing and at the gain stages' inputs already, before the gain stages, converters and clock buffers. Each code's crossing error against the nominal run follows the one-period mean of the differential gain-stage input divided by the crossing slope (correlation 0.98 and 0.975, slope 0.99 and 0.92, 1.4 ps rms left). That mean moves by 5 to 25 mV whenever a unit changes legs, by the same amount for the same unit in every octant, with its sign set by the direction: it is the unit's offset between its two pairs. The AC coupling removes it in steady state, but a code step is an offset step, which passes the coupling and decays with its 2 ns time constant, so the 1.2 ns live sweep sees nearly all of it. Dividing only the unit pairs' mismatch by four (`mult=16`, a diagnostic that misstates the device) removed every backward step and left 32.6 ps. A 40 fF mixing capacitor with a 0.34 ns coupling (26 fF and 10 kohm) removed every backward step in both samples but left 30.74 ps on clk_odd in one against 30 ps, where the nominal clk_odd live step at the octant boundaries going down is already 28.7 ps (full pi bench with two samples, scratch, not run at ss or ff or in the lane). It is not in the tree (`pi_mismatch`). A unit whose offset does not change with the code, one pair per unit with its gates steered between legs, is the next step.
 
 ## Deserialiser
 
