@@ -682,7 +682,10 @@ review of the architecture.
        time to 30 minutes on 8 cores. The CPU budget is set in T4.
      - Total CPU printed by ``.ci/run``, and the CPU table by bench in Design
        notes.
-     - Open (``ci_time``).
+     - Open (``ci_time``). The clean-clone CI run on commit 7d3eb1e on a quiet
+       machine took 2,091 s and 14,407 CPU s; the lane and model benches met
+       their budgets there (7.05 CPU s a simulated ns at tt, 488 CPU s for
+       the ff model bench).
    * - W4
      - In two tt mismatch samples the settled steps were 17.4 and 18.3 ps,
        but the live sweep down stepped backward 8 and 3 times, by up to

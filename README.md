@@ -27,7 +27,7 @@ tabulated from the kit.
 
 The lane trains itself. At each corner the lane bench characterises the blocks (far-pad pulse, the equaliser's response at all 256 delay and weight codes, the interpolator's delay at every code, the slicers' trip points and trim law, the threshold ladder), builds the bit-by-bit model from them, runs the training logic (`rtl/`) in cocotb around the model from reset, and then runs the whole transistor lane with the codes that the logic chose. Both neighbour lines are driven by their own tx_sst on their own supply, with kit MiM capacitors of 200 fF as their pads and rx_term at their far ends. Each corner's 128 compared bits come from one whole-lane run from reset, with four settling words before them. The eye is taken over all 128 bits on one time grid, its height as twice the smaller of the ones' and zeros' margins against vref at the best phase. CPU time a simulated ns is ngspice's own count for the transient analysis of a window. Transient devices in ngspice are silent, so a short error-free run proves no error rate.
 
-rx_fir is drawn (`layout/rx_fir.tcl`) and every bench that holds it simulates its extracted netlist, capacitance only, with parallel devices merged. The other blocks are schematic netlists. The figures below come from the clean-clone CI run on commit 935cd1f (`.ci/run` with a copy of the shared folder beside it) unless the row names another run. For its first 27 minutes two lane benches, a pi bench and a scratch slicer scan ran beside it, and for its last minute a flow run, so its CPU times are those of a loaded machine. Its equaliser, interpolator, transmitter and deserialiser cells are those of the earlier runs on df69858 and e2b5d21, and its fir and pi figures are theirs exactly; the slicer's trim and the training logic's second calibration are new, so the lane's and the slicers' figures moved. CPU times depend on the host and on what runs beside a bench, and the stock flow runs beside the benches from the start. The slicer figures are the worst of four mismatch samples a corner, the sign-off tool's own. The review-deck figures come from `signoff sim signoff/lane.toml DECK --corner CORNER` on the schematic, and the channel figures from the channel model.
+rx_fir is drawn (`layout/rx_fir.tcl`) and every bench that holds it simulates its extracted netlist, capacitance only, with parallel devices merged. The other blocks are schematic netlists. The figures below come from the clean-clone CI run on commit 7d3eb1e (`.ci/run` with a copy of the shared folder beside it, on a quiet machine) unless the row names another run. Its benches gave the same figures as the run on 935cd1f, whose machine was loaded, except for CPU time. Its equaliser, interpolator, transmitter and deserialiser cells are those of the earlier runs on df69858 and e2b5d21, and its fir and pi figures are theirs exactly; the slicer's trim and the training logic's second calibration are new, so the lane's and the slicers' figures moved. CPU times depend on the host and on what runs beside a bench, and the stock flow runs beside the benches from the start. The slicer figures are the worst of four mismatch samples a corner, the sign-off tool's own. The review-deck figures come from `signoff sim signoff/lane.toml DECK --corner CORNER` on the schematic, and the channel figures from the channel model.
 
 | figure | tt | ss | ff | source | run |
 |---|---|---|---|---|---|
@@ -43,16 +43,16 @@ rx_fir is drawn (`layout/rx_fir.tcl`) and every bench that holds it simulates it
 | sampling phase from the eye's best, model and lane (ps) | +6, +11 | +0, +9 | +32, +15 | model, extracted rx_fir | lane bench |
 | error slicers: samples beyond the 38 mV guard, mismatches | 64 zeros, 0 | 64 zeros, 0 | 64 zeros, 0 | extracted rx_fir | lane bench |
 | energy (pJ/bit) | 21.52 | 17.32 | 27.01 | extracted rx_fir | lane bench |
-| CPU s a simulated ns, whole-lane window | 8.66 | 8.59 | 9.75 | extracted rx_fir | lane bench |
-| lane bench CPU s (characterisation and window) | 1,214 | 1,170 | 1,663 | extracted rx_fir | lane bench |
+| CPU s a simulated ns, whole-lane window | 7.05 | 6.87 | 7.18 | extracted rx_fir | lane bench |
+| lane bench CPU s (characterisation and window) | 1,057 | 1,037 | 1,395 | extracted rx_fir | lane bench |
 | training done, word clocks from reset | 1, 194,569 | 1, 194,569 | 1, 194,569 | model and logic | lane bench |
 | interpolator largest settled code step (ps), backward code steps, live through the wrap | 17.29, 0 | 16.50, 0 | 18.25, 0 | schematic | pi bench (30 ps clock edges at ff) |
 | interpolator largest live step, fall-back in the cycle after a step (ps), rx_pi power (mW) | 28.71, 2.99, 4.09 | 21.42, 5.43, 3.26 | 20.06, 1.80, 5.28 | schematic | pi bench |
-| pi bench CPU s | 1,267 | 1,221 | 1,323 | schematic | pi bench |
+| pi bench CPU s | 862 | 882 | 930 | schematic | pi bench |
 | horizontal margin at an estimated 1e-12 (UI) | 0.822 | 0.778 | 0.804 | model (estimate) | model bench |
-| model bench CPU s | 497 | 495 | 628 | extracted rx_fir | model bench |
-| logic bench: failures, fail status flagged, unknown outputs after reset | 0, 1, 0 | | | logic | logic bench (27 cases, 498 CPU s) |
-| stock flow: route violations, setup and hold slack at the slow corner, at the fast corner (ns) | 0; 0.120, 0.277; 1.324, 0.081 | | | logic (routed, Liberty) | flow bench (`flow/run.sh`: 16.0 minutes, 1,733 CPU s) |
+| model bench CPU s | 358 | 359 | 488 | extracted rx_fir | model bench |
+| logic bench: failures, fail status flagged, unknown outputs after reset | 0, 1, 0 | | | logic | logic bench (27 cases, 387 CPU s) |
+| stock flow: route violations, setup and hold slack at the slow corner, at the fast corner (ns) | 0; 0.120, 0.277; 1.324, 0.081 | | | logic (routed, Liberty) | flow bench (`flow/run.sh`: 14.8 minutes, 1,595 CPU s, with the word-tick proof on both netlists) |
 | FIR boost at 1 GHz, lowest and highest code (dB) | -1.12, 13.25 | -1.48, 9.89 | -0.84, 13.90 | extracted rx_fir | fir bench |
 | inter-tap delay as pulse-peak shift at the trimmed code (ps) | 500.1 (code 7) | 499.0 (code 2) | 493.3 (code 12) | extracted rx_fir | fir bench |
 | inter-tap delay, rx_fir alone (ps) | 505.0 (code 7) | 503.3 (code 2) | 498.4 (code 12) | extracted rx_fir | fir_cell bench of `signoff run signoff/rx_fir.toml` |
@@ -82,7 +82,7 @@ The drawn rx_fir is 203.5 by 80.9 um (16,460 um²) and carries 894.6 fF of extra
 
 The schematic columns come from `signoff sim signoff/lane.toml fir --corner C --schematic` on commit 995c4de and `signoff sim signoff/lane.toml lane --corner ss --schematic` on commit 192364a (the same cells as the CI run's, the schematic fir bench at 205 to 276 CPU s a corner), and the extracted columns from the CI run on df69858, whose block figures equal those of the run on e2b5d21. The schematic ss lane ran the logic as it was before its pipelining. Without wiring the line is fast, so ff reaches only 455.3 ps at its last code; with it, every corner trims near the middle of its range. The sum-node pole of the extracted block is 1.56 GHz at ss against 1.6 GHz (`fir_sum_pole`).
 
-Energy at tt by block (pJ/bit, the CI run on 935cd1f): tx_ser 0.33, tx_sst 4.10, pads 0.00, rx_term 7.98, rx_fir 3.53, rx_ref 2.53, slicers 0.45, rx_pi 2.02, rx_clkbuf 0.22, rx_deser 0.36. The 20 pJ/bit stretch at tt is missed by 1.5 pJ/bit. The termination and the SST driver take 12.08 pJ/bit at the far-pad swing, and the attempts on the receiver's blocks are in the design notes (`energy_stretch_tt`).
+Energy at tt by block (pJ/bit, the CI run on 7d3eb1e): tx_ser 0.33, tx_sst 4.10, pads 0.00, rx_term 7.98, rx_fir 3.53, rx_ref 2.53, slicers 0.45, rx_pi 2.02, rx_clkbuf 0.22, rx_deser 0.36. The 20 pJ/bit stretch at tt is missed by 1.5 pJ/bit. The termination and the SST driver take 12.08 pJ/bit at the far-pad swing, and the attempts on the receiver's blocks are in the design notes (`energy_stretch_tt`).
 
 The error slicers are checked against vin and vthr at the sampling instants, outside a 38 mV guard (the residual offset after trim and the kickback through rx_fir's output resistance). Sign-sign adaptation puts vthr among the ones, and every one lay within the guard at every corner, so their ones' side is unchecked and listed (`lane_error_slicer_ones`). The slicers' kickback pulls vin down by 40 to 50 mV after each decision. vref and vthr sit behind an impedance fitted to vin's own, so they are kicked alike and the trip points move by -4.1 to +4.9 mV (slicer bench); the ff eye at vin against vref is 0.93 UI, where it was 0.81 UI with a stiff vref.
 

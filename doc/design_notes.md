@@ -198,6 +198,7 @@ Figures in this section are schematic, from the lane bench in a clean-clone CI r
 - CI now starts `flow/run.sh` with its own first step, and the flow bench waits on the flow's lock and reads reports stamped with a digest of the RTL, the SDC and the flow's configuration, failing on reports made from other sources. In the clean-clone CI run on commit df69858 the flow ended 16 minutes in, but its two threads ran beside eight benches, whose CPU a simulated ns rose from 6.87, 6.19 and 8.40 to 8.02, 7.90 and 9.27 at tt, ss and ff, and the spec benches took 2,145 s against 2,059 s on e2b5d21. The machine has no idle core in the first 25 minutes, so moving the flow only moved its CPU. The release check on the same tree (`signoff run signoff/lane.toml --release`, the flow already built and only read) took 1,908 s for its spec benches and 590 s for its faults, so the flow beside the benches cost them about four minutes.
 - Three `signoff sim signoff/lane.toml lane` runs started side by side, one a corner, share the bench's run folder, and each emptied it at its start, so only the last corner's folder was left. They were stopped, and the three corners now run as one command (`--corner tt,ss,ff`) or each with its own `--out`.
 - The planted equaliser fault reruns the model bench at tt, ss and ff after every spec bench has ended, and took 608 s of that run, most of it the ff characterisation at one worker. The whole run took 46.3 minutes and 17,184 CPU s with memory at 15.68 GB above the idle machine, against 40 minutes at most (`ci_time`).
+- In the clean-clone CI run on commit 7d3eb1e on a quiet machine the whole-lane window cost 7.05, 6.87 and 7.18 CPU s a simulated ns at tt, ss and ff and the lane bench 1,057, 1,037 and 1,395 CPU s, and the model bench 358, 359 and 488 CPU s, so the 8 CPU s a ns and 600 CPU s a corner budgets were met and `lane_runtime` and `model_cpu_budget` left the pending list. The same benches took 8.66, 8.59 and 9.75 CPU s a ns in the run on 935cd1f, with two lane benches, a pi bench and a flow beside them.
 
 ## Energy
 
