@@ -356,8 +356,8 @@ def vin_pulse(far_pad, response):
 # codes 0 and 31 the trip lies up to 112 mV from idle at ff, and the ramp's
 # source would leave the rails at fast and hot at low supply. The ends follow
 # from the line through 16 and the near-end code. Four millivolts a clock
-# period resolve the middle trip point to within 2 mV; the up ramp runs at 6
-# to keep its length while it spans 270 mV. The ramp starts from the idle
+# period resolve the middle trip point to within 2 mV; the up ramp runs at 6 mV
+# a period to keep its length while it spans 270 mV. The ramp starts from the idle
 # level, which holds through the operating point, so rx_fir's DC copy starts
 # where the lane's does.
 TRIP_WT = 0                     # the largest DC gain from pad to vin
