@@ -375,15 +375,13 @@ foreach run 16 0 31 48 99
 * windows: the searched codes to 0.8 mV, the end codes to 0.5 mV, the others to 0.75 mV
   set window = 0.024
   set steps = 6
-  if $run < 32
-    if $run < 16
-      set window = 0.064
-      set steps = 8
-    end
-    if $run = 31
-      set window = 0.064
-      set steps = 8
-    end
+  if $run = 0
+    set window = 0.064
+    set steps = 8
+  end
+  if $run = 31
+    set window = 0.064
+    set steps = 8
   end
   if $run = 99
     set window = 0.012
