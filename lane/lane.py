@@ -241,7 +241,7 @@ def trained(env, work):
     from model.lane_model import ParamsError
 
     try:
-        params = characterise.characterise(env, work / "model")
+        params = characterise.shared_characterise(env, work / "model")
         path = work / "params.json"
         params.save(path)
         done, clocks, codes, returncode = training.train(path, work)

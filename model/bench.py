@@ -21,7 +21,7 @@ def main():
     env = characterise.environment()
     training.require_training()           # before spending the characterisation's CPU time
     work = Path(env["SIGNOFF_DIR"])
-    params = characterise.characterise(env, work)
+    params = characterise.shared_characterise(env, work)
     params_path = work / "params.json"
     params.save(params_path)
     print(f"model: parameters in {params_path}", flush=True)

@@ -1,6 +1,8 @@
 """Model parameters at one corner from fresh block runs."""
 
 import argparse
+import fcntl
+import hashlib
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -625,6 +627,57 @@ def characterise(env, work, log=print):
         thr_levels = ladder.result()
     return build_params(env, far, response, levels, trip_table, delay_table, delay_source,
                         thr_levels, log)
+
+
+# SHARED PARAMETERS
+# The lane and model benches characterise the same cells at the same corner. The first to arrive
+# runs the block runs under a lock and leaves the parameters in build/, named by a digest of all
+# that the runs read; the other waits on the lock and loads them. A bench that finds no file
+# after the lock (its owner failed) characterises on its own.
+SHARED_FOLDER = ROOT / "build" / "characterised"
+SHARED_SOURCES = ("model", "sim", "spicedata", "channel")
+BENCH_LINE = "* The cells of bench "
+
+
+def run_digest(env):
+    """Digest of the corner, the model header, the cells and every source the runs read."""
+    digest = hashlib.sha256()
+    # the header holds the supply, temperature and seed
+    digest.update(f"{env['SIGNOFF_CORNER']}\n".encode())
+    try:
+        digest.update(Path(env["SIGNOFF_HEADER"]).read_bytes())
+        cells_text = Path(env["SIGNOFF_NETLIST"]).read_text(errors="replace")
+    except OSError as error:
+        raise CharacteriseError(f"cannot read the run's netlists: {error}") from None
+    # the netlist's first line names the bench that asked for it
+    digest.update("\n".join(line for line in cells_text.splitlines()
+                            if not line.startswith(BENCH_LINE)).encode())
+    for folder in SHARED_SOURCES:
+        for path in sorted((ROOT / folder).rglob("*")):
+            if path.is_file() and "__pycache__" not in path.parts:
+                digest.update(str(path.relative_to(ROOT)).encode())
+                digest.update(path.read_bytes())
+    return digest.hexdigest()[:20]
+
+
+def shared_characterise(env, work, log=print, folder=None):
+    """The corner's parameters, from another bench's run of the same inputs or from our own."""
+    folder = Path(folder) if folder else SHARED_FOLDER
+    folder.mkdir(parents=True, exist_ok=True)
+    key = f"{env['SIGNOFF_CORNER']}_{run_digest(env)}"
+    path = folder / f"{key}.json"
+    with open(folder / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.exists():
+            params = Params.load(path)
+            log(f"characterisation: shared, parameters read from {path}, "
+                f"made by another bench from the same inputs")
+            return params
+        params = characterise(env, work, log)
+        scratch = path.with_suffix(".part")
+        params.save(scratch)
+        scratch.replace(path)
+        return params
 
 
 def trip_scale(response, levels):

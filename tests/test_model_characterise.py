@@ -1,8 +1,10 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from model import characterise, spice
-from model.lane_model import CLOCK_PERIOD, UI
+from model.lane_model import CLOCK_PERIOD, UI, Params, ParamsError
 
 
 # FIR RESPONSE TO VIN
@@ -211,3 +213,84 @@ def test_slicer_decisions_are_read_before_the_next_edge():
     edges, sampled, decided = characterise.sample_decisions(table, "v(clk_even)", "v(q_de)", 1.8)
     assert np.allclose(edges[:3], [1e-9, 2e-9, 3e-9], atol=6e-12)
     assert np.array_equal(decided, sampled > 0.012)
+
+
+# SHARED PARAMETERS
+
+def shared_env(tmp_path, cells="* rx_fir\n.subckt rx_fir a b\n.ends\n", bench="lane"):
+    header = tmp_path / f"header_{bench}.spice"
+    header.write_text("* tt\n.temp 27\n.param vdd=1.8\n")
+    netlist = tmp_path / f"cells_{bench}.spice"
+    netlist.write_text(f"* The cells of bench {bench}\n{cells}")
+    return {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8",
+            "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+            "SIGNOFF_DIR": str(tmp_path)}
+
+
+def counting_characterise(monkeypatch, corner="tt"):
+    calls = []
+
+    def fake(env, work, log=print):
+        calls.append(env["SIGNOFF_NETLIST"])
+        return Params.synthetic(corner)
+
+    monkeypatch.setattr(characterise, "characterise", fake)
+    return calls
+
+
+def test_second_bench_of_the_same_inputs_reads_the_first_ones_parameters(tmp_path, monkeypatch):
+    calls = counting_characterise(monkeypatch)
+    shared = tmp_path / "shared"
+    lines = []
+    first = characterise.shared_characterise(shared_env(tmp_path, bench="lane"), tmp_path, lines.append, shared)
+    second = characterise.shared_characterise(shared_env(tmp_path, bench="model"), tmp_path, lines.append, shared)
+    assert len(calls) == 1
+    assert second.to_json() == first.to_json()
+    assert len(lines) == 1 and "shared" in lines[0]
+
+
+def test_other_cells_or_corner_characterise_again(tmp_path, monkeypatch):
+    calls = counting_characterise(monkeypatch)
+    shared = tmp_path / "shared"
+    characterise.shared_characterise(shared_env(tmp_path), tmp_path, print, shared)
+    patched = shared_env(tmp_path, cells="* rx_fir\n.subckt rx_fir a c\n.ends\n", bench="model")
+    characterise.shared_characterise(patched, tmp_path, print, shared)
+    slow = {**shared_env(tmp_path), "SIGNOFF_CORNER": "ss"}
+    characterise.shared_characterise(slow, tmp_path, print, shared)
+    cold = shared_env(tmp_path, bench="cold")
+    Path(cold["SIGNOFF_HEADER"]).write_text("* tt\n.temp -40\n.param vdd=1.8\n")
+    characterise.shared_characterise(cold, tmp_path, print, shared)
+    assert len(calls) == 4
+
+
+def test_failed_owner_leaves_no_parameters(tmp_path, monkeypatch):
+    def failing(env, work, log=print):
+        raise characterise.CharacteriseError("block run failed")
+
+    monkeypatch.setattr(characterise, "characterise", failing)
+    shared = tmp_path / "shared"
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.shared_characterise(shared_env(tmp_path), tmp_path, print, shared)
+    assert not list(shared.glob("*.json"))
+    calls = counting_characterise(monkeypatch)
+    characterise.shared_characterise(shared_env(tmp_path), tmp_path, print, shared)
+    assert len(calls) == 1
+
+
+def test_garbled_shared_parameters_fail(tmp_path, monkeypatch):
+    calls = counting_characterise(monkeypatch)
+    shared = tmp_path / "shared"
+    characterise.shared_characterise(shared_env(tmp_path), tmp_path, print, shared)
+    (saved,) = shared.glob("*.json")
+    saved.write_text('{"corner": "tt"')
+    with pytest.raises(ParamsError):
+        characterise.shared_characterise(shared_env(tmp_path, bench="model"), tmp_path, print, shared)
+    assert len(calls) == 1
+
+
+def test_missing_netlist_fails(tmp_path, monkeypatch):
+    counting_characterise(monkeypatch)
+    env = shared_env(tmp_path)
+    Path(env["SIGNOFF_NETLIST"]).unlink()
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.shared_characterise(env, tmp_path, print, tmp_path / "shared")

@@ -186,7 +186,7 @@ Figures in this section are schematic, from the lane bench in a clean-clone CI r
 - The lane bench runs ngspice in its own mode because a 20 ns ss lane once stopped at 11 ps in the HSPICE compatibility mode (ngbehavior=hsa) that the sign-off tool sets for the block decks. With the ESD pads the 20 ns tt window of the CI deck (commit 0f5153e) runs through in both modes. They differ by up to 8.9 ps on clk_even and clk_odd, 13.9 ps at pad_rx's rising crossings and 1.8 mV on average (22.3 mV at most, at edges) in vin - vref after 5 ns, and give the same dq words; hsa took 278 against 197 CPU s of transient analysis (scratch runs side by side). The difference is larger than the 1 ps the lane's step and tolerance are held to, so one mode for every run is still to be chosen (lane_spice_mode).
 - The lane, model and pi benches ran ngspice in its own mode, and the fir bench and the sign-off tool's decks in the HSPICE compatibility mode (ngbehavior=hsa). The difference is the kit's poly resistor, which puts half of its parasitic capacitance at each end through two instances with m = 0.5. In ngspice's own mode an m on any res_high_po instance in a deck (rx_term's legs, the rx_fir and rx_ref taps) makes ngspice pass m={m} to every line inside that subcircuit, which replaces the 0.5, so every poly resistor of the deck carries its whole capacitance at each end (a w = 0.69 um, l = 34.5 um resistor shows 2.67 fF at one end against 1.34 fF in hsa). Device currents at every size we use and the tt operating point were equal in both modes, and our own mode with the halves set through the width in a scratch copy of the kit reproduced the hsa tt window exactly. hsa also keeps only the bin each device uses, which takes 110 to 180 CPU s of netlist expansion and 0.4 GB from each lane window. In hsa the interpolator's delays are 8, 12 and 6 ps shorter at tt, ss and ff and the slicers' trip points move by up to 4.2 mV (20 ns scratch windows and model runs, cells of commit cf99d10). Every bench is to take hsa; the change is measured but not yet in a CI run (lane_spice_mode).
 - KLU ran 20 ns lane windows through at every corner in both modes, with the Sparse solver's time points, clock edges within 0.05 ps and vin within 0.002 mV on average, now that the pads use the kit's ESD diode devices and the neighbours' pads are MiM capacitors. In hsa it cut the transient from 14.3, 12.7 and 15.6 to 9.7, 8.5 and 8.3 CPU s a simulated ns at tt, ss and ff, the matrix factor and solve time to about a quarter, and the ff gmin stepping by 60%. The model's trip, pulse and live interpolator runs agreed within 0.001 mV and 0.001 ps, the trip runs taking 22 to 44% less CPU and the interpolator run 25 to 31% less (scratch, loaded machine, not all pairs side by side). Not yet in a CI run (lane_runtime).
-- At ss and ff the operating point is not unique where the idle forwarded clocks leave clk and clkb at the converters' trip point: across the two modes it differed by 20 to 26 mV at clk, clkb and rx_clkbuf and by 0.89 V at the slicer output e_odd at ss, which moves the first clock edges by up to 3 ps and is the likely reason why ff still needs gmin stepping.
+- At ss and ff the operating point is not unique where the idle forwarded clocks leave clk and clkb at the converters' trip point: across the two modes it differed by 20 to 26 mV at clk, clkb and rx_clkbuf and by 0.89 V at the slicer output e_odd at ss, which moves the first clock edges by up to 3 ps. It was taken for the reason why ff still needed gmin stepping, which the `.ic` start states turned out to be (below).
 - The clean-clone CI run on commit 39c5e0a lost the tt and ss lanes' first windows to the kernel's memory killer (exit -9). Six lane windows of 2.6 GB, the pi bench's two sweeps a corner side by side at 1.3 GB each, the slicer bench's samples at about 1 GB each (now with rx_fir and rx_ref in every sample) and two scratch windows of other work took the machine to 23.4 GB. The ff lane ran through and met every row, and the tt and ss second windows read again from their waveforms gave 0 errors in 64 bits each. The lane windows and the pi sweeps now run one at a time; the clean-clone run on that change (8a8a7d2) had peaked at 15.5 GB half an hour in.
 - The lane, model and pi benches now run in hsa with KLU (commits 504f48a and 7d997a2). The ff lane bench with two windows then cost 2,335 CPU s against 4,173 in the clean-clone CI run on 39c5e0a, at 7.72 and 8.18 CPU s a simulated ns, and carried its 128 bits without error (eye 110.95 mV and 0.90 UI, signoff sim on commit 8e7ee2f, schematic with the estimated wire loads). Its wall time was still 35 minutes: the characterisation took 9.5 minutes, because the interpolator's live sweep waited behind the first AC piece, and each window about 12.5 minutes, of which 5 went to the operating point.
 - The characterisation now starts the interpolator sweep first, and the 128 compared bits come from one window of 20 words, which saves one operating point and four settling words (commits 3012c44 and 2cf86ef). The tt lane bench then took 17.4 minutes and 1,231 CPU s (characterisation 4.2 minutes, window 7.79 CPU s a simulated ns), with 128 bits, 0 errors and an eye of 113.1 mV and 0.96 UI (signoff sim on the schematic with the estimated wire loads).
@@ -199,6 +199,7 @@ Figures in this section are schematic, from the lane bench in a clean-clone CI r
 - Three `signoff sim signoff/lane.toml lane` runs started side by side, one a corner, share the bench's run folder, and each emptied it at its start, so only the last corner's folder was left. They were stopped, and the three corners now run as one command (`--corner tt,ss,ff`) or each with its own `--out`.
 - The planted equaliser fault reruns the model bench at tt, ss and ff after every spec bench has ended, and took 608 s of that run, most of it the ff characterisation at one worker. The whole run took 46.3 minutes and 17,184 CPU s with memory at 15.68 GB above the idle machine, against 40 minutes at most (`ci_time`).
 - In the clean-clone CI run on commit 7d3eb1e on a quiet machine the whole-lane window cost 7.05, 6.87 and 7.18 CPU s a simulated ns at tt, ss and ff and the lane bench 1,057, 1,037 and 1,395 CPU s, and the model bench 358, 359 and 488 CPU s, so the 8 CPU s a ns and 600 CPU s a corner budgets were met and `lane_runtime` and `model_cpu_budget` left the pending list. The same benches took 8.66, 8.59 and 9.75 CPU s a ns in the run on 935cd1f, with two lane benches, a pi bench and a flow beside them.
+- The ff window spent about 5 minutes of its operating point in dynamic gmin stepping. The cause was the `.ic` start states of tx_ser and rx_deser, not the idle clocks at the converters' trip point. The same ff window's operating point took 30 s of analysis with no `.ic`, 83 s with tx_ser's alone and 219 s with both, and idle clocks offset by 50 mV still took 206 s (scratch runs one at a time beside other work). A raised iteration limit still fell back to gmin stepping. With gmin stepping off, source stepping finds it in 27 s, within 0.1 mV of the gmin-stepped solution on every node but the error slicers' output latches, which with the slicer clocks low rest at either state or at mid-rail, as the data slicers' latches already did. The ff lane bench then repeated the figures of the last CI run to the printed digits (0 errors in 128 bits, eye 107.74 mV and 0.95 UI, 27.005 pJ/bit) for 1,221 CPU s in 15.8 minutes (`signoff sim` beside other work, extracted rx_fir).
 
 ## Energy
 
@@ -292,3 +293,4 @@ Figures in this section come from the model's characterisation (`signoff sim sig
 - The characterisation cost 728 CPU s at ss and 711 at ff against 600 a corner, and 518 to 616 at tt. KLU for the operating points and AC runs saved 17% of the AC runs, with gains equal within 1e-5, and trip ramps cut from 121 to 87 ns moved ss trip points by under 1.1 mV. A 10 aF shunt on the ss pulse deck gained nothing. What remains is the ss pulse run (256 to 286 CPU s, against 56 with rx_fir replaced by resistors, from rx_fir's own transient with the DC copy), the 256 explicit operating points of the AC runs, which are the rail check of every code, and the interpolator run (150 to 190 CPU s). The pulse run has not been repeated since the copy was removed (model_cpu_budget).
 - At the old lane's tt codes (dly 8, wt 6, code 36) the model's eye is 114.9 mV and 0.956 UI (model on an earlier version of tests/cases/model_tt.json) against 115.2 mV and 0.91 UI for the transistor lane with quiet neighbours (clean-clone CI on commit 34897e4). The model's transient-against-AC pulse check at dly 8 wt 8 agrees within 0.8% of the 120.5 mV peak at tt.
 - In the first clean-clone CI run with the model (commit 239dfb3) the tt model bench was killed (exit -9) in an AC run of the characterisation, whose ngspice process had grown to 3.25 GB, because every `ac` analysis keeps all node vectors and one process runs 128 codes, while three lanes ran beside it. Each code's plots are now dropped once written (`destroy all`), and the next clean-clone CI run (commit 3ffa77c) took 500, 498 and 699 CPU s for the model bench at tt, ss and ff.
+- The lane and model benches characterised the same cells at every corner, each on its own, and their parameter files differed only in the CPU times they record (clean-clone CI run on commit 597d770). The first bench to reach a corner now characterises it under a lock and leaves the parameters in build/characterised, named by a digest of the corner, the model header, the cells and every file under model/, sim/, spicedata/ and channel/, and the other bench loads them. At tt the model bench then took 60 CPU s against 437, with the same training and margin (`signoff sim` of the lane and model benches side by side).
