@@ -29,6 +29,10 @@ STEP = 10e-12                   # largest transient step, as the lane's runs
 # runs about the same, because their ss and ff operating points took 25 CPU s
 # more under KLU.
 OPTIONS = ".options method=trap reltol=1e-3 gmin=1e-11 rshunt=1e10 klu"
+# Every operating point of the AC runs took dynamic gmin stepping. With source stepping one ff
+# piece of 128 codes took 78 CPU s against 125, and every AC figure moved by less than 3e-5 of the
+# largest (the two run side by side, scratch, on the ff deck of commit 597d770).
+AC_OPTIONS = OPTIONS + " gminsteps=0"
 NOMINAL_DLY, NOMINAL_WT = 8, 8
 CODE_SOURCE_OHM = 1000
 SLICER_LOAD = "20f"             # the four slicers' inputs while they are absent
@@ -112,8 +116,8 @@ def receive_path(dly, wt, thr, vdd):
                cells.rx_ref("rx_ref", cells.bus("thr", 6), "vref", "vthr", "vdd_rx_ref")])
 
 
-def control(lines):
-    return [OPTIONS, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+def control(lines, options=OPTIONS):
+    return [options, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
             "option numdgt=7", *lines, ".endc", ".end"]
 
 
@@ -151,7 +155,7 @@ def fir_ac_deck(env, codes):
         # process; each code's plots are dropped once written
         steps += [f"ac lin {count} {spacing:.6e} {count * spacing:.6e}",
                   f"wrdata ac_{dly:02d}_{wt:02d}.txt v(vin) v(pad_rx)", "destroy all"]
-    return "\n".join(lines + control(steps)) + "\n"
+    return "\n".join(lines + control(steps, AC_OPTIONS)) + "\n"
 
 
 def thr_deck(env):
