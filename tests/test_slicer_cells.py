@@ -1,10 +1,13 @@
 import re
+import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import slicer_post  # noqa: E402
 
 
 class NetlistError(Exception):
@@ -112,6 +115,8 @@ def test_slicer_bench_prints_every_figure_that_the_configuration_reads():
     config = tomllib.loads((ROOT / "signoff" / "lane.toml").read_text())
     bench = next(entry for entry in config["bench"] if entry["name"] == "slicer")
     names = printed((ROOT / bench["deck"]).read_text())
+    assert bench["post"].split()[:2] == ["python3", "benches/slicer_post.py"]
+    names |= set(slicer_post.FIGURES)
     assert set(bench["as_printed"]) | {"offset_trimmed_mv"} <= names
 
 

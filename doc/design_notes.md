@@ -87,6 +87,8 @@ Each failure met while the blocks, the logic, the model and the lane were built,
   - The planted equaliser fault, which no longer fails training at tt on the wider trim (the model bench trained in 194,568 word clocks with a horizontal margin of 0 UI). The fir bench with the fault at tt gives a highest boost of -0.87 dB and an inter-tap delay of 16.2 ps (scratch), so the fault is now aimed at `boost_high` (Planted circuit faults).
 - With the new cell the fast-hot lane's training at first ended with cause no_data, every trim at 23 (model bench, ff, 125 C, 1.71 V). The cause lay in rx_core, not the cell: the second calibration ran on data (Logic).
 - A current trim by thick-oxide nfets (0.42 by 4 um) from the x nodes to the tail, gates on the trim bits, was tried again. The law was not monotonic (code 31 tripped below code 16 at ff) and the slicer drew 0.37 to 0.43 mW with its input toggling, because the on units pull the tail up to the precharge level every cycle through their channel capacitance. It was dropped.
+- The slicer bench made 152 transient runs a sample, each from the operating point (463 simulated ns, 209 to 286 CPU s a sample, 3,015 CPU s for the twelve). It now runs one transient a sample that pauses at set times to step the trims and the pad source, reads every slicer at once on ramps in place of bisections, and leaves rule T3 and the figures to `benches/slicer_post.py`, which fails the run on a missing, repeated or garbled record or on a check the deck failed. The twelve samples then took 935 CPU s, 63 to 91 a sample (`signoff sim ... slicer --corner tt,ss,ff --samples 4 -j 2` beside other work at a load of 5 to 7). The offsets after trim moved by up to 2.7 mV and stay within 3.13 to 7.18 mV, step within 0.09 mV and reach within 2.6 mV of the old deck on the same samples. Most of the move is the idle input, which the old deck read 1.95 ns after the operating point while rx_ref's decoupled nodes still settled, and the new one reads about 20 ns in, as the training logic reads a long idle phase (up to 8.2 mV, so about half the searched codes moved by one).
+- The ramps found that a slicer on rx_fir's vin and rx_ref's references remembers its last decision. With the input rising its trip sat 0.7 to 3.0 mV above the falling trip at tt and 2.4 to 4.7 mV at ff, and with stiff inputs the trips agreed with the old fresh-start bisections within -0.9 to +2.6 mV, so the kick on the inputs is the likely carrier. Every ramp now starts with each slicer parked at the far end code, so it approaches its trip from 0 (`slicer_memory`).
 
 ## Interpolator and clock buffers
 
