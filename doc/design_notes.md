@@ -110,7 +110,10 @@ Each failure met while the blocks, the logic, the model and the lane were built,
 - The pi bench stepped the code every 1.2 ns, so its largest step at tt (28.99 ps on clk_odd going down) was no settled step. Held 8 ns a code, the edges settle after an update with a decay of about 1.2 ns at tt and ff and 2.3 ns at ss, and the first edge after an update comes from a crossing that the old code still shapes (10 to 11 ps late on clk_odd at tt going down into another octant). The first rank's capture of the next code also moves the edge after it, by up to 1.1 ps at ss. The step row now comes from a settling sweep up through every code and the wrap that holds each code six or seven periods and extrapolates each code's settled edge with one decay time for the sweep. Against the 8 ns holds the settled steps agreed within 0.43, 0.78 and 0.26 ps at tt, ss and ff. The largest settled steps are 17.32, 16.34 and 18.04 ps (pi bench, schematic, commits 51c1a90 and 114c38f). Holds of 3 ns failed the bench at ss.
 - The settling sweep costs about 1,300 to 1,500 CPU s, so the model's delay table, which the characterisation builds twice at every corner, still comes from the 1.2 ns live sweep (411 CPU s at tt). The settled table moved clk_even 0.7 to 3.0 ps earlier and clk_odd 0.7 to 5.0 ps later than the live one at tt, and with it the model trained to dly 1 and code 36 where the live table gives dly 3 and code 3 (model bench, commit 114c38f).
 - With mismatch the settled steps hold but the live ones do not. Two tt samples (`signoff sim signoff/lane.toml pi --corner tt --samples 2` on commit 8dec6c8) gave largest settled steps of 18.26 and 17.44 ps with none backward, as the nominal run's 17.36 ps. In the live sweep down, clk_even stepped backward 6 and 3 times and clk_odd 2 and 0 times, against the code by up to 7.6 ps, and the largest live step was 47.9 and 45.4 ps against 28.7 ps nominal. The sweep up had no backward step but 28 to 60 cycles against the code by up to 8.6 ps, where the nominal run had none. The cause is not found yet (`pi_mismatch`).
-- With mismatch the live sweep down stepped backward 8 and 2 times in two tt samples and its largest live step was 47.7 and 45.4 ps, while the settling sweep showed none of it. Probes on a scratch copy of the live sweep put the backward moves at the mixing node's crossing and at the gain stages' inputs already, before the gain stages, converters and clock buffers. Each code's crossing error against the nominal run follows the one-period mean of the differential gain-stage input divided by the crossing slope (correlation 0.98 and 0.975, slope 0.99 and 0.92, 1.4 ps rms left). That mean moves by 5 to 25 mV whenever a unit changes legs, by the same amount for the same unit in every octant, with its sign set by the direction: it is the unit's offset between its two pairs. The AC coupling removes it in steady state, but a code step is an offset step, which passes the coupling and decays with its 2 ns time constant, so the 1.2 ns live sweep sees nearly all of it. Dividing only the unit pairs' mismatch by four (`mult=16`, a diagnostic that misstates the device) removed every backward step and left 32.6 ps. A 40 fF mixing capacitor with a 0.34 ns coupling (26 fF and 10 kohm) removed every backward step in both samples but left 30.74 ps on clk_odd in one against 30 ps, where the nominal clk_odd live step at the octant boundaries going down is already 28.7 ps (full pi bench with two samples, scratch, not run at ss or ff or in the lane). It is not in the tree (`pi_mismatch`). A unit whose offset does not change with the code, one pair per unit with its gates steered between legs, is the next step.
+- With mismatch the live sweep down stepped backward 8 and 2 times in two tt samples and its largest live step was 47.7 and 45.4 ps, while the settling sweep showed none of it. Probes on a scratch copy of the live sweep put the backward moves at the mixing node's crossing and at the gain stages' inputs already. Each unit had a pair on each leg, and their offset difference moved the mixing node's one-period mean by 5 to 25 mV whenever the unit changed legs, by the same amount in every octant, with the crossing error following that mean (correlation 0.98 and 0.975). The step passed the AC coupling and decayed with its 2 ns time constant, so the 1.2 ns live sweep saw nearly all of it. A 40 fF mixing capacitor with a 0.34 ns coupling removed every backward step but left 30.74 ps on clk_odd in one sample (attempt 1, scratch, not kept).
+- Each unit now has one pair whose gates are steered between the legs by minimum PMOS passes, and a dummy gate takes the leg it leaves, so both legs carry the same load at every code. With the register clock as drawn this gave no backward step and 30.23 and 29.65 ps with mismatch, but 31.9 ps without at tt (attempt 2, scratch live sweep). Each leg now carries about 29 fF of passes and gates against about 15 fF, and at an octant boundary going down the update came 90 ps before the gate signal's crossing, when the empty leg's old and new phases still differed by about 130 mV. Stiffer phase cells (1.5 kohm and 70 fF) and a slower switch-on of the units changed nothing, so the lag is set by when the empty leg's select changes.
+- Moving the whole update earlier could not serve tt and ss together: four inverters fewer gave 19.9 ps at tt but 48.6 ps and 10 backward steps at ss, because the path from the mixing node to the steering lines is about 270 ps longer at ss, so an update placed for tt lands 100 to 160 ps before a crossing at ss and pushes it back by up to 16 ps. Chains two and six inverters shorter, or two longer, each failed at one of the two corners. The phase selects alone are now registered on their own clock two inverters ahead of rck. With plain drivers the old phase then turned off 88 ps ahead of the units' lines at ss and a code governed no clk_odd edge in the bench, so the select drivers pull up through a weak 0.42/0.3 um pfet, the old phase turns off 40 to 70 ps after the units' lines and the new one turns on 20 to 50 ps ahead of them (attempt 3).
+- On that circuit the pi bench gives no backward step at any corner, largest live steps of 26.07 ps at tt (24.44 and 25.25 ps in two mismatch samples), 23.11 ps at ss and 20.47 ps at ff, and largest settled steps of 17.04 (17.59 and 17.24), 19.09 and 18.78 ps, with cycle rebounds of 4.10, 6.95 and 1.74 ps (`signoff sim signoff/lane.toml pi`, schematic). Two ss samples of the live sweep alone gave 22.59 and 23.96 ps with none backward (scratch, because `signoff sim` takes no single sample). rx_pi draws 4.155 mW at tt in the pi bench against 4.09 before, from the select clock and the passes on the steering lines, and the tt lane trained with 0 errors to an eye of 117.22 mV and 0.98 UI at 21.585 pJ/bit (`signoff sim ... lane --corner tt`, 1,240 CPU s). Giving the steer cells width parameters stopped ngspice with "Undefined parameter [swx_nrds]", so the select drivers are cells of their own.
 
 ## Deserialiser
 
