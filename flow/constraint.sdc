@@ -24,7 +24,7 @@ set_input_transition 0.15 [all_inputs]
 set_load 0.015 [all_outputs]
 
 # CELL TIMING (ns)
-# One SDC serves both Liberty corners, so each figure is the worse of the ss and ff runs.
+# One SDC serves every Liberty corner, so each figure is the worse of the ss and ff runs.
 # rx_deser: latest dq or eq change after the falling clk250 (deser_timing deck, clk_to_q_ps)
 set deser_clk_to_data_ss 0.16107    ;# ss, commit 2afeef8
 set deser_clk_to_data_ff 0.11791    ;# ff, commit 2afeef8
@@ -76,16 +76,23 @@ set_output_delay -clock rx_clk250 -min 0.0 $rx_outputs
 # rx_clk250 edge, and between themselves they see only registers that also load then. Their
 # paths to each other therefore have two periods, and hold is checked at the launching edge.
 # Every other path into these registers (the histories, the first-chunk registers, the
-# checker, half) keeps one period.
+# checker, half and its copies) keeps one period.
 set tick_registers {
     state cause second timer elapsed dly_code wt_code thr_code thr_search thr_loop thr_held
     code_bin integral phase_acc loops_on thr_votes pass_words cal_step cal_reading
     cal_high_first cal_live_first cal_edge cal_quiet cal_high_seen cal_low_seen trim_codes
-    cal_count cal_code detect_words detect_hits point search_bit search_inside margin
-    margin_last best_margin margin_point best_pending best_valid best_map best_count best_dly
-    best_wt best_code pick_row pick_before pick_found pick_column pick_seen pick_bits
-    pick_ones offset align_offset align_seen align_window word_votes word_ones word_beyond
-    loop_phase clean_words word word_valid
+    cal_count cal_above cal_near cal_gap cal_code detect_words detect_hits point search_bit
+    search_inside margin margin_last best_margin margin_point best_pending best_valid best_map
+    best_count best_dly best_wt best_code pick_row pick_before pick_found pick_column
+    pick_seen pick_bits pick_ones pick_rank pick_middle offset align_offset align_seen
+    align_window word_votes word_ones word_beyond loop_phase loop_level phase_drive
+    clean_words word word_valid
+}
+# The sequencer and the best map load on registered copies of half, which keep their enables
+# off half's fanout. The copies load at every edge and are not tick registers.
+# flow/tick_check.py takes them as equal to half and proves that they stay so.
+set tick_copies {
+    step_tick map_tick
 }
 # The netlist keeps each register's name with its indices, which STA escapes.
 set tick_cells [get_cells -regexp [format {rx\.(%s)(\\?\[[0-9]+\\?\])*\$_.*} [join $tick_registers |]]]

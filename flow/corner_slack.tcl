@@ -8,6 +8,8 @@ if { [file exists $spef] } {
   puts $report "parasitics estimated"
 }
 foreach corner $::env(CORNERS) {
+  set libraries $::env([string toupper $corner]_LIB_FILES)
+  puts $report [format "%s library %s" $corner [join [lmap path $libraries {file tail $path}] " "]]
   puts $report [format "%s setup %.4f" $corner [sta::worst_slack -max -corner $corner]]
   puts $report [format "%s hold %.4f" $corner [sta::worst_slack -min -corner $corner]]
 }

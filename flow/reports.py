@@ -8,8 +8,14 @@ import sys
 from pathlib import Path
 
 RUN = Path("sky130hd") / "lane_logic" / "base"
-CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
+# The flow's corners and their Liberty files. The slow rows take the worse of the two ss
+# libraries, because the cells are slower cold than hot at 1.60 V.
+LIBRARIES = {"slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
+             "cold": "sky130_fd_sc_hd__ss_n40C_1v60.lib",
+             "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
+CORNERS = tuple(LIBRARIES)
+ROWS = {"slow": ("slow", "cold"), "fast": ("fast",)}
 # The flow's own summary prints slack to 2 decimals
 SUMMARY_ROUNDING_NS = 0.0051
 # OpenSTA reports an unconstrained design's worst slack as about 1e30 s
@@ -78,6 +84,12 @@ def router_violations(path):
 # SLACK
 
 SLACK_LINE = re.compile(rf"^(\w+)\s+(setup|hold)\s+({NUMBER})$")
+LIBRARY_LINE = re.compile(r"^(\w+)\s+library\s+(\S.*)$")
+
+
+def library_tag(corner):
+    """The Liberty file's own corner name, in lower case, for the figures of one library."""
+    return LIBRARIES[corner].removeprefix("sky130_fd_sc_hd__").removesuffix(".lib").lower()
 
 
 def corner_slack(path):
@@ -86,7 +98,19 @@ def corner_slack(path):
     if not lines or lines[0] != "parasitics extracted":
         raise ReportError(f"{path}: slack not taken on extracted parasitics")
     slack = {}
+    libraries = {}
     for line in lines[1:]:
+        library = LIBRARY_LINE.match(line)
+        if library:
+            corner, names = library.groups()
+            if corner not in CORNERS:
+                raise ReportError(f"{path}: unknown corner {corner!r}")
+            if corner in libraries:
+                raise ReportError(f"{path}: {corner} library given twice")
+            if names != LIBRARIES[corner]:
+                raise ReportError(f"{path}: {corner} corner timed with {names}, not {LIBRARIES[corner]}")
+            libraries[corner] = names
+            continue
         match = SLACK_LINE.match(line)
         if not match:
             raise ReportError(f"{path}: unexpected line {line!r}")
@@ -99,10 +123,11 @@ def corner_slack(path):
         if abs(value) > LARGEST_SLACK_NS:
             raise ReportError(f"{path}: {corner} {check} slack {text} ns, no constrained path")
         slack[corner, check] = value
-    missing = [f"{corner} {check}" for corner in CORNERS for check in CHECKS
-               if (corner, check) not in slack]
+    missing = [f"{corner} library" for corner in CORNERS if corner not in libraries]
+    missing += [f"{corner} {check}" for corner in CORNERS for check in CHECKS
+                if (corner, check) not in slack]
     if missing:
-        raise ReportError(f"{path}: no slack for {', '.join(missing)}")
+        raise ReportError(f"{path}: no figure for {', '.join(missing)}")
     return slack
 
 
@@ -110,7 +135,7 @@ SUMMARY_LINE = re.compile(rf"^worst slack (max|min) ({NUMBER})$")
 
 
 def summary_slack(path):
-    """Worst slack over both corners from the flow's own finish report, by max and min."""
+    """Worst slack over every corner from the flow's own finish report, by max and min."""
     found = {}
     for line in read_lines(path):
         match = SUMMARY_LINE.match(line.strip())
@@ -124,12 +149,12 @@ def summary_slack(path):
     return found
 
 
-def worst(slack, check):
-    return min(slack[corner, check] for corner in CORNERS)
+def worst(slack, check, corners=CORNERS):
+    return min(slack[corner, check] for corner in corners)
 
 
 def check_summary(slack, summary, path):
-    """Both corners' worst must be the flow's own across-corner worst."""
+    """The corners' worst must be the flow's own across-corner worst."""
     for kind, check in (("max", "setup"), ("min", "hold")):
         if kind in summary and abs(worst(slack, check) - summary[kind]) > SUMMARY_ROUNDING_NS:
             raise ReportError(f"{path}: worst {check} slack {summary[kind]} ns where the "
@@ -180,9 +205,12 @@ def figures(work):
         raise ReportError(f"{reports / '5_route_drc.rpt'}: {violations} violations where the "
                           f"router's log counts {logged}")
     result = {"route_violations": violations}
+    for row, corners in ROWS.items():
+        for check in CHECKS:
+            result[f"{check}_slack_{row}_ns"] = worst(slack, check, corners)
     for corner in CORNERS:
         for check in CHECKS:
-            result[f"{check}_slack_{corner}_ns"] = slack[corner, check]
+            result[f"{check}_slack_{library_tag(corner)}_ns"] = slack[corner, check]
     return result
 
 

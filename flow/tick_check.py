@@ -18,7 +18,7 @@ LIBERTY = (Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.
 
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 INDICES = re.compile(r"(\[[0-9]+\])+")
-LIST_START = re.compile(r"^\s*set\s+tick_registers\s+\{", re.MULTILINE)
+LIST_START = r"^\s*set\s+{}\s+\{{"
 
 # Flip-flop types left by dffunmap, with their asynchronous control port
 FLOPS = {"$dff": None, "$adff": "ARST", "$aldff": "ALOAD"}
@@ -43,34 +43,49 @@ class CheckError(RuntimeError):
 
 # SDC LIST
 
-def tick_registers(sdc_path):
+def name_list(sdc_path, variable, required=True):
     path = Path(sdc_path)
     if not path.is_file():
         raise CheckError(f"{path}: no such SDC")
     text = path.read_text()
 
-    starts = list(LIST_START.finditer(text))
+    starts = list(re.finditer(LIST_START.format(variable), text, re.MULTILINE))
+    if not starts and not required:
+        return []
     if len(starts) != 1:
-        raise CheckError(f"{path}: expected one 'set tick_registers {{...}}', found {len(starts)}")
+        raise CheckError(f"{path}: expected one 'set {variable} {{...}}', found {len(starts)}")
     body_start = starts[0].end()
     body_end = text.find("}", body_start)
     if body_end < 0:
-        raise CheckError(f"{path}: tick_registers has no closing brace")
+        raise CheckError(f"{path}: {variable} has no closing brace")
     body = text[body_start:body_end]
     if "{" in body:
-        raise CheckError(f"{path}: tick_registers holds a nested brace")
+        raise CheckError(f"{path}: {variable} holds a nested brace")
 
     # Tcl continues a braced word over newlines, and a backslash-newline is only whitespace there
     names = body.replace("\\\n", " ").split()
     if not names:
-        raise CheckError(f"{path}: tick_registers is empty")
+        raise CheckError(f"{path}: {variable} is empty")
     for name in names:
         if not NAME.fullmatch(name):
-            raise CheckError(f"{path}: {name!r} in tick_registers is not a register name")
+            raise CheckError(f"{path}: {name!r} in {variable} is not a register name")
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
-        raise CheckError(f"{path}: tick_registers names {', '.join(repeated)} more than once")
+        raise CheckError(f"{path}: {variable} names {', '.join(repeated)} more than once")
     return names
+
+
+def tick_registers(sdc_path):
+    return name_list(sdc_path, "tick_registers")
+
+
+def tick_copies(sdc_path):
+    """Registers that toggle as the tick does, which the listed registers may load on."""
+    copies = name_list(sdc_path, "tick_copies", required=False)
+    listed = sorted(set(copies) & set(tick_registers(sdc_path)))
+    if listed:
+        raise CheckError(f"{Path(sdc_path)}: {', '.join(listed)} both a tick copy and a tick register")
+    return copies
 
 
 # NETLIST
@@ -117,6 +132,20 @@ def parameter(cell, name):
 
 def is_flop(cell):
     return cell["type"] in FLOPS or cell["type"] in GATE_FLOPS
+
+
+def reset_value(cell, offset):
+    """The value a flip-flop bit takes in reset, or None if it has no asynchronous reset."""
+    if cell["type"] in GATE_FLOPS:
+        return None if GATE_FLOPS[cell["type"]][1] is None else int(cell["type"][-2])
+    if cell["type"] == "$adff":
+        value = cell["parameters"]["ARST_VALUE"]
+        return int(value[len(value) - 1 - offset])
+    if cell["type"] == "$aldff":
+        # An asynchronous load of a constant is a reset; the JSON gives a constant as "0" or "1"
+        value = cell["connections"]["AD"][offset]
+        return int(value) if value in ("0", "1") else None
+    return None
 
 
 def clock_of(cell):
@@ -217,8 +246,8 @@ class Netlist:
 
 # PROOF
 
-def plan(netlist, registers, tick, clock):
-    """Checks that fail before any proof, and each register's flip-flop bits."""
+def plan(netlist, registers, tick, clock, copies=()):
+    """Checks that fail before any proof, each register's flip-flop bits and the tick's copies."""
     faults = []
 
     clock_bits = netlist.names.get(clock)
@@ -246,10 +275,26 @@ def plan(netlist, registers, tick, clock):
             continue
         checked[register] = flop_bits
 
-    # Every listed flip-flop and the tick's own must be on the rising clock
+    # A copy of the tick must leave reset with the tick's value, so that the two stay equal
+    copy_bits = []
+    tick_cell, tick_offset = netlist.held[tick_bits[0]]
+    tick_reset = reset_value(netlist.cells[tick_cell], tick_offset)
+    for copy in copies:
+        bits = [bit for _, _, bit in netlist.register_bits(copy)]
+        if not bits or any(bit not in netlist.held for bit in bits):
+            faults.append(f"{copy}: no flip-flop copy of {tick} of that name")
+            continue
+        for bit in bits:
+            cell_name, offset = netlist.held[bit]
+            if tick_reset is None or reset_value(netlist.cells[cell_name], offset) != tick_reset:
+                faults.append(f"{cell_name}: a copy of {tick} that does not reset with it")
+        copy_bits += bits
+
+    # Every listed flip-flop, the tick's own and its copies' must be on the rising clock
     quiet = {}
     cells = {netlist.held[bit][0] for bits in checked.values() for _, _, bit in bits}
-    cells.add(netlist.held[tick_bits[0]][0])
+    cells.add(tick_cell)
+    cells.update(netlist.held[bit][0] for bit in copy_bits)
     for cell_name in sorted(cells):
         cell = netlist.cells[cell_name]
         if clock_of(cell) != (clock_bits, 1):
@@ -262,10 +307,10 @@ def plan(netlist, registers, tick, clock):
                     raise CheckError(f"{cell_name}: reset polarity differs from another flip-flop's")
                 quiet[bit] = 1 - polarity
 
-    return faults, checked, tick_bits[0], quiet
+    return faults, checked, tick_bits[0], copy_bits, quiet
 
 
-def proof_netlist(design, module, netlist, checked, tick_bit, quiet):
+def proof_netlist(design, module, netlist, checked, tick_bit, copy_bits, quiet):
     """The module with every flip-flop cut, so each Q is free, and named next and present nets."""
     module["cells"] = {name: cell for name, cell in module["cells"].items()
                        if not is_flop(cell)}
@@ -282,6 +327,10 @@ def proof_netlist(design, module, netlist, checked, tick_bit, quiet):
     names[PREFIX + "next"] = {"hide_name": 0, "bits": every_next}
     names[PREFIX + "tick"] = {"hide_name": 0, "bits": [tick_bit]}
     names[PREFIX + "tick_next"] = {"hide_name": 0, "bits": [netlist.next_bit(tick_bit)]}
+    if copy_bits:
+        names[PREFIX + "copies"] = {"hide_name": 0, "bits": copy_bits}
+        names[PREFIX + "copies_next"] = {"hide_name": 0,
+                                         "bits": [netlist.next_bit(bit) for bit in copy_bits]}
     quiet_bits = sorted(bit for bit in quiet if not isinstance(bit, str))
     if quiet_bits:
         names[PREFIX + "quiet"] = {"hide_name": 0, "bits": quiet_bits}
@@ -351,17 +400,24 @@ def register_fault(section, netlist, register, bits, tick):
     return f"{register}: loads with {tick} low" + (f", for example {detail}" if detail else "")
 
 
-def prove(design, top, work, netlist, checked, quiet_values, tick):
+def prove(design, top, work, netlist, checked, quiet_values, tick, copies=0):
     proof_json = work / "proof.json"
     proof_json.write_text(json.dumps(design))
 
+    # The copies are taken equal to the tick, which holds by induction: they leave reset
+    # together, and the toggle proofs show that equal values stay equal at the next edge.
     quiet = f" -set {PREFIX}quiet {constant(quiet_values)}" if quiet_values else ""
-    low = f"-set {PREFIX}tick 1'b0{quiet}"
-    high = f"-set {PREFIX}tick 1'b1{quiet}"
+    low, high = f"-set {PREFIX}tick 1'b0{quiet}", f"-set {PREFIX}tick 1'b1{quiet}"
+    rises, falls = f"-prove {PREFIX}tick_next 1'b1", f"-prove {PREFIX}tick_next 1'b0"
+    if copies:
+        low += f" -set {PREFIX}copies {constant([0] * copies)}"
+        high += f" -set {PREFIX}copies {constant([1] * copies)}"
+        rises += f" -prove {PREFIX}copies_next {constant([1] * copies)}"
+        falls += f" -prove {PREFIX}copies_next {constant([0] * copies)}"
     sections = solve(proof_json, top, work, "proof", [
         ("reachable", f"sat {low}"),
-        ("tick rises", f"sat {low} -prove {PREFIX}tick_next 1'b1"),
-        ("tick falls", f"sat {high} -prove {PREFIX}tick_next 1'b0"),
+        ("tick rises", f"sat {low} {rises}"),
+        ("tick falls", f"sat {high} {falls}"),
         ("every register", f"sat {low} -prove {PREFIX}next {PREFIX}present")])
 
     faults = []
@@ -369,7 +425,8 @@ def prove(design, top, work, netlist, checked, quiet_values, tick):
         faults.append(f"no state has {tick} low with every reset released, so each proof is empty")
     for label in ("tick rises", "tick falls"):
         if not proven(sections[label]):
-            faults.append(f"{tick} does not toggle at every edge ({label} not proven)")
+            subject = f"{tick} or a copy" if copies else tick
+            faults.append(f"{subject} does not toggle at every edge ({label} not proven)")
     if proven(sections["every register"]):
         return faults
 
@@ -395,6 +452,7 @@ def check(sources, sdc, top="rx_core", tick="tick", clock="clk250", work=None, g
     cells read from liberty, and each listed register is looked for under prefix.
     """
     registers = [prefix + register for register in tick_registers(sdc)]
+    copies = [prefix + copy for copy in tick_copies(sdc)]
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(work) if work else Path(scratch)
         folder.mkdir(parents=True, exist_ok=True)
@@ -403,17 +461,21 @@ def check(sources, sdc, top="rx_core", tick="tick", clock="clk250", work=None, g
         else:
             design, module = elaborate(sources, top, folder)
         netlist = Netlist(module, gates=bool(gates))
-        faults, checked, tick_bit, quiet = plan(netlist, registers, tick, clock)
+        faults, checked, tick_bit, copy_bits, quiet = plan(netlist, registers, tick, clock, copies)
         if not checked:
             return faults
-        design, quiet_values = proof_netlist(design, module, netlist, checked, tick_bit, quiet)
+        design, quiet_values = proof_netlist(design, module, netlist, checked, tick_bit, copy_bits,
+                                             quiet)
         try:
-            faults += prove(design, top, folder, netlist, checked, quiet_values, tick)
+            faults += prove(design, top, folder, netlist, checked, quiet_values, tick,
+                            len(copy_bits))
         except CheckError as error:
             faults.append(str(error))
         if not faults:
             bits = sum(len(bits) for bits in checked.values())
-            print(f"tick_check: {len(checked)} registers, {bits} flip-flop bits hold with {tick} low")
+            copied = f" and its {len(copy_bits)} copies" if copy_bits else ""
+            print(f"tick_check: {len(checked)} registers, {bits} flip-flop bits hold with {tick}"
+                  f"{copied} low")
     return faults
 
 

@@ -99,6 +99,24 @@ module rx_core #(
         end
     end
 
+    // TICK COPIES
+    // The sequencer and the best map load on copies of half, so that their enables do not
+    // hang on half's own fanout, which keeps the word figures. Each copy toggles from its
+    // own output and leaves reset with half, so it equals half at every edge (tick_copies
+    // in the SDC). Copies loaded from half itself would be merged into one by synthesis.
+    logic [3:0] step_tick;              // sequencer
+    logic [3:0] map_tick;               // best map, a quarter each
+
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n) begin
+            step_tick <= '0;
+            map_tick  <= '0;
+        end else begin
+            step_tick <= ~step_tick;
+            map_tick  <= ~map_tick;
+        end
+    end
+
     // CHUNK FIGURES
     logic              chunk_inside;     // a one lies between vref and vthr
     logic              chunk_beyond;     // an error slicer reports beyond thr
@@ -167,14 +185,17 @@ module rx_core #(
     end
 
     // WORD FIGURES
-    // The first chunk of a word is kept and added to the second at the word tick.
-    // The counts and beyond are registered at the tick and used at the next one.
-    // inside needs no count and reaches the search without delay.
+    // The first chunk of a word is kept, and the tick registers both chunks' votes as
+    // they are. Their sums are taken in the word clock after the tick, because an adder
+    // between the second chunk's counts and the tick's registers does not fit one clk250
+    // period at ss and -40 C. The samples come from the newest chunk, so the word's ones
+    // are summed a clock ahead of the tick instead. beyond is registered at the tick and
+    // used at the next one. inside needs no count and reaches the search without delay.
     logic [3:0] first_votes [4];
-    logic [2:0] first_ones [4];
+    logic [3:0] ahead_ones [4];          // ones of both chunks of the coming word
     logic       first_inside, first_beyond;
 
-    logic [4:0] word_votes [4];
+    logic [3:0] word_votes [4][2];       // first and second chunk
     logic [3:0] word_ones [4];
     logic       word_inside, word_beyond;
     logic       tick;
@@ -187,14 +208,14 @@ module rx_core #(
             first_beyond <= 1'b0;
             for (int f = 0; f < 4; f++) begin
                 first_votes[f] <= '0;
-                first_ones[f]  <= '0;
+                ahead_ones[f]  <= '0;
             end
         end else if (!half) begin
             first_inside <= chunk_inside;
             first_beyond <= chunk_beyond;
             for (int f = 0; f < 4; f++) begin
                 first_votes[f] <= chunk_votes[f];
-                first_ones[f]  <= chunk_ones[f];
+                ahead_ones[f]  <= 4'(chunk_ones[f]) + 4'(nibble_samples[f]);
             end
         end
     end
@@ -203,23 +224,30 @@ module rx_core #(
         if (!reset_n) begin
             word_beyond <= 1'b0;
             for (int f = 0; f < 4; f++) begin
-                word_votes[f] <= '0;
-                word_ones[f]  <= '0;
+                word_votes[f][0] <= '0;
+                word_votes[f][1] <= '0;
+                word_ones[f]     <= '0;
             end
         end else if (tick) begin
             word_beyond <= first_beyond | chunk_beyond;
             for (int f = 0; f < 4; f++) begin
-                word_votes[f] <= 5'(first_votes[f]) + 5'(chunk_votes[f]);
-                word_ones[f]  <= 4'(first_ones[f]) + 4'(chunk_ones[f]);
+                word_votes[f][0] <= first_votes[f];
+                word_votes[f][1] <= chunk_votes[f];
+                word_ones[f]     <= ahead_ones[f];
             end
         end
     end
 
     assign tick = half;
 
+    logic [4:0] word_count [4];          // votes of the word
+    for (genvar f = 0; f < 4; f++) begin : g_word
+        assign word_count[f] = 5'(word_votes[f][0]) + 5'(word_votes[f][1]);
+    end
+
     logic signed [5:0] word_phase, word_level;
-    assign word_phase = 6'(word_votes[0]) - 6'(word_votes[1]);  // Mueller-Muller, positive means sample later
-    assign word_level = 6'(word_votes[2]) - 6'(word_votes[3]);  // ones beyond thr less ones inside it
+    assign word_phase = 6'(word_count[0]) - 6'(word_count[1]);  // Mueller-Muller, positive means sample later
+    assign word_level = 6'(word_count[2]) - 6'(word_count[3]);  // ones beyond thr less ones inside it
 
     // PRBS7 CHECKER
     // It reads the newest chunk from the history, and its verdict on a chunk comes
@@ -303,40 +331,69 @@ module rx_core #(
     // The increments and the best map's next state are kept as nets, so synthesis
     // cannot fold half into their logic and half reaches the registers through a
     // multiplexer.
-    (* keep *) logic [17:0]  timer_next;
-    (* keep *) logic [17:0]  elapsed_next;
+    (* keep *) logic [17:0]  timer_plus;
+    (* keep *) logic [17:0]  elapsed_plus;
     (* keep *) logic         best_raise;        // margin_last beats the best margin
     (* keep *) logic         best_join;         // margin_last equals it
     (* keep *) logic [255:0] best_map_next;
-    (* keep *) logic [8:0]   best_count_next;
+    (* keep *) logic [8:0]   best_count_judged;
     logic [255:0] point_map;
-    assign timer_next      = timer + 18'd1;
-    assign elapsed_next    = elapsed + 18'd1;
+    assign timer_plus      = timer + 18'd1;
+    assign elapsed_plus    = elapsed + 18'd1;
     assign point_map       = 256'd1 << margin_point;
     assign best_raise      = best_pending && (!best_valid || margin_last > best_margin);
     assign best_join       = best_pending && !best_raise && margin_last == best_margin;
     assign best_map_next   = best_raise ? point_map : best_join ? best_map | point_map : best_map;
-    assign best_count_next = best_raise ? 9'd1 : best_join ? best_count + 9'd1 : best_count;
+    assign best_count_judged = best_raise ? 9'd1 : best_join ? best_count + 9'd1 : best_count;
+
+    // Each tick copy of the best map loads a quarter of it.
+    localparam int MAP_QUARTER = 64;
+
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n) begin
+            best_map <= '0;
+        end else begin
+            for (int g = 0; g < 4; g++)
+                if (map_tick[g])
+                    best_map[g*MAP_QUARTER +: MAP_QUARTER] <= best_map_next[g*MAP_QUARTER +: MAP_QUARTER];
+        end
+    end
+
+    // The loops' steps are kept as nets for the same reason, so that each loop's sum
+    // only selects among them and does not run through an incrementer.
+    (* keep *) logic [5:0] code_up, code_down;
+    (* keep *) logic [5:0] thr_up, thr_down;
+    assign code_up   = code_bin + 6'd1;
+    assign code_down = code_bin - 6'd1;
+    assign thr_up    = thr_loop + 6'd1;
+    assign thr_down  = thr_loop - 6'd1;
 
     // Phase filter: proportional and integral paths into an accumulator that
     // steps the code by one when it crosses a step. The word's phase is
     // registered first, and the accumulator takes the integral of the word
     // before, so the integral's clamp and the accumulator's sum share no clock.
+    // The two terms are added as the phase and the integral are registered
+    // (phase_drive, after the sequencer), so the accumulator's clock holds one adder.
     localparam logic signed [12:0] STEP = 13'(PHASE_STEP);
 
     logic signed [5:0]  loop_phase;
+    logic signed [12:0] phase_drive;    // proportional and integral terms of the next sum
     logic signed [12:0] phase_sum;
-    logic signed [11:0] integral_next;
+    logic signed [11:0] integral_clamped;
 
+    // The threshold loop takes the word's level from a register of its own, as the
+    // phase filter takes its phase, so that the level's sum and the loop's sum share
+    // no clock.
     localparam logic signed [7:0] THR_LIMIT = 8'(THR_VOTES);
+    logic signed [5:0] loop_level;
     logic signed [7:0] thr_sum;
-    assign thr_sum = thr_votes + 8'(word_level);
+    assign thr_sum = thr_votes + 8'(loop_level);
 
     always_comb begin
-        integral_next = integral + 12'(loop_phase);
-        if (integral_next > 12'sd1023) integral_next = 12'sd1023;
-        if (integral_next < -12'sd1023) integral_next = -12'sd1023;
-        phase_sum = phase_acc + (13'(loop_phase) <<< KP_SHIFT) + 13'(integral >>> KI_SHIFT);
+        integral_clamped = integral + 12'(loop_phase);
+        if (integral_clamped > 12'sd1023) integral_clamped = 12'sd1023;
+        if (integral_clamped < -12'sd1023) integral_clamped = -12'sd1023;
+        phase_sum = phase_acc + phase_drive;
     end
 
     // Alignment word at every boundary of the last 32 bits, taken from the history
@@ -357,9 +414,11 @@ module rx_core #(
     always_ff @(posedge clk250 or negedge reset_n) begin
         if (!reset_n) begin
             loop_phase   <= '0;
+            loop_level   <= '0;
             align_window <= '0;
         end else if (tick) begin
             loop_phase   <= word_phase;
+            loop_level   <= word_level;
             align_window <= word_hist;
         end
     end
@@ -376,8 +435,18 @@ module rx_core #(
     logic [4:0]  pick_ones;
     logic [3:0]  pick_rank;
     logic [8:0]  pick_middle;
-    assign pick_rank   = 4'((pick_ones - 5'd1) >> 1);
-    assign pick_middle = (best_count - 9'd1) >> 1;
+
+    // Both are registered at every tick. best_count is final a word clock after the sweep's
+    // last point and pick_ones two after a row is chosen, and a row is judged four on.
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n) begin
+            pick_rank   <= '0;
+            pick_middle <= '0;
+        end else if (step_tick[3]) begin
+            pick_rank   <= 4'((pick_ones - 5'd1) >> 1);
+            pick_middle <= (best_count - 9'd1) >> 1;
+        end
+    end
 
     // CALIBRATION AND SEARCH STEPS
     // A read waits the counts' latency on top of CAL_SETTLE, so it judges the same
@@ -392,11 +461,20 @@ module rx_core #(
     logic [4:0]  sar_kept [4];
     logic [5:0]  search_found;
 
+    // A read's majority needs the last word's ones on top of the count. The count's
+    // distance from the majority is registered with it (after the sequencer), so that
+    // the last word only meets a 4-bit comparison (a word holds at most 8 ones).
+    localparam logic [11:0] MAJORITY = 12'(CAL_READ * 4);
+
+    logic [3:0] cal_above;              // count above the majority
+    logic [3:0] cal_near;               // count within a word's ones of it
+    logic [3:0] cal_gap [4];            // ones still needed when near
+
     for (genvar s = 0; s < 4; s++) begin : g_read
         assign read_count[s] = cal_count[s] + 12'(word_ones[s]);
         assign read_high[s]  = cal_high_seen[s] | (word_ones[s] != 4'd0);
         assign read_low[s]   = cal_low_seen[s] | (word_ones[s] != 4'd8);
-        assign read_major[s] = read_count[s] > 12'(CAL_READ * 4);
+        assign read_major[s] = cal_above[s] | (cal_near[s] && word_ones[s] >= cal_gap[s]);
         assign sar_kept[s]   = (read_major[s] == cal_high_first[s]) ? cal_code[s] | sar_bit : cal_code[s];
         assign check_trim[s] = read_live[s] ? 5'(31 - CAL_CHECK_TRIM)
                              : cal_live_first[s] ? 5'(CAL_CHECK_TRIM) : 5'd16;
@@ -417,6 +495,441 @@ module rx_core #(
     assign thr_applied  = (state == S_SEARCH) ? thr_search : thr_code;
 
     // SEQUENCER
+    // The next state is worked out in full and kept as nets ahead of the tick's
+    // multiplexer, so that synthesis cannot fold the tick into it. Each register
+    // then loads through one multiplexer from a copy of the tick (step_tick).
+    (* keep *) state_t state_next;
+    (* keep *) cause_t cause_next;
+    (* keep *) logic second_next;
+    (* keep *) logic [17:0] timer_next;
+    (* keep *) logic [17:0] elapsed_next;
+    (* keep *) logic [3:0] dly_code_next;
+    (* keep *) logic [3:0] wt_code_next;
+    (* keep *) logic [5:0] thr_code_next;
+    (* keep *) logic [5:0] thr_search_next;
+    (* keep *) logic [5:0] thr_loop_next;
+    (* keep *) logic [5:0] thr_held_next;
+    (* keep *) logic [5:0] code_bin_next;
+    (* keep *) logic signed [11:0] integral_next;
+    (* keep *) logic signed [12:0] phase_acc_next;
+    (* keep *) logic loops_on_next;
+    (* keep *) logic signed [7:0] thr_votes_next;
+    (* keep *) logic [3:0] pass_words_next;
+    (* keep *) logic [2:0] cal_step_next;
+    (* keep *) logic cal_reading_next;
+    (* keep *) logic [3:0] cal_high_first_next;
+    (* keep *) logic [3:0] cal_live_first_next;
+    (* keep *) logic [3:0] cal_edge_next;
+    (* keep *) logic cal_quiet_next;
+    (* keep *) logic [3:0] cal_high_seen_next;
+    (* keep *) logic [3:0] cal_low_seen_next;
+    (* keep *) logic [19:0] trim_codes_next;
+    (* keep *) logic [11:0] cal_count_next[4];
+    (* keep *) logic [4:0] cal_code_next[4];
+    (* keep *) logic [4:0] detect_words_next;
+    (* keep *) logic [4:0] detect_hits_next;
+    (* keep *) logic [7:0] point_next;
+    (* keep *) logic [2:0] search_bit_next;
+    (* keep *) logic search_inside_next;
+    (* keep *) logic [5:0] margin_next;
+    (* keep *) logic [5:0] margin_last_next;
+    (* keep *) logic [7:0] margin_point_next;
+    (* keep *) logic best_pending_next;
+    (* keep *) logic [5:0] best_margin_next;
+    (* keep *) logic best_valid_next;
+    (* keep *) logic [8:0] best_count_next;
+    (* keep *) logic [3:0] pick_row_next;
+    (* keep *) logic [8:0] pick_before_next;
+    (* keep *) logic pick_found_next;
+    (* keep *) logic [3:0] pick_column_next;
+    (* keep *) logic [4:0] pick_seen_next;
+    (* keep *) logic [15:0] pick_bits_next;
+    (* keep *) logic [4:0] pick_ones_next;
+    (* keep *) logic [3:0] best_dly_next;
+    (* keep *) logic [3:0] best_wt_next;
+    (* keep *) logic [5:0] best_code_next;
+    (* keep *) logic [3:0] offset_next;
+    (* keep *) logic [3:0] align_offset_next;
+    (* keep *) logic align_seen_next;
+
+    always_comb begin
+        state_next          = state;
+        cause_next          = cause;
+        second_next         = second;
+        timer_next          = timer;
+        elapsed_next        = elapsed;
+        dly_code_next       = dly_code;
+        wt_code_next        = wt_code;
+        thr_code_next       = thr_code;
+        thr_search_next     = thr_search;
+        thr_loop_next       = thr_loop;
+        thr_held_next       = thr_held;
+        code_bin_next       = code_bin;
+        integral_next       = integral;
+        phase_acc_next      = phase_acc;
+        loops_on_next       = loops_on;
+        thr_votes_next      = thr_votes;
+        pass_words_next     = pass_words;
+        cal_step_next       = cal_step;
+        cal_reading_next    = cal_reading;
+        cal_high_first_next = cal_high_first;
+        cal_live_first_next = cal_live_first;
+        cal_edge_next       = cal_edge;
+        cal_quiet_next      = cal_quiet;
+        cal_high_seen_next  = cal_high_seen;
+        cal_low_seen_next   = cal_low_seen;
+        trim_codes_next     = trim_codes;
+        detect_words_next   = detect_words;
+        detect_hits_next    = detect_hits;
+        point_next          = point;
+        search_bit_next     = search_bit;
+        search_inside_next  = search_inside;
+        margin_next         = margin;
+        margin_last_next    = margin_last;
+        margin_point_next   = margin_point;
+        best_pending_next   = best_pending;
+        best_margin_next    = best_margin;
+        best_valid_next     = best_valid;
+        best_count_next     = best_count;
+        pick_row_next       = pick_row;
+        pick_before_next    = pick_before;
+        pick_found_next     = pick_found;
+        pick_column_next    = pick_column;
+        pick_seen_next      = pick_seen;
+        pick_bits_next      = pick_bits;
+        pick_ones_next      = pick_ones;
+        best_dly_next       = best_dly;
+        best_wt_next        = best_wt;
+        best_code_next      = best_code;
+        offset_next         = offset;
+        align_offset_next   = align_offset;
+        align_seen_next     = align_seen;
+        for (int s = 0; s < 4; s++) begin
+            cal_count_next[s] = cal_count[s];
+            cal_code_next[s]  = cal_code[s];
+        end
+
+            timer_next     = timer_plus;
+            elapsed_next   = elapsed_plus;
+            pick_bits_next = best_map[{pick_row, 4'd0} +: 16];
+            pick_ones_next = row_ones(pick_bits);
+
+            // BEST POINTS
+            // A point's margin joins the best map at the word clock after its search,
+            // so the word's inside flag only reaches margin registers at the search's end.
+            best_pending_next = 1'b0;
+            best_count_next   = best_count_judged;
+            if (best_raise) begin
+                best_valid_next  = 1'b1;
+                best_margin_next = margin_last;
+            end
+
+            // LOOPS
+            if (loops_on) begin
+                integral_next = integral_clamped;
+                if (phase_sum >= STEP) begin
+                    code_bin_next  = code_up;
+                    phase_acc_next = (phase_sum >= 2 * STEP) ? STEP : phase_sum - STEP;
+                end else if (phase_sum <= -STEP) begin
+                    code_bin_next  = code_down;
+                    phase_acc_next = (phase_sum <= -2 * STEP) ? -STEP : phase_sum + STEP;
+                end else begin
+                    phase_acc_next = phase_sum;
+                end
+
+                // Sign-sign votes of the ones are summed, so thr settles within a code of their median.
+                if (thr_sum >= THR_LIMIT && thr_loop != 6'd63) begin
+                    thr_loop_next  = thr_up;
+                    thr_code_next  = thr_up;
+                    thr_votes_next = '0;
+                end else if (thr_sum <= -THR_LIMIT && thr_loop != 6'd0) begin
+                    thr_loop_next  = thr_down;
+                    thr_code_next  = thr_down;
+                    thr_votes_next = '0;
+                end else begin
+                    thr_votes_next = thr_sum;
+                end
+
+                if (thr_loop == 6'd0 || thr_loop == 6'd63) begin
+                    state_next    = S_FAIL;
+                    cause_next    = CAUSE_THR_RANGE;
+                    loops_on_next = 1'b0;
+                end
+            end
+
+            case (state)
+                // OFFSET CALIBRATION
+                // Each read lets the trims settle, then counts every slicer's ones.
+                // A slicer whose trip lies within noise of idle at an end code toggles there,
+                // so a toggle at one end only is taken as live input only if the data check
+                // confirms it. A quiet line then gets fresh end reads, judged by majority.
+                S_CAL: begin
+                    thr_code_next = '0;
+                    if (!cal_reading) begin
+                        if (timer >= 18'(CAL_SETTLE + FIGURE_WORDS) - 18'd1) begin
+                            cal_reading_next   = 1'b1;
+                            timer_next         = '0;
+                            cal_high_seen_next = '0;
+                            cal_low_seen_next  = '0;
+                            for (int s = 0; s < 4; s++) cal_count_next[s] = '0;
+                        end
+                    end else if (timer != 18'(CAL_READ) - 18'd1) begin
+                        for (int s = 0; s < 4; s++) cal_count_next[s] = read_count[s];
+                        cal_high_seen_next = read_high;
+                        cal_low_seen_next  = read_low;
+                    end else begin
+                        cal_reading_next = 1'b0;
+                        timer_next       = '0;
+                        case (cal_step)
+                            3'd0: begin
+                                cal_high_first_next = read_major;
+                                cal_live_first_next = read_live;
+                                cal_step_next       = 3'd1;
+                                trim_codes_next     = {4{5'd31}};
+                            end
+                            3'd1: begin
+                                if (both_ends != 4'h0) begin
+                                    cal_step_next   = 3'd0;
+                                    cal_quiet_next  = 1'b0;
+                                    trim_codes_next = '0;
+                                end else if (one_end != 4'h0 && !cal_quiet) begin
+                                    cal_step_next   = 3'd7;
+                                    cal_edge_next   = one_end;
+                                    trim_codes_next = {check_trim[3], check_trim[2], check_trim[1], check_trim[0]};
+                                end else if ((cal_high_first ^ read_major) != 4'hF) begin
+                                    state_next = S_FAIL;
+                                    cause_next = CAUSE_OFFSET;
+                                end else begin
+                                    cal_step_next = 3'd2;
+                                    for (int s = 0; s < 4; s++) cal_code_next[s] = '0;
+                                    trim_codes_next = {4{5'd16}};
+                                end
+                            end
+                            // Data check: the toggling slicers read CAL_CHECK_TRIM codes inward,
+                            // where an idle line reads constant.
+                            3'd7: begin
+                                cal_step_next   = 3'd0;
+                                cal_quiet_next  = (read_live & cal_edge) == 4'h0;
+                                trim_codes_next = '0;
+                            end
+                            default: begin
+                                for (int s = 0; s < 4; s++) cal_code_next[s] = sar_kept[s];
+                                if (cal_step != 3'd6) begin
+                                    cal_step_next   = cal_step + 3'd1;
+                                    trim_codes_next = {sar_kept[3] | (sar_bit >> 1), sar_kept[2] | (sar_bit >> 1),
+                                                  sar_kept[1] | (sar_bit >> 1), sar_kept[0] | (sar_bit >> 1)};
+                                end else begin
+                                    trim_codes_next   = {sar_kept[3], sar_kept[2], sar_kept[1], sar_kept[0]};
+                                    state_next        = S_DETECT;
+                                    elapsed_next      = '0;
+                                    detect_words_next = '0;
+                                    detect_hits_next  = '0;
+                                    thr_code_next     = 6'(DETECT_LEVEL);
+                                end
+                            end
+                        endcase
+                    end
+
+                    if (elapsed >= 18'(CAL_TIMEOUT)) begin
+                        state_next = S_FAIL;
+                        cause_next = CAUSE_CAL_TIMEOUT;
+                    end
+                end
+
+                // WAIT FOR DATA
+                S_DETECT: begin
+                    thr_code_next     = 6'(DETECT_LEVEL);
+                    detect_words_next = detect_words + 5'd1;
+                    detect_hits_next  = detect_hits + 5'(word_beyond);
+                    if (detect_words == 5'(DETECT_WORDS) - 5'd1) begin
+                        detect_words_next = '0;
+                        detect_hits_next  = '0;
+                        if (detect_hits + 5'(word_beyond) >= 5'(DETECT_HITS)) begin
+                            state_next    = S_LOCK;
+                            timer_next    = '0;
+                            elapsed_next  = '0;
+                            loops_on_next = 1'b1;
+                            thr_code_next = thr_loop;
+                        end
+                    end
+                    if (elapsed >= 18'(DETECT_TIMEOUT)) begin
+                        state_next = S_FAIL;
+                        cause_next = CAUSE_NO_DATA;
+                    end
+                end
+
+                // CLOCK RECOVERY
+                S_LOCK: begin
+                    if (timer == 18'(LOCK_CLOCKS) - 18'd1) begin
+                        timer_next = '0;
+                        if (!second) begin
+                            state_next    = S_SETTLE;
+                            point_next    = '0;
+                            dly_code_next = 4'd0;
+                            wt_code_next  = 4'd0;
+                        end else if (clean_words >= 9'(CLEAN_WORDS)) begin
+                            state_next   = S_ALIGN;
+                            elapsed_next = '0;
+                        end else begin
+                            state_next    = S_FAIL;
+                            cause_next    = CAUSE_LOCK;
+                            loops_on_next = 1'b0;
+                        end
+                    end
+                end
+
+                // SWEEP OF DLY AND WT
+                S_SETTLE: begin
+                    if (timer == 18'(SWEEP_SETTLE) - 18'd1) begin
+                        state_next         = S_SEARCH;
+                        timer_next         = '0;
+                        loops_on_next      = 1'b0;
+                        search_bit_next    = 3'd5;
+                        search_inside_next = 1'b0;
+                        margin_next        = '0;
+                        thr_search_next    = 6'd32;
+                    end
+                end
+
+                // Largest thr with no one inside it, one bit at a time with the loops held.
+                S_SEARCH: begin
+                    if (timer >= 18'(THR_SETTLE)) search_inside_next = search_inside | word_inside;
+                    if (timer == 18'(THR_SETTLE + SEARCH_WORDS) - 18'd1) begin
+                        margin_next        = search_found;
+                        search_inside_next = 1'b0;
+                        timer_next         = '0;
+                        if (search_bit != 3'd0) begin
+                            search_bit_next = search_bit - 3'd1;
+                        end else begin
+                            margin_last_next  = search_found;
+                            margin_point_next = point;
+                            best_pending_next = 1'b1;
+                            thr_code_next     = thr_loop;
+                            loops_on_next     = 1'b1;
+                            if (point == 8'd255) begin
+                                state_next       = S_PICK;
+                                loops_on_next    = 1'b0;
+                                pick_row_next    = '0;
+                                pick_before_next = '0;
+                                pick_found_next  = 1'b0;
+                            end else begin
+                                state_next    = S_SETTLE;
+                                point_next    = point + 8'd1;
+                                dly_code_next = (point + 8'd1) >> 4;
+                                wt_code_next  = 4'(point + 8'd1);
+                            end
+                        end
+                    end
+                end
+
+                // Equal margins go to the middle of their plateau: the dly row first,
+                // then one wt column a word clock along that row. A row is judged three
+                // word clocks after it is chosen, once its bits and count are registered
+                // from a best map that holds the last point.
+                S_PICK: begin
+                    if (!pick_found) begin
+                        if (timer == 18'd3) begin
+                            timer_next = '0;
+                            if (pick_before + 9'(pick_ones) > pick_middle) begin
+                                pick_found_next  = 1'b1;
+                                pick_column_next = '0;
+                                pick_seen_next   = '0;
+                            end else begin
+                                pick_row_next    = pick_row + 4'd1;
+                                pick_before_next = pick_before + 9'(pick_ones);
+                            end
+                        end
+                    end else begin
+                        pick_column_next = pick_column + 4'd1;
+                        if (pick_bits[pick_column]) begin
+                            pick_seen_next = pick_seen + 5'd1;
+                            if (pick_seen == 5'(pick_rank)) begin
+                                state_next    = S_MOVE;
+                                timer_next    = '0;
+                                loops_on_next = 1'b1;
+                                best_dly_next = pick_row;
+                                best_wt_next  = pick_column;
+                                dly_code_next = pick_row;
+                                wt_code_next  = pick_column;
+                            end
+                        end
+                    end
+                end
+
+                // The loops settle at the chosen point, whose code and thr were not kept in the sweep.
+                S_MOVE: begin
+                    if (timer == 18'(SWEEP_SETTLE) - 18'd1) begin
+                        state_next     = S_QUIET;
+                        second_next    = 1'b1;
+                        loops_on_next  = 1'b0;
+                        best_code_next = code_bin;
+                        thr_held_next  = thr_loop;
+                        thr_code_next  = 6'(DETECT_LEVEL);
+                        timer_next     = '0;
+                        elapsed_next   = '0;
+                        integral_next  = '0;
+                        phase_acc_next = '0;
+                    end
+                end
+
+                // WAIT FOR THE IDLE LINE
+                // The second calibration needs the transmitter's second idle phase. A trim
+                // whose end codes lie beyond the data's swing reads constant at both ends with
+                // data on the line, so the calibration itself cannot tell data from idle.
+                // Live input is found by amplitude, as in the wait for data: with the first
+                // calibration's trims and thr at the detection level, nearly every word of
+                // data has a one beyond thr, and an idle line has none. QUIET_WORDS words in
+                // a row with none start the calibration.
+                S_QUIET: begin
+                    thr_code_next = 6'(DETECT_LEVEL);
+                    if (word_beyond) begin
+                        timer_next = '0;
+                    end else if (timer == 18'(QUIET_WORDS) - 18'd1) begin
+                        state_next       = S_CAL;
+                        thr_code_next    = '0;
+                        trim_codes_next  = '0;
+                        timer_next       = '0;
+                        elapsed_next     = '0;
+                        cal_step_next    = '0;
+                        cal_reading_next = 1'b0;
+                        cal_quiet_next   = 1'b0;
+                    end
+                    if (elapsed >= 18'(DETECT_TIMEOUT)) begin
+                        state_next = S_FAIL;
+                        cause_next = CAUSE_CAL_TIMEOUT;
+                    end
+                end
+
+                // WORD BOUNDARY
+                S_ALIGN: begin
+                    if (align_hit != 16'd0) begin
+                        align_seen_next   = 1'b1;
+                        align_offset_next = align_first;
+                        if (align_seen && align_hit[align_offset]) begin
+                            offset_next = align_offset;
+                            state_next  = S_PASS;
+                        end
+                    end else begin
+                        align_seen_next = 1'b0;
+                    end
+                    if (elapsed >= 18'(ALIGN_TIMEOUT)) begin
+                        state_next    = S_FAIL;
+                        cause_next    = CAUSE_ALIGN;
+                        loops_on_next = 1'b0;
+                    end
+                end
+
+                // The checker counts once the alignment words have left its history.
+                S_PASS: if (pass_words != 4'd15) pass_words_next = pass_words + 4'd1;
+
+                S_FAIL: loops_on_next = 1'b0;
+
+                default: ;
+            endcase
+
+            if (search_turn) thr_search_next = search_found | (6'd1 << (search_bit - 3'd1));
+    end
+
     always_ff @(posedge clk250 or negedge reset_n) begin
         if (!reset_n) begin
             state          <= S_CAL;
@@ -460,7 +973,6 @@ module rx_core #(
             best_pending   <= 1'b0;
             best_margin    <= '0;
             best_valid     <= 1'b0;
-            best_map       <= '0;
             best_count     <= '0;
             pick_row       <= '0;
             pick_before    <= '0;
@@ -475,336 +987,105 @@ module rx_core #(
             offset         <= '0;
             align_offset   <= '0;
             align_seen     <= 1'b0;
-        end else if (tick) begin
-            timer     <= timer_next;
-            elapsed   <= elapsed_next;
-            pick_bits <= best_map[{pick_row, 4'd0} +: 16];
-            pick_ones <= row_ones(pick_bits);
-
-            // BEST POINTS
-            // A point's margin joins the best map at the word clock after its search,
-            // so the word's inside flag only reaches margin registers at the search's end.
-            best_pending <= 1'b0;
-            best_map     <= best_map_next;
-            best_count   <= best_count_next;
-            if (best_raise) begin
-                best_valid  <= 1'b1;
-                best_margin <= margin_last;
+        end else begin
+            if (step_tick[0]) begin
+                state          <= state_next;
+                cause          <= cause_next;
+                second         <= second_next;
+                timer          <= timer_next;
+                elapsed        <= elapsed_next;
+                dly_code       <= dly_code_next;
+                wt_code        <= wt_code_next;
+                thr_code       <= thr_code_next;
+                thr_search     <= thr_search_next;
+                thr_loop       <= thr_loop_next;
+                thr_held       <= thr_held_next;
+                code_bin       <= code_bin_next;
+                integral       <= integral_next;
             end
-
-            // LOOPS
-            if (loops_on) begin
-                integral <= integral_next;
-                if (phase_sum >= STEP) begin
-                    code_bin  <= code_bin + 6'd1;
-                    phase_acc <= (phase_sum >= 2 * STEP) ? STEP : phase_sum - STEP;
-                end else if (phase_sum <= -STEP) begin
-                    code_bin  <= code_bin - 6'd1;
-                    phase_acc <= (phase_sum <= -2 * STEP) ? -STEP : phase_sum + STEP;
-                end else begin
-                    phase_acc <= phase_sum;
-                end
-
-                // Sign-sign votes of the ones are summed, so thr settles within a code of their median.
-                if (thr_sum >= THR_LIMIT && thr_loop != 6'd63) begin
-                    thr_loop  <= thr_loop + 6'd1;
-                    thr_code  <= thr_loop + 6'd1;
-                    thr_votes <= '0;
-                end else if (thr_sum <= -THR_LIMIT && thr_loop != 6'd0) begin
-                    thr_loop  <= thr_loop - 6'd1;
-                    thr_code  <= thr_loop - 6'd1;
-                    thr_votes <= '0;
-                end else begin
-                    thr_votes <= thr_sum;
-                end
-
-                if (thr_loop == 6'd0 || thr_loop == 6'd63) begin
-                    state    <= S_FAIL;
-                    cause    <= CAUSE_THR_RANGE;
-                    loops_on <= 1'b0;
-                end
+            if (step_tick[1]) begin
+                phase_acc      <= phase_acc_next;
+                loops_on       <= loops_on_next;
+                thr_votes      <= thr_votes_next;
+                pass_words     <= pass_words_next;
+                cal_step       <= cal_step_next;
+                cal_reading    <= cal_reading_next;
+                cal_high_first <= cal_high_first_next;
+                cal_live_first <= cal_live_first_next;
+                cal_edge       <= cal_edge_next;
+                cal_quiet      <= cal_quiet_next;
+                cal_high_seen  <= cal_high_seen_next;
+                cal_low_seen   <= cal_low_seen_next;
+                trim_codes     <= trim_codes_next;
+                for (int s = 0; s < 4; s++) cal_count[s] <= cal_count_next[s];
             end
+            if (step_tick[2]) begin
+                for (int s = 0; s < 4; s++) cal_code[s] <= cal_code_next[s];
+                detect_words   <= detect_words_next;
+                detect_hits    <= detect_hits_next;
+                point          <= point_next;
+                search_bit     <= search_bit_next;
+                search_inside  <= search_inside_next;
+                margin         <= margin_next;
+                margin_last    <= margin_last_next;
+                margin_point   <= margin_point_next;
+            end
+            if (step_tick[3]) begin
+                best_pending   <= best_pending_next;
+                best_margin    <= best_margin_next;
+                best_valid     <= best_valid_next;
+                best_count     <= best_count_next;
+                pick_row       <= pick_row_next;
+                pick_before    <= pick_before_next;
+                pick_found     <= pick_found_next;
+                pick_column    <= pick_column_next;
+                pick_seen      <= pick_seen_next;
+                pick_bits      <= pick_bits_next;
+                pick_ones      <= pick_ones_next;
+                best_dly       <= best_dly_next;
+                best_wt        <= best_wt_next;
+                best_code      <= best_code_next;
+                offset         <= offset_next;
+                align_offset   <= align_offset_next;
+                align_seen     <= align_seen_next;
+            end
+        end
+    end
 
-            case (state)
-                // OFFSET CALIBRATION
-                // Each read lets the trims settle, then counts every slicer's ones.
-                // A slicer whose trip lies within noise of idle at an end code toggles there,
-                // so a toggle at one end only is taken as live input only if the data check
-                // confirms it. A quiet line then gets fresh end reads, judged by majority.
-                S_CAL: begin
-                    thr_code <= '0;
-                    if (!cal_reading) begin
-                        if (timer >= 18'(CAL_SETTLE + FIGURE_WORDS) - 18'd1) begin
-                            cal_reading   <= 1'b1;
-                            timer         <= '0;
-                            cal_high_seen <= '0;
-                            cal_low_seen  <= '0;
-                            for (int s = 0; s < 4; s++) cal_count[s] <= '0;
-                        end
-                    end else if (timer != 18'(CAL_READ) - 18'd1) begin
-                        for (int s = 0; s < 4; s++) cal_count[s] <= read_count[s];
-                        cal_high_seen <= read_high;
-                        cal_low_seen  <= read_low;
-                    end else begin
-                        cal_reading <= 1'b0;
-                        timer       <= '0;
-                        case (cal_step)
-                            3'd0: begin
-                                cal_high_first <= read_major;
-                                cal_live_first <= read_live;
-                                cal_step       <= 3'd1;
-                                trim_codes     <= {4{5'd31}};
-                            end
-                            3'd1: begin
-                                if (both_ends != 4'h0) begin
-                                    cal_step   <= 3'd0;
-                                    cal_quiet  <= 1'b0;
-                                    trim_codes <= '0;
-                                end else if (one_end != 4'h0 && !cal_quiet) begin
-                                    cal_step   <= 3'd7;
-                                    cal_edge   <= one_end;
-                                    trim_codes <= {check_trim[3], check_trim[2], check_trim[1], check_trim[0]};
-                                end else if ((cal_high_first ^ read_major) != 4'hF) begin
-                                    state <= S_FAIL;
-                                    cause <= CAUSE_OFFSET;
-                                end else begin
-                                    cal_step <= 3'd2;
-                                    for (int s = 0; s < 4; s++) cal_code[s] <= '0;
-                                    trim_codes <= {4{5'd16}};
-                                end
-                            end
-                            // Data check: the toggling slicers read CAL_CHECK_TRIM codes inward,
-                            // where an idle line reads constant.
-                            3'd7: begin
-                                cal_step   <= 3'd0;
-                                cal_quiet  <= (read_live & cal_edge) == 4'h0;
-                                trim_codes <= '0;
-                            end
-                            default: begin
-                                for (int s = 0; s < 4; s++) cal_code[s] <= sar_kept[s];
-                                if (cal_step != 3'd6) begin
-                                    cal_step   <= cal_step + 3'd1;
-                                    trim_codes <= {sar_kept[3] | (sar_bit >> 1), sar_kept[2] | (sar_bit >> 1),
-                                                  sar_kept[1] | (sar_bit >> 1), sar_kept[0] | (sar_bit >> 1)};
-                                end else begin
-                                    trim_codes   <= {sar_kept[3], sar_kept[2], sar_kept[1], sar_kept[0]};
-                                    state        <= S_DETECT;
-                                    elapsed      <= '0;
-                                    detect_words <= '0;
-                                    detect_hits  <= '0;
-                                    thr_code     <= 6'(DETECT_LEVEL);
-                                end
-                            end
-                        endcase
-                    end
+    // PHASE DRIVE
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n) phase_drive <= '0;
+        else if (tick) phase_drive <= (13'(word_phase) <<< KP_SHIFT) + 13'(integral_next >>> KI_SHIFT);
+    end
 
-                    if (elapsed >= 18'(CAL_TIMEOUT)) begin
-                        state <= S_FAIL;
-                        cause <= CAUSE_CAL_TIMEOUT;
-                    end
-                end
-
-                // WAIT FOR DATA
-                S_DETECT: begin
-                    thr_code     <= 6'(DETECT_LEVEL);
-                    detect_words <= detect_words + 5'd1;
-                    detect_hits  <= detect_hits + 5'(word_beyond);
-                    if (detect_words == 5'(DETECT_WORDS) - 5'd1) begin
-                        detect_words <= '0;
-                        detect_hits  <= '0;
-                        if (detect_hits + 5'(word_beyond) >= 5'(DETECT_HITS)) begin
-                            state    <= S_LOCK;
-                            timer    <= '0;
-                            elapsed  <= '0;
-                            loops_on <= 1'b1;
-                            thr_code <= thr_loop;
-                        end
-                    end
-                    if (elapsed >= 18'(DETECT_TIMEOUT)) begin
-                        state <= S_FAIL;
-                        cause <= CAUSE_NO_DATA;
-                    end
-                end
-
-                // CLOCK RECOVERY
-                S_LOCK: begin
-                    if (timer == 18'(LOCK_CLOCKS) - 18'd1) begin
-                        timer <= '0;
-                        if (!second) begin
-                            state    <= S_SETTLE;
-                            point    <= '0;
-                            dly_code <= 4'd0;
-                            wt_code  <= 4'd0;
-                        end else if (clean_words >= 9'(CLEAN_WORDS)) begin
-                            state   <= S_ALIGN;
-                            elapsed <= '0;
-                        end else begin
-                            state    <= S_FAIL;
-                            cause    <= CAUSE_LOCK;
-                            loops_on <= 1'b0;
-                        end
-                    end
-                end
-
-                // SWEEP OF DLY AND WT
-                S_SETTLE: begin
-                    if (timer == 18'(SWEEP_SETTLE) - 18'd1) begin
-                        state         <= S_SEARCH;
-                        timer         <= '0;
-                        loops_on      <= 1'b0;
-                        search_bit    <= 3'd5;
-                        search_inside <= 1'b0;
-                        margin        <= '0;
-                        thr_search    <= 6'd32;
-                    end
-                end
-
-                // Largest thr with no one inside it, one bit at a time with the loops held.
-                S_SEARCH: begin
-                    if (timer >= 18'(THR_SETTLE)) search_inside <= search_inside | word_inside;
-                    if (timer == 18'(THR_SETTLE + SEARCH_WORDS) - 18'd1) begin
-                        margin        <= search_found;
-                        search_inside <= 1'b0;
-                        timer         <= '0;
-                        if (search_bit != 3'd0) begin
-                            search_bit <= search_bit - 3'd1;
-                        end else begin
-                            margin_last  <= search_found;
-                            margin_point <= point;
-                            best_pending <= 1'b1;
-                            thr_code     <= thr_loop;
-                            loops_on <= 1'b1;
-                            if (point == 8'd255) begin
-                                state       <= S_PICK;
-                                loops_on    <= 1'b0;
-                                pick_row    <= '0;
-                                pick_before <= '0;
-                                pick_found  <= 1'b0;
-                            end else begin
-                                state    <= S_SETTLE;
-                                point    <= point + 8'd1;
-                                dly_code <= (point + 8'd1) >> 4;
-                                wt_code  <= 4'(point + 8'd1);
-                            end
-                        end
-                    end
-                end
-
-                // Equal margins go to the middle of their plateau: the dly row first,
-                // then one wt column a word clock along that row. A row is judged three
-                // word clocks after it is chosen, once its bits and count are registered
-                // from a best map that holds the last point.
-                S_PICK: begin
-                    if (!pick_found) begin
-                        if (timer == 18'd3) begin
-                            timer <= '0;
-                            if (pick_before + 9'(pick_ones) > pick_middle) begin
-                                pick_found  <= 1'b1;
-                                pick_column <= '0;
-                                pick_seen   <= '0;
-                            end else begin
-                                pick_row    <= pick_row + 4'd1;
-                                pick_before <= pick_before + 9'(pick_ones);
-                            end
-                        end
-                    end else begin
-                        pick_column <= pick_column + 4'd1;
-                        if (pick_bits[pick_column]) begin
-                            pick_seen <= pick_seen + 5'd1;
-                            if (pick_seen == 5'(pick_rank)) begin
-                                state    <= S_MOVE;
-                                timer    <= '0;
-                                loops_on <= 1'b1;
-                                best_dly <= pick_row;
-                                best_wt  <= pick_column;
-                                dly_code <= pick_row;
-                                wt_code  <= pick_column;
-                            end
-                        end
-                    end
-                end
-
-                // The loops settle at the chosen point, whose code and thr were not kept in the sweep.
-                S_MOVE: begin
-                    if (timer == 18'(SWEEP_SETTLE) - 18'd1) begin
-                        state       <= S_QUIET;
-                        second      <= 1'b1;
-                        loops_on    <= 1'b0;
-                        best_code   <= code_bin;
-                        thr_held    <= thr_loop;
-                        thr_code    <= 6'(DETECT_LEVEL);
-                        timer       <= '0;
-                        elapsed     <= '0;
-                        integral    <= '0;
-                        phase_acc   <= '0;
-                    end
-                end
-
-                // WAIT FOR THE IDLE LINE
-                // The second calibration needs the transmitter's second idle phase. A trim
-                // whose end codes lie beyond the data's swing reads constant at both ends with
-                // data on the line, so the calibration itself cannot tell data from idle.
-                // Live input is found by amplitude, as in the wait for data: with the first
-                // calibration's trims and thr at the detection level, nearly every word of
-                // data has a one beyond thr, and an idle line has none. QUIET_WORDS words in
-                // a row with none start the calibration.
-                S_QUIET: begin
-                    thr_code <= 6'(DETECT_LEVEL);
-                    if (word_beyond) begin
-                        timer <= '0;
-                    end else if (timer == 18'(QUIET_WORDS) - 18'd1) begin
-                        state       <= S_CAL;
-                        thr_code    <= '0;
-                        trim_codes  <= '0;
-                        timer       <= '0;
-                        elapsed     <= '0;
-                        cal_step    <= '0;
-                        cal_reading <= 1'b0;
-                        cal_quiet   <= 1'b0;
-                    end
-                    if (elapsed >= 18'(DETECT_TIMEOUT)) begin
-                        state <= S_FAIL;
-                        cause <= CAUSE_CAL_TIMEOUT;
-                    end
-                end
-
-                // WORD BOUNDARY
-                S_ALIGN: begin
-                    if (align_hit != 16'd0) begin
-                        align_seen   <= 1'b1;
-                        align_offset <= align_first;
-                        if (align_seen && align_hit[align_offset]) begin
-                            offset <= align_offset;
-                            state  <= S_PASS;
-                        end
-                    end else begin
-                        align_seen <= 1'b0;
-                    end
-                    if (elapsed >= 18'(ALIGN_TIMEOUT)) begin
-                        state    <= S_FAIL;
-                        cause    <= CAUSE_ALIGN;
-                        loops_on <= 1'b0;
-                    end
-                end
-
-                // The checker counts once the alignment words have left its history.
-                S_PASS: if (pass_words != 4'd15) pass_words <= pass_words + 4'd1;
-
-                S_FAIL: loops_on <= 1'b0;
-
-                default: ;
-            endcase
-
-            if (search_turn) thr_search <= search_found | (6'd1 << (search_bit - 3'd1));
+    // MAJORITY DISTANCE
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n) begin
+            cal_above <= '0;
+            cal_near  <= '0;
+            for (int s = 0; s < 4; s++) cal_gap[s] <= '0;
+        end else if (step_tick[1]) begin
+            for (int s = 0; s < 4; s++) begin
+                cal_above[s] <= cal_count_next[s] > MAJORITY;
+                cal_near[s]  <= cal_count_next[s] + 12'd8 > MAJORITY;
+                cal_gap[s]   <= 4'(MAJORITY + 12'd1 - cal_count_next[s]);
+            end
         end
     end
 
     // OUTPUTS
     // Received words leave from the tick's copy of the history, a word clock late.
+    // dly and wt are held as their difference from the reset codes, so that their
+    // flip-flops reset to zero. The library's set flip-flop is about 0.6 ns slower
+    // from the clock at ss and -40 C, which the ports' quarter period cannot spare.
+    logic [3:0] dly_change, wt_change;
+    assign dly = dly_change ^ DLY_RESET;
+    assign wt  = wt_change ^ WT_RESET;
+
     always_ff @(posedge clk250 or negedge reset_n) begin
         if (!reset_n) begin
-            dly        <= DLY_RESET;
-            wt         <= WT_RESET;
+            dly_change <= '0;
+            wt_change  <= '0;
             thr        <= '0;
             trim_de    <= '0;
             trim_ee    <= '0;
@@ -817,8 +1098,8 @@ module rx_core #(
             train_pass <= 1'b0;
             train_fail <= 1'b0;
         end else begin
-            dly        <= dly_code;
-            wt         <= wt_code;
+            dly_change <= dly_code ^ DLY_RESET;
+            wt_change  <= wt_code ^ WT_RESET;
             thr        <= thr_applied;
             {trim_eo, trim_do, trim_ee, trim_de} <= trim_codes;
             code       <= code_bin ^ (code_bin >> 1);
@@ -835,13 +1116,28 @@ module rx_core #(
     // REGISTERS
     // A read returns the register addressed two clocks before. The address is
     // registered on its own first, so the port's hold delay serves three flip-flops.
+    // thr and the training status are read from copies of their port registers.
+    // Synthesis merges each copy with its port register, so they give no separate
+    // flip-flop in the routed design.
     logic [2:0]  read_address;
     logic [31:0] read_value;
+    logic [5:0]  thr_read;
+    logic [2:0]  train_read;            // fail, pass, done
+
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n) begin
+            thr_read   <= '0;
+            train_read <= '0;
+        end else begin
+            thr_read   <= thr_applied;
+            train_read <= {state == S_FAIL, state == S_PASS, state == S_PASS || state == S_FAIL};
+        end
+    end
 
     always_comb begin
         case (read_address)
-            3'd0:    read_value = {16'd0, 2'd0, offset, 3'(cause), train_fail, train_pass, train_done, state};
-            3'd1:    read_value = {12'd0, dly_code, wt_code, thr, code_bin};
+            3'd0:    read_value = {16'd0, 2'd0, offset, 3'(cause), train_read, state};
+            3'd1:    read_value = {12'd0, dly_code, wt_code, thr_read, code_bin};
             3'd2:    read_value = {12'd0, trim_codes};
             3'd3:    read_value = checker_bits;
             3'd4:    read_value = checker_errors;

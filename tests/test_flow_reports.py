@@ -29,9 +29,15 @@ def work_folder(tmp_path, slack_text=None, finish_text=None, drc=True, log=True)
     return tmp_path
 
 
-def slack_text(slow_setup, fast_setup, slow_hold=0.31, fast_hold=0.1234):
-    return (f"parasitics extracted\nslow setup {slow_setup}\nslow hold {slow_hold}\n"
-            f"fast setup {fast_setup}\nfast hold {fast_hold}\n")
+def slack_text(slow_setup, fast_setup, slow_hold=0.31, fast_hold=0.1234, cold_setup=1.5,
+               cold_hold=0.5):
+    figures = {"slow": (slow_setup, slow_hold), "cold": (cold_setup, cold_hold),
+               "fast": (fast_setup, fast_hold)}
+    text = "parasitics extracted\n"
+    for corner, (setup, hold) in figures.items():
+        text += (f"{corner} library {reports.LIBRARIES[corner]}\n"
+                 f"{corner} setup {setup}\n{corner} hold {hold}\n")
+    return text
 
 
 # ROUTE VIOLATIONS
@@ -87,6 +93,7 @@ def test_missing_router_log_fails(tmp_path):
 def test_corner_slack_known_answer():
     slack = reports.corner_slack(CASES / "corner_slack.rpt")
     assert slack == {("slow", "setup"): 0.4321, ("slow", "hold"): 0.31,
+                     ("cold", "setup"): 0.2468, ("cold", "hold"): 0.4567,
                      ("fast", "setup"): 1.8765, ("fast", "hold"): 0.1234}
 
 
@@ -106,10 +113,28 @@ def test_estimated_parasitics_fail(tmp_path):
         reports.corner_slack(tmp_path / "slack.rpt")
 
 
-def test_missing_corner_fails(tmp_path):
+def test_missing_figure_fails(tmp_path):
     text = (CASES / "corner_slack.rpt").read_text().replace("fast hold 0.1234\n", "")
     (tmp_path / "slack.rpt").write_text(text)
     with pytest.raises(reports.ReportError, match="fast hold"):
+        reports.corner_slack(tmp_path / "slack.rpt")
+
+
+@pytest.mark.parametrize("corner", ["slow", "cold", "fast"])
+def test_missing_corner_fails_the_bench(tmp_path, capsys, corner):
+    lines = (CASES / "corner_slack.rpt").read_text().splitlines(keepends=True)
+    text = "".join(line for line in lines if not line.startswith(corner + " "))
+    work = work_folder(tmp_path, slack_text=text)
+    assert reports.main(["reports.py", str(work)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert f"no figure for {corner} library, {corner} setup, {corner} hold" in captured.err
+
+
+def test_corner_of_another_library_fails(tmp_path):
+    text = (CASES / "corner_slack.rpt").read_text().replace("ss_n40C_1v60", "ss_100C_1v60", 1)
+    (tmp_path / "slack.rpt").write_text(text)
+    with pytest.raises(reports.ReportError, match="cold corner timed with"):
         reports.corner_slack(tmp_path / "slack.rpt")
 
 
@@ -127,24 +152,41 @@ def test_missing_slack_report_fails(tmp_path):
 
 # WORST OF THE CORNERS
 
-@pytest.mark.parametrize("slow, fast", [(0.43, 1.2), (1.2, 0.43)])
+@pytest.mark.parametrize("slow, fast", [(0.25, 1.2), (1.2, 0.25)])
 def test_worse_corner_matches_summary(tmp_path, slow, fast):
     figures = reports.figures(work_folder(tmp_path, slack_text(slow, fast)))
     assert figures["setup_slack_slow_ns"] == slow
     assert figures["setup_slack_fast_ns"] == fast
 
 
-@pytest.mark.parametrize("slow, fast", [(0.43, 1.2), (1.2, 0.43)])
+@pytest.mark.parametrize("slow, fast", [(0.25, 1.2), (1.2, 0.25)])
 def test_better_corner_as_summary_fails(tmp_path, slow, fast):
-    finish = (CASES / "finish.rpt").read_text().replace("0.43", "1.20")
-    with pytest.raises(reports.ReportError, match="corners give 0.43"):
+    finish = (CASES / "finish.rpt").read_text().replace("0.25", "1.20")
+    with pytest.raises(reports.ReportError, match="corners give 0.25"):
         reports.figures(work_folder(tmp_path, slack_text(slow, fast), finish))
+
+
+@pytest.mark.parametrize("hot, cold", [(0.6, 0.25), (0.25, 0.6)])
+def test_slow_rows_take_the_worse_slow_library(tmp_path, hot, cold):
+    text = slack_text(hot, 1.2, slow_hold=0.05, cold_setup=cold, cold_hold=0.4)
+    figures = reports.figures(work_folder(tmp_path, text, (CASES / "finish.rpt").read_text()))
+    assert figures["setup_slack_slow_ns"] == 0.25
+    assert figures["hold_slack_slow_ns"] == 0.05
+    assert figures["setup_slack_ss_100c_1v60_ns"] == hot
+    assert figures["setup_slack_ss_n40c_1v60_ns"] == cold
+    assert figures["hold_slack_ss_n40c_1v60_ns"] == 0.4
+
+
+def test_cold_library_as_summary_worst(tmp_path):
+    finish = (CASES / "finish.rpt").read_text().replace("0.25", "0.43")
+    with pytest.raises(reports.ReportError, match="corners give 0.2468"):
+        reports.figures(work_folder(tmp_path, finish_text=finish))
 
 
 @pytest.mark.parametrize("slow, fast", [(0.2, 0.05), (0.05, 0.2)])
 def test_hold_summary_takes_the_worse(slow, fast):
-    slack = {("slow", "hold"): slow, ("fast", "hold"): fast,
-             ("slow", "setup"): 1.0, ("fast", "setup"): 1.0}
+    slack = {("slow", "hold"): slow, ("cold", "hold"): 0.3, ("fast", "hold"): fast,
+             ("slow", "setup"): 1.0, ("cold", "setup"): 1.0, ("fast", "setup"): 1.0}
     reports.check_summary(slack, {"max": 1.0, "min": 0.05}, "finish.rpt")
     with pytest.raises(reports.ReportError):
         reports.check_summary(slack, {"max": 1.0, "min": 0.2}, "finish.rpt")
@@ -160,9 +202,12 @@ def test_summary_without_worst_slack_fails(tmp_path):
 def test_main_prints_every_figure(tmp_path, capsys):
     assert reports.main(["reports.py", str(work_folder(tmp_path))]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines == ["route_violations = 0", "setup_slack_slow_ns = 0.4321",
+    assert lines == ["route_violations = 0", "setup_slack_slow_ns = 0.2468",
                      "hold_slack_slow_ns = 0.31", "setup_slack_fast_ns = 1.8765",
-                     "hold_slack_fast_ns = 0.1234"]
+                     "hold_slack_fast_ns = 0.1234", "setup_slack_ss_100c_1v60_ns = 0.4321",
+                     "hold_slack_ss_100c_1v60_ns = 0.31", "setup_slack_ss_n40c_1v60_ns = 0.2468",
+                     "hold_slack_ss_n40c_1v60_ns = 0.4567", "setup_slack_ff_n40c_1v95_ns = 1.8765",
+                     "hold_slack_ff_n40c_1v95_ns = 0.1234"]
 
 
 def test_main_prints_no_figure_on_a_missing_report(tmp_path, capsys):

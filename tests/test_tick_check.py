@@ -27,23 +27,24 @@ def small(capsys, module, sdc=SMALL_SDC, *extra):
 
 def test_sdc_list_is_read():
     names = tick_check.tick_registers(ROOT / "flow" / "constraint.sdc")
-    assert len(names) == 62
+    assert len(names) == 69
     assert names[0] == "state" and names[-1] == "word_valid"
-    assert "cal_count" in names and "best_map" in names
+    assert "cal_count" in names and "best_map" in names and "loop_level" in names
+    assert tick_check.tick_copies(ROOT / "flow" / "constraint.sdc") == ["step_tick", "map_tick"]
 
 
 def test_rx_core_loads_listed_registers_only_at_the_tick(capsys):
     code, output = run(capsys)
     assert code == 0, output
-    assert "62 registers, 716 flip-flop bits hold with tick low" in output
+    assert "69 registers, 784 flip-flop bits hold with tick and its 8 copies low" in output
 
 
 def test_name_added_to_real_list_fails(capsys, tmp_path):
     text = (ROOT / "flow" / "constraint.sdc").read_text()
-    assert "    loop_phase clean_words word word_valid\n" in text
+    last = "    clean_words word word_valid\n"
+    assert last in text
     sdc = tmp_path / "constraint.sdc"
-    sdc.write_text(text.replace("    loop_phase clean_words word word_valid\n",
-                                "    loop_phase clean_words word word_valid word_phase lock_count\n"))
+    sdc.write_text(text.replace(last, last.rstrip("\n") + " word_phase lock_count\n"))
     code, output = run(capsys, "--sdc", sdc)
     assert code == 1
     assert "word_phase: no flip-flop drives it" in output
@@ -102,6 +103,64 @@ def test_clock_of_another_name_fails(capsys):
     assert "not clocked by the rising rst_n" in output
 
 
+# COPIES OF THE TICK
+
+COPIES_SDC = CASES / "copies.sdc"
+
+
+def copy_variant(capsys, tmp_path, old, new, sdc=COPIES_SDC):
+    text = (CASES / "copy_tick.sv").read_text()
+    assert old in text
+    source = tmp_path / "copy_tick.sv"
+    source.write_text(text.replace(old, new))
+    return run(capsys, "--top", "copy_tick", "--sdc", sdc, source)
+
+
+def test_registers_loading_on_copies_pass(capsys):
+    code, output = small(capsys, "copy_tick", COPIES_SDC)
+    assert code == 0, output
+    assert "2 registers, 12 flip-flop bits hold with tick and its 2 copies low" in output
+
+
+def test_copies_left_out_of_the_sdc_fail(capsys):
+    code, output = small(capsys, "copy_tick", SMALL_SDC)
+    assert code == 1
+    assert "sum: loads with tick low" in output and "history: loads with tick low" in output
+
+
+def test_copy_leaving_reset_high_fails(capsys, tmp_path):
+    code, output = copy_variant(capsys, tmp_path, "copy      <= 2'b00;", "copy      <= 2'b10;")
+    assert code == 1
+    assert "a copy of tick that does not reset with it" in output
+
+
+def test_copy_that_does_not_toggle_fails(capsys, tmp_path):
+    code, output = copy_variant(capsys, tmp_path, "copy      <= ~copy;", "copy      <= {~copy[1], copy[0]};")
+    assert code == 1
+    assert "tick or a copy does not toggle at every edge" in output
+
+
+def test_copy_of_the_tick_on_the_other_edge_passes(capsys, tmp_path):
+    # A copy loaded from the tick rather than from itself is as good
+    code, output = copy_variant(capsys, tmp_path, "copy      <= ~copy;", "copy      <= {2{~half}};")
+    assert code == 0, output
+
+
+def test_missing_copy_fails(capsys, tmp_path):
+    sdc = tmp_path / "copies.sdc"
+    sdc.write_text(COPIES_SDC.read_text().replace("    copy\n", "    copy spare\n"))
+    code, output = run(capsys, "--top", "copy_tick", "--sdc", sdc, CASES / "copy_tick.sv")
+    assert code == 1
+    assert "spare: no flip-flop copy of tick" in output
+
+
+def test_copy_listed_as_a_register_fails(tmp_path):
+    sdc = tmp_path / "copies.sdc"
+    sdc.write_text(COPIES_SDC.read_text().replace("    sum history\n", "    sum history copy\n"))
+    with pytest.raises(tick_check.CheckError, match="both a tick copy and a tick register"):
+        tick_check.tick_copies(sdc)
+
+
 # SDC LIST
 
 @pytest.mark.parametrize("body, message", [
@@ -117,6 +176,10 @@ def test_bad_list_fails(tmp_path, body, message):
     sdc.write_text(body)
     with pytest.raises(tick_check.CheckError, match=message):
         tick_check.tick_registers(sdc)
+
+
+def test_sdc_without_copies_has_none():
+    assert tick_check.tick_copies(SMALL_SDC) == []
 
 
 def test_continued_line_is_read(tmp_path):

@@ -1,0 +1,7 @@
+# WORD TICK
+set tick_registers {
+    sum history
+}
+set tick_copies {
+    copy
+}

@@ -279,7 +279,9 @@ lane_logic goes through the stock OpenROAD flow on sky130hd (`flow/run.sh`) at t
 - With placement alone the slow corner's worst slack moved by about 0.2 ns between versions of the logic. `flow/run.sh` ended at 0.072 ns on commit 6031ccc, at -0.008 ns with hold -0.216 ns on commit 587219e, and 0.153 ns short after global routing on commit 5e6c9b3. The flow configuration now repairs setup to 0.2 ns over zero.
 - On commit db8e244 `flow/run.sh` routes lane_logic with 0 violations, setup slack 0.167 and 1.328 ns and hold slack 0.311 and 0.079 ns at the slow and fast corners. The worst setup paths are the rx analog code ports (wt and dly, 0.17 to 0.20 ns), whose quarter-period budget the rx clock tree's latency of about 1.5 ns mostly takes.
 - The planted reversed-thr fault no longer applied once rx_core was pipelined, because its context named `thr`, which the loop now sets through `thr_code`. The new patch test (`tests/test_fault_patches.py`) failed on it before any sign-off ran. The patch was made again on the pipelined rx_core with the same two swapped comparisons, and the logic bench in a patched copy still reports 23 failures (`signoff sim signoff/lane.toml logic` on commit 352fda6).
-- The flow repaired and reported at ss_100C_1v60 and ff_n40C_1v95 only, and OpenSTA on its routed design gave -1.142 ns of setup slack at ss_n40C_1v60, where the cells are slower than hot at the same 1.60 V. With a third corner in `flow/config.mk` (`CORNERS = slow cold fast`, `COLD_LIB_FILES` the ss_n40C_1v60 library) and `flow/reports.py` taking the worse slow library for the slow rows, the flow on commit 935cd1f left -0.634 ns at the cold library, +0.057 ns at the hot one and +1.333 ns at the fast one, 0 route violations, in 19.9 minutes and 2,159 CPU s against 16.0 minutes and 1,733 CPU s with two corners. OpenSTA on that routed design with its SPEF finds 387 endpoints under zero at the cold library (median -0.10 ns). The worst is the threshold loop's vote sum into thr_code, a two-period word-tick path of 10.1 ns arrival through four maj3 stages of 0.85 ns each, and 236 are best_map's enables from half, one-period paths through the tick's fanout (-0.27 ns). Repair alone does not close it; the word-tick paths need shortening in rx_core, so the change is not in the tree (`flow_setup_cold`).
+- The flow repaired and reported at ss_100C_1v60 and ff_n40C_1v95 only, and OpenSTA on its routed design gave -1.142 ns of setup slack at ss_n40C_1v60, where the cells are slower than hot at the same 1.60 V. With a third corner in `flow/config.mk` (`CORNERS = slow cold fast`, `COLD_LIB_FILES` the ss_n40C_1v60 library) and the slow rows taking the worse slow library, the flow on commit 935cd1f left -0.634 ns at the cold library, +0.057 ns at the hot one and +1.333 ns at the fast one, in 19.9 minutes and 2,159 CPU s (attempt 1). Its worst path was the threshold loop's vote sum into thr_code, a two-period path through four maj3 stages of 0.85 ns each, and 236 of its 387 failing endpoints were best_map's enables from half.
+- At -40 C a clk250 period leaves about 2.6 ns of logic after the rx clock tree's 1.9 ns. rx_core was pipelined further (attempt 2). The sequencer and the best map load on registered copies of half, each toggling from its own output, because synthesis merged copies loaded from ~half into one flip-flop, and with every tick register on copies half drove nothing and was removed. The sequencer's next state is kept as nets ahead of one multiplexer, because synthesis folded half into its enable decoding through a 1.30 ns or4. The word's tick registers take both chunks' vote counts unsummed and sum them in the following word clock, the phase filter registers its two terms together, the calibration registers each count's distance from the majority, and the plateau pick registers its middle and rank, so the threshold loop now sees a word's level one word clock later and no other loop moved. The dly and wt port registers store the code XOR its reset value, because their set flip-flops took 1.40 ns from clock to output at cold against 0.82 ns. The flow buffered every output with a delay cell of 0.68 ns at cold, and now buffers the inputs alone. `flow/tick_check.py` proves the copies equal to half by induction (69 registers and 775 bits on the routed netlist), `flow/reports.py` prints each library's own slack and fails on a corner or library missing from the report, and the planted reversed-thr patch was made again on the new sequencer.
+- On commit 8a93f7c with these changes `flow/run.sh` routes with 0 violations, setup slack -0.134, +0.354 and +1.302 ns and hold 0.416, 0.379 and 0.081 ns at the cold, hot and fast libraries, in 15.6 minutes and 1,692 CPU s. The 22 endpoints still short at the cold library are the phase filter's accumulator (-0.134 ns) and binary code, the PRBS checker's error count, the search's margin and thr, the register read and the thr port (`flow_setup_cold`). Banning the slow or3, or4, nor3, nor4 and a2111o cells gave -0.274 ns, and a one-hot read select with a registered inside flag -0.234 ns. The logic bench's 27 cases pass, in 742 CPU s against about 400, because Icarus takes about 35% longer on the sequencer's kept next state. On the synthetic parameters and on tests/cases/model_tt.json the trained codes moved by one step of dly, thr or code, or by 32 codes (one unit interval) at the same sampling point. thr_read and train_read were meant to leave each port flip-flop driving its port alone, but synthesis merges them back into the port registers.
 - The word-tick multicycle paths were proved on the RTL alone (`flow/tick_check.py`), so logic that synthesis folds tick into ahead of a listed flip-flop, rather than a multiplexer, could have left a held value exposed to a path that settles only within two periods. `flow/run.sh` now runs the same proof on the synthesised and on the routed netlist after every flow run, with the cells read from their Liberty functions, and fails the flow if a listed flip-flop loads with tick low. The Liberty reader makes a cell with Q and Q_N two flip-flops on one D, whose states the proof would take as free of each other, so the two are merged first. On the netlists of the flow run on commit 935cd1f both give 62 registers and 715 flip-flop bits holding with tick low (716 in the RTL, where synthesis removed one constant bit), in about 6 s each. The asynchronous reset lies outside the proof, as in the RTL.
 
 ## Datasheet
