@@ -700,8 +700,11 @@ review of the architecture.
        at tt (24.44 and 25.25 ps in two mismatch samples), 23.11 ps at ss
        and 20.47 ps at ff, and settled steps of 17.04 to 19.09 ps. Two ss
        samples of the live sweep gave 22.59 and 23.96 ps, none backward
-       (scratch copy of the live sweep). Schematic, ``signoff sim`` runs;
-       three attempts in Interpolator and clock buffers in the design notes.
+       (scratch copy of the live sweep). The whole bench with two ss samples
+       gave 24.0 ps live and 20.02 ps settled on sample 2, and stopped on
+       sample 1 in its settling fit at code 0 (``pi_settle_fit_ss_sample``).
+       Schematic, ``signoff sim`` runs; three attempts in Interpolator and
+       clock buffers in the design notes.
    * - W5
      - The values and the table of the lane's sign-off name "schematic" as the
        netlist of eye_height, tap_delay and every other row whose bench
