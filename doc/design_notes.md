@@ -113,7 +113,7 @@ Each failure met while the blocks, the logic, the model and the lane were built,
 - With mismatch the live sweep down stepped backward 8 and 2 times in two tt samples and its largest live step was 47.7 and 45.4 ps, while the settling sweep showed none of it. Probes on a scratch copy of the live sweep put the backward moves at the mixing node's crossing and at the gain stages' inputs already. Each unit had a pair on each leg, and their offset difference moved the mixing node's one-period mean by 5 to 25 mV whenever the unit changed legs, by the same amount in every octant, with the crossing error following that mean (correlation 0.98 and 0.975). The step passed the AC coupling and decayed with its 2 ns time constant, so the 1.2 ns live sweep saw nearly all of it. A 40 fF mixing capacitor with a 0.34 ns coupling removed every backward step but left 30.74 ps on clk_odd in one sample (attempt 1, scratch, not kept).
 - Each unit now has one pair whose gates are steered between the legs by minimum PMOS passes, and a dummy gate takes the leg it leaves, so both legs carry the same load at every code. With the register clock as drawn this gave no backward step and 30.23 and 29.65 ps with mismatch, but 31.9 ps without at tt (attempt 2, scratch live sweep). Each leg now carries about 29 fF of passes and gates against about 15 fF, and at an octant boundary going down the update came 90 ps before the gate signal's crossing, when the empty leg's old and new phases still differed by about 130 mV. Stiffer phase cells (1.5 kohm and 70 fF) and a slower switch-on of the units changed nothing, so the lag is set by when the empty leg's select changes.
 - Moving the whole update earlier could not serve tt and ss together: four inverters fewer gave 19.9 ps at tt but 48.6 ps and 10 backward steps at ss, because the path from the mixing node to the steering lines is about 270 ps longer at ss, so an update placed for tt lands 100 to 160 ps before a crossing at ss and pushes it back by up to 16 ps. Chains two and six inverters shorter, or two longer, each failed at one of the two corners. The phase selects alone are now registered on their own clock two inverters ahead of rck. With plain drivers the old phase then turned off 88 ps ahead of the units' lines at ss and a code governed no clk_odd edge in the bench, so the select drivers pull up through a weak 0.42/0.3 um pfet, the old phase turns off 40 to 70 ps after the units' lines and the new one turns on 20 to 50 ps ahead of them (attempt 3).
-- On that circuit the pi bench gives no backward step at any corner, largest live steps of 26.07 ps at tt (24.44 and 25.25 ps in two mismatch samples), 23.11 ps at ss and 20.47 ps at ff, and largest settled steps of 17.04 (17.59 and 17.24), 19.09 and 18.78 ps, with cycle rebounds of 4.10, 6.95 and 1.74 ps (`signoff sim signoff/lane.toml pi`, schematic). Two ss samples of the live sweep alone gave 22.59 and 23.96 ps with none backward (scratch, because `signoff sim` takes no single sample). rx_pi draws 4.155 mW at tt in the pi bench against 4.09 before, from the select clock and the passes on the steering lines, and the tt lane trained with 0 errors to an eye of 117.22 mV and 0.98 UI at 21.585 pJ/bit (`signoff sim ... lane --corner tt`, 1,240 CPU s). Giving the steer cells width parameters stopped ngspice with "Undefined parameter [swx_nrds]", so the select drivers are cells of their own.
+- On that circuit the pi bench gives no backward step at any corner, largest live steps of 26.07 ps at tt (24.44 and 25.25 ps in two mismatch samples), 23.11 ps at ss and 20.47 ps at ff, and largest settled steps of 17.04 (17.59 and 17.24), 19.09 and 18.78 ps, with cycle rebounds of 4.10, 6.95 and 1.74 ps (`signoff sim signoff/lane.toml pi`, schematic). Two ss samples of the live sweep alone gave 22.59 and 23.96 ps with none backward (scratch, because `signoff sim` takes no single sample). The whole bench with the same two ss samples gave 24.0 ps live and 20.02 ps settled on sample 2 and none backward, and stopped on sample 1, whose settling fit left code 0's edge moving 0.50 ps a period at the end, at the bench's limit (`pi_settle_fit_ss_sample`). rx_pi draws 4.155 mW at tt in the pi bench against 4.09 before, from the select clock and the passes on the steering lines, and the tt lane trained with 0 errors to an eye of 117.22 mV and 0.98 UI at 21.585 pJ/bit (`signoff sim ... lane --corner tt`, 1,240 CPU s). Giving the steer cells width parameters stopped ngspice with "Undefined parameter [swx_nrds]", so the select drivers are cells of their own.
 
 ## Deserialiser
 
