@@ -11,8 +11,6 @@
 .include rx_pi_sync.spice
 .include rx_pi_steer_high.spice
 .include rx_pi_steer_low.spice
-.include rx_pi_select_high.spice
-.include rx_pi_select_low.spice
 
 .subckt rx_pi ck_i ck_q ck_ib ck_qb code5 code4 code3 code2 code1 code0 rst clk clkb vdd vss
 
@@ -57,14 +55,14 @@ xcap0 code0 rck rstb g0 gb0 vdd vss rx_pi_sync
 xdecode g5 g4 g3 g2 g1 g0 gb5 gb4 gb3 gb2 gb1 gb0
 + dsa0b dsa1b dsa2b dsa3b dsb0b dsb1b dsb2b dsb3b
 + dtoa1 dtoa2 dtoa3 dtoa4 dtoa5 dtoa6 dtoa7 dtoa8 dtob1 dtob2 dtob3 dtob4 dtob5 dtob6 dtob7 dtob8 vdd vss rx_pi_decode
-xs_sa0b dsa0b rcks rstb sa0b vdd vss rx_pi_select_low
-xs_sa1b dsa1b rcks rst sa1b vdd vss rx_pi_select_high
-xs_sa2b dsa2b rcks rst sa2b vdd vss rx_pi_select_high
-xs_sa3b dsa3b rcks rst sa3b vdd vss rx_pi_select_high
-xs_sb0b dsb0b rcks rstb sb0b vdd vss rx_pi_select_low
-xs_sb1b dsb1b rcks rst sb1b vdd vss rx_pi_select_high
-xs_sb2b dsb2b rcks rst sb2b vdd vss rx_pi_select_high
-xs_sb3b dsb3b rcks rst sb3b vdd vss rx_pi_select_high
+xs_sa0b dsa0b rck rstb sa0b vdd vss rx_pi_steer_low
+xs_sa1b dsa1b rck rst sa1b vdd vss rx_pi_steer_high
+xs_sa2b dsa2b rck rst sa2b vdd vss rx_pi_steer_high
+xs_sa3b dsa3b rck rst sa3b vdd vss rx_pi_steer_high
+xs_sb0b dsb0b rck rstb sb0b vdd vss rx_pi_steer_low
+xs_sb1b dsb1b rck rst sb1b vdd vss rx_pi_steer_high
+xs_sb2b dsb2b rck rst sb2b vdd vss rx_pi_steer_high
+xs_sb3b dsb3b rck rst sb3b vdd vss rx_pi_steer_high
 xs_toa1 dtoa1 rck rst toa1 vdd vss rx_pi_steer_high
 xs_toa2 dtoa2 rck rst toa2 vdd vss rx_pi_steer_high
 xs_toa3 dtoa3 rck rst toa3 vdd vss rx_pi_steer_high
@@ -110,19 +108,6 @@ xrck1_p rckb delay8 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 xrck2_n rck rckb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; 30 flops, about 130 fF with the route
 xrck2_p rck rckb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 cwire_rck rck vss 20f  ; estimated route along the two ranks
-
-* SELECT CLOCK
-* The eight phase selects are registered two inverters ahead of rck. At an octant boundary the
-* empty leg then takes its new phase 20 to 50 ps before the unit moving onto it changes legs, where
-* it took it 50 to 70 ps after, and going down the first crossing that the unit shapes sees a leg
-* that has settled longer (largest live step at tt 26.1 ps against 31.9 ps). With plain drivers the
-* old phase turned off 90 ps ahead of the units' lines at ss, the pi bench read the update that
-* early and a code governed no clk_odd edge, so the select drivers pull up weakly.
-xrcks1_n rcksb delay6 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88  ; fanout 1.5
-xrcks1_p rcksb delay6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=2.88 ps=2.88
-xrcks2_n rcks rcksb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 8 flops, about 45 fF with the route
-xrcks2_p rcks rcksb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwire_rcks rcks vss 10f  ; estimated route along the select flops
 
 * PHASE SELECT
 xmuxa p0p p0n p90p p90n sa0b sa1b sa2b sa3b ap an vdd vss rx_pi_mux

@@ -7,7 +7,7 @@ xclp loadp vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5  ; 62 fF, 200 ps with the 
 xcln loadn vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 xrsp loadp outp vss sky130_fd_pr__res_high_po w=1.41 l=11.7  ; 3k
 xrsn loadn outn vss sky130_fd_pr__res_high_po w=1.41 l=11.7
-xcop outp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4.2  ; 35 fF plus about 30 fF of the selected leg, 200 ps
+xcop outp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4.2  ; 35 fF plus the selected leg's gates, 150 ps
 xcon outn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4.2
 
 * PAIR

@@ -135,7 +135,8 @@ netlist from commit 2cf86ef on. "CI on COMMIT" names a clean-clone run of
      - Met live. ``step_max_ps`` is 28.99, 21.14 and 20.21 at tt, ss and ff
        and ``backward_steps`` 0 at every corner, with 30 ps forwarded-clock
        edges at ff (pi bench, schematic, ``signoff sim`` on commit fb1f374).
-       With mismatch, see W4.
+       The mismatch run has not been met on the retimed rx_pi (W4,
+       ``pi_mismatch``).
    * - L5
      - The PRBS7 checker predicts 0 on an all-zero stream, and every word
        offset passes.
@@ -693,18 +694,18 @@ review of the architecture.
      - moderate
      - None yet. The pi rows are judged without samples until it is mended.
      - pi bench with two samples at tt.
-     - Closed on commit 96fc89f. Each unit has one pair whose gates are
-       steered between the legs, with a dummy gate on the leg it leaves, and
-       the phase selects are registered two inverters ahead of the units.
-       The pi bench gives no backward step, a largest live step of 26.07 ps
-       at tt (24.44 and 25.25 ps in two mismatch samples), 23.11 ps at ss
-       and 20.47 ps at ff, and settled steps of 17.04 to 19.09 ps. Two ss
-       samples of the live sweep gave 22.59 and 23.96 ps, none backward
-       (scratch copy of the live sweep). The whole bench with two ss samples
-       gave 24.0 ps live and 20.02 ps settled on sample 2, and stopped on
-       sample 1 in its settling fit at code 0 (``pi_settle_fit_ss_sample``).
-       Schematic, ``signoff sim`` runs; three attempts in Interpolator and
-       clock buffers in the design notes.
+     - Open (``pi_mismatch``), three attempts. Cause found: each unit's
+       offset between its two pairs steps the mixing node's mean when the
+       unit changes legs, and the step passes the AC coupling and decays
+       over 2 ns. Attempt 1, a faster coupling, left 30.74 ps. Attempt 2, one
+       gate-steered pair a unit, left 31.9 ps without mismatch. Attempt 3,
+       attempt 2 with the phase selects registered ahead of the units, met
+       the pi bench at every corner and in two tt samples (25.25 ps at the
+       most), but gave the last unit on a leg the new phase for about 250 ps
+       going up through an octant boundary, which stopped the
+       characterisation's live sweep at ss in the clean-clone CI run on
+       commit b102495, so it was taken out (Interpolator and clock buffers in
+       the design notes).
    * - W5
      - The values and the table of the lane's sign-off name "schematic" as the
        netlist of eye_height, tap_delay and every other row whose bench

@@ -111,9 +111,10 @@ Each failure met while the blocks, the logic, the model and the lane were built,
 - The settling sweep costs about 1,300 to 1,500 CPU s, so the model's delay table, which the characterisation builds twice at every corner, still comes from the 1.2 ns live sweep (411 CPU s at tt). The settled table moved clk_even 0.7 to 3.0 ps earlier and clk_odd 0.7 to 5.0 ps later than the live one at tt, and with it the model trained to dly 1 and code 36 where the live table gives dly 3 and code 3 (model bench, commit 114c38f).
 - With mismatch the settled steps hold but the live ones do not. Two tt samples (`signoff sim signoff/lane.toml pi --corner tt --samples 2` on commit 8dec6c8) gave largest settled steps of 18.26 and 17.44 ps with none backward, as the nominal run's 17.36 ps. In the live sweep down, clk_even stepped backward 6 and 3 times and clk_odd 2 and 0 times, against the code by up to 7.6 ps, and the largest live step was 47.9 and 45.4 ps against 28.7 ps nominal. The sweep up had no backward step but 28 to 60 cycles against the code by up to 8.6 ps, where the nominal run had none. The cause is not found yet (`pi_mismatch`).
 - With mismatch the live sweep down stepped backward 8 and 2 times in two tt samples and its largest live step was 47.7 and 45.4 ps, while the settling sweep showed none of it. Probes on a scratch copy of the live sweep put the backward moves at the mixing node's crossing and at the gain stages' inputs already. Each unit had a pair on each leg, and their offset difference moved the mixing node's one-period mean by 5 to 25 mV whenever the unit changed legs, by the same amount in every octant, with the crossing error following that mean (correlation 0.98 and 0.975). The step passed the AC coupling and decayed with its 2 ns time constant, so the 1.2 ns live sweep saw nearly all of it. A 40 fF mixing capacitor with a 0.34 ns coupling removed every backward step but left 30.74 ps on clk_odd in one sample (attempt 1, scratch, not kept).
-- Each unit now has one pair whose gates are steered between the legs by minimum PMOS passes, and a dummy gate takes the leg it leaves, so both legs carry the same load at every code. With the register clock as drawn this gave no backward step and 30.23 and 29.65 ps with mismatch, but 31.9 ps without at tt (attempt 2, scratch live sweep). Each leg now carries about 29 fF of passes and gates against about 15 fF, and at an octant boundary going down the update came 90 ps before the gate signal's crossing, when the empty leg's old and new phases still differed by about 130 mV. Stiffer phase cells (1.5 kohm and 70 fF) and a slower switch-on of the units changed nothing, so the lag is set by when the empty leg's select changes.
-- Moving the whole update earlier could not serve tt and ss together: four inverters fewer gave 19.9 ps at tt but 48.6 ps and 10 backward steps at ss, because the path from the mixing node to the steering lines is about 270 ps longer at ss, so an update placed for tt lands 100 to 160 ps before a crossing at ss and pushes it back by up to 16 ps. Chains two and six inverters shorter, or two longer, each failed at one of the two corners. The phase selects alone are now registered on their own clock two inverters ahead of rck. With plain drivers the old phase then turned off 88 ps ahead of the units' lines at ss and a code governed no clk_odd edge in the bench, so the select drivers pull up through a weak 0.42/0.3 um pfet, the old phase turns off 40 to 70 ps after the units' lines and the new one turns on 20 to 50 ps ahead of them (attempt 3).
-- On that circuit the pi bench gives no backward step at any corner, largest live steps of 26.07 ps at tt (24.44 and 25.25 ps in two mismatch samples), 23.11 ps at ss and 20.47 ps at ff, and largest settled steps of 17.04 (17.59 and 17.24), 19.09 and 18.78 ps, with cycle rebounds of 4.10, 6.95 and 1.74 ps (`signoff sim signoff/lane.toml pi`, schematic). Two ss samples of the live sweep alone gave 22.59 and 23.96 ps with none backward (scratch, because `signoff sim` takes no single sample). The whole bench with the same two ss samples gave 24.0 ps live and 20.02 ps settled on sample 2 and none backward, and stopped on sample 1, whose settling fit left code 0's edge moving 0.50 ps a period at the end, at the bench's limit (`pi_settle_fit_ss_sample`). rx_pi draws 4.155 mW at tt in the pi bench against 4.09 before, from the select clock and the passes on the steering lines, and the tt lane trained with 0 errors to an eye of 117.22 mV and 0.98 UI at 21.585 pJ/bit (`signoff sim ... lane --corner tt`, 1,240 CPU s). Giving the steer cells width parameters stopped ngspice with "Undefined parameter [swx_nrds]", so the select drivers are cells of their own.
+- In attempt 2 each unit had one pair whose gates were steered between the legs by minimum PMOS passes, with a dummy gate on the leg it left, so both legs carried the same load at every code. With the register clock as drawn this gave no backward step and 30.23 and 29.65 ps with mismatch, but 31.9 ps without at tt (attempt 2, scratch live sweep). Each leg then carried about 29 fF of passes and gates against about 15 fF, and at an octant boundary going down the update came 90 ps before the gate signal's crossing, when the empty leg's old and new phases still differed by about 130 mV. Stiffer phase cells (1.5 kohm and 70 fF) and a slower switch-on of the units changed nothing, so the lag was set by when the empty leg's select changes.
+- Moving the whole update earlier could not serve tt and ss together: four inverters fewer gave 19.9 ps at tt but 48.6 ps and 10 backward steps at ss, because the path from the mixing node to the steering lines is about 270 ps longer at ss, so an update placed for tt lands 100 to 160 ps before a crossing at ss and pushes it back by up to 16 ps. Chains two and six inverters shorter, or two longer, each failed at one of the two corners. In attempt 3 the phase selects alone were registered on their own clock two inverters ahead of rck. With plain drivers the old phase then turned off 88 ps ahead of the units' lines at ss and a code governed no clk_odd edge in the bench, so the select drivers pulled up through a weak 0.42/0.3 um pfet, the old phase turning off 40 to 70 ps after the units' lines and the new one turning on 20 to 50 ps ahead of them.
+- On that circuit the pi bench gave no backward step at any corner, largest live steps of 26.07 ps at tt (24.44 and 25.25 ps in two mismatch samples), 23.11 ps at ss and 20.47 ps at ff, and largest settled steps of 17.04 (17.59 and 17.24), 19.09 and 18.78 ps (`signoff sim signoff/lane.toml pi`, schematic). The whole bench with two ss samples gave 24.0 ps live and 20.02 ps settled on sample 2 and stopped on sample 1, whose settling fit left code 0's edge moving 0.50 ps a period at the end, at the bench's limit. rx_pi drew 4.155 mW at tt against 4.09, and the tt lane trained with 0 errors to an eye of 117.22 mV and 0.98 UI at 21.585 pJ/bit.
+- The clean-clone CI run on commit b102495 then lost the ss lane and model benches: the characterisation's live sweep, which steps up through the codes every 1.2 ns, stopped with "code 7 governs no edge" at ss. Going up through an octant boundary the leg whose select changes still holds its last unit until that unit moves, so a select registered ahead of the units gives that unit the new phase for about 250 ps at ss. The pi bench never stepped up live (its sweep up is the settling sweep), so it did not see it. Early selects serve only the sweep down, and attempt 3 was taken out, so rx_pi is again the circuit of commit 8a93f7c (`pi_mismatch`). Giving the steer cells width parameters had stopped ngspice with "Undefined parameter [swx_nrds]", so attempt 3's select drivers were cells of their own.
 
 ## Deserialiser
 
