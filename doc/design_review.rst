@@ -667,10 +667,13 @@ review of the architecture.
      - The flow repairs and reports at both slow libraries at the same
        supply, and the slow rows take the worse of the two.
      - Flow bench at both slow libraries.
-     - Open (``flow_setup_cold``). Attempt 1: the flow repairing at all three
-       libraries on commit 935cd1f left -0.634 ns at ss_n40C_1v60 over 387
-       endpoints (Logic flow in the design notes), so the word-tick paths of
-       rx_core need shortening first.
+     - Open (``flow_setup_cold``, ``lane:spec:flow_setup_slow``). The flow
+       now repairs and reports at ss_100C_1v60, ss_n40C_1v60 and
+       ff_n40C_1v95, and the slow rows take the worse slow library. Attempt 1
+       (flow alone) left -0.634 ns at the cold library; attempt 2 (rx_core
+       pipelined further) leaves -0.134 ns on 22 endpoints at the cold
+       library, +0.354 ns hot and +1.302 ns fast, hold met at all three (the
+       clean-clone CI run on commit 8695ee2, Logic flow in the design notes).
    * - W3
      - The clean-clone CI run on commit a73f354 on a quiet 8-core machine took
        5,984 s against the 120-minute limit, 36,935 CPU s and 15.4 GB, 2.15
@@ -682,10 +685,10 @@ review of the architecture.
        time to 30 minutes on 8 cores. The CPU budget is set in T4.
      - Total CPU printed by ``.ci/run``, and the CPU table by bench in Design
        notes.
-     - Open (``ci_time``). The clean-clone CI run on commit 7d3eb1e on a quiet
-       machine took 2,091 s and 14,407 CPU s; the lane and model benches met
-       their budgets there (7.05 CPU s a simulated ns at tt, 488 CPU s for
-       the ff model bench).
+     - Open (``ci_time``). The clean-clone CI run on commit 8695ee2 on a quiet
+       machine took 1,884 s, 12,894 CPU s and 16.27 GB, against 2,091 s and
+       14,407 CPU s on 7d3eb1e, with every corner, bit and sample kept (CI
+       cost by bench in the design notes).
    * - W4
      - In two tt mismatch samples the settled steps were 17.4 and 18.3 ps,
        but the live sweep down stepped backward 8 and 3 times, by up to
@@ -811,7 +814,11 @@ third revision of the plan" in Design review of the architecture.
        bench's run a code and the faults' targets come first.
      - CPU table by bench in Design notes, and the total printed by
        ``.ci/run``.
-     - Open (``ci_time``).
+     - Open (``ci_time``). 12,894 CPU s in the clean-clone CI run on commit
+       8695ee2. The slicer bench runs one transient a sample (935 against
+       3,015 CPU s, scratch) and the model bench reads the lane bench's
+       characterisation; the pi bench (3,441 against 1,800) is the largest
+       share over its budget (``pi_bench_cpu``).
    * - T5
      - The faults run after the spec benches. The ff lane chain (1,562 CPU s,
        about 5 minutes of it in gmin stepping) and the fault phase (608 s, set
@@ -823,4 +830,7 @@ third revision of the plan" in Design review of the architecture.
        model bench runs its block runs in parallel, because no lane window
        runs beside it.
      - Wall time printed by ``.ci/run``.
-     - Open (``ci_time``).
+     - Open (``ci_time``). 1,884 s in the clean-clone CI run on commit
+       8695ee2, with a fault phase of 187 s. The ff window's operating point
+       is found by source stepping (27 against 219 s of analysis, scratch),
+       and the fault phase runs no model bench.

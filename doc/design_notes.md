@@ -207,6 +207,26 @@ Figures in this section are schematic, from the lane bench in a clean-clone CI r
 - In the clean-clone CI run on commit 7d3eb1e on a quiet machine the whole-lane window cost 7.05, 6.87 and 7.18 CPU s a simulated ns at tt, ss and ff and the lane bench 1,057, 1,037 and 1,395 CPU s, and the model bench 358, 359 and 488 CPU s, so the 8 CPU s a ns and 600 CPU s a corner budgets were met and `lane_runtime` and `model_cpu_budget` left the pending list. The same benches took 8.66, 8.59 and 9.75 CPU s a ns in the run on 935cd1f, with two lane benches, a pi bench and a flow beside them.
 - The ff window spent about 5 minutes of its operating point in dynamic gmin stepping. The cause was the `.ic` start states of tx_ser and rx_deser, not the idle clocks at the converters' trip point. The same ff window's operating point took 30 s of analysis with no `.ic`, 83 s with tx_ser's alone and 219 s with both, and idle clocks offset by 50 mV still took 206 s (scratch runs one at a time beside other work). A raised iteration limit still fell back to gmin stepping. With gmin stepping off, source stepping finds it in 27 s, within 0.1 mV of the gmin-stepped solution on every node but the error slicers' output latches, which with the slicer clocks low rest at either state or at mid-rail, as the data slicers' latches already did. The ff lane bench then repeated the figures of the last CI run to the printed digits (0 errors in 128 bits, eye 107.74 mV and 0.95 UI, 27.005 pJ/bit) for 1,221 CPU s in 15.8 minutes (`signoff sim` beside other work, extracted rx_fir).
 
+### CI cost by bench
+
+CPU seconds of each bench over its corners and samples, from the runs' own printed totals in two clean-clone CI runs on a quiet machine (`.ci/run` prints this table), with the architecture's shares. The slicer deck prints no CPU time in a sign-off run, so its figures come from scratch runs.
+
+| bench | 7d3eb1e | 8695ee2 | share | change between the runs |
+|---|---|---|---|---|
+| lane | 3,489 | 3,622 | 3,600 | windows by source stepping, pipelined rx_core |
+| pi | 2,674 | 3,441 | 1,800 | none; more benches beside it from the start |
+| model | 1,205 | 0 | 1,350 | characterisation shared with the lane bench |
+| slicer | about 3,100 | not printed (935 scratch) | 800 | one transient a sample |
+| fir | 598 | 818 | 1,000 | none |
+| logic | 387 | 588 | 450 | sequencer's next state kept as nets |
+| flow run | 1,595 | 1,755 | 1,700 | three libraries |
+| whole CI | 14,407 | 12,894 | 12,000 | |
+| wall time (s) | 2,091 | 1,884 | 1,800 | |
+| peak memory (GB) | 15.14 | 16.27 | 18 | |
+
+- The levers were measured one at a time before the run. The slicer bench went from 3,015 to 935 CPU s for twelve samples. Sharing the characterisation saved the model bench's 437 CPU s at tt, and about 400 to 650 a corner in all. Source stepping cut an ff window's operating point from 219 to 27 s of analysis and one ff AC piece from 125 to 78 CPU s. The flow run took 1,755 CPU s at three libraries on the pipelined rx_core against 1,595 at two on the logic before.
+- The spec phase took 1,673 s against 1,893 s on 7d3eb1e, and the fault phase 187 s against 169 s. The pi bench took 30% more CPU than in the run on 7d3eb1e, with the same circuit, because more benches ran beside it from the start.
+
 ## Energy
 
 The lane draws 21.48 pJ/bit at tt against the 20 pJ/bit stretch. The termination and the SST driver take 12.08 pJ/bit between them, and the far-pad swing sets both, so we tried three receiver blocks, each scaled to half its current with every voltage and time constant held. Each figure in the table comes from `signoff sim` of a scratch configuration whose bench runs lane/lane.py with `--codes-file` on the trained tt codes (dly 3, wt 5, thr 16, code 6, trims 16, 16, 17 and 17), at tt, on the cells of commit f8b99f8 with the one block changed in a scratch copy of the circuits. The circuits of f8b99f8 are those of the clean-clone CI run on e2b5d21. rx_fir is the extracted netlist unless the row says schematic (`--schematic`). Every run compared 128 bits at bit offset 10 with 0 errors and 0 error-slicer mismatches. In this section a scratch figure comes from a deck under build/scratch, which is not committed.
