@@ -27,41 +27,41 @@ tabulated from the kit.
 
 The lane trains itself. At each corner the lane bench characterises the blocks (far-pad pulse, the equaliser's response at all 256 delay and weight codes, the interpolator's delay at every code, the slicers' trip points and trim law, the threshold ladder), builds the bit-by-bit model from them, runs the training logic (`rtl/`) in cocotb around the model from reset, and then runs the whole transistor lane with the codes that the logic chose. Both neighbour lines are driven by their own tx_sst on their own supply, with kit MiM capacitors of 200 fF as their pads and rx_term at their far ends. Each corner's 128 compared bits come from one whole-lane run from reset, with four settling words before them. The eye is taken over all 128 bits on one time grid, its height as twice the smaller of the ones' and zeros' margins against vref at the best phase. CPU time a simulated ns is ngspice's own count for the transient analysis of a window. Transient devices in ngspice are silent, so a short error-free run proves no error rate.
 
-rx_fir is drawn (`layout/rx_fir.tcl`) and every bench that holds it simulates its extracted netlist, capacitance only, with parallel devices merged. The other blocks are schematic netlists. The figures below come from the clean-clone CI run on commit 7d3eb1e (`.ci/run` with a copy of the shared folder beside it, on a quiet machine) unless the row names another run. Its benches gave the same figures as the run on 935cd1f, whose machine was loaded, except for CPU time. Its equaliser, interpolator, transmitter and deserialiser cells are those of the earlier runs on df69858 and e2b5d21, and its fir and pi figures are theirs exactly; the slicer's trim and the training logic's second calibration are new, so the lane's and the slicers' figures moved. CPU times depend on the host and on what runs beside a bench, and the stock flow runs beside the benches from the start. The slicer figures are the worst of four mismatch samples a corner, the sign-off tool's own. The review-deck figures come from `signoff sim signoff/lane.toml DECK --corner CORNER` on the schematic, and the channel figures from the channel model.
+rx_fir is drawn (`layout/rx_fir.tcl`) and every bench that holds it simulates its extracted netlist, capacitance only, with parallel devices merged. The other blocks are schematic netlists. The figures below come from the clean-clone CI run on commit 8695ee2 (`.ci/run` with a copy of the shared folder beside it, on a quiet machine) unless the row names another run. Its equaliser, interpolator, transmitter and deserialiser cells are those of the run on 7d3eb1e, and its fir and pi figures are that run's. The slicer bench now reads every slicer on ramps in one transient a sample, rx_core is pipelined for the cold slow library, and the model bench reads the lane bench's characterisation of its corner, so the slicer, logic, lane and CPU figures moved. CPU times depend on the host and on what runs beside a bench, and the stock flow runs beside the benches from the start. The slicer figures are the worst of four mismatch samples a corner, the sign-off tool's own. The review-deck figures come from `signoff sim signoff/lane.toml DECK --corner CORNER` on the schematic, and the channel figures from the channel model.
 
 | figure | tt | ss | ff | source | run |
 |---|---|---|---|---|---|
-| trained codes (dly, wt, thr, code, trims) | 7, 5, 17, 5, 16 | 3, 6, 18, 5, 16 | 10, 4, 14, 6, 16 | model and logic | lane bench |
+| trained codes (dly, wt, thr, code, trims) | 5, 5, 16, 37, 16 | 3, 6, 18, 5, 16 | 11, 4, 15, 6, 16 | model and logic | lane bench |
 | PRBS7 bits compared | 128 | 128 | 128 | extracted rx_fir | lane bench |
 | bit errors | 0 | 0 | 0 | extracted rx_fir | lane bench |
 | line rate (Gb/s) | 2.000 | 2.000 | 2.000 | extracted rx_fir | lane bench |
-| eye at vin about vref, height (mV) | 116.5 | 114.8 | 107.7 | extracted rx_fir | lane bench |
-| eye opening, offset from vref (mV) | 119.0, +1.2 | 114.8, -0.0 | 110.3, +1.3 | extracted rx_fir | lane bench |
-| eye at vin, width (UI) | 0.97 | 0.96 | 0.95 | extracted rx_fir | lane bench |
-| model eye, height (mV) and width (UI) | 122.3, 0.968 | 121.3, 0.930 | 112.0, 0.948 | model | lane bench |
-| model against lane, height and width (%) | 5.0, 0.2 | 5.7, 3.1 | 4.0, 0.2 | model, extracted rx_fir | lane bench |
-| sampling phase from the eye's best, model and lane (ps) | +6, +11 | +0, +9 | +32, +15 | model, extracted rx_fir | lane bench |
+| eye at vin about vref, height (mV) | 117.3 | 114.8 | 108.4 | extracted rx_fir | lane bench |
+| eye opening, offset from vref (mV) | 120.1, +1.4 | 114.8, -0.0 | 111.0, +1.3 | extracted rx_fir | lane bench |
+| eye at vin, width (UI) | 0.98 | 0.96 | 0.96 | extracted rx_fir | lane bench |
+| model eye, height (mV) and width (UI) | 122.8, 0.970 | 121.4, 0.930 | 112.7, 0.948 | model | lane bench |
+| model against lane, height and width (%) | 4.7, 1.0 | 5.7, 3.1 | 4.0, 1.3 | model, extracted rx_fir | lane bench |
+| sampling phase from the eye's best, model and lane (ps) | +7, +11 | +0, +9 | +32, +15 | model, extracted rx_fir | lane bench |
 | error slicers: samples beyond the 38 mV guard, mismatches | 64 zeros, 0 | 64 zeros, 0 | 64 zeros, 0 | extracted rx_fir | lane bench |
-| energy (pJ/bit) | 21.52 | 17.32 | 27.01 | extracted rx_fir | lane bench |
-| CPU s a simulated ns, whole-lane window | 7.05 | 6.87 | 7.18 | extracted rx_fir | lane bench |
-| lane bench CPU s (characterisation and window) | 1,057 | 1,037 | 1,395 | extracted rx_fir | lane bench |
+| energy (pJ/bit) | 21.55 | 17.32 | 26.98 | extracted rx_fir | lane bench |
+| CPU s a simulated ns, whole-lane window | 8.27 | 8.43 | 7.98 | extracted rx_fir | lane bench |
+| lane bench CPU s (characterisation and window) | 1,193 | 1,141 | 1,288 | extracted rx_fir | lane bench |
 | training done, word clocks from reset | 1, 194,569 | 1, 194,569 | 1, 194,569 | model and logic | lane bench |
 | interpolator largest settled code step (ps), backward code steps, live through the wrap | 17.29, 0 | 16.50, 0 | 18.25, 0 | schematic | pi bench (30 ps clock edges at ff) |
 | interpolator largest live step, fall-back in the cycle after a step (ps), rx_pi power (mW) | 28.71, 2.99, 4.09 | 21.42, 5.43, 3.26 | 20.06, 1.80, 5.28 | schematic | pi bench |
-| pi bench CPU s | 862 | 882 | 930 | schematic | pi bench |
-| horizontal margin at an estimated 1e-12 (UI) | 0.822 | 0.778 | 0.804 | model (estimate) | model bench |
-| model bench CPU s | 358 | 359 | 488 | extracted rx_fir | model bench |
-| logic bench: failures, fail status flagged, unknown outputs after reset | 0, 1, 0 | | | logic | logic bench (27 cases, 387 CPU s) |
-| stock flow: route violations, setup and hold slack at the slow corner, at the fast corner (ns) | 0; 0.120, 0.277; 1.324, 0.081 | | | logic (routed, Liberty) | flow bench (`flow/run.sh`: 14.8 minutes, 1,595 CPU s, with the word-tick proof on both netlists) |
+| pi bench CPU s | 1,143 | 1,111 | 1,187 | schematic | pi bench |
+| horizontal margin at an estimated 1e-12 (UI) | 0.826 | 0.778 | 0.804 | model (estimate) | model bench |
+| model bench CPU s (characterisation read from the lane bench) | 0 | 0 | 0 | extracted rx_fir | model bench |
+| logic bench: failures, fail status flagged, unknown outputs after reset | 0, 1, 0 | | | logic | logic bench (27 cases, 588 CPU s) |
+| stock flow: route violations; setup and hold slack at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 (ns) | 0; 0.354, 0.379; -0.134, 0.416; 1.302, 0.081 | | | logic (routed, Liberty) | flow bench (`flow/run.sh`: 1,755 CPU s, with the word-tick proof on both netlists) |
 | FIR boost at 1 GHz, lowest and highest code (dB) | -1.12, 13.25 | -1.48, 9.89 | -0.84, 13.90 | extracted rx_fir | fir bench |
 | inter-tap delay as pulse-peak shift at the trimmed code (ps) | 500.1 (code 7) | 499.0 (code 2) | 493.3 (code 12) | extracted rx_fir | fir bench |
 | inter-tap delay, rx_fir alone (ps) | 505.0 (code 7) | 503.3 (code 2) | 498.4 (code 12) | extracted rx_fir | fir_cell bench of `signoff run signoff/rx_fir.toml` |
 | eye centre against vref with PRBS7, worst of 16 wt codes (mV) | 1.80 | 3.15 | 3.27 | extracted rx_fir | fir bench |
 | vin - vref spread over the 16 wt codes, idle pad, worst of four mismatch samples (mV) | 10.27 | 8.59 | 11.29 | extracted rx_fir | fir bench |
 | vin drift from 20 ns to 1 us of equal bits (% of the eye) | 0 | 0.000008 | 0 | extracted rx_fir | fir bench |
-| slicer offset after trim, worst of four slicers and four samples (mV) | 6.09 | 5.83 | 7.93 | extracted rx_fir | slicer bench |
-| slicer offset before trim, worst (mV) | 27.2 | 26.9 | 27.9 | extracted rx_fir | slicer bench |
-| slicer trim step and reach from code 16 (mV), vthr - vref at thr 0 (mV) | 7.06 to 7.19, 92.4 to 94.4, 0 | 6.08 to 6.15, 81.7 to 82.9, -0.01 to 0 | 8.66 to 8.74, 109.4 to 112.3, 0 | extracted rx_fir | slicer bench |
+| slicer offset after trim, worst of four slicers and four samples (mV) | 6.72 | 5.52 | 7.18 | extracted rx_fir | slicer bench |
+| slicer offset before trim, worst (mV) | 26.5 | 27.7 | 26.4 | extracted rx_fir | slicer bench |
+| slicer trim step and reach from code 16 (mV), vthr - vref at thr 0 (mV) | 7.07 to 7.20, 91.5 to 94.4, 0 | 6.07 to 6.18, 80.9 to 81.6, -0.01 to 0 | 8.61 to 8.72, 108.8 to 112.4, 0 | extracted rx_fir | slicer bench |
 | delay line DC gain | 1.040 | 0.966 | 1.031 | schematic | `fir_dc` |
 | SST output resistance at the corner's code, high and low (ohm) | 50.3, 50.3 (8 segments) | 47.7, 48.9 (10) | 56.9, 55.3 (6) | schematic | `tx_sst_rout` |
 | final mux setup and hold margin (ps) | 269, 199 | 202, 285 | 320, 146 | schematic | `tx_ser_margin` |
@@ -82,13 +82,13 @@ The drawn rx_fir is 203.5 by 80.9 um (16,460 um²) and carries 894.6 fF of extra
 
 The schematic columns come from `signoff sim signoff/lane.toml fir --corner C --schematic` on commit 995c4de and `signoff sim signoff/lane.toml lane --corner ss --schematic` on commit 192364a (the same cells as the CI run's, the schematic fir bench at 205 to 276 CPU s a corner), and the extracted columns from the CI run on df69858, whose block figures equal those of the run on e2b5d21. The schematic ss lane ran the logic as it was before its pipelining. Without wiring the line is fast, so ff reaches only 455.3 ps at its last code; with it, every corner trims near the middle of its range. The sum-node pole of the extracted block is 1.56 GHz at ss against 1.6 GHz (`fir_sum_pole`).
 
-Energy at tt by block (pJ/bit, the CI run on 7d3eb1e): tx_ser 0.33, tx_sst 4.10, pads 0.00, rx_term 7.98, rx_fir 3.53, rx_ref 2.53, slicers 0.45, rx_pi 2.02, rx_clkbuf 0.22, rx_deser 0.36. The 20 pJ/bit stretch at tt is missed by 1.5 pJ/bit. The termination and the SST driver take 12.08 pJ/bit at the far-pad swing, and the attempts on the receiver's blocks are in the design notes (`energy_stretch_tt`).
+Energy at tt by block (pJ/bit, the CI run on 7d3eb1e, at its trained codes): tx_ser 0.33, tx_sst 4.10, pads 0.00, rx_term 7.98, rx_fir 3.53, rx_ref 2.53, slicers 0.45, rx_pi 2.02, rx_clkbuf 0.22, rx_deser 0.36. The 20 pJ/bit stretch at tt is missed by 1.5 pJ/bit. The termination and the SST driver take 12.08 pJ/bit at the far-pad swing, and the attempts on the receiver's blocks are in the design notes (`energy_stretch_tt`).
 
 The error slicers are checked against vin and vthr at the sampling instants, outside a 38 mV guard (the residual offset after trim and the kickback through rx_fir's output resistance). Sign-sign adaptation puts vthr among the ones, and every one lay within the guard at every corner, so their ones' side is unchecked and listed (`lane_error_slicer_ones`). The slicers' kickback pulls vin down by 40 to 50 mV after each decision. vref and vthr sit behind an impedance fitted to vin's own, so they are kicked alike and the trip points move by -4.1 to +4.9 mV (slicer bench); the ff eye at vin against vref is 0.93 UI, where it was 0.81 UI with a stiff vref.
 
 rx_pi takes the logic's Gray code and registers it twice on its own clock. rx_core's reset holds the register clock low and presets both ranks to code 0, so the interpolator makes a clock from the first forwarded edges after power-up, and no deck gives rx_pi a start state (`pi_power_up` ramps the supply from 0 at codes 0 and 42). The pi bench steps the code through all 64 codes and the wrap in both directions, with the changing bit 300 ps late, on rx_pi and rx_clkbuf loaded by the four slicers and the deserialiser's clock inputs. The sweep up holds each code six or seven periods and extrapolates each code's settled edge, which gives the step row; it runs as two runs of 32 codes side by side, each from reset, with one decay time fitted to both. The sweep down steps every 1.2 ns. Both are judged live, each code step by every clock edge from the old code's edge to the new code's, so a glitch in the cycle after an update counts. The forwarded clocks idle at mid-supply until they start, so that the interpolator's coupling capacitors start settled. The windows with driven neighbours run with a 10 aF capacitor from every node to ground (ngspice's cshunt), without which one ss window stopped with a time step too small; on a 12 ns tt window it moved clock edges by at most 0.9 ps and vin by 2.8 mV. pad_esd uses the kit's ESD diode devices, because the plain junction diodes' nano-ohm series resistance tripled the Newton iterations of every deck with a pad.
 
-What is not built or not met is listed in `signoff/pending`: the failures at the crossed corners, the interpolator's live steps with mismatch, the energy stretch at tt (its attempts are in the design notes), and the figures that miss their budget, among them the CI's time, the lane's and the model bench's CPU time and the sum-node pole. None of them is a row of the lane's locked limits, so both sign-off runs of the CI run on df69858 ended `SIGNOFF PASS`. Four planted faults, two in the circuits, one in the logic and one in the layout, are caught there (`tests/faults/`). The release check (`signoff run CONFIG --release`) of both configurations on df69858, run outside CI, also ended `SIGNOFF PASS`. The energy stretch is only noted there, as at every run.
+What is not built or not met is listed in `signoff/pending`: the interpolator's live steps with mismatch (three attempts, Interpolator and clock buffers in the design notes), the logic's setup at the cold slow library, the energy stretch at tt (its attempts are in the design notes), and the figures that miss their budget, among them the CI's time and CPU, the pi and logic benches' CPU time and the sum-node pole. The flow now times the logic at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95, and its slow setup row, which takes the worse ss library, misses by 0.134 ns at the cold one, so the lane's sign-off in the CI run on 8695ee2 ended `SIGNOFF OPEN` with that row on the pending list (`lane:spec:flow_setup_slow`) and every other row met, and rx_fir's ended `SIGNOFF PASS`. Four planted faults, two in the circuits, one in the logic and one in the layout, are caught there (`tests/faults/`). The CI run printed 1,884 s of wall time, 12,894 CPU s and a peak of 16.27 GB, with its CPU by bench (CI cost by bench in the design notes). The lane and model benches share one characterisation a corner, the first of them to reach the corner making it under a lock in build/characterised. The whole-lane windows and the characterisation's AC runs find their operating points by source stepping.
 
 ### Crossed corners
 
