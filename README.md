@@ -88,7 +88,7 @@ The error slicers are checked against vin and vthr at the sampling instants, out
 
 rx_pi takes the logic's Gray code and registers it twice on its own clock. rx_core's reset holds the register clock low and presets both ranks to code 0, so the interpolator makes a clock from the first forwarded edges after power-up, and no deck gives rx_pi a start state (`pi_power_up` ramps the supply from 0 at codes 0 and 42). The pi bench steps the code through all 64 codes and the wrap in both directions, with the changing bit 300 ps late, on rx_pi and rx_clkbuf loaded by the four slicers and the deserialiser's clock inputs. The sweep up holds each code six or seven periods and extrapolates each code's settled edge, which gives the step row; it runs as two runs of 32 codes side by side, each from reset, with one decay time fitted to both. The sweep down steps every 1.2 ns. Both are judged live, each code step by every clock edge from the old code's edge to the new code's, so a glitch in the cycle after an update counts. The forwarded clocks idle at mid-supply until they start, so that the interpolator's coupling capacitors start settled. The windows with driven neighbours run with a 10 aF capacitor from every node to ground (ngspice's cshunt), without which one ss window stopped with a time step too small; on a 12 ns tt window it moved clock edges by at most 0.9 ps and vin by 2.8 mV. pad_esd uses the kit's ESD diode devices, because the plain junction diodes' nano-ohm series resistance tripled the Newton iterations of every deck with a pad.
 
-What is not built or not met is listed in `signoff/pending`: the interpolator's live steps with mismatch (three attempts, Interpolator and clock buffers in the design notes), the logic's setup at the cold slow library, the energy stretch at tt (its attempts are in the design notes), and the figures that miss their budget, among them the CI's time and CPU, the pi and logic benches' CPU time and the sum-node pole. The flow now times the logic at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95, and its slow setup row, which takes the worse ss library, misses by 0.134 ns at the cold one, so the lane's sign-off in the CI run on 8695ee2 ended `SIGNOFF OPEN` with that row on the pending list (`lane:spec:flow_setup_slow`) and every other row met, and rx_fir's ended `SIGNOFF PASS`. Four planted faults, two in the circuits, one in the logic and one in the layout, are caught there (`tests/faults/`). The CI run printed 1,884 s of wall time, 12,894 CPU s and a peak of 16.27 GB, with its CPU by bench (CI cost by bench in the design notes). The lane and model benches share one characterisation a corner, the first of them to reach the corner making it under a lock in build/characterised. The whole-lane windows and the characterisation's AC runs find their operating points by source stepping.
+What is not built or not met is listed in `signoff/pending`: the interpolator's live steps with mismatch (three attempts, Interpolator and clock buffers in the design notes), the logic's setup at the cold slow library, the energy stretch at tt (its attempts are in the design notes), and the figures that miss their budget, among them the CI's time and CPU, the pi and logic benches' CPU time and the sum-node pole. The flow now times the logic at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95, and its slow setup row, which takes the worse ss library, misses by 0.134 ns at the cold one, so the lane's sign-off in the CI run on 8695ee2 ended `SIGNOFF OPEN` with that row on the pending list (`lane:spec:flow_setup_slow`) and every other row met, and rx_fir's ended `SIGNOFF PASS`. Four planted faults, two in the circuits, one in the logic and one in the layout, are caught there (`tests/faults/`). The release checks (`signoff run CONFIG --release`) of 8695ee2, run outside CI, ended `SIGNOFF PASS` for rx_fir and `SIGNOFF FAIL` for the lane, whose 27 other rows and both faults passed, because a release admits no open row and `flow_setup_slow` is open. The CI run printed 1,884 s of wall time, 12,894 CPU s and a peak of 16.27 GB, with its CPU by bench (CI cost by bench in the design notes). The lane and model benches share one characterisation a corner, the first of them to reach the corner making it under a lock in build/characterised. The whole-lane windows and the characterisation's AC runs find their operating points by source stepping.
 
 ### Crossed corners
 

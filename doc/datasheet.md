@@ -2,7 +2,7 @@
 
 backtap-link is die-to-die transmit and receive IP on SKY130. One single-ended lane carries 2 Gb/s, half rate, beside a forwarded 1 GHz clock over a 40 mm organic-package route, at 1.8 V ±5% from -40 °C to 125 °C. The receiver equalises with a two-tap transversal FIR whose second tap sits at the end of a five-stage active delay line, and the training logic sets the equaliser, the slicer trims, the error threshold and the interpolator's phase from reset.
 
-The figures, tables and eye plots below come from the clean-clone CI run on commit 8695ee2. The lane's sign-off (`signoff run signoff/lane.toml`) ended `SIGNOFF OPEN` and wrote its report at 2026-12-23 01:38 UTC, and rx_fir's (`signoff run signoff/rx_fir.toml`) ended `SIGNOFF PASS` at 2026-12-23 01:38 UTC, both with signoff 1.6c. The datasheet was written by `make datasheet` on commit 4b1ae16.
+The figures, tables and eye plots below come from the clean-clone CI run on commit 8695ee2. The lane's sign-off (`signoff run signoff/lane.toml`) ended `SIGNOFF OPEN` and wrote its report at 2026-12-23 01:38 UTC, and rx_fir's (`signoff run signoff/rx_fir.toml`) ended `SIGNOFF PASS` at 2026-12-23 01:38 UTC, both with signoff 1.6c. The datasheet was written by `make datasheet` on commit e13b5f4.
 
 ## Specification rows
 
@@ -138,7 +138,7 @@ Listed in `signoff/pending` when the datasheet was written:
 - `slicer_bench_tests`: the slicer bench's trim search, the placing of its ramps and the reading of their decisions live in the ngspice deck and have no unit test of their own; rule T3 on the end-code reads, the figures and the deck's failed checks are in benches/slicer_post.py, which tests/test_slicer_post.py covers
 - `slicer_memory`: a slicer on rx_fir's vin and rx_ref's references trips 0.7 to 3.0 mV higher at tt and 2.4 to 4.7 mV higher at ff with its input rising than falling (slicer bench ramps of 1.5 to 2 mV a decision, four samples a corner, scratch signoff sim), where with stiff inputs its trips agree with fresh-start bisections within -0.9 to +2.6 mV, so the kick on the shared inputs is the likely carrier; the bench's ramps approach every trip from 0, and the trimmed offsets (3.13 to 7.18 mV against 15) are read that way, while the cause and the bias that rx_core's trim search and the lane's decisions see are not yet measured
 - `lane_error_slicer_ones`: the error slicers' ones are unchecked in the lane: sign-sign adaptation puts vthr among the ones, and every one lay within the 38 mV guard at every corner, so no sample lies below vthr beyond it (zeros checked, no mismatch)
-- `energy_stretch_tt`: the lane draws 21.52 pJ/bit at tt against the 20 pJ/bit stretch (lane bench, the clean-clone CI run on commit 935cd1f; 21.49 on commit 352fda6 and 21.48 on e2b5d21); the termination and the SST driver take 12.08 of it at the far-pad swing; attempts at tt on scratch copies (Energy in the design notes): the replica line at half current 20.44, the delay line at half current 20.45 (schematic), the interpolator's phase cells and gain stages at half current 20.96, the replica line with the whole interpolator core at half current 19.74, and with its register clock drivers doubled 19.78 pJ/bit; the last reaches the stretch with 0 errors at tt, but its interpolator's live steps and fall-back at ss and ff are worse than the drawn ones (23.60 and 20.65 ps against 21.33 and 20.06), so no change is kept; best figure kept 21.49 pJ/bit
+- `energy_stretch_tt`: the lane draws 21.55 pJ/bit at tt against the 20 pJ/bit stretch (lane bench, the clean-clone CI run on commit 8695ee2; 21.52 on 935cd1f, 21.49 on commit 352fda6 and 21.48 on e2b5d21); the termination and the SST driver take 12.08 of it at the far-pad swing; attempts at tt on scratch copies (Energy in the design notes): the replica line at half current 20.44, the delay line at half current 20.45 (schematic), the interpolator's phase cells and gain stages at half current 20.96, the replica line with the whole interpolator core at half current 19.74, and with its register clock drivers doubled 19.78 pJ/bit; the last reaches the stretch with 0 errors at tt, but its interpolator's live steps and fall-back at ss and ff are worse than the drawn ones (23.60 and 20.65 ps against 21.33 and 20.06), so no change is kept; best figure kept 21.49 pJ/bit
 - `logic_offset_cases`: the sixteen word-offset cases of the logic bench run a shortened sweep dwell and skew padding through module parameters, not product values, to fit the bench's CPU time (sixteen product trainings would take about 1,100 CPU s)
 - `ci_time`: the clean-clone CI run on commit 8695ee2 on a quiet machine took 1,884 s (31.4 minutes) and 12,894 CPU s with memory peaking at 16.27 GB, against 30 minutes, 12,000 CPU s and 18 GB; by bench: lane 3,622, pi 3,441, fir 818, logic 588, model 0 (the lane bench's characterisation shared), the flow run 1,755, and about 2,670 for the rest (slicer bench, channel, rx_fir's own sign-off, the unit tests, the layout, the trainings' Icarus time and the fault phase), its spec benches 1,673 s and its faults 187 s; the changes since 7d3eb1e were the slicer bench in one transient a sample, one characterisation a corner shared by the lane and model benches, source stepping for the lane windows' and AC runs' operating points, and, adding CPU, the flow at three libraries and the pipelined rx_core; the run on b102495 (with an interpolator taken out since) took 1,688 s and 11,410 CPU s having lost the ss lane and model benches; earlier runs: the clean-clone CI run on commit df69858 took 2,775 s (46.3 minutes) and 17,184 CPU s on a quiet machine, with memory at 15.68 GB above the idle machine, against 30 minutes (40 at most), 12,000 CPU s and 18 GB: the sign-off's spec benches took 2,145 s and its faults 608 s after them, the planted equaliser fault running the model bench at tt, ss and ff with the ff one last; the run on e2b5d21, without that fault and with the flow after the logic bench, took 2,090 s and 13,056 CPU s, and its spec benches 2,059 s (40721a1 2,082 s and 13,120 CPU s); starting the flow with the CI moved its two threads beside the benches, whose CPU a simulated ns rose by 10 to 20%, and did not shorten the spec benches, which took 1,908 s in the release check on the same tree with the flow already built; attempts: the clean-clone run on 39c5e0a (stopped after about 60 minutes, two windows killed for memory), the landing of 5a46f22 (2,646 s), hsa and KLU in every run, one lane window of 20 words, the interpolator sweep first in the characterisation, the settling sweep in two runs side by side, the extracted rx_fir merged to 126 instances, rx_fir's own sign-off beside the lane's (runs on e2b5d21, 4c50bbf and 40721a1, 2,082 to 2,170 s), and the flow started with the CI (df69858); the slicer bench's twelve samples (about 4,800 CPU s) and the characterisation repeated in the lane and model benches are the largest shares left; the clean-clone CI run on commit 2e59df1 (the cells of a73f354) took 2,658 s (44.3 minutes) and 16,731 CPU s with memory peaking at 15.52 GB, with the whole-lane window at 8.26, 7.75 and 9.61 CPU s a simulated ns at tt, ss and ff; the clean-clone CI run on commit 935cd1f (the lvt varactor trim, the second calibration's wait, the equaliser fault aimed at the fir bench) took 2,795 s (46.6 minutes) and 17,592 CPU s with memory peaking at 15.70 GB, on a machine that for the run's first 27 minutes also ran two lane benches, a pi bench and a slicer scan; its spec benches took 2,544 s and its faults 226 s (608 s on df69858, when the equaliser fault ran the model bench at three corners); the clean-clone CI run on commit 7d3eb1e on a quiet machine took 2,091 s (34.9 minutes) and 14,407 CPU s with memory peaking at 15.14 GB, its spec benches 1,893 s and its faults 169 s, within the 40-minute ceiling but over the 30-minute aim and the 12,000 CPU s budget; by bench: lane 3,489, pi 2,674, model 1,205, fir 598, logic 387 and the flow 1,595 CPU s, and the slicer bench's twelve samples about 3,100 (scratch runs, its deck prints no CPU time)
 - `line_dc_wt_move`: with mismatch, vin - vref spreads by up to 10.27, 8.59 and 11.29 mV over the 16 wt codes at tt, ss and ff (pad idle, four samples, fir bench on the extracted rx_fir, the clean-clone CI run on commit 109a721) against one trim step of 3.4 mV, and line5 - line_dc is -16.6 to +16.8 mV (slicer bench, same run); on the schematic with estimated wire loads the spread was 5.66, 4.45 and 6.62 mV with the same seeds, and the extracted netlist orders its devices differently, so each seed draws another sample; a trim of line_dc at idle (about +-24 mV in 3 mV steps, set by comparing a data slicer's decisions at wt 0 and wt 15) would close it, and it needs new rx_ref ports and a calibration step in rx_core, not built
