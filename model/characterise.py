@@ -28,11 +28,13 @@ STEP = 10e-12                   # largest transient step, as the lane's runs
 # every corner. The trip runs took 22% to 44% less CPU and the pulse
 # runs about the same, because their ss and ff operating points took 25 CPU s
 # more under KLU.
-OPTIONS = ".options method=trap reltol=1e-3 gmin=1e-11 rshunt=1e10 klu"
+OPTIONS = lane_deck.OPTIONS
+
 # Every operating point of the AC runs took dynamic gmin stepping. With source stepping one ff
 # piece of 128 codes took 78 CPU s against 125, and every AC figure moved by less than 3e-5 of the
 # largest (the two run side by side, scratch, on the ff deck of commit 597d770).
-AC_OPTIONS = OPTIONS + " gminsteps=0"
+AC_OPTIONS = OPTIONS + lane_deck.SOURCE_STEPPING
+
 NOMINAL_DLY, NOMINAL_WT = 8, 8
 CODE_SOURCE_OHM = 1000
 SLICER_LOAD = "20f"             # the four slicers' inputs while they are absent

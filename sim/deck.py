@@ -46,12 +46,13 @@ OPTIONS = ".options method=trap reltol=1e-3 gmin=1e-11 rshunt=1e10 klu"
 # false, stopped under it instead of printing a closed eye.
 DRIVEN_OPTIONS = " cshunt=1e-17"
 
-# A whole-lane window finds its operating point by source stepping. Gmin stepping
-# around the .ic start states below took 219 s of an ff window's operating point
-# against 27 s, and the two agree within 0.1 mV on every node but the error
-# slicers' output latches, which with the slicer clocks low rest at either state
-# or at mid-rail, as the data slicers' latches already do under gmin stepping.
-WINDOW_OPTIONS = " gminsteps=0"
+# Operating points by source stepping, for the whole-lane windows and the
+# characterisation's AC runs. Gmin stepping around the .ic start states below took
+# 219 s of an ff window's operating point against 27 s, and the two agree within
+# 0.1 mV on every node but the error slicers' output latches, which with the slicer
+# clocks low rest at either state or at mid-rail, as the data slicers' latches
+# already do under gmin stepping.
+SOURCE_STEPPING = " gminsteps=0"
 
 # The neighbours' pads are loaded by a kit MiM capacitor of about the 200 fF of
 # pad_esd. With pad_esd's diodes on the neighbours, Newton needed 27 iterations
@@ -315,7 +316,7 @@ def build(lane, prbs, stop, step):
     if lane.receiver_clocking:
         saves += ["v(ck_i)", "v(clk_even)", "v(clk_odd)", "v(rclk250)"]
         saves += [f"v(dq{bit})" for bit in range(8)] + [f"v(eqo{bit})" for bit in range(8)]
-    lines += [OPTIONS + WINDOW_OPTIONS + (DRIVEN_OPTIONS if lane.aggressors else ""),
+    lines += [OPTIONS + SOURCE_STEPPING + (DRIVEN_OPTIONS if lane.aggressors else ""),
               TX_SER_START, RX_DESER_START if lane.receiver_clocking else "",
               ".control",
               "set num_threads=1",
