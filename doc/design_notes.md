@@ -88,6 +88,8 @@ Each failure met while the blocks, the logic, the model and the lane were built,
 - With the new cell the fast-hot lane's training at first ended with cause no_data, every trim at 23 (model bench, ff, 125 C, 1.71 V). The cause lay in rx_core, not the cell: the second calibration ran on data (Logic).
 - A current trim by thick-oxide nfets (0.42 by 4 um) from the x nodes to the tail, gates on the trim bits, was tried again. The law was not monotonic (code 31 tripped below code 16 at ff) and the slicer drew 0.37 to 0.43 mW with its input toggling, because the on units pull the tail up to the precharge level every cycle through their channel capacitance. It was dropped.
 - The slicer bench made 152 transient runs a sample, each from the operating point (463 simulated ns, 209 to 286 CPU s a sample, 3,015 CPU s for the twelve). It now runs one transient a sample that pauses at set times to step the trims and the pad source, reads every slicer at once on ramps in place of bisections, and leaves rule T3 and the figures to `benches/slicer_post.py`, which fails the run on a missing, repeated or garbled record or on a check the deck failed. The twelve samples then took 935 CPU s, 63 to 91 a sample (`signoff sim ... slicer --corner tt,ss,ff --samples 4 -j 2` beside other work at a load of 5 to 7). The offsets after trim moved by up to 2.7 mV and stay within 3.13 to 7.18 mV, step within 0.09 mV and reach within 2.6 mV of the old deck on the same samples. Most of the move is the idle input, which the old deck read 1.95 ns after the operating point while rx_ref's decoupled nodes still settled, and the new one reads about 20 ns in, as the training logic reads a long idle phase (up to 8.2 mV, so about half the searched codes moved by one).
+- Building the one-transient slicer deck met these failures, each fixed before its figures were kept (scratch `signoff sim` runs of the deck, schematic slicers on the extracted rx_fir). Pad-source steps within 100 ps stopped tt and ss runs with a time step too small, so the source now moves over 0.8 ns through a 100 ps RC and each trim line has 1 kohm in series. A ramp starting about 55 mV below the ss trips drove the pad near -0.9 V and stopped a run in the pad's ESD diode, so the first ramps of runs 0 and 31 now start from code 16's trip and stop once every slicer has read both sides. The first decision came 0.9 ns after its ramp began, so the ramp now starts 50 ps ahead of it. The odd slicers read vin 1.4 ns after the pad moved, before its 25% overshoot settled, so they take the even read plus the difference of the idle inputs. The pad gain compresses to about 0.1 V/V at -1.35 V, so the fine windows of runs 0 and 31 are placed from the first ramp's own pad levels. A slicer that entered a ramp at 1 never read a 0, so every slicer is parked at the far end code until 800 ps before its first decision. The stiff run at 0.01 ohm cost 2.5 times the CPU a ns and now uses 1 ohm, and saving every node cost about 12 CPU s a sample, so only the read nodes are saved.
+- ngspice's `rusage` report goes to a stream the sign-off does not keep in a deck's run.log, so the slicer bench prints no CPU time in a sign-off run and `.ci/run`'s table shows it as not reported (scratch, commit 8695ee2).
 - The ramps found that a slicer on rx_fir's vin and rx_ref's references remembers its last decision. With the input rising its trip sat 0.7 to 3.0 mV above the falling trip at tt and 2.4 to 4.7 mV at ff, and with stiff inputs the trips agreed with the old fresh-start bisections within -0.9 to +2.6 mV, so the kick on the inputs is the likely carrier. Every ramp now starts with each slicer parked at the far end code, so it approaches its trip from 0 (`slicer_memory`).
 
 ## Interpolator and clock buffers
@@ -322,3 +324,4 @@ Figures in this section come from the model's characterisation (`signoff sim sig
 - At the old lane's tt codes (dly 8, wt 6, code 36) the model's eye is 114.9 mV and 0.956 UI (model on an earlier version of tests/cases/model_tt.json) against 115.2 mV and 0.91 UI for the transistor lane with quiet neighbours (clean-clone CI on commit 34897e4). The model's transient-against-AC pulse check at dly 8 wt 8 agrees within 0.8% of the 120.5 mV peak at tt.
 - In the first clean-clone CI run with the model (commit 239dfb3) the tt model bench was killed (exit -9) in an AC run of the characterisation, whose ngspice process had grown to 3.25 GB, because every `ac` analysis keeps all node vectors and one process runs 128 codes, while three lanes ran beside it. Each code's plots are now dropped once written (`destroy all`), and the next clean-clone CI run (commit 3ffa77c) took 500, 498 and 699 CPU s for the model bench at tt, ss and ff.
 - The lane and model benches characterised the same cells at every corner, each on its own, and their parameter files differed only in the CPU times they record (clean-clone CI run on commit 597d770). The first bench to reach a corner now characterises it under a lock and leaves the parameters in build/characterised, named by a digest of the corner, the model header, the cells and every file under model/, sim/, spicedata/ and channel/, and the other bench loads them. At tt the model bench then took 60 CPU s against 437, with the same training and margin (`signoff sim` of the lane and model benches side by side).
+- The first side-by-side run of the shared characterisation stopped the lane bench with a KeyError, because the lane bench's environment has no SIGNOFF_SEED and the digest asked for it; the model bench characterised on its own. The digest now takes the seed, supply and temperature from the model header it already reads, and a unit test covers a header with another temperature.
